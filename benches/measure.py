@@ -113,3 +113,21 @@ def worst(values):
     if values.size == 0:
         raise MeasurementError("no values")
     return float(values[np.argmax(np.abs(values))])
+
+
+def response_error_pct(model, measured):
+    """RMS difference of two step responses over the rms of the model's own.
+
+    Dividing by the model's rms, not by the step, keeps a settled tail from
+    hiding a wrong time constant.
+    """
+    model = np.asarray(model, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if model.size == 0 or model.shape != measured.shape:
+        raise MeasurementError("responses must be non-empty and of equal length")
+    if not np.all(np.isfinite(model)) or not np.all(np.isfinite(measured)):
+        raise MeasurementError("a response holds a value that is not finite")
+    scale = np.sqrt(np.mean(model ** 2))
+    if scale == 0:
+        raise MeasurementError("the model response is zero")
+    return float(100 * np.sqrt(np.mean((measured - model) ** 2)) / scale)

@@ -134,3 +134,27 @@ def test_not_a_number_fails():
 def test_time_going_backwards_fails():
     with pytest.raises(measure.MeasurementError):
         measure.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+
+
+# model against transistors
+
+def test_response_error_sees_a_bandwidth_off_by_two():
+    cycles = np.arange(40) * 4e-9
+    model = np.exp(-cycles / 32e-9)
+    slow = np.exp(-cycles / 64e-9)
+    fast = np.exp(-cycles / 16e-9)
+    assert measure.response_error_pct(model, slow) == pytest.approx(53.3, abs=0.5)
+    assert measure.response_error_pct(model, fast) == pytest.approx(38.4, abs=0.5)
+    assert measure.response_error_pct(model, model) == 0.0
+
+
+def test_response_error_is_not_symmetric_in_its_arguments():
+    cycles = np.arange(40) * 4e-9
+    model = np.exp(-cycles / 32e-9)
+    slow = np.exp(-cycles / 64e-9)
+    assert measure.response_error_pct(slow, model) < measure.response_error_pct(model, slow)
+
+
+def test_response_error_of_unequal_lengths_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.response_error_pct([1.0, 0.5], [1.0])

@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# Makefile    Build, test and sign-off targets of ocotap
+# ----------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIG  := signoff/ocotap.toml
+CORNER  ?= typical
+
+.PHONY: all setup model rtl test pytest signoff loop dco planner blocks plots clean
+
+all: model rtl
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# ----------------------------------------------------------------------------
+# Build from source
+# ----------------------------------------------------------------------------
+
+model: build/model/dco.osdi
+
+build/model/dco.osdi: model/dco.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+rtl: build/rtl/ocotap_ctrl.vvp
+
+build/rtl/ocotap_ctrl.vvp: $(wildcard rtl/*.sv)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+# ----------------------------------------------------------------------------
+# Single benches at one corner (CORNER=typical, slow or fast)
+# ----------------------------------------------------------------------------
+
+loop: setup all
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) doc/plots/plot_lock.py build/signoff/ocotap.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+
+dco: all
+	signoff sim $(CONFIG) dco --corner $(CORNER)
+
+planner:
+	signoff sim $(CONFIG) planner --corner typical
+
+plots: setup
+	$(PYTHON) doc/plots/plot_tuning.py build/signoff/ocotap.sim.dco/spec/dco/$(CORNER) doc/plots/tuning_curve.png
+	$(PYTHON) doc/plots/plot_lock.py build/signoff/ocotap.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+
+clean:
+	rm -rf build
