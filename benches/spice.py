@@ -122,7 +122,8 @@ def corner_value(name):
 # ----------------------------------------------------------------------------
 
 _ERROR = re.compile(r"^(Error.*|ERROR.*|.*fatal error.*|.*Simulation interrupted.*|"
-                    r".*simulation\(s\) aborted.*|.*Timestep too small.*|.*doAnalyses: .*)$", re.M)
+                    r".*simulation\(s\) aborted.*|.*Timestep too small.*|.*doAnalyses: .*|"
+                    r".*mismatched XSPICE/co-simulator.*|.*Cannot open shared library.*)$", re.M)
 _MEASURE_ERROR = re.compile(r"measure\s+(\w+)", re.I)
 _MEASURE_FAILED = re.compile(r"^\s*meas\w*\s+\w+\s+(\w+)\s.*failed", re.M | re.I)
 

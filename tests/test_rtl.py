@@ -1,0 +1,213 @@
+# ----------------------------------------------------------------------------
+# test_rtl.py    Icarus testbenches and the d_cosim run
+# ----------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import cosim
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "ocotap_ctrl.sv"
+BENCHES = ROOT / "tests" / "rtl"
+BUILD = ROOT / "build" / "rtl"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Runner
+# ----------------------------------------------------------------------------
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise BenchError(f"{name} is not on the PATH")
+    return path
+
+
+def simulate(name, testbench, top, parameters=None, design=RTL):
+    """Compile DESIGN with TESTBENCH under Icarus and return what vvp prints."""
+    folder = BUILD / name
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / f"{top}.vvp"
+    output.unlink(missing_ok=True)
+    for source in (design, testbench):
+        if not Path(source).is_file():
+            raise BenchError(f"source {source} is missing")
+    command = [tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", str(output)]
+    command += [f"-P{top}.{key}={value}" for key, value in (parameters or {}).items()]
+    command += [str(design), str(testbench)]
+    compiled = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "iverilog.log").write_text(compiled.stdout)
+    if compiled.returncode != 0 or re.search(r"error", compiled.stdout, re.I) or not output.is_file():
+        raise BenchError(f"iverilog failed on {testbench}:\n{compiled.stdout}")
+    run = subprocess.run([tool("vvp"), "-n", str(output)], cwd=folder, stdout=subprocess.PIPE,
+                         stderr=subprocess.STDOUT, text=True, timeout=300)
+    (folder / "vvp.log").write_text(run.stdout)
+    if run.returncode != 0:
+        raise BenchError(f"vvp exited {run.returncode} on {testbench}:\n{run.stdout}")
+    return run.stdout
+
+
+def verdict(output):
+    """Raise on any FAIL line or a missing PASS line."""
+    failures = [line for line in output.splitlines() if "FAIL" in line]
+    if failures:
+        raise BenchError("\n".join(failures[:20]))
+    if not re.search(r"^PASS$", output, re.M):
+        raise BenchError("the testbench printed no PASS line")
+    return output
+
+
+def figures(output):
+    return {key.strip(): int(value)
+            for key, value in re.findall(r"^([a-z0-9 ]+) = (-?\d+)$", output, re.M)}
+
+
+def mutant(name, original, replacement):
+    """A copy of the logic with one deliberate test bug."""
+    text = RTL.read_text()
+    assert text.count(original) == 1, f"mutant {name} no longer matches the logic"
+    folder = BUILD / "mutants" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "ocotap_ctrl.sv"
+    path.write_text(f"// Deliberate test bug ({name}), never part of the design.\n"
+                    + text.replace(original, replacement))
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Integral path
+# ----------------------------------------------------------------------------
+
+def test_integral_path_at_default_ki():
+    output = verdict(simulate("integral_146", BENCHES / "integral_tb.sv", "integral_tb"))
+    found = figures(output)
+    # 64 - 1024 * 292 / 16384 = 45.75, then + 2048 * 292 / 16384 = 82.25
+    assert found["fine code after alternating samples"] == 64
+    assert found["fine code after 1024 early samples"] == 45
+    assert found["fine code after 2048 late samples"] == 82
+    assert found["fine code at the upper rail"] == 127
+    assert found["fine code at the lower rail"] == 0
+    assert found["fine codes seen"] == 128
+
+
+def test_integral_path_at_one_code_per_sample():
+    output = verdict(simulate("integral_8192", BENCHES / "integral_tb.sv", "integral_tb",
+                              {"KI": 8192}))
+    found = figures(output)
+    assert found["fine code after 1024 early samples"] == 0
+    assert found["fine code after 2048 late samples"] == 127
+    assert found["fine code at the upper rail"] == 126
+    assert found["fine code at the lower rail"] == 1
+    assert found["fine codes seen"] == 128
+
+
+def test_integral_testbench_catches_a_doubled_gain():
+    design = mutant("doubled_gain", "assign step    = {KI, 1'b0};",
+                    "assign step    = {KI[12:0], 2'b00};")
+    output = simulate("mutant_doubled_gain", BENCHES / "integral_tb.sv", "integral_tb",
+                      design=design)
+    with pytest.raises(BenchError, match="accumulator"):
+        verdict(output)
+    assert figures(output)["fine code after 1024 early samples"] == 27
+
+
+def test_integral_testbench_catches_a_swapped_sign():
+    design = mutant("swapped_sign",
+                    "assign both_late  = early == 2'b00;\n    assign both_early = early == 2'b11;",
+                    "assign both_late  = early == 2'b11;\n    assign both_early = early == 2'b00;")
+    output = simulate("mutant_swapped_sign", BENCHES / "integral_tb.sv", "integral_tb",
+                      design=design)
+    with pytest.raises(BenchError, match="accumulator"):
+        verdict(output)
+    assert figures(output)["fine code after 1024 early samples"] == 82
+
+
+# ----------------------------------------------------------------------------
+# Reset
+# ----------------------------------------------------------------------------
+
+def test_reset_leaves_no_unknown_output():
+    verdict(simulate("reset", BENCHES / "reset_tb.sv", "reset_tb"))
+
+
+def test_reset_testbench_catches_a_flop_without_reset():
+    design = mutant("unreset_fine_lsb",
+                    "            fine_lsb    <= thermometer3(FINE_PRESET[1:0]);\n", "")
+    output = simulate("mutant_unreset", BENCHES / "reset_tb.sv", "reset_tb", design=design)
+    with pytest.raises(BenchError, match="unknown output"):
+        verdict(output)
+
+
+# ----------------------------------------------------------------------------
+# Runner refusals
+# ----------------------------------------------------------------------------
+
+def test_missing_testbench_fails():
+    with pytest.raises(BenchError, match="missing"):
+        simulate("missing", BENCHES / "no_such_tb.sv", "no_such_tb")
+
+
+def test_garbled_testbench_fails(tmp_path):
+    garbled = tmp_path / "garbled_tb.sv"
+    garbled.write_text((BENCHES / "reset_tb.sv").read_text().replace("endmodule", "endmodul"))
+    with pytest.raises(BenchError, match="iverilog failed"):
+        simulate("garbled", garbled, "reset_tb")
+
+
+def test_output_without_pass_fails():
+    with pytest.raises(BenchError, match="no PASS"):
+        verdict("fine code after 1024 early samples = 45\n")
+    with pytest.raises(BenchError, match="FAIL"):
+        verdict("FAIL something\nPASS\n")
+
+
+# ----------------------------------------------------------------------------
+# d_cosim
+# ----------------------------------------------------------------------------
+
+def test_wrapper_ports_fit_the_shim():
+    text = cosim.wrapper()
+    widths = [int(width) + 1 for width in re.findall(r"(?:input|output) +logic \[(\d+):0\]", text)]
+    assert sum(widths) == len(cosim.INPUTS) + len(cosim.OUTPUTS) == 19 + 55
+    assert max(widths) <= 32
+
+
+def test_build_refuses_bad_parameters(tmp_path):
+    with pytest.raises(cosim.CosimError, match="FINE_PRESET"):
+        cosim.build(tmp_path, fine_preset=128)
+    with pytest.raises(cosim.CosimError, match="no parameter"):
+        cosim.build(tmp_path, gain=3)
+
+
+def test_instance_refuses_unknown_pins():
+    with pytest.raises(cosim.CosimError, match="no pins"):
+        cosim.instance("logic.vvp", 1.2, nets={"FINE_MSB31": "X"})
+
+
+def test_count_mismatch_warning_is_an_error():
+    with pytest.raises(cosim.CosimError, match="mismatched"):
+        cosim.check_log("Warning: mismatched XSPICE/co-simulator input counts: 18/19.\n")
+
+
+def test_logic_runs_in_ngspice():
+    tool("ngspice")
+    found = cosim.demo(ki=4096)
+    assert found["clk125_frequency"] == pytest.approx(125e6, rel=1e-3)
+    assert found["clk125_edges"] == 122
+    assert found["preset_time"] < 1e-9
+    # KI = 4096 moves half a code a sample: 50 early cycles, then 62 late
+    assert found["fine_code_start"] == 64
+    assert found["fine_code_at_500ns"] == 39
+    assert found["fine_code_end"] == 70
+    assert len(found["expected"]) > 100
+    assert found["code_mismatches"] == 0
+    assert np.all(np.diff(found["simulated"][:45]) <= 0)
