@@ -27,7 +27,7 @@ import spice
 sys.path.insert(0, str(spice.ROOT))
 from model import planner  # noqa: E402
 
-LOAD        = 290e-15              # open-end load per side, near 7.47 GHz
+LOAD        = 670e-15              # open-end load per side, near 7.5 GHz
 PROBE       = 4e-15                # probe capacitor per side
 START       = 6.5e9
 STOP        = 8.5e9

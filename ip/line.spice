@@ -7,18 +7,22 @@
 * sections at both ends. The shunt capacitance follows the corner parameter
 * line_scale, which must be defined by the including deck.
 
+* The bare quarter wave sits well above 7.5 GHz so that the loaded line is
+* about 42 degrees long at 7.5 GHz. A longer line leaves too little of the
+* resonance for the core, varactor and bank at the open end.
+
 * Per conductor
 *   Z0            35 ohm
-*   quarter wave  10.5 GHz unloaded, so td = 23.81 ps
-*   L total       Z0 td    = 833.3 pH, 69.44 pH a section
-*   C total       td / Z0  = 680.3 fF, 56.69 fF a section
-*   R             omega L / Q at 7.5 GHz and Q = 10, 0.3272 ohm a section
+*   quarter wave  16 GHz unloaded, so td = 15.625 ps
+*   L total       Z0 td    = 546.9 pH, 45.57 pH a section
+*   C total       td / Z0  = 446.4 fF, 37.20 fF a section
+*   R             omega L / Q at 7.5 GHz and Q = 10, 0.2147 ohm a section
 
 .subckt line TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12
 +            TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 VSS
-.param lsec = 69.44p
-.param rsec = 0.3272
-.param csec = {56.69f * line_scale}
+.param lsec = 45.57p
+.param rsec = 0.2147
+.param csec = {37.20f * line_scale}
 
 * short
 CP0  TC0 VSS {csec / 2}

@@ -28,7 +28,7 @@ def line():
 def test_line_matches_netlist(line):
     assert line.sections == 12
     assert line.impedance == pytest.approx(35.0, rel=1e-3)
-    assert line.quarter_wave == pytest.approx(10.5 * GHZ, rel=1e-3)
+    assert line.quarter_wave == pytest.approx(16.0 * GHZ, rel=1e-3)
     quality = 2 * math.pi * 7.5 * GHZ * line.inductance / line.resistance
     assert quality == pytest.approx(10.0, rel=1e-3)
 
@@ -38,7 +38,7 @@ def test_line_scale_lowers_quarter_wave(line):
     assert ratio == pytest.approx(1 / math.sqrt(1.05), rel=1e-9)
 
 
-def test_bare_ladder_near_10_49_ghz(line):
+def test_bare_ladder_resonance(line):
     # 12 sections with half capacitors at the ends resonate at
     # 2 sin(pi / 48) / (2 pi sqrt(LC)), slightly under the distributed line
     expected = math.sin(math.pi / 48) / (math.pi * math.sqrt(line.inductance * line.capacitance))
@@ -70,10 +70,10 @@ def test_weights_rise_towards_open_end(line):
 
 
 def test_open_end_shift_of_bare_line(line):
-    # df/dC = f Z0 / td at the quarter wave, about 15.4 MHz/fF
+    # df/dC = f Z0 / td at the quarter wave, about 35.8 MHz/fF
     expected = line.quarter_wave * line.impedance / line.delay
     assert planner.sensitivity(line, {}, 12) == pytest.approx(expected, rel=1e-4)
-    assert planner.sensitivity(line, {}, 12) == pytest.approx(15.43e21, rel=2e-3)
+    assert planner.sensitivity(line, {}, 12) == pytest.approx(35.84e21, rel=2e-3)
 
 
 def test_equation_14_half_at_mid_line():
@@ -96,26 +96,26 @@ def test_equation_14_matches_exact_solution_of_one_capacitor(line, tap, capacita
 def test_loaded_tap_2_follows_standing_wave_not_equation_14(line):
     load = planner.load_for_frequency(line, 7.5 * GHZ)
     theta = line.theta(planner.resonance(line, {12: load}))
-    assert math.degrees(theta) == pytest.approx(64.3, abs=0.1)
+    assert math.degrees(theta) == pytest.approx(42.2, abs=0.1)
 
     weight = planner.weights(line, {12: load})[2]
     standing = (math.sin(2 * theta / 12) / math.sin(theta)) ** 2
     assert weight == pytest.approx(standing, rel=1e-4)
-    assert weight == pytest.approx(0.043, abs=0.001)
+    assert weight == pytest.approx(0.0332, abs=0.001)
 
     equation_14 = planner.equivalent_input_capacitance(1.0, 2 / 12, theta)
-    assert equation_14 == pytest.approx(0.123, abs=0.002)
-    assert abs(weight - equation_14) > 0.07
+    assert equation_14 == pytest.approx(0.149, abs=0.002)
+    assert abs(weight - equation_14) > 0.1
 
 
 def test_tap_plan_at_7_5_ghz(line):
     result = planner.plan(line, planner.load_for_frequency(line, 7.5 * GHZ))
-    assert result["unit"] == pytest.approx(3.02 * FF, rel=0.01)
+    assert result["unit"] == pytest.approx(4.44 * FF, rel=0.01)
     assert result["steps"][12] == pytest.approx(20e6, rel=1e-6)
-    assert result["steps"][2] == pytest.approx(0.855e6, rel=0.01)
-    assert result["steps"][4] == pytest.approx(3.30e6, rel=0.01)
-    assert result["weights"][4] == pytest.approx(0.164, abs=0.002)
-    assert result["ratio"] == pytest.approx(3.86, abs=0.01)
+    assert result["steps"][2] == pytest.approx(0.668e6, rel=0.01)
+    assert result["steps"][4] == pytest.approx(2.63e6, rel=0.01)
+    assert result["weights"][4] == pytest.approx(0.131, abs=0.002)
+    assert result["ratio"] == pytest.approx(3.94, abs=0.01)
 
 
 def test_ratio_holds_at_every_corner(line):
@@ -160,7 +160,7 @@ def test_garbled_tap_or_model_raises(line):
     with pytest.raises(ValueError):
         planner.equivalent_input_capacitance(1 * FF, 1.5, 1.0)
     with pytest.raises(ValueError):
-        planner.load_for_frequency(line, 11 * GHZ)
+        planner.load_for_frequency(line, 17 * GHZ)
     with pytest.raises(ValueError):
         line.scaled(0)
 
@@ -170,7 +170,7 @@ def test_garbled_line_netlist_raises(tmp_path):
     for broken in (source.replace(".param csec", "* csec"),
                    source.replace("* line_scale}", "}"),
                    source.replace(" TP7 ", " TP17 "),
-                   source.replace(".param lsec = 69.44p", ".param lsec = abc")):
+                   source.replace(".param lsec = 45.57p", ".param lsec = abc")):
         path = tmp_path / "line.spice"
         path.write_text(broken)
         with pytest.raises(ValueError):
@@ -180,9 +180,9 @@ def test_garbled_line_netlist_raises(tmp_path):
 
 
 def test_command_line(capsys):
-    assert planner.main(["--load-ff", "290"]) == 0
+    assert planner.main(["--load-ff", "670"]) == 0
     text = capsys.readouterr().out
-    assert "ratio tap 4/2  3.8" in text
+    assert "ratio tap 4/2  3.9" in text
     with pytest.raises(SystemExit):
         planner.main(["--load-ff", "290", "--target-ghz", "7.5"])
     with pytest.raises(ValueError):
