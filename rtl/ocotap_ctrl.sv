@@ -84,22 +84,29 @@ module ocotap_ctrl #(
     // Block controls
     // ------------------------------------------------------------------------
     logic [3:0] release_count;
+    logic       loop_request;
 
     always_ff @(posedge clk125 or negedge running)
         if (!running) begin
             release_count <= '0;
             divider_reset <= 1'b1;
+            loop_request  <= 1'b0;
             dco_enable    <= 1'b0;
-            pump_enable   <= 1'b0;
             bias_enable   <= 1'b0;
         end else begin
             if (release_count != 4'(RELEASE_CYCLES))
                 release_count <= release_count + 4'd1;
             divider_reset <= release_count != 4'(RELEASE_CYCLES);
+            loop_request  <= !divider_reset;
             dco_enable    <= 1'b1;
-            pump_enable   <= 1'b1;
             bias_enable   <= 1'b1;
         end
+
+    // The pump is enabled on a falling reference edge, half a period away
+    // from both inputs of the detector, so its first pair of edges is whole.
+    always_ff @(negedge ref_clk or negedge running)
+        if (!running) pump_enable <= 1'b0;
+        else          pump_enable <= loop_request;
 
     assign coarse       = COARSE_PRESET;
     assign icp          = ICP_PRESET;
@@ -134,14 +141,15 @@ module ocotap_ctrl #(
                      accumulator;
 
     // Fine decoder
-    // The lines are decoded from the next accumulator value, so they change
+    // The accumulator waits for the pump, so samples taken before the divider
+    // runs are never integrated. The lines are decoded from the next accumulator value, so they change
     // on the same edge as the accumulator and leave the logic from flops.
     always_ff @(posedge clk125 or negedge running)
         if (!running) begin
             accumulator <= ACCUMULATOR_PRESET;
             fine_lsb    <= thermometer3(FINE_PRESET[1:0]);
             fine_msb    <= thermometer31(FINE_PRESET[6:2]);
-        end else begin
+        end else if (pump_enable) begin
             accumulator <= accumulator_next;
             fine_lsb    <= thermometer3(accumulator_next[FRACTION_BITS+1:FRACTION_BITS]);
             fine_msb    <= thermometer31(accumulator_next[ACCUMULATOR_BITS-1:FRACTION_BITS+2]);

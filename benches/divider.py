@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# divider.py    Divider chain testbench, 7.5 GHz to 250 MHz
+# ----------------------------------------------------------------------------
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice    # noqa: E402
+
+CELLS = ["div2_cml", "cml2cmos", "div15_tspc"]
+
+# ----------------------------------------------------------------------------
+# Stimulus and loads
+# ----------------------------------------------------------------------------
+
+F_TANK       = 7.5e9     # Hz
+TANK_CM      = 0.6       # V
+TANK_PEAK    = 0.5       # V a side
+TANK_SOURCE  = 100.0     # ohm a side
+IBIAS        = 100e-6    # A, stands in for the bias block
+STEP         = 2.667e-12 # s, 375 steps a ns
+RESET_FALL   = 6.05e-9   # s
+CHAIN_STOP   = 22e-9     # s
+
+# estimated loads, until the blocks that they stand for exist
+WIRE         = 5e-15     # F, each net between blocks
+DIV_LOAD     = 10e-15    # F, PFD clock pin, sampler input and logic
+OUTB_LOAD    = 5e-15     # F, dummy for the unused converter output
+
+SCAN_GHZ     = np.arange(3.0, 14.01, 0.5)
+SCAN_STOP    = 4e-9      # s
+TSPC_GHZ     = (3.75, 4.5, 5.0, 5.5, 6.0, 6.5, 7.0)
+TSPC_EDGE    = 30e-12    # s, 20 to 80 %
+TSPC_SOURCE  = 200.0     # ohm, about a 4 um inverter
+TSPC_RESET   = 2.5e-9    # s, eight cycles flush the ring
+
+
+def tank_source(frequency):
+    return (f"VTP  SP   0 sin({TANK_CM} {TANK_PEAK} {frequency:.6g})\n"
+            f"VTN  SN   0 sin({TANK_CM} {-TANK_PEAK} {frequency:.6g})\n"
+            f"RTP  SP   CKP {TANK_SOURCE}\n"
+            f"RTN  SN   CKN {TANK_SOURCE}\n")
+
+
+def deck_head(title, folder):
+    return (f"{title}\n"
+            f".include {spice.header(folder)}\n"
+            f".include {spice.netlist(folder, CELLS)}\n"
+            f".options method=trap\n")
+
+
+# ----------------------------------------------------------------------------
+# Chain deck
+# ----------------------------------------------------------------------------
+
+def chain_deck(folder, vdd):
+    # Supplies are split so that each block's power can be read. The run
+    # starts from zero (uic) because the operating point does not converge
+    # with the latches and the duty loop, and the .ic offset on the divider
+    # stands in for the noise that breaks its symmetric state.
+    return deck_head("divider chain", folder) + tank_source(F_TANK) + f"""
+VD2   VDD2  0 {{vdd}}
+VDC   VDDC  0 {{vdd}}
+VD15  VDD15 0 {{vdd}}
+VEN   EN    0 {{vdd}}
+IB    VDD2  IBIAS {IBIAS}
+
+* reset from the logic, released near a reference edge
+VRS   RSS   0 pwl(0 {vdd} {RESET_FALL} {vdd} {RESET_FALL + 40e-12:.4g} 0)
+RRS   RSS   RST 200
+
+X2    VDD2  0 CKP CKN QP QN IBIAS EN div2_cml
+XC    VDDC  0 QP QN CK CKX EN cml2cmos
+X15   VDD15 0 CK RST DIV DIVB div15_tspc
+
+CWQP  QP    0 {WIRE}
+CWQN  QN    0 {WIRE}
+CWCK  CK    0 {WIRE}
+CWCX  CKX   0 {OUTB_LOAD}
+CLD   DIV   0 {DIV_LOAD + WIRE}
+CLDB  DIVB  0 {DIV_LOAD + WIRE}
+
+.ic v(QP)=1.1 v(QN)=0.7 v(X2.MP)=1.1 v(X2.MN)=0.7
+.tran {STEP} {CHAIN_STOP} 0 {STEP} uic
+.control
+set wr_singlescale
+run
+rusage totiter tranpoints traniter trantime
+wrdata chain.txt v(CKP) v(SP) v(QP) v(QN) v(CK) v(RST) v(DIV) v(DIVB) i(VD2) i(VDC) i(VD15)
+.endc
+.end
+"""
+
+
+def input_capacitance(t, v_pin, v_source, start, stop):
+    """Shunt capacitance a side at the tank frequency, from the fundamental."""
+    keep = (t >= start) & (t <= stop)
+    cycles = np.floor((stop - start) * F_TANK)
+    keep &= t <= start + cycles / F_TANK
+    time, pin = t[keep], v_pin[keep]
+    current = (v_source[keep] - pin) / TANK_SOURCE
+    phasor = np.exp(-2j * np.pi * F_TANK * time)
+    weight = np.gradient(time)
+    voltage = np.sum((pin - pin.mean()) * phasor * weight)
+    current = np.sum((current - current.mean()) * phasor * weight)
+    return (current / voltage).imag / (2 * np.pi * F_TANK)
+
+
+def run_chain(folder, vdd):
+    log = spice.run(chain_deck(folder, vdd), folder, "chain")
+    names = ["ckp", "sp", "qp", "qn", "ck", "rst", "div", "divb", "i2", "ic", "i15"]
+    wave = spice.read_wrdata(folder / "chain.txt", names)
+    t = wave["time"]
+    half = vdd / 2
+    figures = {}
+
+    # first edge after reset
+    reset = measure.crossings(t, wave["rst"], half, "fall")
+    if reset.size != 1:
+        raise measure.MeasurementError("reset does not fall exactly once")
+    clock_rise = measure.crossings(t, wave["ck"], half, "rise")
+    div_rise = measure.crossings(t, wave["div"], half, "rise")
+    first_clock = clock_rise[clock_rise > reset[0]][0]
+    first_div = div_rise[div_rise > reset[0]][0]
+    clock_period = np.median(np.diff(clock_rise[clock_rise > 1e-9]))
+    figures["reset_margin_ps"] = (first_clock - reset[0]) * 1e12
+    figures["first_edge_delay_ps"] = (first_div - first_clock) * 1e12
+    figures["first_edge_delay_cycles"] = (first_div - first_clock) / clock_period
+
+    # whole divided periods after the first edge
+    start, stop = first_div - 1e-12, div_rise[-1] + 1e-12
+    if div_rise[div_rise >= start].size < 3:
+        raise measure.MeasurementError("fewer than three divided periods after reset")
+    f_div = measure.frequency(t, wave["div"], half, start, stop)
+    f_ck = measure.frequency(t, wave["ck"], half, start, stop)
+    f_q = measure.frequency(t, wave["qp"] - wave["qn"], 0.0, start, stop)
+    figures["f_div_mhz"] = f_div / 1e6
+    figures["f_cml_ghz"] = f_q / 1e9
+    figures["f_ck_ghz"] = f_ck / 1e9
+    figures["ratio"] = F_TANK / f_div
+    figures["duty_ck_pct"] = 100 * measure.duty(t, wave["ck"], half, start, stop)
+    figures["duty_div_pct"] = 100 * measure.duty(t, wave["div"], half, start, stop)
+
+    # DIV against DIVB at mid supply
+    divb_fall = measure.crossings(t, wave["divb"], half, "fall")
+    skews = [divb_fall[np.argmin(np.abs(divb_fall - edge))] - edge
+             for edge in div_rise[div_rise >= start]]
+    figures["div_skew_ps"] = measure.worst(skews) * 1e12
+
+    # power over the same window
+    keep = (t >= start) & (t <= stop)
+    for key, name in (("i2", "div2_cml"), ("ic", "cml2cmos"), ("i15", "div15_tspc")):
+        current = -np.trapezoid(wave[key][keep], t[keep]) / (t[keep][-1] - t[keep][0])
+        figures[f"power_{name}_mw"] = current * vdd * 1e3
+    figures["cin_div2_ff"] = input_capacitance(t, wave["ckp"], wave["sp"], 4e-9, stop) * 1e15
+
+    figures.update(rusage(log, "chain"))
+    return figures
+
+
+def rusage(log, name):
+    found = {}
+    for key, label in (("Transient timepoints", "points"), ("Transient analysis time", "seconds")):
+        match = re.search(rf"^{key}\s*=\s*([-+0-9.eE]+)", log, re.M)
+        if match:
+            found[f"{name}_{label}"] = float(match.group(1))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Frequency range of div2_cml
+# ----------------------------------------------------------------------------
+
+def div2_deck(folder, frequency):
+    return deck_head("div2_cml range", folder) + tank_source(frequency) + f"""
+VDD   VDD   0 {{vdd}}
+VEN   EN    0 {{vdd}}
+IB    VDD   IBIAS {IBIAS}
+X2    VDD   0 CKP CKN QP QN IBIAS EN div2_cml
+
+* converter input and wire, estimated
+CQP   QP    0 {WIRE + 10e-15}
+CQN   QN    0 {WIRE + 10e-15}
+
+.ic v(QP)=1.1 v(QN)=0.7 v(X2.MP)=1.1 v(X2.MN)=0.7
+.tran {STEP} {SCAN_STOP} 0 {STEP} uic
+.control
+set wr_singlescale
+run
+wrdata range.txt v(QP) v(QN)
+.endc
+.end
+"""
+
+
+def div2_works(folder, frequency):
+    """True when QP - QN runs at half the input with at least 0.3 V swing."""
+    spice.run(div2_deck(folder, frequency), folder, "range")
+    wave = spice.read_wrdata(folder / "range.txt", ["qp", "qn"])
+    t, difference = wave["time"], wave["qp"] - wave["qn"]
+    start = SCAN_STOP / 2
+    try:
+        early = measure.frequency(t, difference, 0.0, start, 0.75 * SCAN_STOP)
+        late = measure.frequency(t, difference, 0.0, 0.75 * SCAN_STOP, None)
+    except measure.MeasurementError:
+        return False
+    swing = np.ptp(difference[t >= start]) / 2
+    return all(abs(2 * f / frequency - 1) < 2e-3 for f in (early, late)) and swing > 0.3
+
+
+def div2_range(folder):
+    works = {round(g, 2): div2_works(folder, g * 1e9) for g in SCAN_GHZ}
+    grid = sorted(works)
+    centre = grid.index(7.5)
+    if not works[7.5]:
+        return {"div2_ok_6g5": 0, "div2_ok_8g5": 0, "div2_fmin_ghz": 0, "div2_fmax_ghz": 0}
+    low = centre
+    while low > 0 and works[grid[low - 1]]:
+        low -= 1
+    high = centre
+    while high < len(grid) - 1 and works[grid[high + 1]]:
+        high += 1
+    return {"div2_ok_6g5": int(grid[low] <= 6.5),
+            "div2_ok_8g5": int(grid[high] >= 8.5),
+            "div2_fmin_ghz": grid[low],
+            "div2_fmax_ghz": grid[high]}
+
+
+# ----------------------------------------------------------------------------
+# Top frequency of div15_tspc
+# ----------------------------------------------------------------------------
+
+def div15_deck(folder, frequency, vdd):
+    period = 1 / frequency
+    ramp = TSPC_EDGE / 0.6
+    stop = TSPC_RESET + 42 * period
+    deck = deck_head("div15_tspc speed", folder) + f"""
+VDD   VDD   0 {{vdd}}
+VCK   CKS   0 pulse(0 {vdd} 0 {ramp:.4g} {ramp:.4g} {period / 2 - ramp:.4g} {period:.6g})
+RCK   CKS   CK {TSPC_SOURCE}
+VRS   RST   0 pwl(0 {vdd} {TSPC_RESET} {vdd} {TSPC_RESET + 40e-12:.4g} 0)
+X15   VDD   0 CK RST DIV DIVB div15_tspc
+CLD   DIV   0 {DIV_LOAD + WIRE}
+CLDB  DIVB  0 {DIV_LOAD + WIRE}
+
+.tran {STEP} {stop:.6g} 0 {STEP}
+.control
+set wr_singlescale
+run
+wrdata speed.txt v(DIV)
+.endc
+.end
+"""
+    return deck, stop
+
+
+def div15_works(folder, frequency, vdd):
+    deck, stop = div15_deck(folder, frequency, vdd)
+    spice.run(deck, folder, "speed")
+    wave = spice.read_wrdata(folder / "speed.txt", ["div"])
+    try:
+        f_div = measure.frequency(wave["time"], wave["div"], vdd / 2, TSPC_RESET, None)
+    except measure.MeasurementError:
+        return False
+    return abs(15 * f_div / frequency - 1) < 2e-3
+
+
+def div15_top(folder, vdd):
+    top = 0.0
+    for ghz in TSPC_GHZ:
+        if not div15_works(folder, ghz * 1e9, vdd):
+            break
+        top = ghz
+    return {"div15_fmax_ghz": top, "div15_ok_4g5": int(top >= 4.5)}
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    folder = spice.workdir("divider")
+    vdd = spice.corner_value("vdd")
+    before = os.times()
+    figures = run_chain(folder, vdd)
+    after = os.times()
+    figures["chain_cpu_s"] = after.children_user - before.children_user \
+        + after.children_system - before.children_system
+    figures.update(div2_range(folder))
+    figures.update(div15_top(folder, vdd))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, IndexError) as error:
+        print(f"divider: {error}", file=sys.stderr)
+        sys.exit(1)

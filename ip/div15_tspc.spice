@@ -1,0 +1,147 @@
+* ----------------------------------------------------------------------------
+* div15_tspc.spice    TSPC divide by 15 with synchronous reset
+* ----------------------------------------------------------------------------
+* Eight TSPC flops form a twisted ring of odd length (15 states). Every
+* flop runs on the 3.75 GHz clock, so DIV and DIVB leave flops on the same
+* edge and need no further retiming. A cascade of divide by 3 and divide by
+* 5 was not used because the second counter loses its clock while the first
+* is held in reset, and its dynamic nodes cannot hold a reset state.
+
+.subckt div15_tspc VDD VSS CK RST DIV DIVB
+
+* ----------------------------------------------------------------------------
+* Clock and reset buffers
+* ----------------------------------------------------------------------------
+
+* two stages, about 150 fF of flop clock gates
+XMCK1P   CKB    CK     VDD    VDD  sg13_lv_pmos w=8u   l=0.13u ng=4
+XMCK1N   CKB    CK     VSS    VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
+XMCK2P   CKI    CKB    VDD    VDD  sg13_lv_pmos w=24u  l=0.13u ng=12
+XMCK2N   CKI    CKB    VSS    VSS  sg13_lv_nmos w=12u  l=0.13u ng=1
+
+* reset inverse, sampled only by the first flop
+XMRSP    RSTB   RST    VDD    VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
+XMRSN    RSTB   RST    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* Ring
+* ----------------------------------------------------------------------------
+
+* first flop takes NOR(Q6, Q7) and the reset, as a NAND of inverses
+XM0A0    U0     Q7B    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM0A1    U0     Q6B    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM0A2    U0     RSTB   VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM0B     X0     CKI    U0     VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
+XM0C0    X0     Q7B    V00    VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM0C1    V00    Q6B    V01    VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM0C2    V01    RSTB   VSS    VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM0D     Y0     CKI    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM0E     Y0     X0     W0     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM0F     W0     CKI    VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM0G     Q0B    Y0     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM0H     Q0B    CKI    Z0     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XM0I     Z0     Y0     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+
+* shift stages, each inverting, so polarity alternates
+XM1A     U1     Q0B    VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM1B     X1     CKI    U1     VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM1C     X1     Q0B    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM1D     Y1     CKI    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM1E     Y1     X1     W1     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM1F     W1     CKI    VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM1G     Q1     Y1     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM1H     Q1     CKI    Z1     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XM1I     Z1     Y1     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+
+XM2A     U2     Q1     VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM2B     X2     CKI    U2     VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM2C     X2     Q1     VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM2D     Y2     CKI    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM2E     Y2     X2     W2     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM2F     W2     CKI    VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM2G     Q2B    Y2     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM2H     Q2B    CKI    Z2     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XM2I     Z2     Y2     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+
+XM3A     U3     Q2B    VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM3B     X3     CKI    U3     VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM3C     X3     Q2B    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM3D     Y3     CKI    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM3E     Y3     X3     W3     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM3F     W3     CKI    VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM3G     Q3     Y3     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM3H     Q3     CKI    Z3     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XM3I     Z3     Y3     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+
+XM4A     U4     Q3     VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM4B     X4     CKI    U4     VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM4C     X4     Q3     VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM4D     Y4     CKI    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM4E     Y4     X4     W4     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM4F     W4     CKI    VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM4G     Q4B    Y4     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM4H     Q4B    CKI    Z4     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XM4I     Z4     Y4     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+
+XM5A     U5     Q4B    VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM5B     X5     CKI    U5     VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM5C     X5     Q4B    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM5D     Y5     CKI    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM5E     Y5     X5     W5     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM5F     W5     CKI    VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM5G     Q5     Y5     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM5H     Q5     CKI    Z5     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XM5I     Z5     Y5     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+
+XM6A     U6     Q5     VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM6B     X6     CKI    U6     VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM6C     X6     Q5     VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM6D     Y6     CKI    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM6E     Y6     X6     W6     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM6F     W6     CKI    VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM6G     Q6B    Y6     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM6H     Q6B    CKI    Z6     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XM6I     Z6     Y6     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+
+XM7A     U7     Q6B    VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM7B     X7     CKI    U7     VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM7C     X7     Q6B    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM7D     Y7     CKI    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM7E     Y7     X7     W7     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM7F     W7     CKI    VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM7G     Q7     Y7     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM7H     Q7     CKI    Z7     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XM7I     Z7     Y7     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+
+* twin of the last flop gives Q7B on the same edge for DIVB
+XMQ6P    Q6     Q6B    VDD    VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
+XMQ6N    Q6     Q6B    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM8A     U8     Q6     VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM8B     X8     CKI    U8     VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM8C     X8     Q6     VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM8D     Y8     CKI    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM8E     Y8     X8     W8     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM8F     W8     CKI    VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM8G     Q7B    Y8     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM8H     Q7B    CKI    Z8     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XM8I     Z8     Y8     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+
+* dummy gate on Q7 matches the first flop's load on Q7B
+XMDUMP   VDD    Q7     VDD    VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
+XMDUMN   VSS    Q7     VSS    VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* Output drivers
+* ----------------------------------------------------------------------------
+
+* 10 fF a side plus wire
+XMOA1P   DA     Q7     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XMOA1N   DA     Q7     VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMOA2P   DIV    DA     VDD    VDD  sg13_lv_pmos w=4u   l=0.13u ng=2
+XMOA2N   DIV    DA     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMOB1P   DBB    Q7B    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XMOB1N   DBB    Q7B    VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMOB2P   DIVB   DBB    VDD    VDD  sg13_lv_pmos w=4u   l=0.13u ng=2
+XMOB2N   DIVB   DBB    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+
+.ends div15_tspc
