@@ -57,6 +57,7 @@ PARAMETERS = {
     "KI":            (14,   146),
     "ICP_PRESET":    (4,    8),
     "TAIL_PRESET":   (2,    1),
+    "RELEASE_CYCLES": (4,   8),
 }
 
 # The Icarus shim moves each port through one 32-bit VPI word, so no port of

@@ -10,7 +10,8 @@ module ocotap_ctrl #(
     parameter logic [6:0]  FINE_PRESET   = 7'd64,
     parameter logic [13:0] KI            = 14'd146,
     parameter logic [3:0]  ICP_PRESET    = 4'd8,
-    parameter logic [1:0]  TAIL_PRESET   = 2'd1
+    parameter logic [1:0]  TAIL_PRESET   = 2'd1,
+    parameter logic [3:0]  RELEASE_CYCLES = 4'd8
 ) (
     input  logic        ref_clk,
     input  logic        enable,
@@ -42,7 +43,6 @@ module ocotap_ctrl #(
     // ------------------------------------------------------------------------
     localparam int ACCUMULATOR_BITS = 21;
     localparam int FRACTION_BITS    = 14;
-    localparam int RELEASE_CYCLES   = 8;
 
     localparam logic [ACCUMULATOR_BITS-1:0] ACCUMULATOR_MAX    = '1;
     localparam logic [ACCUMULATOR_BITS-1:0] ACCUMULATOR_PRESET =
@@ -92,15 +92,17 @@ module ocotap_ctrl #(
             divider_reset <= 1'b1;
             loop_request  <= 1'b0;
             dco_enable    <= 1'b0;
-            bias_enable   <= 1'b0;
         end else begin
-            if (release_count != 4'(RELEASE_CYCLES))
+            if (release_count != RELEASE_CYCLES)
                 release_count <= release_count + 4'd1;
-            divider_reset <= release_count != 4'(RELEASE_CYCLES);
+            divider_reset <= release_count != RELEASE_CYCLES;
             loop_request  <= !divider_reset;
             dco_enable    <= 1'b1;
-            bias_enable   <= 1'b1;
         end
+
+    // The bias needs no clock, so it follows the enable pin and is settled
+    // by the time the synchroniser lets the DCO start.
+    assign bias_enable = enable;
 
     // The pump is enabled on a falling reference edge, half a period away
     // from both inputs of the detector, so its first pair of edges is whole.

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 import fit
-import loop
+import loop_model
 import spice
 
 KNOWN = {
@@ -122,10 +122,10 @@ def test_table_without_fine_sweep_raises():
 # ----------------------------------------------------------------------------
 
 def test_integral_gain():
-    assert loop.integral_gain(0.9e6) == 146
-    assert loop.integral_gain(1.8e6) == 73
-    with pytest.raises(loop.LoopError):
-        loop.integral_gain(-0.9e6)
+    assert loop_model.integral_gain(0.9e6) == 146
+    assert loop_model.integral_gain(1.8e6) == 73
+    with pytest.raises(loop_model.LoopError):
+        loop_model.integral_gain(-0.9e6)
 
 
 @pytest.mark.parametrize("offset", [30e-12, -30e-12])
@@ -134,7 +134,7 @@ def test_phase_error_sign_and_size(offset):
     rate = 250e6 * 1.001
     phase = (time - 2e-9 - offset) * rate
     edges = 2e-9 + 4e-9 * np.arange(9)
-    errors = loop.phase_error(time, phase, edges)
+    errors = loop_model.phase_error(time, phase, edges)
     expected = offset - (edges - 2e-9) * (1 - 1 / 1.001)
     expected = expected - np.round(expected * rate) / rate
     assert errors == pytest.approx(expected, abs=1e-15)
@@ -143,29 +143,29 @@ def test_phase_error_sign_and_size(offset):
 
 def test_phase_error_garbled_raises():
     time = np.linspace(0, 40e-9, 401)
-    with pytest.raises(loop.LoopError):
-        loop.phase_error(time, np.full(time.size, np.nan), [2e-9])
-    with pytest.raises(loop.LoopError):
-        loop.phase_error(time, time * 250e6, [50e-9])
-    with pytest.raises(loop.LoopError):
-        loop.phase_error(time[:-1], time * 250e6, [2e-9])
+    with pytest.raises(loop_model.LoopError):
+        loop_model.phase_error(time, np.full(time.size, np.nan), [2e-9])
+    with pytest.raises(loop_model.LoopError):
+        loop_model.phase_error(time, time * 250e6, [50e-9])
+    with pytest.raises(loop_model.LoopError):
+        loop_model.phase_error(time[:-1], time * 250e6, [2e-9])
 
 
 def test_distinct_times():
     columns = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "PHASE": np.array([0.0, 0.5, 0.6, 0.9])}
-    kept = loop.distinct_times(columns)
+    kept = loop_model.distinct_times(columns)
     assert list(kept["time"]) == [0.0, 1.0, 2.0]
     assert list(kept["PHASE"]) == [0.0, 0.6, 0.9]
-    with pytest.raises(loop.LoopError):
-        loop.distinct_times({"time": np.array([0.0, 2.0, 1.0])})
+    with pytest.raises(loop_model.LoopError):
+        loop_model.distinct_times({"time": np.array([0.0, 2.0, 1.0])})
 
 
 def test_settle_time():
     edges = np.arange(10.0)
     errors = np.array([50, 30, -12, 9, 11, 5, -4, 3, 2, 1]) * 1e-12
-    assert loop.settle_time(edges, errors) == 5.0
-    assert loop.settle_time(edges, errors[::-1]) != loop.settle_time(edges, errors)
-    assert np.isnan(loop.settle_time(edges, np.append(errors[:-1], 20e-12)))
+    assert loop_model.settle_time(edges, errors) == 5.0
+    assert loop_model.settle_time(edges, errors[::-1]) != loop_model.settle_time(edges, errors)
+    assert np.isnan(loop_model.settle_time(edges, np.append(errors[:-1], 20e-12)))
 
 
 # ----------------------------------------------------------------------------
@@ -197,7 +197,7 @@ def dco_deck(osdi, vctrl, fine):
     (0.6, 68, 7.5e9 + 3.5e6),
 ])
 def test_dco_frequency(tmp_path, vctrl, fine, expected):
-    osdi = loop.build(("dco",), tmp_path)["dco"]
+    osdi = loop_model.build(("dco",), tmp_path)["dco"]
     log = spice.run(dco_deck(osdi, vctrl, fine), tmp_path, "dco")
     found = spice.measures(log)
     divided = 20 / (found["last"] - found["first"])
@@ -228,7 +228,7 @@ def detector_deck(osdi, offset):
 
 @pytest.mark.parametrize("offset", [20e-12, -20e-12, 2e-12, -2e-12])
 def test_detector_sign_and_charge(tmp_path, offset):
-    osdi = loop.build(("pfd_pump",), tmp_path)["pfd_pump"]
+    osdi = loop_model.build(("pfd_pump",), tmp_path)["pfd_pump"]
     found = spice.measures(spice.run(detector_deck(osdi, offset), tmp_path, "detector"))
     charge = (found["after"] - found["before"]) * 1e-12
     assert charge == pytest.approx(300e-6 * offset, rel=0.15)

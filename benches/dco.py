@@ -1,0 +1,429 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# dco.py    DCO code-to-frequency testbench
+# ----------------------------------------------------------------------------
+import csv
+import re
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+CELLS = ["dco_core", "cap_bank", "div2_cml", "outbuf", "bias"]
+
+# Every deck holding the DCO uses trap at this one maximum step, because trap
+# slows the tank by (omega h)^2 / 12 and a different step moves the codes.
+TIME_STEP = "2.6667p"
+METHOD = "trap"
+
+EDGE_NS = 0.05
+CODE_RESISTANCE = "1k"
+ENABLE_NS = 0.5
+
+# ----------------------------------------------------------------------------
+# Schedule timing, ns
+# ----------------------------------------------------------------------------
+STARTUP_NS = 45.0
+AMPLITUDE_NS = 5.0
+KV_SETTLE_NS = 1.0
+KV_WINDOW_NS = 1.2
+FINE_SETTLE_NS = 0.4
+FINE_WINDOW_NS = 0.7
+COARSE_SETTLE_NS = 0.8
+COARSE_WINDOW_NS = 0.5
+KV_DELTA_V = 0.15
+
+COUNT_RESOLUTION_MHZ = 0.46
+LOCK_MARGIN_CODES = 4
+SETTLED_ENVELOPE = 0.03
+
+BANK_PORTS = ([f"COARSE{k}" for k in range(6)] + [f"FINE_LSB{k}" for k in range(3)]
+              + [f"FINE_MSB{k}" for k in range(31)])
+
+
+# ----------------------------------------------------------------------------
+# Code sources
+# ----------------------------------------------------------------------------
+
+def code_levels(coarse, fine):
+    """Control line levels (0 or 1) for a coarse and a fine code."""
+    if not 0 <= coarse < 64 or not 0 <= fine < 128:
+        raise ValueError(f"code out of range: coarse {coarse}, fine {fine}")
+    levels = {f"COARSE{k}": (coarse >> k) & 1 for k in range(6)}
+    levels.update({f"FINE_LSB{k}": int(k < fine % 4) for k in range(3)})
+    levels.update({f"FINE_MSB{k}": int(k < fine // 4) for k in range(31)})
+    return levels
+
+
+def pwl(points):
+    """PWL text from (time ns, value) steps, with EDGE_NS edges."""
+    text = [f"0 {points[0][1]}"]
+    for (time, value), (_, before) in zip(points[1:], points[:-1]):
+        if value != before:
+            text.append(f"{time:.4f}n {before} {time + EDGE_NS:.4f}n {value}")
+    return " ".join(text)
+
+
+def code_steps(codes, settle, window, start=0.0, vdd=None):
+    """Code sources and measurement windows for a list of codes.
+
+    codes holds (coarse, fine) or (coarse, fine, vctrl) tuples, applied one
+    after the other from START ns. Each code is held for its settle time and
+    then for its window (ns, a number or one value a code). The sources drive
+    the bank's control ports (and VCTRL when a code gives it) through
+    CODE_RESISTANCE from nodes named PORT_SRC. Windows are (start, stop) in
+    seconds.
+    """
+    codes = [tuple(code) for code in codes]
+    if not codes:
+        raise ValueError("no codes to step")
+    count = len(codes)
+    settle = np.broadcast_to(np.asarray(settle, float), (count,))
+    window = np.broadcast_to(np.asarray(window, float), (count,))
+    if np.any(settle < 0) or np.any(window <= 0):
+        raise ValueError("settle times must be positive or zero and windows positive")
+    vdd = spice.corner_value("vdd") if vdd is None else vdd
+
+    starts, windows = [], []
+    time = start
+    for hold, length in zip(settle, window):
+        starts.append(time)
+        windows.append(((time + hold) * 1e-9, (time + hold + length) * 1e-9))
+        time += hold + length
+
+    sources = []
+    levels = [code_levels(code[0], code[1]) for code in codes]
+    for port in BANK_PORTS:
+        points = [(at, f"{vdd * level[port]:g}") for at, level in zip(starts, levels)]
+        sources.append(f"V{port} {port}_SRC 0 PWL({pwl(points)})")
+        sources.append(f"R{port} {port}_SRC {port} {CODE_RESISTANCE}")
+    if all(len(code) > 2 for code in codes):
+        points = [(at, f"{code[2]:g}") for at, code in zip(starts, codes)]
+        sources.append(f"VVCTRL VCTRL_SRC 0 PWL({pwl(points)})")
+        sources.append(f"RVCTRL VCTRL_SRC VCTRL {CODE_RESISTANCE}")
+    return sources, windows
+
+
+# ----------------------------------------------------------------------------
+# Frequency
+# ----------------------------------------------------------------------------
+
+def _crossings(time, value):
+    """Zero crossings of value (both edges) by cubic interpolation, and their edge."""
+    sign = value >= 0
+    index = np.nonzero(sign[:-1] != sign[1:])[0]
+    index = index[(index >= 1) & (index + 2 < value.size)]
+    rising = sign[index + 1]
+    found = np.empty(index.size)
+    for k, i in enumerate(index):
+        t = time[i - 1:i + 3]
+        coefficients = np.polyfit(t - t[1], value[i - 1:i + 3], 3)
+        roots = np.roots(coefficients)
+        roots = roots[np.abs(roots.imag) < 1e-18].real
+        roots = roots[(roots >= -1e-15) & (roots <= t[2] - t[1] + 1e-15)]
+        if roots.size:
+            found[k] = t[1] + roots[0]
+        else:
+            v0, v1 = value[i], value[i + 1]
+            found[k] = time[i] - v0 / (v1 - v0) * (time[i + 1] - time[i])
+    return found, rising
+
+
+def frequencies(columns, windows):
+    """Frequency (Hz) of v(p) - v(n) in each (start, stop) window, seconds.
+
+    Half periods are fitted by least squares to every crossing in the window,
+    with separate offsets for rising and falling edges so that a duty error
+    does not bias the result.
+    """
+    if "time" not in columns or "p" not in columns or "n" not in columns:
+        raise measure.MeasurementError("columns must hold time, p and n")
+    time = np.asarray(columns["time"], float)
+    value = np.asarray(columns["p"], float) - np.asarray(columns["n"], float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 8:
+        raise measure.MeasurementError("waveform is too short or its columns differ")
+    if not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError("waveform is garbled")
+    edges, rising = _crossings(time, value)
+
+    result = []
+    for start, stop in windows:
+        keep = (edges >= start) & (edges <= stop)
+        t, up = edges[keep], rising[keep]
+        if t.size < 5 or up.all() or not up.any():
+            raise measure.MeasurementError(
+                f"fewer than five crossings from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+        count = np.arange(t.size, dtype=float)
+        design = np.column_stack([count, up.astype(float), (~up).astype(float)])
+        half_period = np.linalg.lstsq(design, t, rcond=None)[0][0]
+        if half_period <= 0:
+            raise measure.MeasurementError("crossings do not advance")
+        result.append(0.5 / half_period)
+    return np.array(result)
+
+
+def envelope(time, value):
+    """Peak |value| of each half cycle, at the time of the peak."""
+    sign = value >= 0
+    index = np.nonzero(sign[:-1] != sign[1:])[0]
+    peaks, times = [], []
+    for first, last in zip(index[:-1], index[1:]):
+        segment = np.abs(value[first + 1:last + 1])
+        if segment.size:
+            peak = int(np.argmax(segment))
+            peaks.append(segment[peak])
+            times.append(time[first + 1 + peak])
+    return np.array(times), np.array(peaks)
+
+
+# ----------------------------------------------------------------------------
+# Schedule
+# ----------------------------------------------------------------------------
+
+def schedule():
+    """Intervals as dicts: kind, coarse, fine, vctrl, settle, window (ns)."""
+    intervals = []
+
+    def add(kind, coarse, fine, vctrl, settle, window):
+        intervals.append({"kind": kind, "coarse": coarse, "fine": fine, "vctrl": vctrl,
+                          "settle": settle, "window": window})
+
+    add("startup", 32, 64, 0.6, STARTUP_NS - AMPLITUDE_NS, AMPLITUDE_NS)
+    add("kv", 32, 64, 0.6 - KV_DELTA_V, KV_SETTLE_NS, KV_WINDOW_NS)
+    add("kv", 32, 64, 0.6 + KV_DELTA_V, KV_SETTLE_NS, KV_WINDOW_NS)
+
+    for fine in range(128):
+        add("fine", 32, fine, 0.6, KV_SETTLE_NS if fine == 0 else FINE_SETTLE_NS, FINE_WINDOW_NS)
+    # the same code again after the largest fine step, for repeatability
+    add("repeat", 32, 0, 0.6, FINE_SETTLE_NS, FINE_WINDOW_NS)
+
+    # Gray order toggles one coarse group at a time, and the fine code
+    # snakes between its ends so that each interval changes one thing.
+    for index in range(64):
+        coarse = index ^ (index >> 1)
+        ends = (0, 127) if index % 2 == 0 else (127, 0)
+        add("coarse", coarse, ends[0], 0.6, COARSE_SETTLE_NS, COARSE_WINDOW_NS)
+        add("coarse", coarse, ends[1], 0.6, COARSE_SETTLE_NS, COARSE_WINDOW_NS)
+    return intervals
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def _subcircuit_ports(path, name):
+    text = Path(path).read_text()
+    match = re.search(rf"^\s*\.subckt\s+{name}\s+((?:.*\n\+.*)*.*)$", text, re.M | re.I)
+    if not match:
+        raise spice.SimulationError(f"{path} defines no subcircuit {name}")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def coarse_tap(cells):
+    """Tap of the coarse units, from the cap_bank port list."""
+    taps = {int(p[2:]) for p in _subcircuit_ports(cells, "cap_bank") if re.fullmatch(r"TP\d+", p)}
+    coarse = taps - {2, 4}
+    if len(coarse) != 1:
+        raise spice.SimulationError(f"cap_bank taps {sorted(taps)} hold no single coarse tap")
+    return coarse.pop()
+
+
+def deck(folder, sources, stop_ns, probes=True):
+    """Bench deck around the DCO with its real loads and the given code sources."""
+    folder = Path(folder)
+    header = spice.header(folder)
+    cells = spice.netlist(folder, CELLS)
+    tap = coarse_tap(cells)
+    taps = " ".join(f"TP{k}" for k in range(1, 13)) + " " + " ".join(f"TN{k}" for k in range(1, 13))
+    ports = " ".join(BANK_PORTS)
+    saved = "v(TP12) v(TN12) v(XCORE.TAIL) i(VDDC)" if probes else "v(TP12) v(TN12)"
+    lines = [
+        "dco code-to-frequency bench",
+        f".include {header}",
+        f".include {cells}",
+        f".include {spice.ROOT / 'ip' / 'line.spice'}",
+        "",
+        "* supplies and enables",
+        "VDD VDD 0 {vdd}",
+        "VDDC VDDC 0 {vdd}",
+        f"VEN EN_SRC 0 PWL(0 0 {ENABLE_NS}n 0 {ENABLE_NS + EDGE_NS}n {{vdd}})",
+        "REN EN_SRC EN 1k",
+        "VTAIL0 TAIL0 0 {vdd}",
+        "VTAIL1 TAIL1 0 0",
+        "",
+        "* bias, with the pump's reference diode as the IREF load",
+        "XBIAS VDD 0 VDD IBIAS_DIV IREF VMID VB bias",
+        "XMREF IREF IREF 0 0 sg13_lv_nmos w=2u l=1u",
+        "",
+        "* resonator",
+        f"XLINE {taps} 0 line",
+        "XCORE VDDC 0 TP12 TN12 VCTRL VB EN TAIL0 TAIL1 dco_core",
+        f"XBANK VDDC 0 TP2 TN2 TP4 TN4 TP{tap} TN{tap} {ports} cap_bank",
+        "",
+        "* loads on the open end",
+        "XDIV VDD 0 TP12 TN12 DIVQP DIVQN IBIAS_DIV EN div2_cml",
+        "CDIVQP DIVQP 0 5f",
+        "CDIVQN DIVQN 0 5f",
+        "XOUT VDD 0 TP12 TN12 CLKP CLKN EN outbuf",
+        "CCLKP CLKP 0 20f",
+        "CCLKN CLKN 0 20f",
+        "",
+        "* codes",
+        *sources,
+        "",
+        f".options method={METHOD}",
+        f".tran {TIME_STEP} {stop_ns:.4f}n 0 {TIME_STEP}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "run",
+        f"wrdata dco.dat {saved}",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def step_ms(log):
+    """CPU ms per accepted transient time step, from ngspice's own timing."""
+    analysis = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
+    points = re.search(r"Accepted timepoints\s*=\s*([0-9]+)", log)
+    if not analysis or not points or int(points.group(1)) == 0:
+        raise spice.SimulationError("ngspice log holds no transient timing")
+    return 1e3 * float(analysis.group(1)) / int(points.group(1))
+
+
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+
+def startup_figures(columns, window):
+    """Amplitude, start-up time, tail Vds and core current over the start-up interval."""
+    time = columns["time"]
+    diff = columns["p"] - columns["n"]
+    start, stop = window
+    peak_times, peaks = envelope(time, diff)
+    settled = peaks[(peak_times >= start) & (peak_times <= stop)]
+    if settled.size < 10:
+        raise measure.MeasurementError("no oscillation in the amplitude window")
+    amplitude = float(np.mean(settled))
+    if np.ptp(settled) > 2 * SETTLED_ENVELOPE * amplitude:
+        raise measure.MeasurementError(
+            f"amplitude still moves by {np.ptp(settled) / amplitude:.1%} in its window")
+    enable = (ENABLE_NS + EDGE_NS / 2) * 1e-9
+    reached = np.nonzero((peak_times > enable) & (peaks >= 0.9 * amplitude))[0]
+    if reached.size == 0:
+        raise measure.MeasurementError("the oscillation never reached 90% of its amplitude")
+    inside = (time >= start) & (time <= stop)
+    return {"amplitude_v": amplitude,
+            "startup_ns": (peak_times[reached[0]] - enable) * 1e9,
+            "tail_vds_v": spice.corner_value("vdd") - float(np.mean(columns["tail"][inside])),
+            "core_ma": -1e3 * float(np.mean(columns["idd"][inside]))}
+
+
+def characterise(folder, intervals=None):
+    """Run the stepped-code transient in FOLDER and return (table, waveform figures).
+
+    The table holds one row an interval: kind, coarse, fine, vctrl, f_ghz.
+    """
+    folder = Path(folder)
+    intervals = schedule() if intervals is None else intervals
+    codes = [(i["coarse"], i["fine"], i["vctrl"]) for i in intervals]
+    sources, windows = code_steps(codes, [i["settle"] for i in intervals],
+                                  [i["window"] for i in intervals])
+    began = clock.process_time()
+    log = spice.run(deck(folder, sources, windows[-1][1] * 1e9 + 0.01), folder, "dco")
+    columns = spice.read_wrdata(folder / "dco.dat", ["p", "n", "tail", "idd"])
+
+    waveform = startup_figures(columns, windows[0])
+    found = frequencies(columns, windows)
+    table = [{key: interval[key] for key in ("kind", "coarse", "fine", "vctrl")}
+             | {"f_ghz": f / 1e9} for interval, f in zip(intervals, found)]
+    with open(folder / "dco_codes.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=["coarse", "fine", "vctrl", "f_ghz"])
+        writer.writeheader()
+        for row in table:
+            if row["kind"] in ("fine", "coarse", "kv", "startup"):
+                writer.writerow({key: row[key] for key in writer.fieldnames})
+    waveform["step_ms"] = step_ms(log)
+    waveform["cpu_s"] = clock.process_time() - began + float(
+        re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log).group(1))
+    return table, waveform
+
+
+def figures(table):
+    """Range, overlap, fine steps, Kv and drift margin from a code table."""
+    fine = sorted((r["fine"], r["f_ghz"]) for r in table if r["kind"] == "fine")
+    if [code for code, _ in fine] != list(range(128)):
+        raise measure.MeasurementError("the fine sweep does not hold all 128 codes")
+    f_fine = np.array([f for _, f in fine]) * 1e3
+    steps = np.diff(f_fine)
+
+    bands = {}
+    for row in table:
+        if row["kind"] == "coarse":
+            bands.setdefault(row["coarse"], {})[row["fine"]] = row["f_ghz"] * 1e3
+    if sorted(bands) != list(range(64)) or any(sorted(b) != [0, 127] for b in bands.values()):
+        raise measure.MeasurementError("the coarse sweep does not hold both ends of 64 bands")
+    low = np.array([bands[k][0] for k in range(64)])
+    high = np.array([bands[k][127] for k in range(64)])
+    coarse_step = np.diff(low)
+    overlap = (high[:-1] - low[1:]) / coarse_step
+
+    kv = [r for r in table if r["kind"] == "kv"]
+    if len(kv) != 2:
+        raise measure.MeasurementError("the table needs two Kv rows")
+    kv_gain = (kv[1]["f_ghz"] - kv[0]["f_ghz"]) / (kv[1]["vctrl"] - kv[0]["vctrl"])
+
+    # room left for drift on the smaller side of mid code
+    band_error = 0.5 * float(np.max(coarse_step)) + COUNT_RESOLUTION_MHZ
+    lock_margin = LOCK_MARGIN_CODES * float(np.max(steps))
+    side = min(f_fine[127] - f_fine[64], f_fine[64] - f_fine[0])
+    drift = side - band_error - lock_margin
+
+    result = {
+        "f_mid_ghz": f_fine[64] / 1e3,
+        "f_low_ghz": float(min(low.min(), high.min())) / 1e3,
+        "f_high_ghz": float(max(low.max(), high.max())) / 1e3,
+        "coarse_step_mhz": float(np.mean(coarse_step)),
+        "coarse_step_min_mhz": float(coarse_step.min()),
+        "coarse_step_max_mhz": float(coarse_step.max()),
+        "overlap_min_pct": 100 * float(overlap.min()),
+        "fine_step_min_mhz": float(steps.min()),
+        "fine_step_max_mhz": float(steps.max()),
+        "fine_reversals": int(np.sum(steps <= 0)),
+        "fine_range_mhz": float(f_fine[127] - f_fine[0]),
+        "kv_ghz_per_v": kv_gain,
+        "drift_margin_mhz": drift,
+    }
+    repeat = [r for r in table if r["kind"] == "repeat"]
+    if repeat:
+        result["repeat_error_mhz"] = abs(repeat[0]["f_ghz"] * 1e3 - f_fine[repeat[0]["fine"]])
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def main():
+    folder = spice.workdir("dco")
+    try:
+        table, waveform = characterise(folder)
+        results = figures(table) | waveform
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"dco: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

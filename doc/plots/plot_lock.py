@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plot_lock.py    Lock transient plot from a loop bench run
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def read(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        sys.exit(f"plot_lock: {path} is missing")
+    data = np.genfromtxt(path, delimiter=",", names=True)
+    missing = [name for name in columns if name not in data.dtype.names]
+    if missing or data.size < 2:
+        sys.exit(f"plot_lock: {path} lacks {missing or 'rows'}")
+    return data
+
+
+def main(folder, output):
+    folder = Path(folder)
+    settle = read(folder / "settle_cycles.csv", ["time_ns", "error_ps", "fine_code", "vctrl_v"])
+    transistor = read(folder / "transistor_cycles.csv", ["time_ns", "error_ps", "vctrl_v"])
+
+    figure, (phase, control) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    phase.plot(settle["time_ns"], settle["error_ps"], ".-", lw=0.8, ms=3,
+               label="settling run (behavioural DCO and divider)")
+    phase.plot(transistor["time_ns"], transistor["error_ps"], "o", ms=4, mfc="none",
+               label="ten cycles on transistors")
+    phase.axhspan(-10, 10, color="0.9", zorder=0)
+    phase.set_ylabel("divided edge error (ps)")
+    phase.legend(fontsize=8)
+    phase.grid(alpha=0.3)
+
+    control.plot(settle["time_ns"], settle["vctrl_v"], lw=0.8, label="VCTRL")
+    control.set_ylabel("VCTRL (V)")
+    control.set_xlabel("time (ns)")
+    control.grid(alpha=0.3)
+    code = control.twinx()
+    code.step(settle["time_ns"], settle["fine_code"], where="post", color="C2", lw=0.8)
+    code.set_ylabel("fine code", color="C2")
+
+    figure.suptitle(f"ocotap lock transient, {folder.name} corner", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
+    main(sys.argv[1], sys.argv[2])

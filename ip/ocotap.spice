@@ -1,0 +1,81 @@
+* ----------------------------------------------------------------------------
+* ocotap.spice    Analog top of the ocotap clock IP
+* ----------------------------------------------------------------------------
+* The logic (ocotap_ctrl) is not part of this netlist. Its outputs arrive on
+* the code, trim and enable ports, and it takes EARLY0, EARLY1 and DIV.
+* The resonator line (line.spice) is drawn outside the block, so the deck
+* must include it beside this file.
+
+* ----------------------------------------------------------------------------
+* Detector, pump, sampler and bias
+* ----------------------------------------------------------------------------
+
+.subckt ocotap_loop VDD VSS REF DIV DIVB CLK125 EARLY0 EARLY1
++ ICP0 ICP1 ICP2 ICP3 FORCE0 FORCE1 PUMP_EN BIAS_EN VCTRL VB IBIAS_DIV
+xbias     VDD VSS BIAS_EN IBIAS_DIV IREF VMID VB  bias
+xpfd      VDD VSS REF DIV UP UPB DN DNB PUMP_EN  pfd
+xpump     VDD VSS UP UPB DN DNB VCTRL VMID IREF ICP0 ICP1 ICP2 ICP3 FORCE0 FORCE1 PUMP_EN
++         charge_pump
+xsampler  VDD VSS REF DIV DIVB CLK125 EARLY0 EARLY1  sampler
+
+* wire loads (estimates until drawn)
+cw_div    DIV    VSS  10f
+cw_divb   DIVB   VSS  5f
+cw_vctrl  VCTRL  VSS  5f
+cw_up     UP     VSS  2f
+cw_dn     DN     VSS  2f
+.ends ocotap_loop
+
+* ----------------------------------------------------------------------------
+* Oscillator, divider chain and output buffer
+* ----------------------------------------------------------------------------
+
+.subckt ocotap_osc VDD VSS CLKP CLKN DIV DIVB
++ COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5
++ FINE_LSB0 FINE_LSB1 FINE_LSB2
++ FINE_MSB0 FINE_MSB1 FINE_MSB2 FINE_MSB3 FINE_MSB4 FINE_MSB5 FINE_MSB6 FINE_MSB7 FINE_MSB8 FINE_MSB9 FINE_MSB10 FINE_MSB11 FINE_MSB12 FINE_MSB13 FINE_MSB14 FINE_MSB15
++ FINE_MSB16 FINE_MSB17 FINE_MSB18 FINE_MSB19 FINE_MSB20 FINE_MSB21 FINE_MSB22 FINE_MSB23 FINE_MSB24 FINE_MSB25 FINE_MSB26 FINE_MSB27 FINE_MSB28 FINE_MSB29 FINE_MSB30
++ TAIL0 TAIL1 DCO_EN DIV_RST VCTRL VB IBIAS_DIV
+
+* resonator, open end at tap 12, coarse units at tap 10
+xline     TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12
++         TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 VSS  line
+xcore     VDD VSS TP12 TN12 VCTRL VB DCO_EN TAIL0 TAIL1  dco_core
+xbank     VDD VSS TP2 TN2 TP4 TN4 TP10 TN10
++         COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5
++         FINE_LSB0 FINE_LSB1 FINE_LSB2
++         FINE_MSB0 FINE_MSB1 FINE_MSB2 FINE_MSB3 FINE_MSB4 FINE_MSB5 FINE_MSB6 FINE_MSB7 FINE_MSB8 FINE_MSB9 FINE_MSB10 FINE_MSB11 FINE_MSB12 FINE_MSB13 FINE_MSB14 FINE_MSB15
++         FINE_MSB16 FINE_MSB17 FINE_MSB18 FINE_MSB19 FINE_MSB20 FINE_MSB21 FINE_MSB22 FINE_MSB23 FINE_MSB24 FINE_MSB25 FINE_MSB26 FINE_MSB27 FINE_MSB28 FINE_MSB29 FINE_MSB30  cap_bank
+
+* divider chain
+xdiv2     VDD VSS TP12 TN12 Q2P Q2N IBIAS_DIV DCO_EN  div2_cml
+xconv     VDD VSS Q2P Q2N CK375 CK375B DCO_EN  cml2cmos
+xdiv15    VDD VSS CK375 DIV_RST DIV DIVB  div15_tspc
+
+* output
+xout      VDD VSS TP12 TN12 CLKP CLKN DCO_EN  outbuf
+
+* wire loads (estimates until drawn)
+cw_ck375  CK375  VSS  3f
+.ends ocotap_osc
+
+* ----------------------------------------------------------------------------
+* Top
+* ----------------------------------------------------------------------------
+
+.subckt ocotap VDD VSS REF CLKP CLKN DIV DIVB CLK125 EARLY0 EARLY1
++ COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5
++ FINE_LSB0 FINE_LSB1 FINE_LSB2
++ FINE_MSB0 FINE_MSB1 FINE_MSB2 FINE_MSB3 FINE_MSB4 FINE_MSB5 FINE_MSB6 FINE_MSB7 FINE_MSB8 FINE_MSB9 FINE_MSB10 FINE_MSB11 FINE_MSB12 FINE_MSB13 FINE_MSB14 FINE_MSB15
++ FINE_MSB16 FINE_MSB17 FINE_MSB18 FINE_MSB19 FINE_MSB20 FINE_MSB21 FINE_MSB22 FINE_MSB23 FINE_MSB24 FINE_MSB25 FINE_MSB26 FINE_MSB27 FINE_MSB28 FINE_MSB29 FINE_MSB30
++ ICP0 ICP1 ICP2 ICP3 FORCE0 FORCE1 TAIL0 TAIL1
++ DCO_EN DIV_RST PUMP_EN BIAS_EN
+xloop     VDD VSS REF DIV DIVB CLK125 EARLY0 EARLY1
++         ICP0 ICP1 ICP2 ICP3 FORCE0 FORCE1 PUMP_EN BIAS_EN VCTRL VB IBIAS_DIV  ocotap_loop
+xosc      VDD VSS CLKP CLKN DIV DIVB
++         COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5
++         FINE_LSB0 FINE_LSB1 FINE_LSB2
++         FINE_MSB0 FINE_MSB1 FINE_MSB2 FINE_MSB3 FINE_MSB4 FINE_MSB5 FINE_MSB6 FINE_MSB7 FINE_MSB8 FINE_MSB9 FINE_MSB10 FINE_MSB11 FINE_MSB12 FINE_MSB13 FINE_MSB14 FINE_MSB15
++         FINE_MSB16 FINE_MSB17 FINE_MSB18 FINE_MSB19 FINE_MSB20 FINE_MSB21 FINE_MSB22 FINE_MSB23 FINE_MSB24 FINE_MSB25 FINE_MSB26 FINE_MSB27 FINE_MSB28 FINE_MSB29 FINE_MSB30
++         TAIL0 TAIL1 DCO_EN DIV_RST VCTRL VB IBIAS_DIV  ocotap_osc
+.ends ocotap

@@ -1,0 +1,190 @@
+# ----------------------------------------------------------------------------
+# test_dco.py    Known answers for the DCO bench's code table
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+import dco
+import measure
+
+
+def table(fine_steps=None, coarse_step=20.0, fine_span=100.0, kv=(7.4, 7.634)):
+    """Synthetic code table in the bench's row format (frequencies in GHz)."""
+    if fine_steps is None:
+        fine_steps = np.full(127, 0.8)
+    rows = [{"kind": "startup", "coarse": 32, "fine": 64, "vctrl": 0.6, "f_ghz": 7.5}]
+    rows.append({"kind": "kv", "coarse": 32, "fine": 64, "vctrl": 0.3, "f_ghz": kv[0]})
+    rows.append({"kind": "kv", "coarse": 32, "fine": 64, "vctrl": 0.9, "f_ghz": kv[1]})
+    fine = 7450.0 + np.concatenate(([0.0], np.cumsum(fine_steps)))
+    for code, f in enumerate(fine):
+        rows.append({"kind": "fine", "coarse": 32, "fine": code, "vctrl": 0.6, "f_ghz": f / 1e3})
+    for coarse in range(64):
+        low = 6900.0 + coarse_step * coarse
+        rows.append({"kind": "coarse", "coarse": coarse, "fine": 0, "vctrl": 0.6, "f_ghz": low / 1e3})
+        rows.append({"kind": "coarse", "coarse": coarse, "fine": 127, "vctrl": 0.6,
+                     "f_ghz": (low + fine_span) / 1e3})
+    return rows
+
+
+def sine(f_hz=7.5e9, stop=4e-9, step=2.6667e-12, offset=0.0, amplitude=0.5):
+    time = np.arange(0.0, stop, step)
+    value = amplitude * np.sin(2 * np.pi * f_hz * time) + offset
+    return {"time": time, "p": value / 2, "n": -value / 2}
+
+
+def test_uniform_table_gives_its_own_steps_range_and_gain():
+    result = dco.figures(table())
+    assert result["fine_step_min_mhz"] == pytest.approx(0.8)
+    assert result["fine_step_max_mhz"] == pytest.approx(0.8)
+    assert result["fine_reversals"] == 0
+    assert result["f_low_ghz"] == pytest.approx(6.9)
+    assert result["f_high_ghz"] == pytest.approx(6.9 + (63 * 20 + 100) / 1e3)
+    # 100 MHz span over a 20 MHz step overlaps the next band by 80 MHz
+    assert result["overlap_min_pct"] == pytest.approx(400.0)
+    assert result["kv_ghz_per_v"] == pytest.approx(0.39)
+    assert result["coarse_step_mhz"] == pytest.approx(20.0)
+    assert result["f_mid_ghz"] == pytest.approx(7.45 + 64 * 0.8e-3)
+
+
+def test_a_reversal_is_counted_and_signed_wherever_it_sits():
+    for index in (3, 100):
+        steps = np.full(127, 0.8)
+        steps[index] = -0.2
+        result = dco.figures(table(steps))
+        assert result["fine_reversals"] == 1
+        assert result["fine_step_min_mhz"] == pytest.approx(-0.2)
+
+
+def test_largest_step_is_found_in_either_order():
+    for order in (1, -1):
+        steps = np.linspace(0.6, 2.4, 127)[::order]
+        result = dco.figures(table(steps))
+        assert result["fine_step_max_mhz"] == pytest.approx(2.4)
+        assert result["fine_step_min_mhz"] == pytest.approx(0.6)
+
+
+def test_negative_gain_keeps_its_sign():
+    assert dco.figures(table(kv=(7.6, 7.4)))["kv_ghz_per_v"] == pytest.approx(-1 / 3)
+
+
+def test_drift_margin_counts_band_error_and_lock_margin():
+    result = dco.figures(table())
+    side = 63 * 0.8
+    assert result["drift_margin_mhz"] == pytest.approx(side - (10 + 0.46) - 4 * 0.8)
+
+
+def test_missing_fine_code_fails():
+    rows = [r for r in table() if not (r["kind"] == "fine" and r["fine"] == 77)]
+    with pytest.raises(measure.MeasurementError):
+        dco.figures(rows)
+
+
+def test_missing_band_end_fails():
+    rows = [r for r in table() if not (r["kind"] == "coarse" and r["coarse"] == 5 and r["fine"] == 127)]
+    with pytest.raises(measure.MeasurementError):
+        dco.figures(rows)
+
+
+def test_code_levels_count_capacitance_removed():
+    levels = dco.code_levels(5, 6)
+    assert [levels[f"COARSE{k}"] for k in range(6)] == [1, 0, 1, 0, 0, 0]
+    assert [levels[f"FINE_LSB{k}"] for k in range(3)] == [1, 1, 0]
+    assert sum(levels[f"FINE_MSB{k}"] for k in range(31)) == 1
+    assert sum(dco.code_levels(63, 127).values()) == 6 + 3 + 31
+    with pytest.raises(ValueError):
+        dco.code_levels(64, 0)
+
+
+def test_schedule_changes_one_coarse_group_at_a_time():
+    coarse = [i["coarse"] for i in dco.schedule() if i["kind"] == "coarse"]
+    changes = [a ^ b for a, b in zip(coarse[:-1], coarse[1:]) if a != b]
+    assert sorted(set(coarse)) == list(range(64))
+    assert all(bin(change).count("1") == 1 for change in changes)
+
+
+def test_step_cost_is_read_from_the_log_and_a_bare_log_fails():
+    log = "Accepted timepoints = 2000\nTransient analysis time = 8.0\n"
+    assert dco.step_ms(log) == pytest.approx(4.0)
+    with pytest.raises(dco.spice.SimulationError):
+        dco.step_ms("no timing here")
+
+
+def test_repeat_error_compares_the_same_code():
+    rows = table() + [{"kind": "repeat", "coarse": 32, "fine": 0, "vctrl": 0.6, "f_ghz": 7.4503}]
+    assert dco.figures(rows)["repeat_error_mhz"] == pytest.approx(0.3)
+
+
+def test_frequency_of_a_known_sine_in_each_window():
+    columns = sine()
+    found = dco.frequencies(columns, [(0.2e-9, 1.0e-9), (1.5e-9, 3.9e-9)])
+    assert found == pytest.approx([7.5e9, 7.5e9], rel=2e-6)
+
+
+def test_frequency_resolves_a_step_of_half_a_megahertz():
+    # two sines 0.5 MHz apart, each in its own 0.7 ns window
+    first = dco.frequencies(sine(7.5e9), [(0.5e-9, 1.2e-9)])[0]
+    second = dco.frequencies(sine(7.5005e9), [(0.5e-9, 1.2e-9)])[0]
+    assert second - first == pytest.approx(0.5e6, abs=0.02e6)
+
+
+def test_frequency_ignores_a_duty_error():
+    columns = sine(offset=0.2)
+    found = dco.frequencies(columns, [(0.3e-9, 3.5e-9)])[0]
+    assert found == pytest.approx(7.5e9, rel=2e-6)
+
+
+def test_frequency_is_not_doubled_or_halved():
+    for f_hz in (3.75e9, 7.5e9):
+        found = dco.frequencies(sine(f_hz), [(0.3e-9, 3.5e-9)])[0]
+        assert found == pytest.approx(f_hz, rel=1e-5)
+
+
+def test_frequency_fails_on_a_missing_column_a_gap_or_garbage():
+    columns = sine()
+    with pytest.raises(measure.MeasurementError):
+        dco.frequencies({"time": columns["time"], "p": columns["p"]}, [(0, 1e-9)])
+    with pytest.raises(measure.MeasurementError):
+        dco.frequencies(columns, [(5e-9, 6e-9)])
+    broken = dict(columns, p=np.where(columns["time"] > 1e-9, np.nan, columns["p"]))
+    with pytest.raises(measure.MeasurementError):
+        dco.frequencies(broken, [(0.2e-9, 0.9e-9)])
+
+
+def test_code_steps_place_windows_after_each_settle():
+    sources, windows = dco.code_steps([(32, 64), (33, 64), (33, 65)], [2.0, 0.5, 0.5], 1.0,
+                                      start=1.0, vdd=1.2)
+    assert np.ravel(windows) == pytest.approx([3e-9, 4e-9, 4.5e-9, 5.5e-9, 6e-9, 7e-9])
+    coarse0 = next(line for line in sources if line.startswith("VCOARSE0 "))
+    # coarse bit 0 rises at the second code, 4 ns in
+    assert "4.0000n 0 4.0500n 1.2" in coarse0
+    assert not any(line.startswith("VVCTRL") for line in sources)
+    sources, _ = dco.code_steps([(32, 64, 0.45), (32, 64, 0.75)], 1.0, 1.0, vdd=1.2)
+    assert any(line.startswith("VVCTRL") for line in sources)
+    with pytest.raises(ValueError):
+        dco.code_steps([], 1.0, 1.0, vdd=1.2)
+    with pytest.raises(ValueError):
+        dco.code_steps([(32, 64)], 1.0, 0.0, vdd=1.2)
+
+
+def test_amplitude_and_startup_from_a_growing_envelope(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    time = np.arange(0.0, 30e-9, 2.6667e-12)
+    grow = np.clip(np.exp((time - 10.5e-9) / 1e-9), 0, 1.0)
+    value = grow * np.sin(2 * np.pi * 7.5e9 * time)
+    columns = {"time": time, "p": value / 2, "n": -value / 2,
+               "tail": np.full(time.size, 0.9), "idd": np.full(time.size, -1.5e-3)}
+    result = dco.startup_figures(columns, (25e-9, 30e-9))
+    assert result["amplitude_v"] == pytest.approx(1.0, rel=3e-3)
+    # 90% of the amplitude is reached 0.105 ns before the envelope tops out
+    assert result["startup_ns"] == pytest.approx(10.5 - 0.105 - 0.525, abs=0.07)
+    assert result["tail_vds_v"] == pytest.approx(0.3)
+    assert result["core_ma"] == pytest.approx(1.5)
+
+
+def test_unsettled_amplitude_fails():
+    time = np.arange(0.0, 30e-9, 2.6667e-12)
+    value = (time / 30e-9) * np.sin(2 * np.pi * 7.5e9 * time)
+    columns = {"time": time, "p": value / 2, "n": -value / 2,
+               "tail": np.zeros(time.size), "idd": np.zeros(time.size)}
+    with pytest.raises(measure.MeasurementError):
+        dco.startup_figures(columns, (25e-9, 30e-9))
