@@ -16,9 +16,9 @@ setup:
 # Build from source
 # ----------------------------------------------------------------------------
 
-model: build/model/dco.osdi
+model: build/model/dco.osdi build/model/pfd_pump.osdi
 
-build/model/dco.osdi: model/dco.va
+build/model/%.osdi: model/%.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
@@ -26,7 +26,7 @@ rtl: build/rtl/ocotap_ctrl.vvp
 
 build/rtl/ocotap_ctrl.vvp: $(wildcard rtl/*.sv)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -Wall -o $@ $^
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -54,6 +54,15 @@ dco: all
 
 planner:
 	signoff sim $(CONFIG) planner --corner typical
+
+# block benches outside signoff, one at a time
+BLOCKS := bias pump pfd divider sampler outbuf
+
+blocks:
+	for block in $(BLOCKS); do \
+	    echo "---- $$block ($(CORNER))"; \
+	    OCOTAP_CORNER=$(CORNER) $(PYTHON) benches/$$block.py || exit 1; \
+	done
 
 plots: setup
 	$(PYTHON) doc/plots/plot_tuning.py build/signoff/ocotap.sim.dco/spec/dco/$(CORNER) doc/plots/tuning_curve.png

@@ -269,6 +269,13 @@ def transistor_deck(folder, title, vdd, codes, ics, stop, shift_at=None, shift=0
     return deck(folder, title, body, stop, dco.TIME_STEP, TRANSISTOR_PROBES, ics)
 
 
+def release_time():
+    """Expected divider release: the enable takes two reference edges to pass
+    its synchroniser, then the logic counts RELEASE_CYCLES + 1 of its clock.
+    The pump follows 2.5 reference periods later."""
+    return FIRST_REF + 2 * (RELEASE_CYCLES + 1) * REF_PERIOD
+
+
 def single(edges, what):
     if edges.size != 1:
         raise LoopError(f"{what} switched {edges.size} times, once expected")
@@ -278,7 +285,7 @@ def single(edges, what):
 def open_count(folder, vdd, codes, ics):
     """Transistor deck until just before the pump starts: the DCO frequency at
     the start codes and the first divided edges after the divider reset."""
-    stop = FIRST_REF + (2 + 2 * (RELEASE_CYCLES + 3)) * REF_PERIOD
+    stop = release_time() + 2.4 * REF_PERIOD
     text = transistor_deck(folder, "open", vdd, codes, ics, stop)
     columns, log = simulate(folder, text, "open", TRANSISTOR_NAMES)
     time = columns["time"]
@@ -369,7 +376,7 @@ def settling_run(folder, vdd, codes, ics, parameters):
                  + parameters["lsb_step"] * (codes["fine"] % 4)
                  + parameters["msb_step"] * (codes["fine"] // 4))
     phase0 = (-(FIRST_REF + PHASE_STEP - MODEL_EDGE_AT) * frequency / RATIO) % 1.0
-    stop = FIRST_REF + (4 + 2 * (RELEASE_CYCLES + 2)) * REF_PERIOD + SETTLE_AFTER + TAIL_WINDOW
+    stop = release_time() + 3 * REF_PERIOD + SETTLE_AFTER + TAIL_WINDOW
 
     body = continued("XLOOP", LOOP_PORTS, "ocotap_loop")
     body += ["* the divider's bias diode, left by the behavioural divider",

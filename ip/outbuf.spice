@@ -19,7 +19,7 @@ XCHL  HI   LO   cap_cmim  w=10u  l=10u
 * ----------------------------------------------------------------------------
 * Self-biased input stage
 * ----------------------------------------------------------------------------
-* The 60 fF coupling capacitors put about 12 fF on each side of the tank.
+* The 60 fF coupling capacitors put about 13 fF on each side of the tank.
 * The 26 kohm feedback resistor biases each input at its inverter's own
 * threshold, so duty does not follow the tank's common mode. The stage sees
 * well under rail-to-rail swing, so it drives a load of half its size to
@@ -29,9 +29,11 @@ XC1N  INN  AN   cap_cmim  w=6.3u  l=6.3u
 XR1P  AP   BP   VSS  rppd  w=0.5u  l=50u
 XR1N  AN   BN   VSS  rppd  w=0.5u  l=50u
 
-XM1P  BP   AP   HI   VDD  sg13_lv_pmos  w=6u  l=0.13u  ng=2
+* The PMOS width sets this stage's threshold against that of the chain
+* below, and with it the duty, which moves about 10% for 0.5 um here.
+XM1P  BP   AP   HI   VDD  sg13_lv_pmos  w=6.5u  l=0.13u  ng=2
 XM1N  BP   AP   LO   VSS  sg13_lv_nmos  w=3u  l=0.13u
-XM2P  BN   AN   HI   VDD  sg13_lv_pmos  w=6u  l=0.13u  ng=2
+XM2P  BN   AN   HI   VDD  sg13_lv_pmos  w=6.5u  l=0.13u  ng=2
 XM2N  BN   AN   LO   VSS  sg13_lv_nmos  w=3u  l=0.13u
 
 * Off state. The sides are parked in opposite states, because equal states
