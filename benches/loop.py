@@ -40,7 +40,7 @@ CLOCK_LOAD     = "20f"       # each side of the output clock
 KI_TARGET      = 8e3         # Hz a sample
 ICP_PRESET     = 8
 TAIL_PRESET    = 1
-RELEASE_CYCLES = 4           # 32 ns of DCO start before the divider runs
+RELEASE_CYCLES = 5           # 40 ns of DCO start (36 ns at slow) before the divider runs
 VMID_NOMINAL   = 0.6
 
 # settling run

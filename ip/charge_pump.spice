@@ -108,6 +108,11 @@ XSDD  DUM   DNB    NS   VSS  sg13_lv_nmos w=8u l=0.13u ng=4
 * ----------------------------------------------------------------------------
 * The amplifier sets VBP so that the replica's PMOS and NMOS currents are
 * equal with REP at VCTRL, which matches up and down over the VCTRL range.
+* It sees VCTRL through a 40 ns low-pass (VCF). Driven by VCTRL itself, the
+* slew-limited amplifier followed each pulse's ripple and moved VBP by tens
+* of mV, so the up current grew cycle by cycle after a run of up pulses.
+XRF   VCTRL  VCF   VSS  rppd w=0.5u l=57u                         $ 30 kohm
+XCF   VCF    VSS   cap_cmim w=30u l=30u                           $ 1.35 pF
 XRPS  RPS   VBP    VDD  VDD  sg13_lv_pmos w=8u l=0.5u ng=2        $ two units
 XRPW  REP   VSS    RPS  VDD  sg13_lv_pmos w=1.6u l=0.13u ng=1     $ 1/15 of the steering switch
 XRNW  REP   VDD    RNS  VSS  sg13_lv_nmos w=0.55u l=0.13u ng=1
@@ -115,12 +120,12 @@ XRNS  RNS   IREF    VSS  VSS  sg13_lv_nmos w=3u l=0.5u ng=2
 
 * rail-to-rail input: REP non-inverting, VCTRL inverting
 XRN1  RN1   REP    RTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
-XRN2  VBP   VCTRL  RTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
+XRN2  VBP   VCF    RTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
 XRL1  RN1   RN1    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1
 XRL2  VBP   RN1    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1
 XRTN  RTN   IREF    VSS  VSS  sg13_lv_nmos w=1.5u l=0.5u ng=1
 XRP1  RP1   REP    RTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
-XRP2  VBP   VCTRL  RTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
+XRP2  VBP   VCF    RTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
 XRM1  RP1   RP1    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
 XRM2  VBP   RP1    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
 XRTP  RTP   VPA    VDD  VDD  sg13_lv_pmos w=4u l=0.5u ng=1

@@ -20,15 +20,24 @@ XRA   RSTB  BOTH  EN    VDD   VSS   sg13g2_and2_1
 * ----------------------------------------------------------------------------
 * The complement passes an always-on transmission gate in place of the first
 * inverter, so both outputs of a pair see two stages of delay.
+* The last stages are skewed so that each steering pair makes before it
+* breaks. UP and UPB drive PMOS switches, so they fall fast and rise slowly,
+* and DN and DNB drive NMOS switches, so they rise fast and fall slowly. With
+* symmetric drivers both switches of a pair were off near mid-rail, and the
+* current-source drains jumped and kicked charge into VCTRL and VBP.
 XUI1  QUB   QU    VDD   VSS   sg13g2_inv_1
-XUI2  UP    QUB   VDD   VSS   sg13g2_inv_4
 XUTN  QUT   VDD   QU    VSS   sg13_lv_nmos w=0.6u l=0.13u ng=1   $ matches inv_1 delay
 XUTP  QUT   VSS   QU    VDD   sg13_lv_pmos w=0.9u l=0.13u ng=1
-XUI3  UPB   QUT   VDD   VSS   sg13g2_inv_4
+XUPP  UP    QUB   VDD   VDD   sg13_lv_pmos w=1u   l=0.13u ng=1   $ weak rise
+XUPN  UP    QUB   VSS   VSS   sg13_lv_nmos w=3u   l=0.13u ng=2   $ strong fall
+XUBP  UPB   QUT   VDD   VDD   sg13_lv_pmos w=1u   l=0.13u ng=1
+XUBN  UPB   QUT   VSS   VSS   sg13_lv_nmos w=3u   l=0.13u ng=2
 
 XDI1  QDB   QD    VDD   VSS   sg13g2_inv_1
-XDI2  DN    QDB   VDD   VSS   sg13g2_inv_4
 XDTN  QDT   VDD   QD    VSS   sg13_lv_nmos w=0.6u l=0.13u ng=1
 XDTP  QDT   VSS   QD    VDD   sg13_lv_pmos w=0.9u l=0.13u ng=1
-XDI3  DNB   QDT   VDD   VSS   sg13g2_inv_4
+XDNP  DN    QDB   VDD   VDD   sg13_lv_pmos w=6u   l=0.13u ng=4   $ strong rise
+XDNN  DN    QDB   VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1   $ weak fall
+XDBP  DNB   QDT   VDD   VDD   sg13_lv_pmos w=6u   l=0.13u ng=4
+XDBN  DNB   QDT   VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends pfd
