@@ -130,7 +130,7 @@ def fine_code_probe(vdd):
     return [f"BFINE FINECODE 0 V = {lsb}", f"+ + 4 * ({msb})"]
 
 
-def deck(folder, title, body, stop, step, probes, ics, osdi=None):
+def deck(folder, title, body, stop, step, probes, ics, osdi=None, halt=None):
     header = spice.header(folder)
     cells = spice.netlist(folder, CELLS)
     lines = [f"ocotap {title}"]
@@ -152,6 +152,7 @@ def deck(folder, title, body, stop, step, probes, ics, osdi=None):
         ".control",
         "set wr_singlescale",
         "set numdgt=10",
+        *([f"stop when time > {halt:.6e}"] if halt else []),
         "run",
         f"wrdata {title}.dat " + " ".join(probes),
         "rusage all",
@@ -261,12 +262,21 @@ TRANSISTOR_PROBES = ["v(REF)", "v(DIV)", "v(DIV_RST)", "v(PUMP_EN)", "v(xip.vctr
 TRANSISTOR_NAMES = ["ref", "div", "div_rst", "pump_en", "vctrl", "fine", "idd", "p", "n"]
 
 
-def transistor_deck(folder, title, vdd, codes, ics, stop, shift_at=None, shift=0.0):
+def transistor_deck(folder, title, vdd, codes, ics, shift_at=None, shift=0.0, halt=None):
+    """Whole transistor deck. The open count and the transistor run share its
+    stop time and, up to the reference shift, its sources, so that ngspice
+    takes the same time steps in both and the DCO, which starts from
+    numerical noise, reaches the shift in the same phase."""
+    stop = transistor_stop()
     body = continued("XIP", IP_PORTS, "ocotap")
     body += [f"CCLKP CLKP 0 {CLOCK_LOAD}", f"CCLKN CLKN 0 {CLOCK_LOAD}"]
     body += reference_source(vdd, stop, shift_at, shift)
     body += logic(folder, vdd, codes) + fine_code_probe(vdd)
-    return deck(folder, title, body, stop, dco.TIME_STEP, TRANSISTOR_PROBES, ics)
+    return deck(folder, title, body, stop, dco.TIME_STEP, TRANSISTOR_PROBES, ics, halt=halt)
+
+
+def transistor_stop():
+    return release_time() + (CYCLES + 6) * REF_PERIOD
 
 
 def release_time():
@@ -285,8 +295,8 @@ def single(edges, what):
 def open_count(folder, vdd, codes, ics):
     """Transistor deck until just before the pump starts: the DCO frequency at
     the start codes and the first divided edges after the divider reset."""
-    stop = release_time() + 2.4 * REF_PERIOD
-    text = transistor_deck(folder, "open", vdd, codes, ics, stop)
+    text = transistor_deck(folder, "open", vdd, codes, ics,
+                           halt=release_time() + 2.4 * REF_PERIOD)
     columns, log = simulate(folder, text, "open", TRANSISTOR_NAMES)
     time = columns["time"]
     released = single(measure.crossings(time, columns["div_rst"], vdd / 2, "fall"),
@@ -306,24 +316,34 @@ def transistor_run(folder, vdd, codes, ics, opened):
     """Every block on transistors for CYCLES reference cycles, with the
     reference moved so that the first compared divided edge is NEAR_LOCK late."""
     released, divided = opened["released"], opened["divided"]
-    shift_at = released + 1e-9
-    nominal = FIRST_REF + REF_PERIOD * np.arange(200)
-    after = nominal[nominal > shift_at][0]
-    wanted = divided[0] + REF_PERIOD * np.round((after - divided[0]) / REF_PERIOD) - NEAR_LOCK
-    shift = (wanted - after + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
-    stop = after + shift + (CYCLES + 3.3) * REF_PERIOD
-    text = transistor_deck(folder, "closed", vdd, codes, ics, stop, shift_at, shift)
+    period = divided[1] - divided[0]
+
+    # Move the reference just after a falling edge, so that no pulse is cut.
+    # The pump starts on the second falling edge after that, and the next
+    # rising edge is the first one compared.
+    falls = FIRST_REF + REF_PERIOD / 2 + REF_PERIOD * np.arange(200)
+    shift_at = falls[falls > released][0] + 0.1e-9
+    compared = shift_at - 0.1e-9 + 2.5 * REF_PERIOD
+    shifts = divided[0] + period * np.arange(-3, 8) - NEAR_LOCK - compared
+    shift = shifts[(shifts > -0.45 * REF_PERIOD) & (shifts <= 0.55 * REF_PERIOD)][0]
+    text = transistor_deck(folder, "closed", vdd, codes, ics, shift_at, shift)
     columns, log = simulate(folder, text, "closed", TRANSISTOR_NAMES)
     return columns, shift, dco.step_ms(log)
 
 
-def transistor_figures(columns, vdd):
+def compared(columns, vdd):
+    """Divided-edge error at each reference edge after the pump starts."""
     time = columns["time"]
     enabled = single(measure.crossings(time, columns["pump_en"], vdd / 2, "rise"),
                      "the pump enable")
     ref_rise = measure.crossings(time, columns["ref"], vdd / 2, "rise")
     div_rise = measure.crossings(time, columns["div"], vdd / 2, "rise")
     at, errors = measure.phase_error(ref_rise[ref_rise > enabled], div_rise)
+    return time, div_rise, at, errors
+
+
+def transistor_figures(columns, vdd):
+    time, div_rise, at, errors = compared(columns, vdd)
     if at.size < CYCLES:
         raise LoopError(f"only {at.size} compared cycles on transistors")
     at, errors = at[:CYCLES], errors[:CYCLES]
@@ -395,12 +415,7 @@ def settling_run(folder, vdd, codes, ics, parameters):
 
 
 def settling_figures(columns, vdd):
-    time = columns["time"]
-    enabled = single(measure.crossings(time, columns["pump_en"], vdd / 2, "rise"),
-                     "the pump enable")
-    ref_rise = measure.crossings(time, columns["ref"], vdd / 2, "rise")
-    div_rise = measure.crossings(time, columns["div"], vdd / 2, "rise")
-    at, errors = measure.phase_error(ref_rise[ref_rise > enabled], div_rise)
+    time, _, at, errors = compared(columns, vdd)
     tail = at >= time[-1] - TAIL_WINDOW
     outside = np.nonzero(np.abs(errors) > LIMIT)[0]
     if outside.size == 0:

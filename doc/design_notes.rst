@@ -35,6 +35,27 @@ A moved line capacitor escapes planner_error
    only 1.2%, under the 3% bar, because the row judges shifts. The
    resonance error (0.35%) is printed but not judged.
 
+Core too wide for its tank
+   At 64u/96u pairs mid code fell by about 0.4 GHz and Kv to 0.25 GHz/V,
+   because the core's capacitance sits at the open end. The pairs went back
+   to 48u/72u at 1.8 mA, and a fixed 30 fF cap_cmim a side centres mid code.
+
+Frequency drift after start-up
+   The varactor gate bias was fed through 20 kohm into about 300 fF, so the
+   rectified gate bias was still moving 30 ns after start. Shorter feed
+   resistors (12 um) mend it.
+
+Slow settling after a code change
+   The bottom plates were held through long rppd resistors. An off unit then
+   had a Q near 2.5, which cost about a quarter of the tank's conductance at
+   mid code, and a code change took 0.5 to 2 ns to settle. The dco bench had
+   opened each window 0.4 ns after a change and read 32 false reversals.
+
+Coarse units moved to tap 10
+   At the open end the 63 coarse units loaded the tank more than the range
+   needs. At tap 10 their weight is 0.735, which still gives 6.96 to
+   8.16 GHz at typical (dco bench).
+
 1.2 Divider chain
 -----------------
 
@@ -78,10 +99,44 @@ VMID too soft
    A 60 uA output stage gave 1.16 kohm at 5 MHz. 120 uA and 1.35 pF of Miller
    capacitance give 433 ohm at typical, still 5 to 7% of the loop resistor.
 
+Pump charge of the wrong sign
+   UP/UPB and DN/DNB crossed at mid-rail, so both steering switches of a pair
+   were off at each edge and the source nodes kicked charge into VCTRL. In
+   the first settling run VCTRL fell by 80 to 200 mV each cycle while the
+   divided edge was late. The PFD's last stages are now skewed so that each
+   pair makes before it breaks.
+
+Pump gain grew with every pulse
+   The replica amplifier saw the raw VCTRL ripple, which it could not follow,
+   so the up current moved by tens of percent and the charge grew from cycle
+   to cycle. The amplifier now sees VCTRL through a 40 ns low-pass. The
+   pulsed detector bench then reads 0.276 fC/ps (89% of Icp) and -1.5 fC at
+   zero offset (typical, 5 ps step).
+
+Bias off at the start of the loop run
+   The logic enabled the bias on its first 125 MHz edge, which reset the VMID
+   buffer from its preset operating point, and VMID was still slewing 60 ns
+   later. The bias enable now follows the enable pin.
+
 PFD bench stopped on a falling clock edge
    At a 2 ps maximum step the detector deck stopped with "timestep too
    small" on a node that changed from run to run. At 1 ps and at 5 ps it runs
    clean, and the bench uses 1 ps. The cause is not understood.
+
+Sampler decided 35 ps late
+   The StrongARM decides about 35 ps after its clock crosses mid-supply, so a
+   later divided edge was still caught as early. The DIV buffers carry a dummy
+   inverter each, which delays DIV by about the same amount.
+
+Sampler hysteresis near 10 ps
+   The SR latch's input load depended on its state and favoured the previous
+   decision. Equal inverters now isolate the comparator from a NOR latch.
+
+Output buffer lost its swing
+   Inverters at a fan-out of 1.5 to 2 have about unity gain at 7.5 GHz from a
+   sub-rail input, and a strong back-to-back pair latched the weak signal. A
+   large first stage drives a half-size second stage, and the back-to-back
+   pair is weak. The buffer still does not switch at the slow corner.
 
 1.4 Logic
 ---------
