@@ -162,8 +162,8 @@ def deck(folder, title, body, stop, step, probes, ics, osdi=None, halt=None):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text, title, names):
-    log = spice.run(text, folder, title)
+def simulate(folder, text, title, names, halted=False):
+    log = spice.run(text, folder, title, halted=halted)
     cosim.check_log(log)
     columns = spice.read_wrdata(Path(folder) / f"{title}.dat", names)
     keep = np.append(np.diff(columns["time"]) > 0, True)
@@ -276,7 +276,7 @@ def transistor_deck(folder, title, vdd, codes, ics, shift_at=None, shift=0.0, ha
 
 
 def transistor_stop():
-    return release_time() + (CYCLES + 6) * REF_PERIOD
+    return release_time() + (CYCLES + 3.5) * REF_PERIOD
 
 
 def release_time():
@@ -297,7 +297,7 @@ def open_count(folder, vdd, codes, ics):
     the start codes and the first divided edges after the divider reset."""
     text = transistor_deck(folder, "open", vdd, codes, ics,
                            halt=release_time() + 2.4 * REF_PERIOD)
-    columns, log = simulate(folder, text, "open", TRANSISTOR_NAMES)
+    columns, log = simulate(folder, text, "open", TRANSISTOR_NAMES, halted=True)
     time = columns["time"]
     released = single(measure.crossings(time, columns["div_rst"], vdd / 2, "fall"),
                       "the divider reset")

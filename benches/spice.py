@@ -128,11 +128,12 @@ _MEASURE_ERROR = re.compile(r"measure\s+(\w+)", re.I)
 _MEASURE_FAILED = re.compile(r"^\s*meas\w*\s+\w+\s+(\w+)\s.*failed", re.M | re.I)
 
 
-def run(deck, folder, name="deck", may_fail=()):
+def run(deck, folder, name="deck", may_fail=(), halted=False):
     """Write NAME.sp in FOLDER, run ngspice in batch and return its log.
 
     Raises SimulationError on a non-zero exit, an error line, or a failed
-    measure whose name is not in may_fail.
+    measure whose name is not in may_fail. HALTED accepts the interruption
+    that a met 'stop when' condition reports, and requires that it was met.
     """
     folder = Path(folder)
     source = folder / f"{name}.sp"
@@ -144,12 +145,18 @@ def run(deck, folder, name="deck", may_fail=()):
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {source} (see {log})")
     allowed = {m.lower() for m in may_fail}
-    for match in _ERROR.finditer(result.stdout):
+    text = result.stdout
+    if halted:
+        stop = re.search(r"condition met: stop.*\n(doAnalyses: .*\n)?", text)
+        if not stop:
+            raise SimulationError(f"{source}: the run ended before its stop condition (see {log})")
+        text = text[:stop.start()] + text[stop.end():]
+    for match in _ERROR.finditer(text):
         measure = _MEASURE_ERROR.search(match.group(0))
         if measure and measure.group(1).lower() in allowed:
             continue
         raise SimulationError(f"{source}: {match.group(0).strip()} (see {log})")
-    for match in _MEASURE_FAILED.finditer(result.stdout):
+    for match in _MEASURE_FAILED.finditer(text):
         if match.group(1).lower() not in allowed:
             raise SimulationError(f"{source}: measure {match.group(1)} failed (see {log})")
     return result.stdout
