@@ -28,14 +28,28 @@ ENABLE_NS = 0.5
 # ----------------------------------------------------------------------------
 # Schedule timing, ns
 # ----------------------------------------------------------------------------
-STARTUP_NS = 45.0
+# The core current and amplitude keep creeping after start-up, with a time
+# constant near 7 ns, and pull the frequency down by about 2 MHz/ns at 25 ns
+# and 0.16 MHz/ns at 40 ns. Start-up is held to 55 ns for that reason.
+STARTUP_NS = 55.0
 AMPLITUDE_NS = 5.0
-KV_SETTLE_NS = 1.0
+
+# A VCTRL step keeps moving the frequency for about 2 ns while the varactor's
+# gate bias recharges, so the Kv rows follow the fine sweep and the coarse
+# sweep starts after the same settle.
+KV_SETTLE_NS = 2.0
 KV_WINDOW_NS = 1.2
-FINE_SETTLE_NS = 0.4
-FINE_WINDOW_NS = 0.7
-COARSE_SETTLE_NS = 0.8
-COARSE_WINDOW_NS = 0.5
+JUMP_SETTLE_NS = 1.5
+
+# A fine code settles to about 0.1 MHz within 0.6 ns, and a small coarse
+# group within 0.4 ns. A full-range fine jump and the two largest coarse
+# groups ring for about 1 ns, so they get the jump settle. The settle row
+# reads a wrap at both times, and the repeat row reads code 0 after a
+# full-range jump at the fine settle, which is the worst case.
+FINE_SETTLE_NS = 0.6
+FINE_WINDOW_NS = 0.5
+COARSE_SETTLE_NS = 0.4
+COARSE_WINDOW_NS = 0.4
 KV_DELTA_V = 0.15
 
 COUNT_RESOLUTION_MHZ = 0.46
@@ -194,21 +208,33 @@ def schedule():
                           "settle": settle, "window": window})
 
     add("startup", 32, 64, 0.6, STARTUP_NS - AMPLITUDE_NS, AMPLITUDE_NS)
+
+    for fine in range(128):
+        add("fine", 32, fine, 0.6, JUMP_SETTLE_NS if fine == 0 else FINE_SETTLE_NS, FINE_WINDOW_NS)
+
+    # same code again after the largest fine step, then the wrap 63 to 64
+    # read at its settle time and once more a window later
+    add("repeat", 32, 0, 0.6, FINE_SETTLE_NS, FINE_WINDOW_NS)
+    add("step", 32, 63, 0.6, FINE_SETTLE_NS, FINE_WINDOW_NS)
+    add("settle", 32, 64, 0.6, FINE_SETTLE_NS, FINE_WINDOW_NS)
+    add("settle", 32, 64, 0.6, 0.0, FINE_WINDOW_NS)
+
     add("kv", 32, 64, 0.6 - KV_DELTA_V, KV_SETTLE_NS, KV_WINDOW_NS)
     add("kv", 32, 64, 0.6 + KV_DELTA_V, KV_SETTLE_NS, KV_WINDOW_NS)
 
-    for fine in range(128):
-        add("fine", 32, fine, 0.6, KV_SETTLE_NS if fine == 0 else FINE_SETTLE_NS, FINE_WINDOW_NS)
-    # the same code again after the largest fine step, for repeatability
-    add("repeat", 32, 0, 0.6, FINE_SETTLE_NS, FINE_WINDOW_NS)
-
-    # Gray order toggles one coarse group at a time, and the fine code
-    # snakes between its ends so that each interval changes one thing.
-    for index in range(64):
-        coarse = index ^ (index >> 1)
-        ends = (0, 127) if index % 2 == 0 else (127, 0)
-        add("coarse", coarse, ends[0], 0.6, COARSE_SETTLE_NS, COARSE_WINDOW_NS)
-        add("coarse", coarse, ends[1], 0.6, COARSE_SETTLE_NS, COARSE_WINDOW_NS)
+    # Gray order, down the bands at fine 0 and back up at fine 127
+    for end, order in ((0, range(64)), (127, range(63, -1, -1))):
+        for index in order:
+            coarse = index ^ (index >> 1)
+            previous = intervals[-1]
+            changed = coarse ^ previous["coarse"]
+            if previous["kind"] != "coarse":
+                settle = KV_SETTLE_NS
+            elif previous["fine"] != end or changed >= 16:
+                settle = JUMP_SETTLE_NS
+            else:
+                settle = COARSE_SETTLE_NS
+            add("coarse", coarse, end, 0.6, settle, COARSE_WINDOW_NS)
     return intervals
 
 
@@ -405,6 +431,11 @@ def figures(table):
     repeat = [r for r in table if r["kind"] == "repeat"]
     if repeat:
         result["repeat_error_mhz"] = abs(repeat[0]["f_ghz"] * 1e3 - f_fine[repeat[0]["fine"]])
+    settle = [r for r in table if r["kind"] == "settle"]
+    if settle:
+        if len(settle) != 2 or settle[0]["fine"] != settle[1]["fine"]:
+            raise measure.MeasurementError("the settle check needs one code read twice")
+        result["settle_error_mhz"] = (settle[0]["f_ghz"] - settle[1]["f_ghz"]) * 1e3
     return result
 
 

@@ -158,7 +158,34 @@ Integrating before the divider runs
    moved the fine code. The accumulator now waits for the pump enable, which
    rises on a falling reference edge after the divider reset is released.
 
-1.5 Model
+1.5 Loop bench
+--------------
+
+Whole transistor deck too slow to settle
+   The whole deck costs about 21 ms a time step at 2.67 ps (typical), so a
+   400 ns settling run would take over 50 minutes. The loop bench uses the
+   two-run form: a settling run with the behavioural DCO and divider fitted
+   at the corner, and ten reference cycles with every block on transistors.
+
+The DCO starts from numerical noise
+   Two decks that differed only after 43 ns reached the divider release
+   with the tank 93 ps apart, because the oscillation grows from numerical
+   noise and the initial time step follows the stop time. The open count
+   and the transistor run now share one deck and one stop time, and the open
+   count halts with a stop condition, so both take the same steps up to the
+   reference shift.
+
+The first divided edge lands mid-period
+   The TSPC divider gives its first edge about 2.1 ns after its reset is
+   released, half a reference period from the next reference edge. The
+   bench moves the reference once, after the release, so that the first
+   compared edge has the wanted error.
+
+KLU and .ic
+   ngspice's KLU solver refuses an .ic on a node for which it has no matrix
+   element, so the loop decks keep the default solver.
+
+1.6 Model
 ---------
 
 Phase integrator at the operating point

@@ -114,6 +114,36 @@ def test_repeat_error_compares_the_same_code():
     assert dco.figures(rows)["repeat_error_mhz"] == pytest.approx(0.3)
 
 
+def test_settle_error_keeps_its_sign_and_needs_one_code_twice():
+    early = {"kind": "settle", "coarse": 32, "fine": 64, "vctrl": 0.6, "f_ghz": 7.4512}
+    late = dict(early, f_ghz=7.4508)
+    assert dco.figures(table() + [early, late])["settle_error_mhz"] == pytest.approx(0.4)
+    assert dco.figures(table() + [late, early])["settle_error_mhz"] == pytest.approx(-0.4)
+    with pytest.raises(measure.MeasurementError):
+        dco.figures(table() + [early, dict(late, fine=63)])
+    with pytest.raises(measure.MeasurementError):
+        dco.figures(table() + [early])
+
+
+def test_coarse_sweep_jumps_the_fine_code_once_and_covers_both_ends():
+    coarse = [i for i in dco.schedule() if i["kind"] == "coarse"]
+    fine = [i["fine"] for i in coarse]
+    assert fine == [0] * 64 + [127] * 64
+    for end in (0, 127):
+        assert sorted(i["coarse"] for i in coarse if i["fine"] == end) == list(range(64))
+    assert coarse[64]["settle"] == dco.JUMP_SETTLE_NS
+
+
+def test_schedule_reads_the_settle_code_twice_after_a_wrap():
+    intervals = dco.schedule()
+    settle = [i for i in intervals if i["kind"] == "settle"]
+    before = intervals[intervals.index(settle[0]) - 1]
+    assert [i["fine"] for i in settle] == [64, 64]
+    assert before["fine"] == 63 and before["coarse"] == settle[0]["coarse"]
+    assert settle[0]["settle"] == dco.FINE_SETTLE_NS and settle[1]["settle"] == 0.0
+    assert [i["fine"] for i in intervals if i["kind"] == "fine"] == list(range(128))
+
+
 def test_frequency_of_a_known_sine_in_each_window():
     columns = sine()
     found = dco.frequencies(columns, [(0.2e-9, 1.0e-9), (1.5e-9, 3.9e-9)])
