@@ -175,7 +175,7 @@ def simulate(folder, text, title, names, halted=False):
 # ----------------------------------------------------------------------------
 
 def characterise(folder, vdd):
-    """Coarse sweep, fine steps and Kv on the DCO deck, and the bias operating point."""
+    """Coarse sweep, fine steps and Kv on the DCO deck."""
     sweep = [(coarse, 64, VMID_NOMINAL) for coarse in COARSE_SWEEP]
     probes = [(32, 60, VMID_NOMINAL), (32, 63, VMID_NOMINAL), (32, 64, VMID_NOMINAL),
               (32, 64, VMID_NOMINAL - KV_DELTA), (32, 64, VMID_NOMINAL + KV_DELTA)]
@@ -183,9 +183,6 @@ def characterise(folder, vdd):
     window = [SWEEP_WINDOW] * len(sweep) + [PROBE_WINDOW] * len(probes)
     sources, windows = dco.code_steps(sweep + probes, settle, window, start=STARTUP_NS, vdd=vdd)
     text = dco.deck(folder, sources, windows[-1][1] * 1e9 + 0.1, probes=False)
-    if "\nrun\n" not in text:
-        raise LoopError("the DCO deck has no run line to put the operating point before")
-    text = text.replace("\nrun\n", "\nop\nprint all\nrun\n", 1)
     log = spice.run(text, folder, "dco")
     columns = spice.read_wrdata(Path(folder) / "dco.dat", ["p", "n"])
     measured = dco.frequencies(columns, windows)
@@ -200,33 +197,42 @@ def characterise(folder, vdd):
         "msb_step": f64 - f63 + 3 * lsb,
         "kv": (high - low) / (2 * KV_DELTA),
         "step_ms": dco.step_ms(log),
-    }, bias_point(log)
+    }
 
 
-def bias_point(log):
-    """Bias node voltages printed after op on the DCO deck, keyed as there."""
+def loop_point(folder, vdd):
+    """Operating point of bias, pump, detector and sampler with the IP
+    enabled and the detector held off, as before the loop closes. Its node
+    voltages preset the later runs, so that they need not wait for the bias
+    and the pump's replica loop."""
+    controls = {"BIAS_EN": vdd, "PUMP_EN": 0.0, "REF": 0.0, "DIV": 0.0, "DIVB": vdd,
+                "CLK125": 0.0, "FORCE0": 0.0, "FORCE1": 0.0}
+    controls.update({f"ICP{bit}": vdd * ((ICP_PRESET >> bit) & 1) for bit in range(4)})
+    body = continued("XLOOP", LOOP_PORTS, "ocotap_loop")
+    body += [f"V{net} {net} 0 {value:g}" for net, value in controls.items()]
+    body += ["XMDIV IBIAS_DIV IBIAS_DIV 0 0 sg13_lv_nmos w=2u l=0.5u"]
+    header = spice.header(folder)
+    cells = spice.netlist(folder, CELLS)
+    text = "\n".join([
+        "ocotap loop blocks at their operating point",
+        f".include {header}", f".include {spice.STDCELL}", f".include {cells}",
+        f".include {ROOT / 'ip' / 'line.spice'}", f".include {ROOT / 'ip' / 'ocotap.spice'}",
+        "VDD VDD 0 {vdd}", *body,
+        ".control", "op", "print all", ".endc", ".end", ""])
+    log = spice.run(text, folder, "point")
     found = {}
     for node, value in re.findall(r"^([\w.]+)\s+=\s+([-+0-9.eE]+)\s*$", log, re.M):
         node = node.lower()
-        if node.startswith("xbias.") or node in ("vmid", "vb", "iref", "ibias_div"):
+        if node.startswith("xloop.") or node in ("vctrl", "vb", "ibias_div"):
             found[node] = float(value)
-    if "vmid" not in found or not any(node.startswith("xbias.") for node in found):
-        raise LoopError("the DCO deck printed no bias operating point")
+    if "xloop.vmid" not in found or "vctrl" not in found:
+        raise LoopError("the operating point run printed no loop nodes")
     return found
 
 
-def preset(bias, prefix, loop_prefix):
-    """Bias point as .ic values for a deck whose bias sits under LOOP_PREFIX."""
-    ics = {}
-    for node, value in bias.items():
-        if node.startswith("xbias."):
-            ics[f"{loop_prefix}{node}"] = value
-        elif node in ("vmid", "iref"):
-            ics[f"{loop_prefix}{node}"] = value
-        else:
-            ics[f"{prefix}{node}"] = value
-    ics[f"{prefix}vctrl"] = bias["vmid"]
-    return ics
+def preset(point, prefix=""):
+    """Loop operating point as .ic values, under PREFIX in the hierarchy."""
+    return {f"{prefix}{node}": value for node, value in point.items()}
 
 
 def fine_slope(table):
@@ -447,18 +453,19 @@ def main():
     vdd = spice.corner_value("vdd")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    table, bias = characterise(folder, vdd)
+    table = characterise(folder, vdd)
     codes = choose_codes(table)
+    point = loop_point(folder, vdd)
 
     # start codes from a count on the transistor deck itself
-    transistor_ics = preset(bias, "xip.", "xip.xloop.")
+    transistor_ics = preset(point, "xip.")
     opened = open_count(folder, vdd, codes, transistor_ics)
     counted = opened["frequency"]
-    parameters = model_parameters(table, codes, counted, bias["vmid"])
+    parameters = model_parameters(table, codes, counted, point["xloop.vmid"])
     counted_fine = codes["fine"]
     codes["fine"] += int(round((TARGET - counted) / fine_slope(table)))
 
-    settled = settling_run(folder, vdd, codes, preset(bias, "", "xloop."), parameters)
+    settled = settling_run(folder, vdd, codes, preset(point), parameters)
     figures, cycles = settling_figures(settled, vdd)
     np.savetxt(folder / "settle_cycles.csv", cycles, delimiter=",", fmt="%.6f",
                header="time_ns,error_ps,fine_code,vctrl_v", comments="")

@@ -14,7 +14,10 @@
 + ICP0 ICP1 ICP2 ICP3 FORCE0 FORCE1 PUMP_EN BIAS_EN VCTRL VB IBIAS_DIV
 xbias     VDD VSS BIAS_EN IBIAS_DIV IREF VMID VB  bias
 xpfd      VDD VSS REF DIV UP UPB DN DNB PUMP_EN  pfd
-xpump     VDD VSS UP UPB DN DNB VCTRL VMID IREF ICP0 ICP1 ICP2 ICP3 FORCE0 FORCE1 PUMP_EN
+* The pump stays biased while the IP is enabled, because its replica loop
+* needs about 100 ns to settle. PUMP_EN starts the detector alone, and with
+* UP and DN low the pump's currents run in its dummy branch.
+xpump     VDD VSS UP UPB DN DNB VCTRL VMID IREF ICP0 ICP1 ICP2 ICP3 FORCE0 FORCE1 BIAS_EN
 +         charge_pump
 xsampler  VDD VSS REF DIV DIVB CLK125 EARLY0 EARLY1  sampler
 

@@ -93,32 +93,12 @@ def test_model_goes_through_the_count():
 # Bias point and reference
 # ----------------------------------------------------------------------------
 
-LOG = """
-vmid = 5.965479e-01
-vb = 4.560851e-01
-iref = 4.943577e-01
-xbias.ng = 4.936473e-01
-xcore.tail = 9.1e-01
-"""
-
-
-def test_bias_point_keeps_bias_nodes_only():
-    found = loop.bias_point(LOG)
-    assert found == {"vmid": 0.5965479, "vb": 0.4560851, "iref": 0.4943577,
-                     "xbias.ng": 0.4936473}
-
-
-def test_bias_point_needs_the_bias():
-    with pytest.raises(loop.LoopError):
-        loop.bias_point("xcore.tail = 9.1e-01\n")
-
-
 def test_preset_maps_nodes_into_the_hierarchy():
-    ics = loop.preset(loop.bias_point(LOG), "xip.", "xip.xloop.")
-    assert ics["xip.xloop.xbias.ng"] == 0.4936473
-    assert ics["xip.xloop.vmid"] == 0.5965479
-    assert ics["xip.vb"] == 0.4560851
-    assert ics["xip.vctrl"] == 0.5965479
+    point = {"xloop.vmid": 0.5965, "xloop.xbias.ng": 0.4936, "vctrl": 0.5965, "vb": 0.456}
+    ics = loop.preset(point, "xip.")
+    assert ics == {"xip.xloop.vmid": 0.5965, "xip.xloop.xbias.ng": 0.4936,
+                   "xip.vctrl": 0.5965, "xip.vb": 0.456}
+    assert loop.preset(point) == point
 
 
 def test_reference_moves_only_after_the_shift():
