@@ -32,7 +32,7 @@ build/rtl/ocotap_ctrl.vvp: $(wildcard rtl/*.sv)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: all pytest signoff
+test: setup all pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

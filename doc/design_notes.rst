@@ -51,6 +51,25 @@ Slow settling after a code change
    mid code, and a code change took 0.5 to 2 ns to settle. The dco bench had
    opened each window 0.4 ns after a change and read 32 false reversals.
 
+Bottom plates held at ground in both states
+   The rppd bias gave each off unit a Q near 2.4 and made the plates recharge
+   after every code change. Small NMOS pull-downs per group, driven with the
+   switch gate, hold the plates at ground in both states. Off-state Q is now
+   above 4000 and a fine code settles in about 0.6 ns (dco bench, typical).
+   A weak PMOS pull-up slewed the plates for nanoseconds and was dropped.
+
+Band edges read low in the coarse pass
+   The coarse pass of the dco bench reads coarse 32 about 14 MHz lower than
+   the fine sweep does at the same codes (typical). It follows the Kv steps,
+   and a VCTRL step still drifts about 0.5 MHz/ns after 2 ns, so the varactor
+   bias is the likely cause. It is not mended, so the band edges, the band
+   overlap and the range carry that error. Their margins are far larger.
+
+Fine step under 0.5 MHz at the fast corner
+   Only 4.32 fF is switched a unit at the fast corner, and the least fine step
+   reads 0.381 MHz (dco bench, fast). A larger unit with a smaller centring
+   capacitor is the likely fix, not yet made.
+
 Coarse units moved to tap 10
    At the open end the 63 coarse units loaded the tank more than the range
    needs. At tap 10 their weight is 0.735, which still gives 6.96 to

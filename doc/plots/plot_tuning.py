@@ -36,7 +36,7 @@ def main(folder, output):
     bands = defaultdict(dict)
     for coarse, fine, vctrl, frequency in rows:
         if abs(vctrl - vmid) < 1e-6:
-            bands[coarse][fine] = frequency
+            bands[coarse].setdefault(fine, frequency)
 
     figure, (coarse_axis, fine_axis) = plt.subplots(1, 2, figsize=(8, 3.6))
     for coarse, fines in sorted(bands.items()):

@@ -40,7 +40,22 @@ is its ten reference cycles with every block on transistors.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| RESULTS_TABLE | | | |
+| Lowest frequency (dco.f_low_ghz) | 6.928 GHz | at most 7.35 | dco, schematic |
+| Highest frequency (dco.f_high_ghz) | 8.057 GHz | at least 7.65 | dco, schematic |
+| Least coarse band overlap | 312% of a step | at least 20 | dco, schematic |
+| Fine step, least and largest | 0.596 and 0.800 MHz | 0.5 to 3 | dco, schematic |
+| Fine step reversals | 0 | 0 | dco, schematic |
+| Fine range | 87.6 MHz | | dco, schematic |
+| Kv of the varactor | 0.328 GHz/V | | dco, schematic |
+| Tank amplitude, differential peak | 0.90 V | | dco, schematic |
+| Tail Vds of the core | 0.220 V (0.171 V at slow) | at least 0.15 V at slow (plan) | dco, schematic |
+| Oscillator start-up | 17.6 ns (25.6 ns at slow) | under 50 ns (plan) | dco, schematic |
+| Tap planner against the ladder | 1.4e-7 % | at most 3 | planner |
+| LOOP_ROWS | | | |
+
+The slow and fast corners of the dco bench give 6.833 to 8.083 GHz and 7.000
+to 7.975 GHz. The fine step at the fast corner reads 0.381 to 0.655 MHz, so
+its least step misses the 0.5 MHz limit (signoff/pending).
 
 Rows not yet met, and every part not built yet, are listed in
 signoff/pending, which CI prints.
@@ -80,7 +95,13 @@ below.
 
 | Bench | CPU a corner | Corners in CI |
 |---|---|---|
-| BENCH_TIMES | | |
+| dco | 18 to 20 min | typical, slow, fast |
+| loop | LOOP_TIME | typical, slow, fast |
+| planner | under 1 min | typical |
+| pytest | about 1 min | |
+
+signoff runs the corners in parallel, so CI takes about as long as the
+longest loop run. CI_TIME
 
 ## 5. Layout
 
