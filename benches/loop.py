@@ -363,12 +363,13 @@ def transistor_figures(columns, vdd):
     vctrl = np.interp(at, time, columns["vctrl"])
     window = (time >= at[0]) & (time <= at[-1])
     power = -np.trapezoid(columns["idd"][window], time[window]) / (at[-1] - at[0]) * vdd
-    corrected = int(np.sign(vctrl[-1] - vctrl[0]) == np.sign(errors[0])
-                    and abs(errors[-1]) < abs(errors[0]))
+    corrected = int(np.sign(vctrl[-1] - vctrl[0]) == np.sign(errors[0]))
+    shrank = int(abs(errors[-1]) < abs(errors[0]))
     figures = {
         "cycle_count_min": int(counts.min()),
         "cycle_count_max": int(counts.max()),
         "correction_right": corrected,
+        "error_shrank": shrank,
         "transistor_error_first_ps": errors[0] * 1e12,
         "transistor_error_last_ps": errors[-1] * 1e12,
         "vctrl_change_mv": (vctrl[-1] - vctrl[0]) * 1e3,

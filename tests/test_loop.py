@@ -154,6 +154,7 @@ def test_transistor_figures_see_a_correction():
     figures, _ = loop.transistor_figures(columns, VDD)
     assert figures["cycle_count_min"] == figures["cycle_count_max"] == 30
     assert figures["correction_right"] == 1
+    assert figures["error_shrank"] == 1
     assert figures["power_mw"] == pytest.approx(6.0, rel=1e-6)
 
 
@@ -162,6 +163,16 @@ def test_transistor_figures_see_a_wrong_correction():
     columns = tank(waves(errors, vctrl=lambda t: 0.6 - 1e6 * t))
     figures, _ = loop.transistor_figures(columns, VDD)
     assert figures["correction_right"] == 0
+    assert figures["error_shrank"] == 0
+
+
+def test_transistor_figures_tell_a_right_correction_from_a_shrinking_error():
+    # VCTRL rises for a late edge, but the DCO drifts slower still
+    errors = 20e-12 * 1.2 ** np.arange(12)
+    columns = tank(waves(errors, vctrl=lambda t: 0.6 + 1e6 * t))
+    figures, _ = loop.transistor_figures(columns, VDD)
+    assert figures["correction_right"] == 1
+    assert figures["error_shrank"] == 0
 
 
 def test_transistor_figures_need_enough_cycles():

@@ -51,11 +51,33 @@ is its ten reference cycles with every block on transistors.
 | Tail Vds of the core | 0.220 V (0.171 V at slow) | at least 0.15 V at slow (plan) | dco, schematic |
 | Oscillator start-up | 17.6 ns (25.6 ns at slow) | under 50 ns (plan) | dco, schematic |
 | Tap planner against the ladder | 1.4e-7 % | at most 3 | planner |
-| LOOP_ROWS | | | |
+| Loop locks (loop.locked) | 1 | at least 1 | loop (settling), typical |
+| Largest error over the last 100 ns | 4.64 ps | at most 10 | loop (settling) |
+| Settling from a 65 ps start error to within 10 ps | 148 ns | | loop (settling) |
+| Deterministic limit-cycle error, rms (noiseless run, not random jitter) | 4.15 ps | | loop (settling) |
+| DCO cycles a reference cycle | 30 in each of ten | 30 | loop (transistors) |
+| VCTRL moves the way that corrects the error | yes (+46 mV for a late edge) | | loop (transistors) |
+| Error over the ten cycles | 16 ps to 69 ps, growing | | loop (transistors) |
+| Supply power of the analog IP | 9.62 mW | at most 35 | loop (transistors) |
+| CPU a time step, whole transistor deck | 26 ms | | loop (transistors) |
 
 The slow and fast corners of the dco bench give 6.833 to 8.083 GHz and 7.000
 to 7.975 GHz. The fine step at the fast corner reads 0.381 to 0.655 MHz, so
-its least step misses the 0.5 MHz limit (signoff/pending).
+its least step misses the 0.5 MHz limit. At the fast corner the loop also
+locks (residual 2.03 ps, settling run), and at the slow corner the divide by
+15 miscounts, so the loop bench stops there. Both misses are on the pending
+list. These figures come from one `signoff run` of this configuration at
+typical, slow and fast.
+
+The whole transistor deck costs about 26 ms a time step, so the loop bench
+uses the two-run form of the specification. Its settling run holds the
+behavioural DCO and divider (model/dco.va), fitted at the corner to the DCO
+deck's coarse sweep, fine steps and Kv and to a frequency count on the whole
+transistor deck, with the detector, pump, sampler and bias on transistors
+and the logic in Icarus through d_cosim. Its second run holds every block on
+transistors with the logic, for ten reference cycles started 16 ps from lock.
+The lock transient of both runs is plotted in doc/plots/lock_transient.png,
+and the tuning curve in doc/plots/tuning_curve.png.
 
 Rows not yet met, and every part not built yet, are listed in
 signoff/pending, which CI prints.
@@ -96,12 +118,12 @@ below.
 | Bench | CPU a corner | Corners in CI |
 |---|---|---|
 | dco | 18 to 20 min | typical, slow, fast |
-| loop | LOOP_TIME | typical, slow, fast |
+| loop | 47 min | typical, slow, fast |
 | planner | under 1 min | typical |
 | pytest | about 1 min | |
 
 signoff runs the corners in parallel, so CI takes about as long as the
-longest loop run. CI_TIME
+longest loop run, about 50 minutes on 8 cores.
 
 ## 5. Layout
 
