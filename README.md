@@ -58,7 +58,7 @@ is its ten reference cycles with every block on transistors.
 | DCO cycles a reference cycle | 30 in each of ten | 30 | loop (transistors) |
 | VCTRL moves the way that corrects the error | yes (+46 mV for a late edge) | | loop (transistors) |
 | Error over the ten cycles | 16 ps to 69 ps, growing | | loop (transistors) |
-| Supply power of the analog IP | 9.62 mW | at most 35 | loop (transistors) |
+| Supply power of the analog IP, logic not included | 9.62 mW | at most 35 | loop (transistors) |
 | CPU a time step, whole transistor deck | 26 ms | | loop (transistors) |
 
 The slow and fast corners of the dco bench give 6.833 to 8.083 GHz and 7.000
@@ -66,8 +66,8 @@ to 7.975 GHz. The fine step at the fast corner reads 0.381 to 0.655 MHz, so
 its least step misses the 0.5 MHz limit. At the fast corner the loop also
 locks (residual 2.03 ps, settling run), and at the slow corner the divide by
 15 miscounts, so the loop bench stops there. Both misses are on the pending
-list. These figures come from one `signoff run` of this configuration at
-typical, slow and fast.
+list. Every figure in this section comes from the `signoff run` of this
+configuration at commit 8d8c222, at typical, slow and fast.
 
 The whole transistor deck costs about 26 ms a time step, so the loop bench
 uses the two-run form of the specification. Its settling run holds the
@@ -77,7 +77,8 @@ transistor deck, with the detector, pump, sampler and bias on transistors
 and the logic in Icarus through d_cosim. Its second run holds every block on
 transistors with the logic, for ten reference cycles started 16 ps from lock.
 The lock transient of both runs is plotted in doc/plots/lock_transient.png,
-and the tuning curve in doc/plots/tuning_curve.png.
+and the typical tuning curve in doc/plots/tuning_curve.png. Both plots were
+made from that run by the scripts beside them.
 
 Rows not yet met, and every part not built yet, are listed in
 signoff/pending, which CI prints.
