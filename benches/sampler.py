@@ -184,28 +184,28 @@ def locate(folder, edge, guess):
     and then down across it, so that a decision that follows the previous
     one shows as hysteresis.
     """
-    lead = len(WARMUP)
+    warm = len(WARMUP)
     tag = f"{edge * 1e12:.0f}ps"
     medium = list(np.arange(guess - MEDIUM_SPAN, guess + MEDIUM_SPAN + MEDIUM_STEP / 2, MEDIUM_STEP))
     offsets, waves = simulate(folder, f"medium_{tag}", medium, edge)
     _, pin_offset, bits, _ = decisions(offsets, waves)
-    flip = flip_offset(pin_offset, bits, lead, lead + len(medium))
-    # source offsets lead the pin offsets by the source impedance's delay
-    shift = np.mean(np.array(offsets[lead:lead + len(medium)]) - pin_offset[lead:lead + len(medium)])
+    flip = flip_offset(pin_offset, bits, warm, warm + len(medium))
+    # source offsets run ahead of the pin offsets by the source impedance's delay
+    shift = np.mean(np.array(offsets[warm:warm + len(medium)]) - pin_offset[warm:warm + len(medium)])
 
     centre = round((flip + shift) / FINE_STEP) * FINE_STEP
     fine = sweep(centre - FINE_SPAN, centre + FINE_SPAN, FINE_STEP)
     half = len(fine) // 2
     offsets, waves = simulate(folder, f"fine_{tag}", fine, edge)
     _, pin_offset, bits, _ = decisions(offsets, waves)
-    rising = flip_offset(pin_offset, bits, lead, lead + half)
-    falling = flip_offset(pin_offset, bits, lead + half, lead + len(fine))
+    rising = flip_offset(pin_offset, bits, warm, warm + half)
+    falling = flip_offset(pin_offset, bits, warm + half, warm + len(fine))
     return 0.5 * (rising + falling), falling - rising, waves
 
 
 def main():
     folder = spice.workdir("sampler")
-    lead = len(WARMUP)
+    warm = len(WARMUP)
     vdd = spice.corner_value("vdd")
 
     # coarse offsets and the wide sweep
@@ -213,7 +213,7 @@ def main():
     coarse = COARSE + COARSE[::-1] + wide
     offsets, waves = simulate(folder, "coarse", coarse)
     refs, pin_offset, bits, setup = decisions(offsets, waves)
-    for k in range(lead, lead + len(COARSE)):
+    for k in range(warm, warm + len(COARSE)):
         print(f"decision_{offsets[k] * 1e12:+.0f}ps = {bits[k]}")
 
     # Each delivered bit must equal the latch state of the REF edge that the
@@ -224,7 +224,7 @@ def main():
     print(f"mapping_errors = {int(np.sum(bits[mapped] != latched[mapped]))}")
     print(f"mapped_bits = {mapped.size}")
     print(f"early_setup_min_ns = {setup.min() * 1e9:.3f}")
-    start = lead + 2 * len(COARSE)
+    start = warm + 2 * len(COARSE)
     rough = flip_offset(pin_offset, bits, start, start + len(wide))
 
     # flip at three DIV edge rates
