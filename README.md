@@ -119,12 +119,12 @@ below.
 | Bench | CPU a corner | Corners in CI |
 |---|---|---|
 | dco | 18 to 20 min | typical, slow, fast |
-| loop | 47 min | typical, slow, fast |
+| loop | 40 to 47 min | typical, slow, fast |
 | planner | under 1 min | typical |
 | pytest | about 1 min | |
 
 signoff runs the corners in parallel, so CI takes about as long as the
-longest loop run, about 50 minutes on 8 cores.
+longest loop run. The last CI run on 8 cores took 41 minutes after its installation step.
 
 ## 5. Layout
 
