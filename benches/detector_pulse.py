@@ -259,8 +259,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"detector_pulse: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "detector_pulse")

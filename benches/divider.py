@@ -156,8 +156,7 @@ def run_chain(folder, vdd):
     # power over the same window
     keep = (t >= start) & (t <= stop)
     for key, name in (("i2", "div2_cml"), ("ic", "cml2cmos"), ("i15", "div15_tspc")):
-        current = -np.trapezoid(wave[key][keep], t[keep]) / (t[keep][-1] - t[keep][0])
-        figures[f"power_{name}_mw"] = current * vdd * 1e3
+        figures[f"power_{name}_mw"] = measure.supply_power(t, wave[key], vdd, keep) * 1e3
     figures["cin_div2_ff"] = input_capacitance(t, wave["ckp"], wave["sp"], 4e-9, stop) * 1e15
 
     figures.update(rusage(log, "chain"))
@@ -299,8 +298,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, IndexError) as error:
-        print(f"divider: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "divider", (IndexError,))

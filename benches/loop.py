@@ -362,7 +362,7 @@ def transistor_figures(columns, vdd):
 
     vctrl = np.interp(at, time, columns["vctrl"])
     window = (time >= at[0]) & (time <= at[-1])
-    power = -np.trapezoid(columns["idd"][window], time[window]) / (at[-1] - at[0]) * vdd
+    power = measure.supply_power(time, columns["idd"], vdd, window)
     corrected = int(np.sign(vctrl[-1] - vctrl[0]) == np.sign(errors[0]))
     shrank = int(abs(errors[-1]) < abs(errors[0]))
     figures = {

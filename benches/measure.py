@@ -131,3 +131,17 @@ def response_error_pct(model, measured):
     if scale == 0:
         raise MeasurementError("the model response is zero")
     return float(100 * np.sqrt(np.mean((measured - model) ** 2)) / scale)
+
+
+def supply_power(t, current, vdd, keep=None):
+    """Mean power drawn from a supply source over the samples in KEEP.
+
+    ngspice gives a source's branch current as negative while it delivers,
+    so the power is the negated mean current times vdd.
+    """
+    t, current = _arrays(t, current)
+    if keep is not None:
+        t, current = t[keep], current[keep]
+    if t.size < 2:
+        raise MeasurementError("fewer than two samples in the power window")
+    return float(-np.trapezoid(current, t) / (t[-1] - t[0]) * vdd)

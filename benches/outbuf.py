@@ -121,10 +121,10 @@ def main():
     skew = np.mean(rises_p[:count] - falls_n[:count])
     print(f"skew_ps = {skew * 1e12:.2f}")
 
-    power = -np.trapezoid(waves["idd"][keep], t[keep]) / (t[keep][-1] - t[keep][0]) * vdd
+    power = measure.supply_power(t, waves["idd"], vdd, keep)
     print(f"power_mw = {power * 1e3:.3f}")
     late = t >= OFF_AT + 0.8e-9
-    off = -np.trapezoid(waves["idd"][late], t[late]) / (t[late][-1] - t[late][0]) * vdd
+    off = measure.supply_power(t, waves["idd"], vdd, late)
     print(f"power_off_uw = {off * 1e6:.3f}")
 
     omega = 2 * np.pi * FREQUENCY
@@ -136,8 +136,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "outbuf")

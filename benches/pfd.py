@@ -160,8 +160,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"pfd: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "pfd")

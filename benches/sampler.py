@@ -247,13 +247,9 @@ def main():
 
     t = waves["time"]
     window = t > FIRST_EDGE
-    power = -np.trapezoid(waves["idd"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd
+    power = measure.supply_power(t, waves["idd"], vdd, window)
     print(f"power_mw = {power * 1e3:.3f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "sampler")

@@ -10,6 +10,7 @@ concatenation of the cells in ip/.
 """
 import os
 import re
+import sys
 import subprocess
 import tomllib
 from pathlib import Path
@@ -189,3 +190,12 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         columns[name] = data[:, index + 1]
     return columns
+
+
+def bench_main(main, name, errors=()):
+    """Run a bench's main; a failed simulation or measurement exits 1."""
+    try:
+        main()
+    except (SimulationError, ValueError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -158,3 +158,19 @@ def test_response_error_is_not_symmetric_in_its_arguments():
 def test_response_error_of_unequal_lengths_fails():
     with pytest.raises(measure.MeasurementError):
         measure.response_error_pct([1.0, 0.5], [1.0])
+
+
+# supply power
+
+def test_supply_power_of_a_delivering_source_is_positive():
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.where(t < 5e-9, -2e-3, -6e-3)
+    assert measure.supply_power(t, current, 1.2) == pytest.approx(4.8e-3, rel=1e-3)
+    assert measure.supply_power(t, current, 1.2, t >= 5e-9) == pytest.approx(7.2e-3, rel=1e-9)
+    assert measure.supply_power(t, -current, 1.2) < 0
+
+
+def test_supply_power_needs_a_window():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.supply_power(t, -np.ones(11), 1.2, t > 2e-9)
