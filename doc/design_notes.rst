@@ -200,6 +200,12 @@ The first divided edge lands mid-period
    bench moves the reference once, after the release, so that the first
    compared edge has the wanted error.
 
+A halted run reported as an error
+   ngspice ends a run stopped by 'stop when' with "doAnalyses: Too many
+   iterations without convergence". The runner accepts that line only right
+   after a met stop condition, and fails a halted run whose condition was
+   never met.
+
 KLU and .ic
    ngspice's KLU solver refuses an .ic on a node for which it has no matrix
    element, so the loop decks keep the default solver.
