@@ -13,11 +13,12 @@
 * Clock and reset buffers
 * ----------------------------------------------------------------------------
 
-* two stages, about 150 fF of flop clock gates
-XMCK1P   CKB    CK     VDD    VDD  sg13_lv_pmos w=8u   l=0.13u ng=4
-XMCK1N   CKB    CK     VSS    VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
-XMCK2P   CKI    CKB    VDD    VDD  sg13_lv_pmos w=24u  l=0.13u ng=12
-XMCK2N   CKI    CKB    VSS    VSS  sg13_lv_nmos w=12u  l=0.13u ng=1
+* two stages, about 150 fF of flop clock gates. At slow a 24 um second
+* stage gave edges near 70 ps, too slow for the flops at 4.5 GHz.
+XMCK1P   CKB    CK     VDD    VDD  sg13_lv_pmos w=12u  l=0.13u ng=6
+XMCK1N   CKB    CK     VSS    VSS  sg13_lv_nmos w=6u   l=0.13u ng=3
+XMCK2P   CKI    CKB    VDD    VDD  sg13_lv_pmos w=36u  l=0.13u ng=18
+XMCK2N   CKI    CKB    VSS    VSS  sg13_lv_nmos w=18u  l=0.13u ng=9
 
 * reset inverse, sampled only by the first flop
 XMRSP    RSTB   RST    VDD    VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
@@ -89,19 +90,22 @@ XM5C     X5     Q4B    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XM5D     Y5     CKI    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 XM5E     Y5     X5     W5     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
 XM5F     W5     CKI    VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
-XM5G     Q5     Y5     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
-XM5H     Q5     CKI    Z5     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
-XM5I     Z5     Y5     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XM5G     Q5     Y5     VDD    VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
+XM5H     Q5     CKI    Z5     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM5I     Z5     Y5     VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
 
-XM6A     U6     Q5     VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
-XM6B     X6     CKI    U6     VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
-XM6C     X6     Q5     VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM6D     Y6     CKI    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
-XM6E     Y6     X6     W6     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
-XM6F     W6     CKI    VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
-XM6G     Q6B    Y6     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
-XM6H     Q6B    CKI    Z6     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
-XM6I     Z6     Y6     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+* Q6B has three loads (stage 7, the first flop and the twin's inverter),
+* and the twin path adds an inverter inside one cycle, so this stage, its
+* driver and the twin are wider. At slow, 4.5 GHz missed counts without it.
+XM6A     U6     Q5     VDD    VDD  sg13_lv_pmos w=2.5u l=0.13u ng=1
+XM6B     X6     CKI    U6     VDD  sg13_lv_pmos w=2.5u l=0.13u ng=1
+XM6C     X6     Q5     VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XM6D     Y6     CKI    VDD    VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
+XM6E     Y6     X6     W6     VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
+XM6F     W6     CKI    VSS    VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
+XM6G     Q6B    Y6     VDD    VDD  sg13_lv_pmos w=4u   l=0.13u ng=2
+XM6H     Q6B    CKI    Z6     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM6I     Z6     Y6     VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
 
 XM7A     U7     Q6B    VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
 XM7B     X7     CKI    U7     VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
@@ -114,17 +118,17 @@ XM7H     Q7     CKI    Z7     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 XM7I     Z7     Y7     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 
 * twin of the last flop gives Q7B on the same edge for DIVB
-XMQ6P    Q6     Q6B    VDD    VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
-XMQ6N    Q6     Q6B    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM8A     U8     Q6     VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
-XM8B     X8     CKI    U8     VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
-XM8C     X8     Q6     VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMQ6P    Q6     Q6B    VDD    VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
+XMQ6N    Q6     Q6B    VSS    VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM8A     U8     Q6     VDD    VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
+XM8B     X8     CKI    U8     VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
+XM8C     X8     Q6     VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 XM8D     Y8     CKI    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 XM8E     Y8     X8     W8     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
 XM8F     W8     CKI    VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
-XM8G     Q7B    Y8     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
-XM8H     Q7B    CKI    Z8     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
-XM8I     Z8     Y8     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XM8G     Q7B    Y8     VDD    VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
+XM8H     Q7B    CKI    Z8     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM8I     Z8     Y8     VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
 
 * dummy gate on Q7 matches the first flop's load on Q7B
 XMDUMP   VDD    Q7     VDD    VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
