@@ -87,6 +87,7 @@ CLD   DIV   0 {DIV_LOAD + WIRE}
 CLDB  DIVB  0 {DIV_LOAD + WIRE}
 
 .ic v(QP)=1.1 v(QN)=0.7 v(X2.MP)=1.1 v(X2.MN)=0.7
++ v(IBIAS)=0.6 v(X2.VBC)=0.6 v(X2.GP)=0.6 v(X2.GN)=0.6
 .tran {STEP} {CHAIN_STOP} 0 {STEP} uic
 .control
 set wr_singlescale
@@ -188,6 +189,7 @@ CQP   QP    0 {WIRE + 10e-15}
 CQN   QN    0 {WIRE + 10e-15}
 
 .ic v(QP)=1.1 v(QN)=0.7 v(X2.MP)=1.1 v(X2.MN)=0.7
++ v(IBIAS)=0.6 v(X2.VBC)=0.6 v(X2.GP)=0.6 v(X2.GN)=0.6
 .tran {STEP} {SCAN_STOP} 0 {STEP} uic
 .control
 set wr_singlescale

@@ -1,72 +1,95 @@
 * ----------------------------------------------------------------------------
 * cml2cmos.spice    CML to CMOS converter at 3.75 GHz
 * ----------------------------------------------------------------------------
-* Each side is AC-coupled into a chain of three inverters, so the duty cycle
-* does not depend on the common mode of the divider. A weak cross-coupled
-* pair after the first stage holds the two sides in opposite phase.
+* Inverters biased at their own threshold have almost no gain at 3.75 GHz at
+* the slow corner (0.5 dB for a fan-out of one), so each side starts with two
+* current-reuse stages. Their gates are AC-coupled and biased apart, the NMOS
+* from its own output and the PMOS from a shared diode, which gives about
+* 2.5 times a stage there. A loop from each output then holds the duty of
+* the CMOS stages.
 
 .subckt cml2cmos VDD VSS INP INN OUT OUTB EN
 
 * ----------------------------------------------------------------------------
-* Input coupling
+* PMOS bias
 * ----------------------------------------------------------------------------
 
-* 54 fF series against about 25 fF of gate
-XCCP   INP   AP    cap_cmim w=6u l=6u
-XCCN   INN   AN    cap_cmim w=6u l=6u
+* about 50 uA, so each current-reuse PMOS runs near 0.75 V of gate drive
+XMFT   LO    EN    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMBP   VBP   VBP   VDD   VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
+XRBP   VBP   LO    VSS   rppd w=0.5u l=8u
+XCBP   VBP   VDD   cap_cmim w=5u l=5u
 
 * ----------------------------------------------------------------------------
-* First stage
+* P side, INP to OUTB
 * ----------------------------------------------------------------------------
 
-* PMOS twice the NMOS puts the trip point near mid supply
-XMP1P  BN    AP    VDD   VDD  sg13_lv_pmos w=8u   l=0.13u ng=4
-XMN1P  BN    AP    VSS   VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
-XMP1N  BP    AN    VDD   VDD  sg13_lv_pmos w=8u   l=0.13u ng=4
-XMN1N  BP    AN    VSS   VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
+* first current-reuse stage, 19 and 39 fF against about 5 and 10 fF of gate
+XCNAP  INP   GNAP  cap_cmim w=3.6u l=3.6u
+XCPAP  INP   GPAP  cap_cmim w=5.1u l=5.1u
+XRNAP  XAP   GNAP  VSS   rppd w=0.5u l=40u
+XRPAP  VBP   GPAP  VSS   rppd w=0.5u l=40u
+XMNAP  XAP   GNAP  VSS   VSS  sg13_lv_nmos w=3u    l=0.13u ng=3
+XMPAP  XAP   GPAP  VDD   VDD  sg13_lv_pmos w=6u    l=0.13u ng=3
+
+* second current-reuse stage
+XCNBP  XAP   GNBP  cap_cmim w=3.6u l=3.6u
+XCPBP  XAP   GPBP  cap_cmim w=5.1u l=5.1u
+XRNBP  XBP   GNBP  VSS   rppd w=0.5u l=40u
+XRPBP  VBP   GPBP  VSS   rppd w=0.5u l=40u
+XMNBP  XBP   GNBP  VSS   VSS  sg13_lv_nmos w=3u    l=0.13u ng=3
+XMPBP  XBP   GPBP  VDD   VDD  sg13_lv_pmos w=6u    l=0.13u ng=3
+
+* 96 fF into the inverter chain
+XCSP   XBP   AP    cap_cmim w=8u l=8u
+
+* The input bias comes from OUTB, three inversions on, so the loop holds the
+* output duty at the first inverter's threshold over VDD. The PMOS is 2.75
+* times the NMOS to put that threshold near mid supply at every corner.
+* 21 kohm keeps the loop settled within the first nanoseconds after enable.
+XRFP   OUTB  FP    VSS   rppd w=0.5u l=40u
+XMSP   FP    EN    AP    VSS  sg13_lv_nmos w=2u    l=0.13u ng=1
+XMUP   AP    EN    VDD   VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+
+XM1PP  BP    AP    VDD   VDD  sg13_lv_pmos w=11u   l=0.13u ng=5
+XM1NP  BP    AP    VSS   VSS  sg13_lv_nmos w=4u    l=0.13u ng=4
+XM2PP  CP    BP    VDD   VDD  sg13_lv_pmos w=8u    l=0.13u ng=4
+XM2NP  CP    BP    VSS   VSS  sg13_lv_nmos w=4u    l=0.13u ng=4
+
+* driver, about 25 fF of divider clock buffer and wire
+XM3PP  OUTB  CP    VDD   VDD  sg13_lv_pmos w=12u   l=0.13u ng=6
+XM3NP  OUTB  CP    VSS   VSS  sg13_lv_nmos w=6u    l=0.13u ng=6
 
 * ----------------------------------------------------------------------------
-* Duty loop
+* N side, INN to OUT
 * ----------------------------------------------------------------------------
 
-* The input bias is taken from the inverted rail-to-rail output, not from the
-* first stage. The loop then holds the output duty at the trip point over VDD
-* instead of letting the slow first-stage edges set it.
-* 60 kohm against 80 fF leaves about 10 mV of ripple at the input
-XRFP   OUTB  FP    VSS   rppd w=0.5u l=115u
-XRFN   OUT   FN    VSS   rppd w=0.5u l=115u
+XCNAN  INN   GNAN  cap_cmim w=3.6u l=3.6u
+XCPAN  INN   GPAN  cap_cmim w=5.1u l=5.1u
+XRNAN  XAN   GNAN  VSS   rppd w=0.5u l=40u
+XRPAN  VBP   GPAN  VSS   rppd w=0.5u l=40u
+XMNAN  XAN   GNAN  VSS   VSS  sg13_lv_nmos w=3u    l=0.13u ng=3
+XMPAN  XAN   GPAN  VDD   VDD  sg13_lv_pmos w=6u    l=0.13u ng=3
 
-* loop opened and inputs pulled high when disabled, so no stage idles
-* at its trip point
-XMSP   FP    EN    AP    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
-XMSN   FN    EN    AN    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
-XMUP   AP    EN    VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMUN   AN    EN    VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1
+XCNBN  XAN   GNBN  cap_cmim w=3.6u l=3.6u
+XCPBN  XAN   GPBN  cap_cmim w=5.1u l=5.1u
+XRNBN  XBN   GNBN  VSS   rppd w=0.5u l=40u
+XRPBN  VBP   GPBN  VSS   rppd w=0.5u l=40u
+XMNBN  XBN   GNBN  VSS   VSS  sg13_lv_nmos w=3u    l=0.13u ng=3
+XMPBN  XBN   GPBN  VDD   VDD  sg13_lv_pmos w=6u    l=0.13u ng=3
 
-* ----------------------------------------------------------------------------
-* Phase keeper
-* ----------------------------------------------------------------------------
+XCSN   XBN   AN    cap_cmim w=8u l=8u
 
-* an eighth of the first stage, enough to hold opposite phase
-XMKPP  BN    BP    VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
-XMKNP  BN    BP    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMKPN  BP    BN    VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
-XMKNN  BP    BN    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRFN   OUT   FN    VSS   rppd w=0.5u l=40u
+XMSN   FN    EN    AN    VSS  sg13_lv_nmos w=2u    l=0.13u ng=1
+XMUN   AN    EN    VDD   VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
-* ----------------------------------------------------------------------------
-* Output stages
-* ----------------------------------------------------------------------------
+XM1PN  BN    AN    VDD   VDD  sg13_lv_pmos w=11u   l=0.13u ng=5
+XM1NN  BN    AN    VSS   VSS  sg13_lv_nmos w=4u    l=0.13u ng=4
+XM2PN  CN    BN    VDD   VDD  sg13_lv_pmos w=8u    l=0.13u ng=4
+XM2NN  CN    BN    VSS   VSS  sg13_lv_nmos w=4u    l=0.13u ng=4
 
-* second stage small, so the slow first stage sees little load
-XMP2P  CP    BN    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
-XMN2P  CP    BN    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
-XMP2N  CN    BP    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
-XMN2N  CN    BP    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
-
-* drivers, three inversions, so OUT follows INP
-XMP3P  OUTB  CP    VDD   VDD  sg13_lv_pmos w=6u   l=0.13u ng=3
-XMN3P  OUTB  CP    VSS   VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
-XMP3N  OUT   CN    VDD   VDD  sg13_lv_pmos w=6u   l=0.13u ng=3
-XMN3N  OUT   CN    VSS   VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XM3PN  OUT   CN    VDD   VDD  sg13_lv_pmos w=12u   l=0.13u ng=6
+XM3NN  OUT   CN    VSS   VSS  sg13_lv_nmos w=6u    l=0.13u ng=6
 
 .ends cml2cmos
