@@ -25,7 +25,8 @@ STEPS_NS    = 375
 SETTLE      = 2.0e-9
 MEASURE     = 2.0e-9      # 15 periods
 OFF_AT      = 4.2e-9
-STOP        = 5.5e-9
+OFF_SETTLE  = 3.0e-9     # bias and coupling nodes discharge through 21 kohm
+STOP        = 7.7e-9
 
 
 def deck(folder):
@@ -123,7 +124,7 @@ def main():
 
     power = measure.supply_power(t, waves["idd"], vdd, keep)
     print(f"power_mw = {power * 1e3:.3f}")
-    late = t >= OFF_AT + 0.8e-9
+    late = t >= OFF_AT + OFF_SETTLE
     off = measure.supply_power(t, waves["idd"], vdd, late)
     print(f"power_off_uw = {off * 1e6:.3f}")
 
