@@ -131,6 +131,7 @@ def run_chain(folder, vdd):
     first_div = div_rise[div_rise > reset[0]][0]
     clock_period = np.median(np.diff(clock_rise[clock_rise > 1e-9]))
     figures["reset_margin_ps"] = (first_clock - reset[0]) * 1e12
+    figures["release_to_edge_ps"] = (first_div - reset[0]) * 1e12
     figures["first_edge_delay_ps"] = (first_div - first_clock) * 1e12
     figures["first_edge_delay_cycles"] = (first_div - first_clock) / clock_period
 
