@@ -25,8 +25,8 @@ STEPS_NS    = 375
 SETTLE      = 2.0e-9
 MEASURE     = 2.0e-9      # 15 periods
 OFF_AT      = 4.2e-9
-OFF_SETTLE  = 3.0e-9     # bias and coupling nodes discharge through 21 kohm
-STOP        = 7.7e-9
+OFF_SETTLE  = 8.0e-9     # bias and coupling nodes settle through 21 kohm
+STOP        = 12.7e-9
 
 
 def deck(folder):
