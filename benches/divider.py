@@ -113,6 +113,20 @@ def input_capacitance(t, v_pin, v_source, start, stop):
     return (current / voltage).imag / (2 * np.pi * F_TANK)
 
 
+def first_edges(t, reset, clock, divided, level):
+    """Reset release, then the first rising clock and divided edges after it."""
+    release = measure.crossings(t, reset, level, "fall")
+    if release.size != 1:
+        raise measure.MeasurementError("reset does not fall exactly once")
+    clock_rise = measure.crossings(t, clock, level, "rise")
+    div_rise = measure.crossings(t, divided, level, "rise")
+    clock_rise = clock_rise[clock_rise > release[0]]
+    div_rise = div_rise[div_rise > release[0]]
+    if clock_rise.size == 0 or div_rise.size == 0:
+        raise measure.MeasurementError("no clock or divided edge after the reset release")
+    return release[0], clock_rise[0], div_rise[0]
+
+
 def run_chain(folder, vdd):
     log = spice.run(chain_deck(folder, vdd), folder, "chain")
     names = ["ckp", "sp", "qp", "qn", "ck", "rst", "div", "divb", "i2", "ic", "i15"]
@@ -122,16 +136,12 @@ def run_chain(folder, vdd):
     figures = {}
 
     # first edge after reset
-    reset = measure.crossings(t, wave["rst"], half, "fall")
-    if reset.size != 1:
-        raise measure.MeasurementError("reset does not fall exactly once")
+    release, first_clock, first_div = first_edges(t, wave["rst"], wave["ck"], wave["div"], half)
     clock_rise = measure.crossings(t, wave["ck"], half, "rise")
     div_rise = measure.crossings(t, wave["div"], half, "rise")
-    first_clock = clock_rise[clock_rise > reset[0]][0]
-    first_div = div_rise[div_rise > reset[0]][0]
     clock_period = np.median(np.diff(clock_rise[clock_rise > 1e-9]))
-    figures["reset_margin_ps"] = (first_clock - reset[0]) * 1e12
-    figures["release_to_edge_ps"] = (first_div - reset[0]) * 1e12
+    figures["reset_margin_ps"] = (first_clock - release) * 1e12
+    figures["release_to_edge_ps"] = (first_div - release) * 1e12
     figures["first_edge_delay_ps"] = (first_div - first_clock) * 1e12
     figures["first_edge_delay_cycles"] = (first_div - first_clock) / clock_period
 
