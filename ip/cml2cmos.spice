@@ -6,13 +6,16 @@
 * current-reuse stages. Their gates are AC-coupled and biased apart, the NMOS
 * from its own output and the PMOS from a shared diode, which gives about
 * 2.5 times a stage there. A loop from each output then holds the duty of
-* the CMOS stages.
+* the CMOS stages, which are copies at one ratio and finger width.
 
 .subckt cml2cmos VDD VSS INP INN OUT OUTB EN
 
 * ----------------------------------------------------------------------------
 * PMOS bias
 * ----------------------------------------------------------------------------
+
+XMEP   ENB   EN    VDD   VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMEN   ENB   EN    VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 
 * about 50 uA, so each current-reuse PMOS runs near 0.75 V of gate drive
 XMFT   LO    EN    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
@@ -43,15 +46,21 @@ XMPBP  XBP   GPBP  VDD   VDD  sg13_lv_pmos w=6u    l=0.13u ng=3
 * 96 fF into the inverter chain
 XCSP   XBP   AP    cap_cmim w=8u l=8u
 
-* The input bias comes from OUTB, three inversions on, so the loop holds the
-* output duty at the first inverter's threshold over VDD. The PMOS is 2.75
-* times the NMOS to put that threshold near mid supply at every corner.
-* 21 kohm keeps the loop settled within the first nanoseconds after enable.
-XRFP   OUTB  FP    VSS   rppd w=0.5u l=40u
-XMSP   FP    EN    AP    VSS  sg13_lv_nmos w=2u    l=0.13u ng=1
-XMUP   AP    EN    VDD   VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+* The input bias comes from two small inverters on OUTB, five inversions
+* from AP, so the loop holds the output duty near their threshold over VDD.
+* The second one's header and footer cut the loop resistor's current when
+* off, and AP is then held low. 21 kohm keeps the loop settled within the first
+* nanoseconds after enable.
+XMQHP  QHP   ENB   VDD   VDD  sg13_lv_pmos w=4u    l=0.13u ng=2
+XMRPP  RP    OUTB  VDD   VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMRNP  RP    OUTB  VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMQPP  SP    RP    QHP   VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMQNP  SP    RP    QLP   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMQLP  QLP   EN    VSS   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1
+XRFP   SP    AP    VSS   rppd w=0.5u l=40u
+XMOP   AP    ENB   VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
-XM1PP  BP    AP    VDD   VDD  sg13_lv_pmos w=11u   l=0.13u ng=5
+XM1PP  BP    AP    VDD   VDD  sg13_lv_pmos w=8u    l=0.13u ng=4
 XM1NP  BP    AP    VSS   VSS  sg13_lv_nmos w=4u    l=0.13u ng=4
 XM2PP  CP    BP    VDD   VDD  sg13_lv_pmos w=8u    l=0.13u ng=4
 XM2NP  CP    BP    VSS   VSS  sg13_lv_nmos w=4u    l=0.13u ng=4
@@ -80,11 +89,16 @@ XMPBN  XBN   GPBN  VDD   VDD  sg13_lv_pmos w=6u    l=0.13u ng=3
 
 XCSN   XBN   AN    cap_cmim w=8u l=8u
 
-XRFN   OUT   FN    VSS   rppd w=0.5u l=40u
-XMSN   FN    EN    AN    VSS  sg13_lv_nmos w=2u    l=0.13u ng=1
-XMUN   AN    EN    VDD   VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMQHN  QHN   ENB   VDD   VDD  sg13_lv_pmos w=4u    l=0.13u ng=2
+XMRPN  RN    OUT   VDD   VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMRNN  RN    OUT   VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMQPN  SN    RN    QHN   VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMQNN  SN    RN    QLN   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMQLN  QLN   EN    VSS   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1
+XRFN   SN    AN    VSS   rppd w=0.5u l=40u
+XMON   AN    ENB   VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
-XM1PN  BN    AN    VDD   VDD  sg13_lv_pmos w=11u   l=0.13u ng=5
+XM1PN  BN    AN    VDD   VDD  sg13_lv_pmos w=8u    l=0.13u ng=4
 XM1NN  BN    AN    VSS   VSS  sg13_lv_nmos w=4u    l=0.13u ng=4
 XM2PN  CN    BN    VDD   VDD  sg13_lv_pmos w=8u    l=0.13u ng=4
 XM2NN  CN    BN    VSS   VSS  sg13_lv_nmos w=4u    l=0.13u ng=4

@@ -42,9 +42,10 @@ XRBN   VBC   GN    VSS   rppd w=0.5u l=37u
 * Master latch, tracks while CKP is high
 * ----------------------------------------------------------------------------
 
-* loads, about 1 kohm for 0.5 V swing a side
-XRMP   VDD   MP    VSS   rppd w=1u   l=3.5u
-XRMN   VDD   MN    VSS   rppd w=1u   l=3.5u
+* loads, about 1.25 kohm. 1 kohm left 0.28 V of swing a side at slow
+* with low sheet resistance, too little for the converter.
+XRMP   VDD   MP    VSS   rppd w=1u   l=4.4u
+XRMN   VDD   MN    VSS   rppd w=1u   l=4.4u
 
 * track pair, input from the slave crossed
 XMTM1  MN    QN    SMT   VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
@@ -62,8 +63,8 @@ XMCM2  SMH   GN    VSS   VSS  sg13_lv_nmos w=8u   l=0.13u ng=4
 * Slave latch, tracks while CKN is high
 * ----------------------------------------------------------------------------
 
-XRSP   VDD   QP    VSS   rppd w=1u   l=3.5u
-XRSN   VDD   QN    VSS   rppd w=1u   l=3.5u
+XRSP   VDD   QP    VSS   rppd w=1u   l=4.4u
+XRSN   VDD   QN    VSS   rppd w=1u   l=4.4u
 
 XMTS1  QN    MP    SST   VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
 XMTS2  QP    MN    SST   VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
