@@ -85,6 +85,20 @@ CML divider stuck in its symmetric state
    noiseless simulation can still rest in the symmetric state, so the chain
    bench starts with a small initial offset.
 
+Start offset lost before the tails were biased
+   Every node of the chain deck starts at zero, so the loads pulled both
+   outputs to VDD before the clock tails conducted, and the initial offset
+   was gone. At slow the divider then stood still from 1 ns to 6 ns, so the
+   divide by 15 was still unclocked when its reset was released. The bench
+   now presets the bias line and the clock gates to 0.6 V as well, which
+   lets the offset regenerate at once. The circuit is unchanged by this.
+
+Too little divider swing with low sheet resistance
+   With 1 kohm loads the divider gave 0.28 V a side at slow with res bcs
+   (divider bench, slow_passives_bcs crossing), under the 0.3 V range
+   criterion and too little for the converter. 1.25 kohm gives 0.42 V there,
+   and the range is 3.5 to 10.5 GHz.
+
 No headroom for a stacked tail
    The clock pair needs 0.68 V (typical) to 0.78 V (slow) of gate voltage, so
    the clock transistors are the tails, biased through 20 kohm rppd from the
@@ -95,13 +109,38 @@ Slow converter edges and 73% duty
    first stage and an input bias taken through 60 kohm from the inverted
    output, which closes a duty loop, give 51 to 52% at typical and fast.
 
+Converter without gain at slow
+   At slow the converter's gates saw 0.24 V peak to peak, and its output
+   wandered near 0.58 GHz. An AC analysis at ss, 125 C and 1.14 V gives a
+   self-biased inverter with a fan-out of one only +0.5 dB at 3.75 GHz,
+   because both devices sit near threshold. Two current-reuse stages now
+   come first, with the NMOS gate biased from its own output and the PMOS
+   gate from a shared diode, which gives about 2.5 times a stage.
+
+Duty loop through a pass switch
+   The NMOS switch that opened the duty loop sat on the inverter input and
+   rectified its swing, which moved the duty with corner (53% at slow, 47%
+   at fast). The loop now takes its input from two small inverters on the
+   output, whose second one has an enable header and footer, and the
+   input is held low when disabled. One sense inverter would have made four
+   inversions and a positive loop. The duty is 50.5% at typical and 51.7%
+   at slow with res bcs.
+
 TSPC ring miscounted
    The divide by 15 counted 16 or 17 when its clock buffer and the third
-   stage were too weak. Larger buffer and stages mend it at typical and fast
-   but not yet at slow (divider bench, slow, exits with fewer than three
-   divided periods). A cascade of divide by 3 and divide by 5 was replaced
-   by an eight-flop twisted ring, because the second counter lost its clock
-   while the first was held in reset.
+   stage were too weak. Larger buffer and stages mend it at typical and fast.
+   A cascade of divide by 3 and divide by 5 was replaced by an eight-flop
+   twisted ring, because the second counter lost its clock while the first
+   was held in reset.
+
+TSPC ring miscounted at slow
+   At slow the clock buffer gave edges near 70 ps, and the twin flop that
+   makes Q7B missed its setup, because Q6B has three loads and the twin path
+   adds an inverter inside the cycle. Q7B then came a cycle late and the
+   ring counted 16. A 36 um second clock stage with fingers, and a wider
+   stage 6, twin inverter and twin flop, count to 4.5 GHz at slow (5.0 GHz
+   fails) and to 5.5 GHz at typical and fast in the divider bench's clock
+   scan.
 
 1.3 Bias, pump and detector
 ---------------------------
@@ -155,7 +194,22 @@ Output buffer lost its swing
    Inverters at a fan-out of 1.5 to 2 have about unity gain at 7.5 GHz from a
    sub-rail input, and a strong back-to-back pair latched the weak signal. A
    large first stage drives a half-size second stage, and the back-to-back
-   pair is weak. The buffer still does not switch at the slow corner.
+   pair is weak.
+
+Output buffer dead at slow, duty set by one width
+   At slow the buffer did not switch (4.6% swing), and its duty moved about
+   10% for 0.5 um of first-stage width. Self-biased inverters have no gain
+   left at 7.5 GHz there (-1.4 dB at a fan-out of one), and each directly
+   coupled stage amplified the small offset between its input level and
+   its threshold. Two current-reuse stages now give the gain. A CMOS stage
+   and a driver at one ratio and finger width follow, and the CMOS stage
+   takes its input bias through 10 kohm from a sense inverter on the
+   output, so the duty follows that inverter's threshold and not the edge
+   rates. The back-to-back pair and the switched rails were removed,
+   because the pair latched and the rails cost the stage its supply. The
+   outbuf bench gives 92 to 113% swing and 49.5 to 51% duty at the three
+   corners and the four crossings. The tank sees 14.6 fF a side at typical,
+   1.8 fF more than before.
 
 1.4 Logic
 ---------
