@@ -134,7 +134,7 @@ def main():
     }
     print(f"corner {spice.corner()}", file=sys.stderr)
     for name, value in figures.items():
-        print(f"bias.{name} = {value:.4g}")
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

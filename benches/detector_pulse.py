@@ -252,10 +252,12 @@ def main():
     for step_ps in arguments.step or STEPS_PS:
         for start_name in arguments.start or list(STARTS):
             figures = run_case(folder, vdd, step_ps, start_name)
-            prefix = f"detector_pulse.{start_name}.step_{step_ps:g}ps"
+            suffix = f"{start_name}_step_{step_ps:g}ps".replace(".", "p")
             for name, value in figures.items():
-                text = value if isinstance(value, str) else f"{value:.4g}"
-                print(f"{prefix}.{name} = {text}", flush=True)
+                if isinstance(value, str):
+                    print(f"# {name}_{suffix}: {value}", flush=True)
+                else:
+                    print(f"{name}_{suffix} = {value:.4g}", flush=True)
 
 
 if __name__ == "__main__":

@@ -156,7 +156,7 @@ def main():
         figures[f"charge_fc_{label}"] = (q - baseline) * 1e15
     figures["power_mw"] = -np.mean(waves["idd"]) * vdd * 1e3
     for name, value in figures.items():
-        print(f"pfd.{name} = {value:.4g}")
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

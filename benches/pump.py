@@ -114,7 +114,7 @@ def main():
         figures[f"vctrl_force_{name}_v"] = found[f"v_force_{name}"]
         figures[f"vctrl_force_{name}_from_vmid_v"] = found[f"v_force_{name}"] - found[f"v_mid_{name}"]
     for name, value in figures.items():
-        print(f"pump.{name} = {value:.4g}")
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":
