@@ -137,6 +137,36 @@ Bias off at the start of the loop run
    buffer from its preset operating point, and VMID was still slewing 60 ns
    later. The bias enable now follows the enable pin.
 
+VCTRL kick when the detector starts
+   In the loop bench at typical the first compares after PUMP_EN pulled
+   VCTRL down by about 35 mV whatever the sign of the error. The detector's
+   start is not the cause. With the bias and pump settled, the detector
+   start bench reads 0.43 fC in the first pulse after enable and 0.51 fC
+   in the steady ones at zero offset, and VCTRL moves by less than 0.4 mV
+   over the first five compares (typical). The kick comes from the bias.
+   The loop deck is preset at the operating point of the enabled IP, but
+   its enable pin rises only at 1 ns and the logic drives 0 V before its
+   first event, so the bias and the pump are switched off for about 1 ns.
+   IREF collapses and VBP moves by 0.1 V, and 55 ns later, when the
+   detector starts, VMID and VBP are still settling (VBP 22 mV off at
+   typical). The pump's up and down currents then differ and VCTRL falls
+   by up to 45 mV at zero error. From a cold enable the loop blocks settle
+   to 1% in 0.34 us (typical), well inside the 2 us bias wait of the
+   sequencer. A deck preset as enabled must hold the enable high from its
+   first instant.
+
+Pump charge grows under a steady error
+   With the divided edge 20 ps late on every compare, the charge of a pulse
+   grows from 6.0 fC in the first cycles to 9.9 fC after nine (typical,
+   detector start bench), and an early edge grows its charge in the same
+   way. Over those compares VBP falls by 2.4 mV, which raises the up
+   current by about 2%, and DUM, which holds the idle source nodes, moves
+   from 13 mV under VCTRL to 4 mV over it. A static VCTRL 6.5 mV above the
+   replica's filtered input moves VBP by only 0.1 mV (pump deck, operating
+   point), so the drift comes from the pulses themselves. Neither a dummy
+   buffer with twice the current and 0.3 pF nor 3 pF on VBP stops it. This
+   is not mended yet.
+
 PFD bench stopped on a falling clock edge
    At a 2 ps maximum step the detector deck stopped with "timestep too
    small" on a node that changed from run to run. At 1 ps and at 5 ps it runs
