@@ -149,8 +149,9 @@ VCTRL kick when the detector starts
    first event, so the bias and the pump are switched off for about 1 ns.
    IREF collapses and VBP moves by 0.1 V, and 55 ns later, when the
    detector starts, VMID and VBP are still settling (VBP 22 mV off at
-   typical). The pump's up and down currents then differ and VCTRL falls
-   by up to 45 mV at zero error. From a cold enable the loop blocks settle
+   typical). The pump's up and down currents then differ, and at zero
+   error the mean of VCTRL falls by up to 41 mV over the first five
+   compares. From a cold enable the loop blocks settle
    to 1% in 0.34 us (typical), well inside the 2 us bias wait of the
    sequencer. A deck preset as enabled must hold the enable high from its
    first instant.
@@ -166,6 +167,13 @@ Pump charge grows under a steady error
    point), so the drift comes from the pulses themselves. Neither a dummy
    buffer with twice the current and 0.3 pF nor 3 pF on VBP stops it. This
    is not mended yet.
+
+Zero-error charge follows the corner
+   At zero error a compare delivers -5.9 fC at the slow corner and +2.6 fC
+   at the fast corner (typical 0.4 fC, detector start bench), from the
+   up/down overlap of 0.25 to 0.49 ns and the charge on the source nodes.
+   VCTRL then settles some millivolts from VMID, which the integral path
+   absorbs, but the ripple feeds the reference spur. This is not mended.
 
 PFD bench stopped on a falling clock edge
    At a 2 ps maximum step the detector deck stopped with "timestep too
