@@ -175,6 +175,16 @@ Zero-error charge follows the corner
    VCTRL then settles some millivolts from VMID, which the integral path
    absorbs, but the ripple feeds the reference spur. This is not mended.
 
+Pulse charge read from the VCTRL step
+   One R C pair fitted to a kick does not describe VCTRL over several
+   cycles, because the replica's 30 kohm and 1.35 pF filter and the VMID
+   buffer add slower paths. The detector start bench reads each pulse's
+   charge from the step that it leaves on VCTRL between lines fitted 0.9 ns
+   before and 0.8 to 1.6 ns after it, scaled by a known kick into an idle
+   copy. Charge that arrives later is missed. At the slow corner the VCTRL
+   moves of the three offsets hold a common part of about 8 mV over five
+   compares (about 4 fC a compare) that the steps do not show.
+
 PFD bench stopped on a falling clock edge
    At a 2 ps maximum step the detector deck stopped with "timestep too
    small" on a node that changed from run to run. At 1 ps and at 5 ps it runs
