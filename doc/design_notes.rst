@@ -199,6 +199,14 @@ Sampler hysteresis near 10 ps
    The SR latch's input load depended on its state and favoured the previous
    decision. Equal inverters now isolate the comparator from a NOR latch.
 
+Sampler decision point moves with the corner
+   With 40 ps DIV edges the decision flips at -0.3 ps at typical, -3.1 ps at
+   slow and cold and +6.7 ps at fast and hot (ff, 1.14 V, 125 C), and it
+   moves by -0.22 to -0.30 ps for each ps of DIV edge time (sampler bench).
+   The dummy loads on the DIV buffers track the comparator's own delay only
+   in part. Hysteresis stays within the 0.25 ps sweep step. This is not
+   mended.
+
 Output buffer lost its swing
    Inverters at a fan-out of 1.5 to 2 have about unity gain at 7.5 GHz from a
    sub-rail input, and a strong back-to-back pair latched the weak signal. A
