@@ -176,6 +176,54 @@ Bias off at the start of the loop run
    buffer from its preset operating point, and VMID was still slewing 60 ns
    later. The bias enable now follows the enable pin.
 
+VCTRL kick when the detector starts
+   In the loop bench at typical the first compares after PUMP_EN pulled
+   VCTRL down by about 35 mV whatever the sign of the error. The detector's
+   start is not the cause. With the bias and pump settled, the detector
+   start bench reads 0.43 fC in the first pulse after enable and 0.51 fC
+   in the steady ones at zero offset, and VCTRL moves by less than 0.4 mV
+   over the first five compares (typical). The kick comes from the bias.
+   The loop deck is preset at the operating point of the enabled IP, but
+   its enable pin rises only at 1 ns and the logic drives 0 V before its
+   first event, so the bias and the pump are switched off for about 1 ns.
+   IREF collapses and VBP moves by 0.1 V, and 55 ns later, when the
+   detector starts, VMID and VBP are still settling (VBP 22 mV off at
+   typical). The pump's up and down currents then differ, and at zero
+   error the mean of VCTRL falls by up to 41 mV over the first five
+   compares. From a cold enable the loop blocks settle
+   to 1% in 0.34 us (typical), well inside the 2 us bias wait of the
+   sequencer. A deck preset as enabled must hold the enable high from its
+   first instant.
+
+Pump charge grows under a steady error
+   With the divided edge 20 ps late on every compare, the charge of a pulse
+   grows from 6.0 fC in the first cycles to 9.9 fC after nine (typical,
+   detector start bench), and an early edge grows its charge in the same
+   way. Over those compares VBP falls by 2.4 mV, which raises the up
+   current by about 2%, and DUM, which holds the idle source nodes, moves
+   from 13 mV under VCTRL to 4 mV over it. A static VCTRL 6.5 mV above the
+   replica's filtered input moves VBP by only 0.1 mV (pump deck, operating
+   point), so the drift comes from the pulses themselves. Neither a dummy
+   buffer with twice the current and 0.3 pF nor 3 pF on VBP stops it. This
+   is not mended yet.
+
+Zero-error charge follows the corner
+   At zero error a compare delivers -5.9 fC at the slow corner and +2.6 fC
+   at the fast corner (typical 0.4 fC, detector start bench), from the
+   up/down overlap of 0.25 to 0.49 ns and the charge on the source nodes.
+   VCTRL then settles some millivolts from VMID, which the integral path
+   absorbs, but the ripple feeds the reference spur. This is not mended.
+
+Pulse charge read from the VCTRL step
+   One R C pair fitted to a kick does not describe VCTRL over several
+   cycles, because the replica's 30 kohm and 1.35 pF filter and the VMID
+   buffer add slower paths. The detector start bench reads each pulse's
+   charge from the step that it leaves on VCTRL between lines fitted 0.9 ns
+   before and 0.8 to 1.6 ns after it, scaled by a known kick into an idle
+   copy. Charge that arrives later is missed. At the slow corner the VCTRL
+   moves of the three offsets hold a common part of about 8 mV over five
+   compares (about 4 fC a compare) that the steps do not show.
+
 PFD bench stopped on a falling clock edge
    At a 2 ps maximum step the detector deck stopped with "timestep too
    small" on a node that changed from run to run. At 1 ps and at 5 ps it runs
@@ -189,6 +237,14 @@ Sampler decided 35 ps late
 Sampler hysteresis near 10 ps
    The SR latch's input load depended on its state and favoured the previous
    decision. Equal inverters now isolate the comparator from a NOR latch.
+
+Sampler decision point moves with the corner
+   With 40 ps DIV edges the decision flips at -0.3 ps at typical, -3.1 ps at
+   slow and cold and +6.7 ps at fast and hot (ff, 1.14 V, 125 C), and it
+   moves by -0.22 to -0.30 ps for each ps of DIV edge time (sampler bench).
+   The dummy loads on the DIV buffers track the comparator's own delay only
+   in part. Hysteresis stays within the 0.25 ps sweep step. This is not
+   mended.
 
 Output buffer lost its swing
    Inverters at a fan-out of 1.5 to 2 have about unity gain at 7.5 GHz from a
