@@ -3,6 +3,7 @@
 # dco.py    DCO code-to-frequency testbench
 # ----------------------------------------------------------------------------
 import csv
+import os
 import re
 import sys
 import time as clock
@@ -28,27 +29,29 @@ ENABLE_NS = 0.5
 # ----------------------------------------------------------------------------
 # Schedule timing, ns
 # ----------------------------------------------------------------------------
-# The core current and amplitude keep creeping after start-up, with a time
-# constant near 7 ns, and pull the frequency down by about 2 MHz/ns at 25 ns
-# and 0.16 MHz/ns at 40 ns. Start-up is held to 55 ns for that reason.
-STARTUP_NS = 55.0
-AMPLITUDE_NS = 5.0
+# The code sweep starts from the operating point with the core enabled and
+# a differential kick on the tank, so that it need not wait for the start-up.
+# The start-up itself is the dco_start bench's.
+KICK_MA = 4.0
+KICK_NS = 0.06
+PRESET_SETTLE_NS = 4.0
+AMPLITUDE_NS = 2.0
 
-# A VCTRL step keeps moving the frequency for about 2 ns while the varactor's
-# gate bias recharges, so the Kv rows follow the fine sweep and the coarse
+# A VCTRL step moves the varactor's charge, which returns through its gate
+# bias network in about 2 ns, so the Kv windows wait for it and the coarse
 # sweep starts after the same settle.
 KV_SETTLE_NS = 2.0
 KV_WINDOW_NS = 1.2
 JUMP_SETTLE_NS = 1.5
 
-# A fine code settles to about 0.1 MHz within 0.6 ns, and a small coarse
-# group within 0.4 ns. A full-range fine jump and the two largest coarse
-# groups ring for about 1 ns, so they get the jump settle. The settle row
-# reads a wrap at both times, and the repeat row reads code 0 after a
-# full-range jump at the fine settle, which is the worst case.
-FINE_SETTLE_NS = 0.6
-FINE_WINDOW_NS = 0.5
-COARSE_SETTLE_NS = 0.4
+# A fine code and a small coarse group settle to well under 0.1 MHz within
+# 0.4 ns. A full-range fine jump and the two largest coarse groups ring for
+# about 1 ns, so they get the jump settle. The settle row reads a wrap at
+# both times, and the repeat row reads code 0 after a full-range jump at the
+# fine settle, which is the worst case.
+FINE_SETTLE_NS = 0.4
+FINE_WINDOW_NS = 0.4
+COARSE_SETTLE_NS = 0.3
 COARSE_WINDOW_NS = 0.4
 KV_DELTA_V = 0.15
 
@@ -207,7 +210,7 @@ def schedule():
         intervals.append({"kind": kind, "coarse": coarse, "fine": fine, "vctrl": vctrl,
                           "settle": settle, "window": window})
 
-    add("startup", 32, 64, 0.6, STARTUP_NS - AMPLITUDE_NS, AMPLITUDE_NS)
+    add("startup", 32, 64, 0.6, PRESET_SETTLE_NS, AMPLITUDE_NS)
 
     for fine in range(128):
         add("fine", 32, fine, 0.6, JUMP_SETTLE_NS if fine == 0 else FINE_SETTLE_NS, FINE_WINDOW_NS)
@@ -259,17 +262,26 @@ def coarse_tap(cells):
     return coarse.pop()
 
 
-def deck(folder, sources, stop_ns, probes=True):
-    """Bench deck around the DCO with its real loads and the given code sources."""
+def circuit(folder, sources, enable="edge", extra=()):
+    """Lines of the DCO with its real loads, bias and the given code sources.
+
+    ENABLE is "edge" (low at the operating point, rising at ENABLE_NS),
+    "high" or "low". The line's short and the core and bank supply share
+    VDDC, so that i(VDDC) is the core's current.
+    """
     folder = Path(folder)
     header = spice.header(folder)
     cells = spice.netlist(folder, CELLS)
     tap = coarse_tap(cells)
     taps = " ".join(f"TP{k}" for k in range(1, 13)) + " " + " ".join(f"TN{k}" for k in range(1, 13))
     ports = " ".join(BANK_PORTS)
-    saved = "v(TP12) v(TN12) v(XCORE.TAIL) i(VDDC)" if probes else "v(TP12) v(TN12)"
-    lines = [
-        "dco code-to-frequency bench",
+    if enable == "edge":
+        source = f"VEN EN_SRC 0 PWL(0 0 {ENABLE_NS}n 0 {ENABLE_NS + EDGE_NS}n {{vdd}})"
+    elif enable in ("high", "low"):
+        source = "VEN EN_SRC 0 " + ("{vdd}" if enable == "high" else "0")
+    else:
+        raise ValueError(f"enable must be edge, high or low, not {enable!r}")
+    return [
         f".include {header}",
         f".include {cells}",
         f".include {spice.ROOT / 'ip' / 'line.spice'}",
@@ -277,7 +289,7 @@ def deck(folder, sources, stop_ns, probes=True):
         "* supplies and enables",
         "VDD VDD 0 {vdd}",
         "VDDC VDDC 0 {vdd}",
-        f"VEN EN_SRC 0 PWL(0 0 {ENABLE_NS}n 0 {ENABLE_NS + EDGE_NS}n {{vdd}})",
+        source,
         "REN EN_SRC EN 1k",
         "VTAIL0 TAIL0 0 {vdd}",
         "VTAIL1 TAIL1 0 0",
@@ -286,8 +298,8 @@ def deck(folder, sources, stop_ns, probes=True):
         "XBIAS VDD 0 VDD IBIAS_DIV IREF VMID VB bias",
         "XMREF IREF IREF 0 0 sg13_lv_nmos w=2u l=1u",
         "",
-        "* resonator",
-        f"XLINE {taps} 0 line",
+        "* resonator, short on the core supply",
+        f"XLINE {taps} 0 VDDC line",
         "XCORE VDDC 0 TP12 TN12 VCTRL VB EN TAIL0 TAIL1 dco_core",
         f"XBANK VDDC 0 TP2 TN2 TP4 TN4 TP{tap} TN{tap} {ports} cap_bank",
         "",
@@ -298,10 +310,30 @@ def deck(folder, sources, stop_ns, probes=True):
         "XOUT VDD 0 TP12 TN12 CLKP CLKN EN outbuf",
         "CCLKP CLKP 0 20f",
         "CCLKN CLKN 0 20f",
+        *extra,
         "",
         "* codes",
         *sources,
         "",
+    ]
+
+
+def deck(folder, sources, stop_ns, probes=True, preset=False, extra=()):
+    """Transient deck around the DCO with its real loads and the given code sources.
+
+    Without PRESET the core is enabled at ENABLE_NS and starts from its own
+    imbalance. With PRESET it is enabled at the operating point and the tank
+    gets a differential current kick of KICK_MA for KICK_NS.
+    """
+    saved = "v(TP12) v(TN12) v(XCORE.TAIL) i(VDDC)" if probes else "v(TP12) v(TN12)"
+    lines = ["dco code-to-frequency bench"]
+    if preset:
+        kick = [f"IKICK TN12 TP12 PWL(0 0 {EDGE_NS / 2:g}n {KICK_MA:g}m "
+                f"{KICK_NS:g}n {KICK_MA:g}m {KICK_NS + EDGE_NS / 2:g}n 0)"]
+        lines += circuit(folder, sources, "high", list(extra) + ["", "* start-up kick"] + kick)
+    else:
+        lines += circuit(folder, sources, "edge", extra)
+    lines += [
         f".options method={METHOD}",
         f".tran {TIME_STEP} {stop_ns:.4f}n 0 {TIME_STEP}",
         ".control",
@@ -329,8 +361,13 @@ def step_ms(log):
 # Characterisation
 # ----------------------------------------------------------------------------
 
-def startup_figures(columns, window):
-    """Amplitude, start-up time, tail Vds and core current over the start-up interval."""
+def startup_figures(columns, window, enable_ns=ENABLE_NS + EDGE_NS / 2):
+    """Amplitude, start-up time, tail voltage and core current over a settled window.
+
+    The tail voltage is the mean of the NMOS tail node, across the tail
+    transistors and their switches. The start-up time runs from ENABLE_NS to
+    the first half-cycle peak at 90% of the settled amplitude.
+    """
     time = columns["time"]
     diff = columns["p"] - columns["n"]
     start, stop = window
@@ -342,32 +379,42 @@ def startup_figures(columns, window):
     if np.ptp(settled) > 2 * SETTLED_ENVELOPE * amplitude:
         raise measure.MeasurementError(
             f"amplitude still moves by {np.ptp(settled) / amplitude:.1%} in its window")
-    enable = (ENABLE_NS + EDGE_NS / 2) * 1e-9
+    enable = enable_ns * 1e-9
     reached = np.nonzero((peak_times > enable) & (peaks >= 0.9 * amplitude))[0]
     if reached.size == 0:
         raise measure.MeasurementError("the oscillation never reached 90% of its amplitude")
     inside = (time >= start) & (time <= stop)
     return {"amplitude_v": amplitude,
             "startup_ns": (peak_times[reached[0]] - enable) * 1e9,
-            "tail_vds_v": spice.corner_value("vdd") - float(np.mean(columns["tail"][inside])),
+            "tail_vds_v": float(np.mean(columns["tail"][inside])),
             "core_ma": -1e3 * float(np.mean(columns["idd"][inside]))}
+
+
+def child_cpu_s():
+    """CPU seconds used so far by finished child processes (ngspice)."""
+    times = os.times()
+    return times.children_user + times.children_system
 
 
 def characterise(folder, intervals=None):
     """Run the stepped-code transient in FOLDER and return (table, waveform figures).
 
     The table holds one row an interval: kind, coarse, fine, vctrl, f_ghz.
+    The first interval is the preset start-up, whose window gives the
+    amplitude, tail voltage and core current.
     """
     folder = Path(folder)
     intervals = schedule() if intervals is None else intervals
     codes = [(i["coarse"], i["fine"], i["vctrl"]) for i in intervals]
     sources, windows = code_steps(codes, [i["settle"] for i in intervals],
                                   [i["window"] for i in intervals])
-    began = clock.process_time()
-    log = spice.run(deck(folder, sources, windows[-1][1] * 1e9 + 0.01), folder, "dco")
+    began = clock.process_time() + child_cpu_s()
+    text = deck(folder, sources, windows[-1][1] * 1e9 + 0.01, preset=True)
+    log = spice.run(text, folder, "dco")
     columns = spice.read_wrdata(folder / "dco.dat", ["p", "n", "tail", "idd"])
 
-    waveform = startup_figures(columns, windows[0])
+    waveform = startup_figures(columns, windows[0], enable_ns=0.0)
+    del waveform["startup_ns"]
     found = frequencies(columns, windows)
     table = [{key: interval[key] for key in ("kind", "coarse", "fine", "vctrl")}
              | {"f_ghz": f / 1e9} for interval, f in zip(intervals, found)]
@@ -378,8 +425,7 @@ def characterise(folder, intervals=None):
             if row["kind"] in ("fine", "coarse", "kv", "startup"):
                 writer.writerow({key: row[key] for key in writer.fieldnames})
     waveform["step_ms"] = step_ms(log)
-    waveform["cpu_s"] = clock.process_time() - began + float(
-        re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log).group(1))
+    waveform["cpu_s"] = clock.process_time() + child_cpu_s() - began
     return table, waveform
 
 
@@ -431,6 +477,11 @@ def figures(table):
     repeat = [r for r in table if r["kind"] == "repeat"]
     if repeat:
         result["repeat_error_mhz"] = abs(repeat[0]["f_ghz"] * 1e3 - f_fine[repeat[0]["fine"]])
+    start = [r for r in table if r["kind"] == "startup"]
+    if start:
+        if start[0]["coarse"] != 32 or start[0]["fine"] != 64:
+            raise measure.MeasurementError("the start-up window must hold coarse 32, fine 64")
+        result["creep_mhz"] = (start[0]["f_ghz"] * 1e3 - f_fine[64])
     settle = [r for r in table if r["kind"] == "settle"]
     if settle:
         if len(settle) != 2 or settle[0]["fine"] != settle[1]["fine"]:

@@ -52,7 +52,7 @@ def deck(header, cells, sections):
         negative = [f"n{copy}_{tap}" for tap in range(1, sections + 1)]
         end_p, end_n = positive[-1], negative[-1]
         lines += [f"* copy {copy}",
-                  f"X{copy} {' '.join(positive)} {' '.join(negative)} 0 line",
+                  f"X{copy} {' '.join(positive)} {' '.join(negative)} 0 0 line",
                   f"CLP{copy} {end_p} 0 {{cload}}",
                   f"CLN{copy} {end_n} 0 {{cload}}",
                   f"RSP{copy} {end_p} 0 {SHUNT}",

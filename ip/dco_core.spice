@@ -1,35 +1,43 @@
 * ----------------------------------------------------------------------------
-* dco_core.spice    Complementary LC core, tail trim and varactor
+* dco_core.spice    NMOS cross-coupled core, tail trim and varactor
 * ----------------------------------------------------------------------------
+* The line's short is tied to VDD, so the tank sits at VDD and the pair's
+* sources need only one threshold below it. A complementary stack needed
+* about 1.38 V at 1 mA a side at ss, 1.14 V and -40 C.
 
 .subckt dco_core VDD VSS OUTP OUTN VCTRL VB EN TAIL0 TAIL1
 
 * ----------------------------------------------------------------------------
-* Cross-coupled pairs
+* Cross-coupled pair
 * ----------------------------------------------------------------------------
-* Sized for start-up gm on the 0.5 kohm differential tank at about 0.9 mA a
-* side while the stack leaves the tail about 0.24 V at typical. Wider pairs
-* cost frequency fast, because their capacitance sits at the open end (64u
-* and 96u pulled mid code down by about 0.4 GHz).
-XMN1  OUTP  OUTN  VSS   VSS   sg13_lv_nmos  w=48u  l=0.13u  ng=24
-XMN2  OUTN  OUTP  VSS   VSS   sg13_lv_nmos  w=48u  l=0.13u  ng=24
-* PMOS bulk on the tail node to drop the body effect (own n-well)
-XMP1  OUTP  OUTN  TAIL  TAIL  sg13_lv_pmos  w=72u  l=0.13u  ng=36
-XMP2  OUTN  OUTP  TAIL  TAIL  sg13_lv_pmos  w=72u  l=0.13u  ng=36
+XMN1  OUTP  OUTN  TAIL  VSS  sg13_lv_nmos  w=128u  l=0.13u  ng=64
+XMN2  OUTN  OUTP  TAIL  VSS  sg13_lv_nmos  w=128u  l=0.13u  ng=64
 
 * ----------------------------------------------------------------------------
-* Tail, mirrored from VB in 50 uA units (w=4u l=0.5u)
+* Tail, NMOS units of 4u/0.5u at 50 uA
 * ----------------------------------------------------------------------------
-* base     36 units   1.8 mA
-* TAIL0     9 units   0.45 mA
-* TAIL1    18 units   0.9 mA
-* The mirror runs about 20% under its ratio because the tail sits near
-* triode, so base plus TAIL0 (2.25 mA by ratio) gives about 1.8 mA.
-XMT0  TAIL  GATE0  VDD  VDD  sg13_lv_pmos  w=144u  l=0.5u  ng=36
-XMT1  TAIL  GATE1  VDD  VDD  sg13_lv_pmos  w=36u  l=0.5u  ng=9
-XMT2  TAIL  GATE2  VDD  VDD  sg13_lv_pmos  w=72u  l=0.5u  ng=18
+* base     72 units   3.6 mA
+* TAIL0    16 units   0.8 mA
+* TAIL1    32 units   1.6 mA
+* Every segment has its own source switch, sized with its units, and the
+* diode has a switch of the same density, so the ratio holds.
+XMT0  TAIL  NBIAS  S0  VSS  sg13_lv_nmos  w=288u  l=0.5u  ng=72
+XMT1  TAIL  NBIAS  S1  VSS  sg13_lv_nmos  w=64u   l=0.5u  ng=16
+XMT2  TAIL  NBIAS  S2  VSS  sg13_lv_nmos  w=128u  l=0.5u  ng=32
+XMW0  S0    ON0    VSS  VSS  sg13_lv_nmos  w=72u   l=0.13u  ng=36
+XMW1  S1    ON1    VSS  VSS  sg13_lv_nmos  w=16u   l=0.13u  ng=8
+XMW2  S2    ON2    VSS  VSS  sg13_lv_nmos  w=32u   l=0.13u  ng=16
 
-* segment enables
+* reference, two VB units (100 uA) into a two-unit diode
+XMRP  RP     VB     VDD  VDD  sg13_lv_pmos  w=8u  l=0.5u  ng=2
+XMRS  NBIAS  OFF0   RP   VDD  sg13_lv_pmos  w=2u  l=0.13u
+XMRD  NBIAS  NBIAS  SR   VSS  sg13_lv_nmos  w=8u  l=0.5u  ng=2
+XMRW  SR     VDD    VSS  VSS  sg13_lv_nmos  w=2u  l=0.13u
+XMRO  NBIAS  OFF0   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u
+
+* ----------------------------------------------------------------------------
+* Segment enables
+* ----------------------------------------------------------------------------
 XMI0P  OFF0  EN     VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u
 XMI0N  OFF0  EN     VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u
 XMA1P  OFF1  EN     VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u
@@ -40,37 +48,27 @@ XMA2P  OFF2  EN     VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u
 XMB2P  OFF2  TAIL1  VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u
 XMA2N  OFF2  EN     MID2  VSS  sg13_lv_nmos  w=1u    l=0.13u
 XMB2N  MID2  TAIL1  VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u
-XMO0P  ON0   OFF0   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u
-XMO0N  ON0   OFF0   VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u
+XMO0P  ON0   OFF0   VDD   VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2
+XMO0N  ON0   OFF0   VSS   VSS  sg13_lv_nmos  w=2u    l=0.13u
 XMO1P  ON1   OFF1   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u
 XMO1N  ON1   OFF1   VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u
-XMO2P  ON2   OFF2   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u
-XMO2N  ON2   OFF2   VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u
-
-* segment gates, passed VB when on and pulled to VDD when off
-XMS0N  GATE0  ON0   VB     VSS  sg13_lv_nmos  w=1u  l=0.13u
-XMS0P  GATE0  OFF0  VB     VDD  sg13_lv_pmos  w=1u  l=0.13u
-XMU0   GATE0  ON0   VDD    VDD  sg13_lv_pmos  w=1u  l=0.13u
-XMS1N  GATE1  ON1   VB     VSS  sg13_lv_nmos  w=1u  l=0.13u
-XMS1P  GATE1  OFF1  VB     VDD  sg13_lv_pmos  w=1u  l=0.13u
-XMU1   GATE1  ON1   VDD    VDD  sg13_lv_pmos  w=1u  l=0.13u
-XMS2N  GATE2  ON2   VB     VSS  sg13_lv_nmos  w=1u  l=0.13u
-XMS2P  GATE2  OFF2  VB     VDD  sg13_lv_pmos  w=1u  l=0.13u
-XMU2   GATE2  ON2   VDD    VDD  sg13_lv_pmos  w=1u  l=0.13u
+XMO2P  ON2   OFF2   VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u
+XMO2N  ON2   OFF2   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u
 
 * ----------------------------------------------------------------------------
 * Proportional varactor
 * ----------------------------------------------------------------------------
 * Gate bias VG near 1.0 V puts the steepest C(V) at VCTRL = 0.6 V. The
-* divider draws about 25 uA.
-XRA   VDD   VG    VSS  rppd  w=0.5u  l=15u
-XRB   VG    VSS   VSS  rppd  w=0.5u  l=75u
+* gate bias shifts with the amplitude and with VCTRL, because the varactor's
+* charge does, and that charge returns through both feed resistors and the
+* divider in common mode. Both are kept low so that it settles in about
+* 1.7 ns. The divider draws about 110 uA. The feeds cost about 3% of the
+* tank's conductance.
+XRA   VDD   VG    VSS  rppd  w=0.5u  l=3.5u
+XRB   VG    VSS   VSS  rppd  w=0.5u  l=17u
 XCG   VG    VSS        cap_cmim  w=6u  l=6u
-
-* Feed resistors are kept short so that the rectified gate bias settles
-* in about 2 ns after a start or a code change, at a loss Q near 60.
-XRGP  VG    GVP   VSS  rppd  w=0.5u  l=12u
-XRGN  VG    GVN   VSS  rppd  w=0.5u  l=12u
+XRGP  VG    GVP   VSS  rppd  w=0.5u  l=5u
+XRGN  VG    GVN   VSS  rppd  w=0.5u  l=5u
 XCVP  OUTP  GVP        cap_cmim  w=11u  l=11u
 XCVN  OUTN  GVN        cap_cmim  w=11u  l=11u
 XMVP  VCTRL GVP  VCTRL VSS  sg13_lv_nmos  w=14u  l=0.5u  ng=14  rfmode=1
@@ -79,10 +77,10 @@ XMVN  VCTRL GVN  VCTRL VSS  sg13_lv_nmos  w=14u  l=0.5u  ng=14  rfmode=1
 * ----------------------------------------------------------------------------
 * Centring and wire load
 * ----------------------------------------------------------------------------
-* Fixed cap_cmim that pulls mid code down to 7.5 GHz at typical (about 30 fF
-* a side at the open end, 4.5 MHz/fF)
-XCFP  OUTP  VSS        cap_cmim  w=4.5u  l=4.5u
-XCFN  OUTN  VSS        cap_cmim  w=4.5u  l=4.5u
+* Fixed cap_cmim that pulls mid code down to 7.5 GHz at typical (4.5 MHz/fF
+* at the open end)
+XCFP  OUTP  VSS        cap_cmim  w=2.4u  l=2.4u
+XCFN  OUTN  VSS        cap_cmim  w=2.4u  l=2.4u
 * wire estimate
 CWP   OUTP  VSS  5f
 CWN   OUTN  VSS  5f

@@ -21,6 +21,7 @@ XMREF  IBIAS IBIAS VSS   VSS  sg13_lv_nmos w=2u   l=0.5u  ng=1
 
 * pass and clamp on the bias line, wide to keep the pass drop small
 XMPASS IBIAS EN    VBC   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMPASP IBIAS ENB   VBC   VDD  sg13_lv_pmos w=4u   l=0.13u ng=2
 XMOFF  VBC   ENB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * bias line filter, 37.5 fF

@@ -5,7 +5,9 @@
 * drawn outside the IP's block, so they are no circuit element of the IP.
 * Tap k lies at k/12 of the length from the short (tap 0), with half
 * sections at both ends. The shunt capacitance follows the corner parameter
-* line_scale, which must be defined by the including deck.
+* line_scale, which must be defined by the including deck. SHORT is the
+* short's node, the differential mode's virtual ground, which feeds the
+* core's DC current.
 
 * The bare quarter wave sits well above 7.5 GHz so that the loaded line is
 * about 42 degrees long at 7.5 GHz. A longer line leaves too little of the
@@ -19,17 +21,17 @@
 *   R             omega L / Q at 7.5 GHz and Q = 10, 0.2147 ohm a section
 
 .subckt line TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12
-+            TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 VSS
++            TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 VSS SHORT
 .param lsec = 45.57p
 .param rsec = 0.2147
 .param csec = {37.20f * line_scale}
 
 * short
-CP0  TC0 VSS {csec / 2}
-CN0  TC0 VSS {csec / 2}
+CP0  SHORT VSS   {csec / 2}
+CN0  SHORT VSS   {csec / 2}
 
 * positive conductor
-RP1  TC0   MP1   {rsec}
+RP1  SHORT MP1   {rsec}
 LP1  MP1   TP1   {lsec}
 RP2  TP1   MP2   {rsec}
 LP2  MP2   TP2   {lsec}
@@ -67,7 +69,7 @@ CP11 TP11  VSS   {csec}
 CP12 TP12  VSS   {csec / 2}
 
 * negative conductor
-RN1  TC0   MN1   {rsec}
+RN1  SHORT MN1   {rsec}
 LN1  MN1   TN1   {lsec}
 RN2  TN1   MN2   {rsec}
 LN2  MN2   TN2   {lsec}

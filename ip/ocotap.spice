@@ -40,9 +40,10 @@ cw_dn     DN     VSS  2f
 + FINE_MSB16 FINE_MSB17 FINE_MSB18 FINE_MSB19 FINE_MSB20 FINE_MSB21 FINE_MSB22 FINE_MSB23 FINE_MSB24 FINE_MSB25 FINE_MSB26 FINE_MSB27 FINE_MSB28 FINE_MSB29 FINE_MSB30
 + TAIL0 TAIL1 DCO_EN DIV_RST VCTRL VB IBIAS_DIV
 
-* resonator, open end at tap 12, coarse units at tap 10
+* resonator, open end at tap 12, coarse units at tap 10, short on VDD
+* because the core's pair draws its current through the line
 xline     TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12
-+         TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 VSS  line
++         TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 VSS VDD  line
 xcore     VDD VSS TP12 TN12 VCTRL VB DCO_EN TAIL0 TAIL1  dco_core
 xbank     VDD VSS TP2 TN2 TP4 TN4 TP10 TN10
 +         COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5

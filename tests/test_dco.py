@@ -196,19 +196,40 @@ def test_code_steps_place_windows_after_each_settle():
         dco.code_steps([(32, 64)], 1.0, 0.0, vdd=1.2)
 
 
-def test_amplitude_and_startup_from_a_growing_envelope(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+def test_amplitude_and_startup_from_a_growing_envelope():
     time = np.arange(0.0, 30e-9, 2.6667e-12)
     grow = np.clip(np.exp((time - 10.5e-9) / 1e-9), 0, 1.0)
     value = grow * np.sin(2 * np.pi * 7.5e9 * time)
     columns = {"time": time, "p": value / 2, "n": -value / 2,
-               "tail": np.full(time.size, 0.9), "idd": np.full(time.size, -1.5e-3)}
+               "tail": np.where(time < 25e-9, 0.1, 0.35), "idd": np.full(time.size, -1.5e-3)}
     result = dco.startup_figures(columns, (25e-9, 30e-9))
     assert result["amplitude_v"] == pytest.approx(1.0, rel=3e-3)
     # 90% of the amplitude is reached 0.105 ns before the envelope tops out
     assert result["startup_ns"] == pytest.approx(10.5 - 0.105 - 0.525, abs=0.07)
-    assert result["tail_vds_v"] == pytest.approx(0.3)
+    # the NMOS tail node, read inside the window only
+    assert result["tail_vds_v"] == pytest.approx(0.35)
     assert result["core_ma"] == pytest.approx(1.5)
+
+
+def test_startup_counts_from_the_given_enable_time():
+    time = np.arange(0.0, 30e-9, 2.6667e-12)
+    grow = np.clip(np.exp((time - 10.5e-9) / 1e-9), 0, 1.0)
+    value = grow * np.sin(2 * np.pi * 7.5e9 * time)
+    columns = {"time": time, "p": value / 2, "n": -value / 2,
+               "tail": np.full(time.size, 0.3), "idd": np.full(time.size, -1e-3)}
+    early = dco.startup_figures(columns, (25e-9, 30e-9), enable_ns=0.0)["startup_ns"]
+    late = dco.startup_figures(columns, (25e-9, 30e-9), enable_ns=2.0)["startup_ns"]
+    assert early - late == pytest.approx(2.0)
+
+
+def test_creep_compares_the_start_window_with_fine_code_64():
+    rows = table()
+    rows[0] = dict(rows[0], f_ghz=(7450.0 + 64 * 0.8 + 1.5) / 1e3)
+    assert dco.figures(rows)["creep_mhz"] == pytest.approx(1.5)
+    rows[0] = dict(rows[0], f_ghz=(7450.0 + 64 * 0.8 - 0.7) / 1e3)
+    assert dco.figures(rows)["creep_mhz"] == pytest.approx(-0.7)
+    with pytest.raises(measure.MeasurementError):
+        dco.figures([dict(rows[0], fine=60)] + rows[1:])
 
 
 def test_unsettled_amplitude_fails():
