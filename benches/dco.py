@@ -31,27 +31,27 @@ ENABLE_NS = 0.5
 # ----------------------------------------------------------------------------
 # The code sweep starts from the operating point with the core enabled and
 # a differential kick on the tank, so that it need not wait for the start-up.
-# The start-up itself is the dco_start bench's.
+# The amplitude and the varactor's gate bias settle from the kick to about
+# 0.1 MHz in 14 ns. The start-up from rest is the dco_start bench's.
 KICK_MA = 4.0
 KICK_NS = 0.06
-PRESET_SETTLE_NS = 4.0
+PRESET_SETTLE_NS = 14.0
 AMPLITUDE_NS = 2.0
 
-# A VCTRL step moves the varactor's charge, which returns through its gate
-# bias network in about 2 ns, so the Kv windows wait for it and the coarse
-# sweep starts after the same settle.
-KV_SETTLE_NS = 2.0
+# A VCTRL step or a full-range fine jump moves the varactor's charge, which
+# returns through its gate bias network with a time constant near 1.7 ns,
+# so those reads wait 5 ns. The coarse sweep starts after the same settle.
+KV_SETTLE_NS = 5.0
 KV_WINDOW_NS = 1.2
-JUMP_SETTLE_NS = 1.5
+FINE_JUMP_SETTLE_NS = 5.0
 
-# A fine code and a small coarse group settle to well under 0.1 MHz within
-# 0.4 ns. A full-range fine jump and the two largest coarse groups ring for
-# about 1 ns, so they get the jump settle. The settle row reads a wrap at
-# both times, and the repeat row reads code 0 after a full-range jump at the
-# fine settle, which is the worst case.
+# A fine code settles within 0.4 ns. The two largest coarse groups get the
+# jump settle. The settle row reads a wrap at both times, and the repeat row
+# reads code 0 again after a full-range jump, as the sweep does.
+JUMP_SETTLE_NS = 1.5
 FINE_SETTLE_NS = 0.4
 FINE_WINDOW_NS = 0.4
-COARSE_SETTLE_NS = 0.3
+COARSE_SETTLE_NS = 0.4
 COARSE_WINDOW_NS = 0.4
 KV_DELTA_V = 0.15
 
@@ -213,11 +213,12 @@ def schedule():
     add("startup", 32, 64, 0.6, PRESET_SETTLE_NS, AMPLITUDE_NS)
 
     for fine in range(128):
-        add("fine", 32, fine, 0.6, JUMP_SETTLE_NS if fine == 0 else FINE_SETTLE_NS, FINE_WINDOW_NS)
+        add("fine", 32, fine, 0.6, FINE_JUMP_SETTLE_NS if fine == 0 else FINE_SETTLE_NS,
+            FINE_WINDOW_NS)
 
     # same code again after the largest fine step, then the wrap 63 to 64
     # read at its settle time and once more a window later
-    add("repeat", 32, 0, 0.6, FINE_SETTLE_NS, FINE_WINDOW_NS)
+    add("repeat", 32, 0, 0.6, FINE_JUMP_SETTLE_NS, FINE_WINDOW_NS)
     add("step", 32, 63, 0.6, FINE_SETTLE_NS, FINE_WINDOW_NS)
     add("settle", 32, 64, 0.6, FINE_SETTLE_NS, FINE_WINDOW_NS)
     add("settle", 32, 64, 0.6, 0.0, FINE_WINDOW_NS)

@@ -10,23 +10,28 @@
 * ----------------------------------------------------------------------------
 * Cross-coupled pair
 * ----------------------------------------------------------------------------
+* Sized for a small-signal gm margin near 3 on the 375 ohm differential
+* tank at typical. The pair enters triode at the peaks, so its capacitance
+* follows the amplitude and the frequency falls by about 0.6 GHz per volt
+* of peak, which is why the amplitude is held near 0.9 V.
 XMN1  OUTP  OUTN  TAIL  VSS  sg13_lv_nmos  w=128u  l=0.13u  ng=64
 XMN2  OUTN  OUTP  TAIL  VSS  sg13_lv_nmos  w=128u  l=0.13u  ng=64
 
 * ----------------------------------------------------------------------------
 * Tail, NMOS units of 4u/0.5u at 50 uA
 * ----------------------------------------------------------------------------
-* base     72 units   3.6 mA
-* TAIL0    16 units   0.8 mA
-* TAIL1    32 units   1.6 mA
+* base     60 units   3.0 mA
+* TAIL0    12 units   0.6 mA
+* TAIL1    24 units   1.2 mA
 * Every segment has its own source switch, sized with its units, and the
-* diode has a switch of the same density, so the ratio holds.
-XMT0  TAIL  NBIAS  S0  VSS  sg13_lv_nmos  w=288u  l=0.5u  ng=72
-XMT1  TAIL  NBIAS  S1  VSS  sg13_lv_nmos  w=64u   l=0.5u  ng=16
-XMT2  TAIL  NBIAS  S2  VSS  sg13_lv_nmos  w=128u  l=0.5u  ng=32
-XMW0  S0    ON0    VSS  VSS  sg13_lv_nmos  w=72u   l=0.13u  ng=36
-XMW1  S1    ON1    VSS  VSS  sg13_lv_nmos  w=16u   l=0.13u  ng=8
-XMW2  S2    ON2    VSS  VSS  sg13_lv_nmos  w=32u   l=0.13u  ng=16
+* diode has a switch of the same density, so the ratio holds. The current
+* follows VB, which falls to about 0.6 of typical at slow and -40 C.
+XMT0  TAIL  NBIAS  S0  VSS  sg13_lv_nmos  w=240u  l=0.5u  ng=60
+XMT1  TAIL  NBIAS  S1  VSS  sg13_lv_nmos  w=48u   l=0.5u  ng=12
+XMT2  TAIL  NBIAS  S2  VSS  sg13_lv_nmos  w=96u   l=0.5u  ng=24
+XMW0  S0    ON0    VSS  VSS  sg13_lv_nmos  w=60u   l=0.13u  ng=30
+XMW1  S1    ON1    VSS  VSS  sg13_lv_nmos  w=12u   l=0.13u  ng=6
+XMW2  S2    ON2    VSS  VSS  sg13_lv_nmos  w=24u   l=0.13u  ng=12
 
 * reference, two VB units (100 uA) into a two-unit diode
 XMRP  RP     VB     VDD  VDD  sg13_lv_pmos  w=8u  l=0.5u  ng=2
@@ -78,9 +83,9 @@ XMVN  VCTRL GVN  VCTRL VSS  sg13_lv_nmos  w=14u  l=0.5u  ng=14  rfmode=1
 * Centring and wire load
 * ----------------------------------------------------------------------------
 * Fixed cap_cmim that pulls mid code down to 7.5 GHz at typical (4.5 MHz/fF
-* at the open end)
-XCFP  OUTP  VSS        cap_cmim  w=2.4u  l=2.4u
-XCFN  OUTN  VSS        cap_cmim  w=2.4u  l=2.4u
+* at the open end). The pair's capacitance has taken most of its room.
+XCFP  OUTP  VSS        cap_cmim  w=3.8u  l=3.8u
+XCFN  OUTN  VSS        cap_cmim  w=3.8u  l=3.8u
 * wire estimate
 CWP   OUTP  VSS  5f
 CWN   OUTN  VSS  5f

@@ -19,7 +19,9 @@ XMENN  ENB   EN    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 * IBIAS diode, 100 uA from the bias block
 XMREF  IBIAS IBIAS VSS   VSS  sg13_lv_nmos w=2u   l=0.5u  ng=1
 
-* pass and clamp on the bias line, wide to keep the pass drop small
+* pass and clamp on the bias line, wide to keep the pass drop small. The
+* NMOS alone sits near its threshold at the diode's level and charged the
+* line for tens of ns after enable, so a PMOS is added beside it.
 XMPASS IBIAS EN    VBC   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 XMPASP IBIAS ENB   VBC   VDD  sg13_lv_pmos w=4u   l=0.13u ng=2
 XMOFF  VBC   ENB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
