@@ -43,7 +43,14 @@ Core too wide for its tank
 Frequency drift after start-up
    The varactor gate bias was fed through 20 kohm into about 300 fF, so the
    rectified gate bias was still moving 30 ns after start. Shorter feed
-   resistors (12 um) mend it.
+   resistors (12 um) shortened the differential path, but the frequency still
+   crept by about 14 MHz with a time constant near 6 ns (dco bench, typical).
+   The varactor's charge moves in common mode on both gates, and it returned
+   through both feeds and the 6.5 kohm gate divider into about 0.6 pF. Feeds
+   of 2.6 kohm and a 1.5 kohm divider bring that to about 1.7 ns, at about 3%
+   of the tank's conductance and 110 uA. The divider's clock bias line was
+   slow as well, because its NMOS pass sat near threshold at the IBIAS
+   level. A PMOS beside it settles the line in about 10 ns.
 
 Slow settling after a code change
    The bottom plates were held through long rppd resistors. An off unit then
@@ -59,21 +66,51 @@ Bottom plates held at ground in both states
    A weak PMOS pull-up slewed the plates for nanoseconds and was dropped.
 
 Band edges read low in the coarse pass
-   The coarse pass of the dco bench reads coarse 32 about 14 MHz lower than
-   the fine sweep does at the same codes (typical). It follows the Kv steps,
-   and a VCTRL step still drifts about 0.5 MHz/ns after 2 ns, so the varactor
-   bias is the likely cause. It is not mended, so the band edges, the band
-   overlap and the range carry that error. Their margins are far larger.
+   The coarse pass of the dco bench read coarse 32 about 14 MHz lower than
+   the fine sweep did at the same codes (typical). The cause is the bank.
+   An off unit's bottom plates float, and the falling switch gate leaves
+   them near -0.2 V. They recover over tens of nanoseconds through junction
+   currents only, so an off group adds more capacitance for a while after it
+   turns off. Turning the 32-unit group on and off moved coarse 32 by 18 MHz
+   0.6 ns later and by 6 MHz 7 ns later (dco bench deck, typical), so every
+   band edge depends on the order in which the bands were visited. It is
+   not mended. The bank must hold its off plates at a defined voltage.
 
 Fine step under 0.5 MHz at the fast corner
    Only 4.32 fF is switched a unit at the fast corner, and the least fine step
    reads 0.381 MHz (dco bench, fast). A larger unit with a smaller centring
    capacitor is the likely fix, not yet made.
 
+No headroom for a complementary core at slow and cold
+   At ss, 1.14 V and -40 C the complementary core drew 0.28 mA for 60 ns with
+   its tail 0.03 V from VDD (design review, finding L11). An NMOS pair at
+   1 mA needs 0.68 V of gate voltage there and a PMOS pair 0.70 V (operating
+   point of one device each), so the stack alone needed 1.38 V.
+   The core is now an NMOS pair with an NMOS tail, and the line's short is
+   tied to VDD so that the tank sits at VDD. Every other load on the tank is
+   AC-coupled. The tail then keeps about 0.6 V at slow and -40 C.
+
+NMOS core pulled by its own amplitude
+   The NMOS pair enters triode near the peaks, because each gate swings
+   above VDD while the opposite drain swings below it. Its capacitance then
+   follows the amplitude, and mid code fell by about 0.6 GHz per volt of
+   peak (0.86 V against 1.26 V, typical). A unit that switches moves the
+   tank's loss and with it the amplitude, so the least fine step fell from
+   0.6 to 0.47 MHz at 1.0 V peak. The tail was brought back to 3.6 mA, which
+   gives about 0.86 V peak. Gate bias below VDD through coupling capacitors
+   would keep the pair out of triode and is the next step.
+
 Coarse units moved to tap 10
    At the open end the 63 coarse units loaded the tank more than the range
    needs. At tap 10 their weight is 0.735, which still gives 6.96 to
    8.16 GHz at typical (dco bench).
+
+Code sweep time of the dco bench
+   The dco bench spent 55 ns waiting for the start-up creep and took 18 to
+   20 CPU-minutes a corner. It now starts from the operating point with the
+   core enabled and a 4 mA, 60 ps differential kick, and reads its first
+   window 14 ns later. Reads after a VCTRL step or a full fine jump wait 5 ns
+   for the varactor's gate bias, and single fine steps 0.4 ns.
 
 1.2 Divider chain
 -----------------
