@@ -152,6 +152,14 @@ def _crossings(time, value):
     return found, rising
 
 
+def distinct_times(columns):
+    """Columns without the repeated time points that ngspice writes at some
+    breakpoints. Time that runs backwards is left for the checks to reject."""
+    time = np.asarray(columns["time"], float)
+    keep = np.append(np.diff(time) != 0, True)
+    return {key: np.asarray(value)[keep] for key, value in columns.items()}
+
+
 def frequencies(columns, windows):
     """Frequency (Hz) of v(p) - v(n) in each (start, stop) window, seconds.
 
@@ -413,7 +421,7 @@ def characterise(folder, intervals=None):
     began = clock.process_time() + child_cpu_s()
     text = deck(folder, sources, windows[-1][1] * 1e9 + 0.01, preset=True)
     log = spice.run(text, folder, "dco")
-    columns = spice.read_wrdata(folder / "dco.dat", ["p", "n", "tail", "idd"])
+    columns = distinct_times(spice.read_wrdata(folder / "dco.dat", ["p", "n", "tail", "idd"]))
 
     waveform = startup_figures(columns, windows[0], enable_ns=0.0)
     del waveform["startup_ns"]

@@ -110,7 +110,8 @@ Code sweep time of the dco bench
    20 CPU-minutes a corner. It now starts from the operating point with the
    core enabled and a 4 mA, 60 ps differential kick, and reads its first
    window 14 ns later. Reads after a VCTRL step or a full fine jump wait 5 ns
-   for the varactor's gate bias, and single fine steps 0.4 ns.
+   for the varactor's gate bias. Single fine steps still need 0.6 ns and
+   0.5 ns windows, because at 0.4 ns the settle row read 0.18 MHz.
 
 1.2 Divider chain
 -----------------

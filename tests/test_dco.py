@@ -180,6 +180,20 @@ def test_frequency_fails_on_a_missing_column_a_gap_or_garbage():
         dco.frequencies(broken, [(0.2e-9, 0.9e-9)])
 
 
+def test_repeated_time_point_is_dropped_and_backward_time_still_fails():
+    columns = sine()
+    repeated = {key: np.insert(value, 700, value[700]) for key, value in columns.items()}
+    with pytest.raises(measure.MeasurementError):
+        dco.frequencies(repeated, [(0.3e-9, 3.5e-9)])
+    cleaned = dco.distinct_times(repeated)
+    assert cleaned["time"].size == columns["time"].size
+    assert dco.frequencies(cleaned, [(0.3e-9, 3.5e-9)])[0] == pytest.approx(7.5e9, rel=2e-6)
+    backward = dict(columns, time=columns["time"].copy())
+    backward["time"][700] = backward["time"][698]
+    with pytest.raises(measure.MeasurementError):
+        dco.frequencies(dco.distinct_times(backward), [(0.3e-9, 3.5e-9)])
+
+
 def test_code_steps_place_windows_after_each_settle():
     sources, windows = dco.code_steps([(32, 64), (33, 64), (33, 65)], [2.0, 0.5, 0.5], 1.0,
                                       start=1.0, vdd=1.2)
