@@ -111,7 +111,9 @@ Code sweep time of the dco bench
    core enabled and a 4 mA, 60 ps differential kick, and reads its first
    window 14 ns later. Reads after a VCTRL step or a full fine jump wait 5 ns
    for the varactor's gate bias. Single fine steps still need 0.6 ns and
-   0.5 ns windows, because at 0.4 ns the settle row read 0.18 MHz.
+   0.5 ns windows, because at 0.4 ns the settle row read 0.18 MHz. The
+   sweep is 296 ns and took 1003 CPU-seconds at typical (8.5 ms a step on
+   a loaded machine), which is still over the goal of about 8 minutes.
 
 1.2 Divider chain
 -----------------
