@@ -250,13 +250,26 @@ def _subcircuit_ports(path, name):
     return match.group(1).replace("\n+", " ").split()
 
 
-def coarse_tap(cells):
-    """Tap of the coarse units, from the cap_bank port list."""
-    taps = {int(p[2:]) for p in _subcircuit_ports(cells, "cap_bank") if re.fullmatch(r"TP\d+", p)}
-    coarse = taps - {2, 4}
-    if len(coarse) != 1:
-        raise spice.SimulationError(f"cap_bank taps {sorted(taps)} hold no single coarse tap")
-    return coarse.pop()
+def bank_taps(cells):
+    """Fine taps and the coarse tap, from the cap_bank port list.
+
+    The coarse units sit nearest the open end, so the highest tap is theirs.
+    """
+    ports = _subcircuit_ports(cells, "cap_bank")
+    taps = sorted(int(p[2:]) for p in ports if re.fullmatch(r"TP\d+", p))
+    if len(taps) != 3 or any(f"TN{tap}" not in ports for tap in taps) \
+            or not all(0 < tap <= 12 for tap in taps):
+        raise spice.SimulationError(f"cap_bank taps {taps} are not two fine taps and a coarse tap")
+    codes = [p for p in ports if p not in ("VDD", "VSS") and not re.fullmatch(r"T[PN]\d+", p)]
+    if sorted(codes) != sorted(BANK_PORTS):
+        raise spice.SimulationError("cap_bank code ports differ from the bench's")
+    return taps[:2], taps[2]
+
+
+def bank_nodes(cells):
+    """cap_bank's ports in order, with its supplies on the core's."""
+    bank_taps(cells)
+    return " ".join({"VDD": "VDDC", "VSS": "0"}.get(p, p) for p in _subcircuit_ports(cells, "cap_bank"))
 
 
 def deck(folder, sources, stop_ns, probes=True):
@@ -264,9 +277,7 @@ def deck(folder, sources, stop_ns, probes=True):
     folder = Path(folder)
     header = spice.header(folder)
     cells = spice.netlist(folder, CELLS)
-    tap = coarse_tap(cells)
     taps = " ".join(f"TP{k}" for k in range(1, 13)) + " " + " ".join(f"TN{k}" for k in range(1, 13))
-    ports = " ".join(BANK_PORTS)
     saved = "v(TP12) v(TN12) v(XCORE.TAIL) i(VDDC)" if probes else "v(TP12) v(TN12)"
     lines = [
         "dco code-to-frequency bench",
@@ -289,7 +300,7 @@ def deck(folder, sources, stop_ns, probes=True):
         "* resonator",
         f"XLINE {taps} 0 line",
         "XCORE VDDC 0 TP12 TN12 VCTRL VB EN TAIL0 TAIL1 dco_core",
-        f"XBANK VDDC 0 TP2 TN2 TP4 TN4 TP{tap} TN{tap} {ports} cap_bank",
+        f"XBANK {bank_nodes(cells)} cap_bank",
         "",
         "* loads on the open end",
         "XDIV VDD 0 TP12 TN12 DIVQP DIVQN IBIAS_DIV EN div2_cml",

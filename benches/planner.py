@@ -167,9 +167,11 @@ def main():
     print(f"resonance_error_pct = {100 * abs(resonances[0] / planned_resonance - 1):.3g}")
     print(f"line_resonance_ghz = {planner.resonance(line, loads, 'line', lossy=True) / 1e9:.6f}")
     print(f"open_end_shift_mhz = {simulated[end] / 1e6:.4f}")
-    print(f"weight_tap2 = {simulated[2] / simulated[end]:.5f}")
-    print(f"weight_tap4 = {simulated[4] / simulated[end]:.5f}")
-    print(f"weight_ratio = {simulated[4] / simulated[2]:.4f}")
+    bank = planner.bank_from_netlist()
+    lsb, msb = bank.lsb_tap, bank.msb_tap
+    print(f"weight_lsb_tap = {simulated[lsb] / simulated[end]:.5f}")
+    print(f"weight_msb_tap = {simulated[msb] / simulated[end]:.5f}")
+    print(f"weight_ratio = {simulated[msb] / simulated[lsb]:.4f}")
     print(f"line_residual_pct = {max(residual.values()):.3f}")
     print(f"error_pct = {max(tap_errors.values()):.3g}")
     return 0

@@ -267,66 +267,259 @@ def input_capacitance_resonance(line, capacitance, tap, iterations=60):
 
 
 # ----------------------------------------------------------------------------
-# Tap plan
+# Bank netlist
 # ----------------------------------------------------------------------------
+# A group is a subcircuit with ports P, N and CODE that holds cap_bank_unit
+# instances, and the top cap_bank wires every group to one tap pair.
 
-COARSE_STEP = 20 * MEGA
-COARSE_TAP = 12
-LSB_TAP = 2
-MSB_TAP = 4
-LSB_UNITS = 3
+BANK_NETLIST = ROOT / "ip" / "cap_bank.spice"
+UNIT_CELL = "cap_bank_unit"
+GROUP_PORTS = ("P", "N", "CODE")
+
+
+def _subcircuits(text):
+    """Ports and instance lines of every subcircuit, continuations joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", joined, re.M | re.S | re.I):
+        name, ports, body = match.group(1).lower(), match.group(2).split(), match.group(3)
+        instances = [line.split() for line in body.splitlines() if line[:1] in ("x", "X")]
+        found[name] = (ports, instances)
+    return found
+
+
+def _model(tokens):
+    names = [token for token in tokens[1:] if "=" not in token]
+    return names[-1].lower(), names[:-1]
+
+
+def read_bank(path=BANK_NETLIST):
+    """Port list of cap_bank and the tap and unit count of every code port."""
+    circuits = _subcircuits(Path(path).read_text())
+    if "cap_bank" not in circuits:
+        raise ValueError(f"{path}: no .subckt cap_bank")
+
+    def units(name, seen=()):
+        if name in seen:
+            raise ValueError(f"{path}: {name} instantiates itself")
+        count = 0
+        for tokens in circuits[name][1]:
+            model, _ = _model(tokens)
+            if model == UNIT_CELL:
+                count += 1
+            elif model in circuits:
+                count += units(model, seen + (name,))
+        return count
+
+    ports, instances = circuits["cap_bank"]
+    codes = {}
+    for tokens in instances:
+        model, nodes = _model(tokens)
+        if model == UNIT_CELL:
+            raise ValueError(f"{path}: unit {tokens[0]} sits in the top outside a group")
+        if model not in circuits or not units(model):
+            continue
+        group_ports = circuits[model][0]
+        if not all(port in group_ports for port in GROUP_PORTS) or len(nodes) != len(group_ports):
+            raise ValueError(f"{path}: {tokens[0]} is no group with ports {' '.join(GROUP_PORTS)}")
+        node = dict(zip(group_ports, nodes))
+        positive = re.fullmatch(r"TP(\d+)", node["P"])
+        if not positive or node["N"] != f"TN{positive.group(1)}":
+            raise ValueError(f"{path}: {tokens[0]} is not on a TP and TN pair of one tap")
+        if node["CODE"] in codes:
+            raise ValueError(f"{path}: code {node['CODE']} drives two groups")
+        codes[node["CODE"]] = (int(positive.group(1)), units(model))
+    return ports, codes
+
+
+def bank_from_netlist(path=BANK_NETLIST, **unit):
+    """Bank taps and counts as the netlist wires them, checked against the code ports."""
+    ports, codes = read_bank(path)
+
+    def field(prefix):
+        found = {int(name[len(prefix):]): value for name, value in codes.items()
+                 if re.fullmatch(rf"{prefix}\d+", name)}
+        if sorted(found) != list(range(len(found))) or not found:
+            raise ValueError(f"{path}: {prefix} bits are missing or out of order")
+        taps = {tap for tap, _ in found.values()}
+        if len(taps) != 1:
+            raise ValueError(f"{path}: {prefix} units sit on taps {sorted(taps)}")
+        return taps.pop(), [found[k][1] for k in range(len(found))]
+
+    lsb_tap, lsb = field("FINE_LSB")
+    msb_tap, msb = field("FINE_MSB")
+    coarse_tap, coarse = field("COARSE")
+    if set(lsb) != {1} or set(msb) != {1}:
+        raise ValueError(f"{path}: a fine code line must switch exactly one unit")
+    if coarse != [2 ** k for k in range(len(coarse))]:
+        raise ValueError(f"{path}: coarse groups hold {coarse} units, not binary")
+    unused = set(codes) - {f"FINE_LSB{k}" for k in range(len(lsb))} \
+        - {f"FINE_MSB{k}" for k in range(len(msb))} - {f"COARSE{k}" for k in range(len(coarse))}
+    if unused or any(name not in ports for name in codes):
+        raise ValueError(f"{path}: code lines {sorted(unused) or 'outside the port list'}")
+    idle = [port for port in ports if port not in codes and port not in ("VDD", "VSS")
+            and not re.fullmatch(r"T[PN]\d+", port)]
+    if idle:
+        raise ValueError(f"{path}: ports {idle} drive no group")
+    return Bank(lsb_tap, msb_tap, coarse_tap, len(lsb), len(msb), len(coarse), **unit)
+
+
+# ----------------------------------------------------------------------------
+# Bank plan
+# ----------------------------------------------------------------------------
+# A unit switches 4.9 fF per side at 7.5 GHz and typical (dco bench on the
+# first taps), and about 2 fF stays on its tap when off, the cap_cmim in
+# series with the bottom-plate junctions. Both follow cap_cmim over corners.
+
+UNIT_SWITCHED = 4.9 * FEMTO
+UNIT_OFF = 2.05 * FEMTO
+
+TARGET = 7.5 * GIGA
+COUNT_RESOLUTION = 0.46 * MEGA
+LOCK_MARGIN_CODES = 4
 RATIO_LIMITS = (3.6, 4.4)
+STEP_LIMITS = (0.5 * MEGA, 3.0 * MEGA)
+
+# line_scale and cap_cmim scale of the corners
+CORNERS = {"typical": (1.0, 1.0), "slow": (1.05, 1.1), "fast": (0.95, 0.9)}
 
 
-def unit_for_step(line, load, step=COARSE_STEP, tap=COARSE_TAP, model="line", lossy=False):
-    """Unit capacitance per side whose removal at TAP raises the frequency by STEP."""
-    loads = {line.sections: load}
+@dataclass(frozen=True)
+class Bank:
+    lsb_tap: int
+    msb_tap: int
+    coarse_tap: int
+    lsb_units: int = 3
+    msb_units: int = 31
+    coarse_bits: int = 6
+    switched: float = UNIT_SWITCHED
+    off: float = UNIT_OFF
 
-    def excess(unit):
-        return shift(line, loads, tap, unit, model, lossy) - step
+    @property
+    def fine_codes(self):
+        return (self.lsb_units + 1) * (self.msb_units + 1)
 
+    @property
+    def coarse_codes(self):
+        return 2 ** self.coarse_bits
+
+    @property
+    def mid_code(self):
+        return self.coarse_codes // 2, self.fine_codes // 2
+
+    def scaled(self, cmim):
+        return replace(self, switched=self.switched * cmim, off=self.off * cmim)
+
+    def loads(self, line, end_load, coarse, fine):
+        """Capacitance at each tap for a code, the open-end load included.
+
+        A larger code removes capacitance. The LSB units are thermometer coded
+        below the MSB units, so fine code c removes c mod (LSB units + 1) of
+        them and c div (LSB units + 1) MSB units.
+        """
+        if not 0 <= coarse < self.coarse_codes or not 0 <= fine < self.fine_codes:
+            raise ValueError(f"code out of range: coarse {coarse}, fine {fine}")
+        groups = ((self.lsb_tap, self.lsb_units, fine % (self.lsb_units + 1)),
+                  (self.msb_tap, self.msb_units, fine // (self.lsb_units + 1)),
+                  (self.coarse_tap, self.coarse_codes - 1, coarse))
+        loads = {line.sections: end_load}
+        for tap, count, removed in groups:
+            loads[tap] = loads.get(tap, 0.0) + count * self.off + (count - removed) * self.switched
+        return check_loads(line, loads)
+
+
+def bank_frequency(line, bank, end_load, coarse, fine, model="line", lossy=False):
+    return _resonance(line, bank.loads(line, end_load, coarse, fine), model, lossy)
+
+
+def centre_load(line, bank, frequency=TARGET, model="line", lossy=False):
+    """Open-end load that puts the bank's mid code on FREQUENCY."""
+    coarse, fine = bank.mid_code
+
+    def excess(load):
+        return bank_frequency(line, bank, load, coarse, fine, model, lossy) - frequency
+
+    if excess(0.0) <= 0:
+        raise ValueError(f"the bank alone pulls mid code below {frequency / GIGA:.4g} GHz")
     high = FEMTO
-    while excess(high) < 0:
+    while excess(high) > 0:
         high *= 2
     return _bisect(excess, 0.0, high, tolerance=1e-12)
 
 
-def plan(line, load, unit=None, model="line", lossy=False):
-    """Weights, unit and steps of the bank for an open-end LOAD per side."""
-    loads = {line.sections: load}
-    frequency = resonance(line, loads, model, lossy)
-    tap_weights = weights(line, loads, model, lossy)
-    if unit is None:
-        unit = unit_for_step(line, load, model=model, lossy=lossy)
-    steps = {tap: shift(line, loads, tap, unit, model, lossy)
-             for tap in (LSB_TAP, MSB_TAP, COARSE_TAP)}
-    return {"frequency": frequency,
-            "theta": line.theta(frequency),
-            "weights": tap_weights,
-            "ratio": tap_weights[MSB_TAP] / tap_weights[LSB_TAP],
-            "unit": unit,
-            "steps": steps,
-            "step_ratio": steps[MSB_TAP] / steps[LSB_TAP],
-            "wrap_step": steps[MSB_TAP] - LSB_UNITS * steps[LSB_TAP]}
+def fine_figures(frequency, lsb_units=3):
+    """Steps, MSB-to-LSB ratio and range of a fine sweep in Hz, code 0 upwards.
 
-
-def corner_plans(line, frequency=7.5 * GIGA, model="line", lossy=False,
-                 line_scales=(0.95, 1.0, 1.05), cmim_scales=(0.9, 1.0, 1.1)):
-    """Plans at each line_scale and cap_cmim spread, the load retuned to FREQUENCY.
-
-    The unit is sized once at line_scale 1, then scaled with cap_cmim, because
-    the band search retunes the load but the drawn unit follows the process.
+    The ratio of each MSB group is the shift of one MSB unit, f(4m + 4) -
+    f(4m), over the mean LSB step of the group, (f(4m + 3) - f(4m)) / 3, for
+    three LSB units.
     """
-    nominal = unit_for_step(line, load_for_frequency(line, frequency, model, lossy),
-                            model=model, lossy=lossy)
-    rows = []
-    for line_scale in line_scales:
-        scaled = line.scaled(line_scale)
-        load = load_for_frequency(scaled, frequency, model, lossy)
-        for cmim in cmim_scales:
-            rows.append((line_scale, cmim, load,
-                         plan(scaled, load, nominal * cmim, model, lossy)))
-    return rows
+    frequency = [float(f) for f in frequency]
+    period = lsb_units + 1
+    if len(frequency) < 2 * period or len(frequency) % period or not all(map(math.isfinite, frequency)):
+        raise ValueError(f"a fine sweep of {len(frequency)} codes is not whole MSB groups")
+    steps = [b - a for a, b in zip(frequency, frequency[1:])]
+    ratios = []
+    for first in range(0, len(frequency) - period, period):
+        lsb = (frequency[first + lsb_units] - frequency[first]) / lsb_units
+        if lsb <= 0:
+            raise ValueError(f"LSB units of fine code {first} do not raise the frequency")
+        ratios.append((frequency[first + period] - frequency[first]) / lsb)
+    mid = len(frequency) // 2
+    return {"step_min": min(steps),
+            "step_max": max(steps),
+            "reversals": sum(step <= 0 for step in steps),
+            "ratio_min": min(ratios),
+            "ratio_max": max(ratios),
+            "range": frequency[-1] - frequency[0],
+            "below_mid": frequency[mid] - frequency[0],
+            "above_mid": frequency[-1] - frequency[mid]}
+
+
+def drift_room(side, coarse_step_max, fine_step_max):
+    """Drift the fine range can track from mid code after the band search and lock margin."""
+    band_error = 0.5 * coarse_step_max + COUNT_RESOLUTION
+    return side - band_error - LOCK_MARGIN_CODES * fine_step_max
+
+
+def bank_plan(line, bank, end_load=None, model="line", lossy=False):
+    """Fine sweep at mid coarse code and both fine ends of every coarse code."""
+    if end_load is None:
+        end_load = centre_load(line, bank, model=model, lossy=lossy)
+    coarse_mid, fine_mid = bank.mid_code
+    fine = [bank_frequency(line, bank, end_load, coarse_mid, code, model, lossy)
+            for code in range(bank.fine_codes)]
+    result = fine_figures(fine, bank.lsb_units)
+
+    low = [bank_frequency(line, bank, end_load, code, 0, model, lossy)
+           for code in range(bank.coarse_codes)]
+    high = [bank_frequency(line, bank, end_load, code, bank.fine_codes - 1, model, lossy)
+            for code in range(bank.coarse_codes)]
+    coarse_steps = [b - a for a, b in zip(low, low[1:])]
+    overlap = min((high[k] - low[k + 1]) / coarse_steps[k] for k in range(len(coarse_steps)))
+    result.update({"end_load": end_load,
+                   "mid": fine[fine_mid],
+                   "theta": line.theta(fine[fine_mid]),
+                   "fine": fine,
+                   "f_low": min(low + high),
+                   "f_high": max(low + high),
+                   "coarse_step_min": min(coarse_steps),
+                   "coarse_step_max": max(coarse_steps),
+                   "overlap_min": overlap,
+                   "drift_room": drift_room(min(result["below_mid"], result["above_mid"]),
+                                            max(coarse_steps), result["step_max"])})
+    return result
+
+
+def corner_plans(line, bank, frequency=TARGET, model="line", lossy=False, corners=None):
+    """Bank plan at each corner, mid code retuned to FREQUENCY as the band search would."""
+    corners = CORNERS if corners is None else corners
+    plans = {}
+    for name, (line_scale, cmim) in corners.items():
+        scaled, unit = line.scaled(line_scale), bank.scaled(cmim)
+        plans[name] = bank_plan(scaled, unit, centre_load(scaled, unit, frequency, model, lossy),
+                                model, lossy)
+    return plans
 
 
 # ----------------------------------------------------------------------------
@@ -334,15 +527,20 @@ def corner_plans(line, frequency=7.5 * GIGA, model="line", lossy=False,
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Tap weights and bank steps of the resonator line")
+    parser = argparse.ArgumentParser(description="Tap weights and bank plan of the resonator line")
     load = parser.add_mutually_exclusive_group(required=True)
     load.add_argument("--load-ff", type=float, help="open-end load per side, fF")
     load.add_argument("--target-ghz", type=float, help="solve the load for this resonance")
     parser.add_argument("--line-scale", type=float, default=1.0)
     parser.add_argument("--model", choices=MODELS, default="line")
     parser.add_argument("--lossy", action="store_true", help="keep the line's series R")
-    parser.add_argument("--corners", action="store_true",
-                        help="also plan at line_scale 0.95 .. 1.05 and cap_cmim +/-10%%")
+    parser.add_argument("--bank", action="store_true",
+                        help="plan the bank at the typical, slow and fast corners")
+    parser.add_argument("--lsb-tap", type=int, help="override the netlist's LSB tap")
+    parser.add_argument("--msb-tap", type=int, help="override the netlist's MSB tap")
+    parser.add_argument("--coarse-tap", type=int, help="override the netlist's coarse tap")
+    parser.add_argument("--drift-mhz", type=float, default=0.0,
+                        help="mid-code drift over temperature and supply that the range must track")
     args = parser.parse_args(argv)
 
     line = read_line().scaled(args.line_scale)
@@ -351,42 +549,54 @@ def main(argv=None):
         check_loads(line, {line.sections: load})
     else:
         load = load_for_frequency(line, args.target_ghz * GIGA, args.model, args.lossy)
-    result = plan(line, load, model=args.model, lossy=args.lossy)
+    frequency = resonance(line, {line.sections: load}, args.model, args.lossy)
+    theta = line.theta(frequency)
 
     print(f"line          {line.impedance:.2f} ohm, quarter wave {line.quarter_wave / GIGA:.4f} GHz, "
           f"line_scale {line.line_scale:g}, model {args.model}{' lossy' if args.lossy else ''}")
     print(f"load          {load / FEMTO:.2f} fF per side")
-    print(f"resonance     {result['frequency'] / GIGA:.5f} GHz, theta {math.degrees(result['theta']):.2f} deg")
+    print(f"resonance     {frequency / GIGA:.5f} GHz, theta {math.degrees(theta):.2f} deg")
     print()
     print("tap  weight    MHz/fF   sin^2 rule")
     slope = sensitivity(line, {line.sections: load}, line.sections, args.model, args.lossy)
-    for tap, weight in enumerate(result["weights"]):
-        rule = (math.sin(tap * result["theta"] / line.sections) / math.sin(result["theta"])) ** 2
+    for tap, weight in enumerate(weights(line, {line.sections: load}, args.model, args.lossy)):
+        rule = (math.sin(tap * theta / line.sections) / math.sin(theta)) ** 2
         print(f"{tap:3d}  {weight:8.5f}  {weight * slope * FEMTO / MEGA:7.3f}  {rule:8.5f}")
-    print()
-    print(f"ratio tap {MSB_TAP}/{LSB_TAP}  {result['ratio']:.3f} (limits {RATIO_LIMITS[0]} .. {RATIO_LIMITS[1]})")
-    print(f"unit          {result['unit'] / FEMTO:.3f} fF per side for {COARSE_STEP / MEGA:.0f} MHz at tap {COARSE_TAP}")
-    for tap, step in result["steps"].items():
-        print(f"step tap {tap:2d}   {step / MEGA:8.3f} MHz")
-    print(f"step ratio    {result['step_ratio']:.3f}")
-    print(f"wrap step     {result['wrap_step'] / MEGA:8.3f} MHz (one tap {MSB_TAP} unit for {LSB_UNITS} tap {LSB_TAP} units)")
+    if not args.bank:
+        return 0
 
-    if args.corners:
-        print()
-        print("line_scale  cmim  load fF  theta deg  unit fF  tap 2 MHz  tap 4 MHz  tap 12 MHz  wrap MHz  ratio")
-        failed = False
-        for line_scale, cmim, corner_load, row in corner_plans(line.scaled(1.0), model=args.model,
-                                                               lossy=args.lossy):
-            inside = RATIO_LIMITS[0] <= row["step_ratio"] <= RATIO_LIMITS[1]
-            failed |= not inside
-            print(f"{line_scale:10.2f}  {cmim:4.2f}  {corner_load / FEMTO:7.2f}  "
-                  f"{math.degrees(row['theta']):9.2f}  {row['unit'] / FEMTO:7.3f}  "
-                  f"{row['steps'][LSB_TAP] / MEGA:9.3f}  {row['steps'][MSB_TAP] / MEGA:9.3f}  "
-                  f"{row['steps'][COARSE_TAP] / MEGA:10.3f}  {row['wrap_step'] / MEGA:8.3f}  "
-                  f"{row['step_ratio']:5.3f}"
-                  f"{'' if inside else '  outside'}")
-        return 1 if failed else 0
-    return 0
+    bank = bank_from_netlist()
+    bank = replace(bank, **{field: getattr(args, field) for field in ("lsb_tap", "msb_tap", "coarse_tap")
+                            if getattr(args, field) is not None})
+    check_loads(line, {bank.lsb_tap: 0, bank.msb_tap: 0, bank.coarse_tap: 0})
+    plans = corner_plans(line.scaled(1.0), bank, TARGET, args.model, args.lossy)
+
+    print()
+    print(f"bank          LSB {bank.lsb_units} units on tap {bank.lsb_tap}, MSB {bank.msb_units} on tap "
+          f"{bank.msb_tap}, coarse {bank.coarse_codes - 1} on tap {bank.coarse_tap}, "
+          f"unit {bank.switched / FEMTO:.2f} fF switched and {bank.off / FEMTO:.2f} fF off at typical")
+    print(f"mid code      coarse {bank.mid_code[0]}, fine {bank.mid_code[1]}, retuned to "
+          f"{TARGET / GIGA:g} GHz at each corner; drift to track {args.drift_mhz:g} MHz")
+    print()
+    print("corner    line  cmim  end fF  theta  step min  step max  ratio       range  below   above"
+          "   coarse max  f_low   f_high  overlap  drift room  margin")
+    failed = False
+    for name, result in plans.items():
+        line_scale, cmim = CORNERS[name]
+        margin = result["drift_room"] / MEGA - args.drift_mhz
+        inside = (RATIO_LIMITS[0] <= result["ratio_min"] and result["ratio_max"] <= RATIO_LIMITS[1]
+                  and STEP_LIMITS[0] <= result["step_min"] and result["step_max"] <= STEP_LIMITS[1]
+                  and margin >= 0)
+        failed |= not inside
+        print(f"{name:8s}  {line_scale:4.2f}  {cmim:4.2f}  {result['end_load'] / FEMTO:6.1f}  "
+              f"{math.degrees(result['theta']):5.2f}  {result['step_min'] / MEGA:8.3f}  "
+              f"{result['step_max'] / MEGA:8.3f}  {result['ratio_min']:4.2f}..{result['ratio_max']:4.2f}  "
+              f"{result['range'] / MEGA:6.1f}  {result['below_mid'] / MEGA:5.1f}  "
+              f"{result['above_mid'] / MEGA:5.1f}  {result['coarse_step_max'] / MEGA:11.2f}  "
+              f"{result['f_low'] / GIGA:5.3f}  {result['f_high'] / GIGA:6.3f}  "
+              f"{100 * result['overlap_min']:6.0f}%  {result['drift_room'] / MEGA:10.1f}  "
+              f"{margin:6.1f}{'' if inside else '  outside'}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -108,21 +108,116 @@ def test_loaded_tap_2_follows_standing_wave_not_equation_14(line):
     assert abs(weight - equation_14) > 0.1
 
 
-def test_tap_plan_at_7_5_ghz(line):
-    result = planner.plan(line, planner.load_for_frequency(line, 7.5 * GHZ))
-    assert result["unit"] == pytest.approx(4.44 * FF, rel=0.01)
-    assert result["steps"][12] == pytest.approx(20e6, rel=1e-6)
-    assert result["steps"][2] == pytest.approx(0.668e6, rel=0.01)
-    assert result["steps"][4] == pytest.approx(2.63e6, rel=0.01)
-    assert result["weights"][4] == pytest.approx(0.131, abs=0.002)
-    assert result["ratio"] == pytest.approx(3.94, abs=0.01)
+# ----------------------------------------------------------------------------
+# Bank plan
+# ----------------------------------------------------------------------------
+
+MHZ = planner.MEGA
 
 
-def test_ratio_holds_at_every_corner(line):
+def sweep(lsb, msb, codes=128):
+    """Fine sweep with fixed LSB and MSB shifts, code 0 at 7.5 GHz."""
+    return [7.5 * GHZ + (code % 4) * lsb + (code // 4) * msb for code in range(codes)]
+
+
+def test_fine_figures_of_an_ideal_sweep():
+    result = planner.fine_figures(sweep(1.0 * MHZ, 3.8 * MHZ))
+    assert result["step_min"] == pytest.approx(0.8 * MHZ)
+    assert result["step_max"] == pytest.approx(1.0 * MHZ)
+    assert result["ratio_min"] == pytest.approx(3.8)
+    assert result["ratio_max"] == pytest.approx(3.8)
+    assert result["range"] == pytest.approx((3 * 1.0 + 31 * 3.8) * MHZ)
+    assert result["below_mid"] == pytest.approx(16 * 3.8 * MHZ)
+    assert result["above_mid"] == pytest.approx((3 * 1.0 + 15 * 3.8) * MHZ)
+    assert result["reversals"] == 0
+
+
+def test_fine_figures_wrap_step_above_the_lsb():
+    result = planner.fine_figures(sweep(1.0 * MHZ, 4.5 * MHZ))
+    assert result["step_min"] == pytest.approx(1.0 * MHZ)
+    assert result["step_max"] == pytest.approx(1.5 * MHZ)
+    reversed_ = planner.fine_figures(sweep(1.0 * MHZ, 2.5 * MHZ))
+    assert reversed_["reversals"] == 31
+    assert reversed_["step_min"] == pytest.approx(-0.5 * MHZ)
+
+
+@pytest.mark.parametrize("first, second", [(3.7, 4.2), (4.2, 3.7)])
+def test_fine_figures_ratio_worst_in_both_orders(first, second):
+    starts = [0.0, first, first + second]
+    frequency = [7.5 * GHZ + (starts[code // 4] + code % 4) * MHZ for code in range(12)]
+    ratios = planner.fine_figures(frequency)
+    assert ratios["ratio_min"] == pytest.approx(min(first, second))
+    assert ratios["ratio_max"] == pytest.approx(max(first, second))
+
+
+@pytest.mark.parametrize("frequency", [sweep(1.0 * MHZ, 4.0 * MHZ)[:126], [7.5 * GHZ] * 4,
+                                       sweep(1.0 * MHZ, 4.0 * MHZ)[:-1] + [float("nan")],
+                                       [7.5 * GHZ] * 8])
+def test_fine_figures_reject_garbled_sweeps(frequency):
+    with pytest.raises(ValueError):
+        planner.fine_figures(frequency)
+
+
+def test_drift_room():
+    room = planner.drift_room(100 * MHZ, 20 * MHZ, 2 * MHZ)
+    assert room == pytest.approx((100 - 10 - 0.46 - 8) * MHZ)
+
+
+def test_bank_loads_at_both_ends(line):
+    bank = planner.Bank(3, 6, 10, switched=5 * FF, off=2 * FF)
+    full = bank.loads(line, 400 * FF, 0, 0)
+    assert full == pytest.approx({12: 400 * FF, 3: 3 * 7 * FF, 6: 31 * 7 * FF, 10: 63 * 7 * FF})
+    empty = bank.loads(line, 400 * FF, 63, 127)
+    assert empty == pytest.approx({12: 400 * FF, 3: 3 * 2 * FF, 6: 31 * 2 * FF, 10: 63 * 2 * FF})
+    mid = bank.loads(line, 400 * FF, 32, 65)
+    assert mid[3] == pytest.approx(3 * 2 * FF + 2 * 5 * FF)
+    assert mid[6] == pytest.approx(31 * 2 * FF + 15 * 5 * FF)
+    assert mid[10] == pytest.approx(63 * 2 * FF + 31 * 5 * FF)
+    with pytest.raises(ValueError):
+        bank.loads(line, 400 * FF, 64, 0)
+    with pytest.raises(ValueError):
+        bank.loads(line, 400 * FF, 0, 128)
+
+
+def test_small_units_follow_the_standing_wave(line):
+    # a unit far smaller than the tank weighs (sin(k theta / 12) / sin(theta))^2,
+    # so tap 6 over tap 3 is 4 cos^2(theta / 4)
+    bank = planner.Bank(3, 6, 10, switched=0.01 * FF, off=0.0)
+    load = planner.centre_load(line, bank)
+    theta = line.theta(7.5 * GHZ)
+    result = planner.bank_plan(line, bank, load)
+    assert result["mid"] == pytest.approx(7.5 * GHZ, rel=1e-9)
+    assert result["ratio_min"] == pytest.approx(4 * math.cos(theta / 4) ** 2, rel=2e-3)
+    assert result["ratio_max"] == pytest.approx(4 * math.cos(theta / 4) ** 2, rel=2e-3)
+    swapped = planner.bank_plan(line, planner.Bank(6, 3, 10, switched=0.01 * FF, off=0.0), load)
+    assert swapped["ratio_min"] < 0.3
+
+
+def test_bank_plan_at_typical(line):
+    bank = planner.bank_from_netlist()
+    result = planner.bank_plan(line, bank)
+    assert result["mid"] == pytest.approx(7.5 * GHZ, rel=1e-9)
+    # about the tap's weight times the open-end slope times the unit
+    loads = bank.loads(line, result["end_load"], *bank.mid_code)
+    slope = planner.sensitivity(line, loads, 12)
+    weights = planner.weights(line, loads)
+    assert result["step_max"] == pytest.approx(weights[3] * slope * bank.switched, rel=0.2)
+    assert result["range"] == pytest.approx(
+        (3 * weights[3] + 31 * weights[6]) * slope * bank.switched, rel=0.1)
+    assert 3.8 < result["ratio_min"] <= result["ratio_max"] < 3.9
+    assert result["reversals"] == 0
+    assert result["coarse_step_max"] > result["coarse_step_min"] > 10 * MHZ
+
+
+def test_plan_holds_the_limits_at_every_corner(line):
     low, high = planner.RATIO_LIMITS
-    for _, _, _, row in planner.corner_plans(line, line_scales=(0.95, 1.05), cmim_scales=(0.9, 1.1)):
-        assert low <= row["step_ratio"] <= high
-        assert 0.5e6 <= row["wrap_step"] <= 3e6
+    plans = planner.corner_plans(line, planner.bank_from_netlist())
+    assert list(plans) == ["typical", "slow", "fast"]
+    for result in plans.values():
+        assert low <= result["ratio_min"] and result["ratio_max"] <= high
+        assert result["step_max"] < 3 * MHZ
+    assert plans["fast"]["step_min"] > 0.6 * MHZ
+    assert plans["fast"]["range"] < plans["typical"]["range"] < plans["slow"]["range"]
 
 
 def test_larger_line_scale_lowers_frequency(line):
@@ -182,11 +277,19 @@ def test_garbled_line_netlist_raises(tmp_path):
 def test_command_line(capsys):
     assert planner.main(["--load-ff", "670"]) == 0
     text = capsys.readouterr().out
-    assert "ratio tap 4/2  3.9" in text
+    assert "theta 42.1" in text
+    assert planner.main(["--target-ghz", "7.5", "--bank"]) == 0
+    text = capsys.readouterr().out
+    assert "LSB 3 units on tap 3, MSB 31 on tap 6, coarse 63 on tap 10" in text
+    assert "outside" not in text
+    assert planner.main(["--target-ghz", "7.5", "--bank", "--drift-mhz", "500"]) == 1
+    assert "outside" in capsys.readouterr().out
     with pytest.raises(SystemExit):
         planner.main(["--load-ff", "290", "--target-ghz", "7.5"])
     with pytest.raises(ValueError):
         planner.main(["--load-ff", "-5"])
+    with pytest.raises(ValueError):
+        planner.main(["--target-ghz", "7.5", "--bank", "--msb-tap", "13"])
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# test_cap_bank.py    Units, taps and ports of the bank netlist
+# ----------------------------------------------------------------------------
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import planner  # noqa: E402
+
+import dco  # noqa: E402
+import spice  # noqa: E402
+
+BANK = ROOT / "ip" / "cap_bank.spice"
+CASES = Path(__file__).resolve().parent / "cases"
+CODES = ([f"COARSE{k}" for k in range(6)] + [f"FINE_LSB{k}" for k in range(3)]
+         + [f"FINE_MSB{k}" for k in range(31)])
+
+
+def units_on(codes, tap):
+    return sum(units for at, units in codes.values() if at == tap)
+
+
+# ----------------------------------------------------------------------------
+# The bank as drawn from
+# ----------------------------------------------------------------------------
+
+def test_units_sit_on_their_taps():
+    _, codes = planner.read_bank(BANK)
+    assert units_on(codes, 3) == 3
+    assert units_on(codes, 6) == 31
+    assert units_on(codes, 10) == 63
+    assert sum(units for _, units in codes.values()) == 97
+    assert [codes[f"COARSE{k}"] for k in range(6)] == [(10, 2 ** k) for k in range(6)]
+
+
+def test_port_list_keeps_the_code_widths():
+    ports, _ = planner.read_bank(BANK)
+    assert ports == ["VDD", "VSS", "TP3", "TN3", "TP6", "TN6", "TP10", "TN10"] + CODES
+
+
+def test_bank_from_netlist():
+    bank = planner.bank_from_netlist(BANK)
+    assert (bank.lsb_tap, bank.msb_tap, bank.coarse_tap) == (3, 6, 10)
+    assert (bank.lsb_units, bank.msb_units, bank.coarse_bits) == (3, 31, 6)
+    assert (bank.fine_codes, bank.coarse_codes, bank.mid_code) == (128, 64, (32, 64))
+
+
+def test_no_multiplier_on_a_subcircuit():
+    text = BANK.read_text()
+    assert not re.search(r"^X\S+.*\sm\s*=", text, re.M | re.I)
+
+
+def test_small_bank_known_counts():
+    ports, codes = planner.read_bank(CASES / "small_bank.spice")
+    assert ports[:6] == ["VDD", "VSS", "TP2", "TN2", "TP5", "TN5"]
+    assert codes == {"COARSE0": (9, 2), "COARSE1": (9, 2), "FINE_LSB0": (2, 1),
+                     "FINE_MSB0": (5, 2), "FINE_MSB1": (5, 2), "FINE_MSB2": (5, 2)}
+
+
+# ----------------------------------------------------------------------------
+# Garbled netlists
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("old, new", [
+    ("XL2   TP3   TN3 ", "XL2   TP6   TN6 "),                            # LSB on two taps
+    ("XM7   TP6   TN6 ", "XM7   TP6   TN3 "),                            # crossed tap pair
+    ("COARSE3     VDD  VSS  cap_bank_group8", "COARSE3     VDD  VSS  cap_bank_group16"),
+    ("XM30  TP6   TN6   FINE_MSB30  VDD  VSS  cap_bank_group1\n", ""),    # missing bit
+    ("XM4   TP6   TN6   FINE_MSB4 ", "XM4   TP6   TN6   FINE_MSB3 "),     # one line, two groups
+    ("XM9   TP6   TN6   FINE_MSB9   VDD  VSS  cap_bank_group1",
+     "XM9   TP6   TN6   FINE_MSB9   VDD  VSS  cap_bank_group2"),          # two units on a fine line
+    (".subckt cap_bank VDD", ".subckt cap_bank2 VDD"),
+])
+def test_garbled_bank_raises(tmp_path, old, new):
+    text = BANK.read_text()
+    assert old in text
+    path = tmp_path / "cap_bank.spice"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ValueError):
+        planner.bank_from_netlist(path)
+
+
+def test_missing_bank_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        planner.read_bank(tmp_path / "missing.spice")
+
+
+# ----------------------------------------------------------------------------
+# dco bench wiring
+# ----------------------------------------------------------------------------
+
+def test_dco_bench_takes_taps_from_the_ports():
+    assert dco.bank_taps(BANK) == ([3, 6], 10)
+    nodes = dco.bank_nodes(BANK).split()
+    assert nodes[:8] == ["VDDC", "0", "TP3", "TN3", "TP6", "TN6", "TP10", "TN10"]
+    assert nodes[8:] == CODES
+
+
+@pytest.mark.parametrize("old, new", [(" TN6 TP10", " TP10"), (" TP6 TN6", ""),
+                                      (" FINE_LSB2", ""), ("TP10 TN10", "TP13 TN13")])
+def test_dco_bench_rejects_garbled_ports(tmp_path, old, new):
+    text = BANK.read_text()
+    path = tmp_path / "cells.spice"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(spice.SimulationError):
+        dco.bank_nodes(path)
