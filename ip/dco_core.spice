@@ -77,13 +77,11 @@ XMVP  VCTRL GVP  VCTRL VSS  sg13_lv_nmos  w=14u  l=0.5u  ng=14  rfmode=1
 XMVN  VCTRL GVN  VCTRL VSS  sg13_lv_nmos  w=14u  l=0.5u  ng=14  rfmode=1
 
 * ----------------------------------------------------------------------------
-* Centring and wire load
+* Wire load
 * ----------------------------------------------------------------------------
-* Fixed cap_cmim that pulls mid code down to 7.5 GHz at typical (about 30 fF
-* a side at the open end, 4.5 MHz/fF)
-XCFP  OUTP  VSS        cap_cmim  w=4.5u  l=4.5u
-XCFN  OUTN  VSS        cap_cmim  w=4.5u  l=4.5u
-* wire estimate
+* No centring capacitor is left. The fine units at taps 3 and 6 load the open
+* end by about 27 fF a side more than at taps 2 and 4, which is what the
+* 30 fF cap_cmim used to add.
 CWP   OUTP  VSS  5f
 CWN   OUTN  VSS  5f
 

@@ -290,6 +290,8 @@ def _subcircuits(text):
 
 def _model(tokens):
     names = [token for token in tokens[1:] if "=" not in token]
+    if not names:
+        raise ValueError(f"instance {tokens[0]} names no subcircuit")
     return names[-1].lower(), names[:-1]
 
 
