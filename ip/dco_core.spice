@@ -79,9 +79,8 @@ XMVN  VCTRL GVN  VCTRL VSS  sg13_lv_nmos  w=14u  l=0.5u  ng=14  rfmode=1
 * ----------------------------------------------------------------------------
 * Wire load
 * ----------------------------------------------------------------------------
-* No centring capacitor is left. The fine units at taps 3 and 6 load the open
-* end by about 27 fF a side more than at taps 2 and 4, which is what the
-* 30 fF cap_cmim used to add.
+* No centring capacitor is left, because the bank's fine units at taps 3 and
+* 6 load the open end by about as much as the 30 fF cap_cmim did.
 CWP   OUTP  VSS  5f
 CWN   OUTN  VSS  5f
 

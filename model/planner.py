@@ -369,12 +369,14 @@ def bank_from_netlist(path=BANK_NETLIST, **unit):
 # ----------------------------------------------------------------------------
 # Bank plan
 # ----------------------------------------------------------------------------
-# A unit switches 4.9 fF per side at 7.5 GHz and typical (dco bench on the
-# first taps), and about 2 fF stays on its tap when off, the cap_cmim in
-# series with the bottom-plate junctions. Both follow cap_cmim over corners.
+# Unit capacitance per side, fitted to the dco bench at typical on the taps
+# 2, 4 and 10 with 2.1u plates (fine range 87.6 MHz, mean coarse step
+# 16.3 MHz): 4.1 fF switched and 2.85 fF left when off, so about 4.8 fF of
+# bottom-plate junction and wiring. With 2.2u plates (7.61 fF) that gives the
+# values below. Both follow cap_cmim over corners.
 
-UNIT_SWITCHED = 4.9 * FEMTO
-UNIT_OFF = 2.05 * FEMTO
+UNIT_SWITCHED = 4.66 * FEMTO
+UNIT_OFF = 2.95 * FEMTO
 
 TARGET = 7.5 * GIGA
 COUNT_RESOLUTION = 0.46 * MEGA
