@@ -5,15 +5,15 @@
 * ----------------------------------------------------------------------------
 * Unit
 * ----------------------------------------------------------------------------
-* 2.2u plates with a 3.5u switch give about 4.7 fF switched per side at
+* 2.25u plates with a 3.5u switch give about 4.9 fF switched per side at
 * typical. An off unit leaves about 3 fF on its tap through the 4.8 fF of
 * bottom-plate junction and wiring (fitted to the dco bench on 2.1u plates).
 * Q on is near 30 at typical. The bottom plates are held at ground in both
 * states, so a code change moves no plate charge and settles in a few
 * hundred ps.
 .subckt cap_bank_unit P N BP BN G VSS
-XCP  P   BP  cap_cmim                w=2.2u  l=2.2u
-XCN  N   BN  cap_cmim                w=2.2u  l=2.2u
+XCP  P   BP  cap_cmim               w=2.25u  l=2.25u
+XCN  N   BN  cap_cmim               w=2.25u  l=2.25u
 XMS  BP  G   BN  VSS  sg13_lv_nmos   w=3.5u  l=0.13u  ng=2
 .ends cap_bank_unit
 
@@ -152,7 +152,7 @@ XU31  P  N  BP  BN  G  VSS  cap_bank_unit
 * ----------------------------------------------------------------------------
 * Bank
 * ----------------------------------------------------------------------------
-.subckt cap_bank VDD VSS TP3 TN3 TP6 TN6 TP9 TN9
+.subckt cap_bank VDD VSS TP3 TN3 TP6 TN6 TP8 TN8
 + COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5
 + FINE_LSB0 FINE_LSB1 FINE_LSB2
 + FINE_MSB0 FINE_MSB1 FINE_MSB2 FINE_MSB3 FINE_MSB4 FINE_MSB5 FINE_MSB6 FINE_MSB7
@@ -160,17 +160,17 @@ XU31  P  N  BP  BN  G  VSS  cap_bank_unit
 + FINE_MSB16 FINE_MSB17 FINE_MSB18 FINE_MSB19 FINE_MSB20 FINE_MSB21 FINE_MSB22 FINE_MSB23
 + FINE_MSB24 FINE_MSB25 FINE_MSB26 FINE_MSB27 FINE_MSB28 FINE_MSB29 FINE_MSB30
 
-* coarse, binary, 63 units on tap 9 (weight 0.61 of the open end), so one
-* unit steps about 16 MHz at 7.5 GHz and the bands overlap many times over
-XC0   TP9   TN9   COARSE0     VDD  VSS  cap_bank_group1
-XC1   TP9   TN9   COARSE1     VDD  VSS  cap_bank_group2
-XC2   TP9   TN9   COARSE2     VDD  VSS  cap_bank_group4
-XC3   TP9   TN9   COARSE3     VDD  VSS  cap_bank_group8
-XC4   TP9   TN9   COARSE4     VDD  VSS  cap_bank_group16
-XC5   TP9   TN9   COARSE5     VDD  VSS  cap_bank_group32
+* coarse, binary, 63 units on tap 8 (weight 0.49 of the open end), so one
+* unit steps about 14 MHz at 7.5 GHz and the bands overlap many times over
+XC0   TP8   TN8   COARSE0     VDD  VSS  cap_bank_group1
+XC1   TP8   TN8   COARSE1     VDD  VSS  cap_bank_group2
+XC2   TP8   TN8   COARSE2     VDD  VSS  cap_bank_group4
+XC3   TP8   TN8   COARSE3     VDD  VSS  cap_bank_group8
+XC4   TP8   TN8   COARSE4     VDD  VSS  cap_bank_group16
+XC5   TP8   TN8   COARSE5     VDD  VSS  cap_bank_group32
 
-* fine LSB, thermometer, 3 units on tap 3 (weight 0.074), about 1.9 MHz
-* a unit at typical, 1.5 MHz at fast and 2.3 MHz at slow
+* fine LSB, thermometer, 3 units on tap 3 (weight 0.074), about 2.0 MHz
+* a unit at typical, 1.7 MHz at fast and 2.3 MHz at slow
 XL0   TP3   TN3   FINE_LSB0   VDD  VSS  cap_bank_group1
 XL1   TP3   TN3   FINE_LSB1   VDD  VSS  cap_bank_group1
 XL2   TP3   TN3   FINE_LSB2   VDD  VSS  cap_bank_group1
@@ -214,7 +214,7 @@ CW3P  TP3  VSS  5f
 CW3N  TN3  VSS  5f
 CW6P  TP6  VSS  5f
 CW6N  TN6  VSS  5f
-CW9P  TP9  VSS  5f
-CW9N  TN9  VSS  5f
+CW8P  TP8  VSS  5f
+CW8N  TN8  VSS  5f
 
 .ends cap_bank

@@ -77,10 +77,13 @@ XMVP  VCTRL GVP  VCTRL VSS  sg13_lv_nmos  w=14u  l=0.5u  ng=14  rfmode=1
 XMVN  VCTRL GVN  VCTRL VSS  sg13_lv_nmos  w=14u  l=0.5u  ng=14  rfmode=1
 
 * ----------------------------------------------------------------------------
-* Wire load
+* Centring and wire load
 * ----------------------------------------------------------------------------
-* No centring capacitor is left, because the bank's fine units at taps 3 and
-* 6 load the open end by about as much as the 30 fF cap_cmim did.
+* Fixed cap_cmim that pulls mid code down to 7.5 GHz at typical (about 30 fF
+* a side at the open end, 4.5 MHz/fF)
+XCFP  OUTP  VSS        cap_cmim  w=4.5u  l=4.5u
+XCFN  OUTN  VSS        cap_cmim  w=4.5u  l=4.5u
+* wire estimate
 CWP   OUTP  VSS  5f
 CWN   OUTN  VSS  5f
 

@@ -32,19 +32,19 @@ def test_units_sit_on_their_taps():
     _, codes = planner.read_bank(BANK)
     assert units_on(codes, 3) == 3
     assert units_on(codes, 6) == 31
-    assert units_on(codes, 9) == 63
+    assert units_on(codes, 8) == 63
     assert sum(units for _, units in codes.values()) == 97
-    assert [codes[f"COARSE{k}"] for k in range(6)] == [(9, 2 ** k) for k in range(6)]
+    assert [codes[f"COARSE{k}"] for k in range(6)] == [(8, 2 ** k) for k in range(6)]
 
 
 def test_port_list_keeps_the_code_widths():
     ports, _ = planner.read_bank(BANK)
-    assert ports == ["VDD", "VSS", "TP3", "TN3", "TP6", "TN6", "TP9", "TN9"] + CODES
+    assert ports == ["VDD", "VSS", "TP3", "TN3", "TP6", "TN6", "TP8", "TN8"] + CODES
 
 
 def test_bank_from_netlist():
     bank = planner.bank_from_netlist(BANK)
-    assert (bank.lsb_tap, bank.msb_tap, bank.coarse_tap) == (3, 6, 9)
+    assert (bank.lsb_tap, bank.msb_tap, bank.coarse_tap) == (3, 6, 8)
     assert (bank.lsb_units, bank.msb_units, bank.coarse_bits) == (3, 31, 6)
     assert (bank.fine_codes, bank.coarse_codes, bank.mid_code) == (128, 64, (32, 64))
 
@@ -94,14 +94,14 @@ def test_missing_bank_raises(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_dco_bench_takes_taps_from_the_ports():
-    assert dco.bank_taps(BANK) == ([3, 6], 9)
+    assert dco.bank_taps(BANK) == ([3, 6], 8)
     nodes = dco.bank_nodes(BANK).split()
-    assert nodes[:8] == ["VDDC", "0", "TP3", "TN3", "TP6", "TN6", "TP9", "TN9"]
+    assert nodes[:8] == ["VDDC", "0", "TP3", "TN3", "TP6", "TN6", "TP8", "TN8"]
     assert nodes[8:] == CODES
 
 
-@pytest.mark.parametrize("old, new", [(" TN6 TP9", " TP9"), (" TP6 TN6", ""),
-                                      (" FINE_LSB2", ""), ("TP9 TN9", "TP13 TN13")])
+@pytest.mark.parametrize("old, new", [(" TN6 TP8", " TP8"), (" TP6 TN6", ""),
+                                      (" FINE_LSB2", ""), ("TP8 TN8", "TP13 TN13")])
 def test_dco_bench_rejects_garbled_ports(tmp_path, old, new):
     text = BANK.read_text()
     path = tmp_path / "cells.spice"

@@ -280,7 +280,7 @@ def test_command_line(capsys):
     assert "theta 42.1" in text
     assert planner.main(["--target-ghz", "7.5", "--bank"]) == 0
     text = capsys.readouterr().out
-    assert "LSB 3 units on tap 3, MSB 31 on tap 6, coarse 63 on tap 9" in text
+    assert "LSB 3 units on tap 3, MSB 31 on tap 6, coarse 63 on tap 8" in text
     assert "outside" not in text
     assert planner.main(["--target-ghz", "7.5", "--bank", "--drift-mhz", "500"]) == 1
     assert "outside" in capsys.readouterr().out
