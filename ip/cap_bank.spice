@@ -5,15 +5,15 @@
 * ----------------------------------------------------------------------------
 * Unit
 * ----------------------------------------------------------------------------
-* 2.25u plates with a 3.5u switch give about 4.9 fF switched per side at
+* 2.2u plates with a 3.5u switch give about 4.7 fF switched per side at
 * typical. An off unit leaves about 3 fF on its tap through the 4.8 fF of
 * bottom-plate junction and wiring (fitted to the dco bench on 2.1u plates).
 * Q on is near 30 at typical. The bottom plates are held at ground in both
 * states, so a code change moves no plate charge and settles in a few
 * hundred ps.
 .subckt cap_bank_unit P N BP BN G VSS
-XCP  P   BP  cap_cmim               w=2.25u  l=2.25u
-XCN  N   BN  cap_cmim               w=2.25u  l=2.25u
+XCP  P   BP  cap_cmim               w=2.2u   l=2.2u
+XCN  N   BN  cap_cmim               w=2.2u   l=2.2u
 XMS  BP  G   BN  VSS  sg13_lv_nmos   w=3.5u  l=0.13u  ng=2
 .ends cap_bank_unit
 
@@ -169,8 +169,8 @@ XC3   TP8   TN8   COARSE3     VDD  VSS  cap_bank_group8
 XC4   TP8   TN8   COARSE4     VDD  VSS  cap_bank_group16
 XC5   TP8   TN8   COARSE5     VDD  VSS  cap_bank_group32
 
-* fine LSB, thermometer, 3 units on tap 3 (weight 0.074), about 2.0 MHz
-* a unit at typical, 1.7 MHz at fast and 2.3 MHz at slow
+* fine LSB, thermometer, 3 units on tap 3 (weight 0.074), about 2.1 MHz
+* a unit at typical and 2.5 MHz at slow, under the 3 MHz limit
 XL0   TP3   TN3   FINE_LSB0   VDD  VSS  cap_bank_group1
 XL1   TP3   TN3   FINE_LSB1   VDD  VSS  cap_bank_group1
 XL2   TP3   TN3   FINE_LSB2   VDD  VSS  cap_bank_group1

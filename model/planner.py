@@ -372,11 +372,11 @@ def bank_from_netlist(path=BANK_NETLIST, **unit):
 # Unit capacitance per side, fitted to the dco bench at typical on the taps
 # 2, 4 and 10 with 2.1u plates (fine range 87.6 MHz, mean coarse step
 # 16.3 MHz): 4.1 fF switched and 2.85 fF left when off, so about 4.8 fF of
-# bottom-plate junction and wiring. With 2.25u plates (7.95 fF) that gives
-# the values below. Both follow cap_cmim over corners.
+# bottom-plate junction and wiring. With 2.2u plates (7.61 fF) that gives the
+# values below. Both follow cap_cmim over corners.
 
-UNIT_SWITCHED = 4.95 * FEMTO
-UNIT_OFF = 3.0 * FEMTO
+UNIT_SWITCHED = 4.66 * FEMTO
+UNIT_OFF = 2.95 * FEMTO
 
 TARGET = 7.5 * GIGA
 COUNT_RESOLUTION = 0.46 * MEGA
