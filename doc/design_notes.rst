@@ -66,14 +66,52 @@ Band edges read low in the coarse pass
    overlap and the range carry that error. Their margins are far larger.
 
 Fine step under 0.5 MHz at the fast corner
-   Only 4.32 fF is switched a unit at the fast corner, and the least fine step
-   reads 0.381 MHz (dco bench, fast). A larger unit with a smaller centring
-   capacitor is the likely fix, not yet made.
+   With the fine units on taps 2 and 4 the least fine step read 0.381 MHz
+   (dco bench, fast) and the whole fine range 87.6 MHz (typical), while mid
+   code moves by about 95 MHz from -40 to 125 C. The fine units were moved to
+   taps 3 and 6, where a unit weighs 0.074 and 0.287 of the open end (ratio
+   3.85). See the next notes for the unit and the coarse tap.
+
+Planner unit larger than the bench's
+   The planner took 4.9 fF switched a unit, and overstated the old bank's
+   fine range by about 20%. The dco bench at typical (mean coarse step
+   16.3 MHz, fine range 87.6 MHz) fits 4.1 fF switched and 2.85 fF left on
+   the tap when off, so the bottom plates carry about 4.8 fF of junction and
+   wiring. The planner now takes these values, scaled to the plate size.
+
+Unit and coarse tap set by the largest step and the centring load
+   The largest fine step at slow limits the fine range, because the steps
+   grow by about 1.3 from fast to slow. 2.25u plates read 2.84 MHz at slow
+   (dco bench), 5% under the limit, so the unit went back to 2.2u. Fine units
+   at taps 3 and 6 load the open end more than at taps 2 and 4, so the coarse
+   units moved from tap 10 to tap 8 (weight 0.49), which keeps the 30 fF
+   centring capacitor and leaves a coarse step near 14 MHz.
+
+Wrap steps lost to a settling tail at fast
+   With the fine units at taps 3 and 6 the dco bench reads LSB steps near
+   3 MHz and wrap steps near 0.1 MHz at low fine codes (fast), with two
+   reversals, and a largest step of 3.14 MHz at typical. The sum over a wrap
+   is right, but after each wrap the frequency keeps rising for about 4 ns
+   (1.1, 0.55, 0.32 and 0.22 MHz in successive 1 ns windows at fast, so the
+   next LSB steps read high). A 7u switch made the tail larger (2.1 MHz in
+   the first window) and the wrap steps negative, so switch charge left on
+   the floating bottom plates of the units that turn off is the likely
+   cause, larger at tap 6 because that tap swings about 1.5 times as much as
+   tap 4. It is not mended yet. Holding the off-state plates at a fixed level
+   (for example VDD through a long, weak device) is the next step to try.
+
+Bank netlist written by a generator
+   The bank netlist was written by a script among the benches, which hid its
+   structure from a reader and from the layout. It is now written by hand as
+   a unit, groups of 1 to 32 units with their code inverter and pull-downs,
+   and the top with the tap wiring. The planner and the dco bench read the
+   taps and unit counts from its ports and instances.
 
 Coarse units moved to tap 10
    At the open end the 63 coarse units loaded the tank more than the range
    needs. At tap 10 their weight is 0.735, which still gives 6.96 to
-   8.16 GHz at typical (dco bench).
+   8.16 GHz at typical (dco bench). They later moved on to tap 8 (see
+   above).
 
 1.2 Divider chain
 -----------------
