@@ -100,6 +100,17 @@ Wrap steps lost to a settling tail at fast
    tap 4. It is not mended yet. Holding the off-state plates at a fixed level
    (for example VDD through a long, weak device) is the next step to try.
 
+Fine range short of the drift
+   Mid code moves by 94.8 MHz from -40 to 125 C (7.503 to 7.408 GHz, dco
+   bench at typical, taps 2 and 4) and by 44.5 MHz from 1.14 to 1.26 V
+   (7.611 to 7.566 GHz, typical, taps 3 and 6), far above the 64 MHz that
+   the plan expected. The dco bench leaves 107 MHz of room at typical and
+   73 MHz at fast after the band error and lock margin. A 7-bit fine code
+   whose largest step stays under 3 MHz at slow cannot hold about 140 MHz,
+   so the drift itself must come down. Most of the supply part is likely the
+   varactor gate bias, which follows VDD through its rppd divider (0.1 V of
+   gate bias over the supply range at 0.41 GHz/V is about 41 MHz).
+
 Bank netlist written by a generator
    The bank netlist was written by a script among the benches, which hid its
    structure from a reader and from the layout. It is now written by hand as
