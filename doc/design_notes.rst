@@ -68,7 +68,7 @@ Band edges read low in the coarse pass
 Fine step under 0.5 MHz at the fast corner
    With the fine units on taps 2 and 4 the least fine step read 0.381 MHz
    (dco bench, fast) and the whole fine range 87.6 MHz (typical), while mid
-   code moves by about 95 MHz from -40 to 125 C. The fine units were moved to
+   code moved by about 95 MHz from -40 to 125 C. The fine units were moved to
    taps 3 and 6, where a unit weighs 0.074 and 0.287 of the open end (ratio
    3.85). See the next notes for the unit and the coarse tap.
 
@@ -101,15 +101,16 @@ Wrap steps lost to a settling tail at fast
    (for example VDD through a long, weak device) is the next step to try.
 
 Fine range short of the drift
-   Mid code moves by 94.8 MHz from -40 to 125 C (7.503 to 7.408 GHz, dco
-   bench at typical, taps 2 and 4) and by 44.5 MHz from 1.14 to 1.26 V
-   (7.611 to 7.566 GHz, typical, taps 3 and 6), far above the 64 MHz that
-   the plan expected. The dco bench leaves 107 MHz of room at typical and
-   73 MHz at fast after the band error and lock margin. A 7-bit fine code
-   whose largest step stays under 3 MHz at slow cannot hold about 140 MHz,
-   so the drift itself must come down. Most of the supply part is likely the
-   varactor gate bias, which follows VDD through its rppd divider (0.1 V of
-   gate bias over the supply range at 0.41 GHz/V is about 41 MHz).
+   With mid code held from start (development runs of the dco bench deck,
+   typical process), the old bank moved by 94.6 MHz from -40 to 125 C (7.505
+   to 7.410 GHz) and the new one by 42.4 MHz (7.598 to 7.556 GHz). The cause
+   of the difference is not found. From 1.14 to 1.26 V the new bank moves by
+   44.5 MHz (7.611 to 7.566 GHz), so temperature and supply together come to
+   about 87 MHz if they add. The dco bench leaves 107 MHz of room at typical
+   but 73 MHz at fast after the band error and lock margin, so the fast
+   corner still falls short. Most of the supply part is likely the varactor
+   gate bias, which follows VDD through its rppd divider (0.1 V of gate bias
+   over the supply range at 0.41 GHz/V is about 41 MHz).
 
 Bank netlist written by a generator
    The bank netlist was written by a script among the benches, which hid its
