@@ -82,11 +82,31 @@ def _split(port):
     return (match.group(1), int(match.group(2))) if match else (port, None)
 
 
-def wrapper():
+# Logic state after the divider's release, with the pump still off. The
+# transistor loop deck starts here, so that it need not simulate the enable
+# synchroniser and the release count on the whole transistor deck.
+RUNNING_STATE = [
+    ("enable_sync",   "2'b11"),
+    ("clock_divider", "1'b0"),
+    ("release_count", "RELEASE_CYCLES"),
+    ("divider_reset", "1'b0"),
+    ("loop_request",  "1'b0"),
+    ("dco_enable",    "1'b1"),
+    ("pump_enable",   "1'b0"),
+    ("accumulator",   "{FINE_PRESET, 14'd0}"),
+    ("fine_lsb",      "core.thermometer3(FINE_PRESET[1:0])"),
+    ("fine_msb",      "core.thermometer31(FINE_PRESET[6:2])"),
+]
+
+
+def wrapper(running=False):
     """Source of the wrapper module that d_cosim loads.
 
     The shim lists the bits of each port from the most significant down, in
     port order, so pin k of a port that is W bits wide is bit W - 1 - k.
+    RUNNING starts the logic in RUNNING_STATE, one picosecond after time
+    zero so that the first input events cannot reset it. The enable pin
+    must then be high from the start.
     """
     inputs = _port_groups(INPUTS)
     outputs = _port_groups(OUTPUTS)
@@ -132,6 +152,12 @@ def wrapper():
     lines.append(",\n".join(connections))
     lines += ["    );", ""]
 
+    if running:
+        lines.append("    initial begin")
+        lines.append("        #0.001;")
+        lines += [f"        core.{name} = {value};" for name, value in RUNNING_STATE]
+        lines += ["    end", ""]
+
     for index, group in enumerate(outputs):
         lines.append(f"    assign pins_out_{index} = {{")
         lines.append(",\n".join(f"        {port}" for _, port in group))
@@ -140,10 +166,11 @@ def wrapper():
     return "\n".join(lines)
 
 
-def build(folder, **overrides):
+def build(folder, running=False, **overrides):
     """Compile the logic for d_cosim into FOLDER and return the .vvp path.
 
     Parameters are given by name in lower case, for example fine_preset=70.
+    RUNNING starts the logic after the divider's release (see wrapper).
     """
     values = {name: default for name, (_, default) in PARAMETERS.items()}
     for key, value in overrides.items():
@@ -163,7 +190,7 @@ def build(folder, **overrides):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     top = folder / f"{TOP}.sv"
-    top.write_text(wrapper())
+    top.write_text(wrapper(running))
     output = folder / "ocotap_ctrl.vvp"
     output.unlink(missing_ok=True)
     command = ["iverilog", "-g2012", "-s", TOP, "-o", str(output)]

@@ -2,10 +2,11 @@
 # ----------------------------------------------------------------------------
 # loop.py    Closed loop on transistors with the logic
 # ----------------------------------------------------------------------------
-# The whole transistor deck costs about 20 ms a time step, so a settling run
-# of 400 ns would take over 45 minutes. The bench therefore uses the two-run
-# form: a settling run with the behavioural DCO and divider fitted at this
-# corner, and ten reference cycles with every block on transistors.
+# The whole transistor deck costs 20 to 40 ms a time step, so a settling run
+# of 400 ns on it would take over 45 minutes. The bench therefore uses the
+# two-run form: a settling run with the behavioural DCO and divider fitted at
+# this corner, and ten reference cycles with every block on transistors,
+# started from the settling run's end.
 import re
 import resource
 import sys
@@ -33,37 +34,52 @@ RATIO          = 30
 REF_PERIOD     = 4e-9
 REF_EDGE       = 30e-12      # 0 to 100 % ramp
 REF_OHM        = 50
-FIRST_REF      = 2e-9        # first reference rising edge (mid crossing)
-ENABLE_AT      = 1e-9
 LOGIC_OHM      = 500         # output resistance of the logic's drivers
 CLOCK_LOAD     = "20f"       # each side of the output clock
 KI_TARGET      = 8e3         # Hz a sample
 ICP_PRESET     = 8
 TAIL_PRESET    = 1
-RELEASE_CYCLES = 5           # 40 ns of DCO start (36 ns at slow) before the divider runs
+RELEASE_CYCLES = 5
 VMID_NOMINAL   = 0.6
-
-# settling run
-PHASE_STEP     = 50e-12      # divided edge late by this much at the start
-SETTLE_STEP    = "5p"        # no tank in this deck, so no trap slowing to match
-SETTLE_AFTER   = 250e-9
+FIRST_REF      = 2e-9        # first reference rising edge (mid crossing) of the settling run
 LIMIT          = 10e-12
 LOCK_CYCLES    = 25
 TAIL_WINDOW    = 100e-9
-MODEL_EDGE_AT  = 0.5e-9      # middle of the behavioural DCO's enable ramp
+
+# settling run
+PHASE_STEP     = 50e-12      # divided edge late by this much at the first compare
+SETTLE_CYCLES  = 90          # compared cycles, 360 ns
+SETTLE_STEP    = "25p"       # no tank in this deck, so no trap slowing to match
+
+# integral path, behavioural detector and pump
+FINE_OFFSET    = 3           # codes off the settled code, both signs
+HOLD_BAND      = 1           # codes either side of the settled code
+HOLD_TIME      = 200e-9      # the code must stay in its band this long before the end
+MODEL_STEP     = "25p"
 
 # transistor run
-NEAR_LOCK      = 20e-12      # divided edge late by this much at the start
+RESPONSE_STEP  = 20e-12      # phase step on top of the static offset at the first compare
 CYCLES         = 10
+HALT           = 12e-9       # divided edges and the DCO count end here, before the reference starts
+COUNT_WINDOW   = 5e-9
+KICK           = 0.3         # V differential on the tank at the start, near its amplitude
+PLACE_MARGIN   = 0.2e-9      # the reference starts at least this long after the halt
 
 # characterisation on the DCO deck
 STARTUP_NS     = 30.0
-COARSE_SWEEP   = list(range(8, 57, 4))
+COARSE_SWEEP   = list(range(8, 57, 8))
 SWEEP_SETTLE   = 1.0
 SWEEP_WINDOW   = 1.5
 PROBE_SETTLE   = 1.5
-PROBE_WINDOW   = 3.0
+PROBE_WINDOW   = 2.0
+KV_SETTLE      = 2.0
 KV_DELTA       = 0.15
+
+# pump of the behavioural model (charge_pump and bias)
+PUMP_UNITS     = 7.5         # Icp = (PUMP_UNITS + ICP) x IREF
+LOOP_UNITS     = 4           # rppd units of the loop resistor
+RREF_UNITS     = 15          # rppd units of the bias's RREF
+RIPPLE_CAP     = 0.5e-12
 
 CONTROL_NETS = ([f"ICP{bit}" for bit in range(4)] + ["FORCE0", "FORCE1", "TAIL0", "TAIL1",
                 "DCO_EN", "DIV_RST", "PUMP_EN", "BIAS_EN"])
@@ -88,17 +104,20 @@ def continued(name, nodes, model, width=10):
     return lines + [f"+ {model}"]
 
 
-def reference_source(vdd, stop, shift_at=None, shift=0.0):
-    """Reference PWL through REF_OHM. Edges after SHIFT_AT move by SHIFT."""
-    edges = FIRST_REF + REF_PERIOD * np.arange(int(stop / REF_PERIOD) + 2)
-    if shift_at is not None:
-        edges = np.where(edges > shift_at, edges + shift, edges)
+def reference_source(vdd, stop, first=FIRST_REF):
+    """Reference PWL through REF_OHM, rising edges (mid crossing) from FIRST."""
+    edges = first + REF_PERIOD * np.arange(int((stop - first) / REF_PERIOD) + 2)
     points = ["0 0"]
     for rise in edges:
         fall = rise + REF_PERIOD / 2
         points.append(f"{rise - REF_EDGE / 2:.6e} 0 {rise + REF_EDGE / 2:.6e} {vdd:g}")
         points.append(f"{fall - REF_EDGE / 2:.6e} {vdd:g} {fall + REF_EDGE / 2:.6e} 0")
     return [f"VREF REFS 0 PWL({' '.join(points)})", f"RREF REFS REF {REF_OHM}"]
+
+
+def pulse_values(vdd, start):
+    """PULSE values of a reference whose first rising edge starts at START."""
+    return [0.0, vdd, start, REF_EDGE, REF_EDGE, REF_PERIOD / 2 - REF_EDGE, REF_PERIOD]
 
 
 def integral_gain(lsb):
@@ -108,10 +127,13 @@ def integral_gain(lsb):
     return int(round(KI_TARGET / lsb * (1 << 14)))
 
 
-def logic(folder, vdd, codes):
-    """The logic in Icarus, with its outputs through LOGIC_OHM."""
-    vvp = cosim.build(Path(folder) / "logic", coarse_preset=int(codes["coarse"]),
-                      fine_preset=int(codes["fine"]), ki=int(codes["ki"]),
+def logic(folder, vdd, codes, fine, name="logic"):
+    """The logic in Icarus, started after the divider's release with the pump
+    off, and its outputs through LOGIC_OHM. The pump starts on the second
+    reference edge: the first rising edge raises the loop request, the next
+    falling edge enables the pump, and the next rising edge is compared."""
+    vvp = cosim.build(Path(folder) / name, running=True, coarse_preset=int(codes["coarse"]),
+                      fine_preset=int(fine), ki=int(codes["ki"]),
                       icp_preset=ICP_PRESET, tail_preset=TAIL_PRESET,
                       release_cycles=RELEASE_CYCLES)
     outputs = [net for net, _ in cosim.OUTPUTS]
@@ -119,8 +141,7 @@ def logic(folder, vdd, codes):
     nets["DIVCLK"] = "DIV"
     lines = cosim.instance(vvp, vdd, nets=nets)
     lines += [f"RL_{net} L_{net} {net} {LOGIC_OHM}" for net in outputs]
-    lines += [f"VEN EN 0 PWL(0 0 {ENABLE_AT:.4g} 0 {ENABLE_AT + 50e-12:.4g} {vdd:g})",
-              "VSTBY STBY 0 0"]
+    lines += [f"VEN EN 0 {vdd:g}", "VSTBY STBY 0 0"]
     return lines
 
 
@@ -130,36 +151,38 @@ def fine_code_probe(vdd):
     return [f"BFINE FINECODE 0 V = {lsb}", f"+ + 4 * ({msb})"]
 
 
-def deck(folder, title, body, stop, step, probes, ics, osdi=None, halt=None):
+def includes(folder, osdi=()):
     header = spice.header(folder)
     cells = spice.netlist(folder, CELLS)
-    lines = [f"ocotap {title}"]
+    lines = []
     if osdi:
-        lines += [".control", f"pre_osdi {osdi}", ".endc"]
-    lines += [
+        lines += [".control"] + [f"pre_osdi {path}" for path in osdi] + [".endc"]
+    return lines + [
         f".include {header}",
         f".include {spice.STDCELL}",
         f".include {cells}",
         f".include {ROOT / 'ip' / 'line.spice'}",
         f".include {ROOT / 'ip' / 'ocotap.spice'}",
-        "",
-        "VDD VDD 0 {vdd}",
-        *body,
-        "",
-        ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(ics.items())),
-        f".options method={dco.METHOD}",
-        f".tran {step} {stop * 1e9:.4f}n 0 {step}",
-        ".control",
-        "set wr_singlescale",
-        "set numdgt=10",
-        *([f"stop when time > {halt:.6e}"] if halt else []),
-        "run",
-        f"wrdata {title}.dat " + " ".join(probes),
-        "rusage all",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+
+
+def initial(ics):
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(ics.items()))
+
+
+def final_prints(nodes):
+    """Control lines that print each node's value at the last time point."""
+    return ["let last = length(time) - 1"] + [f"print v({node})[last]" for node in nodes]
+
+
+def read_prints(log, nodes):
+    found = {}
+    for node, value in re.findall(r"^v\(([\w.#]+)\)\[last\]\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        found[node.lower()] = float(value)
+    missing = [node for node in nodes if node.lower() not in found]
+    if missing:
+        raise LoopError(f"the run printed no final value for {missing[:3]}")
+    return {node.lower(): found[node.lower()] for node in nodes}
 
 
 def simulate(folder, text, title, names, halted=False):
@@ -170,22 +193,96 @@ def simulate(folder, text, title, names, halted=False):
     return {key: value[keep] for key, value in columns.items()}, log
 
 
+class Clock:
+    """CPU time of the child processes, one lap a step of the bench."""
+
+    def __init__(self):
+        self.laps = {}
+        self.start = self.last = self.now()
+
+    @staticmethod
+    def now():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def lap(self, name):
+        now = self.now()
+        self.laps[name] = self.laps.get(name, 0.0) + now - self.last
+        self.last = now
+
+    def minutes(self):
+        return (self.now() - self.start) / 60
+
+
 # ----------------------------------------------------------------------------
 # Characterisation on the DCO deck
 # ----------------------------------------------------------------------------
 
+# Instances of the DCO deck whose inner nodes preset the transistor run, and
+# their names there
+PRESET_INSTANCES = {"XCORE": ("dco_core", "xip.xosc.xcore"),
+                    "XDIV": ("div2_cml", "xip.xosc.xdiv2"),
+                    "XOUT": ("outbuf", "xip.xosc.xout")}
+
+
+def inner_nodes(text, subckt):
+    """Nodes of SUBCKT's own devices that are not its ports."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\s*\.subckt\s+{subckt}\s+(.*?)$(.*?)^\s*\.ends", text,
+                      re.M | re.I | re.S)
+    if not match:
+        raise LoopError(f"the cell netlist defines no subcircuit {subckt}")
+    ports = {port.lower() for port in match.group(1).split() if "=" not in port}
+    nodes = []
+    for line in match.group(2).splitlines():
+        tokens = line.split("$")[0].split()
+        if not tokens or tokens[0][0] in "*.":
+            continue
+        kind = tokens[0][0].lower()
+        if kind in "rcl":
+            found = tokens[1:3]
+        elif kind == "x":
+            found = [token for token in tokens[1:] if "=" not in token][:-1]
+        else:
+            continue
+        for node in found:
+            node = node.lower()
+            if node not in ports and node != "0" and node not in nodes:
+                nodes.append(node)
+    return nodes
+
+
 def characterise(folder, vdd):
-    """Coarse sweep, fine steps and Kv on the DCO deck."""
+    """Coarse sweep, fine steps and Kv on the DCO deck, which holds the
+    tank, the divider's first stage and the output buffer at the loop's
+    time step, and the mean of every inner node of the core, divider stage
+    and buffer at the start codes' fine probe."""
     sweep = [(coarse, 64, VMID_NOMINAL) for coarse in COARSE_SWEEP]
     probes = [(32, 60, VMID_NOMINAL), (32, 63, VMID_NOMINAL), (32, 64, VMID_NOMINAL),
               (32, 64, VMID_NOMINAL - KV_DELTA), (32, 64, VMID_NOMINAL + KV_DELTA)]
-    settle = [SWEEP_SETTLE] * len(sweep) + [PROBE_SETTLE] * len(probes)
+    settle = ([SWEEP_SETTLE] * len(sweep) + [PROBE_SETTLE] * 3 + [KV_SETTLE] * 2)
     window = [SWEEP_WINDOW] * len(sweep) + [PROBE_WINDOW] * len(probes)
     sources, windows = dco.code_steps(sweep + probes, settle, window, start=STARTUP_NS, vdd=vdd)
     text = dco.deck(folder, sources, windows[-1][1] * 1e9 + 0.1, probes=False)
+    cells = Path(spice.netlist(folder, CELLS)).read_text()
+    inner = [(instance, node) for instance, (subckt, _) in PRESET_INSTANCES.items()
+             for node in inner_nodes(cells, subckt)]
+    saved = "wrdata dco.dat v(TP12) v(TN12)"
+    if saved not in text:
+        raise LoopError("the DCO deck no longer writes the tank as expected")
+    text = text.replace(saved, saved + "".join(f" v({instance}.{node})"
+                                               for instance, node in inner))
     log = spice.run(text, folder, "dco")
-    columns = spice.read_wrdata(Path(folder) / "dco.dat", ["p", "n"])
+    names = ["p", "n"] + [f"{instance}.{node}" for instance, node in inner]
+    columns = spice.read_wrdata(Path(folder) / "dco.dat", names)
     measured = dco.frequencies(columns, windows)
+
+    # means over the mid-code probe, with VCTRL at VMID
+    start, stop = windows[len(sweep) + 2]
+    inside = (columns["time"] >= start) & (columns["time"] <= stop)
+    means = {f"{PRESET_INSTANCES[instance][1]}.{node}":
+             float(np.mean(columns[f"{instance}.{node}"][inside])) for instance, node in inner}
+    common = float(np.mean(columns["p"][inside] + columns["n"][inside]) / 2)
 
     coarse = np.array(COARSE_SWEEP, float)
     swept = measured[:len(sweep)]
@@ -196,43 +293,10 @@ def characterise(folder, vdd):
         "lsb_step": lsb,
         "msb_step": f64 - f63 + 3 * lsb,
         "kv": (high - low) / (2 * KV_DELTA),
+        "tank_common": common,
+        "inner": means,
         "step_ms": dco.step_ms(log),
     }
-
-
-def loop_point(folder, vdd):
-    """Operating point of bias, pump, detector and sampler with the IP
-    enabled and the detector held off, as before the loop closes. Its node
-    voltages preset the later runs, so that they need not wait for the bias
-    and the pump's replica loop."""
-    controls = {"BIAS_EN": vdd, "PUMP_EN": 0.0, "REF": 0.0, "DIV": 0.0, "DIVB": vdd,
-                "CLK125": 0.0, "FORCE0": 0.0, "FORCE1": 0.0}
-    controls.update({f"ICP{bit}": vdd * ((ICP_PRESET >> bit) & 1) for bit in range(4)})
-    body = continued("XLOOP", LOOP_PORTS, "ocotap_loop")
-    body += [f"V{net} {net} 0 {value:g}" for net, value in controls.items()]
-    body += ["XMDIV IBIAS_DIV IBIAS_DIV 0 0 sg13_lv_nmos w=2u l=0.5u"]
-    header = spice.header(folder)
-    cells = spice.netlist(folder, CELLS)
-    text = "\n".join([
-        "ocotap loop blocks at their operating point",
-        f".include {header}", f".include {spice.STDCELL}", f".include {cells}",
-        f".include {ROOT / 'ip' / 'line.spice'}", f".include {ROOT / 'ip' / 'ocotap.spice'}",
-        "VDD VDD 0 {vdd}", *body,
-        ".control", "op", "print all", ".endc", ".end", ""])
-    log = spice.run(text, folder, "point")
-    found = {}
-    for node, value in re.findall(r"^([\w.]+)\s+=\s+([-+0-9.eE]+)\s*$", log, re.M):
-        node = node.lower()
-        if node.startswith("xloop.") or node in ("vctrl", "vb", "ibias_div"):
-            found[node] = float(value)
-    if "xloop.vmid" not in found or "vctrl" not in found:
-        raise LoopError("the operating point run printed no loop nodes")
-    return found
-
-
-def preset(point, prefix=""):
-    """Loop operating point as .ic values, under PREFIX in the hierarchy."""
-    return {f"{prefix}{node}": value for node, value in point.items()}
 
 
 def fine_slope(table):
@@ -259,83 +323,73 @@ def choose_codes(table):
             "ki": integral_gain(table["lsb_step"])}
 
 
+def model_parameters(table, codes, frequency, vmid, fine=None):
+    """Behavioural DCO through FREQUENCY at the coarse code and FINE."""
+    fine = codes["fine"] if fine is None else fine
+    base = (frequency - codes["coarse_step"] * codes["coarse"]
+            - table["lsb_step"] * (fine % 4) - table["msb_step"] * (fine // 4))
+    return {"f_base": base, "coarse_step": codes["coarse_step"],
+            "lsb_step": table["lsb_step"], "msb_step": table["msb_step"],
+            "kv": table["kv"], "kv2": 0.0, "vmid": vmid}
+
+
+def model_frequency(parameters, coarse, fine, vctrl=None):
+    dv = 0.0 if vctrl is None else vctrl - parameters["vmid"]
+    return (parameters["f_base"] + parameters["coarse_step"] * coarse
+            + parameters["lsb_step"] * (fine % 4) + parameters["msb_step"] * (fine // 4)
+            + parameters["kv"] * dv)
+
+
 # ----------------------------------------------------------------------------
-# Transistor runs
+# Operating point of the loop blocks
 # ----------------------------------------------------------------------------
 
-TRANSISTOR_PROBES = ["v(REF)", "v(DIV)", "v(DIV_RST)", "v(PUMP_EN)", "v(xip.vctrl)",
-                     "v(FINECODE)", "i(VDD)", "v(xip.xosc.tp12)", "v(xip.xosc.tn12)"]
-TRANSISTOR_NAMES = ["ref", "div", "div_rst", "pump_en", "vctrl", "fine", "idd", "p", "n"]
+def loop_point(folder, vdd):
+    """Operating point of bias, pump, detector and sampler with the IP
+    enabled and the detector held off, as before the loop closes, and the
+    loop resistor's value at this corner from a copy of its four rppd units."""
+    controls = {"BIAS_EN": vdd, "PUMP_EN": 0.0, "REF": 0.0, "DIV": 0.0, "DIVB": vdd,
+                "CLK125": 0.0, "FORCE0": 0.0, "FORCE1": 0.0}
+    controls.update({f"ICP{bit}": vdd * ((ICP_PRESET >> bit) & 1) for bit in range(4)})
+    body = continued("XLOOP", LOOP_PORTS, "ocotap_loop")
+    body += [f"V{net} {net} 0 {value:g}" for net, value in controls.items()]
+    body += ["XMDIV IBIAS_DIV IBIAS_DIV 0 0 sg13_lv_nmos w=2u l=0.5u"]
+    body += ["VRTEST RT0 0 0.1"]
+    body += [f"XRT{unit} RT{unit} RT{unit + 1} 0 rppd w=1u l=7.5u" for unit in range(LOOP_UNITS)]
+    body += [f"VRRET RT{LOOP_UNITS} 0 0"]
+    text = "\n".join([
+        "ocotap loop blocks at their operating point",
+        *includes(folder), "VDD VDD 0 {vdd}", *body,
+        ".control", "op", "print all", "print i(vrtest)", ".endc", ".end", ""])
+    log = spice.run(text, folder, "point")
+    found = {}
+    for node, value in re.findall(r"^([\w.]+)\s+=\s+([-+0-9.eE]+)\s*$", log, re.M):
+        node = node.lower()
+        if node.startswith("xloop.") or node in ("vctrl", "vb", "ibias_div"):
+            found[node] = float(value)
+    if "xloop.vmid" not in found or "vctrl" not in found:
+        raise LoopError("the operating point run printed no loop nodes")
+    current = re.search(r"^i\(vrtest\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    if not current or float(current.group(1)) >= 0:
+        raise LoopError("the operating point run printed no loop resistor current")
+    return found, 0.1 / -float(current.group(1))
 
 
-def transistor_deck(folder, title, vdd, codes, ics, shift_at=None, shift=0.0, halt=None):
-    """Whole transistor deck. The open count and the transistor run share its
-    stop time and, up to the reference shift, its sources, so that ngspice
-    takes the same time steps in both and the DCO, which starts from
-    numerical noise, reaches the shift in the same phase."""
-    stop = transistor_stop()
-    body = continued("XIP", IP_PORTS, "ocotap")
-    body += [f"CCLKP CLKP 0 {CLOCK_LOAD}", f"CCLKN CLKN 0 {CLOCK_LOAD}"]
-    body += reference_source(vdd, stop, shift_at, shift)
-    body += logic(folder, vdd, codes) + fine_code_probe(vdd)
-    return deck(folder, title, body, stop, dco.TIME_STEP, TRANSISTOR_PROBES, ics, halt=halt)
+def preset(point, prefix=""):
+    """Loop operating point as .ic values, under PREFIX in the hierarchy."""
+    return {f"{prefix}{node}": value for node, value in point.items()}
 
 
-def transistor_stop():
-    return release_time() + (CYCLES + 3.5) * REF_PERIOD
+def pump_parameters(vmid, resistor):
+    """Icp and R of the behavioural pump. IREF is VMID over RREF, which is
+    made of the loop resistor's units, so Icp R is a ratio times VMID."""
+    reference = vmid / (resistor * RREF_UNITS / LOOP_UNITS)
+    return {"icp": (PUMP_UNITS + ICP_PRESET) * reference, "resistor": resistor}
 
 
-def release_time():
-    """Expected divider release: the enable takes two reference edges to pass
-    its synchroniser, then the logic counts RELEASE_CYCLES + 1 of its clock.
-    The pump follows 2.5 reference periods later."""
-    return FIRST_REF + 2 * (RELEASE_CYCLES + 1) * REF_PERIOD
-
-
-def single(edges, what):
-    if edges.size != 1:
-        raise LoopError(f"{what} switched {edges.size} times, once expected")
-    return edges[0]
-
-
-def open_count(folder, vdd, codes, ics):
-    """Transistor deck until just before the pump starts: the DCO frequency at
-    the start codes and the first divided edges after the divider reset."""
-    text = transistor_deck(folder, "open", vdd, codes, ics,
-                           halt=release_time() + 2.4 * REF_PERIOD)
-    columns, log = simulate(folder, text, "open", TRANSISTOR_NAMES, halted=True)
-    time = columns["time"]
-    released = single(measure.crossings(time, columns["div_rst"], vdd / 2, "fall"),
-                      "the divider reset")
-    if measure.crossings(time, columns["pump_en"], vdd / 2, "rise").size:
-        raise LoopError("the pump started inside the open count")
-    divided = measure.crossings(time, columns["div"], vdd / 2, "rise")
-    divided = divided[divided > released]
-    if divided.size < 2:
-        raise LoopError("fewer than two divided edges after the divider reset")
-    frequency = dco.frequencies(columns, [(released - 10e-9, time[-1])])[0]
-    return {"frequency": frequency, "released": released, "divided": divided,
-            "step_ms": dco.step_ms(log)}
-
-
-def transistor_run(folder, vdd, codes, ics, opened):
-    """Every block on transistors for CYCLES reference cycles, with the
-    reference moved so that the first compared divided edge is NEAR_LOCK late."""
-    released, divided = opened["released"], opened["divided"]
-    period = divided[1] - divided[0]
-
-    # Move the reference just after a falling edge, so that no pulse is cut.
-    # The pump starts on the second falling edge after that, and the next
-    # rising edge is the first one compared.
-    falls = FIRST_REF + REF_PERIOD / 2 + REF_PERIOD * np.arange(200)
-    shift_at = falls[falls > released][0] + 0.1e-9
-    compared = shift_at - 0.1e-9 + 2.5 * REF_PERIOD
-    shifts = divided[0] + period * np.arange(-3, 8) - NEAR_LOCK - compared
-    shift = shifts[(shifts > -0.45 * REF_PERIOD) & (shifts <= 0.55 * REF_PERIOD)][0]
-    text = transistor_deck(folder, "closed", vdd, codes, ics, shift_at, shift)
-    columns, log = simulate(folder, text, "closed", TRANSISTOR_NAMES)
-    return columns, shift, dco.step_ms(log)
-
+# ----------------------------------------------------------------------------
+# Phase error and its figures
+# ----------------------------------------------------------------------------
 
 def compared(columns, vdd):
     """Divided-edge error at each reference edge after the pump starts."""
@@ -346,6 +400,231 @@ def compared(columns, vdd):
     div_rise = measure.crossings(time, columns["div"], vdd / 2, "rise")
     at, errors = measure.phase_error(ref_rise[ref_rise > enabled], div_rise)
     return time, div_rise, at, errors
+
+
+def single(edges, what):
+    if edges.size != 1:
+        raise LoopError(f"{what} switched {edges.size} times, once expected")
+    return edges[0]
+
+
+def offset_and_cycle(errors):
+    """Mean (static phase offset) and standard deviation (deterministic
+    limit cycle) of a run of errors."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise LoopError("the tail window holds fewer than two finite errors")
+    return float(np.mean(errors)), float(np.std(errors))
+
+
+def hold_time(times, codes, settled, band=HOLD_BAND, hold=HOLD_TIME):
+    """Time from the first sample to the start of the final stretch in which
+    the code stays within BAND of SETTLED. Nan if that stretch is shorter
+    than HOLD."""
+    times = np.asarray(times, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if times.size < 2 or times.shape != codes.shape or not np.all(np.isfinite(codes)):
+        raise LoopError("fine code samples are missing or garbled")
+    outside = np.nonzero(np.abs(codes - settled) > band)[0]
+    start = 0 if outside.size == 0 else outside[-1] + 1
+    if start >= times.size or times[-1] - times[start] < hold:
+        return float("nan")
+    return float(times[start] - times[0])
+
+
+def settling_figures(columns, vdd):
+    time, _, at, errors = compared(columns, vdd)
+    tail = at >= time[-1] - TAIL_WINDOW
+    outside = np.nonzero(np.abs(errors) > LIMIT)[0]
+    if outside.size == 0:
+        settle = 0.0
+    elif outside[-1] + 1 < at.size:
+        settle = at[outside[-1] + 1] - at[0]
+    else:
+        settle = float("nan")
+    fine = np.interp(at, time, columns["fine"])
+    vctrl = np.interp(at, time, columns["vctrl"])
+    offset, cycle = offset_and_cycle(errors[tail])
+    figures = {
+        "locked": measure.settled(errors, LIMIT, LOCK_CYCLES),
+        "residual_ps": float(np.max(np.abs(errors[tail]))) * 1e12,
+        "static_offset_ps": offset * 1e12,
+        "limit_cycle_std_ps": cycle * 1e12,
+        "start_error_ps": errors[0] * 1e12,
+        "settle_ns": settle * 1e9,
+        "fine_low": float(np.min(np.round(fine))),
+        "fine_high": float(np.max(np.round(fine))),
+        "fine_end": float(np.round(fine[-1])),
+        "vctrl_end_v": float(vctrl[-1]),
+    }
+    return figures, np.column_stack([at * 1e9, errors * 1e12, fine, vctrl])
+
+
+# ----------------------------------------------------------------------------
+# Settling run, behavioural DCO and divider
+# ----------------------------------------------------------------------------
+
+SETTLE_PROBES = ["v(REF)", "v(DIV)", "v(PUMP_EN)", "v(VCTRL)", "v(FINECODE)"]
+SETTLE_NAMES = ["ref", "div", "pump_en", "vctrl", "fine"]
+DCO_PORTS = (["VCTRL", "DCO_ON"] + dco.BANK_PORTS + ["PHASE", "DIV", "DIVB"])
+
+
+def first_compare(first=FIRST_REF):
+    """The first compared reference edge of a deck whose logic starts
+    running: one rising edge for the loop request, a falling edge for the
+    pump enable, and the next rising edge."""
+    return first + REF_PERIOD
+
+
+def start_phase(frequency, edge_at, error):
+    """Divided phase at time zero so that a divided edge lands ERROR after EDGE_AT."""
+    return (-(edge_at + error) * frequency / RATIO) % 1.0
+
+
+def behavioural_dco(parameters, vdd, phase0):
+    values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    lines = [f".model dco dco_model {values}",
+             f"+ phase0={phase0:.9f} ratio={RATIO} vdd={vdd:g}"]
+    lines += continued("NDCO", DCO_PORTS, "dco")
+    return lines + [f"VON DCO_ON 0 {vdd:g}"]
+
+
+def control(title, probes, prints=()):
+    return [".control", "set wr_singlescale", "set numdgt=10", "run",
+            f"wrdata {title}.dat " + " ".join(probes), *final_prints(prints),
+            "rusage all", ".endc", ".end"]
+
+
+def settling_run(folder, vdd, codes, fine, ics, parameters, nodes):
+    """Transistor detector, pump, sampler and bias around the behavioural
+    DCO and divider, from a PHASE_STEP late divided edge at the first compare.
+    Returns the waveform and the final values of NODES."""
+    osdi = build_model(["dco"], Path(folder) / "model")["dco"]
+    edge_at = first_compare()
+    frequency = model_frequency(parameters, codes["coarse"], fine, ics.get("vctrl"))
+    stop = edge_at + (SETTLE_CYCLES - 1) * REF_PERIOD + 0.75 * REF_PERIOD
+
+    body = continued("XLOOP", LOOP_PORTS, "ocotap_loop")
+    body += ["* the divider's bias diode, left by the behavioural divider",
+             "XMDIV IBIAS_DIV IBIAS_DIV 0 0 sg13_lv_nmos w=2u l=0.5u"]
+    body += behavioural_dco(parameters, vdd, start_phase(frequency, edge_at, PHASE_STEP))
+    body += reference_source(vdd, stop)
+    body += logic(folder, vdd, codes, fine) + fine_code_probe(vdd)
+    text = "\n".join(["ocotap settle", *includes(folder, [osdi]), "VDD VDD 0 {vdd}", *body, "",
+                      initial(ics), f".options method={dco.METHOD}",
+                      f".tran {SETTLE_STEP} {stop * 1e9:.4f}n 0 {SETTLE_STEP}",
+                      *control("settle", SETTLE_PROBES, nodes), ""])
+    columns, log = simulate(folder, text, "settle", SETTLE_NAMES)
+    return columns, read_prints(log, nodes)
+
+
+# ----------------------------------------------------------------------------
+# Behavioural loop: integral path and the model of the transistor cycles
+# ----------------------------------------------------------------------------
+
+def model_run(folder, title, vdd, codes, fine, parameters, pump, vctrl, error, cycles):
+    """The behavioural loop (model DCO, detector, pump and sampler) with the
+    logic, started with VCTRL and FINE and a divided edge ERROR late at the
+    first compare."""
+    osdi = build_model(["dco", "pfd_pump"], Path(folder) / "model")
+    edge_at = first_compare()
+    frequency = model_frequency(parameters, codes["coarse"], fine, vctrl)
+    stop = edge_at + (cycles - 1) * REF_PERIOD + 0.75 * REF_PERIOD
+
+    body = behavioural_dco(parameters, vdd, start_phase(frequency, edge_at, error))
+    body += [f"VMID VMID 0 {parameters['vmid']:.6g}",
+             f".model pump pfd_pump icp={pump['icp']:.6g} vdd={vdd:g}",
+             f".model bang bb_sampler vdd={vdd:g}",
+             "NPFD REF DIV PUMP_EN VCTRL pump",
+             "NBB REF DIV EARLY1 EARLY0 bang",
+             f"RLOOP VCTRL VMID {pump['resistor']:.6g}",
+             f"CRIP VCTRL 0 {RIPPLE_CAP:.4g}"]
+    body += reference_source(vdd, stop)
+    body += logic(folder, vdd, codes, fine, name=f"logic_{title}") + fine_code_probe(vdd)
+    text = "\n".join([f"ocotap {title}",
+                      ".control", f"pre_osdi {osdi['dco']}", f"pre_osdi {osdi['pfd_pump']}",
+                      ".endc", "", *body, "",
+                      initial({"vctrl": vctrl}), f".temp {spice.corner_value('temp'):g}",
+                      ".options method=trap",
+                      f".tran {MODEL_STEP} {stop * 1e9:.4f}n 0 {MODEL_STEP}",
+                      *control(title, SETTLE_PROBES), ""])
+    columns, _ = simulate(folder, text, title, SETTLE_NAMES)
+    return columns
+
+
+def integral_figures(columns, vdd, settled):
+    """Time for the fine code to reach and hold SETTLED, from the first compare."""
+    time, _, at, _ = compared(columns, vdd)
+    fine = np.round(np.interp(at, time, columns["fine"]))
+    return hold_time(at, fine, settled)
+
+
+def integral_cycles(table):
+    """Compared cycles for a FINE_OFFSET start to settle, with room to hold:
+    twice the expected time plus HOLD_TIME."""
+    moved = FINE_OFFSET * fine_slope(table)
+    per_cycle = 2 * KI_TARGET / 2        # two samples a 125 MHz cycle, two reference cycles
+    return int(np.ceil(2 * moved / per_cycle + HOLD_TIME / REF_PERIOD))
+
+
+# ----------------------------------------------------------------------------
+# Transistor run
+# ----------------------------------------------------------------------------
+
+TRANSISTOR_PROBES = ["v(REF)", "v(DIV)", "v(PUMP_EN)", "v(xip.vctrl)",
+                     "v(FINECODE)", "i(VDD)", "v(xip.xosc.tp12)", "v(xip.xosc.tn12)"]
+TRANSISTOR_NAMES = ["ref", "div", "pump_en", "vctrl", "fine", "idd", "p", "n"]
+
+
+def placement(vdd, wanted):
+    """Control lines that place the reference after the halt: the divided
+    edges before HALT are taken to come every REF_PERIOD, and the first
+    compared reference edge is set WANTED before one of them."""
+    low, high, _, rise, fall, width, period = pulse_values(vdd, 0.0)
+    fixed = f"{rise:.6g} {fall:.6g} {width:.6g} {period:.6g}"
+    return [
+        f"meas tran divlast when v(DIV)={vdd / 2:g} rise=last",
+        f"let place = divlast + {2 * REF_PERIOD:.6g} - {REF_PERIOD:.6g} - {wanted:.6e}"
+        f" - {REF_EDGE / 2:.6g}",
+        f"if place < {HALT + PLACE_MARGIN:.6g}",
+        f"  let place = place + {REF_PERIOD:.6g}",
+        "end",
+        f"let finish = place + {REF_EDGE / 2 + REF_PERIOD * (CYCLES + 1) + 0.5e-9:.6g}",
+        "delete all",
+        f"alter @vref[pulse] = [ {low:g} {high:g} $&place {fixed} ]",
+        "stop when time > $&finish",
+        "resume",
+    ]
+
+
+def transistor_run(folder, vdd, codes, fine, ics, wanted):
+    """Every block on transistors, started from the settling run's end. The
+    run halts before the reference starts, counts its own DCO and divided
+    edges, places the reference and runs CYCLES compared cycles."""
+    body = continued("XIP", IP_PORTS, "ocotap")
+    body += [f"CCLKP CLKP 0 {CLOCK_LOAD}", f"CCLKN CLKN 0 {CLOCK_LOAD}"]
+    parked = " ".join(f"{value:.6g}" for value in pulse_values(vdd, 1e-6))
+    body += [f"VREF REFS 0 PULSE({parked})", f"RREF REFS REF {REF_OHM}"]
+    body += logic(folder, vdd, codes, fine) + fine_code_probe(vdd)
+    stop = HALT + PLACE_MARGIN + REF_PERIOD * (CYCLES + 3)
+    text = "\n".join([
+        "ocotap transistors", *includes(folder), "VDD VDD 0 {vdd}", *body, "",
+        initial(ics), f".options method={dco.METHOD}",
+        f".tran {dco.TIME_STEP} {stop * 1e9:.4f}n 0 {dco.TIME_STEP}",
+        ".control", "set wr_singlescale", "set numdgt=10",
+        f"stop when time > {HALT:.6g}", "run", *placement(vdd, wanted),
+        "wrdata transistors.dat " + " ".join(TRANSISTOR_PROBES),
+        "rusage all", ".endc", ".end", ""])
+    columns, log = simulate(folder, text, "transistors", TRANSISTOR_NAMES, halted=2)
+    return columns, dco.step_ms(log)
+
+
+def count_before(columns):
+    """DCO frequency over COUNT_WINDOW before the halt, and VCTRL there."""
+    window = [(HALT - COUNT_WINDOW, HALT)]
+    frequency = dco.frequencies(columns, window)[0]
+    inside = (columns["time"] >= HALT - COUNT_WINDOW) & (columns["time"] <= HALT)
+    return frequency, float(np.mean(columns["vctrl"][inside]))
 
 
 def transistor_figures(columns, vdd):
@@ -372,77 +651,11 @@ def transistor_figures(columns, vdd):
         "error_shrank": shrank,
         "transistor_error_first_ps": errors[0] * 1e12,
         "transistor_error_last_ps": errors[-1] * 1e12,
+        "transistor_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
         "vctrl_change_mv": (vctrl[-1] - vctrl[0]) * 1e3,
         "power_mw": power * 1e3,
     }
-    return figures, np.column_stack([at * 1e9, errors * 1e12, vctrl])
-
-
-# ----------------------------------------------------------------------------
-# Settling run, behavioural DCO and divider
-# ----------------------------------------------------------------------------
-
-SETTLE_PROBES = ["v(REF)", "v(DIV)", "v(PUMP_EN)", "v(VCTRL)", "v(FINECODE)", "v(PHASE)"]
-SETTLE_NAMES = ["ref", "div", "pump_en", "vctrl", "fine", "phase"]
-DCO_PORTS = (["VCTRL", "DCO_ON"] + dco.BANK_PORTS + ["PHASE", "DIV", "DIVB"])
-
-
-def model_parameters(table, codes, frequency, vmid):
-    """Behavioural DCO through the open count at the start codes."""
-    fine = codes["fine"]
-    base = (frequency - codes["coarse_step"] * codes["coarse"]
-            - table["lsb_step"] * (fine % 4) - table["msb_step"] * (fine // 4))
-    return {"f_base": base, "coarse_step": codes["coarse_step"],
-            "lsb_step": table["lsb_step"], "msb_step": table["msb_step"],
-            "kv": table["kv"], "kv2": 0.0, "vmid": vmid}
-
-
-def settling_run(folder, vdd, codes, ics, parameters):
-    osdi = build_model(["dco"], Path(folder) / "model")["dco"]
-    frequency = (parameters["f_base"] + parameters["coarse_step"] * codes["coarse"]
-                 + parameters["lsb_step"] * (codes["fine"] % 4)
-                 + parameters["msb_step"] * (codes["fine"] // 4))
-    phase0 = (-(FIRST_REF + PHASE_STEP - MODEL_EDGE_AT) * frequency / RATIO) % 1.0
-    stop = release_time() + 3 * REF_PERIOD + SETTLE_AFTER + TAIL_WINDOW
-
-    body = continued("XLOOP", LOOP_PORTS, "ocotap_loop")
-    body += ["* the divider's bias diode, left by the behavioural divider",
-             "XMDIV IBIAS_DIV IBIAS_DIV 0 0 sg13_lv_nmos w=2u l=0.5u"]
-    values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-    body += [f".model dco dco_model {values}",
-             f"+ phase0={phase0:.9f} ratio={RATIO} vdd={vdd:g}"]
-    body += continued("NDCO", DCO_PORTS, "dco")
-    body += [f"VON DCO_ON 0 PWL(0 0 {MODEL_EDGE_AT - 10e-12:.4g} 0 "
-             f"{MODEL_EDGE_AT + 10e-12:.4g} {vdd:g})"]
-    body += reference_source(vdd, stop)
-    body += logic(folder, vdd, codes) + fine_code_probe(vdd)
-    text = deck(folder, "settle", body, stop, SETTLE_STEP, SETTLE_PROBES, ics, osdi)
-    columns, log = simulate(folder, text, "settle", SETTLE_NAMES)
-    return columns
-
-
-def settling_figures(columns, vdd):
-    time, _, at, errors = compared(columns, vdd)
-    tail = at >= time[-1] - TAIL_WINDOW
-    outside = np.nonzero(np.abs(errors) > LIMIT)[0]
-    if outside.size == 0:
-        settle = 0.0
-    elif outside[-1] + 1 < at.size:
-        settle = at[outside[-1] + 1] - at[0]
-    else:
-        settle = float("nan")
-    fine = np.interp(at, time, columns["fine"])
-    vctrl = np.interp(at, time, columns["vctrl"])
-    figures = {
-        "locked": measure.settled(errors, LIMIT, LOCK_CYCLES),
-        "residual_ps": float(np.max(np.abs(errors[tail]))) * 1e12,
-        "start_error_ps": errors[0] * 1e12,
-        "settle_ns": settle * 1e9,
-        "limit_cycle_rms_ps": float(np.sqrt(np.mean(errors[tail] ** 2))) * 1e12,
-        "fine_end": float(np.round(fine[-1])),
-        "vctrl_end_v": float(vctrl[-1]),
-    }
-    return figures, np.column_stack([at * 1e9, errors * 1e12, fine, vctrl])
+    return figures, at, errors, vctrl
 
 
 # ----------------------------------------------------------------------------
@@ -452,54 +665,94 @@ def settling_figures(columns, vdd):
 def main():
     folder = spice.workdir("loop")
     vdd = spice.corner_value("vdd")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    clock = Clock()
 
     table = characterise(folder, vdd)
     codes = choose_codes(table)
-    point = loop_point(folder, vdd)
+    clock.lap("dco_deck")
+    point, resistor = loop_point(folder, vdd)
+    vmid = point["xloop.vmid"]
+    pump = pump_parameters(vmid, resistor)
+    nodes = sorted(point)
+    clock.lap("point")
 
-    # start codes from a count on the transistor deck itself
-    transistor_ics = preset(point, "xip.")
-    opened = open_count(folder, vdd, codes, transistor_ics)
-    counted = opened["frequency"]
-    parameters = model_parameters(table, codes, counted, point["xloop.vmid"])
-    counted_fine = codes["fine"]
-    codes["fine"] += int(round((TARGET - counted) / fine_slope(table)))
-
-    settled = settling_run(folder, vdd, codes, preset(point), parameters)
-    figures, cycles = settling_figures(settled, vdd)
-    np.savetxt(folder / "settle_cycles.csv", cycles, delimiter=",", fmt="%.6f",
+    # settling run, behavioural DCO fitted to the DCO deck
+    parameters = model_parameters(table, codes, TARGET, vmid)
+    settled, state = settling_run(folder, vdd, codes, codes["fine"], preset(point),
+                                  parameters, nodes)
+    figures, rows = settling_figures(settled, vdd)
+    np.savetxt(folder / "settle_cycles.csv", rows, delimiter=",", fmt="%.6f",
                header="time_ns,error_ps,fine_code,vctrl_v", comments="")
+    fine = int(figures["fine_end"])
+    offset = figures["static_offset_ps"] * 1e-12
+    clock.lap("settle")
 
-    columns, shift, step = transistor_run(folder, vdd, codes, transistor_ics, opened)
-    transistor, rows = transistor_figures(columns, vdd)
-    np.savetxt(folder / "transistor_cycles.csv", rows, delimiter=",", fmt="%.6f",
-               header="time_ns,error_ps,vctrl_v", comments="")
+    # integral path from FINE_OFFSET codes either side
+    cycles = integral_cycles(table)
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        columns = model_run(folder, f"integral_{name}", vdd, codes, fine + sign * FINE_OFFSET,
+                            parameters, pump, vmid, 0.0, cycles)
+        figures[f"fine_settle_{name}_ns"] = integral_figures(columns, vdd, fine) * 1e9
+    clock.lap("integral")
+
+    # transistor cycles from the settling run's end
+    ics = preset(state, "xip.")
+    ics.update(table["inner"])
+    ics["xip.xosc.tp12"] = table["tank_common"] + KICK / 2
+    ics["xip.xosc.tn12"] = table["tank_common"] - KICK / 2
+    columns, step = transistor_run(folder, vdd, codes, fine, ics, offset + RESPONSE_STEP)
+    counted, counted_vctrl = count_before(columns)
+    transistor, at, errors, vctrl = transistor_figures(columns, vdd)
     figures.update(transistor)
+    clock.lap("transistors")
 
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # the model from the same state and step
+    through = model_parameters(table, codes, counted, vmid, fine)
+    through["f_base"] -= through["kv"] * (counted_vctrl - vmid)
+    start_vctrl = float(np.interp(at[0] - REF_PERIOD, columns["time"], columns["vctrl"]))
+    modelled = model_run(folder, "response", vdd, codes, fine, through, pump,
+                         start_vctrl, errors[0] - offset, CYCLES)
+    _, _, _, model_errors = compared(modelled, vdd)
+    if model_errors.size < CYCLES:
+        raise LoopError(f"only {model_errors.size} compared cycles in the model")
+    model_errors = model_errors[:CYCLES]
+    figures["model_error_pct"] = measure.response_error_pct(model_errors, errors - offset)
+    np.savetxt(folder / "transistor_cycles.csv",
+               np.column_stack([at * 1e9, errors * 1e12, model_errors * 1e12, vctrl]),
+               delimiter=",", fmt="%.6f", header="time_ns,error_ps,model_error_ps,vctrl_v",
+               comments="")
+    clock.lap("model")
+
     figures.update({
         "coarse_start": codes["coarse"],
-        "fine_counted": counted_fine,
-        "fine_start": codes["fine"],
+        "fine_chosen": codes["fine"],
+        "fine_start": fine,
         "f_counted_ghz": counted / 1e9,
+        "start_offset_mhz": (model_frequency(through, codes["coarse"], fine, start_vctrl)
+                             - TARGET) / 1e6,
+        "vctrl_start_v": start_vctrl,
         "lsb_step_mhz": table["lsb_step"] / 1e6,
         "msb_step_mhz": table["msb_step"] / 1e6,
         "kv_ghz_per_v": table["kv"] / 1e9,
+        "icp_ua": pump["icp"] * 1e6,
+        "loop_resistor_kohm": resistor / 1e3,
         "ki": codes["ki"],
-        "reference_shift_ps": shift * 1e12,
         "dco_step_ms": table["step_ms"],
         "step_ms": step,
-        "cpu_min": ((after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)) / 60,
+        **{f"cpu_{name}_s": value for name, value in clock.laps.items()},
+        "cpu_min": clock.minutes(),
     })
-    print("# locked, residual_ps, start_error_ps, settle_ns, limit_cycle_rms_ps, fine_end and")
-    print("# vctrl_end_v: settling run, behavioural DCO and divider fitted at this corner")
-    print("# cycle counts, correction, transistor errors, power_mw and step_ms: ten reference")
-    print("# cycles with every block on transistors")
+    print("# locked, residual_ps, static_offset_ps, limit_cycle_std_ps (deterministic limit")
+    print("# cycle of a noiseless run, not random jitter), start_error_ps, settle_ns, fine_*")
+    print("# and vctrl_end_v: settling run, behavioural DCO and divider fitted at this corner")
+    print("# fine_settle_*_ns: behavioural loop with the logic, started 3 fine codes off")
+    print("# cycle counts, correction, transistor errors, power_mw, f_counted_ghz and step_ms:")
+    print("# ten reference cycles with every block on transistors, started from the")
+    print("# settling run's end; model_error_pct compares them with the behavioural loop")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    spice.bench_main(main, "loop")

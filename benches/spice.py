@@ -134,7 +134,8 @@ def run(deck, folder, name="deck", may_fail=(), halted=False):
 
     Raises SimulationError on a non-zero exit, an error line, or a failed
     measure whose name is not in may_fail. HALTED accepts the interruption
-    that a met 'stop when' condition reports, and requires that it was met.
+    that a met 'stop when' condition reports, and requires that it was met
+    (a number asks for that many met conditions).
     """
     folder = Path(folder)
     source = folder / f"{name}.sp"
@@ -148,10 +149,12 @@ def run(deck, folder, name="deck", may_fail=(), halted=False):
     allowed = {m.lower() for m in may_fail}
     text = result.stdout
     if halted:
-        stop = re.search(r"condition met: stop.*\n(doAnalyses: .*\n)?", text)
-        if not stop:
-            raise SimulationError(f"{source}: the run ended before its stop condition (see {log})")
-        text = text[:stop.start()] + text[stop.end():]
+        stops = list(re.finditer(r"condition met: stop.*\n(doAnalyses: .*\n)?", text))
+        if len(stops) != int(halted):
+            raise SimulationError(f"{source}: {len(stops)} stop conditions met, {int(halted)} "
+                                  f"expected (see {log})")
+        for stop in reversed(stops):
+            text = text[:stop.start()] + text[stop.end():]
     for match in _ERROR.finditer(text):
         measure = _MEASURE_ERROR.search(match.group(0))
         if measure and measure.group(1).lower() in allowed:

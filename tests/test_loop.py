@@ -2,6 +2,7 @@
 # test_loop.py    Known answers of the loop bench's measurements
 # ----------------------------------------------------------------------------
 import importlib.util
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -101,13 +102,72 @@ def test_preset_maps_nodes_into_the_hierarchy():
     assert loop.preset(point) == point
 
 
-def test_reference_moves_only_after_the_shift():
-    lines = loop.reference_source(VDD, 20e-9, shift_at=9e-9, shift=0.5e-9)
+def test_reference_edges_are_whole_periods_from_the_first():
+    lines = loop.reference_source(VDD, 20e-9, first=3e-9)
     values = [float(text) for text in lines[0].split("(")[1].rstrip(")").split()]
     times = np.array(values[0::2])
     assert np.all(np.diff(times) > 0)
-    rising = times[2::4][:4]
-    assert np.allclose(rising + 15e-12, [2e-9, 6e-9, 10.5e-9, 14.5e-9])
+    rising = times[1::4][:4] + 15e-12
+    assert np.allclose(rising, [3e-9, 7e-9, 11e-9, 15e-9])
+
+
+def test_pulse_reference_has_half_period_high():
+    low, high, start, rise, fall, width, period = loop.pulse_values(VDD, 5e-9)
+    assert (low, high, start, period) == (0.0, VDD, 5e-9, 4e-9)
+    # mid crossings 2 ns apart
+    assert width + (rise + fall) / 2 == pytest.approx(2e-9)
+
+
+def test_placement_lands_the_compare_before_a_divided_edge():
+    lines = loop.placement(VDD, 12e-12)
+    text = "\n".join(lines)
+    assert "rise=last" in text and "$&place" in text
+    # first rising edge two reference periods after the last divided edge,
+    # less one period for the pump enable, the wanted error and half a ramp
+    place = [line for line in lines if line.startswith("let place = divlast")][0]
+    terms = place.split("=", 1)[1].split()
+    assert float(terms[2]) == pytest.approx(8e-9)
+    assert float(terms[4]) == pytest.approx(4e-9)
+    assert float(terms[6]) == pytest.approx(12e-12)
+    assert float(terms[8]) == pytest.approx(15e-12)
+    assert lines.index("delete all") < lines.index("resume")
+
+
+def test_start_phase_puts_an_edge_at_the_wanted_error():
+    frequency = 7.5e9
+    for error in (20e-12, -20e-12):
+        phase0 = loop.start_phase(frequency, 6e-9, error)
+        # edges where the divided phase is whole
+        cycles = phase0 + frequency / 30 * (6e-9 + error)
+        assert cycles == pytest.approx(round(cycles), abs=1e-6)
+        early = phase0 + frequency / 30 * 6e-9
+        assert (early - round(early)) * (-error) > 0
+
+
+def test_pump_follows_vmid_over_the_resistor_ratio():
+    pump = loop.pump_parameters(0.6, 8.1e3)
+    # IREF = 0.6 V / 30.4 kohm = 19.75 uA, 15.5 units
+    assert pump["icp"] == pytest.approx(15.5 * 0.6 / (8.1e3 * 15 / 4), rel=1e-9)
+    assert pump["icp"] * pump["resistor"] == pytest.approx(15.5 * 0.6 * 4 / 15, rel=1e-9)
+    assert loop.pump_parameters(0.6, 16.2e3)["icp"] == pytest.approx(pump["icp"] / 2)
+
+
+def test_final_values_are_read_back():
+    lines = loop.final_prints(["xloop.vmid", "vctrl"])
+    assert lines[1] == "print v(xloop.vmid)[last]"
+    log = "v(xloop.vmid)[last] = 5.9654e-01\nv(vctrl)[last] = 6.0120000000e-01\n"
+    assert loop.read_prints(log, ["xloop.vmid", "vctrl"]) == {"xloop.vmid": 0.59654,
+                                                             "vctrl": 0.6012}
+    with pytest.raises(loop.LoopError):
+        loop.read_prints(log, ["xloop.vmid", "vb"])
+    with pytest.raises(loop.LoopError):
+        loop.read_prints("v(vctrl)[last] = garbled\n", ["vctrl"])
+
+
+def test_integral_run_is_sized_from_the_fine_step():
+    # 3 codes of 0.7 MHz at 8 kHz a reference cycle, doubled, plus 200 ns
+    cycles = loop.integral_cycles({"msb_step": 2.8e6})
+    assert cycles == int(np.ceil(2 * 2.1e6 / 8e3 + 50))
 
 
 # ----------------------------------------------------------------------------
@@ -118,6 +178,7 @@ def test_settling_figures_of_a_decaying_error():
     errors = 50e-12 * 0.8 ** np.arange(60)
     figures, rows = loop.settling_figures(waves(errors), VDD)
     assert figures["locked"] == 1
+    assert abs(figures["static_offset_ps"]) < 0.1
     assert figures["start_error_ps"] == pytest.approx(50, abs=0.5)
     # 50 ps x 0.8^k falls under 10 ps first at k = 8
     assert figures["settle_ns"] == pytest.approx(8 * 4, abs=0.1)
@@ -151,7 +212,9 @@ def tank(columns, cycles_per_reference=30):
 def test_transistor_figures_see_a_correction():
     errors = 20e-12 * 0.7 ** np.arange(12)
     columns = tank(waves(errors, vctrl=lambda t: 0.6 + 1e6 * t))
-    figures, _ = loop.transistor_figures(columns, VDD)
+    figures, at, errors, _ = loop.transistor_figures(columns, VDD)
+    assert at.size == errors.size == 10
+    assert figures["transistor_error_max_ps"] == pytest.approx(20, abs=0.5)
     assert figures["cycle_count_min"] == figures["cycle_count_max"] == 30
     assert figures["correction_right"] == 1
     assert figures["error_shrank"] == 1
@@ -161,7 +224,7 @@ def test_transistor_figures_see_a_correction():
 def test_transistor_figures_see_a_wrong_correction():
     errors = 20e-12 * 1.2 ** np.arange(12)
     columns = tank(waves(errors, vctrl=lambda t: 0.6 - 1e6 * t))
-    figures, _ = loop.transistor_figures(columns, VDD)
+    figures, *_ = loop.transistor_figures(columns, VDD)
     assert figures["correction_right"] == 0
     assert figures["error_shrank"] == 0
 
@@ -170,7 +233,7 @@ def test_transistor_figures_tell_a_right_correction_from_a_shrinking_error():
     # VCTRL rises for a late edge, but the DCO drifts slower still
     errors = 20e-12 * 1.2 ** np.arange(12)
     columns = tank(waves(errors, vctrl=lambda t: 0.6 + 1e6 * t))
-    figures, _ = loop.transistor_figures(columns, VDD)
+    figures, *_ = loop.transistor_figures(columns, VDD)
     assert figures["correction_right"] == 1
     assert figures["error_shrank"] == 0
 
@@ -178,3 +241,80 @@ def test_transistor_figures_tell_a_right_correction_from_a_shrinking_error():
 def test_transistor_figures_need_enough_cycles():
     with pytest.raises(loop.LoopError):
         loop.transistor_figures(tank(waves(np.zeros(5))), VDD)
+
+
+# ----------------------------------------------------------------------------
+# Static offset, limit cycle and the integral path
+# ----------------------------------------------------------------------------
+
+def test_offset_and_limit_cycle_are_told_apart():
+    # 4 ps offset with a +/- 1 ps square limit cycle
+    errors = 4e-12 + 1e-12 * np.tile([1, -1], 20)
+    offset, cycle = loop.offset_and_cycle(errors)
+    assert offset == pytest.approx(4e-12, rel=1e-9)
+    assert cycle == pytest.approx(1e-12, rel=1e-9)
+    offset, cycle = loop.offset_and_cycle(-errors)
+    assert offset == pytest.approx(-4e-12, rel=1e-9)
+    assert cycle == pytest.approx(1e-12, rel=1e-9)
+
+
+def test_offset_needs_finite_errors():
+    with pytest.raises(loop.LoopError):
+        loop.offset_and_cycle([1e-12])
+    with pytest.raises(loop.LoopError):
+        loop.offset_and_cycle([1e-12, np.nan, 2e-12])
+
+
+def test_settling_figures_split_offset_from_cycle():
+    errors = np.concatenate([50e-12 * 0.8 ** np.arange(30),
+                             3e-12 + 2e-12 * np.tile([1, -1], 20)])
+    figures, _ = loop.settling_figures(waves(errors), VDD)
+    assert figures["static_offset_ps"] == pytest.approx(3, abs=0.05)
+    assert figures["limit_cycle_std_ps"] == pytest.approx(2, abs=0.05)
+    assert figures["residual_ps"] == pytest.approx(5, abs=0.05)
+
+
+def test_hold_time_from_both_sides():
+    times = np.arange(200) * 4e-9
+    rising = np.minimum(61 + np.arange(200) // 20, 64).astype(float)     # 61 up to 64 at 240 ns
+    falling = np.maximum(67 - np.arange(200) // 20, 64).astype(float)    # 67 down to 64
+    # within one code of 64 from 63 (sample 40) and from 65 (sample 40)
+    assert loop.hold_time(times, rising, 64) == pytest.approx(160e-9)
+    assert loop.hold_time(times, falling, 64) == pytest.approx(160e-9)
+    faster = np.maximum(67 - np.arange(200) // 10, 64).astype(float)
+    assert loop.hold_time(times, faster, 64) == pytest.approx(80e-9)
+
+
+def test_hold_time_of_a_dither_and_of_a_code_that_never_holds():
+    times = np.arange(200) * 4e-9
+    dither = 64 + np.tile([0, 1], 100).astype(float)
+    assert loop.hold_time(times, dither, 64) == 0.0
+    late = np.where(np.arange(200) < 190, 61, 64).astype(float)
+    assert np.isnan(loop.hold_time(times, late, 64))
+    with pytest.raises(loop.LoopError):
+        loop.hold_time(times, np.full(199, 64.0), 64)
+
+
+# ----------------------------------------------------------------------------
+# Halted runs
+# ----------------------------------------------------------------------------
+
+def halting_deck(stops):
+    lines = ["halted run", "V1 A 0 PULSE(0 1 1n 0.1n 0.1n 1n 4n)", "R1 A 0 1k",
+             ".tran 10p 20n", ".control"]
+    for moment in stops:
+        if moment != stops[0]:
+            lines.append("delete all")
+        lines += [f"stop when time > {moment}", "run" if moment == stops[0] else "resume"]
+    return "\n".join(lines + ["print v(A)", ".endc", ".end", ""])
+
+
+def test_halted_run_needs_each_stop(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    loop.spice.run(halting_deck(["5n", "10n"]), tmp_path, "two", halted=2)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.spice.run(halting_deck(["5n", "10n"]), tmp_path, "two", halted=1)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.spice.run(halting_deck(["5n", "30n"]), tmp_path, "late", halted=2)

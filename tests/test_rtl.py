@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 import cosim
+import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "ocotap_ctrl.sv"
@@ -179,6 +180,8 @@ def test_wrapper_ports_fit_the_shim():
     widths = [int(width) + 1 for width in re.findall(r"(?:input|output) +logic \[(\d+):0\]", text)]
     assert sum(widths) == len(cosim.INPUTS) + len(cosim.OUTPUTS) == 19 + 55
     assert max(widths) <= 32
+    assert "initial" not in text
+    assert "core.pump_enable = 1'b0;" in cosim.wrapper(running=True)
 
 
 def test_build_refuses_bad_parameters(tmp_path):
@@ -211,3 +214,33 @@ def test_logic_runs_in_ngspice():
     assert len(found["expected"]) > 100
     assert found["code_mismatches"] == 0
     assert np.all(np.diff(found["simulated"][:45]) <= 0)
+
+
+def test_logic_can_start_after_the_release(tmp_path):
+    tool("ngspice")
+    vvp = cosim.build(tmp_path / "logic", running=True, fine_preset=70)
+    deck = ["logic started after the release",
+            "VREF REF 0 PULSE(0 1.2 10n 30p 30p 1.97n 4n)", "VEN EN 0 1.2", "VSTBY STBY 0 0",
+            "VE0 EARLY0 0 0", "VE1 EARLY1 0 0", "VDIV DIVCLK 0 0"]
+    deck += cosim.instance(vvp, 1.2)
+    probes = ["DCO_EN", "DIV_RST", "PUMP_EN", "CLK125", "FINE_LSB1", "FINE_LSB2",
+              "FINE_MSB16", "FINE_MSB17"]
+    deck += [".tran 10p 20n", ".control", "set wr_singlescale", "run",
+             "wrdata out.txt " + " ".join(f"v({probe})" for probe in probes),
+             ".endc", ".end", ""]
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    cosim.check_log(spice.run("\n".join(deck), tmp_path, "running"))
+    columns = spice.read_wrdata(tmp_path / "out.txt", probes)
+    high = {probe: columns[probe] > 0.6 for probe in probes}
+    time = columns["time"]
+
+    def at(probe, moment):
+        return bool(high[probe][np.searchsorted(time, moment)])
+
+    # running from the start, with the divider released and fine code 70
+    assert at("DCO_EN", 1e-9) and not at("DIV_RST", 1e-9)
+    assert at("FINE_LSB1", 1e-9) and not at("FINE_LSB2", 1e-9)
+    assert at("FINE_MSB16", 1e-9) and not at("FINE_MSB17", 1e-9)
+    # the first reference edge raises clk125, the next falling edge the pump
+    assert not at("CLK125", 9.9e-9) and at("CLK125", 10.5e-9)
+    assert not at("PUMP_EN", 11.9e-9) and at("PUMP_EN", 12.5e-9)
