@@ -62,7 +62,7 @@ RESPONSE_STEP  = 20e-12      # phase step on top of the static offset at the fir
 CYCLES         = 10
 HALT           = 12e-9       # divided edges and the DCO count end here, before the reference starts
 COUNT_WINDOW   = 5e-9
-KICK           = 0.3         # V differential on the tank at the start, near its amplitude
+KICK           = 0.35        # V differential on the tank at the start, near its amplitude
 PLACE_MARGIN   = 0.2e-9      # the reference starts at least this long after the halt
 
 # characterisation on the DCO deck

@@ -318,3 +318,29 @@ def test_halted_run_needs_each_stop(tmp_path):
         loop.spice.run(halting_deck(["5n", "10n"]), tmp_path, "two", halted=1)
     with pytest.raises(loop.spice.SimulationError):
         loop.spice.run(halting_deck(["5n", "30n"]), tmp_path, "late", halted=2)
+
+
+# ----------------------------------------------------------------------------
+# Inner nodes for the presets
+# ----------------------------------------------------------------------------
+
+CELL = """* test cell
+.subckt core VDD VSS OUTP OUTN EN
+XM1  OUTP  OUTN  TAIL  TAIL  sg13_lv_pmos  w=72u  l=0.13u  ng=36
+XM2  TAIL  GATE  VDD   VDD   sg13_lv_pmos  w=4u
++    l=0.5u
+XR1  VDD   VG    VSS   rppd  w=0.5u  l=15u   $ divider
+CW   OUTP  VSS  5f
+C2   VG    0    1f
+.ends core
+.subckt other A B
+XM3  A  HIDDEN  B  B  sg13_lv_nmos  w=1u  l=0.13u
+.ends other
+"""
+
+
+def test_inner_nodes_leave_out_ports_and_other_cells():
+    assert loop.inner_nodes(CELL, "core") == ["tail", "gate", "vg"]
+    assert loop.inner_nodes(CELL, "other") == ["hidden"]
+    with pytest.raises(loop.LoopError):
+        loop.inner_nodes(CELL, "missing")
