@@ -210,6 +210,47 @@ KLU and .ic
    ngspice's KLU solver refuses an .ic on a node for which it has no matrix
    element, so the loop decks keep the default solver.
 
+Transistor cycles started from the pump-idle point
+   The ten transistor cycles started with the pump and with VCTRL at its
+   idle value, so they showed a relock transient (16 ps growing to 77 ps at
+   typical) and nothing of lock on transistors. The transistor run now
+   starts from the settling run's last point. Every node of bias, pump,
+   detector and sampler is preset from the settling run's final print, the
+   logic is compiled to start just after the divider's release with the
+   settled fine code, and the reference is placed once the divided edges
+   are known.
+
+Preset tank decayed before the core turned on
+   A 50 mV kick on the tank died within 2 ns, because the logic raises
+   DCO_EN 0.2 ns after time zero and the core's tail and varactor bias were
+   left at their disabled values. The oscillation then grew from numerical
+   noise and only reached amplitude at 13 ns, so the divided edges used for
+   the reference placement were false (first error -244 ps). Every inner
+   node of the core, the divide by 2 and the output buffer is now preset to
+   its mean on the DCO deck at mid code, and the tank gets a 0.35 V kick.
+
+Start-up before the transistor cycles
+   The whole transistor deck costs 22 to 37 ms a time step on a loaded
+   8-core machine, about 10 s of CPU a simulated nanosecond. The logic's
+   enable synchroniser and release count and the DCO's start-up took 60 ns
+   before the first compare. The logic now starts after the release and
+   the DCO from its preset, so the transistor run halts at 12 ns, counts
+   its own DCO over the 5 ns before the halt, moves the reference with
+   alter and resume, and runs its ten cycles, all in one deck.
+
+Time step of the settling run
+   The settling run holds no tank, so its maximum step is free. At 25 ps
+   the divided-edge errors stay within 0.7 ps of a 5 ps run over the first
+   80 ns (errors of 50 to 80 ps), for 40% of its CPU. Steps of 50 and 100 ps
+   cost more, because every reference and divided edge then takes more
+   Newton iterations.
+
+Integral path on the behavioural loop
+   A start three fine codes off target needs about 1 us to settle, because
+   one sample moves the DCO by 8 kHz. On the settling deck that would cost
+   about 8 CPU-minutes a sign. The two integral runs use the behavioural
+   detector, pump and sampler with the logic and take about 25 s each.
+
 1.6 Model
 ---------
 
