@@ -56,6 +56,8 @@ FINE_OFFSET    = 3           # codes off the settled code, both signs
 HOLD_BAND      = 1           # codes either side of the settled code
 HOLD_TIME      = 200e-9      # the code must stay in its band this long before the end
 MODEL_STEP     = "25p"
+MODEL_AIM      = 0.5e-12     # the model's first error must match the transistors' this closely
+MODEL_EDGE_AT  = 0.5e-9      # middle of the behavioural DCO's enable ramp
 
 # transistor run
 RESPONSE_STEP  = 20e-12      # phase step on top of the static offset at the first compare
@@ -481,12 +483,17 @@ def start_phase(frequency, edge_at, error):
     return (-(edge_at + error) * frequency / RATIO) % 1.0
 
 
-def behavioural_dco(parameters, vdd, phase0):
+def behavioural_dco(parameters, vdd, frequency, edge_at, error):
+    """Behavioural DCO whose divided edge lands ERROR after EDGE_AT. It starts
+    at MODEL_EDGE_AT, because d_cosim holds the code lines at 0 V until the
+    logic's first event and the DCO would run at its base frequency before."""
+    phase0 = start_phase(frequency, edge_at - MODEL_EDGE_AT, error)
     values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     lines = [f".model dco dco_model {values}",
              f"+ phase0={phase0:.9f} ratio={RATIO} vdd={vdd:g}"]
     lines += continued("NDCO", DCO_PORTS, "dco")
-    return lines + [f"VON DCO_ON 0 {vdd:g}"]
+    return lines + [f"VON DCO_ON 0 PWL(0 0 {MODEL_EDGE_AT - 10e-12:.4g} 0 "
+                    f"{MODEL_EDGE_AT + 10e-12:.4g} {vdd:g})"]
 
 
 def control(title, probes, prints=()):
@@ -507,7 +514,7 @@ def settling_run(folder, vdd, codes, fine, ics, parameters, nodes):
     body = continued("XLOOP", LOOP_PORTS, "ocotap_loop")
     body += ["* the divider's bias diode, left by the behavioural divider",
              "XMDIV IBIAS_DIV IBIAS_DIV 0 0 sg13_lv_nmos w=2u l=0.5u"]
-    body += behavioural_dco(parameters, vdd, start_phase(frequency, edge_at, PHASE_STEP))
+    body += behavioural_dco(parameters, vdd, frequency, edge_at, PHASE_STEP)
     body += reference_source(vdd, stop)
     body += logic(folder, vdd, codes, fine) + fine_code_probe(vdd)
     text = "\n".join(["ocotap settle", *includes(folder, [osdi]), "VDD VDD 0 {vdd}", *body, "",
@@ -531,7 +538,7 @@ def model_run(folder, title, vdd, codes, fine, parameters, pump, vctrl, error, c
     frequency = model_frequency(parameters, codes["coarse"], fine, vctrl)
     stop = edge_at + (cycles - 1) * REF_PERIOD + 0.75 * REF_PERIOD
 
-    body = behavioural_dco(parameters, vdd, start_phase(frequency, edge_at, error))
+    body = behavioural_dco(parameters, vdd, frequency, edge_at, error)
     body += [f"VMID VMID 0 {parameters['vmid']:.6g}",
              f".model pump pfd_pump icp={pump['icp']:.6g} vdd={vdd:g}",
              f".model bang bb_sampler vdd={vdd:g}",
@@ -550,6 +557,24 @@ def model_run(folder, title, vdd, codes, fine, parameters, pump, vctrl, error, c
                       *control(title, SETTLE_PROBES), ""])
     columns, _ = simulate(folder, text, title, SETTLE_NAMES)
     return columns
+
+
+def model_response(folder, vdd, codes, fine, parameters, pump, vctrl, error):
+    """Errors of the behavioural loop over CYCLES from a first error ERROR.
+    The start is corrected once by the first error found, so that the model
+    and the transistors start from the same error to within MODEL_AIM."""
+    aim = error
+    for attempt in range(2):
+        columns = model_run(folder, "response", vdd, codes, fine, parameters, pump, vctrl,
+                            aim, CYCLES)
+        _, _, _, found = compared(columns, vdd)
+        if found.size < CYCLES:
+            raise LoopError(f"only {found.size} compared cycles in the model")
+        if abs(found[0] - error) <= MODEL_AIM:
+            return found[:CYCLES]
+        aim += error - found[0]
+    raise LoopError(f"the model's first error is {found[0] * 1e12:.2f} ps, "
+                    f"{error * 1e12:.2f} ps wanted")
 
 
 def integral_figures(columns, vdd, settled):
@@ -710,12 +735,8 @@ def main():
     through = model_parameters(table, codes, counted, vmid, fine)
     through["f_base"] -= through["kv"] * (counted_vctrl - vmid)
     start_vctrl = float(np.interp(at[0] - REF_PERIOD, columns["time"], columns["vctrl"]))
-    modelled = model_run(folder, "response", vdd, codes, fine, through, pump,
-                         start_vctrl, errors[0] - offset, CYCLES)
-    _, _, _, model_errors = compared(modelled, vdd)
-    if model_errors.size < CYCLES:
-        raise LoopError(f"only {model_errors.size} compared cycles in the model")
-    model_errors = model_errors[:CYCLES]
+    model_errors = model_response(folder, vdd, codes, fine, through, pump, start_vctrl,
+                                  errors[0] - offset)
     figures["model_error_pct"] = measure.response_error_pct(model_errors, errors - offset)
     np.savetxt(folder / "transistor_cycles.csv",
                np.column_stack([at * 1e9, errors * 1e12, model_errors * 1e12, vctrl]),
