@@ -597,8 +597,10 @@ def integral_cycles(table):
 # ----------------------------------------------------------------------------
 
 TRANSISTOR_PROBES = ["v(REF)", "v(DIV)", "v(PUMP_EN)", "v(xip.vctrl)",
-                     "v(FINECODE)", "i(VDD)", "v(xip.xosc.tp12)", "v(xip.xosc.tn12)"]
-TRANSISTOR_NAMES = ["ref", "div", "pump_en", "vctrl", "fine", "idd", "p", "n"]
+                     "v(FINECODE)", "i(VDD)", "v(xip.xosc.tp12)", "v(xip.xosc.tn12)",
+                     "v(DIVB)", "v(EARLY0)", "v(EARLY1)"]
+TRANSISTOR_NAMES = ["ref", "div", "pump_en", "vctrl", "fine", "idd", "p", "n",
+                    "divb", "early0", "early1"]
 
 
 def placement(vdd, wanted):
