@@ -251,6 +251,31 @@ Integral path on the behavioural loop
    about 8 CPU-minutes a sign. The two integral runs use the behavioural
    detector, pump and sampler with the logic and take about 25 s each.
 
+Model start aimed 10 ps late
+   The behavioural DCO ran from time zero, while d_cosim held the code lines
+   at 0 V until the logic's first event, so the model's first divided edge
+   came about 10 ps later than aimed (60.8 ps for a 50 ps step). The DCO
+   now starts at 0.5 ns, and the model of the transistor cycles is re-run
+   once with its start corrected by the first error found.
+
+DCO still creeps after the preset start
+   With the inner nodes preset, the tank amplitude still grows from 1.64 to
+   1.81 V over the first 40 ns at typical, and the DCO's frequency, with
+   the varactor's share removed, falls from 7.518 to 7.491 GHz. The count
+   before the halt reads about 8 MHz above the frequency of the ten cycles,
+   so the transistor error first grows from 19.5 to 23.7 ps above the static
+   offset before it falls, while the model falls from the start. The model
+   comparison misses its limit for this reason (42% at typical and 72% at
+   fast, with the model aimed at the transistors' first error). The model's
+   DCO carries no start-up creep yet, and the source of the creep in the
+   core is not found.
+
+Slow corner rings in the settling run
+   At slow the settling run does not settle. With the fine code held at 70,
+   the error swings between about -12 and +29 ps with a period near 120 ns
+   over the last 100 ns (mean 15.4 ps, standard deviation 10.9 ps), so
+   loop.locked is 0 there. The cause is not found.
+
 1.6 Model
 ---------
 
