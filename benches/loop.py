@@ -56,6 +56,7 @@ FINE_OFFSET    = 3           # codes off the settled code, both signs
 HOLD_BAND      = 1           # codes either side of the settled code
 HOLD_TIME      = 200e-9      # the code must stay in its band this long before the end
 MODEL_STEP     = "25p"
+RESPONSE_STEP_MAX = "2p"     # the model's divided edges are read to 0.1 ps, as on the transistor deck
 MODEL_AIM      = 0.5e-12     # the model's first error must match the transistors' this closely
 MODEL_EDGE_AT  = 0.5e-9      # middle of the behavioural DCO's enable ramp
 
@@ -529,7 +530,8 @@ def settling_run(folder, vdd, codes, fine, ics, parameters, nodes):
 # Behavioural loop: integral path and the model of the transistor cycles
 # ----------------------------------------------------------------------------
 
-def model_run(folder, title, vdd, codes, fine, parameters, pump, vctrl, error, cycles):
+def model_run(folder, title, vdd, codes, fine, parameters, pump, vctrl, error, cycles,
+              step=MODEL_STEP):
     """The behavioural loop (model DCO, detector, pump and sampler) with the
     logic, started with VCTRL and FINE and a divided edge ERROR late at the
     first compare."""
@@ -553,7 +555,7 @@ def model_run(folder, title, vdd, codes, fine, parameters, pump, vctrl, error, c
                       ".endc", "", *body, "",
                       initial({"vctrl": vctrl}), f".temp {spice.corner_value('temp'):g}",
                       ".options method=trap",
-                      f".tran {MODEL_STEP} {stop * 1e9:.4f}n 0 {MODEL_STEP}",
+                      f".tran {step} {stop * 1e9:.4f}n 0 {step}",
                       *control(title, SETTLE_PROBES), ""])
     columns, _ = simulate(folder, text, title, SETTLE_NAMES)
     return columns
@@ -564,9 +566,9 @@ def model_response(folder, vdd, codes, fine, parameters, pump, vctrl, error):
     The start is corrected once by the first error found, so that the model
     and the transistors start from the same error to within MODEL_AIM."""
     aim = error
-    for attempt in range(2):
+    for attempt in range(3):
         columns = model_run(folder, "response", vdd, codes, fine, parameters, pump, vctrl,
-                            aim, CYCLES)
+                            aim, CYCLES, RESPONSE_STEP_MAX)
         _, _, _, found = compared(columns, vdd)
         if found.size < CYCLES:
             raise LoopError(f"only {found.size} compared cycles in the model")

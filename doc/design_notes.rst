@@ -256,7 +256,18 @@ Model start aimed 10 ps late
    at 0 V until the logic's first event, so the model's first divided edge
    came about 10 ps later than aimed (60.8 ps for a 50 ps step). The DCO
    now starts at 0.5 ns, and the model of the transistor cycles is re-run
-   once with its start corrected by the first error found.
+   with its start corrected by the first error found. At a 25 ps maximum
+   step the model's divided edge was read about 2 ps off, so the model of
+   the transistor cycles runs at 2 ps.
+
+Sampler and detector disagree on transistors
+   In the ten transistor cycles at typical, DIVB falls 29 to 48 ps before
+   the reference edge while DIV rises 8 to 27 ps after it, so the sampler,
+   which decides on the DIV and DIVB pair, reads early while the detector
+   sees a late edge. The integral path then lowers the fine code (67 to 66)
+   while the proportional path raises VCTRL. The settling run cannot show
+   this, because the behavioural divider's two outputs cross together. The
+   DIV to DIVB skew of the transistor divider, about 55 ps, is not mended.
 
 DCO still creeps after the preset start
    With the inner nodes preset, the tank amplitude still grows from 1.64 to
