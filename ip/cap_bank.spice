@@ -8,9 +8,8 @@
 * 2.2u plates with a 3.5u switch give about 4.7 fF switched per side at
 * typical. An off unit leaves about 3 fF on its tap through the 4.8 fF of
 * bottom-plate junction and wiring (fitted to the dco bench on 2.1u plates).
-* Q on is near 30 at typical. The bottom plates are held at ground in both
-* states, so a code change moves no plate charge and settles in a few
-* hundred ps.
+* Q on is near 30 at typical. The group holds the bottom plates at ground
+* while the unit is on and at VDD while it is off.
 .subckt cap_bank_unit P N BP BN G VSS
 XCP  P   BP  cap_cmim               w=2.2u   l=2.2u
 XCN  N   BN  cap_cmim               w=2.2u   l=2.2u
@@ -49,11 +48,21 @@ XMN  Y  A  VSS  VSS  sg13_lv_nmos  w=8u   l=0.13u  ng=8
 * plates, and the pull-down pair, 0.3u a unit, only fixes the plates'
 * common mode when the switch is on (it lifted the on-state Q from 31.8
 * to 33).
+*
+* The pull-up pair, one 0.15u/0.5u PMOS a unit, holds the plates of an off
+* unit at VDD. Left floating, they sat wherever the switch's charge and the
+* tank swing rectified in the junctions left them, and the frequency crept
+* for nanoseconds after a code change. The long channel keeps the off
+* unit's loss low, because the PMOS sits across the plate's 3 to 5 fF of
+* junction, whose reactance at 7.5 GHz is about 5 kohm. It costs about 7%
+* of the amplitude at fast, and 0.13u cost a quarter.
 
 .subckt cap_bank_group1 P N CODE VDD VSS
 XINV  CODE  G   VDD  VSS  cap_bank_inv
 XMDP  BP    G   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XMDN  BN    G   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XMUP  BP    G   VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.5u  ng=1
+XMUN  BN    G   VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.5u  ng=1
 XU0   P  N  BP  BN  G  VSS  cap_bank_unit
 .ends cap_bank_group1
 
@@ -61,6 +70,8 @@ XU0   P  N  BP  BN  G  VSS  cap_bank_unit
 XINV  CODE  G   VDD  VSS  cap_bank_inv
 XMDP  BP    G   VSS  VSS  sg13_lv_nmos  w=0.6u  l=0.13u  ng=2
 XMDN  BN    G   VSS  VSS  sg13_lv_nmos  w=0.6u  l=0.13u  ng=2
+XMUP  BP    G   VDD  VDD  sg13_lv_pmos  w=0.30u  l=0.5u  ng=2
+XMUN  BN    G   VDD  VDD  sg13_lv_pmos  w=0.30u  l=0.5u  ng=2
 XU0   P  N  BP  BN  G  VSS  cap_bank_unit
 XU1   P  N  BP  BN  G  VSS  cap_bank_unit
 .ends cap_bank_group2
@@ -69,6 +80,8 @@ XU1   P  N  BP  BN  G  VSS  cap_bank_unit
 XINV  CODE  G   VDD  VSS  cap_bank_inv
 XMDP  BP    G   VSS  VSS  sg13_lv_nmos  w=1.2u  l=0.13u  ng=4
 XMDN  BN    G   VSS  VSS  sg13_lv_nmos  w=1.2u  l=0.13u  ng=4
+XMUP  BP    G   VDD  VDD  sg13_lv_pmos  w=0.60u  l=0.5u  ng=4
+XMUN  BN    G   VDD  VDD  sg13_lv_pmos  w=0.60u  l=0.5u  ng=4
 XU0   P  N  BP  BN  G  VSS  cap_bank_unit
 XU1   P  N  BP  BN  G  VSS  cap_bank_unit
 XU2   P  N  BP  BN  G  VSS  cap_bank_unit
@@ -79,6 +92,8 @@ XU3   P  N  BP  BN  G  VSS  cap_bank_unit
 XINV  CODE  G   VDD  VSS  cap_bank_inv8
 XMDP  BP    G   VSS  VSS  sg13_lv_nmos  w=2.4u  l=0.13u  ng=8
 XMDN  BN    G   VSS  VSS  sg13_lv_nmos  w=2.4u  l=0.13u  ng=8
+XMUP  BP    G   VDD  VDD  sg13_lv_pmos  w=1.20u  l=0.5u  ng=8
+XMUN  BN    G   VDD  VDD  sg13_lv_pmos  w=1.20u  l=0.5u  ng=8
 XU0   P  N  BP  BN  G  VSS  cap_bank_unit
 XU1   P  N  BP  BN  G  VSS  cap_bank_unit
 XU2   P  N  BP  BN  G  VSS  cap_bank_unit
@@ -93,6 +108,8 @@ XU7   P  N  BP  BN  G  VSS  cap_bank_unit
 XINV  CODE  G   VDD  VSS  cap_bank_inv16
 XMDP  BP    G   VSS  VSS  sg13_lv_nmos  w=4.8u  l=0.13u  ng=16
 XMDN  BN    G   VSS  VSS  sg13_lv_nmos  w=4.8u  l=0.13u  ng=16
+XMUP  BP    G   VDD  VDD  sg13_lv_pmos  w=2.40u  l=0.5u  ng=16
+XMUN  BN    G   VDD  VDD  sg13_lv_pmos  w=2.40u  l=0.5u  ng=16
 XU0   P  N  BP  BN  G  VSS  cap_bank_unit
 XU1   P  N  BP  BN  G  VSS  cap_bank_unit
 XU2   P  N  BP  BN  G  VSS  cap_bank_unit
@@ -115,6 +132,8 @@ XU15  P  N  BP  BN  G  VSS  cap_bank_unit
 XINV  CODE  G   VDD  VSS  cap_bank_inv32
 XMDP  BP    G   VSS  VSS  sg13_lv_nmos  w=9.6u  l=0.13u  ng=32
 XMDN  BN    G   VSS  VSS  sg13_lv_nmos  w=9.6u  l=0.13u  ng=32
+XMUP  BP    G   VDD  VDD  sg13_lv_pmos  w=4.80u  l=0.5u  ng=32
+XMUN  BN    G   VDD  VDD  sg13_lv_pmos  w=4.80u  l=0.5u  ng=32
 XU0   P  N  BP  BN  G  VSS  cap_bank_unit
 XU1   P  N  BP  BN  G  VSS  cap_bank_unit
 XU2   P  N  BP  BN  G  VSS  cap_bank_unit
