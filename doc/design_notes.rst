@@ -61,9 +61,10 @@ Slow settling after a code change
 Bottom plates held at ground in both states
    The rppd bias gave each off unit a Q near 2.4 and made the plates recharge
    after every code change. Small NMOS pull-downs per group, driven with the
-   switch gate, hold the plates at ground in both states. Off-state Q is now
-   above 4000 and a fine code settles in about 0.6 ns (dco bench, typical).
-   A weak PMOS pull-up slewed the plates for nanoseconds and was dropped.
+   switch gate, hold the plates at ground while a unit is on, and an off
+   unit's plates were left floating. Off-state Q rose above 4000 and a fine
+   code settled in about 0.6 ns (dco bench, typical). A weak PMOS pull-up
+   slewed the plates for nanoseconds and was dropped at that time.
 
 Band edges read low in the coarse pass
    The coarse pass of the dco bench read coarse 32 about 14 MHz lower than
@@ -73,8 +74,10 @@ Band edges read low in the coarse pass
    currents only, so an off group adds more capacitance for a while after it
    turns off. Turning the 32-unit group on and off moved coarse 32 by 18 MHz
    0.6 ns later and by 6 MHz 7 ns later (dco bench deck, typical), so every
-   band edge depends on the order in which the bands were visited. It is
-   not mended. The bank must hold its off plates at a defined voltage.
+   band edge depends on the order in which the bands were visited. With the
+   off plates held at VDD (see below) the coarse pass reads coarse 32 within
+   0.01 MHz of the fine sweep at fine 0 and 6.3 MHz below it at fine 127
+   (dco bench, slow). The remaining offset is not explained yet.
 
 Fine step under 0.5 MHz at the fast corner
    With the fine units on taps 2 and 4 the least fine step read 0.381 MHz
@@ -99,17 +102,39 @@ Unit and coarse tap set by the largest step and the centring load
    centring capacitor and leaves a coarse step near 14 MHz.
 
 Wrap steps lost to a settling tail at fast
-   With the fine units at taps 3 and 6 the dco bench reads LSB steps near
-   3 MHz and wrap steps near 0.1 MHz at low fine codes (fast), with two
-   reversals, and a largest step of 3.14 MHz at typical. The sum over a wrap
-   is right, but after each wrap the frequency keeps rising for about 4 ns
-   (1.1, 0.55, 0.32 and 0.22 MHz in successive 1 ns windows at fast, so the
-   next LSB steps read high). A 7u switch made the tail larger (2.1 MHz in
-   the first window) and the wrap steps negative, so switch charge left on
-   the floating bottom plates of the units that turn off is the likely
-   cause, larger at tap 6 because that tap swings about 1.5 times as much as
-   tap 4. It is not mended yet. Holding the off-state plates at a fixed level
-   (for example VDD through a long, weak device) is the next step to try.
+   With the fine units at taps 3 and 6 and the complementary core the dco
+   bench read LSB steps near 3 MHz and wrap steps near 0.1 MHz at low fine
+   codes (fast), with two reversals, and a largest step of 3.14 MHz at
+   typical. After each wrap the frequency kept rising for about 4 ns (1.1,
+   0.55, 0.32 and 0.22 MHz in successive 1 ns windows at fast), and a 7u
+   switch made the tail larger. On the NMOS core the same bank read a tail
+   of only -0.19, -0.05, -0.03 and 0.02 MHz (fine codes 56 to 72 stepped
+   every 1.1 ns, fast), but the steps now depended on the code. Over the
+   fine sweep the LSB step fell from 2.66 MHz at low codes to 0.81 MHz at
+   high codes while the wrap step grew from 1.0 to 2.5 MHz, so the weight
+   ratio ran from about 3.4 to 5.3 (dco bench, fast), and the coarse pass
+   read coarse 32, fine 127 18 MHz above the fine sweep. The cause is the
+   off unit's bottom plates. With the pull-downs off they floated, and
+   their level, and with it the junction capacitance left on the tap, was
+   set by the switch's charge and by rectification of the tank swing in the
+   junctions and in the switch, which depend on the amplitude and on the
+   history of the codes.
+   Each group now has a PMOS pull-up pair, one 0.15u/0.5u device a unit a
+   side, driven from the switch gate, so an off unit's plates sit at VDD and
+   the swing at the plate (a few tenths of a volt) forward-biases no
+   junction. At 0.13u channel length the plates settled fastest (0.10 MHz
+   1.1 ns after a wrap, then 0.005 MHz) but the off units' loss took the
+   amplitude from 0.88 to 0.65 V (fast). At 0.5u the amplitude is 0.82 V
+   and the tail reads 0.18 MHz 1.1 ns after a wrap and under 0.02 MHz a
+   window later. Near mid code the LSB step is 1.6 to 1.9 MHz and the wrap
+   step 1.9 MHz at fast (ratio 4.05), and 2.6 to 2.8 MHz and 2.0 to 2.1 MHz
+   at slow (ratio 3.75). The plates at VDD leave less junction capacitance
+   on the tap, so a unit switches about a third more than with floating
+   plates. Over the whole sweep at slow the LSB step runs from 3.19 MHz at
+   low codes to 2.44 MHz at high codes and 12 steps exceed 3 MHz, while the
+   least step is 1.62 MHz and the fine range 329 MHz (dco bench, slow). The
+   unit must shrink by about 11% of its switched capacitance to bring the
+   largest step back under 3 MHz with margin. It is not done yet.
 
 Fine range short of the drift
    With mid code held from start (development runs of the dco bench deck,
