@@ -8,7 +8,9 @@
 The plan was reviewed before any circuit was designed, by reviewers who saw
 only the specification and the plan and worked concrete cases by hand. A
 second reading of the plan against the specification found four more cases
-(C1 to C4). Every fix below is part of the plan as built.
+(C1 to C4). A review of the first transistor loop, by reading its cells,
+benches and logic and by rerunning its sign-off, found L1 to L11. Every fix
+below is part of the plan as built, or is still listed as open.
 
 1.1 Findings
 ------------
@@ -136,3 +138,88 @@ still on the pending list (signoff/pending).
        over the same cycles.
      - The measurement (response_error_pct) is tested with decays whose
        time constants differ by two. Row model_agreement is not built yet.
+   * - L1
+     - The ten transistor cycles started from the pump-idle operating point,
+       with VCTRL 30 mV off its settled value, so they showed a start-up
+       transient (16 ps growing to 77 ps at typical) and nothing of lock.
+     - high
+     - The transistor cycles start with the pump running and VCTRL, the
+       pump's filter nodes and the fine code at the settling run's last
+       values, in one deck that first counts the DCO and the divided edges.
+     - Rows lock_corners and model_agreement, loop figures
+       transistor_error_first_ps and transistor_error_last_ps (loop bench).
+   * - L2
+     - VCTRL fell about 35 mV over the first compares after the detector
+       started, whatever the sign of the error.
+     - high
+     - The detector adds no charge at its start. The loop deck was preset as
+       enabled but held the enable low for 1 ns, which restarted the bias.
+       The enable is now high from the first instant.
+     - Detector start bench (first and steady pulse charge at zero and
+       +/-20 ps), run at every corner and crossing.
+   * - L3
+     - The first divided edge lands about 2.2 ns after the divider's
+       release, half a reference period from a reference edge, and the loop
+       bench moves its reference to make up for it.
+     - high
+     - The release must place the first divided edge within 0.3 ns of a
+       reference edge by design.
+     - Not built yet (logic). The divider bench prints the delay from the
+       release to the first divided edge.
+   * - L4
+     - The least fine step was 0.381 MHz at fast and the fine range about
+       44 MHz each side of mid code, against about 64 MHz of drift.
+     - high
+     - FILL
+     - FILL
+   * - L5
+     - No lock at the slow corner: the divide by 15 miscounted and the
+       output buffer did not switch.
+     - high
+     - A stronger clock buffer in the divide by 15, gain stages ahead of
+       the duty loops of the converter and the output buffer, and larger
+       loads in the divide by 2.
+     - Divider and output buffer benches at every corner and crossing, row
+       lock_corners at slow.
+   * - L6
+     - CI did not fit its time: the dco bench took 34 CPU-minutes at typical
+       on a slower machine and the loop bench 68 a corner.
+     - high
+     - FILL
+     - The README's CPU table from the last CI run, and each bench's cpu
+       figure.
+   * - L7
+     - The settling run's rms error held a static offset and was reported as
+       a limit cycle.
+     - medium
+     - The mean (static phase offset) and the standard deviation
+       (deterministic limit cycle of a noiseless run) are printed apart.
+     - Loop figures static_offset_ps and limit_cycle_std_ps. The detector
+       bench with mismatch is not built yet.
+   * - L8
+     - The model's DCO started at its settled frequency, so a relock looked
+       faster than the transistors allow.
+     - medium
+     - The model DCO takes the start-up transient fitted from the dco bench.
+     - Not built yet (model bench).
+   * - L9
+     - The fine code never moved in the settling run, so the integral path
+       was not seen to act.
+     - medium
+     - The loop bench also starts fine codes off target, of both signs, and
+       prints the time for the code to reach and hold its settled value.
+     - Loop figures fine_settle_plus_ns and fine_settle_minus_ns.
+   * - L10
+     - The bank netlist was written by a generator among the benches.
+     - low
+     - The bank is written by hand as a unit, groups and a top with the
+       tap wiring, and the generator is retired.
+     - Bank netlist test (unit counts on each tap, ports).
+   * - L11
+     - At slow and cold the complementary core's tail had no headroom, so
+       the core started after 80 ns and died near 300 ns.
+     - high
+     - An NMOS cross-coupled pair with an NMOS tail, fed from VDD at the
+       line's short.
+     - Row dco_start_cold (start-up and tail headroom at slow and -40 C),
+       and the crossing runs recorded in the datasheet.

@@ -5,14 +5,15 @@
 * ----------------------------------------------------------------------------
 * Unit
 * ----------------------------------------------------------------------------
-* 2.2u plates with a 3.5u switch give about 4.7 fF switched per side at
-* typical. An off unit leaves about 3 fF on its tap through the 4.8 fF of
-* bottom-plate junction and wiring (fitted to the dco bench on 2.1u plates).
-* Q on is near 30 at typical. The group holds the bottom plates at ground
-* while the unit is on and at VDD while it is off.
+* 2.05u plates with a 3.5u switch. With the off plates held at VDD a unit
+* switches about a third more than with them floating, and 2.2u plates put
+* the largest fine step at 3.19 MHz at slow, so the plates were shrunk by
+* the square root of 3.19 over 2.8. Q on is near 30 at typical. The group
+* holds the bottom plates at ground while the unit is on and at VDD while
+* it is off.
 .subckt cap_bank_unit P N BP BN G VSS
-XCP  P   BP  cap_cmim               w=2.2u   l=2.2u
-XCN  N   BN  cap_cmim               w=2.2u   l=2.2u
+XCP  P   BP  cap_cmim               w=2.05u  l=2.05u
+XCN  N   BN  cap_cmim               w=2.05u  l=2.05u
 XMS  BP  G   BN  VSS  sg13_lv_nmos   w=3.5u  l=0.13u  ng=2
 .ends cap_bank_unit
 

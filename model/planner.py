@@ -373,7 +373,9 @@ def bank_from_netlist(path=BANK_NETLIST, **unit):
 # 2, 4 and 10 with 2.1u plates (fine range 87.6 MHz, mean coarse step
 # 16.3 MHz): 4.1 fF switched and 2.85 fF left when off, so about 4.8 fF of
 # bottom-plate junction and wiring. With 2.2u plates (7.61 fF) that gives the
-# values below. Both follow cap_cmim over corners.
+# values below. Both follow cap_cmim over corners. They were fitted while the
+# off plates floated, and are not yet refitted for the 2.05u unit with its
+# off plates held at VDD.
 
 UNIT_SWITCHED = 4.66 * FEMTO
 UNIT_OFF = 2.95 * FEMTO
