@@ -65,7 +65,6 @@ RESPONSE_STEP  = 20e-12      # phase step on top of the static offset at the fir
 CYCLES         = 10
 HALT           = 12e-9       # divided edges and the DCO count end here, before the reference starts
 COUNT_WINDOW   = 5e-9
-KICK           = 0.35        # V differential on the tank at the start, near its amplitude
 PLACE_MARGIN   = 0.2e-9      # the reference starts at least this long after the halt
 
 # characterisation on the DCO deck
@@ -632,6 +631,12 @@ def transistor_run(folder, vdd, codes, fine, ics, wanted):
     edges, places the reference and runs CYCLES compared cycles."""
     body = continued("XIP", IP_PORTS, "ocotap")
     body += [f"CCLKP CLKP 0 {CLOCK_LOAD}", f"CCLKN CLKN 0 {CLOCK_LOAD}"]
+
+    # The line's short sits on VDD, so a differential .ic on the tank would
+    # hold tens of mA in the line during the operating point. The tank is
+    # preset level and started by the dco bench's current kick instead.
+    body += [f"IKICK xip.xosc.tn12 xip.xosc.tp12 PWL(0 0 {dco.EDGE_NS / 2:g}n {dco.KICK_MA:g}m "
+             f"{dco.KICK_NS:g}n {dco.KICK_MA:g}m {dco.KICK_NS + dco.EDGE_NS / 2:g}n 0)"]
     parked = " ".join(f"{value:.6g}" for value in pulse_values(vdd, 1e-6))
     body += [f"VREF REFS 0 PULSE({parked})", f"RREF REFS REF {REF_OHM}"]
     body += logic(folder, vdd, codes, fine) + fine_code_probe(vdd)
@@ -727,8 +732,8 @@ def main():
     # transistor cycles from the settling run's end
     ics = preset(state, "xip.")
     ics.update(table["inner"])
-    ics["xip.xosc.tp12"] = table["tank_common"] + KICK / 2
-    ics["xip.xosc.tn12"] = table["tank_common"] - KICK / 2
+    ics["xip.xosc.tp12"] = table["tank_common"]
+    ics["xip.xosc.tn12"] = table["tank_common"]
     columns, step = transistor_run(folder, vdd, codes, fine, ics, offset + RESPONSE_STEP)
     counted, counted_vctrl = count_before(columns)
     transistor, at, errors, vctrl = transistor_figures(columns, vdd)
