@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice    # noqa: E402
 
-CELLS = ["div2_cml", "cml2cmos", "div15_tspc"]
+CELLS = ["div2_cml", "cml2cmos", "div15_tspc", "pfd", "sampler"]
 
 # ----------------------------------------------------------------------------
 # Stimulus and loads
@@ -27,11 +27,15 @@ IBIAS        = 100e-6    # A, stands in for the bias block
 STEP         = 2.667e-12 # s, 375 steps a ns
 RESET_FALL   = 6.05e-9   # s
 CHAIN_STOP   = 22e-9     # s
+REF_PERIOD   = 4e-9      # s
+REF_EDGE     = 50e-12    # s, 0 to 100 %
+LOGIC_OHM    = 200.0     # ohm, a logic output
 
 # estimated loads, until the blocks that they stand for exist
 WIRE         = 5e-15     # F, each net between blocks
 DIV_LOAD     = 10e-15    # F, PFD clock pin, sampler input and logic
 OUTB_LOAD    = 5e-15     # F, dummy for the unused converter output
+PUMP_LOAD    = 2e-15     # F, each detector output's wire
 
 SCAN_GHZ     = np.arange(3.0, 14.01, 0.5)
 SCAN_STOP    = 4e-9      # s
@@ -51,8 +55,32 @@ def tank_source(frequency):
 def deck_head(title, folder):
     return (f"{title}\n"
             f".include {spice.header(folder)}\n"
+            f".include {spice.STDCELL}\n"
             f".include {spice.netlist(folder, CELLS)}\n"
+            f".include {spice.ROOT / 'ip' / 'ocotap.spice'}\n"
             f".options method=trap\n")
+
+
+def divided_loads(vdd):
+    """DIV and DIVB loaded as in the loop: detector, sampler, the loop's wires
+    and balancing loads, and one flip-flop for the logic's div_clk pin. The
+    reference rises with the reset release, as the logic releases it."""
+    ramp = REF_EDGE
+    return f"""
+VDL   VDDL  0 {{vdd}}
+VREF  REFS  0 pulse(0 {{vdd}} {RESET_FALL:.6g} {ramp:.4g} {ramp:.4g} {REF_PERIOD / 2 - ramp:.4g} {REF_PERIOD:.6g})
+RREF  REFS  REF {LOGIC_OHM}
+VC125 C125S 0 pulse(0 {{vdd}} {RESET_FALL:.6g} {ramp:.4g} {ramp:.4g} {REF_PERIOD - ramp:.4g} {2 * REF_PERIOD:.6g})
+RC125 C125S CLK125 {LOGIC_OHM}
+XPFD  VDDL  0 REF DIV UP UPB DN DNB VDDL pfd
+XSMP  VDDL  0 REF DIV DIVB CLK125 EARLY0 EARLY1 sampler
+XDL   VDDL  0 DIV DIVB ocotap_divload
+XLOG  LQ    LQN DIV LQN VDDL VDDL 0 sg13g2_dfrbp_1
+CUP   UP    0 {PUMP_LOAD}
+CUPB  UPB   0 {PUMP_LOAD}
+CDN   DN    0 {PUMP_LOAD}
+CDNB  DNB   0 {PUMP_LOAD}
+"""
 
 
 # ----------------------------------------------------------------------------
@@ -83,9 +111,7 @@ CWQP  QP    0 {WIRE}
 CWQN  QN    0 {WIRE}
 CWCK  CK    0 {WIRE}
 CWCX  CKX   0 {OUTB_LOAD}
-CLD   DIV   0 {DIV_LOAD + WIRE}
-CLDB  DIVB  0 {DIV_LOAD + WIRE}
-
+{divided_loads(vdd)}
 .ic v(QP)=1.1 v(QN)=0.7 v(X2.MP)=1.1 v(X2.MN)=0.7
 + v(IBIAS)=0.6 v(X2.VBC)=0.6 v(X2.GP)=0.6 v(X2.GN)=0.6
 .tran {STEP} {CHAIN_STOP} 0 {STEP} uic
@@ -127,6 +153,29 @@ def first_edges(t, reset, clock, divided, level):
     return release[0], clock_rise[0], div_rise[0]
 
 
+def pair_skews(t, div, divb, level, start):
+    """DIVB fall less DIV rise, and DIVB rise less DIV fall, for each DIV edge
+    after START. Every DIV edge needs exactly one DIVB edge within a quarter
+    of the DIV period."""
+    skews = []
+    for div_kind, divb_kind in (("rise", "fall"), ("fall", "rise")):
+        div_edges = measure.crossings(t, div, level, div_kind)
+        divb_edges = measure.crossings(t, divb, level, divb_kind)
+        div_edges = div_edges[div_edges >= start]
+        if div_edges.size < 2:
+            raise measure.MeasurementError(f"fewer than two DIV {div_kind} edges after the start")
+        window = np.median(np.diff(div_edges)) / 4
+        found = []
+        for edge in div_edges:
+            near = divb_edges[np.abs(divb_edges - edge) < window]
+            if near.size != 1:
+                raise measure.MeasurementError(
+                    f"{near.size} DIVB {divb_kind} edges near the DIV {div_kind} at {edge * 1e9:.3f} ns")
+            found.append(near[0] - edge)
+        skews.append(np.array(found))
+    return skews[0], skews[1]
+
+
 def run_chain(folder, vdd):
     log = spice.run(chain_deck(folder, vdd), folder, "chain")
     names = ["ckp", "sp", "qp", "qn", "ck", "rst", "div", "divb", "i2", "ic", "i15"]
@@ -160,10 +209,9 @@ def run_chain(folder, vdd):
     figures["duty_div_pct"] = 100 * measure.duty(t, wave["div"], half, start, stop)
 
     # DIV against DIVB at mid supply
-    divb_fall = measure.crossings(t, wave["divb"], half, "fall")
-    skews = [divb_fall[np.argmin(np.abs(divb_fall - edge))] - edge
-             for edge in div_rise[div_rise >= start]]
-    figures["div_skew_ps"] = measure.worst(skews) * 1e12
+    rising, falling = pair_skews(t, wave["div"], wave["divb"], half, start)
+    figures["div_skew_ps"] = measure.worst(rising) * 1e12
+    figures["div_skew_fall_ps"] = measure.worst(falling) * 1e12
 
     # power over the same window
     keep = (t >= start) & (t <= stop)

@@ -2,8 +2,8 @@
 * div15_tspc.spice    TSPC divide by 15 with synchronous reset
 * ----------------------------------------------------------------------------
 * Eight TSPC flops form a twisted ring of odd length (15 states). Every
-* flop runs on the 3.75 GHz clock, so DIV and DIVB leave flops on the same
-* edge and need no further retiming. A cascade of divide by 3 and divide by
+* flop runs on the 3.75 GHz clock, so DIV leaves a flop on a clock edge and
+* needs no further retiming. A cascade of divide by 3 and divide by
 * 5 was not used because the second counter loses its clock while the first
 * is held in reset, and its dynamic nodes cannot hold a reset state.
 
@@ -130,22 +130,34 @@ XM8G     Q7B    Y8     VDD    VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
 XM8H     Q7B    CKI    Z8     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
 XM8I     Z8     Y8     VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
 
-* dummy gate on Q7 matches the first flop's load on Q7B
-XMDUMP   VDD    Q7     VDD    VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
-XMDUMN   VSS    Q7     VSS    VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
+* load on Q7B kept at one output inverter, as the ring was timed with it
+XMQBLP   DBB    Q7B    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XMQBLN   DBB    Q7B    VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Output drivers
 * ----------------------------------------------------------------------------
+* DIV and DIVB both come from Q7. A flop's output falls one stage sooner
+* than it rises (50 ps at typical), so Q7 and the twin's Q7B could not give
+* a matched pair. The DIV branch passes a transmission gate where the DIVB
+* branch has an inverter, and the inverter is ratioed 3:1 so that its rise
+* and fall match the gate's. Both outputs cross mid supply within 1.5 ps of
+* each other at the three corners with the loop's loads on DIV and DIVB.
 
-* 10 fF a side plus wire
-XMOA1P   DA     Q7     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
-XMOA1N   DA     Q7     VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
-XMOA2P   DIV    DA     VDD    VDD  sg13_lv_pmos w=4u   l=0.13u ng=2
-XMOA2N   DIV    DA     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
-XMOB1P   DBB    Q7B    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
-XMOB1N   DBB    Q7B    VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
-XMOB2P   DIVB   DBB    VDD    VDD  sg13_lv_pmos w=4u   l=0.13u ng=2
-XMOB2N   DIVB   DBB    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+* splitter
+XMO0P    N1     Q7     VDD    VDD  sg13_lv_pmos w=4u   l=0.13u ng=2
+XMO0N    N1     Q7     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+
+* DIV branch
+XMOATN   DT     VDD    N1     VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMOATP   DT     VSS    N1     VDD  sg13_lv_pmos w=1.6u l=0.13u ng=1
+XMOA2P   DIV    DT     VDD    VDD  sg13_lv_pmos w=5u   l=0.13u ng=2
+XMOA2N   DIV    DT     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+
+* DIVB branch
+XMOB1P   DA     N1     VDD    VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
+XMOB1N   DA     N1     VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMOB2P   DIVB   DA     VDD    VDD  sg13_lv_pmos w=5u   l=0.13u ng=2
+XMOB2N   DIVB   DA     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 
 .ends div15_tspc

@@ -20,14 +20,32 @@ xpfd      VDD VSS REF DIV UP UPB DN DNB PUMP_EN  pfd
 xpump     VDD VSS UP UPB DN DNB VCTRL VMID IREF ICP0 ICP1 ICP2 ICP3 FORCE0 FORCE1 BIAS_EN
 +         charge_pump
 xsampler  VDD VSS REF DIV DIVB CLK125 EARLY0 EARLY1  sampler
+xdivload  VDD VSS DIV DIVB  ocotap_divload
 
 * wire loads (estimates until drawn)
-cw_div    DIV    VSS  10f
-cw_divb   DIVB   VSS  5f
 cw_vctrl  VCTRL  VSS  5f
 cw_up     UP     VSS  2f
 cw_dn     DN     VSS  2f
 .ends ocotap_loop
+
+* ----------------------------------------------------------------------------
+* Divided-clock wires and balancing loads
+* ----------------------------------------------------------------------------
+* The sampler's zero follows the crossing of DIV and DIVB, and the
+* detector's follows DIV alone, so DIVB carries the same load as DIV. DIV
+* drives the detector's flip-flop, the sampler and the logic's div_clk pin,
+* and DIVB drives the sampler and two dummy flip-flops held in reset in
+* their place. The logic's pin sits outside this netlist and must be one
+* kit flip-flop clock pin. DIVB is routed beside DIV, so the wires match.
+
+.subckt ocotap_divload VDD VSS DIV DIVB
+xdumpfd   DUQ1 DUQ1N DIVB VSS VSS VDD VSS  sg13g2_dfrbp_1
+xdumlog   DUQ2 DUQ2N DIVB VSS VSS VDD VSS  sg13g2_dfrbp_1
+
+* wire loads (estimates until drawn)
+cw_div    DIV    VSS  10f
+cw_divb   DIVB   VSS  10f
+.ends ocotap_divload
 
 * ----------------------------------------------------------------------------
 * Oscillator, divider chain and output buffer

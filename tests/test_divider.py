@@ -76,3 +76,57 @@ def test_missing_divided_edge_is_refused():
     with pytest.raises(ValueError):
         divider.first_edges(t, reset_falling_at(t, 2e-9), square(t, 266.7e-12, 0.0),
                             np.zeros(t.shape), LEVEL)
+
+
+# DIV against DIVB
+
+def complement(t, period, first_rise, fall_delay, rise_delay):
+    """DIVB for square(t, period, first_rise): falls FALL_DELAY after each DIV
+    rise and rises RISE_DELAY after each DIV fall."""
+    divb = np.full(t.shape, 1.2)
+    for rise in np.arange(first_rise, t[-1], period):
+        divb[(t >= rise + fall_delay) & (t < rise + period / 2 + rise_delay)] = 0.0
+    return divb
+
+
+def test_pair_skews_known_answer():
+    t = time_axis(20e-9)
+    div = square(t, 4e-9, 1.0e-9)
+    divb = complement(t, 4e-9, 1.0e-9, 7e-12, -3e-12)
+    rising, falling = divider.pair_skews(t, div, divb, LEVEL, 0.5e-9)
+    assert rising.size == 5 and falling.size == 5
+    assert np.allclose(rising, 7e-12, atol=2 * STEP)
+    assert np.allclose(falling, -3e-12, atol=2 * STEP)
+
+
+def test_pair_skews_sign_follows_divb():
+    t = time_axis(20e-9)
+    div = square(t, 4e-9, 1.0e-9)
+    divb = complement(t, 4e-9, 1.0e-9, -12e-12, 5e-12)
+    rising, falling = divider.pair_skews(t, div, divb, LEVEL, 0.5e-9)
+    assert np.allclose(rising, -12e-12, atol=2 * STEP)
+    assert np.allclose(falling, 5e-12, atol=2 * STEP)
+
+
+def test_pair_skews_missing_divb_edge_is_refused():
+    t = time_axis(20e-9)
+    div = square(t, 4e-9, 1.0e-9)
+    divb = complement(t, 4e-9, 1.0e-9, 7e-12, -3e-12)
+    divb[(t > 8.5e-9) & (t < 10.5e-9)] = 1.2
+    with pytest.raises(ValueError):
+        divider.pair_skews(t, div, divb, LEVEL, 0.5e-9)
+
+
+def test_pair_skews_glitch_on_divb_is_refused():
+    t = time_axis(20e-9)
+    div = square(t, 4e-9, 1.0e-9)
+    divb = complement(t, 4e-9, 1.0e-9, 7e-12, -3e-12)
+    divb[(t > 9.05e-9) & (t < 9.1e-9)] = 1.2
+    with pytest.raises(ValueError):
+        divider.pair_skews(t, div, divb, LEVEL, 0.5e-9)
+
+
+def test_pair_skews_without_div_edges_is_refused():
+    t = time_axis(20e-9)
+    with pytest.raises(ValueError):
+        divider.pair_skews(t, np.zeros(t.shape), np.full(t.shape, 1.2), LEVEL, 0.5e-9)
