@@ -232,6 +232,45 @@ TSPC ring miscounted at slow
    fails) and to 5.5 GHz at typical and fast in the divider bench's clock
    scan.
 
+DIV and DIVB skewed by 55 ps
+   In the whole transistor loop at typical, DIVB fell up to 48 ps before
+   the reference edge while DIV rose up to 27 ps after it, so the sampler
+   read early while the detector read late. A TSPC flop's output falls
+   through one stage on the clock edge, but it rises only after its second
+   stage has discharged, so the twin flop's Q7B fell about 50 ps before Q7
+   rose (typical). DIV also drove the detector's flip-flop, the logic's
+   div_clk pin and 10 fF of wire, while DIVB drove only the sampler and
+   5 fF, which added about 10 ps. Both outputs now come from Q7 through one
+   splitter inverter. The DIV branch passes a transmission gate and the
+   DIVB branch an inverter ratioed 3:1, which matches the gate's rise and
+   fall. DIVB carries two dummy flip-flops held in reset and a wire routed
+   beside DIV. With these loads, the detector and the sampler on the
+   outputs and one flip-flop for the logic pin, the divider bench reads
+   DIVB falling 0.1, -0.5 and -0.5 ps from the DIV rise at typical, slow
+   and fast, where the former outputs read -68.8, -88.9 and -51.2 ps.
+   On the DIV fall the skew is within 1.5 ps at the three corners.
+
+   The sampler's DIV and DIVB buffers are equal and both carry the aperture
+   compensation, so its zero lies where DIV and DIVB cross. The detector's
+   zero lies where DIV crosses mid supply, since its two flip-flops are
+   equal. With both outputs crossing mid supply together, the two zeros
+   differ only by the sampler's own offset and the decision point's
+   corner shift measured on the sampler bench. The logic's div_clk pin must
+   be one kit flip-flop clock pin, which the DIVB dummy matches. The loop
+   bench holds the logic in co-simulation with no pin load on DIV, so DIVB
+   is about 2 ps late there (typical, a short deck of the divider with the
+   detector and sampler on its outputs). The first divided edge after the
+   reset release comes 22 to 41 ps later than before, and the divider's
+   power rises by 12 to 17 uW (divider bench, three corners).
+
+TSPC outputs dip at each clock edge
+   A flop output that holds high dips at every rising clock edge, because
+   its pull-down conducts until the second stage has discharged. Q7B falls
+   to 0.52 V at typical and Q7 to 0.68 V at slow (the short deck above).
+   DIV and DIVB stay above 93% of the supply once they have risen (divider
+   bench, three corners), and the ring counts to 4.5 GHz at slow. This is
+   not mended.
+
 1.3 Bias, pump and detector
 ---------------------------
 
