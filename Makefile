@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/ocotap.toml
 CORNER  ?= typical
 
-.PHONY: all setup model rtl test pytest signoff loop dco planner blocks plots clean
+.PHONY: all setup model rtl test pytest signoff loop dco planner blocks crossings plots clean
 
 all: model rtl
 
@@ -56,7 +56,7 @@ planner:
 	signoff sim $(CONFIG) planner --corner typical
 
 # block benches outside signoff, one at a time
-BLOCKS := bias pump pfd divider sampler outbuf
+BLOCKS := bias pump pfd detector_start divider sampler outbuf
 
 blocks:
 	for block in $(BLOCKS); do \
@@ -64,9 +64,22 @@ blocks:
 	    OCOTAP_CORNER=$(CORNER) $(PYTHON) benches/$$block.py || exit 1; \
 	done
 
+# every block bench at the four crossings, outside sign-off
+CROSSINGS := slow_cold fast_hot slow_passives_bcs fast_passives_wcs
+CROSSING_BENCHES := bias pump pfd detector_start divider sampler outbuf dco_start
+
+crossings: all
+	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner \
+	        --out build/crossings/$$bench.$$corner || status=1; \
+	done; done; exit $$status
+
+# from the run folders of the last whole sign-off run
+RUNS := build/signoff/ocotap/spec
+
 plots: setup
-	$(PYTHON) doc/plots/plot_tuning.py build/signoff/ocotap.sim.dco/spec/dco/$(CORNER) doc/plots/tuning_curve.png
-	$(PYTHON) doc/plots/plot_lock.py build/signoff/ocotap.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+	$(PYTHON) doc/plots/plot_tuning.py $(RUNS)/dco/typical $(RUNS)/dco/slow $(RUNS)/dco/fast doc/plots/tuning_curve.png
+	$(PYTHON) doc/plots/plot_lock.py $(RUNS)/loop/$(CORNER) doc/plots/lock_transient.png
 
 clean:
 	rm -rf build

@@ -25,21 +25,30 @@ def read(path, columns):
 def main(folder, output):
     folder = Path(folder)
     settle = read(folder / "settle_cycles.csv", ["time_ns", "error_ps", "fine_code", "vctrl_v"])
-    transistor = read(folder / "transistor_cycles.csv", ["time_ns", "error_ps", "vctrl_v"])
+    transistor = read(folder / "transistor_cycles.csv",
+                      ["time_ns", "error_ps", "model_error_ps", "vctrl_v"])
 
-    figure, (phase, control) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
-    phase.plot(settle["time_ns"], settle["error_ps"], ".-", lw=0.8, ms=3,
-               label="settling run (behavioural DCO and divider)")
-    phase.plot(transistor["time_ns"], transistor["error_ps"], "o", ms=4, mfc="none",
-               label="ten cycles on transistors")
+    figure, (phase, cycles, control) = plt.subplots(3, 1, figsize=(6.4, 6.6))
+    phase.plot(settle["time_ns"], settle["error_ps"], ".-", lw=0.8, ms=3)
     phase.axhspan(-10, 10, color="0.9", zorder=0)
-    phase.set_ylabel("divided edge error (ps)")
-    phase.legend(fontsize=8)
+    phase.set_ylabel("error (ps)")
+    phase.set_xlabel("time (ns), settling run (behavioural DCO and divider)")
     phase.grid(alpha=0.3)
 
-    control.plot(settle["time_ns"], settle["vctrl_v"], lw=0.8, label="VCTRL")
+    count = np.arange(1, transistor.size + 1)
+    cycles.plot(count, transistor["error_ps"], "o-", ms=4, mfc="none", lw=0.8,
+                label="every block on transistors")
+    cycles.plot(count, transistor["model_error_ps"], "s--", ms=3, lw=0.8,
+                label="model from the same state")
+    cycles.axhspan(-10, 10, color="0.9", zorder=0)
+    cycles.set_ylabel("error (ps)")
+    cycles.set_xlabel("compared reference cycle, started from the settling run's end")
+    cycles.legend(fontsize=8)
+    cycles.grid(alpha=0.3)
+
+    control.plot(settle["time_ns"], settle["vctrl_v"], lw=0.8)
     control.set_ylabel("VCTRL (V)")
-    control.set_xlabel("time (ns)")
+    control.set_xlabel("time (ns), settling run")
     control.grid(alpha=0.3)
     code = control.twinx()
     code.step(settle["time_ns"], settle["fine_code"], where="post", color="C2", lw=0.8)
