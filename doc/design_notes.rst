@@ -248,7 +248,9 @@ DIV and DIVB skewed by 55 ps
    outputs and one flip-flop for the logic pin, the divider bench reads
    DIVB falling 0.1, -0.5 and -0.5 ps from the DIV rise at typical, slow
    and fast, where the former outputs read -68.8, -88.9 and -51.2 ps.
-   On the DIV fall the skew is within 1.5 ps at the three corners.
+   On the DIV fall the skew is within 1.5 ps at the three corners. The
+   slow and cold crossing reads -3.4 ps on the rise and -1.8 ps on the
+   fall, and the fast and hot crossing 0.3 and 1.3 ps.
 
    The sampler's DIV and DIVB buffers are equal and both carry the aperture
    compensation, so its zero lies where DIV and DIVB cross. The detector's
