@@ -170,8 +170,13 @@ still on the pending list (signoff/pending).
      - The least fine step was 0.381 MHz at fast and the fine range about
        44 MHz each side of mid code, against about 64 MHz of drift.
      - high
-     - FILL
-     - FILL
+     - The fine units moved to taps 3 and 6 (weights 0.074 and 0.287, ratio
+       3.87) and the coarse units to tap 8, with one 2.05u unit whose off
+       plates are held at VDD. The least step is 1.12 MHz at fast and the
+       largest 2.66 MHz at slow.
+     - Rows fine_step_min, fine_step_max and fine_monotonic and the drift
+       margin (dco bench, every corner). The model case that tracks from one
+       temperature extreme to the other is not built yet.
    * - L5
      - No lock at the slow corner: the divide by 15 miscounted and the
        output buffer did not switch.
@@ -185,7 +190,11 @@ still on the pending list (signoff/pending).
      - CI did not fit its time: the dco bench took 34 CPU-minutes at typical
        on a slower machine and the loop bench 68 a corner.
      - high
-     - FILL
+     - The dco bench starts from a current kick on a preset core and no
+       longer waits out a start-up creep. The loop bench runs one transistor
+       deck, started from the settling run's end, which counts its own DCO
+       and places the reference in the same run. Both still take over
+       25 CPU-minutes a corner on a loaded machine, which stays open.
      - The README's CPU table from the last CI run, and each bench's cpu
        figure.
    * - L7
