@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. datasheet.rst    ocotap clock IP datasheet, first transistor revision
+.. datasheet.rst    ocotap clock IP datasheet, second transistor revision
 .. ----------------------------------------------------------------------------
 
 1 Design
@@ -15,11 +15,18 @@ capacitor units.
 
 The resonator is a shorted line with a 16 GHz bare quarter wave (35 ohm per
 conductor, Q 10 at 7.5 GHz), loaded at its open end to about 42 degrees at
-7.5 GHz. One cap_cmim unit (2.1 x 2.1 um a side, 4.9 fF switched a side at
-typical) is placed at three taps. Its weight follows the square of the
-standing-wave voltage, so the same unit gives a coarse step at tap 10, a fine
-MSB step at tap 4 and a fine LSB step at tap 2. The taps are set by the tap
-planner (model/planner.py), which solves the loaded line exactly.
+7.5 GHz. The line is drawn outside the IP and simulated as a 12-section
+ladder of ideal elements, which are its electromagnetic model and no circuit
+element of the IP. Its short sits on VDD and feeds an NMOS cross-coupled pair
+at the open end, whose NMOS tail leaves about 0.6 V across itself even at the
+slow process, 1.14 V and -40 C. One cap_cmim unit (2.05 x 2.05 um a side) is
+placed at three taps. Its weight follows the square of the standing-wave
+voltage, so the same unit gives a coarse step at tap 8, a fine MSB step at
+tap 6 and a fine LSB step at tap 3 (weights 0.49, 0.287 and 0.074 of an
+open-end unit). An off unit's bottom plates are held at VDD through long
+PMOS pull-ups, so that their level does not depend on the code history. The
+taps are set by the tap planner (model/planner.py), which solves the loaded
+line exactly.
 
 2 Ports
 =======
@@ -41,7 +48,7 @@ below. Buses are written bit by bit in SPICE (COARSE0 to COARSE5).
      - 7.5 GHz clock, CMOS levels
    * - DIV, DIVB
      - out
-     - 250 MHz divided clock and its complement
+     - 250 MHz divided clock and its complement, crossing within 3.5 ps
    * - CLK125
      - in
      - logic clock for the sampler's retiming pair
@@ -50,10 +57,10 @@ below. Buses are written bit by bit in SPICE (COARSE0 to COARSE5).
      - bang-bang samples, 1 when the divided edge is early
    * - COARSE[5:0]
      - in
-     - coarse code, binary by unit count, at tap 10
+     - coarse code, binary by unit count, at tap 8
    * - FINE_LSB[2:0], FINE_MSB[30:0]
      - in
-     - fine code, thermometer, at taps 2 and 4
+     - fine code, thermometer, at taps 3 and 6
    * - ICP[3:0]
      - in
      - pump current, 150 uA + 20 uA x code
@@ -62,19 +69,22 @@ below. Buses are written bit by bit in SPICE (COARSE0 to COARSE5).
      - VCTRL force for the gain trim (0x normal, 10 VMID - 0.15 V, 11 VMID + 0.15 V)
    * - TAIL[1:0]
      - in
-     - core tail trim
+     - core tail trim, 3.0 mA base with 0.6 and 1.2 mA segments at typical
    * - DCO_EN, DIV_RST, PUMP_EN, BIAS_EN
      - in
      - block controls from the logic
 
 The logic (rtl/ocotap_ctrl.sv) has the ports of the plan. The pump's force
-bus is named vctrl_force there, because force is a reserved word.
+bus is named vctrl_force there, because force is a reserved word. The logic's
+div_clk input must be one flip-flop clock pin, because DIVB carries a dummy
+flip-flop that matches it.
 
 3 Performance
 =============
 
 The figures below are schematic simulations from the ``signoff run`` of
-commit 8d8c222. The README gives the whole table with each figure's run.
+commit 403945a, at the three corners of the specification. The README
+gives the same figures with the run behind each.
 
 .. list-table::
    :header-rows: 1
@@ -84,33 +94,358 @@ commit 8d8c222. The README gives the whole table with each figure's run.
      - Slow
      - Fast
    * - Frequency range (GHz)
-     - 6.928 to 8.057
-     - 6.833 to 8.083
-     - 7.000 to 7.975
+     - 7.246 to 8.276
+     - 7.147 to 8.307
+     - 7.312 to 8.188
+   * - Mid code (GHz)
+     - 7.746
+     - 7.703
+     - 7.743
    * - Fine step (MHz)
-     - 0.596 to 0.800
-     - 0.704 to 0.948
-     - 0.381 to 0.655
+     - 1.254 to 2.531
+     - 1.426 to 2.656
+     - 1.119 to 2.151
+   * - Fine range (MHz)
+     - 241.6
+     - 279.4
+     - 186.2
+   * - Least band overlap (%)
+     - 1422
+     - 1489
+     - 1274
    * - Kv (GHz/V)
-     - 0.328
-     - 0.319
-     - 0.322
+     - 0.462
+     - 0.394
+     - 0.482
+   * - Tank amplitude (V)
+     - 0.799
+     - 0.736
+     - 0.858
+   * - Core tail voltage (V)
+     - 0.712
+     - 0.648
+     - 0.776
    * - Loop locked, settling run
-     - yes, 4.64 ps
-     - not run (divider)
-     - yes, 2.03 ps
+     - 1
+     - 0
+     - 1
+   * - Residual error, settling run (ps)
+     - 3.62
+     - 32.64
+     - 2.75
+   * - Static offset and limit cycle, settling run (ps)
+     - 2.78 and 0.55
+     - 14.37 and 14.98
+     - -1.37 and 1.13
+   * - Transistor cycles, first and tenth error (ps)
+     - 21.9 and -23.4
+     - 44.0 and 64.1
+     - -0.7 and -38.6
+   * - Model against transistors (%)
+     - 161.8
+     - 26.4
+     - 23.8
    * - Analog supply power (mW)
-     - 9.62
-     -
-     - 11.67
+     - 16.07
+     - 13.15
+     - 18.94
 
-4 Limits of this revision
+The loop bench's settling run holds the behavioural DCO and divider, fitted
+at the corner to the DCO deck, with the detector, pump, sampler and bias on
+transistors and the logic in Icarus. Its ten transistor cycles hold every
+block on transistors with the logic, started from the settling run's last
+VCTRL, pump nodes and fine code, and their DCO count and the reference's
+placement happen in the same run. The limit cycle is the deterministic
+figure of a noiseless run, and no random jitter is estimated yet.
+
+4 Tuning curves
+===============
+
+The tuning curves of the three corners are plotted in
+doc/plots/tuning_curve.png, from the dco bench runs of the same sign-off
+run. The left panel gives each coarse band from fine code 0 to 127 at VCTRL
+= 0.6 V, and the right panel the fine sweep at coarse 32.
+
+.. image:: plots/tuning_curve.png
+
+5 Lock transient
+================
+
+The lock transient at typical is plotted in doc/plots/lock_transient.png,
+from the loop bench run of the same sign-off run. The top panel is the
+settling run from a 50 ps start error, the middle panel the ten transistor
+cycles against the model started from the same state with the same 20 ps
+step, and the bottom panel VCTRL and the fine code of the settling run.
+
+.. image:: plots/lock_transient.png
+
+6 Crossings
+===========
+
+Each block's shortest bench was run once, outside CI, at the crossings of the
+corner ranges: slow and cold (ss, 1.14 V, -40 C), fast and hot at low supply
+(ff, 1.14 V, 125 C), and the passives against the transistors (ss at 1.14 V
+and 125 C with res and cap bcs, ff at 1.26 V and -40 C with res and cap wcs).
+The block benches ran through ``signoff sim benches/crossings.toml BENCH
+--corner CROSSING`` (``make crossings`` runs them all), and the DCO start-up
+bench through ``signoff sim signoff/ocotap.toml dco_start --corner slow --at
+temp=-40``. Every figure is from a schematic. The commit named beside each
+table is the one whose blocks were run, and the three main corners are given
+for comparison.
+
+The divider chain (divider bench, commit fd39dd1 for the skew and 7238305
+for the rest) counts 30 at every crossing. The table gives the highest clock
+of the divide by 15, the duty of the converter, the skew between the falling
+DIVB and the rising DIV edge with the loop's loads on both, and the delay
+from the reset's release to the first divided edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - div15 at (GHz)
+     - Duty (%)
+     - DIV to DIVB skew (ps)
+     - Release to first edge (ns)
+   * - typical
+     - 6
+     - 50.5
+     - +0.1
+     - 2.26
+   * - slow
+     - 4.5
+     - 51.1
+     - -0.5
+     - 2.40
+   * - fast
+     - 7
+     - 50.8
+     - -0.5
+     - 2.17
+   * - slow and cold
+     - 4.5
+     - 51.7
+     - -3.4
+     - 2.39
+   * - fast, hot, 1.14 V
+     - 7
+     - 50.6
+     - +0.3
+     - 2.23
+   * - slow, passives bcs
+     - 4.5
+     - 51.7
+     - not run
+     - 2.39
+   * - fast, passives wcs
+     - 7
+     - 50.9
+     - not run
+     - 2.17
+
+The output buffer (outbuf bench, commit 7238305) drives 20 fF a side at
+7.5 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing (% of VDD)
+     - Duty (%)
+     - Power (mW)
+     - Tank load (fF a side)
+   * - typical
+     - 112.4
+     - 50.2
+     - 4.67
+     - 14.6
+   * - slow
+     - 97.3
+     - 49.9
+     - 3.38
+     - 14.2
+   * - fast
+     - 112.6
+     - 50.9
+     - 5.89
+     - 15.0
+   * - slow and cold
+     - 103.6
+     - 49.8
+     - 3.24
+     - 14.5
+   * - fast, hot, 1.14 V
+     - 108.9
+     - 50.8
+     - 4.74
+     - 14.2
+   * - slow, passives bcs
+     - 92.2
+     - 49.5
+     - 3.35
+     - 13.4
+   * - fast, passives wcs
+     - 113.2
+     - 50.7
+     - 5.74
+     - 15.9
+
+The bias, pump, detector and sampler (their own benches and the detector
+start bench, commit 62ff139) are given below. Icp is at code 8, the pump
+mismatch is the worst over VCTRL 0.3 to 0.9 V at DC, and the first-pulse and
+steady charges are at zero phase error. The sampler holds no passives, so its
+passives crossings equal the slow and fast corners and were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VMID (V)
+     - Bias start-up (us)
+     - Icp (uA)
+     - Mismatch (%)
+     - PFD reset (ps)
+     - First / steady charge (fC)
+     - Sampler zero (ps)
+   * - typical
+     - 0.597
+     - 0.25
+     - 310
+     - 0.99
+     - 340
+     - 0.43 / 0.51
+     - -0.3
+   * - slow
+     - 0.566
+     - 0.26
+     - 258
+     - 1.50
+     - 485
+     - -5.88 / -6.58
+     - 2.4
+   * - fast
+     - 0.628
+     - 0.22
+     - 377
+     - 0.96
+     - 247
+     - 2.75 / 3.67
+     - 2.2
+   * - slow and cold
+     - 0.566
+     - 0.38
+     - 246
+     - 1.51
+     - 478
+     - -5.50 / -6.62
+     - -3.1
+   * - fast, hot, 1.14 V
+     - 0.569
+     - 0.16
+     - 339
+     - 1.89
+     - 312
+     - 3.20 / 4.54
+     - 6.7
+   * - slow, passives bcs
+     - 0.565
+     - 0.20
+     - 307
+     - 1.80
+     - 484
+     - -5.51 / -6.78
+     - as slow
+   * - fast, passives wcs
+     - 0.629
+     - 0.29
+     - 317
+     - 1.47
+     - 247
+     - 2.72 / 3.62
+     - as fast
+
+The DCO starts from rest at every case run (dco_start bench, commit
+403945a). The full dco bench was not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start-up (ns)
+     - Amplitude (V)
+     - Tail (V)
+     - Core current (mA)
+     - gm margin
+   * - typical
+     - 8.0
+     - 0.857
+     - 0.705
+     - 3.52
+     - 3.08
+   * - slow
+     - 9.1
+     - 0.736
+     - 0.648
+     - 3.30
+     - 2.54
+   * - slow and cold
+     - 12.3
+     - 0.504
+     - 0.587
+     - 2.05
+     - 2.37
+   * - fast, hot, 1.14 V
+     - 6.9
+     - 1.052
+     - 0.635
+     - 4.92
+     - 3.48
+
+The typical and fast, hot rows of this table come from commit 12184c0, with
+the earlier bank.
+
+7 Power
+=======
+
+The supply power of the analog IP, without the logic, is 16.07 mW at
+typical (loop bench, transistor cycles, limit 35 mW). The block benches at
+typical give the split below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+     - Run
+   * - dco_core
+     - 4.23
+     - dco_start bench, commit 12184c0
+   * - div2_cml and cml2cmos
+     - 1.74 and 2.26
+     - divider bench, commit 7238305
+   * - div15_tspc
+     - 2.27
+     - divider bench, commit fd39dd1
+   * - outbuf
+     - 4.67
+     - outbuf bench, commit 7238305
+   * - bias
+     - 0.46
+     - bias bench, commit 62ff139
+
+The core takes 3.6 mA, about three times the plan's 1.0 mA, because an NMOS
+pair switches half the current of a complementary core through the tank and
+the measured tank is about 375 ohm differential.
+
+8 Limits of this revision
 =========================
 
 No block is drawn, so every figure is from schematics with estimated wire
 loads. The sequencer, the calibrations, lock detection, the registers and
-standby are not built, and the loop starts from preset codes. The divide by
-15 and the output buffer fail at the slow corner, and the least fine step
-misses 0.5 MHz at the fast corner. Random jitter, the reference spur and the
-static phase error are not yet estimated. signoff/pending lists every open
-item with its reason.
+standby are not built, and the loop starts from preset codes. The loop does
+not lock at the slow corner, where its settling run rings around a 14 ps
+offset, and the ten transistor cycles overshoot at typical, so the model and
+the transistors disagree on the phase step. Random jitter, the reference
+spur and the static phase error are not yet estimated. The loop and dco
+benches take more than 25 CPU-minutes a corner on a loaded machine.
+signoff/pending lists every open item with its reason.

@@ -134,7 +134,15 @@ Wrap steps lost to a settling tail at fast
    low codes to 2.44 MHz at high codes and 12 steps exceed 3 MHz, while the
    least step is 1.62 MHz and the fine range 329 MHz (dco bench, slow). The
    unit must shrink by about 11% of its switched capacitance to bring the
-   largest step back under 3 MHz with margin. It is not done yet.
+   largest step back under 3 MHz with margin.
+
+Unit shrunk to 2.05u plates
+   The plates went from 2.2u to 2.05u, by the square root of 3.19 over 2.8.
+   The fine steps now run from 1.12 MHz (fast) to 2.66 MHz (slow), the fine
+   range is 186 to 279 MHz, and every range and step row is met at the three
+   corners (dco bench). The smaller bank left mid code at 7.74 to 7.75 GHz,
+   so the lowest frequency at fast is 7.312 GHz, 38 MHz inside its limit.
+   The centring capacitor is not yet re-sized for it.
 
 Fine range short of the drift
    With mid code held from start (development runs of the dco bench deck,
@@ -475,6 +483,16 @@ A halted run reported as an error
 KLU and .ic
    ngspice's KLU solver refuses an .ic on a node for which it has no matrix
    element, so the loop decks keep the default solver.
+
+Differential .ic across a line fed at its short
+   At fast the transistor deck's operating point failed with "timestep too
+   small", and the run went on without its logic. The bench preset the tank
+   with 0.35 V across it, but the line's short now sits on VDD, so that
+   .ic held about 65 mA in the line's DC path during the operating point.
+   The tank is now preset level on both sides and started by the dco bench's
+   current kick (4 mA for 60 ps). The run now completes at fast, but its
+   operating point still needs gmin stepping and the deck costs 52 ms a
+   step there against 43 ms at typical (loop bench, CI run of 403945a).
 
 Transistor cycles started from the pump-idle point
    The ten transistor cycles started with the pump and with VCTRL at its
