@@ -148,13 +148,17 @@ still on the pending list (signoff/pending).
        values, in one deck that first counts the DCO and the divided edges.
      - Rows lock_corners and model_agreement, loop figures
        transistor_error_first_ps and transistor_error_last_ps (loop bench).
+       Not met yet: the cycles overshoot at typical and grow at slow and
+       fast, where they start 14 and 26 MHz off target.
    * - L2
      - VCTRL fell about 35 mV over the first compares after the detector
        started, whatever the sign of the error.
      - high
      - The detector adds no charge at its start. The loop deck was preset as
        enabled but held the enable low for 1 ns, which restarted the bias.
-       The enable is now high from the first instant.
+       The enable is now high from the first instant. The loop bench's
+       settling run still shows VCTRL falling about 36 mV at its start,
+       which stays open.
      - Detector start bench (first and steady pulse charge at zero and
        +/-20 ps), run at every corner and crossing.
    * - L3
