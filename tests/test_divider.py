@@ -108,20 +108,13 @@ def test_pair_skews_sign_follows_divb():
     assert np.allclose(falling, 5e-12, atol=2 * STEP)
 
 
-def test_pair_skews_missing_divb_edge_is_refused():
+@pytest.mark.parametrize("start, stop", [(8.5e-9, 10.5e-9), (9.05e-9, 9.1e-9)],
+                         ids=["missing_divb_edge", "glitch_on_divb"])
+def test_pair_skews_garbled_divb_is_refused(start, stop):
     t = time_axis(20e-9)
     div = square(t, 4e-9, 1.0e-9)
     divb = complement(t, 4e-9, 1.0e-9, 7e-12, -3e-12)
-    divb[(t > 8.5e-9) & (t < 10.5e-9)] = 1.2
-    with pytest.raises(ValueError):
-        divider.pair_skews(t, div, divb, LEVEL, 0.5e-9)
-
-
-def test_pair_skews_glitch_on_divb_is_refused():
-    t = time_axis(20e-9)
-    div = square(t, 4e-9, 1.0e-9)
-    divb = complement(t, 4e-9, 1.0e-9, 7e-12, -3e-12)
-    divb[(t > 9.05e-9) & (t < 9.1e-9)] = 1.2
+    divb[(t > start) & (t < stop)] = 1.2
     with pytest.raises(ValueError):
         divider.pair_skews(t, div, divb, LEVEL, 0.5e-9)
 
