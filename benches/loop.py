@@ -36,6 +36,10 @@ REF_EDGE       = 30e-12      # 0 to 100 % ramp
 REF_OHM        = 50
 LOGIC_OHM      = 500         # output resistance of the logic's drivers
 CLOCK_LOAD     = "20f"       # each side of the output clock
+OUTPUT_HOLD    = 0.35e-9     # logic outputs held at their running levels until here
+OUTPUT_FADE    = 0.1e-9
+OUTPUT_SIEMENS = 1.0
+KICK_AT        = 0.4e-9      # the tank's kick follows the core's enable
 KI_TARGET      = 8e3         # Hz a sample
 ICP_PRESET     = 8
 TAIL_PRESET    = 1
@@ -63,15 +67,17 @@ MODEL_EDGE_AT  = 0.5e-9      # middle of the behavioural DCO's enable ramp
 # transistor run
 RESPONSE_STEP  = 20e-12      # phase step on top of the static offset at the first compare
 CYCLES         = 10
-HALT           = 12e-9       # divided edges and the DCO count end here, before the reference starts
-COUNT_WINDOW   = 5e-9
+HALT           = 8e-9        # the run stops here to place the reference
+COUNT_START    = 8e-9        # the DCO is counted from here to COUNT_MARGIN before the first compare
+COUNT_MARGIN   = 0.3e-9
 PLACE_MARGIN   = 0.2e-9      # the reference starts at least this long after the halt
+FINISH_MARGIN  = 0.5e-9      # the run ends this long after the last compared reference edge
 
 # characterisation on the DCO deck
-STARTUP_NS     = 30.0
 COARSE_SWEEP   = list(range(8, 57, 8))
-SWEEP_SETTLE   = 1.0
-SWEEP_WINDOW   = 1.5
+SWEEP_START    = 6.0         # the sweep only picks a coarse code, so 1 MHz will do
+SWEEP_SETTLE   = 0.5
+SWEEP_WINDOW   = 0.8
 PROBE_SETTLE   = 1.5
 PROBE_WINDOW   = 2.0
 KV_SETTLE      = 2.0
@@ -143,8 +149,41 @@ def logic(folder, vdd, codes, fine, name="logic"):
     nets["DIVCLK"] = "DIV"
     lines = cosim.instance(vvp, vdd, nets=nets)
     lines += [f"RL_{net} L_{net} {net} {LOGIC_OHM}" for net in outputs]
+    lines += held_outputs(start_levels(codes["coarse"], fine))
     lines += [f"VEN EN 0 {vdd:g}", "VSTBY STBY 0 0"]
     return lines
+
+
+def running_outputs(coarse, fine):
+    """Levels (0 or 1) of every logic output just after a running start."""
+    levels = {net: 0 for net, _ in cosim.OUTPUTS}
+    levels.update(dco.code_levels(coarse, fine))
+    levels.update({f"ICP{bit}": (ICP_PRESET >> bit) & 1 for bit in range(4)})
+    levels.update({f"TAIL{bit}": (TAIL_PRESET >> bit) & 1 for bit in range(2)})
+    levels.update({"DCO_EN": 1, "BIAS_EN": 1})
+    if set(levels) != {net for net, _ in cosim.OUTPUTS}:
+        raise LoopError("the held levels do not match the logic's outputs")
+    return levels
+
+
+def start_levels(coarse, fine):
+    """Running levels with the DCO off and the divider in reset, as held
+    through the operating point. With the core and the dividers running
+    there, Newton, gmin and source stepping all failed (fast and typical)."""
+    return running_outputs(coarse, fine) | {"DCO_EN": 0, "DIV_RST": 1}
+
+
+def held_outputs(levels):
+    """Hold each logic output at its running level, on the rails so that
+    source stepping scales it, through the operating point and the first
+    OUTPUT_HOLD. d_cosim delivers the logic's first outputs
+    only after its delay, so without the hold the operating point and the
+    first 150 ps see every code line low, every bank unit on, and the off
+    units' plates then creep back to VDD for tens of nanoseconds."""
+    fade = f"max(0, min(1, ({OUTPUT_HOLD:.4g} - time) / {OUTPUT_FADE:.4g}))"
+    rail = {0: "0", 1: "V(VDD)"}
+    return [f"BHOLD_{net} {net} 0 I = (V({net}) - {rail[level]}) * {OUTPUT_SIEMENS:g} * {fade}"
+            for net, level in sorted(levels.items())]
 
 
 def fine_code_probe(vdd):
@@ -254,50 +293,61 @@ def inner_nodes(text, subckt):
     return nodes
 
 
-def characterise(folder, vdd):
-    """Coarse sweep, fine steps and Kv on the DCO deck, which holds the
-    tank, the divider's first stage and the output buffer at the loop's
-    time step, and the mean of every inner node of the core, divider stage
-    and buffer at the start codes' fine probe."""
-    sweep = [(coarse, 64, VMID_NOMINAL) for coarse in COARSE_SWEEP]
-    probes = [(32, 60, VMID_NOMINAL), (32, 63, VMID_NOMINAL), (32, 64, VMID_NOMINAL),
-              (32, 64, VMID_NOMINAL - KV_DELTA), (32, 64, VMID_NOMINAL + KV_DELTA)]
-    settle = ([SWEEP_SETTLE] * len(sweep) + [PROBE_SETTLE] * 3 + [KV_SETTLE] * 2)
-    window = [SWEEP_WINDOW] * len(sweep) + [PROBE_WINDOW] * len(probes)
-    sources, windows = dco.code_steps(sweep + probes, settle, window, start=STARTUP_NS, vdd=vdd)
-    text = dco.deck(folder, sources, windows[-1][1] * 1e9 + 0.1, probes=False)
-    cells = Path(spice.netlist(folder, CELLS)).read_text()
-    inner = [(instance, node) for instance, (subckt, _) in PRESET_INSTANCES.items()
-             for node in inner_nodes(cells, subckt)]
+def dco_deck(folder, vdd, title, codes, settle, window, inner=(), start=dco.PRESET_SETTLE_NS):
+    """Frequencies of CODES on the DCO deck, started from its preset at
+    START ns, and the waveform of the tank and of the INNER nodes."""
+    sources, windows = dco.code_steps(codes, settle, window, start=start, vdd=vdd)
+    text = dco.deck(folder, sources, windows[-1][1] * 1e9 + 0.1, probes=False, preset=True)
     saved = "wrdata dco.dat v(TP12) v(TN12)"
     if saved not in text:
         raise LoopError("the DCO deck no longer writes the tank as expected")
-    text = text.replace(saved, saved + "".join(f" v({instance}.{node})"
-                                               for instance, node in inner))
-    log = spice.run(text, folder, "dco")
+    text = text.replace(saved, f"wrdata {title}.dat v(TP12) v(TN12)"
+                        + "".join(f" v({instance}.{node})" for instance, node in inner))
+    log = spice.run(text, folder, title)
     names = ["p", "n"] + [f"{instance}.{node}" for instance, node in inner]
-    columns = spice.read_wrdata(Path(folder) / "dco.dat", names)
-    measured = dco.frequencies(columns, windows)
+    columns = spice.read_wrdata(Path(folder) / f"{title}.dat", names)
+    return dco.frequencies(columns, windows), windows, columns, dco.step_ms(log)
 
-    # means over the mid-code probe, with VCTRL at VMID
-    start, stop = windows[len(sweep) + 2]
+
+def characterise(folder, vdd):
+    """Coarse sweep, then fine steps and Kv at the coarse code nearest
+    TARGET, on the DCO deck, which holds the tank, the divider's first stage
+    and the output buffer at the loop's time step, and the mean of every
+    inner node of the core, divider stage and buffer at fine code 64 there.
+    The coarse bank is binary, so its codes are probed where the loop runs
+    rather than read off a line through the sweep."""
+    sweep = [(coarse, 64, VMID_NOMINAL) for coarse in COARSE_SWEEP]
+    swept, _, _, sweep_ms = dco_deck(folder, vdd, "sweep", sweep, SWEEP_SETTLE, SWEEP_WINDOW,
+                                     start=SWEEP_START)
+    chosen = choose_coarse(np.array(COARSE_SWEEP, float), swept)
+
+    probes = [(chosen, 60, VMID_NOMINAL), (chosen, 63, VMID_NOMINAL), (chosen, 64, VMID_NOMINAL),
+              (chosen, 64, VMID_NOMINAL - KV_DELTA), (chosen, 64, VMID_NOMINAL + KV_DELTA)]
+    cells = Path(spice.netlist(folder, CELLS)).read_text()
+    inner = [(instance, node) for instance, (subckt, _) in PRESET_INSTANCES.items()
+             for node in inner_nodes(cells, subckt)]
+    measured, windows, columns, probe_ms = dco_deck(
+        folder, vdd, "dco", probes, [PROBE_SETTLE] * 3 + [KV_SETTLE] * 2, PROBE_WINDOW, inner)
+
+    # means over the fine 64 probe, with VCTRL at VMID
+    start, stop = windows[2]
     inside = (columns["time"] >= start) & (columns["time"] <= stop)
     means = {f"{PRESET_INSTANCES[instance][1]}.{node}":
              float(np.mean(columns[f"{instance}.{node}"][inside])) for instance, node in inner}
     common = float(np.mean(columns["p"][inside] + columns["n"][inside]) / 2)
 
-    coarse = np.array(COARSE_SWEEP, float)
-    swept = measured[:len(sweep)]
-    f60, f63, f64, low, high = measured[len(sweep):]
+    f60, f63, f64, low, high = measured
     lsb = (f63 - f60) / 3
     return {
-        "coarse": coarse, "swept": swept,
+        "coarse": np.array(COARSE_SWEEP, float), "swept": swept,
+        "chosen": chosen, "f64": f64,
         "lsb_step": lsb,
         "msb_step": f64 - f63 + 3 * lsb,
         "kv": (high - low) / (2 * KV_DELTA),
         "tank_common": common,
         "inner": means,
-        "step_ms": dco.step_ms(log),
+        "step_ms": probe_ms,
+        "sweep_step_ms": sweep_ms,
     }
 
 
@@ -306,16 +356,27 @@ def fine_slope(table):
     return table["msb_step"] / 4
 
 
-def choose_codes(table):
-    """Coarse and fine code nearest TARGET, from the sweep and the fine steps."""
-    coarse, swept = table["coarse"], table["swept"]
+def choose_coarse(coarse, swept):
+    """Coarse code nearest TARGET on a line through the sweep."""
     if np.any(np.diff(swept) <= 0):
         raise LoopError("the coarse sweep is not monotonic")
     if not swept[0] <= TARGET <= swept[-1]:
         raise LoopError(f"the coarse sweep ({swept[0] / 1e9:.4f} to {swept[-1] / 1e9:.4f} GHz) "
                         f"does not reach {TARGET / 1e9} GHz")
-    chosen = int(round(np.interp(TARGET, swept, coarse)))
-    fine = int(round(64 + (TARGET - np.interp(chosen, coarse, swept)) / fine_slope(table)))
+    return int(round(np.interp(TARGET, swept, coarse)))
+
+
+def probe_frequency(table, fine):
+    """Frequency of FINE at the chosen coarse code, from the fine 64 probe."""
+    return (table["f64"] + table["lsb_step"] * (fine % 4)
+            + table["msb_step"] * (fine // 4 - 16))
+
+
+def choose_codes(table):
+    """Fine code nearest TARGET at the chosen coarse code, and the coarse
+    step there from the sweep."""
+    coarse, swept, chosen = table["coarse"], table["swept"], table["chosen"]
+    fine = int(round(64 + (TARGET - table["f64"]) / fine_slope(table)))
     if not 8 <= fine <= 119:
         raise LoopError(f"fine code {fine} lies too near a rail")
     index = min(np.searchsorted(coarse, chosen), coarse.size - 1)
@@ -540,7 +601,7 @@ def model_run(folder, title, vdd, codes, fine, parameters, pump, vctrl, error, c
     stop = edge_at + (cycles - 1) * REF_PERIOD + 0.75 * REF_PERIOD
 
     body = behavioural_dco(parameters, vdd, frequency, edge_at, error)
-    body += [f"VMID VMID 0 {parameters['vmid']:.6g}",
+    body += [f"VDD VDD 0 {vdd:g}", f"VMID VMID 0 {parameters['vmid']:.6g}",
              f".model pump pfd_pump icp={pump['icp']:.6g} vdd={vdd:g}",
              f".model bang bb_sampler vdd={vdd:g}",
              "NPFD REF DIV PUMP_EN VCTRL pump",
@@ -617,7 +678,7 @@ def placement(vdd, wanted):
         f"if place < {HALT + PLACE_MARGIN:.6g}",
         f"  let place = place + {REF_PERIOD:.6g}",
         "end",
-        f"let finish = place + {REF_EDGE / 2 + REF_PERIOD * (CYCLES + 1) + 0.5e-9:.6g}",
+        f"let finish = place + {REF_EDGE / 2 + REF_PERIOD * CYCLES + FINISH_MARGIN:.6g}",
         "delete all",
         f"alter @vref[pulse] = [ {low:g} {high:g} $&place {fixed} ]",
         "stop when time > $&finish",
@@ -635,8 +696,10 @@ def transistor_run(folder, vdd, codes, fine, ics, wanted):
     # The line's short sits on VDD, so a differential .ic on the tank would
     # hold tens of mA in the line during the operating point. The tank is
     # preset level and started by the dco bench's current kick instead.
-    body += [f"IKICK xip.xosc.tn12 xip.xosc.tp12 PWL(0 0 {dco.EDGE_NS / 2:g}n {dco.KICK_MA:g}m "
-             f"{dco.KICK_NS:g}n {dco.KICK_MA:g}m {dco.KICK_NS + dco.EDGE_NS / 2:g}n 0)"]
+    kick = [0, dco.EDGE_NS / 2, dco.KICK_NS, dco.KICK_NS + dco.EDGE_NS / 2]
+    kick = " ".join(f"{KICK_AT * 1e9 + at:g}n {level:g}m"
+                    for at, level in zip(kick, [0, dco.KICK_MA, dco.KICK_MA, 0]))
+    body += [f"IKICK xip.xosc.tn12 xip.xosc.tp12 PWL(0 0 {kick})"]
     parked = " ".join(f"{value:.6g}" for value in pulse_values(vdd, 1e-6))
     body += [f"VREF REFS 0 PULSE({parked})", f"RREF REFS REF {REF_OHM}"]
     body += logic(folder, vdd, codes, fine) + fine_code_probe(vdd)
@@ -653,11 +716,16 @@ def transistor_run(folder, vdd, codes, fine, ics, wanted):
     return columns, dco.step_ms(log)
 
 
-def count_before(columns):
-    """DCO frequency over COUNT_WINDOW before the halt, and VCTRL there."""
-    window = [(HALT - COUNT_WINDOW, HALT)]
-    frequency = dco.frequencies(columns, window)[0]
-    inside = (columns["time"] >= HALT - COUNT_WINDOW) & (columns["time"] <= HALT)
+def count_before(columns, first):
+    """DCO frequency from COUNT_START to COUNT_MARGIN before the first
+    compared reference edge FIRST, and VCTRL there. The pump is enabled on
+    the falling reference edge before FIRST but compares nothing until it,
+    so VCTRL moves only with the filter until then."""
+    stop = first - COUNT_MARGIN
+    if stop - COUNT_START < 2e-9:
+        raise LoopError(f"the DCO count window ends at {stop * 1e9:.2f} ns, too early")
+    frequency = dco.frequencies(columns, [(COUNT_START, stop)])[0]
+    inside = (columns["time"] >= COUNT_START) & (columns["time"] <= stop)
     return frequency, float(np.mean(columns["vctrl"][inside]))
 
 
@@ -711,7 +779,7 @@ def main():
     clock.lap("point")
 
     # settling run, behavioural DCO fitted to the DCO deck
-    parameters = model_parameters(table, codes, TARGET, vmid)
+    parameters = model_parameters(table, codes, probe_frequency(table, codes["fine"]), vmid)
     settled, state = settling_run(folder, vdd, codes, codes["fine"], preset(point),
                                   parameters, nodes)
     figures, rows = settling_figures(settled, vdd)
@@ -735,8 +803,8 @@ def main():
     ics["xip.xosc.tp12"] = table["tank_common"]
     ics["xip.xosc.tn12"] = table["tank_common"]
     columns, step = transistor_run(folder, vdd, codes, fine, ics, offset + RESPONSE_STEP)
-    counted, counted_vctrl = count_before(columns)
     transistor, at, errors, vctrl = transistor_figures(columns, vdd)
+    counted, counted_vctrl = count_before(columns, at[0])
     figures.update(transistor)
     clock.lap("transistors")
 
@@ -768,6 +836,7 @@ def main():
         "loop_resistor_kohm": resistor / 1e3,
         "ki": codes["ki"],
         "dco_step_ms": table["step_ms"],
+        "dco_chosen_mhz": (probe_frequency(table, codes["fine"]) - TARGET) / 1e6,
         "step_ms": step,
         **{f"cpu_{name}_s": value for name, value in clock.laps.items()},
         "cpu_min": clock.minutes(),

@@ -5,7 +5,10 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -84,6 +87,19 @@ VC    VCS   0  0.6
 # Figures
 # ----------------------------------------------------------------------------
 
+def mismatch_pct(up, dn):
+    """Up minus down over their mean, in percent."""
+    if not (np.isfinite(up) and np.isfinite(dn)) or up <= 0 or dn <= 0:
+        raise measure.MeasurementError(f"pump currents {up:g} and {dn:g} A are not both positive")
+    return 200 * (up - dn) / (up + dn)
+
+
+def worst_mismatch(mismatches):
+    if len(mismatches) == 0 or not np.all(np.isfinite(mismatches)):
+        raise measure.MeasurementError("no finite mismatch to judge")
+    return float(np.max(np.abs(mismatches)))
+
+
 def main():
     folder = spice.workdir("pump")
     vdd = spice.corner_value("vdd")
@@ -100,16 +116,15 @@ def main():
         off = current("off", code, 0.6)
         figures[f"icp_up_ua_{code}"] = (current("up", code, 0.6) - off) * 1e6
         figures[f"icp_dn_ua_{code}"] = (off - current("dn", code, 0.6)) * 1e6
-    worst = 0.0
+    mismatches = []
     for vctrl in VCTRL_SWEEP:
         off = current("off", NOMINAL, vctrl)
         up = current("up", NOMINAL, vctrl) - off
         dn = off - current("dn", NOMINAL, vctrl)
-        mismatch = 200 * (up - dn) / (up + dn)
-        figures[f"mismatch_pct_{int(vctrl * 10)}"] = mismatch
+        mismatches.append(mismatch_pct(up, dn))
+        figures[f"mismatch_pct_{int(vctrl * 10)}"] = mismatches[-1]
         figures[f"icp_ua_{int(vctrl * 10)}"] = (up + dn) / 2 * 1e6
-        worst = max(worst, abs(mismatch))
-    figures["mismatch_max_pct"] = worst
+    figures["mismatch_max_pct"] = worst_mismatch(mismatches)
     for name in ["low", "high", "none"]:
         figures[f"vctrl_force_{name}_v"] = found[f"v_force_{name}"]
         figures[f"vctrl_force_{name}_from_vmid_v"] = found[f"v_force_{name}"] - found[f"v_mid_{name}"]

@@ -554,16 +554,33 @@ Sampler and detector disagree on transistors
    DIV to DIVB skew of the transistor divider, about 55 ps, is not mended.
 
 DCO still creeps after the preset start
-   With the inner nodes preset, the tank amplitude still grows from 1.64 to
-   1.81 V over the first 40 ns at typical, and the DCO's frequency, with
-   the varactor's share removed, falls from 7.518 to 7.491 GHz. The count
-   before the halt reads about 8 MHz above the frequency of the ten cycles,
-   so the transistor error first grows from 19.5 to 23.7 ps above the static
-   offset before it falls, while the model falls from the start. The model
-   comparison misses its limit for this reason (42% at typical and 72% at
-   fast, with the model aimed at the transistors' first error). The model's
-   DCO carries no start-up creep yet, and the source of the creep in the
-   core is not found.
+   With the inner nodes preset, the tank amplitude still grew over the
+   first 40 ns and the frequency fell by tens of MHz (CI run of 403945a,
+   transistor deck, 24 to 1.6 MHz above target from 2 to 12 ns at typical
+   and 55 to 20 MHz at fast). The cause is the co-simulation, not the core.
+   d_cosim delivers the logic's first outputs only after its 100 ps delay,
+   so the operating point and the first 140 ps saw every code line low and
+   every bank unit on. The units that then turned off had their bottom
+   plates at ground, and the weak pull-ups took tens of nanoseconds to lift
+   them to VDD. Every logic output is now held at its running level through
+   the operating point and the first 0.35 ns by a 1 S conductance to the
+   rail, which then fades out. The core is held off and the divider in
+   reset during the operating point, because with both running Newton,
+   gmin and source stepping all failed at typical and fast, and the tank's
+   kick now follows the core's enable. At fast the amplitude then settles
+   in about 5 ns and the frequency within 0.3 MHz a nanosecond by 12 ns
+   (development run of the transistor deck).
+
+Coarse code read off a line through the sweep
+   The start codes came from a straight line through coarse codes 8 to 56
+   in steps of 8, and the fine steps were probed at coarse 32. The coarse
+   bank is binary, so a code between the swept ones sits several MHz off
+   that line, and the transistor cycles started about 8 MHz off target at
+   fast even after the creep above was mended. The sweep now only picks
+   the coarse code, and a second DCO deck probes fine codes 60, 63 and 64
+   and Kv at that coarse code. The settling run's model goes through the
+   probed frequency of the start code, so its remainder of up to half an
+   LSB is seen by both runs.
 
 Slow corner rings in the settling run
    At slow the settling run does not settle. With the fine code held at 70,

@@ -52,9 +52,13 @@ def test_integral_gain_scales_inversely_with_the_step():
         loop.integral_gain(0.0)
 
 
-def table(base=7.3e9, step=10e6, msb=2.4e6):
+def table(base=7.3e9, step=10e6, msb=2.4e6, probed=0.0):
+    """A linear sweep, probed at the chosen coarse code PROBED off the line."""
     coarse = np.array(loop.COARSE_SWEEP, float)
-    return {"coarse": coarse, "swept": base + step * (coarse - 8),
+    swept = base + step * (coarse - 8)
+    chosen = loop.choose_coarse(coarse, swept)
+    return {"coarse": coarse, "swept": swept, "chosen": chosen,
+            "f64": np.interp(chosen, coarse, swept) + probed,
             "lsb_step": 0.6e6, "msb_step": msb, "kv": 0.35e9}
 
 
@@ -72,13 +76,34 @@ def test_fine_code_takes_up_the_remainder():
     assert codes["coarse"] == 28 and codes["fine"] == 69
 
 
+def test_fine_code_follows_the_probe_not_the_line():
+    # the binary coarse bank puts coarse 28 3 MHz above the sweep's line
+    codes = loop.choose_codes(table(probed=3e6))
+    assert codes["coarse"] == 28 and codes["fine"] == 59
+
+
 def test_sweep_that_misses_the_target_fails():
+    coarse = np.array(loop.COARSE_SWEEP, float)
     with pytest.raises(loop.LoopError):
-        loop.choose_codes(table(base=7.6e9))
-    broken = table()
-    broken["swept"][3] = broken["swept"][2]
+        loop.choose_coarse(coarse, 7.6e9 + 10e6 * coarse)
+    swept = 7.3e9 + 10e6 * (coarse - 8)
+    swept[3] = swept[2]
     with pytest.raises(loop.LoopError):
-        loop.choose_codes(broken)
+        loop.choose_coarse(coarse, swept)
+
+
+def test_coarse_code_is_the_nearest_on_the_line():
+    coarse = np.array(loop.COARSE_SWEEP, float)
+    assert loop.choose_coarse(coarse, 7.3e9 + 10e6 * (coarse - 8) - 4e6) == 28
+    assert loop.choose_coarse(coarse, 7.3e9 + 10e6 * (coarse - 8) - 6e6) == 29
+
+
+def test_probe_frequency_steps_from_fine_64():
+    probed = table()
+    assert loop.probe_frequency(probed, 64) == pytest.approx(probed["f64"])
+    assert loop.probe_frequency(probed, 66) == pytest.approx(probed["f64"] + 1.2e6)
+    assert loop.probe_frequency(probed, 63) == pytest.approx(probed["f64"] + 1.8e6 - 2.4e6)
+    assert loop.probe_frequency(probed, 60) == pytest.approx(probed["f64"] - 2.4e6)
 
 
 def test_model_goes_through_the_count():
@@ -344,3 +369,52 @@ def test_inner_nodes_leave_out_ports_and_other_cells():
     assert loop.inner_nodes(CELL, "other") == ["hidden"]
     with pytest.raises(loop.LoopError):
         loop.inner_nodes(CELL, "missing")
+
+
+# ----------------------------------------------------------------------------
+# Logic outputs held through the operating point
+# ----------------------------------------------------------------------------
+
+def test_held_levels_follow_the_presets():
+    levels = loop.running_outputs(12, 66)
+    assert set(levels) == {net for net, _ in loop.cosim.OUTPUTS}
+    high = {net for net, level in levels.items() if level}
+    assert high == ({"COARSE2", "COARSE3", "FINE_LSB0", "FINE_LSB1", "ICP3", "TAIL0",
+                     "DCO_EN", "BIAS_EN"} | {f"FINE_MSB{bit}" for bit in range(16)})
+    assert levels["PUMP_EN"] == 0 and levels["DIV_RST"] == 0
+
+
+def test_held_outputs_release_after_the_hold():
+    line = loop.held_outputs({"FINE_MSB3": 1, "PUMP_EN": 0})
+    assert line[0].startswith("BHOLD_FINE_MSB3 FINE_MSB3 0 I = (V(FINE_MSB3) - V(VDD))")
+    assert "(V(PUMP_EN) - 0)" in line[1]
+    fade = line[0].split("*", 2)[2].strip()
+    for time, factor in ((0.0, 1.0), (0.3e-9, 0.5), (0.4e-9, 0.0)):
+        assert eval(fade, {"max": max, "min": min, "time": time}) == pytest.approx(factor)
+
+
+# ----------------------------------------------------------------------------
+# DCO count before the first compare
+# ----------------------------------------------------------------------------
+
+def free_tank(frequency, stop=20e-9):
+    t = np.arange(0, stop, 1e-12)
+    phase = 2 * np.pi * frequency * t
+    return {"time": t, "p": 1.2 + 0.4 * np.sin(phase), "n": 1.2 - 0.4 * np.sin(phase),
+            "vctrl": np.where(t < 12.1e-9, 0.6, 0.9)}
+
+
+def test_count_reads_the_tank_up_to_the_first_compare():
+    frequency, vctrl = loop.count_before(free_tank(7.503e9), 12.3e-9)
+    assert frequency == pytest.approx(7.503e9, abs=0.05e6)
+    assert vctrl == pytest.approx(0.6)
+
+
+def test_count_window_that_is_too_short_fails():
+    with pytest.raises(loop.LoopError):
+        loop.count_before(free_tank(7.5e9), 8e-9)
+
+
+def test_run_finishes_just_after_the_last_compare():
+    finish = [line for line in loop.placement(VDD, 12e-12) if line.startswith("let finish")][0]
+    assert float(finish.split("+")[1]) == pytest.approx(15e-12 + 40e-9 + 0.5e-9)

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import detector_pulse
+import pump
 
 R_OHM  = 8.0e3
 C_F    = 0.6e-12
@@ -80,3 +81,33 @@ def test_unequal_records_fail():
     time, vctrl, vmid = response([(1e-9, 67e-12, 300e-6)], stop=5e-9)
     with pytest.raises(ValueError):
         detector_pulse.cycle_charges(time, vctrl[:-3], vmid, R_OHM, C_F, [0.5e-9, 4e-9])
+
+
+# up and down mismatch
+
+def test_mismatch_gives_its_percentage_with_sign():
+    assert pump.mismatch_pct(310e-6, 300e-6) == pytest.approx(3.279, abs=0.002)
+    assert pump.mismatch_pct(300e-6, 310e-6) == pytest.approx(-3.279, abs=0.002)
+
+
+def test_half_a_down_current_reads_near_seventy_percent():
+    assert pump.mismatch_pct(31e-6, 15e-6) == pytest.approx(69.57, abs=0.01)
+
+
+@pytest.mark.parametrize("up, dn", [(0.0, 300e-6), (300e-6, -1e-6), (np.nan, 300e-6)])
+def test_mismatch_of_a_missing_current_fails(up, dn):
+    with pytest.raises(ValueError):
+        pump.mismatch_pct(up, dn)
+
+
+def test_worst_mismatch_is_the_largest_magnitude_in_either_order():
+    assert pump.worst_mismatch([-1.5, 1.1, 0.4]) == pytest.approx(1.5)
+    assert pump.worst_mismatch([0.4, 1.1, -1.5]) == pytest.approx(1.5)
+    assert pump.worst_mismatch([1.5, -0.2]) == pytest.approx(1.5)
+    assert pump.worst_mismatch([-0.2, 1.5]) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("values", [[], [0.3, np.nan]])
+def test_worst_mismatch_of_nothing_or_garbage_fails(values):
+    with pytest.raises(ValueError):
+        pump.worst_mismatch(values)
