@@ -5,23 +5,18 @@
 * ----------------------------------------------------------------------------
 * Unit
 * ----------------------------------------------------------------------------
-* 2.05u plates with a 3.5u switch. With the off plates held at VDD a unit
-* switches about a third more than with them floating, and 2.2u plates put
-* the largest fine step at 3.19 MHz at slow, so the plates were shrunk by
-* the square root of 3.19 over 2.8. Q on is near 30 at typical. The group
-* holds the bottom plates at ground while the unit is on and at VDD while
-* it is off.
-.subckt cap_bank_unit P N BP BN G VSS
-XCP  P   BP  cap_cmim               w=2.05u  l=2.05u
-XCN  N   BN  cap_cmim               w=2.05u  l=2.05u
-XMS  BP  G   BN  VSS  sg13_lv_nmos   w=3.5u  l=0.13u  ng=2
+* One cap_cmim a side. 2.05u plates keep the largest fine step under 3 MHz
+* at slow. The switch and the plate bias belong to the group.
+.subckt cap_bank_unit P N BP BN
+XCP  P  BP  cap_cmim  w=2.05u  l=2.05u
+XCN  N  BN  cap_cmim  w=2.05u  l=2.05u
 .ends cap_bank_unit
 
 * ----------------------------------------------------------------------------
 * Code inverters
 * ----------------------------------------------------------------------------
-* Widened with the group, because each unit adds about 10 fF of switch and
-* pull-down gate to the inverter's output.
+* Widened with the group, because each unit adds about 5 fF of switch gate
+* to the inverter's output.
 .subckt cap_bank_inv A Y VDD VSS
 XMP  Y  A  VDD  VDD  sg13_lv_pmos  w=2u   l=0.13u
 XMN  Y  A  VSS  VSS  sg13_lv_nmos  w=1u   l=0.13u
@@ -45,129 +40,143 @@ XMN  Y  A  VSS  VSS  sg13_lv_nmos  w=8u   l=0.13u  ng=8
 * ----------------------------------------------------------------------------
 * Groups, one code line each
 * ----------------------------------------------------------------------------
-* A code line high removes the group's units. The units share their bottom
-* plates, and the pull-down pair, 0.3u a unit, only fixes the plates'
-* common mode when the switch is on (it lifted the on-state Q from 31.8
-* to 33).
-*
-* The pull-up pair, one 0.15u/0.5u PMOS a unit, holds the plates of an off
-* unit at VDD. Left floating, they sat wherever the switch's charge and the
-* tank swing rectified in the junctions left them, and the frequency crept
-* for nanoseconds after a code change. The long channel keeps the off
-* unit's loss low, because the PMOS sits across the plate's 3 to 5 fF of
-* junction, whose reactance at 7.5 GHz is about 5 kohm. It costs about 7%
-* of the amplitude at fast, and 0.13u cost a quarter.
+* A code line high removes the group's units. Every unit has 3.5u of
+* switch in two fingers, merged into one device a group. An NMOS pull-down
+* on one plate, 0.3u a unit, brings the plates to ground when the group
+* turns on. The switch then joins the other plate, so one pull-down is
+* enough, and the plates fall in about 0.1 ns.
 
-.subckt cap_bank_group1 P N CODE VDD VSS
-XINV  CODE  G   VDD  VSS  cap_bank_inv
-XMDP  BP    G   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XMDN  BN    G   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XMUP  BP    G   VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.5u  ng=1
-XMUN  BN    G   VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.5u  ng=1
-XU0   P  N  BP  BN  G  VSS  cap_bank_unit
-.ends cap_bank_group1
+* Fine group of one unit. The off plates are held at VDD through rhigh to
+* the code line, which is the complement of the switch gate. At about
+* 50 kohm (17u) the off unit keeps a Q near 11 across its plate junction
+* (about 5 kohm at 7.5 GHz), and a plate rises with a time constant near
+* 0.5 ns, which moves the frequency by under 0.1 MHz after 0.7 ns. The
+* resistors alone took over 1 ns to bring the plates down when the unit
+* turned on.
+.subckt cap_bank_fine P N CODE VDD VSS
+XINV  CODE  G     VDD   VSS  cap_bank_inv
+XMS   BP    G     BN    VSS  sg13_lv_nmos  w=3.5u  l=0.13u  ng=2
+XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u
+XRP   BP    CODE  VSS   rhigh  w=0.5u  l=17u
+XRN   BN    CODE  VSS   rhigh  w=0.5u  l=17u
+XU0   P  N  BP  BN  cap_bank_unit
+.ends cap_bank_fine
 
-.subckt cap_bank_group2 P N CODE VDD VSS
-XINV  CODE  G   VDD  VSS  cap_bank_inv
-XMDP  BP    G   VSS  VSS  sg13_lv_nmos  w=0.6u  l=0.13u  ng=2
-XMDN  BN    G   VSS  VSS  sg13_lv_nmos  w=0.6u  l=0.13u  ng=2
-XMUP  BP    G   VDD  VDD  sg13_lv_pmos  w=0.30u  l=0.5u  ng=2
-XMUN  BN    G   VDD  VDD  sg13_lv_pmos  w=0.30u  l=0.5u  ng=2
-XU0   P  N  BP  BN  G  VSS  cap_bank_unit
-XU1   P  N  BP  BN  G  VSS  cap_bank_unit
-.ends cap_bank_group2
+* Coarse groups of 1 to 32 units. Their plates would draw up to 0.8 pC
+* from the code line through resistors, so a PMOS pull-up a side, 0.15u/0.5u
+* a unit, holds the off plates at VDD from the supply. The long channel
+* keeps the off unit's Q near 6.
 
-.subckt cap_bank_group4 P N CODE VDD VSS
-XINV  CODE  G   VDD  VSS  cap_bank_inv
-XMDP  BP    G   VSS  VSS  sg13_lv_nmos  w=1.2u  l=0.13u  ng=4
-XMDN  BN    G   VSS  VSS  sg13_lv_nmos  w=1.2u  l=0.13u  ng=4
-XMUP  BP    G   VDD  VDD  sg13_lv_pmos  w=0.60u  l=0.5u  ng=4
-XMUN  BN    G   VDD  VDD  sg13_lv_pmos  w=0.60u  l=0.5u  ng=4
-XU0   P  N  BP  BN  G  VSS  cap_bank_unit
-XU1   P  N  BP  BN  G  VSS  cap_bank_unit
-XU2   P  N  BP  BN  G  VSS  cap_bank_unit
-XU3   P  N  BP  BN  G  VSS  cap_bank_unit
-.ends cap_bank_group4
+.subckt cap_bank_coarse1 P N CODE VDD VSS
+XINV  CODE  G     VDD   VSS  cap_bank_inv
+XMS   BP    G     BN    VSS  sg13_lv_nmos  w=3.5u  l=0.13u  ng=2
+XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u
+XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=0.15u  l=0.5u
+XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=0.15u  l=0.5u
+XU0   P  N  BP  BN  cap_bank_unit
+.ends cap_bank_coarse1
 
-.subckt cap_bank_group8 P N CODE VDD VSS
-XINV  CODE  G   VDD  VSS  cap_bank_inv8
-XMDP  BP    G   VSS  VSS  sg13_lv_nmos  w=2.4u  l=0.13u  ng=8
-XMDN  BN    G   VSS  VSS  sg13_lv_nmos  w=2.4u  l=0.13u  ng=8
-XMUP  BP    G   VDD  VDD  sg13_lv_pmos  w=1.20u  l=0.5u  ng=8
-XMUN  BN    G   VDD  VDD  sg13_lv_pmos  w=1.20u  l=0.5u  ng=8
-XU0   P  N  BP  BN  G  VSS  cap_bank_unit
-XU1   P  N  BP  BN  G  VSS  cap_bank_unit
-XU2   P  N  BP  BN  G  VSS  cap_bank_unit
-XU3   P  N  BP  BN  G  VSS  cap_bank_unit
-XU4   P  N  BP  BN  G  VSS  cap_bank_unit
-XU5   P  N  BP  BN  G  VSS  cap_bank_unit
-XU6   P  N  BP  BN  G  VSS  cap_bank_unit
-XU7   P  N  BP  BN  G  VSS  cap_bank_unit
-.ends cap_bank_group8
+.subckt cap_bank_coarse2 P N CODE VDD VSS
+XINV  CODE  G     VDD   VSS  cap_bank_inv
+XMS   BP    G     BN    VSS  sg13_lv_nmos  w=7u  l=0.13u  ng=4
+XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=0.6u  l=0.13u  ng=2
+XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=0.3u  l=0.5u  ng=2
+XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=0.3u  l=0.5u  ng=2
+XU0   P  N  BP  BN  cap_bank_unit
+XU1   P  N  BP  BN  cap_bank_unit
+.ends cap_bank_coarse2
 
-.subckt cap_bank_group16 P N CODE VDD VSS
-XINV  CODE  G   VDD  VSS  cap_bank_inv16
-XMDP  BP    G   VSS  VSS  sg13_lv_nmos  w=4.8u  l=0.13u  ng=16
-XMDN  BN    G   VSS  VSS  sg13_lv_nmos  w=4.8u  l=0.13u  ng=16
-XMUP  BP    G   VDD  VDD  sg13_lv_pmos  w=2.40u  l=0.5u  ng=16
-XMUN  BN    G   VDD  VDD  sg13_lv_pmos  w=2.40u  l=0.5u  ng=16
-XU0   P  N  BP  BN  G  VSS  cap_bank_unit
-XU1   P  N  BP  BN  G  VSS  cap_bank_unit
-XU2   P  N  BP  BN  G  VSS  cap_bank_unit
-XU3   P  N  BP  BN  G  VSS  cap_bank_unit
-XU4   P  N  BP  BN  G  VSS  cap_bank_unit
-XU5   P  N  BP  BN  G  VSS  cap_bank_unit
-XU6   P  N  BP  BN  G  VSS  cap_bank_unit
-XU7   P  N  BP  BN  G  VSS  cap_bank_unit
-XU8   P  N  BP  BN  G  VSS  cap_bank_unit
-XU9   P  N  BP  BN  G  VSS  cap_bank_unit
-XU10  P  N  BP  BN  G  VSS  cap_bank_unit
-XU11  P  N  BP  BN  G  VSS  cap_bank_unit
-XU12  P  N  BP  BN  G  VSS  cap_bank_unit
-XU13  P  N  BP  BN  G  VSS  cap_bank_unit
-XU14  P  N  BP  BN  G  VSS  cap_bank_unit
-XU15  P  N  BP  BN  G  VSS  cap_bank_unit
-.ends cap_bank_group16
+.subckt cap_bank_coarse4 P N CODE VDD VSS
+XINV  CODE  G     VDD   VSS  cap_bank_inv
+XMS   BP    G     BN    VSS  sg13_lv_nmos  w=14u  l=0.13u  ng=8
+XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=1.2u  l=0.13u  ng=4
+XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.5u  ng=4
+XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.5u  ng=4
+XU0   P  N  BP  BN  cap_bank_unit
+XU1   P  N  BP  BN  cap_bank_unit
+XU2   P  N  BP  BN  cap_bank_unit
+XU3   P  N  BP  BN  cap_bank_unit
+.ends cap_bank_coarse4
 
-.subckt cap_bank_group32 P N CODE VDD VSS
-XINV  CODE  G   VDD  VSS  cap_bank_inv32
-XMDP  BP    G   VSS  VSS  sg13_lv_nmos  w=9.6u  l=0.13u  ng=32
-XMDN  BN    G   VSS  VSS  sg13_lv_nmos  w=9.6u  l=0.13u  ng=32
-XMUP  BP    G   VDD  VDD  sg13_lv_pmos  w=4.80u  l=0.5u  ng=32
-XMUN  BN    G   VDD  VDD  sg13_lv_pmos  w=4.80u  l=0.5u  ng=32
-XU0   P  N  BP  BN  G  VSS  cap_bank_unit
-XU1   P  N  BP  BN  G  VSS  cap_bank_unit
-XU2   P  N  BP  BN  G  VSS  cap_bank_unit
-XU3   P  N  BP  BN  G  VSS  cap_bank_unit
-XU4   P  N  BP  BN  G  VSS  cap_bank_unit
-XU5   P  N  BP  BN  G  VSS  cap_bank_unit
-XU6   P  N  BP  BN  G  VSS  cap_bank_unit
-XU7   P  N  BP  BN  G  VSS  cap_bank_unit
-XU8   P  N  BP  BN  G  VSS  cap_bank_unit
-XU9   P  N  BP  BN  G  VSS  cap_bank_unit
-XU10  P  N  BP  BN  G  VSS  cap_bank_unit
-XU11  P  N  BP  BN  G  VSS  cap_bank_unit
-XU12  P  N  BP  BN  G  VSS  cap_bank_unit
-XU13  P  N  BP  BN  G  VSS  cap_bank_unit
-XU14  P  N  BP  BN  G  VSS  cap_bank_unit
-XU15  P  N  BP  BN  G  VSS  cap_bank_unit
-XU16  P  N  BP  BN  G  VSS  cap_bank_unit
-XU17  P  N  BP  BN  G  VSS  cap_bank_unit
-XU18  P  N  BP  BN  G  VSS  cap_bank_unit
-XU19  P  N  BP  BN  G  VSS  cap_bank_unit
-XU20  P  N  BP  BN  G  VSS  cap_bank_unit
-XU21  P  N  BP  BN  G  VSS  cap_bank_unit
-XU22  P  N  BP  BN  G  VSS  cap_bank_unit
-XU23  P  N  BP  BN  G  VSS  cap_bank_unit
-XU24  P  N  BP  BN  G  VSS  cap_bank_unit
-XU25  P  N  BP  BN  G  VSS  cap_bank_unit
-XU26  P  N  BP  BN  G  VSS  cap_bank_unit
-XU27  P  N  BP  BN  G  VSS  cap_bank_unit
-XU28  P  N  BP  BN  G  VSS  cap_bank_unit
-XU29  P  N  BP  BN  G  VSS  cap_bank_unit
-XU30  P  N  BP  BN  G  VSS  cap_bank_unit
-XU31  P  N  BP  BN  G  VSS  cap_bank_unit
-.ends cap_bank_group32
+.subckt cap_bank_coarse8 P N CODE VDD VSS
+XINV  CODE  G     VDD   VSS  cap_bank_inv8
+XMS   BP    G     BN    VSS  sg13_lv_nmos  w=28u  l=0.13u  ng=16
+XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=2.4u  l=0.13u  ng=8
+XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=1.2u  l=0.5u  ng=8
+XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=1.2u  l=0.5u  ng=8
+XU0   P  N  BP  BN  cap_bank_unit
+XU1   P  N  BP  BN  cap_bank_unit
+XU2   P  N  BP  BN  cap_bank_unit
+XU3   P  N  BP  BN  cap_bank_unit
+XU4   P  N  BP  BN  cap_bank_unit
+XU5   P  N  BP  BN  cap_bank_unit
+XU6   P  N  BP  BN  cap_bank_unit
+XU7   P  N  BP  BN  cap_bank_unit
+.ends cap_bank_coarse8
+
+.subckt cap_bank_coarse16 P N CODE VDD VSS
+XINV  CODE  G     VDD   VSS  cap_bank_inv16
+XMS   BP    G     BN    VSS  sg13_lv_nmos  w=56u  l=0.13u  ng=32
+XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=4.8u  l=0.13u  ng=16
+XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=2.4u  l=0.5u  ng=16
+XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=2.4u  l=0.5u  ng=16
+XU0   P  N  BP  BN  cap_bank_unit
+XU1   P  N  BP  BN  cap_bank_unit
+XU2   P  N  BP  BN  cap_bank_unit
+XU3   P  N  BP  BN  cap_bank_unit
+XU4   P  N  BP  BN  cap_bank_unit
+XU5   P  N  BP  BN  cap_bank_unit
+XU6   P  N  BP  BN  cap_bank_unit
+XU7   P  N  BP  BN  cap_bank_unit
+XU8   P  N  BP  BN  cap_bank_unit
+XU9   P  N  BP  BN  cap_bank_unit
+XU10  P  N  BP  BN  cap_bank_unit
+XU11  P  N  BP  BN  cap_bank_unit
+XU12  P  N  BP  BN  cap_bank_unit
+XU13  P  N  BP  BN  cap_bank_unit
+XU14  P  N  BP  BN  cap_bank_unit
+XU15  P  N  BP  BN  cap_bank_unit
+.ends cap_bank_coarse16
+
+.subckt cap_bank_coarse32 P N CODE VDD VSS
+XINV  CODE  G     VDD   VSS  cap_bank_inv32
+XMS   BP    G     BN    VSS  sg13_lv_nmos  w=112u  l=0.13u  ng=64
+XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=9.6u  l=0.13u  ng=32
+XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=4.8u  l=0.5u  ng=32
+XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=4.8u  l=0.5u  ng=32
+XU0   P  N  BP  BN  cap_bank_unit
+XU1   P  N  BP  BN  cap_bank_unit
+XU2   P  N  BP  BN  cap_bank_unit
+XU3   P  N  BP  BN  cap_bank_unit
+XU4   P  N  BP  BN  cap_bank_unit
+XU5   P  N  BP  BN  cap_bank_unit
+XU6   P  N  BP  BN  cap_bank_unit
+XU7   P  N  BP  BN  cap_bank_unit
+XU8   P  N  BP  BN  cap_bank_unit
+XU9   P  N  BP  BN  cap_bank_unit
+XU10  P  N  BP  BN  cap_bank_unit
+XU11  P  N  BP  BN  cap_bank_unit
+XU12  P  N  BP  BN  cap_bank_unit
+XU13  P  N  BP  BN  cap_bank_unit
+XU14  P  N  BP  BN  cap_bank_unit
+XU15  P  N  BP  BN  cap_bank_unit
+XU16  P  N  BP  BN  cap_bank_unit
+XU17  P  N  BP  BN  cap_bank_unit
+XU18  P  N  BP  BN  cap_bank_unit
+XU19  P  N  BP  BN  cap_bank_unit
+XU20  P  N  BP  BN  cap_bank_unit
+XU21  P  N  BP  BN  cap_bank_unit
+XU22  P  N  BP  BN  cap_bank_unit
+XU23  P  N  BP  BN  cap_bank_unit
+XU24  P  N  BP  BN  cap_bank_unit
+XU25  P  N  BP  BN  cap_bank_unit
+XU26  P  N  BP  BN  cap_bank_unit
+XU27  P  N  BP  BN  cap_bank_unit
+XU28  P  N  BP  BN  cap_bank_unit
+XU29  P  N  BP  BN  cap_bank_unit
+XU30  P  N  BP  BN  cap_bank_unit
+XU31  P  N  BP  BN  cap_bank_unit
+.ends cap_bank_coarse32
 
 * ----------------------------------------------------------------------------
 * Bank
@@ -182,52 +191,52 @@ XU31  P  N  BP  BN  G  VSS  cap_bank_unit
 
 * coarse, binary, 63 units on tap 8 (weight 0.49 of the open end), so one
 * unit steps about 14 MHz at 7.5 GHz and the bands overlap many times over
-XC0   TP8   TN8   COARSE0     VDD  VSS  cap_bank_group1
-XC1   TP8   TN8   COARSE1     VDD  VSS  cap_bank_group2
-XC2   TP8   TN8   COARSE2     VDD  VSS  cap_bank_group4
-XC3   TP8   TN8   COARSE3     VDD  VSS  cap_bank_group8
-XC4   TP8   TN8   COARSE4     VDD  VSS  cap_bank_group16
-XC5   TP8   TN8   COARSE5     VDD  VSS  cap_bank_group32
+XC0   TP8   TN8   COARSE0     VDD  VSS  cap_bank_coarse1
+XC1   TP8   TN8   COARSE1     VDD  VSS  cap_bank_coarse2
+XC2   TP8   TN8   COARSE2     VDD  VSS  cap_bank_coarse4
+XC3   TP8   TN8   COARSE3     VDD  VSS  cap_bank_coarse8
+XC4   TP8   TN8   COARSE4     VDD  VSS  cap_bank_coarse16
+XC5   TP8   TN8   COARSE5     VDD  VSS  cap_bank_coarse32
 
 * fine LSB, thermometer, 3 units on tap 3 (weight 0.074), about 2.1 MHz
 * a unit at typical and 2.5 MHz at slow, under the 3 MHz limit
-XL0   TP3   TN3   FINE_LSB0   VDD  VSS  cap_bank_group1
-XL1   TP3   TN3   FINE_LSB1   VDD  VSS  cap_bank_group1
-XL2   TP3   TN3   FINE_LSB2   VDD  VSS  cap_bank_group1
+XL0   TP3   TN3   FINE_LSB0   VDD  VSS  cap_bank_fine
+XL1   TP3   TN3   FINE_LSB1   VDD  VSS  cap_bank_fine
+XL2   TP3   TN3   FINE_LSB2   VDD  VSS  cap_bank_fine
 
 * fine MSB, thermometer, 31 units on tap 6 (weight 0.287), 3.9 LSB each,
 * the ratio that tap 6 over tap 3 gives on a line 42 degrees long
-XM0   TP6   TN6   FINE_MSB0   VDD  VSS  cap_bank_group1
-XM1   TP6   TN6   FINE_MSB1   VDD  VSS  cap_bank_group1
-XM2   TP6   TN6   FINE_MSB2   VDD  VSS  cap_bank_group1
-XM3   TP6   TN6   FINE_MSB3   VDD  VSS  cap_bank_group1
-XM4   TP6   TN6   FINE_MSB4   VDD  VSS  cap_bank_group1
-XM5   TP6   TN6   FINE_MSB5   VDD  VSS  cap_bank_group1
-XM6   TP6   TN6   FINE_MSB6   VDD  VSS  cap_bank_group1
-XM7   TP6   TN6   FINE_MSB7   VDD  VSS  cap_bank_group1
-XM8   TP6   TN6   FINE_MSB8   VDD  VSS  cap_bank_group1
-XM9   TP6   TN6   FINE_MSB9   VDD  VSS  cap_bank_group1
-XM10  TP6   TN6   FINE_MSB10  VDD  VSS  cap_bank_group1
-XM11  TP6   TN6   FINE_MSB11  VDD  VSS  cap_bank_group1
-XM12  TP6   TN6   FINE_MSB12  VDD  VSS  cap_bank_group1
-XM13  TP6   TN6   FINE_MSB13  VDD  VSS  cap_bank_group1
-XM14  TP6   TN6   FINE_MSB14  VDD  VSS  cap_bank_group1
-XM15  TP6   TN6   FINE_MSB15  VDD  VSS  cap_bank_group1
-XM16  TP6   TN6   FINE_MSB16  VDD  VSS  cap_bank_group1
-XM17  TP6   TN6   FINE_MSB17  VDD  VSS  cap_bank_group1
-XM18  TP6   TN6   FINE_MSB18  VDD  VSS  cap_bank_group1
-XM19  TP6   TN6   FINE_MSB19  VDD  VSS  cap_bank_group1
-XM20  TP6   TN6   FINE_MSB20  VDD  VSS  cap_bank_group1
-XM21  TP6   TN6   FINE_MSB21  VDD  VSS  cap_bank_group1
-XM22  TP6   TN6   FINE_MSB22  VDD  VSS  cap_bank_group1
-XM23  TP6   TN6   FINE_MSB23  VDD  VSS  cap_bank_group1
-XM24  TP6   TN6   FINE_MSB24  VDD  VSS  cap_bank_group1
-XM25  TP6   TN6   FINE_MSB25  VDD  VSS  cap_bank_group1
-XM26  TP6   TN6   FINE_MSB26  VDD  VSS  cap_bank_group1
-XM27  TP6   TN6   FINE_MSB27  VDD  VSS  cap_bank_group1
-XM28  TP6   TN6   FINE_MSB28  VDD  VSS  cap_bank_group1
-XM29  TP6   TN6   FINE_MSB29  VDD  VSS  cap_bank_group1
-XM30  TP6   TN6   FINE_MSB30  VDD  VSS  cap_bank_group1
+XM0   TP6   TN6   FINE_MSB0   VDD  VSS  cap_bank_fine
+XM1   TP6   TN6   FINE_MSB1   VDD  VSS  cap_bank_fine
+XM2   TP6   TN6   FINE_MSB2   VDD  VSS  cap_bank_fine
+XM3   TP6   TN6   FINE_MSB3   VDD  VSS  cap_bank_fine
+XM4   TP6   TN6   FINE_MSB4   VDD  VSS  cap_bank_fine
+XM5   TP6   TN6   FINE_MSB5   VDD  VSS  cap_bank_fine
+XM6   TP6   TN6   FINE_MSB6   VDD  VSS  cap_bank_fine
+XM7   TP6   TN6   FINE_MSB7   VDD  VSS  cap_bank_fine
+XM8   TP6   TN6   FINE_MSB8   VDD  VSS  cap_bank_fine
+XM9   TP6   TN6   FINE_MSB9   VDD  VSS  cap_bank_fine
+XM10  TP6   TN6   FINE_MSB10  VDD  VSS  cap_bank_fine
+XM11  TP6   TN6   FINE_MSB11  VDD  VSS  cap_bank_fine
+XM12  TP6   TN6   FINE_MSB12  VDD  VSS  cap_bank_fine
+XM13  TP6   TN6   FINE_MSB13  VDD  VSS  cap_bank_fine
+XM14  TP6   TN6   FINE_MSB14  VDD  VSS  cap_bank_fine
+XM15  TP6   TN6   FINE_MSB15  VDD  VSS  cap_bank_fine
+XM16  TP6   TN6   FINE_MSB16  VDD  VSS  cap_bank_fine
+XM17  TP6   TN6   FINE_MSB17  VDD  VSS  cap_bank_fine
+XM18  TP6   TN6   FINE_MSB18  VDD  VSS  cap_bank_fine
+XM19  TP6   TN6   FINE_MSB19  VDD  VSS  cap_bank_fine
+XM20  TP6   TN6   FINE_MSB20  VDD  VSS  cap_bank_fine
+XM21  TP6   TN6   FINE_MSB21  VDD  VSS  cap_bank_fine
+XM22  TP6   TN6   FINE_MSB22  VDD  VSS  cap_bank_fine
+XM23  TP6   TN6   FINE_MSB23  VDD  VSS  cap_bank_fine
+XM24  TP6   TN6   FINE_MSB24  VDD  VSS  cap_bank_fine
+XM25  TP6   TN6   FINE_MSB25  VDD  VSS  cap_bank_fine
+XM26  TP6   TN6   FINE_MSB26  VDD  VSS  cap_bank_fine
+XM27  TP6   TN6   FINE_MSB27  VDD  VSS  cap_bank_fine
+XM28  TP6   TN6   FINE_MSB28  VDD  VSS  cap_bank_fine
+XM29  TP6   TN6   FINE_MSB29  VDD  VSS  cap_bank_fine
+XM30  TP6   TN6   FINE_MSB30  VDD  VSS  cap_bank_fine
 
 * tap wiring estimate
 CW3P  TP3  VSS  5f

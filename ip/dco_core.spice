@@ -82,11 +82,10 @@ XMVN  VCTRL GVN  VCTRL VSS  sg13_lv_nmos  w=14u  l=0.5u  ng=14  rfmode=1
 * ----------------------------------------------------------------------------
 * Centring and wire load
 * ----------------------------------------------------------------------------
-* Fixed cap_cmim, sized to pull mid code to 7.5 GHz at typical with the
-* 2.2u bank (4.5 MHz/fF at the open end). With the 2.05u bank mid code reads
-* about 7.75 GHz (dco bench), and this capacitor is not yet re-sized.
-XCFP  OUTP  VSS        cap_cmim  w=3.8u  l=3.8u
-XCFN  OUTN  VSS        cap_cmim  w=3.8u  l=3.8u
+* Fixed cap_cmim of about 84 fF, sized to pull mid code to 7.5 GHz at
+* typical with the 2.05u bank (about 5 MHz/fF at the open end).
+XCFP  OUTP  VSS        cap_cmim  w=7.4u  l=7.4u
+XCFN  OUTN  VSS        cap_cmim  w=7.4u  l=7.4u
 * wire estimate
 CWP   OUTP  VSS  5f
 CWN   OUTN  VSS  5f

@@ -49,6 +49,76 @@ def test_bank_from_netlist():
     assert (bank.fine_codes, bank.coarse_codes, bank.mid_code) == (128, 64, (32, 64))
 
 
+# ----------------------------------------------------------------------------
+# Group structure
+# ----------------------------------------------------------------------------
+# Every kit MOSFET and resistor costs the DCO decks about as much simulation
+# time as the others, so a group holds its code inverter, one switch and the
+# two plate resistors, and the unit holds only its two capacitors.
+
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "rppd")
+UNIT_SWITCH_WIDTH = 3.5
+
+
+def sizes(tokens):
+    return {key.lower(): planner.spice_number(value) for key, value in
+            (token.split("=", 1) for token in tokens if "=" in token)}
+
+
+def devices(circuits, name):
+    """Kit devices of a subcircuit, flattened, as (model, tokens) pairs."""
+    found = []
+    for tokens in circuits[name][1]:
+        model, _ = planner._model(tokens)
+        if model in KIT_DEVICES:
+            found.append((model, tokens))
+        elif model in circuits:
+            found += devices(circuits, model)
+    return found
+
+
+def rhigh_ohms(width, length):
+    """Body and head resistance of the kit's rhigh at typical."""
+    return 1360 * length / (width - 0.04e-6) + 2 * 80e-6 / width
+
+
+def test_unit_is_a_capacitor_pair():
+    circuits = planner._subcircuits(BANK.read_text())
+    instances = circuits["cap_bank_unit"][1]
+    assert [planner._model(tokens)[0] for tokens in instances] == ["cap_cmim", "cap_cmim"]
+    assert sizes(instances[0]) == sizes(instances[1])
+
+
+@pytest.mark.parametrize("units", [1, 2, 4, 8, 16, 32])
+def test_group_holds_one_switch_and_two_resistors(units):
+    circuits = planner._subcircuits(BANK.read_text())
+    found = devices(circuits, f"cap_bank_group{units}")
+    switches = [tokens for model, tokens in found
+                if model == "sg13_lv_nmos" and tokens[1] == "BP" and tokens[3] == "BN"]
+    resistors = [tokens for model, tokens in found if model == "rhigh"]
+    assert len(found) == 5 and len(switches) == 1 and len(resistors) == 2
+    switch = sizes(switches[0])
+    assert switch["w"] == pytest.approx(units * UNIT_SWITCH_WIDTH * 1e-6)
+    assert switch["ng"] == 2 * units
+    assert sorted(tokens[1:3] for tokens in resistors) == [["BN", "CODE"], ["BP", "CODE"]]
+
+
+def test_plate_resistance_scales_with_the_units():
+    circuits = planner._subcircuits(BANK.read_text())
+    unit_ohms = []
+    for units in (1, 2, 4, 8, 16, 32):
+        resistor = [sizes(tokens) for model, tokens in devices(circuits, f"cap_bank_group{units}")
+                    if model == "rhigh"][0]
+        unit_ohms.append(units * rhigh_ohms(resistor["w"], resistor["l"]))
+    assert min(unit_ohms) == pytest.approx(50e3, rel=0.05)
+    assert max(unit_ohms) == pytest.approx(50e3, rel=0.05)
+
+
+def test_bank_device_count():
+    circuits = planner._subcircuits(BANK.read_text())
+    assert len(devices(circuits, "cap_bank")) == 40 * 5
+
+
 def test_no_multiplier_on_a_subcircuit():
     text = BANK.read_text()
     assert not re.search(r"^X\S+.*\sm\s*=", text, re.M | re.I)
