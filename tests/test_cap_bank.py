@@ -53,11 +53,14 @@ def test_bank_from_netlist():
 # Group structure
 # ----------------------------------------------------------------------------
 # Every kit MOSFET and resistor costs the DCO decks about as much simulation
-# time as the others, so a group holds its code inverter, one switch and the
-# two plate resistors, and the unit holds only its two capacitors.
+# time as the others, so a group holds its code inverter, one switch, one
+# pull-down and the plate bias, and the unit holds only its two capacitors.
 
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "rppd")
 UNIT_SWITCH_WIDTH = 3.5
+UNIT_PULL_DOWN_WIDTH = 0.3
+UNIT_PULL_UP_WIDTH = 0.15
+COARSE_GROUPS = [1, 2, 4, 8, 16, 32]
 
 
 def sizes(tokens):
@@ -77,9 +80,19 @@ def devices(circuits, name):
     return found
 
 
+def on_plates(found, model, first, gate, second):
+    return [sizes(tokens) for kind, tokens in found
+            if kind == model and tokens[1:4] == [first, gate, second]]
+
+
 def rhigh_ohms(width, length):
     """Body and head resistance of the kit's rhigh at typical."""
     return 1360 * length / (width - 0.04e-6) + 2 * 80e-6 / width
+
+
+def test_rhigh_ohms_known_answer():
+    assert rhigh_ohms(0.5e-6, 17e-6) == pytest.approx(50.6e3, rel=1e-3)
+    assert rhigh_ohms(1e-6, 1e-6) == pytest.approx(1577, rel=1e-3)
 
 
 def test_unit_is_a_capacitor_pair():
@@ -89,34 +102,41 @@ def test_unit_is_a_capacitor_pair():
     assert sizes(instances[0]) == sizes(instances[1])
 
 
-@pytest.mark.parametrize("units", [1, 2, 4, 8, 16, 32])
-def test_group_holds_one_switch_and_two_resistors(units):
+def check_switch_and_pull_down(found, units):
+    switch = on_plates(found, "sg13_lv_nmos", "BP", "G", "BN")
+    pull_down = on_plates(found, "sg13_lv_nmos", "BP", "G", "VSS")
+    assert len(switch) == 1 and len(pull_down) == 1
+    assert switch[0]["w"] == pytest.approx(units * UNIT_SWITCH_WIDTH * 1e-6)
+    assert switch[0]["ng"] == 2 * units
+    assert pull_down[0]["w"] == pytest.approx(units * UNIT_PULL_DOWN_WIDTH * 1e-6)
+
+
+def test_fine_group():
     circuits = planner._subcircuits(BANK.read_text())
-    found = devices(circuits, f"cap_bank_group{units}")
-    switches = [tokens for model, tokens in found
-                if model == "sg13_lv_nmos" and tokens[1] == "BP" and tokens[3] == "BN"]
+    found = devices(circuits, "cap_bank_fine")
+    assert len(found) == 6
+    check_switch_and_pull_down(found, 1)
     resistors = [tokens for model, tokens in found if model == "rhigh"]
-    assert len(found) == 5 and len(switches) == 1 and len(resistors) == 2
-    switch = sizes(switches[0])
-    assert switch["w"] == pytest.approx(units * UNIT_SWITCH_WIDTH * 1e-6)
-    assert switch["ng"] == 2 * units
     assert sorted(tokens[1:3] for tokens in resistors) == [["BN", "CODE"], ["BP", "CODE"]]
+    ohms = [rhigh_ohms(sizes(tokens)["w"], sizes(tokens)["l"]) for tokens in resistors]
+    assert ohms == pytest.approx([50e3, 50e3], rel=0.05)
 
 
-def test_plate_resistance_scales_with_the_units():
+@pytest.mark.parametrize("units", COARSE_GROUPS)
+def test_coarse_group(units):
     circuits = planner._subcircuits(BANK.read_text())
-    unit_ohms = []
-    for units in (1, 2, 4, 8, 16, 32):
-        resistor = [sizes(tokens) for model, tokens in devices(circuits, f"cap_bank_group{units}")
-                    if model == "rhigh"][0]
-        unit_ohms.append(units * rhigh_ohms(resistor["w"], resistor["l"]))
-    assert min(unit_ohms) == pytest.approx(50e3, rel=0.05)
-    assert max(unit_ohms) == pytest.approx(50e3, rel=0.05)
+    found = devices(circuits, f"cap_bank_coarse{units}")
+    assert len(found) == 6
+    check_switch_and_pull_down(found, units)
+    for plate in ("BP", "BN"):
+        pull_up = on_plates(found, "sg13_lv_pmos", plate, "G", "VDD")
+        assert len(pull_up) == 1
+        assert pull_up[0]["w"] == pytest.approx(units * UNIT_PULL_UP_WIDTH * 1e-6)
 
 
 def test_bank_device_count():
     circuits = planner._subcircuits(BANK.read_text())
-    assert len(devices(circuits, "cap_bank")) == 40 * 5
+    assert len(devices(circuits, "cap_bank")) == 40 * 6
 
 
 def test_no_multiplier_on_a_subcircuit():
@@ -138,11 +158,11 @@ def test_small_bank_known_counts():
 @pytest.mark.parametrize("old, new", [
     ("XL2   TP3   TN3 ", "XL2   TP6   TN6 "),                            # LSB on two taps
     ("XM7   TP6   TN6 ", "XM7   TP6   TN3 "),                            # crossed tap pair
-    ("COARSE3     VDD  VSS  cap_bank_group8", "COARSE3     VDD  VSS  cap_bank_group16"),
-    ("XM30  TP6   TN6   FINE_MSB30  VDD  VSS  cap_bank_group1\n", ""),    # missing bit
+    ("COARSE3     VDD  VSS  cap_bank_coarse8", "COARSE3     VDD  VSS  cap_bank_coarse16"),
+    ("XM30  TP6   TN6   FINE_MSB30  VDD  VSS  cap_bank_fine\n", ""),    # missing bit
     ("XM4   TP6   TN6   FINE_MSB4 ", "XM4   TP6   TN6   FINE_MSB3 "),     # one line, two groups
-    ("XM9   TP6   TN6   FINE_MSB9   VDD  VSS  cap_bank_group1",
-     "XM9   TP6   TN6   FINE_MSB9   VDD  VSS  cap_bank_group2"),          # two units on a fine line
+    ("XM9   TP6   TN6   FINE_MSB9   VDD  VSS  cap_bank_fine",
+     "XM9   TP6   TN6   FINE_MSB9   VDD  VSS  cap_bank_coarse2"),          # two units on a fine line
     (".subckt cap_bank VDD", ".subckt cap_bank2 VDD"),
 ])
 def test_garbled_bank_raises(tmp_path, old, new):
