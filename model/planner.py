@@ -369,16 +369,15 @@ def bank_from_netlist(path=BANK_NETLIST, **unit):
 # ----------------------------------------------------------------------------
 # Bank plan
 # ----------------------------------------------------------------------------
-# Unit capacitance per side, fitted to the dco bench at typical on the taps
-# 2, 4 and 10 with 2.1u plates (fine range 87.6 MHz, mean coarse step
-# 16.3 MHz): 4.1 fF switched and 2.85 fF left when off, so about 4.8 fF of
-# bottom-plate junction and wiring. With 2.2u plates (7.61 fF) that gives the
-# values below. Both follow cap_cmim over corners. They were fitted while the
-# off plates floated, and are not yet refitted for the 2.05u unit with its
-# off plates held at VDD.
+# Unit capacitance per side, fitted to the fine range of the dco bench at
+# typical with the 2.05u unit, its off plates held at VDD (201.2 MHz at
+# 7.502 GHz). The off share is the fine unit's own at 7.5 GHz (AC, typical),
+# 0.445 of the switched value. Both follow cap_cmim over corners. The same
+# unit gives a mean coarse step of 10.1 MHz where the bench reads 12.0 MHz,
+# so the coarse range planned here is about 16% short.
 
-UNIT_SWITCHED = 4.66 * FEMTO
-UNIT_OFF = 2.95 * FEMTO
+UNIT_SWITCHED = 4.08 * FEMTO
+UNIT_OFF = 1.81 * FEMTO
 
 TARGET = 7.5 * GIGA
 COUNT_RESOLUTION = 0.46 * MEGA

@@ -206,7 +206,7 @@ def test_bank_plan_at_typical(line):
         (3 * weights[3] + 31 * weights[6]) * slope * bank.switched, rel=0.1)
     assert 3.8 < result["ratio_min"] <= result["ratio_max"] < 3.9
     assert result["reversals"] == 0
-    assert result["coarse_step_max"] > result["coarse_step_min"] > 10 * MHZ
+    assert result["coarse_step_max"] > result["coarse_step_min"] > 8 * MHZ
 
 
 def test_plan_holds_the_limits_at_every_corner(line):
