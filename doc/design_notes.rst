@@ -198,6 +198,74 @@ Code sweep time of the dco bench
    sweep is 296 ns and took 1003 CPU-seconds at typical (8.5 ms a step on
    a loaded machine), which is still over the goal of about 8 minutes.
 
+Bank too costly to simulate
+   The bank held 337 kit MOSFETs, one switch a unit and a pull-down and a
+   pull-up a side for every group. Every kit MOSFET and every rppd or rhigh
+   is an OSDI model that costs about the same at each iteration, while a
+   cap_cmim costs little, so the bank took about three quarters of every
+   DCO deck's time step (17.1 ms against about 4 ms without it, dco bench
+   deck, typical, 18k steps). The unit is now only its two capacitors. A
+   group holds one switch of 3.5u a unit in two fingers a unit, and one NMOS
+   pull-down on one plate, because the on switch joins the other plate. The
+   bank has 240 devices and the same deck takes 10.5 ms a step. The dco
+   bench took 1052 to 1230 CPU-seconds a corner (9.4 to 10.8 ms a step, on
+   a loaded machine).
+
+Resistor bias alone too slow to turn a unit on
+   Holding both plates through rhigh to the code line, with no pull-down,
+   needs only five devices a group. A unit then turns on only after its
+   plates have fallen through the resistor far enough for the switch to
+   conduct. With 50 kohm a unit the frequency was still 0.7 to 1.0 MHz off
+   0.7 to 1.2 ns after one MSB unit turned on (fine code 64 to 60, dco bench
+   deck, typical), against 0.1 to 0.25 MHz for the old bank. At 25 kohm it
+   was 0.4 MHz off, but the off unit's Q fell to about 4.6. The off Q and
+   the plate time constant both follow the resistance (about 50 ps of time
+   constant for each unit of Q), so one resistor cannot serve both. The
+   0.3u pull-down turns the unit on, and the resistors only hold and lift
+   the off plates, which moves the frequency by about 5% of a unit's step.
+   With the pull-down the same step read under 0.1 MHz 0.7 ns after the
+   change.
+
+Coarse plates pulled through the code line
+   With resistor bias on the coarse groups too, the 32-unit group's plates
+   (about 0.64 pF) drew their charge from the code line through 0.8 kohm,
+   and the bench's 1 kohm code source sagged to about half of VDD. Mid code
+   then read 241 MHz low in the first nanosecond after a change from all
+   units on (dco bench deck, typical), against 29 MHz with PMOS pull-ups.
+   The coarse groups keep their 0.15u/0.5u PMOS pull-ups, which draw from
+   the supply. Only the fine groups, whose code lines each carry one unit,
+   use the rhigh bias. Their off units keep a Q near 12, against 5 to 6 for
+   the coarse units (AC at 7.5 GHz, typical).
+
+Mid code re-centred
+   The smaller bank put mid code near 7.75 GHz, and the new groups, with
+   less junction on their plates, near 7.79 GHz (dco bench deck, typical).
+   The centring capacitor went from 3.8u to 7.4u a side (about 84 fF, about
+   5 MHz/fF at the open end). Mid code now reads 7.502 GHz at typical,
+   7.445 GHz at slow and 7.514 GHz at fast (dco bench). At the lower
+   frequency the fine range fell from 242 to 201 MHz at typical, and the
+   room left for drift at fast from 71 to 61 MHz.
+
+Plate settling after a large code change
+   From all units on to mid code (dco bench deck, typical), the plates of
+   the 32-unit coarse group reached 1.15 V after 2 ns, limited by the PMOS
+   pull-ups' saturation current of about 8 uA a unit. The plates of a fine
+   MSB unit reached 1.16 V after 2.5 ns, with a time constant near 0.5 ns.
+   The frequency read 1.1 MHz low 2 to 2.5 ns after the change and within
+   0.25 MHz after that. The last 0.25 MHz faded over about 8 ns with an
+   amplitude change under 1 mV, which the pair's 0.6 GHz/V amplitude
+   dependence accounts for, while the varactor's gate bias stayed within
+   1 mV. The plates do not set this tail.
+
+Planner unit refitted
+   The planner's unit was refitted to the dco bench's fine range at typical
+   (201.2 MHz), with the off share of the fine unit from AC (0.445 of the
+   switched value). This gives 4.08 fF switched and 1.81 fF off. The planner
+   then gives a mean coarse step of 10.1 MHz, where the bench reads
+   12.0 MHz. Coarse units switch 4 to 10% more than fine units (AC,
+   typical), because their switches share diffusions and carry no rhigh,
+   and this explains only part of the difference.
+
 1.2 Divider chain
 -----------------
 

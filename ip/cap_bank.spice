@@ -41,18 +41,17 @@ XMN  Y  A  VSS  VSS  sg13_lv_nmos  w=8u   l=0.13u  ng=8
 * Groups, one code line each
 * ----------------------------------------------------------------------------
 * A code line high removes the group's units. Every unit has 3.5u of
-* switch in two fingers, merged into one device a group. An NMOS pull-down
-* on one plate, 0.3u a unit, brings the plates to ground when the group
-* turns on. The switch then joins the other plate, so one pull-down is
-* enough, and the plates fall in about 0.1 ns.
+* switch in two fingers, merged into one device a group, for an on-state Q
+* near 40 at typical. An NMOS pull-down on one plate, 0.3u a unit, brings
+* the plates to ground when the group turns on. The switch then joins the
+* other plate, so one pull-down is enough.
 
 * Fine group of one unit. The off plates are held at VDD through rhigh to
 * the code line, which is the complement of the switch gate. At about
-* 50 kohm (17u) the off unit keeps a Q near 11 across its plate junction
+* 50 kohm (17u) the off unit keeps a Q near 12 across its plate junction
 * (about 5 kohm at 7.5 GHz), and a plate rises with a time constant near
-* 0.5 ns, which moves the frequency by under 0.1 MHz after 0.7 ns. The
-* resistors alone took over 1 ns to bring the plates down when the unit
-* turned on.
+* 0.5 ns. The resistors cannot also pull the plates down, because the
+* switch conducts only once they have fallen, and that took over 1 ns.
 .subckt cap_bank_fine P N CODE VDD VSS
 XINV  CODE  G     VDD   VSS  cap_bank_inv
 XMS   BP    G     BN    VSS  sg13_lv_nmos  w=3.5u  l=0.13u  ng=2
@@ -65,7 +64,7 @@ XU0   P  N  BP  BN  cap_bank_unit
 * Coarse groups of 1 to 32 units. Their plates would draw up to 0.8 pC
 * from the code line through resistors, so a PMOS pull-up a side, 0.15u/0.5u
 * a unit, holds the off plates at VDD from the supply. The long channel
-* keeps the off unit's Q near 6.
+* keeps the off unit's Q near 5 to 6.
 
 .subckt cap_bank_coarse1 P N CODE VDD VSS
 XINV  CODE  G     VDD   VSS  cap_bank_inv
@@ -190,7 +189,7 @@ XU31  P  N  BP  BN  cap_bank_unit
 + FINE_MSB24 FINE_MSB25 FINE_MSB26 FINE_MSB27 FINE_MSB28 FINE_MSB29 FINE_MSB30
 
 * coarse, binary, 63 units on tap 8 (weight 0.49 of the open end), so one
-* unit steps about 14 MHz at 7.5 GHz and the bands overlap many times over
+* unit steps about 12 MHz near 7.5 GHz and the bands overlap many times over
 XC0   TP8   TN8   COARSE0     VDD  VSS  cap_bank_coarse1
 XC1   TP8   TN8   COARSE1     VDD  VSS  cap_bank_coarse2
 XC2   TP8   TN8   COARSE2     VDD  VSS  cap_bank_coarse4
@@ -198,8 +197,8 @@ XC3   TP8   TN8   COARSE3     VDD  VSS  cap_bank_coarse8
 XC4   TP8   TN8   COARSE4     VDD  VSS  cap_bank_coarse16
 XC5   TP8   TN8   COARSE5     VDD  VSS  cap_bank_coarse32
 
-* fine LSB, thermometer, 3 units on tap 3 (weight 0.074), about 2.1 MHz
-* a unit at typical and 2.5 MHz at slow, under the 3 MHz limit
+* fine LSB, thermometer, 3 units on tap 3 (weight 0.074), 1.2 to 2.1 MHz
+* a unit at typical and at most 2.3 MHz at slow, under the 3 MHz limit
 XL0   TP3   TN3   FINE_LSB0   VDD  VSS  cap_bank_fine
 XL1   TP3   TN3   FINE_LSB1   VDD  VSS  cap_bank_fine
 XL2   TP3   TN3   FINE_LSB2   VDD  VSS  cap_bank_fine
