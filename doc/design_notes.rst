@@ -215,31 +215,33 @@ Resistor bias alone too slow to turn a unit on
    Holding both plates through rhigh to the code line, with no pull-down,
    needs only five devices a group. A unit then turns on only after its
    plates have fallen through the resistor far enough for the switch to
-   conduct. With 50 kohm a unit the frequency was still 0.7 to 1.0 MHz off
-   0.7 to 1.2 ns after one MSB unit turned on (fine code 64 to 60, dco bench
-   deck, typical), against 0.1 to 0.25 MHz for the old bank. At 25 kohm it
-   was 0.4 MHz off, but the off unit's Q fell to about 4.6. The off Q and
-   the plate time constant both follow the resistance (about 50 ps of time
-   constant for each unit of Q), so one resistor cannot serve both. The
-   0.3u pull-down turns the unit on, and the resistors only hold and lift
-   the off plates, which moves the frequency by about 5% of a unit's step.
-   With the pull-down the same step read under 0.1 MHz 0.7 ns after the
-   change.
+   conduct. With 50 kohm a unit, 0.5 ns windows opened 0.7 and 0.9 ns after
+   one MSB unit turned on read 1.07 and 0.74 MHz off (fine code 64 to 60,
+   dco bench deck, typical), against 0.11 and 0.01 MHz for the old bank. At
+   25 kohm the first window read 0.37 MHz off, but the off unit's Q fell to
+   about 4.3. The off Q and the plate time constant both follow the
+   resistance (about 45 ps of time constant for each unit of Q), so one
+   resistor cannot serve both. The 0.3u pull-down turns the unit on, and
+   the resistors only hold and lift the off plates, which moves the
+   frequency by about 5% of a unit's step. With the pull-down both windows
+   read 0.09 MHz off.
 
 Coarse plates pulled through the code line
    With resistor bias on the coarse groups too, the 32-unit group's plates
-   (about 0.64 pF) drew their charge from the code line through 0.8 kohm,
-   and the bench's 1 kohm code source sagged to about half of VDD. Mid code
-   then read 241 MHz low in the first nanosecond after a change from all
-   units on (dco bench deck, typical), against 29 MHz with PMOS pull-ups.
+   (about 0.64 pF) drew their charge from the code line through 0.8 kohm.
+   With the bench's 1 kohm code source this divides the code line to about
+   0.5 V at the change, so the group's inverter turned over slowly. Mid code
+   read 201 MHz low in the first nanosecond after a change from all units
+   on (dco bench deck, typical), against 29 MHz with PMOS pull-ups.
    The coarse groups keep their 0.15u/0.5u PMOS pull-ups, which draw from
    the supply. Only the fine groups, whose code lines each carry one unit,
    use the rhigh bias. Their off units keep a Q near 12, against 5 to 6 for
    the coarse units (AC at 7.5 GHz, typical).
 
 Mid code re-centred
-   The smaller bank put mid code near 7.75 GHz, and the new groups, with
-   less junction on their plates, near 7.79 GHz (dco bench deck, typical).
+   The smaller bank put mid code near 7.75 GHz, and resistor bias on every
+   group, with less junction on the plates, near 7.79 GHz (dco bench deck,
+   typical).
    The centring capacitor went from 3.8u to 7.4u a side (about 84 fF, about
    5 MHz/fF at the open end). Mid code now reads 7.502 GHz at typical,
    7.445 GHz at slow and 7.514 GHz at fast (dco bench). At the lower
@@ -248,11 +250,12 @@ Mid code re-centred
 
 Plate settling after a large code change
    From all units on to mid code (dco bench deck, typical), the plates of
-   the 32-unit coarse group reached 1.15 V after 2 ns, limited by the PMOS
-   pull-ups' saturation current of about 8 uA a unit. The plates of a fine
-   MSB unit reached 1.16 V after 2.5 ns, with a time constant near 0.5 ns.
-   The frequency read 1.1 MHz low 2 to 2.5 ns after the change and within
-   0.25 MHz after that. The last 0.25 MHz faded over about 8 ns with an
+   the 32-unit coarse group averaged 1.15 V from 2 to 2.5 ns after the
+   change. They rose at about 1 V/ns, the saturation current of the PMOS
+   pull-ups (about 10 uA a unit) into the plate. The plates of a fine MSB
+   unit averaged 1.16 V in the same window, with a time constant near
+   0.5 ns. The frequency read 1.1 MHz low in that window and within
+   0.25 MHz after it. The last 0.25 MHz faded over about 6 ns with an
    amplitude change under 1 mV, which the pair's 0.6 GHz/V amplitude
    dependence accounts for, while the varactor's gate bias stayed within
    1 mV. The plates do not set this tail.
