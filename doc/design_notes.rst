@@ -242,7 +242,7 @@ Mid code re-centred
    The smaller bank put mid code near 7.75 GHz, and resistor bias on every
    group, with less junction on the plates, near 7.79 GHz (dco bench deck,
    typical).
-   The centring capacitor went from 3.8u to 7.4u a side (about 84 fF, about
+   The centring capacitor went from 3.8u to 7.4u a side (about 83 fF, about
    5 MHz/fF at the open end). Mid code now reads 7.502 GHz at typical,
    7.445 GHz at slow and 7.514 GHz at fast (dco bench). At the lower
    frequency the fine range fell from 242 to 201 MHz at typical, and the

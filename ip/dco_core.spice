@@ -82,7 +82,7 @@ XMVN  VCTRL GVN  VCTRL VSS  sg13_lv_nmos  w=14u  l=0.5u  ng=14  rfmode=1
 * ----------------------------------------------------------------------------
 * Centring and wire load
 * ----------------------------------------------------------------------------
-* Fixed cap_cmim of about 84 fF, sized to pull mid code to 7.5 GHz at
+* Fixed cap_cmim of about 83 fF, sized to pull mid code to 7.5 GHz at
 * typical with the 2.05u bank (about 5 MHz/fF at the open end).
 XCFP  OUTP  VSS        cap_cmim  w=7.4u  l=7.4u
 XCFN  OUTN  VSS        cap_cmim  w=7.4u  l=7.4u
