@@ -260,6 +260,13 @@ Plate settling after a large code change
    dependence accounts for, while the varactor's gate bias stayed within
    1 mV. The plates do not set this tail.
 
+Coarse pass offset with the new groups
+   With the groups above, the coarse pass reads coarse 32 within 0.6 and
+   1.0 MHz of the fine sweep at fine 0 and 127 at typical, 0.3 and 0.4 MHz
+   at slow, and 0.1 and 1.8 MHz at fast (dco bench). The 6.3 MHz offset of
+   the 2.2u bank at slow is gone, and the 1.8 MHz at fast is about one fine
+   step there.
+
 Planner unit refitted
    The planner's unit was refitted to the dco bench's fine range at typical
    (201.2 MHz), with the off share of the fine unit from AC (0.445 of the
