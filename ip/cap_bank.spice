@@ -54,8 +54,8 @@ XMN  Y  A  VSS  VSS  sg13_lv_nmos  w=8u   l=0.13u  ng=8
 * switch conducts only once they have fallen, and that took over 1 ns.
 .subckt cap_bank_fine P N CODE VDD VSS
 XINV  CODE  G     VDD   VSS  cap_bank_inv
-XMS   BP    G     BN    VSS  sg13_lv_nmos  w=3.5u  l=0.13u  ng=2
-XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u
+XMS   BP    G     BN    VSS  sg13_lv_nmos  w=3.5u   l=0.13u  ng=2
+XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=0.3u   l=0.13u
 XRP   BP    CODE  VSS   rhigh  w=0.5u  l=17u
 XRN   BN    CODE  VSS   rhigh  w=0.5u  l=17u
 XU0   P  N  BP  BN  cap_bank_unit
@@ -68,8 +68,8 @@ XU0   P  N  BP  BN  cap_bank_unit
 
 .subckt cap_bank_coarse1 P N CODE VDD VSS
 XINV  CODE  G     VDD   VSS  cap_bank_inv
-XMS   BP    G     BN    VSS  sg13_lv_nmos  w=3.5u  l=0.13u  ng=2
-XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u
+XMS   BP    G     BN    VSS  sg13_lv_nmos  w=3.5u   l=0.13u  ng=2
+XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=0.3u   l=0.13u
 XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=0.15u  l=0.5u
 XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=0.15u  l=0.5u
 XU0   P  N  BP  BN  cap_bank_unit
@@ -77,20 +77,20 @@ XU0   P  N  BP  BN  cap_bank_unit
 
 .subckt cap_bank_coarse2 P N CODE VDD VSS
 XINV  CODE  G     VDD   VSS  cap_bank_inv
-XMS   BP    G     BN    VSS  sg13_lv_nmos  w=7u  l=0.13u  ng=4
-XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=0.6u  l=0.13u  ng=2
-XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=0.3u  l=0.5u  ng=2
-XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=0.3u  l=0.5u  ng=2
+XMS   BP    G     BN    VSS  sg13_lv_nmos  w=7u     l=0.13u  ng=4
+XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=0.6u   l=0.13u  ng=2
+XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=0.3u   l=0.5u  ng=2
+XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=0.3u   l=0.5u  ng=2
 XU0   P  N  BP  BN  cap_bank_unit
 XU1   P  N  BP  BN  cap_bank_unit
 .ends cap_bank_coarse2
 
 .subckt cap_bank_coarse4 P N CODE VDD VSS
 XINV  CODE  G     VDD   VSS  cap_bank_inv
-XMS   BP    G     BN    VSS  sg13_lv_nmos  w=14u  l=0.13u  ng=8
-XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=1.2u  l=0.13u  ng=4
-XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.5u  ng=4
-XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.5u  ng=4
+XMS   BP    G     BN    VSS  sg13_lv_nmos  w=14u    l=0.13u  ng=8
+XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=1.2u   l=0.13u  ng=4
+XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=0.6u   l=0.5u  ng=4
+XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=0.6u   l=0.5u  ng=4
 XU0   P  N  BP  BN  cap_bank_unit
 XU1   P  N  BP  BN  cap_bank_unit
 XU2   P  N  BP  BN  cap_bank_unit
@@ -99,10 +99,10 @@ XU3   P  N  BP  BN  cap_bank_unit
 
 .subckt cap_bank_coarse8 P N CODE VDD VSS
 XINV  CODE  G     VDD   VSS  cap_bank_inv8
-XMS   BP    G     BN    VSS  sg13_lv_nmos  w=28u  l=0.13u  ng=16
-XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=2.4u  l=0.13u  ng=8
-XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=1.2u  l=0.5u  ng=8
-XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=1.2u  l=0.5u  ng=8
+XMS   BP    G     BN    VSS  sg13_lv_nmos  w=28u    l=0.13u  ng=16
+XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=2.4u   l=0.13u  ng=8
+XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=1.2u   l=0.5u  ng=8
+XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=1.2u   l=0.5u  ng=8
 XU0   P  N  BP  BN  cap_bank_unit
 XU1   P  N  BP  BN  cap_bank_unit
 XU2   P  N  BP  BN  cap_bank_unit
@@ -115,10 +115,10 @@ XU7   P  N  BP  BN  cap_bank_unit
 
 .subckt cap_bank_coarse16 P N CODE VDD VSS
 XINV  CODE  G     VDD   VSS  cap_bank_inv16
-XMS   BP    G     BN    VSS  sg13_lv_nmos  w=56u  l=0.13u  ng=32
-XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=4.8u  l=0.13u  ng=16
-XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=2.4u  l=0.5u  ng=16
-XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=2.4u  l=0.5u  ng=16
+XMS   BP    G     BN    VSS  sg13_lv_nmos  w=56u    l=0.13u  ng=32
+XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=4.8u   l=0.13u  ng=16
+XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=2.4u   l=0.5u  ng=16
+XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=2.4u   l=0.5u  ng=16
 XU0   P  N  BP  BN  cap_bank_unit
 XU1   P  N  BP  BN  cap_bank_unit
 XU2   P  N  BP  BN  cap_bank_unit
@@ -139,10 +139,10 @@ XU15  P  N  BP  BN  cap_bank_unit
 
 .subckt cap_bank_coarse32 P N CODE VDD VSS
 XINV  CODE  G     VDD   VSS  cap_bank_inv32
-XMS   BP    G     BN    VSS  sg13_lv_nmos  w=112u  l=0.13u  ng=64
-XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=9.6u  l=0.13u  ng=32
-XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=4.8u  l=0.5u  ng=32
-XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=4.8u  l=0.5u  ng=32
+XMS   BP    G     BN    VSS  sg13_lv_nmos  w=112u   l=0.13u  ng=64
+XMD   BP    G     VSS   VSS  sg13_lv_nmos  w=9.6u   l=0.13u  ng=32
+XMUP  BP    G     VDD   VDD  sg13_lv_pmos  w=4.8u   l=0.5u  ng=32
+XMUN  BN    G     VDD   VDD  sg13_lv_pmos  w=4.8u   l=0.5u  ng=32
 XU0   P  N  BP  BN  cap_bank_unit
 XU1   P  N  BP  BN  cap_bank_unit
 XU2   P  N  BP  BN  cap_bank_unit
