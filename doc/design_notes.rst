@@ -219,7 +219,7 @@ Resistor bias alone too slow to turn a unit on
    one MSB unit turned on read 1.07 and 0.74 MHz off (fine code 64 to 60,
    dco bench deck, typical), against 0.11 and 0.01 MHz for the old bank. At
    25 kohm the first window read 0.37 MHz off, but the off unit's Q fell to
-   about 4.3. The off Q and the plate time constant both follow the
+   about 4.5. The off Q and the plate time constant both follow the
    resistance (about 45 ps of time constant for each unit of Q), so one
    resistor cannot serve both. The 0.3u pull-down turns the unit on, and
    the resistors only hold and lift the off plates, which moves the
@@ -269,8 +269,8 @@ Coarse pass offset with the new groups
 
 Planner unit refitted
    The planner's unit was refitted to the dco bench's fine range at typical
-   (201.2 MHz), with the off share of the fine unit from AC (0.445 of the
-   switched value). This gives 4.08 fF switched and 1.81 fF off. The planner
+   (201.2 MHz), with the off share of the fine unit from AC (0.477 of the
+   switched value). This gives 4.06 fF switched and 1.94 fF off. The planner
    then gives a mean coarse step of 10.1 MHz, where the bench reads
    12.0 MHz. Coarse units switch 4 to 10% more than fine units (AC,
    typical), because their switches share diffusions and carry no rhigh,

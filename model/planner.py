@@ -372,12 +372,12 @@ def bank_from_netlist(path=BANK_NETLIST, **unit):
 # Unit capacitance per side, fitted to the fine range of the dco bench at
 # typical with the 2.05u unit, its off plates held at VDD (201.2 MHz at
 # 7.502 GHz). The off share is the fine unit's own at 7.5 GHz (AC, typical),
-# 0.445 of the switched value. Both follow cap_cmim over corners. The same
+# 0.477 of the switched value. Both follow cap_cmim over corners. The same
 # unit gives a mean coarse step of 10.1 MHz where the bench reads 12.0 MHz,
 # so the coarse range planned here is about 16% short.
 
-UNIT_SWITCHED = 4.08 * FEMTO
-UNIT_OFF = 1.81 * FEMTO
+UNIT_SWITCHED = 4.06 * FEMTO
+UNIT_OFF = 1.94 * FEMTO
 
 TARGET = 7.5 * GIGA
 COUNT_RESOLUTION = 0.46 * MEGA
