@@ -267,6 +267,19 @@ Coarse pass offset with the new groups
    the 2.2u bank at slow is gone, and the 1.8 MHz at fast is about one fine
    step there.
 
+Least fine step at fast, hot and low supply
+   At the crossing of the fast process with 125 C and 1.14 V the dco bench
+   reads a least fine step of 0.439 MHz and a largest of 1.72 MHz. The LSB
+   steps average 0.70 MHz there, against 1.19 MHz at the fast corner, while
+   the wrap steps keep about 1.4 MHz, so one MSB unit weighs about 5 LSB
+   units in place of 3.85. Fine codes 40 to 52 read LSB steps of 0.40 to
+   0.70 MHz with the new groups and 0.42 to 0.62 MHz with the old ones, both
+   after 3 ns of settling (dco bench deck, same centring), so the group
+   structure does not cause it. The tank amplitude there is 0.98 V, the
+   highest of all corners, and the pair's amplitude dependence (see "NMOS
+   core pulled by its own amplitude") is the likely cause. At slow, cold and
+   1.14 V the largest fine step reads 2.90 MHz, 3% under its limit.
+
 Planner unit refitted
    The planner's unit was refitted to the dco bench's fine range at typical
    (201.2 MHz), with the off share of the fine unit from AC (0.477 of the
