@@ -44,7 +44,6 @@ KI_TARGET      = 8e3         # Hz a sample
 ICP_PRESET     = 8
 TAIL_PRESET    = 1
 RELEASE_CYCLES = 5
-VMID_NOMINAL   = 0.6
 FIRST_REF      = 2e-9        # first reference rising edge (mid crossing) of the settling run
 LIMIT          = 10e-12
 LOCK_CYCLES    = 25
@@ -309,20 +308,21 @@ def dco_deck(folder, vdd, title, codes, settle, window, inner=(), start=dco.PRES
     return dco.frequencies(columns, windows), windows, columns, dco.step_ms(log)
 
 
-def characterise(folder, vdd):
+def characterise(folder, vdd, vmid):
     """Coarse sweep, then fine steps and Kv at the coarse code nearest
     TARGET, on the DCO deck, which holds the tank, the divider's first stage
     and the output buffer at the loop's time step, and the mean of every
     inner node of the core, divider stage and buffer at fine code 64 there.
-    The coarse bank is binary, so its codes are probed where the loop runs
+    VCTRL sits at the corner's VMID, where the model's DCO is anchored. The
+    coarse bank is binary, so its codes are probed where the loop runs
     rather than read off a line through the sweep."""
-    sweep = [(coarse, 64, VMID_NOMINAL) for coarse in COARSE_SWEEP]
+    sweep = [(coarse, 64, vmid) for coarse in COARSE_SWEEP]
     swept, _, _, sweep_ms = dco_deck(folder, vdd, "sweep", sweep, SWEEP_SETTLE, SWEEP_WINDOW,
                                      start=SWEEP_START)
     chosen = choose_coarse(np.array(COARSE_SWEEP, float), swept)
 
-    probes = [(chosen, 60, VMID_NOMINAL), (chosen, 63, VMID_NOMINAL), (chosen, 64, VMID_NOMINAL),
-              (chosen, 64, VMID_NOMINAL - KV_DELTA), (chosen, 64, VMID_NOMINAL + KV_DELTA)]
+    probes = [(chosen, 60, vmid), (chosen, 63, vmid), (chosen, 64, vmid),
+              (chosen, 64, vmid - KV_DELTA), (chosen, 64, vmid + KV_DELTA)]
     cells = Path(spice.netlist(folder, CELLS)).read_text()
     inner = [(instance, node) for instance, (subckt, _) in PRESET_INSTANCES.items()
              for node in inner_nodes(cells, subckt)]
@@ -769,14 +769,14 @@ def main():
     vdd = spice.corner_value("vdd")
     clock = Clock()
 
-    table = characterise(folder, vdd)
-    codes = choose_codes(table)
-    clock.lap("dco_deck")
     point, resistor = loop_point(folder, vdd)
     vmid = point["xloop.vmid"]
     pump = pump_parameters(vmid, resistor)
     nodes = sorted(point)
     clock.lap("point")
+    table = characterise(folder, vdd, vmid)
+    codes = choose_codes(table)
+    clock.lap("dco_deck")
 
     # settling run, behavioural DCO fitted to the DCO deck
     parameters = model_parameters(table, codes, probe_frequency(table, codes["fine"]), vmid)
