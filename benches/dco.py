@@ -45,10 +45,10 @@ KV_SETTLE_NS = 5.0
 KV_WINDOW_NS = 1.2
 FINE_JUMP_SETTLE_NS = 5.0
 
-# A fine code settles to about 0.1 MHz within 0.6 ns. At 0.4 ns with 0.4 ns
-# windows the settle row read 0.18 MHz and the steps scattered by 0.07 MHz
-# rms (typical). The two largest coarse groups get the jump settle. The settle row reads a wrap at both times, and the repeat row
-# reads code 0 again after a full-range jump, as the sweep does.
+# A fine code settles to within about 0.3 MHz in 0.6 ns (settle row,
+# typical, bank with one switch a group). The two largest coarse groups get
+# the jump settle. The settle row reads a wrap at both times, and the repeat
+# row reads code 0 again after a full-range jump, as the sweep does.
 JUMP_SETTLE_NS = 1.5
 FINE_SETTLE_NS = 0.6
 FINE_WINDOW_NS = 0.5

@@ -23,8 +23,10 @@ slow process, 1.14 V and -40 C. One cap_cmim unit (2.05 x 2.05 um a side) is
 placed at three taps. Its weight follows the square of the standing-wave
 voltage, so the same unit gives a coarse step at tap 8, a fine MSB step at
 tap 6 and a fine LSB step at tap 3 (weights 0.49, 0.287 and 0.074 of an
-open-end unit). An off unit's bottom plates are held at VDD through long
-PMOS pull-ups, so that their level does not depend on the code history. The
+open-end unit). Each group of units has one switch and one pull-down, and an
+off group's bottom plates are held at VDD, through 50 kohm rhigh resistors to
+the code line in the fine groups and long PMOS pull-ups in the coarse groups,
+so that their level does not depend on the code history. The
 taps are set by the tap planner (model/planner.py), which solves the loaded
 line exactly.
 

@@ -673,6 +673,16 @@ Coarse code read off a line through the sweep
    probed frequency of the start code, so its remainder of up to half an
    LSB is seen by both runs.
 
+Model anchored at the wrong VCTRL
+   The DCO deck probed the start codes with VCTRL at 0.6 V, while the
+   settling run's model took that frequency at the corner's VMID, which
+   the bias puts at 0.566 V at slow and 0.628 V at fast. With Kv near
+   0.4 GHz/V the model was 13 MHz fast at slow and 12 MHz slow at fast, so
+   the settling run settled on a fine code and VCTRL that left the
+   transistor DCO that far off target (start offsets of -13.7 and +14.5 MHz
+   in the transistor cycles). The bias operating point now runs first and
+   the DCO deck sweeps and probes with VCTRL at that VMID.
+
 Slow corner rings in the settling run
    At slow the settling run does not settle. With the fine code held at 70,
    the error swings between about -12 and +29 ps with a period near 120 ns
