@@ -58,6 +58,7 @@ SETTLE_STEP    = "25p"       # no tank in this deck, so no trap slowing to match
 FINE_OFFSET    = 3           # codes off the settled code, both signs
 HOLD_BAND      = 1           # codes either side of the settled code
 HOLD_TIME      = 200e-9      # the code must stay in its band this long before the end
+INTEGRAL_ROOM  = 1.25
 MODEL_STEP     = "25p"
 RESPONSE_STEP_MAX = "2p"     # the model's divided edges are read to 0.1 ps, as on the transistor deck
 MODEL_AIM      = 0.5e-12     # the model's first error must match the transistors' this closely
@@ -648,10 +649,12 @@ def integral_figures(columns, vdd, settled):
 
 def integral_cycles(table):
     """Compared cycles for a FINE_OFFSET start to settle, with room to hold:
-    twice the expected time plus HOLD_TIME."""
+    INTEGRAL_ROOM times the time to slew FINE_OFFSET codes at one sample a
+    step, plus HOLD_TIME. The bang-bang path settles in about 0.35 to 0.7 of
+    that slew time (CI run of 403945a)."""
     moved = FINE_OFFSET * fine_slope(table)
     per_cycle = 2 * KI_TARGET / 2        # two samples a 125 MHz cycle, two reference cycles
-    return int(np.ceil(2 * moved / per_cycle + HOLD_TIME / REF_PERIOD))
+    return int(np.ceil(INTEGRAL_ROOM * moved / per_cycle + HOLD_TIME / REF_PERIOD))
 
 
 # ----------------------------------------------------------------------------
@@ -704,9 +707,13 @@ def transistor_run(folder, vdd, codes, fine, ics, wanted):
     body += [f"VREF REFS 0 PULSE({parked})", f"RREF REFS REF {REF_OHM}"]
     body += logic(folder, vdd, codes, fine) + fine_code_probe(vdd)
     stop = HALT + PLACE_MARGIN + REF_PERIOD * (CYCLES + 3)
+
+    # The operating point fails Newton and both gmin stepping passes and is
+    # found by source stepping, so the gmin passes are skipped. They cost
+    # about 180 s of CPU (typical, loaded machine).
     text = "\n".join([
         "ocotap transistors", *includes(folder), "VDD VDD 0 {vdd}", *body, "",
-        initial(ics), f".options method={dco.METHOD}",
+        initial(ics), f".options method={dco.METHOD} gminsteps=0",
         f".tran {dco.TIME_STEP} {stop * 1e9:.4f}n 0 {dco.TIME_STEP}",
         ".control", "set wr_singlescale", "set numdgt=10",
         f"stop when time > {HALT:.6g}", "run", *placement(vdd, wanted),

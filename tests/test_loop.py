@@ -190,9 +190,10 @@ def test_final_values_are_read_back():
 
 
 def test_integral_run_is_sized_from_the_fine_step():
-    # 3 codes of 0.7 MHz at 8 kHz a reference cycle, doubled, plus 200 ns
+    # 3 codes of 0.7 MHz at 8 kHz a reference cycle, with a quarter's room, plus 200 ns
     cycles = loop.integral_cycles({"msb_step": 2.8e6})
-    assert cycles == int(np.ceil(2 * 2.1e6 / 8e3 + 50))
+    assert cycles == int(np.ceil(1.25 * 2.1e6 / 8e3 + 50))
+    assert loop.integral_cycles({"msb_step": 5.6e6}) == int(np.ceil(1.25 * 4.2e6 / 8e3 + 50))
 
 
 # ----------------------------------------------------------------------------
