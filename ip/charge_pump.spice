@@ -100,8 +100,8 @@ XGP3C GP3   ICP3   VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1
 * ----------------------------------------------------------------------------
 XSUP  VCTRL UPB    PS   VDD  sg13_lv_pmos w=24u l=0.13u ng=8      $ sized for 50 mV at 450 uA
 XSUD  DUM   UP     PS   VDD  sg13_lv_pmos w=24u l=0.13u ng=8
-XSDN  VCTRL DN     NS   VSS  sg13_lv_nmos w=8u l=0.13u ng=4
-XSDD  DUM   DNB    NS   VSS  sg13_lv_nmos w=8u l=0.13u ng=4
+XSDN  VCTRL DN     NS   VSS  sg13_lv_nmos w=8u l=0.13u ng=8      $ 1u fingers, as XRNW
+XSDD  DUM   DNB    NS   VSS  sg13_lv_nmos w=8u l=0.13u ng=8
 
 * ----------------------------------------------------------------------------
 * Replica branch and its amplifier
@@ -113,10 +113,14 @@ XSDD  DUM   DNB    NS   VSS  sg13_lv_nmos w=8u l=0.13u ng=4
 * of mV, so the up current grew cycle by cycle after a run of up pulses.
 XRF   VCTRL  VCF   VSS  rppd w=0.5u l=57u                         $ 30 kohm
 XCF   VCF    VSS   cap_cmim w=30u l=30u                           $ 1.35 pF
-XRPS  RPS   VBP    VDD  VDD  sg13_lv_pmos w=8u l=0.5u ng=2        $ two units
-XRPW  REP   VSS    RPS  VDD  sg13_lv_pmos w=1.6u l=0.13u ng=1     $ 1/15 of the steering switch
-XRNW  REP   VDD    RNS  VSS  sg13_lv_nmos w=0.55u l=0.13u ng=1
-XRNS  RNS   IREF    VSS  VSS  sg13_lv_nmos w=3u l=0.5u ng=2
+* The replica switches are single fingers of the steering switches, and the
+* replica carries four units where a finger of the pump carries 3.9 at ICP 8,
+* so both see the same drain voltage. Scaled switches of 1/15 width left NS
+* 17 mV above RNS at slow, and up and down then differed by 1.1%.
+XRPS  RPS   VBP    VDD  VDD  sg13_lv_pmos w=16u l=0.5u ng=4       $ four units
+XRPW  REP   VSS    RPS  VDD  sg13_lv_pmos w=3u l=0.13u ng=1       $ one finger of XSUP
+XRNW  REP   VDD    RNS  VSS  sg13_lv_nmos w=1u l=0.13u ng=1       $ one finger of XSDN
+XRNS  RNS   IREF    VSS  VSS  sg13_lv_nmos w=6u l=0.5u ng=4
 
 * rail-to-rail input: REP non-inverting, VCTRL inverting
 XRN1  RN1   REP    RTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
