@@ -35,6 +35,10 @@ STEP        = "5p"        # no tank in this deck
 # DIV edge minus REF edge, so a positive offset is a late DIV
 OFFSETS_PS  = [0, 20, -20]
 
+# zero-error copy with VCTRL held by a large capacitor, whose current is the
+# pump's own charge
+HOLD_F      = 1e-6
+
 # calibration kick into an idle copy, for its R and total C on VCTRL
 KICK_AT     = 1.0e-9
 KICK_UA     = 200.0
@@ -88,7 +92,7 @@ def stop_time():
 # Deck: one copy of the loop blocks for each offset, and one idle copy
 # ----------------------------------------------------------------------------
 
-def copy(tag, vdd, offset, count, idle=False):
+def copy(tag, vdd, offset, count, idle=False, held=False):
     ports = [port.format(t=tag) for port in LOOP_PORTS]
     enable = "0" if idle else (f"PWL({pwl([(0, 0), (enable_time(), 0), (enable_time() + 50e-12, vdd)])})")
     lines = [f"XLOOP{tag} {' '.join(ports[:10])}", f"+ {' '.join(ports[10:])} ocotap_loop",
@@ -98,6 +102,8 @@ def copy(tag, vdd, offset, count, idle=False):
              f"RPEN{tag} PENS{tag} PEN{tag} {LOGIC_OHM}",
              f"VCLK{tag} CLKS{tag} 0 PWL({half_rate(vdd, count)})",
              f"RCLK{tag} CLKS{tag} CLK125{tag} {LOGIC_OHM}"]
+    if held:
+        lines += [f"VHOLD{tag} VC{tag} VH{tag} 0", f"CHOLD{tag} VH{tag} 0 {HOLD_F:g}"]
     if idle:
         lines += [f"RREF{tag} REF{tag} 0 {REF_OHM}", f"RDIV{tag} DIV{tag} 0 {DIV_OHM}",
                   f"RDIVB{tag} DIVB{tag} VDD {DIV_OHM}"]
@@ -120,11 +126,12 @@ def deck(folder, vdd):
     body = []
     for offset in OFFSETS_PS:
         body += copy(tag_of(offset), vdd, offset * 1e-12, count)
+    body += copy("H", vdd, 0.0, count, held=True)
     body += copy("K", vdd, 0.0, count, idle=True)
     body += [f"IKICK 0 VCK PWL({pwl(kick())})"]
     codes = [f"VICP{bit} ICP{bit} 0 {vdd if (CODE >> bit) & 1 else 0}" for bit in range(4)]
     tags = [tag_of(offset) for offset in OFFSETS_PS] + ["K"]
-    probes = " ".join(f"v(VC{tag}) v(XLOOP{tag}.VMID)" for tag in tags)
+    probes = " ".join(f"v(VC{tag}) v(XLOOP{tag}.VMID)" for tag in tags) + " i(VHOLDH)"
     stop = stop_time()
     return f"""* detector start bench
 .include {spice.header(folder)}
@@ -200,6 +207,29 @@ def pulse_charges(time, vctrl, pulses, kick_step, kick_charge):
     return steps * kick_charge / kick_step
 
 
+def held_charges(time, current, compares, idle_end):
+    """Charge into the held VCTRL over each compare's cycle, from 1 ns
+    before it, less the mean current of the half period before IDLE_END."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    compares = np.asarray(compares, dtype=float)
+    if time.shape != current.shape or time.size < 2:
+        raise ValueError("time and hold current must be equal-length records")
+    if not np.all(np.isfinite(current)):
+        raise ValueError("hold current holds a value that is not finite")
+    edges = np.append(compares - 1e-9, compares[-1] + PERIOD - 1e-9)
+    if idle_end - PERIOD / 2 < time[0] or edges[-1] > time[-1] or idle_end > edges[0]:
+        raise ValueError("the idle stretch or a compare's cycle lies outside the record")
+
+    def charge(begin, end):
+        keep = (time > begin) & (time < end)
+        t = np.concatenate([[begin], time[keep], [end]])
+        return np.trapezoid(np.interp(t, time, current), t)
+
+    idle = charge(idle_end - PERIOD / 2, idle_end) / (PERIOD / 2)
+    return np.array([charge(begin, end) - idle * (end - begin)
+                     for begin, end in zip(edges[:-1], edges[1:])])
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -237,10 +267,11 @@ def main():
     folder = spice.workdir("detector_start")
     vdd = spice.corner_value("vdd")
     log = spice.run(deck(folder, vdd), folder, "start")
-    tags = [tag_of(offset) for offset in OFFSETS_PS] + ["K"]
+    tags = [tag_of(offset) for offset in OFFSETS_PS] + ["H", "K"]
     names = []
     for tag in tags:
         names += [f"vc{tag}", f"vm{tag}"]
+    names.append("hold")
     waves = spice.read_wrdata(folder / "waves.txt", names)
     keep = np.append(np.diff(waves["time"]) > 0, True)
     waves = {key: value[keep] for key, value in waves.items()}
@@ -257,6 +288,11 @@ def main():
             print(f"{name}_{tag} = {value:.4g}")
         print(f"# {tag} charge by compare (fC): " + " ".join(f"{q * 1e15:.2f}" for q in charges))
         print(f"# {tag} VCTRL mean move by compare (mV): " + " ".join(f"{m * 1e3:.2f}" for m in moves))
+    # VHOLD's current runs from VCTRL into the capacitor
+    held = held_charges(time, waves["hold"], compare_times(), enable_time() - 0.1e-9)
+    print(f"held_first_charge_fc = {held[0] * 1e15:.4g}")
+    print(f"held_zero_charge_fc = {np.mean(held[-STEADY:]) * 1e15:.4g}")
+    print("# held charge by compare (fC): " + " ".join(f"{q * 1e15:.2f}" for q in held))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.4g}")
 

@@ -128,3 +128,40 @@ def test_too_few_compares_fail():
     time, vctrl = train([6e-15] * 4)
     with pytest.raises(ValueError):
         detector_start.start_figures(time, vctrl, compares(4), kick_step(), KICK_Q)
+
+
+# held VCTRL
+
+def hold_current(charges, idle=0.0):
+    """Hold current with one WIDTH pulse of each charge after its compare."""
+    at = compares(len(charges))
+    time = np.arange(0.0, at[-1] + 4e-9, STEP)
+    current = np.full_like(time, idle)
+    for start, charge in zip(at + detector_start.PULSE_DELAY, charges):
+        current[(time >= start) & (time < start + WIDTH)] += charge / WIDTH
+    return time, current, at
+
+
+def test_held_charges_read_each_cycle_in_order():
+    time, current, at = hold_current([1e-15, -3e-15, 6e-15])
+    found = detector_start.held_charges(time, current, at, at[0] - 2e-9)
+    assert found == pytest.approx([1e-15, -3e-15, 6e-15], abs=0.02e-15)
+
+
+def test_held_charges_remove_the_idle_current():
+    time, current, at = hold_current([2e-15] * 4, idle=0.5e-6)
+    found = detector_start.held_charges(time, current, at, at[0] - 2e-9)
+    assert found == pytest.approx([2e-15] * 4, abs=0.02e-15)
+
+
+def test_held_charges_outside_the_record_fail():
+    time, current, at = hold_current([2e-15] * 4)
+    with pytest.raises(ValueError):
+        detector_start.held_charges(time, current, at + 2e-9, at[0])
+
+
+def test_garbled_hold_current_fails():
+    time, current, at = hold_current([2e-15] * 4)
+    current[100] = np.inf
+    with pytest.raises(ValueError):
+        detector_start.held_charges(time, current, at, at[0] - 2e-9)
