@@ -35,9 +35,8 @@ STEP        = "5p"        # no tank in this deck
 # DIV edge minus REF edge, so a positive offset is a late DIV
 OFFSETS_PS  = [0, 20, -20]
 
-# zero-error copy with VCTRL held by a large capacitor, whose current is the
-# pump's own charge
-HOLD_F      = 1e-6
+# A zero-error copy has VCTRL held by a source at the idle copy's operating
+# point, so that the source's current is the pump's own charge.
 
 # calibration kick into an idle copy, for its R and total C on VCTRL
 KICK_AT     = 1.0e-9
@@ -103,7 +102,7 @@ def copy(tag, vdd, offset, count, idle=False, held=False):
              f"VCLK{tag} CLKS{tag} 0 PWL({half_rate(vdd, count)})",
              f"RCLK{tag} CLKS{tag} CLK125{tag} {LOGIC_OHM}"]
     if held:
-        lines += [f"VHOLD{tag} VC{tag} VH{tag} 0", f"CHOLD{tag} VH{tag} 0 {HOLD_F:g}"]
+        lines += [f"VHOLD{tag} VC{tag} 0 {vdd / 2:g}"]
     if idle:
         lines += [f"RREF{tag} REF{tag} 0 {REF_OHM}", f"RDIV{tag} DIV{tag} 0 {DIV_OHM}",
                   f"RDIVB{tag} DIVB{tag} VDD {DIV_OHM}"]
@@ -151,10 +150,12 @@ VDD   VDD   0  {vdd}
 {chr(10).join(body)}
 
 .options method=trap
-.tran {STEP} {stop * 1e9:.3f}n 0 {STEP}
 .control
 set wr_singlescale
-run
+op
+let hold = v(VCK)
+alter @VHOLDH[dc] = $&hold
+tran {STEP} {stop * 1e9:.3f}n 0 {STEP}
 wrdata waves.txt {probes}
 rusage all
 .endc
@@ -267,7 +268,7 @@ def main():
     folder = spice.workdir("detector_start")
     vdd = spice.corner_value("vdd")
     log = spice.run(deck(folder, vdd), folder, "start")
-    tags = [tag_of(offset) for offset in OFFSETS_PS] + ["H", "K"]
+    tags = [tag_of(offset) for offset in OFFSETS_PS] + ["K"]
     names = []
     for tag in tags:
         names += [f"vc{tag}", f"vm{tag}"]
@@ -288,7 +289,7 @@ def main():
             print(f"{name}_{tag} = {value:.4g}")
         print(f"# {tag} charge by compare (fC): " + " ".join(f"{q * 1e15:.2f}" for q in charges))
         print(f"# {tag} VCTRL mean move by compare (mV): " + " ".join(f"{m * 1e3:.2f}" for m in moves))
-    # VHOLD's current runs from VCTRL into the capacitor
+    # VHOLD's current runs from VCTRL into the source
     held = held_charges(time, waves["hold"], compare_times(), enable_time() - 0.1e-9)
     print(f"held_first_charge_fc = {held[0] * 1e15:.4g}")
     print(f"held_zero_charge_fc = {np.mean(held[-STEADY:]) * 1e15:.4g}")

@@ -378,6 +378,48 @@ Zero-error charge follows the corner
    VCTRL then settles some millivolts from VMID, which the integral path
    absorbs, but the ripple feeds the reference spur. This is not mended.
 
+Up and down currents apart at slow
+   At slow the up and down currents differed by 1.1% at 0.6 V (pump bench)
+   and DUM sat 13 mV under VCTRL, because the dummy buffer's output
+   resistance, about 5 kohm, carried the difference while the pump was
+   idle. The replica's switches were narrow single devices of 1/15 the
+   steering width, so NS sat 17 mV above the replica's RNS and the down
+   current ran high. The replica switches are now single fingers of the
+   steering switches (3u PMOS, 1u NMOS, the steering NMOS re-drawn as eight
+   1u fingers) and the replica carries four units, where a finger of the
+   pump carries 3.9 at ICP 8. At slow with VCTRL at 0.566 V the operating
+   point reads 256.2 uA up and 256.4 uA down, with DUM 2 mV under VCTRL.
+   Other ICP codes move the pump's share per finger away from the
+   replica's, so the match is best at ICP 8.
+
+Zero-error charge read early at slow
+   The detector start bench read -5.9 fC a compare at zero error (slow),
+   while the steering-switch currents integrated over the same cycle give
+   -1.4 fC (development deck of one detector and pump with sense sources at
+   the switch drains). At slow the switch drivers' slow edges end about
+   1.4 ns after the reference edge, and VCTRL is still recovering from a
+   dip of about -13 fC taken as the two currents start, so the line fitted
+   from 0.8 ns after the pulse centre caught the recovery. A later line is
+   not enough, because a step read at the pulse centre overstates charge
+   that arrives later by its decay through R (about 30% for charge 1 ns
+   late). The bench must read the pump's own current. This is not mended.
+
+Up pulse leads the down pulse
+   At zero error QD rises 9.3 ps (fast) to 12 ps (slow) after QU. The DIV
+   port crosses 2.7 ps after REF, because the bench drives it through
+   200 ohm into the 10 fF wire and the sampler. About 3.6 ps comes from
+   the flip-flops' loads, since QD reaches 6.5 um of driver gate through
+   its transmission gate and QU only 4 um. The rest follows the slower DIV
+   edge. With the replica mended the switch currents integrate to +0.6 fC
+   at slow and +2.9 fC at fast (development deck), and the lead accounts
+   for about +2.4 to +3.5 fC of that. Dummy gate loads that balanced the
+   drivers cut the lead to 6.3 to 6.5 ps, but they slowed the UP drivers,
+   and the charge moved to -1.1 fC at slow and +2.1 fC at fast. The
+   skewed drivers' slow edges move 5 to 14 fC through each transition,
+   so every change of edge timing shifts the net charge by a corner-
+   dependent amount. Fast, near-complementary edges crossing where both
+   switches conduct are the next step. This is not mended.
+
 Pulse charge read from the VCTRL step
    One R C pair fitted to a kick does not describe VCTRL over several
    cycles, because the replica's 30 kohm and 1.35 pF filter and the VMID
