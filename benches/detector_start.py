@@ -33,10 +33,12 @@ CODE        = 8
 STEP        = "5p"        # no tank in this deck
 
 # DIV edge minus REF edge, so a positive offset is a late DIV
-OFFSETS_PS  = [0, 20, -20]
+OFFSETS_PS  = [20, -20]
 
-# A zero-error copy has VCTRL held by a source at the idle copy's operating
-# point, so that the source's current is the pump's own charge.
+# The zero-error copy has VCTRL held by a source at the idle copy's operating
+# point, so that the source's current is the pump's own charge. A free
+# zero-error copy read its charge from the VCTRL step, which at slow still
+# held the end of the pulse (-4.2 fC read against +0.4 fC held).
 
 # calibration kick into an idle copy, for its R and total C on VCTRL
 KICK_AT     = 1.0e-9
@@ -88,7 +90,7 @@ def stop_time():
 
 
 # ----------------------------------------------------------------------------
-# Deck: one copy of the loop blocks for each offset, and one idle copy
+# Deck: one copy of the loop blocks for each offset, a held and an idle copy
 # ----------------------------------------------------------------------------
 
 def copy(tag, vdd, offset, count, idle=False, held=False):
