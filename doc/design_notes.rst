@@ -368,12 +368,17 @@ Pump charge grows under a steady error
    from 13 mV under VCTRL to 4 mV over it. A static VCTRL 6.5 mV above the
    replica's filtered input moves VBP by only 0.1 mV (pump deck, operating
    point), so the drift comes from the pulses themselves. Neither a dummy
-   buffer with twice the current and 0.3 pF nor 3 pF on VBP stops it. This
-   is not mended yet.
+   buffer with twice the current and 0.3 pF nor 3 pF on VBP stops it. With
+   the replica mended (see below) the growth is smaller. Over nine
+   compares at 20 ps the pulse grows from 10.3 to 11.9 fC at fast, where
+   the former pump grew from 9.2 to 13.7 fC, and at -20 ps from -9.1 to
+   -9.8 fC at slow, where it grew from -10.8 to -14.1 fC (detector start
+   bench, step reads). The rest of the growth is not explained.
 
 Zero-error charge follows the corner
-   At zero error a compare delivers -5.9 fC at the slow corner and +2.6 fC
-   at the fast corner (typical 0.4 fC, detector start bench), from the
+   At zero error a compare delivered -5.9 fC at the slow corner and +2.6 fC
+   at the fast corner (typical 0.4 fC, detector start bench, step reads
+   that are wrong at slow, see below), from the
    up/down overlap of 0.25 to 0.49 ns and the charge on the source nodes.
    VCTRL then settles some millivolts from VMID, which the integral path
    absorbs, but the ripple feeds the reference spur. This is not mended.
@@ -389,8 +394,11 @@ Up and down currents apart at slow
    1u fingers) and the replica carries four units, where a finger of the
    pump carries 3.9 at ICP 8. At slow with VCTRL at 0.566 V the operating
    point reads 256.2 uA up and 256.4 uA down, with DUM 2 mV under VCTRL.
-   Other ICP codes move the pump's share per finger away from the
-   replica's, so the match is best at ICP 8.
+   Over 0.3 to 0.9 V at ICP 8 the pump bench now reads at most 0.35%
+   (typical), 0.27% (slow) and 1.11% (fast), where the former replica read
+   0.99%, 1.50% and 0.96%. Other ICP codes move the pump's share per finger
+   away from the replica's, and code 0 reads -2.4% at typical and -2.7% at
+   slow at 0.6 V.
 
 Zero-error charge read early at slow
    The detector start bench read -5.9 fC a compare at zero error (slow),
@@ -402,23 +410,29 @@ Zero-error charge read early at slow
    from 0.8 ns after the pulse centre caught the recovery. A later line is
    not enough, because a step read at the pulse centre overstates charge
    that arrives later by its decay through R (about 30% for charge 1 ns
-   late). The bench must read the pump's own current. This is not mended.
+   late). The zero-error copy of the bench now has VCTRL held by a source
+   at the idle copy's operating point and reads each compare's charge from
+   the source's current. With the mended replica it reads +0.42 fC at slow,
+   where the free copy's step read -4.2 fC.
 
 Up pulse leads the down pulse
    At zero error QD rises 9.3 ps (fast) to 12 ps (slow) after QU. The DIV
    port crosses 2.7 ps after REF, because the bench drives it through
-   200 ohm into the 10 fF wire and the sampler. About 3.6 ps comes from
-   the flip-flops' loads, since QD reaches 6.5 um of driver gate through
-   its transmission gate and QU only 4 um. The rest follows the slower DIV
-   edge. With the replica mended the switch currents integrate to +0.6 fC
-   at slow and +2.9 fC at fast (development deck), and the lead accounts
-   for about +2.4 to +3.5 fC of that. Dummy gate loads that balanced the
-   drivers cut the lead to 6.3 to 6.5 ps, but they slowed the UP drivers,
-   and the charge moved to -1.1 fC at slow and +2.1 fC at fast. The
-   skewed drivers' slow edges move 5 to 14 fC through each transition,
-   so every change of edge timing shifts the net charge by a corner-
-   dependent amount. Fast, near-complementary edges crossing where both
-   switches conduct are the next step. This is not mended.
+   200 ohm into the 10 fF wire and the sampler. With equal drives on REF
+   and DIV the lead is still 3.9 ps (fast), and 2.5 um of dummy gate on the
+   UP drivers' inputs cuts it by 2.8 ps, so most of that comes from the
+   flip-flops' loads. QD reaches 6.5 um of driver gate through its
+   transmission gate, and QU only 4 um. The rest follows the slower DIV
+   edge. The lead is worth about Icp times 9 to 12 ps, +2.4 to +3.5 fC, and
+   the edges of the skewed drivers take -0.2 fC (fast) to -2.2 fC (slow)
+   back, so the held zero-error charge reads +0.42 fC at slow and +2.52 fC
+   at fast (detector start bench). Dummy gate loads shortened the lead but
+   slowed the UP drivers, and the charge moved by only 0.2 fC at fast. The
+   slow driver edges move 5 to 14 fC through each transition, so every
+   change of edge timing shifts the net charge by a corner-dependent
+   amount. Fast, near-complementary edges crossing where both switches
+   conduct, and flip-flop outputs with equal loads, are the next step. This
+   is not mended.
 
 Pulse charge read from the VCTRL step
    One R C pair fitted to a kick does not describe VCTRL over several
@@ -611,7 +625,26 @@ Slow corner rings in the settling run
    At slow the settling run does not settle. With the fine code held at 70,
    the error swings between about -12 and +29 ps with a period near 120 ns
    over the last 100 ns (mean 15.4 ps, standard deviation 10.9 ps), so
-   loop.locked is 0 there. The cause is not found.
+   loop.locked is 0 there. The cause was the pump's replica, which left the
+   up and down currents 1.1% apart (see "Up and down currents apart at
+   slow"). With the replica mended the same settling run at slow locks, with
+   1.02 ps over the last 100 ns, a static offset of 0.95 ps and a limit
+   cycle of 0.03 ps standard deviation, where the former pump reads 32.6 ps,
+   14.4 ps and 15.0 ps (development runs of the settling run alone, slow,
+   behavioural DCO fitted to the same DCO deck).
+
+VCTRL dip at the start of the settling run
+   In the settling run VCTRL falls by about 28 mV within 1.2 ns of the
+   first compare although the divided edge is 50 ps late, and the error
+   grows for three compares before it turns (slow). The cause is the deck's
+   start. BIAS_EN comes from the logic, which d_cosim holds at 0 V until its
+   first event, so the pump's enable is low for about 0.2 ns. IREF falls
+   from 421 to 353 mV, VBP rises by 30 mV and DUM by 70 mV, and when the
+   detector starts at 4.2 ns IREF is still 16 mV and VBP 32 mV off their
+   operating points, and the first pulse pair removes about 20 fC from
+   VCTRL. The deck must hold BIAS_EN high from its first instant. The pump's
+   replica loop takes about 100 ns to recover from such a step, which the
+   standby exit must allow for.
 
 1.6 Model
 ---------
