@@ -370,8 +370,9 @@ Pump charge grows under a steady error
    point), so the drift comes from the pulses themselves. Neither a dummy
    buffer with twice the current and 0.3 pF nor 3 pF on VBP stops it. With
    the replica mended (see below) the growth is smaller. Over nine
-   compares at 20 ps the pulse grows from 10.3 to 11.9 fC at fast, where
-   the former pump grew from 9.2 to 13.7 fC, and at -20 ps from -9.1 to
+   compares at 20 ps the pulse grows from 7.6 to 9.1 fC at typical and
+   from 10.3 to 11.9 fC at fast, where the former pump grew from 6.0 to
+   9.9 fC and from 9.2 to 13.7 fC, and at -20 ps from -9.1 to
    -9.8 fC at slow, where it grew from -10.8 to -14.1 fC (detector start
    bench, step reads). The rest of the growth is not explained.
 
@@ -425,8 +426,8 @@ Up pulse leads the down pulse
    transmission gate, and QU only 4 um. The rest follows the slower DIV
    edge. The lead is worth about Icp times 9 to 12 ps, +2.4 to +3.5 fC, and
    the edges of the skewed drivers take -0.2 fC (fast) to -2.2 fC (slow)
-   back, so the held zero-error charge reads +0.42 fC at slow and +2.52 fC
-   at fast (detector start bench). Dummy gate loads shortened the lead but
+   back, so the held zero-error charge reads +0.42 fC at slow, +1.33 fC at
+   typical and +2.52 fC at fast (detector start bench). Dummy gate loads shortened the lead but
    slowed the UP drivers, and the charge moved by only 0.2 fC at fast. The
    slow driver edges move 5 to 14 fC through each transition, so every
    change of edge timing shifts the net charge by a corner-dependent
