@@ -427,7 +427,8 @@ Up pulse leads the down pulse
    edge. The lead is worth about Icp times 9 to 12 ps, +2.4 to +3.5 fC, and
    the edges of the skewed drivers take -0.2 fC (fast) to -2.2 fC (slow)
    back, so the held zero-error charge reads +0.42 fC at slow, +1.33 fC at
-   typical and +2.52 fC at fast (detector start bench). Dummy gate loads shortened the lead but
+   typical and +2.52 fC at fast, and +0.10 fC at slow and cold and +2.60 fC
+   at fast and hot (detector start bench). Dummy gate loads shortened the lead but
    slowed the UP drivers, and the charge moved by only 0.2 fC at fast. The
    slow driver edges move 5 to 14 fC through each transition, so every
    change of edge timing shifts the net charge by a corner-dependent
