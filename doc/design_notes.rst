@@ -459,15 +459,73 @@ Pump charge grows under a steady error
    from 13 mV under VCTRL to 4 mV over it. A static VCTRL 6.5 mV above the
    replica's filtered input moves VBP by only 0.1 mV (pump deck, operating
    point), so the drift comes from the pulses themselves. Neither a dummy
-   buffer with twice the current and 0.3 pF nor 3 pF on VBP stops it. This
-   is not mended yet.
+   buffer with twice the current and 0.3 pF nor 3 pF on VBP stops it. With
+   the replica mended (see below) the growth is smaller. Over nine
+   compares at 20 ps the pulse grows from 7.6 to 9.1 fC at typical and
+   from 10.3 to 11.9 fC at fast, where the former pump grew from 6.0 to
+   9.9 fC and from 9.2 to 13.7 fC, and at -20 ps from -9.1 to
+   -9.8 fC at slow, where it grew from -10.8 to -14.1 fC (detector start
+   bench, step reads). The rest of the growth is not explained.
 
 Zero-error charge follows the corner
-   At zero error a compare delivers -5.9 fC at the slow corner and +2.6 fC
-   at the fast corner (typical 0.4 fC, detector start bench), from the
+   At zero error a compare delivered -5.9 fC at the slow corner and +2.6 fC
+   at the fast corner (typical 0.4 fC, detector start bench, step reads
+   that are wrong at slow, see below), from the
    up/down overlap of 0.25 to 0.49 ns and the charge on the source nodes.
    VCTRL then settles some millivolts from VMID, which the integral path
    absorbs, but the ripple feeds the reference spur. This is not mended.
+
+Up and down currents apart at slow
+   At slow the up and down currents differed by 1.1% at 0.6 V (pump bench)
+   and DUM sat 13 mV under VCTRL, because the dummy buffer's output
+   resistance, about 5 kohm, carried the difference while the pump was
+   idle. The replica's switches were narrow single devices of 1/15 the
+   steering width, so NS sat 17 mV above the replica's RNS and the down
+   current ran high. The replica switches are now single fingers of the
+   steering switches (3u PMOS, 1u NMOS, the steering NMOS re-drawn as eight
+   1u fingers) and the replica carries four units, where a finger of the
+   pump carries 3.9 at ICP 8. At slow with VCTRL at 0.566 V the operating
+   point reads 256.2 uA up and 256.4 uA down, with DUM 2 mV under VCTRL.
+   Over 0.3 to 0.9 V at ICP 8 the pump bench now reads at most 0.35%
+   (typical), 0.27% (slow) and 1.11% (fast), where the former replica read
+   0.99%, 1.50% and 0.96%. Other ICP codes move the pump's share per finger
+   away from the replica's, and code 0 reads -2.4% at typical and -2.7% at
+   slow at 0.6 V.
+
+Zero-error charge read early at slow
+   The detector start bench read -5.9 fC a compare at zero error (slow),
+   while the steering-switch currents integrated over the same cycle give
+   -1.4 fC (development deck of one detector and pump with sense sources at
+   the switch drains). At slow the switch drivers' slow edges end about
+   1.4 ns after the reference edge, and VCTRL is still recovering from a
+   dip of about -13 fC taken as the two currents start, so the line fitted
+   from 0.8 ns after the pulse centre caught the recovery. A later line is
+   not enough, because a step read at the pulse centre overstates charge
+   that arrives later by its decay through R (about 30% for charge 1 ns
+   late). The zero-error copy of the bench now has VCTRL held by a source
+   at the idle copy's operating point and reads each compare's charge from
+   the source's current. With the mended replica it reads +0.42 fC at slow,
+   where the free copy's step read -4.2 fC.
+
+Up pulse leads the down pulse
+   At zero error QD rises 9.3 ps (fast) to 12 ps (slow) after QU. The DIV
+   port crosses 2.7 ps after REF, because the bench drives it through
+   200 ohm into the 10 fF wire and the sampler. With equal drives on REF
+   and DIV the lead is still 3.9 ps (fast), and 2.5 um of dummy gate on the
+   UP drivers' inputs cuts it by 2.8 ps, so most of that comes from the
+   flip-flops' loads. QD reaches 6.5 um of driver gate through its
+   transmission gate, and QU only 4 um. The rest follows the slower DIV
+   edge. The lead is worth about Icp times 9 to 12 ps, +2.4 to +3.5 fC, and
+   the edges of the skewed drivers take -0.2 fC (fast) to -2.2 fC (slow)
+   back, so the held zero-error charge reads +0.42 fC at slow, +1.33 fC at
+   typical and +2.52 fC at fast, and +0.10 fC at slow and cold and +2.60 fC
+   at fast and hot (detector start bench). Dummy gate loads shortened the lead but
+   slowed the UP drivers, and the charge moved by only 0.2 fC at fast. The
+   slow driver edges move 5 to 14 fC through each transition, so every
+   change of edge timing shifts the net charge by a corner-dependent
+   amount. Fast, near-complementary edges crossing where both switches
+   conduct, and flip-flop outputs with equal loads, are the next step. This
+   is not mended.
 
 Pulse charge read from the VCTRL step
    One R C pair fitted to a kick does not describe VCTRL over several
@@ -687,7 +745,26 @@ Slow corner rings in the settling run
    At slow the settling run does not settle. With the fine code held at 70,
    the error swings between about -12 and +29 ps with a period near 120 ns
    over the last 100 ns (mean 15.4 ps, standard deviation 10.9 ps), so
-   loop.locked is 0 there. The cause is not found.
+   loop.locked is 0 there. The cause was the pump's replica, which left the
+   up and down currents 1.1% apart (see "Up and down currents apart at
+   slow"). With the replica mended the same settling run at slow locks, with
+   1.02 ps over the last 100 ns, a static offset of 0.95 ps and a limit
+   cycle of 0.03 ps standard deviation, where the former pump reads 32.6 ps,
+   14.4 ps and 15.0 ps (development runs of the settling run alone, slow,
+   behavioural DCO fitted to the same DCO deck).
+
+VCTRL dip at the start of the settling run
+   In the settling run VCTRL falls by about 28 mV within 1.2 ns of the
+   first compare although the divided edge is 50 ps late, and the error
+   grows for three compares before it turns (slow). The cause is the deck's
+   start. BIAS_EN comes from the logic, which d_cosim holds at 0 V until its
+   first event, so the pump's enable is low for about 0.2 ns. IREF falls
+   from 421 to 353 mV, VBP rises by 30 mV and DUM by 70 mV, and when the
+   detector starts at 4.2 ns IREF is still 16 mV and VBP 32 mV off their
+   operating points, and the first pulse pair removes about 20 fC from
+   VCTRL. The deck must hold BIAS_EN high from its first instant. The pump's
+   replica loop takes about 100 ns to recover from such a step, which the
+   standby exit must allow for.
 
 1.6 Model
 ---------
