@@ -67,8 +67,9 @@ MODEL_EDGE_AT  = 0.5e-9      # middle of the behavioural DCO's enable ramp
 # transistor run
 RESPONSE_STEP  = 20e-12      # phase step on top of the static offset at the first compare
 CYCLES         = 10
-HALT           = 8e-9        # the run stops here to place the reference
-COUNT_START    = 8e-9        # the DCO is counted from here to COUNT_MARGIN before the first compare
+HALT           = 12e-9       # the run stops here to place the reference
+COUNT_START    = 12e-9       # the DCO is counted from here to COUNT_MARGIN before the first compare
+PLACE_TOLERANCE = 100e-12    # the first compare must land this close to the wanted error
 COUNT_MARGIN   = 0.3e-9
 PLACE_MARGIN   = 0.2e-9      # the reference starts at least this long after the halt
 FINISH_MARGIN  = 0.5e-9      # the run ends this long after the last compared reference edge
@@ -736,6 +737,20 @@ def count_before(columns, first):
     return frequency, float(np.mean(columns["vctrl"][inside]))
 
 
+def check_placement(columns, vdd, first, wanted):
+    """The reference is placed from the last divided edge before HALT, which
+    must not be the divider's first after its release, because that first
+    period is short (2.4 ns at slow). A misplaced reference shows as a first
+    error far from the wanted one."""
+    time = columns["time"]
+    rises = measure.crossings(time, columns["div"], vdd / 2, "rise")
+    if np.count_nonzero(rises < HALT) < 2:
+        raise LoopError(f"fewer than two divided edges before the halt at {HALT * 1e9:g} ns")
+    if abs(first - wanted) > PLACE_TOLERANCE:
+        raise LoopError(f"the first compare reads {first * 1e12:.1f} ps, "
+                        f"{wanted * 1e12:.1f} ps wanted")
+
+
 def transistor_figures(columns, vdd):
     time, div_rise, at, errors = compared(columns, vdd)
     if at.size < CYCLES:
@@ -811,6 +826,7 @@ def main():
     ics["xip.xosc.tn12"] = table["tank_common"]
     columns, step = transistor_run(folder, vdd, codes, fine, ics, offset + RESPONSE_STEP)
     transistor, at, errors, vctrl = transistor_figures(columns, vdd)
+    check_placement(columns, vdd, errors[0], offset + RESPONSE_STEP)
     counted, counted_vctrl = count_before(columns, at[0])
     figures.update(transistor)
     clock.lap("transistors")

@@ -667,9 +667,13 @@ Start-up before the transistor cycles
    8-core machine, about 10 s of CPU a simulated nanosecond. The logic's
    enable synchroniser and release count and the DCO's start-up took 60 ns
    before the first compare. The logic now starts after the release and
-   the DCO from its preset, so the transistor run halts at 12 ns, counts
-   its own DCO over the 5 ns before the halt, moves the reference with
-   alter and resume, and runs its ten cycles, all in one deck.
+   the DCO from its preset. The run halts at 8 ns, places the reference
+   with alter and resume, counts its own DCO from 8 ns to just before the
+   first compare, and ends 0.5 ns after the tenth compare, all in one deck.
+   Its operating point failed Newton and both gmin stepping passes before
+   source stepping found it, which cost 150 to 330 s of CPU. With the gmin
+   passes skipped, source stepping finds it in 18 to 84 s at the three
+   corners (development runs).
 
 Time step of the settling run
    The settling run holds no tank, so its maximum step is free. At 25 ps
@@ -762,9 +766,10 @@ VCTRL dip at the start of the settling run
    from 421 to 353 mV, VBP rises by 30 mV and DUM by 70 mV, and when the
    detector starts at 4.2 ns IREF is still 16 mV and VBP 32 mV off their
    operating points, and the first pulse pair removes about 20 fC from
-   VCTRL. The deck must hold BIAS_EN high from its first instant. The pump's
-   replica loop takes about 100 ns to recover from such a step, which the
-   standby exit must allow for.
+   VCTRL. Every logic output, BIAS_EN among them, is now held at its
+   running level from the operating point on (see "DCO still creeps after
+   the preset start"). The pump's replica loop takes about 100 ns to
+   recover from such a step, which the standby exit must allow for.
 
 1.6 Model
 ---------

@@ -402,20 +402,44 @@ def free_tank(frequency, stop=20e-9):
     t = np.arange(0, stop, 1e-12)
     phase = 2 * np.pi * frequency * t
     return {"time": t, "p": 1.2 + 0.4 * np.sin(phase), "n": 1.2 - 0.4 * np.sin(phase),
-            "vctrl": np.where(t < 12.1e-9, 0.6, 0.9)}
+            "vctrl": np.where(t < 16.1e-9, 0.6, 0.9)}
 
 
 def test_count_reads_the_tank_up_to_the_first_compare():
-    frequency, vctrl = loop.count_before(free_tank(7.503e9), 12.3e-9)
+    frequency, vctrl = loop.count_before(free_tank(7.503e9), 16.3e-9)
     assert frequency == pytest.approx(7.503e9, abs=0.05e6)
     assert vctrl == pytest.approx(0.6)
 
 
 def test_count_window_that_is_too_short_fails():
     with pytest.raises(loop.LoopError):
-        loop.count_before(free_tank(7.5e9), 8e-9)
+        loop.count_before(free_tank(7.5e9), 12e-9)
 
 
 def test_run_finishes_just_after_the_last_compare():
     finish = [line for line in loop.placement(VDD, 12e-12) if line.startswith("let finish")][0]
     assert float(finish.split("+")[1]) == pytest.approx(15e-12 + 40e-9 + 0.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Reference placement
+# ----------------------------------------------------------------------------
+
+def divided(rises, stop=20e-9):
+    t = np.arange(0, stop, STEP)
+    return {"time": t, "div": square(t, rises, 1.5e-9)}
+
+
+def test_placement_with_two_edges_before_the_halt_passes():
+    loop.check_placement(divided([6e-9, 8.4e-9, 12.4e-9]), VDD, 21e-12, 20e-12)
+
+
+def test_placement_from_the_first_edge_alone_fails():
+    with pytest.raises(loop.LoopError):
+        loop.check_placement(divided([9e-9, 13e-9]), VDD, 20e-12, 20e-12)
+
+
+@pytest.mark.parametrize("first", [-1605e-12, 150e-12])
+def test_placement_far_from_the_wanted_error_fails(first):
+    with pytest.raises(loop.LoopError):
+        loop.check_placement(divided([6e-9, 8.4e-9, 12.4e-9]), VDD, first, 20e-12)
