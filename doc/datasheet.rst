@@ -366,8 +366,53 @@ passives crossings equal the slow and fast corners and were not run again.
      - 2.72 / 3.62
      - as fast
 
+The charges in that table were read with VCTRL free, and at slow the read
+fell before the pulse had ended. With the pump's replica mended, the detector
+start bench reads the charge from a copy whose VCTRL is held by a source
+(commit 100c76a). A compare at zero error then delivers the charges below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First / steady charge, VCTRL held (fC)
+   * - typical
+     - 1.39 / 1.33
+   * - slow
+     - 0.41 / 0.42
+   * - fast
+     - 2.63 / 2.52
+   * - slow and cold
+     - 0.07 / 0.10
+   * - fast, hot, 1.14 V
+     - 2.80 / 2.60
+
+The full dco bench ran at two crossings with the bank of one switch a group
+(commit 7b673e2). Every row holds at slow and cold. At fast, hot and 1.14 V
+the least fine step is 0.44 MHz, under the 0.5 MHz limit, which is listed as
+open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range (GHz)
+     - Mid code (GHz)
+     - Fine step (MHz)
+     - Amplitude (V)
+   * - slow and cold
+     - 6.937 to 8.138
+     - 7.500
+     - 1.175 to 2.900
+     - 0.490
+   * - fast, hot, 1.14 V
+     - 7.058 to 7.752
+     - 7.406
+     - 0.439 to 1.717
+     - 0.993
+
 The DCO starts from rest at every case run (dco_start bench, commit
-403945a). The full dco bench was not run at the crossings.
+403945a).
 
 .. list-table::
    :header-rows: 1

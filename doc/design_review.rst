@@ -148,17 +148,24 @@ still on the pending list (signoff/pending).
        values, in one deck that first counts the DCO and the divided edges.
      - Rows lock_corners and model_agreement, loop figures
        transistor_error_first_ps and transistor_error_last_ps (loop bench).
-       Not met yet: the cycles overshoot at typical and grow at slow and
-       fast, where they start 14 and 26 MHz off target.
+       The logic's outputs are now held at their running levels through the
+       operating point, and the DCO deck is probed at the corner's VMID and
+       start codes. The cycles fall at typical and slow but grow from 13 to
+       16 ps at fast, and start 1 to 5.5 MHz off target, because VCTRL
+       relaxes towards VMID while the pump waits for the placed reference.
+       Model agreement is met at typical and fast and missed at slow
+       (21.7%).
    * - L2
      - VCTRL fell about 35 mV over the first compares after the detector
        started, whatever the sign of the error.
      - high
      - The detector adds no charge at its start. The loop deck was preset as
        enabled but held the enable low for 1 ns, which restarted the bias.
-       The enable is now high from the first instant. The loop bench's
-       settling run still shows VCTRL falling about 36 mV at its start,
-       which stays open.
+       The enable is now high from the first instant. The 36 mV fall in the
+       loop bench's settling run came from the logic's outputs, which
+       d_cosim holds at 0 V until its first event, so BIAS_EN was low for
+       0.2 ns. Every logic output is now held at its running level from the
+       operating point on, and VCTRL rises from the first compare.
      - Detector start bench (first and steady pulse charge at zero and
        +/-20 ps), run at every corner and crossing.
    * - L3
@@ -176,8 +183,10 @@ still on the pending list (signoff/pending).
      - high
      - The fine units moved to taps 3 and 6 (weights 0.074 and 0.287, ratio
        3.87) and the coarse units to tap 8, with one 2.05u unit whose off
-       plates are held at VDD. The least step is 1.12 MHz at fast and the
-       largest 2.66 MHz at slow.
+       plates are held at VDD. With one switch a group and mid code
+       re-centred at 7.5 GHz the least step is 0.89 MHz at fast and the
+       largest 2.28 MHz at slow. At the fast_hot crossing the least step is
+       0.44 MHz, which stays open.
      - Rows fine_step_min, fine_step_max and fine_monotonic and the drift
        margin (dco bench, every corner). The model case that tracks from one
        temperature extreme to the other is not built yet.
@@ -195,10 +204,14 @@ still on the pending list (signoff/pending).
        on a slower machine and the loop bench 68 a corner.
      - high
      - The dco bench starts from a current kick on a preset core and no
-       longer waits out a start-up creep. The loop bench runs one transistor
-       deck, started from the settling run's end, which counts its own DCO
-       and places the reference in the same run. Both still take over
-       25 CPU-minutes a corner on a loaded machine, which stays open.
+       longer waits out a start-up creep. The bank has one switch and one
+       pull-down a group, which cut the DCO deck's time step by about 40%.
+       The loop bench runs one transistor deck, started from the settling
+       run's end, which counts its own DCO and places the reference in the
+       same run, finds its operating point by source stepping alone, and
+       ends just after the tenth compare. The planted pump fault is caught
+       by the pump bench in place of a loop run. The loop bench still takes
+       close to 25 CPU-minutes a corner on a loaded machine.
      - The README's CPU table from the last CI run, and each bench's cpu
        figure.
    * - L7
