@@ -85,7 +85,7 @@ flip-flop that matches it.
 =============
 
 The figures below are schematic simulations from the ``signoff run`` of
-commit 403945a, at the three corners of the specification. The README
+commit 0c93e3d, at the three corners of the specification. The README
 gives the same figures with the run behind each.
 
 .. list-table::
@@ -96,61 +96,65 @@ gives the same figures with the run behind each.
      - Slow
      - Fast
    * - Frequency range (GHz)
-     - 7.246 to 8.276
-     - 7.147 to 8.307
-     - 7.312 to 8.188
+     - 7.033 to 8.001
+     - 6.921 to 8.000
+     - 7.109 to 7.945
    * - Mid code (GHz)
-     - 7.746
-     - 7.703
-     - 7.743
+     - 7.502
+     - 7.445
+     - 7.514
    * - Fine step (MHz)
-     - 1.254 to 2.531
-     - 1.426 to 2.656
-     - 1.119 to 2.151
+     - 1.148 to 2.091
+     - 1.334 to 2.277
+     - 0.894 to 1.734
    * - Fine range (MHz)
-     - 241.6
-     - 279.4
-     - 186.2
+     - 201.2
+     - 238.1
+     - 155.6
    * - Least band overlap (%)
-     - 1422
-     - 1489
-     - 1274
+     - 1085
+     - 1201
+     - 770
    * - Kv (GHz/V)
-     - 0.462
-     - 0.394
-     - 0.482
+     - 0.412
+     - 0.364
+     - 0.425
    * - Tank amplitude (V)
-     - 0.799
-     - 0.736
-     - 0.858
+     - 0.795
+     - 0.730
+     - 0.852
    * - Core tail voltage (V)
-     - 0.712
-     - 0.648
-     - 0.776
+     - 0.708
+     - 0.644
+     - 0.773
+   * - Pump up and down mismatch at ICP 8 (%)
+     - 0.35
+     - 0.27
+     - 1.11
    * - Loop locked, settling run
      - 1
-     - 0
+     - 1
      - 1
    * - Residual error, settling run (ps)
-     - 3.62
-     - 32.64
-     - 2.75
+     - 4.22
+     - 0.13
+     - 2.41
    * - Static offset and limit cycle, settling run (ps)
-     - 2.78 and 0.55
-     - 14.37 and 14.98
-     - -1.37 and 1.13
+     - -4.17 and 0.02
+     - -0.07 and 0.04
+     - -2.37 and 0.01
    * - Transistor cycles, first and tenth error (ps)
-     - 21.9 and -23.4
-     - 44.0 and 64.1
-     - -0.7 and -38.6
+     - 19.4 and 12.8
+     - 15.9 and 12.2
+     - 22.0 and 18.0
    * - Model against transistors (%)
-     - 161.8
-     - 26.4
-     - 23.8
+     - 7.0
+     - 21.7
+     - 7.6
    * - Analog supply power (mW)
-     - 16.07
-     - 13.15
-     - 18.94
+     - 16.10
+     - 13.19
+     - 18.99
 
 The loop bench's settling run holds the behavioural DCO and divider, fitted
 at the corner to the DCO deck, with the detector, pump, sampler and bias on
@@ -177,7 +181,8 @@ The lock transient at typical is plotted in doc/plots/lock_transient.png,
 from the loop bench run of the same sign-off run. The top panel is the
 settling run from a 50 ps start error, the middle panel the ten transistor
 cycles against the model started from the same state with the same 20 ps
-step, and the bottom panel VCTRL and the fine code of the settling run.
+step, both above the settling run's static offset, and the bottom panel
+VCTRL and the fine code of the settling run.
 
 .. image:: plots/lock_transient.png
 
@@ -454,8 +459,9 @@ the earlier bank.
 7 Power
 =======
 
-The supply power of the analog IP, without the logic, is 16.07 mW at
-typical (loop bench, transistor cycles, limit 35 mW). The block benches at
+The supply power of the analog IP, without the logic, is 16.10 mW at
+typical (loop bench, transistor cycles of the CI run of commit 0c93e3d,
+limit 35 mW). The block benches at
 typical give the split below.
 
 .. list-table::
@@ -489,10 +495,11 @@ the measured tank is about 375 ohm differential.
 
 No block is drawn, so every figure is from schematics with estimated wire
 loads. The sequencer, the calibrations, lock detection, the registers and
-standby are not built, and the loop starts from preset codes. The loop does
-not lock at the slow corner, where its settling run rings around a 14 ps
-offset, and the ten transistor cycles overshoot at typical, so the model and
-the transistors disagree on the phase step. Random jitter, the reference
-spur and the static phase error are not yet estimated. The loop and dco
-benches take more than 25 CPU-minutes a corner on a loaded machine.
-signoff/pending lists every open item with its reason.
+standby are not built, and the loop starts from preset codes. The loop locks
+at every corner, but its ten transistor cycles start 1.5 to 7 MHz off target,
+because VCTRL relaxes towards VMID while the pump waits for the placed
+reference, and at slow the model and the transistors disagree on the phase
+step by 21.7%. Random jitter, the reference spur and the static phase error
+are not yet estimated. The loop bench takes 27 CPU-minutes at fast on a
+loaded machine, over its 25-minute limit. signoff/pending lists every open
+item with its reason.

@@ -35,7 +35,7 @@ REF 250M --+->| pfd |-------->| charge_pump |---------+
 
 The tables below give the figures of the sign-off benches at the three
 corners. Every figure is from a schematic simulation, because no block is
-drawn yet, and each comes from the `signoff run` of commit 403945a (the CI
+drawn yet, and each comes from the `signoff run` of commit 0c93e3d (the CI
 run recorded in section 4). The loop bench uses the two-run form of the
 specification: `loop (settling)` is its settling run with the behavioural DCO
 and divider fitted at the corner, and `loop (transistors)` is its ten
@@ -47,51 +47,55 @@ and both ends of every coarse band in one transient.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| Lowest frequency (GHz) | 7.246 | 7.147 | 7.312 | at most 7.35 |
-| Highest frequency (GHz) | 8.276 | 8.307 | 8.188 | at least 7.65 |
-| Least coarse band overlap (% of a step) | 1422 | 1489 | 1274 | at least 20 |
-| Least fine step (MHz) | 1.254 | 1.426 | 1.119 | at least 0.5 |
-| Largest fine step (MHz) | 2.531 | 2.656 | 2.151 | at most 3 |
+| Lowest frequency (GHz) | 7.033 | 6.921 | 7.109 | at most 7.35 |
+| Highest frequency (GHz) | 8.001 | 8.000 | 7.945 | at least 7.65 |
+| Mid code, coarse 32 and fine 64 (GHz) | 7.502 | 7.445 | 7.514 | |
+| Least coarse band overlap (% of a step) | 1085 | 1201 | 770 | at least 20 |
+| Least fine step (MHz) | 1.148 | 1.334 | 0.894 | at least 0.5 |
+| Largest fine step (MHz) | 2.091 | 2.277 | 1.734 | at most 3 |
 | Fine step reversals | 0 | 0 | 0 | 0 |
-| Fine range (MHz) | 241.6 | 279.4 | 186.2 | |
-| Fine range left for drift (MHz) | 92.3 | 113.1 | 71.1 | |
-| Kv of the varactor (GHz/V) | 0.462 | 0.394 | 0.482 | |
-| Tank amplitude, differential peak (V) | 0.799 | 0.736 | 0.858 | |
-| Core tail voltage (V) | 0.712 | 0.648 | 0.776 | at least 0.15 |
-| Core current (mA) | 3.56 | 3.30 | 3.89 | |
+| Fine range (MHz) | 201.2 | 238.1 | 155.6 | |
+| Fine range left for drift (MHz) | 79.0 | 96.1 | 60.8 | |
+| Kv of the varactor (GHz/V) | 0.412 | 0.364 | 0.425 | |
+| Tank amplitude, differential peak (V) | 0.795 | 0.730 | 0.852 | |
+| Core tail voltage (V) | 0.708 | 0.644 | 0.773 | at least 0.15 |
+| Core current (mA) | 3.55 | 3.30 | 3.83 | |
 
 The DCO's start-up from rest is held at slow, and at slow and -40 C, by the
-dco_start bench: 9.1 ns and 12.3 ns to 90% of the amplitude
-(limit 50 ns), with 0.59 V across the tail at -40 C.
+dco_start bench: 9.6 ns to 90% of the amplitude at slow (limit 50 ns), with
+0.64 V across the tail. The pump bench holds the up and down currents at
+ICP 8 within 0.35% at typical, 0.27% at slow and 1.11% at fast over VCTRL
+0.3 to 0.9 V (limit 2%).
 
 The loop figures are given below.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| Locked | 1 | 0 | 1 | at least 1 | loop (settling) |
-| Largest error over the last 100 ns (ps) | 3.62 | 32.64 | 2.75 | at most 10 | loop (settling) |
-| Static phase offset (ps) | 2.78 | 14.37 | -1.37 | | loop (settling) |
-| Deterministic limit cycle, standard deviation of a noiseless run (ps) | 0.55 | 14.98 | 1.13 | | loop (settling) |
-| Fine code back from 3 codes above, and below (ns) | 1024 and 2040 | 1200 and 2400 | 672 and 1344 | | loop (integral runs) |
+| Locked | 1 | 1 | 1 | at least 1 | loop (settling) |
+| Largest error over the last 100 ns (ps) | 4.22 | 0.13 | 2.41 | at most 10 | loop (settling) |
+| Static phase offset (ps) | -4.17 | -0.07 | -2.37 | | loop (settling) |
+| Deterministic limit cycle, standard deviation of a noiseless run (ps) | 0.02 | 0.04 | 0.01 | | loop (settling) |
+| Time from a 50 ps step into the 10 ps band (ns) | 40 | 48 | 36 | | loop (settling) |
+| Fine code back from 3 codes above, and below (ns) | 792 and 1584 | 992 and 1976 | 544 and 1080 | | loop (integral runs) |
 | DCO cycles a reference cycle | 30 to 30 | 30 to 30 | 30 to 30 | 30 | loop (transistors) |
-| Error at the first and tenth cycle (ps) | 21.9 and -23.4 | 44.0 and 64.1 | -0.7 and -38.6 | | loop (transistors) |
-| Model against transistors on a 20 ps step (%) | 161.8 | 26.4 | 23.8 | at most 20 | loop (transistors) |
-| Supply power of the analog IP (mW) | 16.07 | 13.15 | 18.94 | at most 35 (typical) | loop (transistors) |
+| Error at the first and tenth cycle (ps) | 19.4 and 12.8 | 15.9 and 12.2 | 22.0 and 18.0 | | loop (transistors) |
+| DCO offset from target at the first cycle (MHz) | -7.0 | -5.5 | -1.5 | | loop (transistors) |
+| Model against transistors on a 20 ps step (%) | 7.0 | 21.7 | 7.6 | at most 20 | loop (transistors) |
+| Supply power of the analog IP (mW) | 16.10 | 13.19 | 18.99 | at most 35 (typical) | loop (transistors) |
 
 The integral runs start the behavioural loop model (DCO, divider, detector
 and pump behavioural, logic in Icarus) three fine codes off its settled code,
 of each sign, and time the return of the fine code, so their figures are
-model figures. The
-random jitter is not estimated yet, and the limit cycle above is the
-deterministic figure of a noiseless run. The lock transient at typical is
-plotted in doc/plots/lock_transient.png and the tuning curves of the three
-corners in doc/plots/tuning_curve.png. Both were made from the run folders
-of that sign-off run by the scripts beside them (`make plots`).
+model figures. The random jitter is not estimated yet, and the limit cycle
+above is the deterministic figure of a noiseless run. The lock transient at
+typical is plotted in doc/plots/lock_transient.png and the tuning curves of
+the three corners in doc/plots/tuning_curve.png. Both were made from the run
+folders of that sign-off run by the scripts beside them (`make plots`).
 
 Rows not yet met, and every part not built yet, are listed in
-signoff/pending, which CI prints. The loop does not lock at slow, the model
-and the transistors disagree on the phase step, and the loop and dco benches
-take more CPU than the limit allows on a slower machine.
+signoff/pending, which CI prints. The model and the transistors disagree on
+the phase step at slow, and the loop bench takes more than its 25
+CPU-minutes at fast.
 
 ## 2. Sign-off
 
@@ -127,7 +131,7 @@ four crossings of the corner ranges, through benches/crossings.toml) and
 The benches use ngspice 45 with the kit's OSDI models, OpenVAF for the
 behavioural DCO, Icarus Verilog 13 through ngspice's d_cosim, and Python 3.11
 with numpy and matplotlib. The CPU time of each bench at each corner, from
-the CI run of commit 403945a on 8 cores, is given below. signoff runs the
+the CI run of commit 0c93e3d on 8 cores, is given below. signoff runs the
 benches and corners in parallel, so the machine was fully loaded and each
 figure is higher than on a quiet machine.
 
@@ -135,19 +139,21 @@ The table gives CPU-minutes.
 
 | Bench | Typical | Slow | Fast | Minutes (time-out) |
 |---|---|---|---|---|
-| dco | 24.6 | 23.2 | 27.6 | 50 |
-| dco_start | | 4.5 (and 4.9 at -40 C) | | 10 |
-| loop | 36.8 | 31.8 | 47.2 | 60 |
+| dco | 16.3 | 15.4 | 18.6 | 50 |
+| dco_start | | 2.8 (and 2.7 at -40 C) | | 10 |
+| loop | 23.8 | 20.7 | 27.2 | 60 |
+| pump | under 1 | under 1 | under 1 | 5 |
 | planner | under 1 | | | 5 |
-| loop, planted fault | not printed | | | 60 |
-| pytest | about 1 | | | |
+| pump, planted fault | under 1 | | | 5 |
+| pytest | under 1 | | | |
 
-The whole sign-off in that run came to about 200 CPU-minutes before the
-planted fault, which reruns the loop bench at typical, so it passes the
-180-minute limit, and the dco and loop benches each pass 25 CPU-minutes a
-corner. Both misses are on the pending list (ci_time). The spec part of
-that run took 48 minutes on 8 cores, with the fast loop bench the longest
-at 47 CPU-minutes.
+The whole sign-off in that run came to about 130 CPU-minutes, inside the
+180-minute limit, and took 28 minutes on 8 cores (1724 s after installation
+for pytest and `signoff run` together). The loop bench at fast took 27.2
+CPU-minutes, over the 25-minute limit a corner, which is listed as ci_time.
+Of the loop bench's time at fast, its whole-transistor deck took 18.4
+minutes, the settling run 4.7, the two DCO decks 2.8 and the integral runs
+1.1.
 
 ## 5. Layout
 
