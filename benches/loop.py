@@ -69,7 +69,7 @@ RESPONSE_STEP  = 20e-12      # phase step on top of the static offset at the fir
 CYCLES         = 10
 HALT           = 12e-9       # the run stops here to place the reference
 COUNT_START    = 12e-9       # the DCO is counted from here to COUNT_MARGIN before the first compare
-PLACE_TOLERANCE = 100e-12    # the first compare must land this close to the wanted error
+PLACE_SLACK    = 100e-12     # the first compare must land this close to the wanted error
 COUNT_MARGIN   = 0.3e-9
 PLACE_MARGIN   = 0.2e-9      # the reference starts at least this long after the halt
 FINISH_MARGIN  = 0.5e-9      # the run ends this long after the last compared reference edge
@@ -746,7 +746,7 @@ def check_placement(columns, vdd, first, wanted):
     rises = measure.crossings(time, columns["div"], vdd / 2, "rise")
     if np.count_nonzero(rises < HALT) < 2:
         raise LoopError(f"fewer than two divided edges before the halt at {HALT * 1e9:g} ns")
-    if abs(first - wanted) > PLACE_TOLERANCE:
+    if abs(first - wanted) > PLACE_SLACK:
         raise LoopError(f"the first compare reads {first * 1e12:.1f} ps, "
                         f"{wanted * 1e12:.1f} ps wanted")
 

@@ -135,16 +135,17 @@ the CI run of commit 0c93e3d on 8 cores, is given below. signoff runs the
 benches and corners in parallel, so the machine was fully loaded and each
 figure is higher than on a quiet machine.
 
-The table gives CPU-minutes.
+The table gives CPU-minutes, and each bench's time-out in the sign-off
+configuration, set near twice its CPU.
 
 | Bench | Typical | Slow | Fast | Minutes (time-out) |
 |---|---|---|---|---|
-| dco | 16.3 | 15.4 | 18.6 | 50 |
-| dco_start | | 2.8 (and 2.7 at -40 C) | | 10 |
+| dco | 16.3 | 15.4 | 18.6 | 40 |
+| dco_start | | 2.8 (and 2.7 at -40 C) | | 6 |
 | loop | 23.8 | 20.7 | 27.2 | 60 |
-| pump | under 1 | under 1 | under 1 | 5 |
-| planner | under 1 | | | 5 |
-| pump, planted fault | under 1 | | | 5 |
+| pump | under 1 | under 1 | under 1 | 2 |
+| planner | under 1 | | | 2 |
+| pump, planted fault | under 1 | | | 2 |
 | pytest | under 1 | | | |
 
 The whole sign-off in that run came to about 130 CPU-minutes, inside the
