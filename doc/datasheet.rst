@@ -85,7 +85,8 @@ flip-flop that matches it.
 =============
 
 The figures below are schematic simulations from the ``signoff run`` of
-commit 0c93e3d, at the three corners of the specification. The README
+commit 675aeef, at the three corners of the specification, and the run of
+commit 0c93e3d printed the same. The README
 gives the same figures with the run behind each.
 
 .. list-table::
@@ -460,7 +461,7 @@ the earlier bank.
 =======
 
 The supply power of the analog IP, without the logic, is 16.10 mW at
-typical (loop bench, transistor cycles of the CI run of commit 0c93e3d,
+typical (loop bench, transistor cycles of the CI run of commit 675aeef,
 limit 35 mW). The block benches at
 typical give the split below.
 
@@ -500,6 +501,6 @@ at every corner, but its ten transistor cycles start 1.5 to 7 MHz off target,
 because VCTRL relaxes towards VMID while the pump waits for the placed
 reference, and at slow the model and the transistors disagree on the phase
 step by 21.7%. Random jitter, the reference spur and the static phase error
-are not yet estimated. The loop bench takes 27 CPU-minutes at fast on a
+are not yet estimated. The loop bench takes 28 CPU-minutes at fast on a
 loaded machine, over its 25-minute limit. signoff/pending lists every open
 item with its reason.

@@ -210,8 +210,9 @@ still on the pending list (signoff/pending).
        run's end, which counts its own DCO and places the reference in the
        same run, finds its operating point by source stepping alone, and
        ends just after the tenth compare. The planted pump fault is caught
-       by the pump bench in place of a loop run. The loop bench still takes
-       close to 25 CPU-minutes a corner on a loaded machine.
+       by the pump bench in place of a loop run. The whole sign-off takes
+       about 128 CPU-minutes, but the loop bench takes 20 to 28 a corner
+       (CI run of 675aeef), over 25 at fast, which stays open.
      - The README's CPU table from the last CI run, and each bench's cpu
        figure.
    * - L7

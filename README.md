@@ -35,8 +35,9 @@ REF 250M --+->| pfd |-------->| charge_pump |---------+
 
 The tables below give the figures of the sign-off benches at the three
 corners. Every figure is from a schematic simulation, because no block is
-drawn yet, and each comes from the `signoff run` of commit 0c93e3d (the CI
-run recorded in section 4). The loop bench uses the two-run form of the
+drawn yet, and each comes from the `signoff run` of commit 675aeef (the CI
+run recorded in section 4). The CI run of commit 0c93e3d printed the same
+figures. The loop bench uses the two-run form of the
 specification: `loop (settling)` is its settling run with the behavioural DCO
 and divider fitted at the corner, and `loop (transistors)` is its ten
 reference cycles with every block on transistors, started from the settling
@@ -131,7 +132,7 @@ four crossings of the corner ranges, through benches/crossings.toml) and
 The benches use ngspice 45 with the kit's OSDI models, OpenVAF for the
 behavioural DCO, Icarus Verilog 13 through ngspice's d_cosim, and Python 3.11
 with numpy and matplotlib. The CPU time of each bench at each corner, from
-the CI run of commit 0c93e3d on 8 cores, is given below. signoff runs the
+the CI run of commit 675aeef on 8 cores, is given below. signoff runs the
 benches and corners in parallel, so the machine was fully loaded and each
 figure is higher than on a quiet machine.
 
@@ -140,20 +141,20 @@ configuration, set near twice its CPU.
 
 | Bench | Typical | Slow | Fast | Minutes (time-out) |
 |---|---|---|---|---|
-| dco | 16.3 | 15.4 | 18.6 | 40 |
-| dco_start | | 2.8 (and 2.7 at -40 C) | | 6 |
-| loop | 23.8 | 20.7 | 27.2 | 60 |
+| dco | 16.0 | 14.6 | 16.9 | 40 |
+| dco_start | | 3.2 (and 3.3 at -40 C) | | 6 |
+| loop | 24.3 | 20.2 | 27.8 | 60 |
 | pump | under 1 | under 1 | under 1 | 2 |
 | planner | under 1 | | | 2 |
 | pump, planted fault | under 1 | | | 2 |
 | pytest | under 1 | | | |
 
-The whole sign-off in that run came to about 130 CPU-minutes, inside the
-180-minute limit, and took 28 minutes on 8 cores (1724 s after installation
-for pytest and `signoff run` together). The loop bench at fast took 27.2
+The whole sign-off in that run came to about 128 CPU-minutes, inside the
+180-minute limit, and took 29 minutes on 8 cores (1754 s after installation
+for pytest and `signoff run` together). The loop bench at fast took 27.8
 CPU-minutes, over the 25-minute limit a corner, which is listed as ci_time.
-Of the loop bench's time at fast, its whole-transistor deck took 18.4
-minutes, the settling run 4.7, the two DCO decks 2.8 and the integral runs
+Of the loop bench's time at fast, its whole-transistor deck took 17.9
+minutes, the settling run 5.1, the two DCO decks 3.6 and the integral runs
 1.1.
 
 ## 5. Layout
