@@ -667,13 +667,22 @@ Start-up before the transistor cycles
    8-core machine, about 10 s of CPU a simulated nanosecond. The logic's
    enable synchroniser and release count and the DCO's start-up took 60 ns
    before the first compare. The logic now starts after the release and
-   the DCO from its preset. The run halts at 8 ns, places the reference
-   with alter and resume, counts its own DCO from 8 ns to just before the
+   the DCO from its preset. The run halts at 12 ns, places the reference
+   with alter and resume, counts its own DCO from 12 ns to just before the
    first compare, and ends 0.5 ns after the tenth compare, all in one deck.
    Its operating point failed Newton and both gmin stepping passes before
    source stepping found it, which cost 150 to 330 s of CPU. With the gmin
    passes skipped, source stepping finds it in 18 to 84 s at the three
    corners (development runs).
+
+Reference placed from the divider's short first period
+   With the halt moved to 8 ns the slow corner's first compare read
+   -1605 ps. The divider's first edge after its release came at 5.98 ns and
+   the next only 2.38 ns later, because the first period after the reset is
+   short, so the last edge before the halt was that first one and the
+   reference was placed from a period that never repeats. The halt is back
+   at 12 ns, and the bench fails a run with fewer than two divided edges
+   before the halt or a first compare more than 100 ps from the wanted error.
 
 Time step of the settling run
    The settling run holds no tank, so its maximum step is free. At 25 ps
