@@ -339,6 +339,17 @@ def circuit(folder, sources, enable="edge", extra=()):
     ]
 
 
+def kick_source(into, out_of, at_ns=0.0):
+    """Differential current kick of KICK_MA for KICK_NS from AT_NS, which
+    starts a preset tank."""
+    points = [(at_ns + EDGE_NS / 2, KICK_MA), (at_ns + KICK_NS, KICK_MA),
+              (at_ns + KICK_NS + EDGE_NS / 2, 0)]
+    if at_ns > 0:
+        points.insert(0, (at_ns, 0))
+    text = " ".join(f"{time:g}n {level:g}m" if level else f"{time:g}n 0" for time, level in points)
+    return f"IKICK {into} {out_of} PWL(0 0 {text})"
+
+
 def deck(folder, sources, stop_ns, probes=True, preset=False, extra=()):
     """Transient deck around the DCO with its real loads and the given code sources.
 
@@ -349,8 +360,7 @@ def deck(folder, sources, stop_ns, probes=True, preset=False, extra=()):
     saved = "v(TP12) v(TN12) v(XCORE.TAIL) i(VDDC)" if probes else "v(TP12) v(TN12)"
     lines = ["dco code-to-frequency bench"]
     if preset:
-        kick = [f"IKICK TN12 TP12 PWL(0 0 {EDGE_NS / 2:g}n {KICK_MA:g}m "
-                f"{KICK_NS:g}n {KICK_MA:g}m {KICK_NS + EDGE_NS / 2:g}n 0)"]
+        kick = [kick_source("TN12", "TP12")]
         lines += circuit(folder, sources, "high", list(extra) + ["", "* start-up kick"] + kick)
     else:
         lines += circuit(folder, sources, "edge", extra)

@@ -39,10 +39,10 @@ CLOCK_LOAD     = "20f"       # each side of the output clock
 OUTPUT_HOLD    = 0.35e-9     # logic outputs held at their running levels until here
 OUTPUT_FADE    = 0.1e-9
 OUTPUT_SIEMENS = 1.0
-KICK_AT        = 0.4e-9      # the tank's kick follows the core's enable
 KI_TARGET      = 8e3         # Hz a sample
 ICP_PRESET     = 8
 TAIL_PRESET    = 1
+KICK_AT        = 0.4         # ns; the tank's kick follows the core's enable
 RELEASE_CYCLES = 5
 FIRST_REF      = 2e-9        # first reference rising edge (mid crossing) of the settling run
 LIMIT          = 10e-12
@@ -51,7 +51,7 @@ TAIL_WINDOW    = 100e-9
 
 # settling run
 PHASE_STEP     = 50e-12      # divided edge late by this much at the first compare
-SETTLE_CYCLES  = 90          # compared cycles, 360 ns
+SETTLE_CYCLES  = 70          # compared cycles, 280 ns
 SETTLE_STEP    = "25p"       # no tank in this deck, so no trap slowing to match
 
 # integral path, behavioural detector and pump
@@ -59,7 +59,7 @@ FINE_OFFSET    = 3           # codes off the settled code, both signs
 HOLD_BAND      = 1           # codes either side of the settled code
 HOLD_TIME      = 200e-9      # the code must stay in its band this long before the end
 INTEGRAL_ROOM  = 1.25
-MODEL_STEP     = "25p"
+MODEL_STEP     = "50p"       # same settling times as at 25 ps, for two thirds of the CPU
 RESPONSE_STEP_MAX = "2p"     # the model's divided edges are read to 0.1 ps, as on the transistor deck
 MODEL_AIM      = 0.5e-12     # the model's first error must match the transistors' this closely
 MODEL_EDGE_AT  = 0.5e-9      # middle of the behavioural DCO's enable ramp
@@ -68,17 +68,20 @@ MODEL_EDGE_AT  = 0.5e-9      # middle of the behavioural DCO's enable ramp
 RESPONSE_STEP  = 20e-12      # phase step on top of the static offset at the first compare
 CYCLES         = 10
 HALT           = 12e-9       # the run stops here to place the reference
-COUNT_START    = 12e-9       # the DCO is counted from here to COUNT_MARGIN before the first compare
+COUNT_FROM     = 6e-9        # the DCO is counted from here, or over COUNT_SPAN, to
+COUNT_SPAN     = 4e-9        # COUNT_MARGIN before the first compare
 PLACE_SLACK    = 100e-12     # the first compare must land this close to the wanted error
 COUNT_MARGIN   = 0.3e-9
 PLACE_MARGIN   = 0.2e-9      # the reference starts at least this long after the halt
 FINISH_MARGIN  = 0.5e-9      # the run ends this long after the last compared reference edge
+XTRTOL         = 7           # ngspice's own trtol, as on the DCO decks
 
 # characterisation on the DCO deck
-COARSE_SWEEP   = list(range(8, 57, 8))
+COARSE_SWEEP   = list(range(8, 57, 16))   # picks the coarse code only; the probe deck measures it
 SWEEP_START    = 6.0         # the sweep only picks a coarse code, so 1 MHz will do
 SWEEP_SETTLE   = 0.5
 SWEEP_WINDOW   = 0.8
+PROBE_START    = 9.0         # ns; the DCO is within 0.3 MHz of its settled frequency by then
 PROBE_SETTLE   = 1.5
 PROBE_WINDOW   = 2.0
 KV_SETTLE      = 2.0
@@ -170,7 +173,8 @@ def running_outputs(coarse, fine):
 def start_levels(coarse, fine):
     """Running levels with the DCO off and the divider in reset, as held
     through the operating point. With the core and the dividers running
-    there, Newton, gmin and source stepping all failed (fast and typical)."""
+    there, Newton, gmin and source stepping all failed (fast and typical),
+    and with the core alone running there they failed at typical."""
     return running_outputs(coarse, fine) | {"DCO_EN": 0, "DIV_RST": 1}
 
 
@@ -329,7 +333,8 @@ def characterise(folder, vdd, vmid):
     inner = [(instance, node) for instance, (subckt, _) in PRESET_INSTANCES.items()
              for node in inner_nodes(cells, subckt)]
     measured, windows, columns, probe_ms = dco_deck(
-        folder, vdd, "dco", probes, [PROBE_SETTLE] * 3 + [KV_SETTLE] * 2, PROBE_WINDOW, inner)
+        folder, vdd, "dco", probes, [PROBE_SETTLE] * 3 + [KV_SETTLE] * 2, PROBE_WINDOW, inner,
+        start=PROBE_START)
 
     # means over the fine 64 probe, with VCTRL at VMID
     start, stop = windows[2]
@@ -508,7 +513,7 @@ def settling_figures(columns, vdd):
     else:
         settle = float("nan")
     fine = np.interp(at, time, columns["fine"])
-    vctrl = np.interp(at, time, columns["vctrl"])
+    vctrl = period_means(time, columns["vctrl"], at, REF_PERIOD)
     offset, cycle = offset_and_cycle(errors[tail])
     figures = {
         "locked": measure.settled(errors, LIMIT, LOCK_CYCLES),
@@ -528,6 +533,11 @@ def settling_figures(columns, vdd):
 # ----------------------------------------------------------------------------
 # Settling run, behavioural DCO and divider
 # ----------------------------------------------------------------------------
+
+# Nodes of the settling run's end that preset the transistor run: VCTRL and
+# the bias lines of the core and the divider. Without the two bias lines
+# the first divided edge came 2 ns later (slow, development run).
+SETTLED_NODES = ("vctrl", "vb", "ibias_div")
 
 SETTLE_PROBES = ["v(REF)", "v(DIV)", "v(PUMP_EN)", "v(VCTRL)", "v(FINECODE)"]
 SETTLE_NAMES = ["ref", "div", "pump_en", "vctrl", "fine"]
@@ -691,19 +701,17 @@ def placement(vdd, wanted):
 
 
 def transistor_run(folder, vdd, codes, fine, ics, wanted):
-    """Every block on transistors, started from the settling run's end. The
-    run halts before the reference starts, counts its own DCO and divided
-    edges, places the reference and runs CYCLES compared cycles."""
+    """Every block on transistors, started from the settling run's VCTRL
+    and fine code and the DCO deck's inner nodes. The run halts before the
+    reference starts, counts its own DCO and divided edges, places the
+    reference and runs CYCLES compared cycles."""
     body = continued("XIP", IP_PORTS, "ocotap")
     body += [f"CCLKP CLKP 0 {CLOCK_LOAD}", f"CCLKN CLKN 0 {CLOCK_LOAD}"]
 
     # The line's short sits on VDD, so a differential .ic on the tank would
     # hold tens of mA in the line during the operating point. The tank is
-    # preset level and started by the dco bench's current kick instead.
-    kick = [0, dco.EDGE_NS / 2, dco.KICK_NS, dco.KICK_NS + dco.EDGE_NS / 2]
-    kick = " ".join(f"{KICK_AT * 1e9 + at:g}n {level:g}m"
-                    for at, level in zip(kick, [0, dco.KICK_MA, dco.KICK_MA, 0]))
-    body += [f"IKICK xip.xosc.tn12 xip.xosc.tp12 PWL(0 0 {kick})"]
+    # preset level and started by the DCO deck's current kick instead.
+    body += [dco.kick_source("xip.xosc.tn12", "xip.xosc.tp12", KICK_AT)]
     parked = " ".join(f"{value:.6g}" for value in pulse_values(vdd, 1e-6))
     body += [f"VREF REFS 0 PULSE({parked})", f"RREF REFS REF {REF_OHM}"]
     body += logic(folder, vdd, codes, fine) + fine_code_probe(vdd)
@@ -711,12 +719,22 @@ def transistor_run(folder, vdd, codes, fine, ics, wanted):
 
     # The operating point fails Newton and both gmin stepping passes and is
     # found by source stepping, so the gmin passes are skipped. They cost
-    # about 180 s of CPU (typical, loaded machine).
+    # about 180 s of CPU (typical, loaded machine). Only SETTLED_NODES and
+    # the oscillator's inner nodes are preset: with the detector, pump and
+    # sampler held at the settling run's values too, source stepping took
+    # 99 s in place of 45 s at slow and 13 s at typical (development runs),
+    # and the pump is off until the placed reference, so those nodes reach
+    # their idle values before it anyway.
+    # ngspice lowers the truncation tolerance trtol from 7 to 1 in a deck
+    # with XSPICE devices. The DCO decks, which hold none, run at 7, and so
+    # does this deck: at 1 it took 71% more time points at fast, counted the
+    # DCO 1.0 MHz higher and read errors up to 3 ps smaller over the ten
+    # cycles (development runs).
     text = "\n".join([
         "ocotap transistors", *includes(folder), "VDD VDD 0 {vdd}", *body, "",
         initial(ics), f".options method={dco.METHOD} gminsteps=0",
         f".tran {dco.TIME_STEP} {stop * 1e9:.4f}n 0 {dco.TIME_STEP}",
-        ".control", "set wr_singlescale", "set numdgt=10",
+        ".control", "set wr_singlescale", "set numdgt=10", f"set xtrtol={XTRTOL}",
         f"stop when time > {HALT:.6g}", "run", *placement(vdd, wanted),
         "wrdata transistors.dat " + " ".join(TRANSISTOR_PROBES),
         "rusage all", ".endc", ".end", ""])
@@ -725,15 +743,17 @@ def transistor_run(folder, vdd, codes, fine, ics, wanted):
 
 
 def count_before(columns, first):
-    """DCO frequency from COUNT_START to COUNT_MARGIN before the first
-    compared reference edge FIRST, and VCTRL there. The pump is enabled on
-    the falling reference edge before FIRST but compares nothing until it,
-    so VCTRL moves only with the filter until then."""
+    """DCO frequency over the COUNT_SPAN (or from COUNT_FROM) up to
+    COUNT_MARGIN before the first compared reference edge FIRST, and the
+    mean VCTRL there. The pump is enabled on the falling reference edge
+    before FIRST but compares nothing until it, so VCTRL moves only with
+    the filter until then."""
     stop = first - COUNT_MARGIN
-    if stop - COUNT_START < 2e-9:
+    start = max(COUNT_FROM, stop - COUNT_SPAN)
+    if stop - start < 2e-9:
         raise LoopError(f"the DCO count window ends at {stop * 1e9:.2f} ns, too early")
-    frequency = dco.frequencies(columns, [(COUNT_START, stop)])[0]
-    inside = (columns["time"] >= COUNT_START) & (columns["time"] <= stop)
+    frequency = dco.frequencies(columns, [(start, stop)])[0]
+    inside = (columns["time"] >= start) & (columns["time"] <= stop)
     return frequency, float(np.mean(columns["vctrl"][inside]))
 
 
@@ -751,6 +771,24 @@ def check_placement(columns, vdd, first, wanted):
                         f"{wanted * 1e12:.1f} ps wanted")
 
 
+def period_means(time, values, ends, span):
+    """Mean of VALUES over the SPAN before each of ENDS. VCTRL carries a
+    ripple of several mV at twice the DCO's frequency through the core's
+    varactors, so a single sample of it can be that far off its mean."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    means = []
+    for end in np.atleast_1d(ends):
+        inside = (time >= end - span) & (time < end)
+        if np.count_nonzero(inside) < 2 or time[0] > end - span:
+            raise LoopError(f"no samples over the {span * 1e9:g} ns before {end * 1e9:.3f} ns")
+        if not np.all(np.isfinite(values[inside])):
+            raise LoopError(f"a value before {end * 1e9:.3f} ns is not finite")
+        means.append(np.trapezoid(values[inside], time[inside])
+                     / (time[inside][-1] - time[inside][0]))
+    return np.array(means)
+
+
 def transistor_figures(columns, vdd):
     time, div_rise, at, errors = compared(columns, vdd)
     if at.size < CYCLES:
@@ -763,7 +801,7 @@ def transistor_figures(columns, vdd):
     counts = np.array([np.count_nonzero((tank >= first) & (tank < second))
                        for first, second in zip(periods[:-1], periods[1:])])
 
-    vctrl = np.interp(at, time, columns["vctrl"])
+    vctrl = period_means(time, columns["vctrl"], at, REF_PERIOD)
     window = (time >= at[0]) & (time <= at[-1])
     power = measure.supply_power(time, columns["idd"], vdd, window)
     corrected = int(np.sign(vctrl[-1] - vctrl[0]) == np.sign(errors[0]))
@@ -794,7 +832,6 @@ def main():
     point, resistor = loop_point(folder, vdd)
     vmid = point["xloop.vmid"]
     pump = pump_parameters(vmid, resistor)
-    nodes = sorted(point)
     clock.lap("point")
     table = characterise(folder, vdd, vmid)
     codes = choose_codes(table)
@@ -803,7 +840,7 @@ def main():
     # settling run, behavioural DCO fitted to the DCO deck
     parameters = model_parameters(table, codes, probe_frequency(table, codes["fine"]), vmid)
     settled, state = settling_run(folder, vdd, codes, codes["fine"], preset(point),
-                                  parameters, nodes)
+                                  parameters, list(SETTLED_NODES))
     figures, rows = settling_figures(settled, vdd)
     np.savetxt(folder / "settle_cycles.csv", rows, delimiter=",", fmt="%.6f",
                header="time_ns,error_ps,fine_code,vctrl_v", comments="")
@@ -820,7 +857,7 @@ def main():
     clock.lap("integral")
 
     # transistor cycles from the settling run's end
-    ics = preset(state, "xip.")
+    ics = {f"xip.{node}": state[node] for node in SETTLED_NODES}
     ics.update(table["inner"])
     ics["xip.xosc.tp12"] = table["tank_common"]
     ics["xip.xosc.tn12"] = table["tank_common"]
@@ -832,9 +869,11 @@ def main():
     clock.lap("transistors")
 
     # the model from the same state and step
-    through = model_parameters(table, codes, counted, vmid, fine)
-    through["f_base"] -= through["kv"] * (counted_vctrl - vmid)
-    start_vctrl = float(np.interp(at[0] - REF_PERIOD, columns["time"], columns["vctrl"]))
+    # The model's filter returns to the level at which the transistor VCTRL
+    # rests with the pump idle, which was 2 to 3 mV above the bias's VMID at
+    # slow (development run), and its DCO runs at the count there.
+    through = model_parameters(table, codes, counted, counted_vctrl, fine)
+    start_vctrl = counted_vctrl
     model_errors = model_response(folder, vdd, codes, fine, through, pump, start_vctrl,
                                   errors[0] - offset)
     figures["model_error_pct"] = measure.response_error_pct(model_errors, errors - offset)

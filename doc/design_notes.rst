@@ -780,6 +780,65 @@ VCTRL dip at the start of the settling run
    the preset start"). The pump's replica loop takes about 100 ns to
    recover from such a step, which the standby exit must allow for.
 
+Operating point held at the settling run's values
+   The transistor deck preset every node of bias, pump, detector and
+   sampler to the settling run's last values. With the core off and the
+   pump idle through the operating point those values are no DC solution,
+   and source stepping took 99 s at slow. Only VCTRL, the bias lines VB
+   and IBIAS_DIV and the oscillator's inner nodes are now preset, and the
+   other loop nodes start from the pump-idle operating point, which they
+   reach anyway in the 16 ns before the first compare. Source stepping
+   then takes 45 s at slow and about 13 s at typical. Without the two bias
+   lines the first divided edge came 2 ns later at slow. With the core running through the operating point too it took
+   6 to 10 s at slow, but failed at typical, so the core stays off there
+   (development runs of the deck's operating point alone).
+
+VCTRL read at single time points
+   VCTRL carries a ripple of about 6 mV either way at twice the DCO's
+   frequency, coupled through the core's varactors (transistor deck, slow).
+   The model's start VCTRL was read at one time point a reference period
+   before the first compare, and the correction's sign from the values at
+   the first and tenth compares, so each could be up to 6 mV off its mean.
+   At slow the model started 5 mV below the transistors' mean VCTRL,
+   about 1.9 MHz slow. Every VCTRL figure is now a mean over the reference
+   period before its compare.
+
+Model filter returned to VMID
+   With the pump idle the transistor VCTRL rested 2 to 3 mV above the
+   bias's VMID at slow (0.5686 V over the count window against 0.5662 V),
+   while the model's loop resistor pulled its VCTRL back to VMID. By the
+   first compare the model's DCO ran about 1 MHz slower than the
+   transistors', so its error grew over the ten cycles (15.7 to 20.0 ps)
+   where the transistors' fell (15.9 to 12.2 ps), and model agreement read
+   21.7%. The model's filter now returns to the mean VCTRL of the count
+   window, at which its DCO runs at the counted frequency. Replayed on the
+   same slow transistor run (only the model re-run) the agreement reads
+   12.3%.
+
+Truncation tolerance of the transistor deck
+   ngspice lowers its truncation tolerance trtol from 7 to 1 in any deck
+   that holds XSPICE devices, so the transistor deck, with the logic in
+   d_cosim, took 37652 time points at fast (8153 rejected) where the
+   step limit alone asks about 20000, while the DCO decks, which hold no
+   XSPICE device, ran at 7. The transistor deck now sets xtrtol to 7 as
+   well. On the same fast deck this took 21999 time points and 37% less
+   CPU, counted the DCO 1.0 MHz lower and read the ten errors 1 to 3 ps
+   larger (development runs). At 3 the deck took 27050 points and read
+   between the two. The settling run keeps 1: at 7 its errors moved by up
+   to 3.8 ps (fast), and it fits its time without.
+
+Loop bench CPU
+   The loop bench took 20 to 28 CPU-minutes a corner in the CI run of
+   675aeef, over the 25-minute limit at fast. Besides the operating point
+   and the truncation tolerance above: the settling run now compares 70
+   cycles in place of 90 (it settled within 200 ns at every corner, and its
+   last 100 ns still judge the residual), the two integral runs step at
+   50 ps in place of 25 ps (same settling times at slow, 79 s in place of
+   121 s), the probe deck starts its first window at 9 ns in place of 14 ns
+   (the DCO is then within 0.3 MHz of its settled frequency at slow and
+   fast), and the coarse sweep, which only picks the coarse code, reads
+   four codes in place of seven.
+
 1.6 Model
 ---------
 

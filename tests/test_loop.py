@@ -413,7 +413,14 @@ def test_count_reads_the_tank_up_to_the_first_compare():
 
 def test_count_window_that_is_too_short_fails():
     with pytest.raises(loop.LoopError):
-        loop.count_before(free_tank(7.5e9), 12e-9)
+        loop.count_before(free_tank(7.5e9), 7.5e-9)
+
+
+def test_count_window_spans_the_last_nanoseconds_only():
+    columns = free_tank(7.503e9, stop=30e-9)
+    columns["p"] = np.where(columns["time"] < 20e-9, 0.0, columns["p"])
+    frequency, _ = loop.count_before(columns, 25e-9)
+    assert frequency == pytest.approx(7.503e9, abs=0.05e6)
 
 
 def test_run_finishes_just_after_the_last_compare():
@@ -443,3 +450,39 @@ def test_placement_from_the_first_edge_alone_fails():
 def test_placement_far_from_the_wanted_error_fails(first):
     with pytest.raises(loop.LoopError):
         loop.check_placement(divided([6e-9, 8.4e-9, 12.4e-9]), VDD, first, 20e-12)
+
+
+# ----------------------------------------------------------------------------
+# VCTRL means over a reference period
+# ----------------------------------------------------------------------------
+
+def rippled(level, stop=20e-9):
+    """VCTRL with a 6 mV ripple at 15 GHz on a ramp from LEVEL."""
+    t = np.arange(0, stop, 0.5e-12)
+    return t, level + 1e6 * t + 6e-3 * np.sin(2 * np.pi * 15e9 * t)
+
+
+def test_period_means_remove_the_ripple():
+    t, vctrl = rippled(0.6)
+    means = loop.period_means(t, vctrl, [8e-9, 12e-9], 4e-9)
+    assert means == pytest.approx([0.6 + 6e-3, 0.6 + 10e-3], abs=0.1e-3)
+
+
+def test_period_means_keep_the_order_and_sign_of_a_fall():
+    t, vctrl = rippled(0.6)
+    means = loop.period_means(t, 1.2 - vctrl, [12e-9, 8e-9], 4e-9)
+    assert means == pytest.approx([0.6 - 10e-3, 0.6 - 6e-3], abs=0.1e-3)
+
+
+@pytest.mark.parametrize("end", [3e-9, 25e-9])
+def test_period_means_outside_the_samples_fail(end):
+    t, vctrl = rippled(0.6)
+    with pytest.raises(loop.LoopError):
+        loop.period_means(t, vctrl, [end], 4e-9)
+
+
+def test_period_means_of_a_garbled_trace_fail():
+    t, vctrl = rippled(0.6)
+    vctrl[20000] = np.nan
+    with pytest.raises(loop.LoopError):
+        loop.period_means(t, vctrl, [12e-9], 4e-9)
