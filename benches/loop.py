@@ -535,8 +535,7 @@ def settling_figures(columns, vdd):
 # ----------------------------------------------------------------------------
 
 # Nodes of the settling run's end that preset the transistor run: VCTRL and
-# the bias lines of the core and the divider. Without the two bias lines
-# the first divided edge came 2 ns later (slow, development run).
+# the bias lines of the core and the divider.
 SETTLED_NODES = ("vctrl", "vb", "ibias_div")
 
 SETTLE_PROBES = ["v(REF)", "v(DIV)", "v(PUMP_EN)", "v(VCTRL)", "v(FINECODE)"]

@@ -788,8 +788,11 @@ Operating point held at the settling run's values
    and IBIAS_DIV and the oscillator's inner nodes are now preset, and the
    other loop nodes start from the pump-idle operating point, which they
    reach anyway in the 16 ns before the first compare. Source stepping
-   then takes 45 s at slow and about 13 s at typical. Without the two bias
-   lines the first divided edge came 2 ns later at slow. With the core running through the operating point too it took
+   then takes 45 s at slow and about 13 s at typical. The first divided
+   edge now comes about 2 ns later than with every loop node preset
+   (7.96 ns against 5.98 ns at slow), for a cause not found, so at slow and
+   typical the edge before the 12 ns halt is the second one, at 11.96 ns,
+   and the first compare falls at 19.9 ns in place of 16.3 ns. With the core running through the operating point too it took
    6 to 10 s at slow, but failed at typical, so the core stays off there
    (development runs of the deck's operating point alone).
 
@@ -831,8 +834,10 @@ Loop bench CPU
    The loop bench took 20 to 28 CPU-minutes a corner in the CI run of
    675aeef, over the 25-minute limit at fast. Besides the operating point
    and the truncation tolerance above: the settling run now compares 70
-   cycles in place of 90 (it settled within 200 ns at every corner, and its
-   last 100 ns still judge the residual), the two integral runs step at
+   cycles in place of 90 (from its 50 ps start it enters the 10 ps band
+   within 50 ns at every corner, the fine code's one step at fast is over
+   by 200 ns, and its last 100 ns still judge the residual), the two
+   integral runs step at
    50 ps in place of 25 ps (same settling times at slow, 79 s in place of
    121 s), the probe deck starts its first window at 9 ns in place of 14 ns
    (the DCO is then within 0.3 MHz of its settled frequency at slow and
