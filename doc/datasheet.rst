@@ -85,8 +85,8 @@ flip-flop that matches it.
 =============
 
 The figures below are schematic simulations from the ``signoff run`` of
-commit 675aeef, at the three corners of the specification, and the run of
-commit 0c93e3d printed the same. The README
+commit feaf12d, a CI run on a clean clone, at the three corners of the
+specification. The README
 gives the same figures with the run behind each.
 
 .. list-table::
@@ -137,21 +137,21 @@ gives the same figures with the run behind each.
      - 1
      - 1
    * - Residual error, settling run (ps)
-     - 4.22
-     - 0.13
-     - 2.41
+     - 4.34
+     - 0.92
+     - 2.86
    * - Static offset and limit cycle, settling run (ps)
-     - -4.17 and 0.02
-     - -0.07 and 0.04
-     - -2.37 and 0.01
+     - -4.26 and 0.07
+     - 0.16 and 0.31
+     - -2.44 and 0.14
    * - Transistor cycles, first and tenth error (ps)
-     - 19.4 and 12.8
-     - 15.9 and 12.2
-     - 22.0 and 18.0
+     - 20.6 and 17.4
+     - 23.6 and 17.5
+     - 23.0 and 21.0
    * - Model against transistors (%)
-     - 7.0
-     - 21.7
-     - 7.6
+     - 4.1
+     - 11.5
+     - 4.5
    * - Analog supply power (mW)
      - 16.10
      - 13.19
@@ -161,9 +161,12 @@ The loop bench's settling run holds the behavioural DCO and divider, fitted
 at the corner to the DCO deck, with the detector, pump, sampler and bias on
 transistors and the logic in Icarus. Its ten transistor cycles hold every
 block on transistors with the logic, started from the settling run's last
-VCTRL, pump nodes and fine code, and their DCO count and the reference's
-placement happen in the same run. The limit cycle is the deterministic
-figure of a noiseless run, and no random jitter is estimated yet.
+VCTRL, bias lines and fine code, and their DCO count and the reference's
+placement happen in the same run. The model of those cycles starts from the
+same error, with its DCO at the counted frequency and its filter returning
+to the VCTRL at which the transistors rest before the first compare. The
+limit cycle is the deterministic figure of a noiseless run, and no random
+jitter is estimated yet.
 
 4 Tuning curves
 ===============
@@ -416,6 +419,56 @@ open.
      - 7.406
      - 0.439 to 1.717
      - 0.993
+   * - slow, passives bcs
+     - 7.277 to 8.166
+     - 7.716
+     - 1.166 to 1.822
+     - 0.849
+
+The slow row with bcs passives comes from commit c84e542, where every row
+holds. The full dco bench has not run at fast with wcs passives.
+
+The loop bench ran once at each crossing (commit c84e542). It locks and
+agrees with its model only at fast with wcs passives. At fast, hot and
+1.14 V and at slow with bcs passives, the settling run locks on the
+behavioural DCO and divider, but on the whole transistor deck the divide by
+15 miscounts, its periods run 7 to 18 ns in place of 4 ns, and VCTRL runs to
+the rail, so the bench stops with fewer than ten compared cycles. The
+divider bench passes at both crossings with its own clock drive, so the
+chain fails only when the tank drives it. At slow and cold the transistor
+deck's operating point fails source stepping and the bench stops before its
+transistor cycles. All three are listed as open. Where the bench stopped
+before printing, the settling run's lock and residual were read from its
+cycles file in the same way as the bench reads them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling run locked
+     - Residual (ps)
+     - Transistor cycles
+     - Model against transistors (%)
+   * - slow and cold
+     - 1
+     - 0.26
+     - operating point failed
+     - not run
+   * - fast, hot, 1.14 V
+     - 1
+     - 1.78
+     - divider miscounts, 5 compares
+     - not run
+   * - slow, passives bcs
+     - 1
+     - 3.53
+     - divider miscounts, 2 compares
+     - not run
+   * - fast, passives wcs
+     - 1
+     - 1.83
+     - 25.1 to 24.7 ps, start 8.3 MHz low
+     - 5.1
 
 The DCO starts from rest at every case run (dco_start bench, commit
 403945a).
@@ -461,7 +514,7 @@ the earlier bank.
 =======
 
 The supply power of the analog IP, without the logic, is 16.10 mW at
-typical (loop bench, transistor cycles of the CI run of commit 675aeef,
+typical (loop bench, transistor cycles of the CI run of commit feaf12d,
 limit 35 mW). The block benches at
 typical give the split below.
 
@@ -497,10 +550,13 @@ the measured tank is about 375 ohm differential.
 No block is drawn, so every figure is from schematics with estimated wire
 loads. The sequencer, the calibrations, lock detection, the registers and
 standby are not built, and the loop starts from preset codes. The loop locks
-at every corner, but its ten transistor cycles start 1.5 to 7 MHz off target,
-because VCTRL relaxes towards VMID while the pump waits for the placed
-reference, and at slow the model and the transistors disagree on the phase
-step by 21.7%. Random jitter, the reference spur and the static phase error
-are not yet estimated. The loop bench takes 28 CPU-minutes at fast on a
-loaded machine, over its 25-minute limit. signoff/pending lists every open
-item with its reason.
+at every corner, but its ten transistor cycles start 4.9 to 6.4 MHz below
+target, because the transistor DCO runs below the DCO deck's probe at the
+same codes, so their error falls but stays above 10 ps. On the whole
+transistor deck the divide by 15 miscounts at fast, hot and 1.14 V and at
+slow with bcs passives. Random jitter, the reference spur and the static
+phase error are not yet estimated. In the CI run of feaf12d the loop and dco
+benches took 26 to 31 CPU-minutes a corner, over their 25-minute limit, on a
+machine that ran about 1.8 times slower than in the earlier CI run of
+675aeef. signoff/pending lists every
+open item with its reason.

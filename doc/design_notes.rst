@@ -842,7 +842,14 @@ Loop bench CPU
    121 s), the probe deck starts its first window at 9 ns in place of 14 ns
    (the DCO is then within 0.3 MHz of its settled frequency at slow and
    fast), and the coarse sweep, which only picks the coarse code, reads
-   four codes in place of seven.
+   four codes in place of seven. In the CI run of feaf12d the loop bench
+   took 26.0 to 29.5 CPU-minutes a corner all the same, because the
+   machine ran slower that day: the dco bench, whose deck is unchanged,
+   took 4.7 ms an iteration at typical and 26.2 to 30.7 minutes a corner,
+   against 16.0 to 16.9 minutes in the CI run of 675aeef. With eight long
+   runs at once the loop's transistor deck took 13.6 ms an iteration
+   against about 9 ms with three (development runs), so the figures also
+   follow how many benches share the machine.
 
 1.6 Model
 ---------

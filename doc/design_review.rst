@@ -150,11 +150,13 @@ still on the pending list (signoff/pending).
        transistor_error_first_ps and transistor_error_last_ps (loop bench).
        The logic's outputs are now held at their running levels through the
        operating point, and the DCO deck is probed at the corner's VMID and
-       start codes. The cycles fall at typical and slow but grow from 13 to
-       16 ps at fast, and start 1 to 5.5 MHz off target, because VCTRL
-       relaxes towards VMID while the pump waits for the placed reference.
-       Model agreement is met at typical and fast and missed at slow
-       (21.7%).
+       start codes. The model's filter returns to the level at which the
+       transistor VCTRL rests with the pump idle, and VCTRL is read as a
+       mean over a reference period, so model agreement is met at every
+       corner. The cycles fall at every corner but start 4.9 to 6.4 MHz
+       below target, because the transistor DCO runs below the DCO deck's
+       probe at the same codes, so the error stays above 10 ps
+       (loop_start_codes in signoff/pending).
    * - L2
      - VCTRL fell about 35 mV over the first compares after the detector
        started, whatever the sign of the error.
@@ -210,9 +212,17 @@ still on the pending list (signoff/pending).
        run's end, which counts its own DCO and places the reference in the
        same run, finds its operating point by source stepping alone, and
        ends just after the tenth compare. The planted pump fault is caught
-       by the pump bench in place of a loop run. The whole sign-off takes
-       about 128 CPU-minutes, but the loop bench takes 20 to 28 a corner
-       (CI run of 675aeef), over 25 at fast, which stays open.
+       by the pump bench in place of a loop run. The transistor deck presets
+       only VCTRL, the bias lines and the oscillator's nodes, which halves
+       its operating point, and runs at ngspice's own truncation tolerance,
+       which XSPICE had lowered to 1, so it takes 21000 to 23000 time points
+       in place of up to 39000. The settling run compares 70 cycles, the
+       integral runs step at 50 ps and the DCO decks start and sweep in
+       less time. In the CI run of feaf12d the loop bench still took 26.0
+       to 29.5 CPU-minutes a corner and the dco bench 26.2 to 30.7, because
+       the machine ran the unchanged dco deck about 1.8 times slower than
+       in the CI run of 675aeef, and the whole sign-off came to about 180
+       CPU-minutes. Both stay open (ci_time in signoff/pending).
      - The README's CPU table from the last CI run, and each bench's cpu
        figure.
    * - L7

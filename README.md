@@ -35,9 +35,10 @@ REF 250M --+->| pfd |-------->| charge_pump |---------+
 
 The tables below give the figures of the sign-off benches at the three
 corners. Every figure is from a schematic simulation, because no block is
-drawn yet, and each comes from the `signoff run` of commit 675aeef (the CI
-run recorded in section 4). The CI run of commit 0c93e3d printed the same
-figures. The loop bench uses the two-run form of the
+drawn yet, and each comes from the `signoff run` of commit feaf12d, a CI
+run on a clean clone (section 4). The dco, dco_start and pump benches are
+unchanged since the CI run of commit 675aeef and printed the same figures
+there. The loop bench uses the two-run form of the
 specification: `loop (settling)` is its settling run with the behavioural DCO
 and divider fitted at the corner, and `loop (transistors)` is its ten
 reference cycles with every block on transistors, started from the settling
@@ -73,15 +74,15 @@ The loop figures are given below.
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
 | Locked | 1 | 1 | 1 | at least 1 | loop (settling) |
-| Largest error over the last 100 ns (ps) | 4.22 | 0.13 | 2.41 | at most 10 | loop (settling) |
-| Static phase offset (ps) | -4.17 | -0.07 | -2.37 | | loop (settling) |
-| Deterministic limit cycle, standard deviation of a noiseless run (ps) | 0.02 | 0.04 | 0.01 | | loop (settling) |
+| Largest error over the last 100 ns (ps) | 4.34 | 0.92 | 2.86 | at most 10 | loop (settling) |
+| Static phase offset (ps) | -4.26 | 0.16 | -2.44 | | loop (settling) |
+| Deterministic limit cycle, standard deviation of a noiseless run (ps) | 0.07 | 0.31 | 0.14 | | loop (settling) |
 | Time from a 50 ps step into the 10 ps band (ns) | 40 | 48 | 36 | | loop (settling) |
-| Fine code back from 3 codes above, and below (ns) | 792 and 1584 | 992 and 1976 | 544 and 1080 | | loop (integral runs) |
+| Fine code back from 3 codes above, and below (ns) | 792 and 1584 | 1008 and 2008 | 544 and 1088 | | loop (integral runs) |
 | DCO cycles a reference cycle | 30 to 30 | 30 to 30 | 30 to 30 | 30 | loop (transistors) |
-| Error at the first and tenth cycle (ps) | 19.4 and 12.8 | 15.9 and 12.2 | 22.0 and 18.0 | | loop (transistors) |
-| DCO offset from target at the first cycle (MHz) | -7.0 | -5.5 | -1.5 | | loop (transistors) |
-| Model against transistors on a 20 ps step (%) | 7.0 | 21.7 | 7.6 | at most 20 | loop (transistors) |
+| Error at the first and tenth cycle (ps) | 20.6 and 17.4 | 23.6 and 17.5 | 23.0 and 21.0 | | loop (transistors) |
+| DCO offset from target at the first cycle (MHz) | -5.5 | -4.9 | -6.4 | | loop (transistors) |
+| Model against transistors on a 20 ps step (%) | 4.1 | 11.5 | 4.5 | at most 20 | loop (transistors) |
 | Supply power of the analog IP (mW) | 16.10 | 13.19 | 18.99 | at most 35 (typical) | loop (transistors) |
 
 The integral runs start the behavioural loop model (DCO, divider, detector
@@ -94,9 +95,10 @@ the three corners in doc/plots/tuning_curve.png. Both were made from the run
 folders of that sign-off run by the scripts beside them (`make plots`).
 
 Rows not yet met, and every part not built yet, are listed in
-signoff/pending, which CI prints. The model and the transistors disagree on
-the phase step at slow, and the loop bench takes more than its 25
-CPU-minutes at fast.
+signoff/pending, which CI prints. The ten transistor cycles start 4.9 to
+6.4 MHz below target, so their error falls but stays above 10 ps, and the
+loop and dco benches take more than their 25 CPU-minutes a corner on this
+machine (section 4).
 
 ## 2. Sign-off
 
@@ -132,7 +134,7 @@ four crossings of the corner ranges, through benches/crossings.toml) and
 The benches use ngspice 45 with the kit's OSDI models, OpenVAF for the
 behavioural DCO, Icarus Verilog 13 through ngspice's d_cosim, and Python 3.11
 with numpy and matplotlib. The CPU time of each bench at each corner, from
-the CI run of commit 675aeef on 8 cores, is given below. signoff runs the
+the CI run of commit feaf12d on 8 cores, is given below. signoff runs the
 benches and corners in parallel, so the machine was fully loaded and each
 figure is higher than on a quiet machine.
 
@@ -141,21 +143,24 @@ configuration, set near twice its CPU.
 
 | Bench | Typical | Slow | Fast | Minutes (time-out) |
 |---|---|---|---|---|
-| dco | 16.0 | 14.6 | 16.9 | 40 |
-| dco_start | | 3.2 (and 3.3 at -40 C) | | 6 |
-| loop | 24.3 | 20.2 | 27.8 | 60 |
+| dco | 27.9 | 26.2 | 30.7 | 60 |
+| dco_start | | 4.7 (and 4.5 at -40 C) | | 10 |
+| loop | 27.6 | 26.0 | 29.5 | 60 |
 | pump | under 1 | under 1 | under 1 | 2 |
 | planner | under 1 | | | 2 |
-| pump, planted fault | under 1 | | | 2 |
+| pump, planted fault | 71 s of wall time for the three corners | | | 2 |
 | pytest | under 1 | | | |
 
-The whole sign-off in that run came to about 128 CPU-minutes, inside the
-180-minute limit, and took 29 minutes on 8 cores (1754 s after installation
-for pytest and `signoff run` together). The loop bench at fast took 27.8
-CPU-minutes, over the 25-minute limit a corner, which is listed as ci_time.
-Of the loop bench's time at fast, its whole-transistor deck took 17.9
-minutes, the settling run 5.1, the two DCO decks 3.6 and the integral runs
-1.1.
+The whole sign-off in that run came to about 180 CPU-minutes, at the
+180-minute limit, and took 35 minutes on 8 cores (2070 s after installation
+for pytest and `signoff run` together). The loop and dco benches took over
+the 25-minute limit a corner at every corner, which is listed as ci_time.
+The dco bench's deck is unchanged since the CI run of commit 675aeef, where
+it took 16.0 to 16.9 CPU-minutes a corner, so the machine ran about 1.8 times
+slower in this run. Of the loop bench's time at fast, its whole-transistor
+deck took 18.6 minutes, the settling run 5.5, the two DCO decks 4.2 and the
+integral runs 1.0. The time-outs of the dco and dco_start benches were
+raised to about twice these figures after that run.
 
 ## 5. Layout
 
