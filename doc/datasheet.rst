@@ -555,8 +555,8 @@ target, because the transistor DCO runs below the DCO deck's probe at the
 same codes, so their error falls but stays above 10 ps. On the whole
 transistor deck the divide by 15 miscounts at fast, hot and 1.14 V and at
 slow with bcs passives. Random jitter, the reference spur and the static
-phase error are not yet estimated. In the CI run of feaf12d the loop and dco
-benches took 26 to 31 CPU-minutes a corner, over their 25-minute limit, on a
-machine that ran about 1.8 times slower than in the earlier CI run of
-675aeef. signoff/pending lists every
+phase error are not yet estimated. In the CI run of 960b62a the loop and dco
+benches took 28 to 33 CPU-minutes a corner, over their 25-minute limit, and
+the whole sign-off about 194 CPU-minutes, over its 180, on a machine that
+ran about 1.9 times slower than in the earlier CI run of 675aeef. signoff/pending lists every
 open item with its reason.

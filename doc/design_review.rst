@@ -218,10 +218,10 @@ still on the pending list (signoff/pending).
        which XSPICE had lowered to 1, so it takes 21000 to 23000 time points
        in place of up to 39000. The settling run compares 70 cycles, the
        integral runs step at 50 ps and the DCO decks start and sweep in
-       less time. In the CI run of feaf12d the loop bench still took 26.0
-       to 29.5 CPU-minutes a corner and the dco bench 26.2 to 30.7, because
-       the machine ran the unchanged dco deck about 1.8 times slower than
-       in the CI run of 675aeef, and the whole sign-off came to about 180
+       less time. In the CI run of 960b62a the loop bench still took 28.1
+       to 31.5 CPU-minutes a corner and the dco bench 28.3 to 33.2, because
+       the machine ran the unchanged dco deck about 1.9 times slower than
+       in the CI run of 675aeef, and the whole sign-off came to about 194
        CPU-minutes. Both stay open (ci_time in signoff/pending).
      - The README's CPU table from the last CI run, and each bench's cpu
        figure.

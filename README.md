@@ -36,7 +36,8 @@ REF 250M --+->| pfd |-------->| charge_pump |---------+
 The tables below give the figures of the sign-off benches at the three
 corners. Every figure is from a schematic simulation, because no block is
 drawn yet, and each comes from the `signoff run` of commit feaf12d, a CI
-run on a clean clone (section 4). The dco, dco_start and pump benches are
+run on a clean clone; the CI run of commit 960b62a (section 4) printed the
+same figures. The dco, dco_start and pump benches are
 unchanged since the CI run of commit 675aeef and printed the same figures
 there. The loop bench uses the two-run form of the
 specification: `loop (settling)` is its settling run with the behavioural DCO
@@ -134,33 +135,36 @@ four crossings of the corner ranges, through benches/crossings.toml) and
 The benches use ngspice 45 with the kit's OSDI models, OpenVAF for the
 behavioural DCO, Icarus Verilog 13 through ngspice's d_cosim, and Python 3.11
 with numpy and matplotlib. The CPU time of each bench at each corner, from
-the CI run of commit feaf12d on 8 cores, is given below. signoff runs the
+the CI run of commit 960b62a on 8 cores, is given below. signoff runs the
 benches and corners in parallel, so the machine was fully loaded and each
 figure is higher than on a quiet machine.
 
 The table gives CPU-minutes, and each bench's time-out in the sign-off
-configuration, set near twice its CPU.
+configuration.
 
 | Bench | Typical | Slow | Fast | Minutes (time-out) |
 |---|---|---|---|---|
-| dco | 27.9 | 26.2 | 30.7 | 60 |
-| dco_start | | 4.7 (and 4.5 at -40 C) | | 10 |
-| loop | 27.6 | 26.0 | 29.5 | 60 |
+| dco | 30.0 | 28.3 | 33.2 | 60 |
+| dco_start | | 4.7 (and 4.7 at -40 C) | | 10 |
+| loop | 29.9 | 28.1 | 31.5 | 60 |
 | pump | under 1 | under 1 | under 1 | 2 |
 | planner | under 1 | | | 2 |
-| pump, planted fault | 71 s of wall time for the three corners | | | 2 |
+| pump, planted fault | 65 s of wall time for the three corners | | | 2 |
 | pytest | under 1 | | | |
 
-The whole sign-off in that run came to about 180 CPU-minutes, at the
-180-minute limit, and took 35 minutes on 8 cores (2070 s after installation
+The whole sign-off in that run came to about 194 CPU-minutes, over the
+180-minute limit, and took 38 minutes on 8 cores (2282 s after installation
 for pytest and `signoff run` together). The loop and dco benches took over
-the 25-minute limit a corner at every corner, which is listed as ci_time.
-The dco bench's deck is unchanged since the CI run of commit 675aeef, where
-it took 16.0 to 16.9 CPU-minutes a corner, so the machine ran about 1.8 times
-slower in this run. Of the loop bench's time at fast, its whole-transistor
-deck took 18.6 minutes, the settling run 5.5, the two DCO decks 4.2 and the
-integral runs 1.0. The time-outs of the dco and dco_start benches were
-raised to about twice these figures after that run.
+the 25-minute limit at every corner, which is listed as ci_time. The dco
+bench's deck is unchanged since the CI run of commit 675aeef, where it took
+16.0 to 16.9 CPU-minutes a corner, so the machine ran about 1.9 times slower
+in this run than in that one, and 1.07 times slower than in the CI run of
+feaf12d an hour before (dco 27.9, 26.2 and 30.7, loop 27.6, 26.0 and 29.5).
+The loop bench's work did shrink: its transistor deck takes 21000 to 23000
+time points in place of 23000 to 39000. Of its time at fast, the
+whole-transistor deck took 19.4 minutes, the settling run 6.3, the two DCO
+decks 4.1 and the integral runs 1.5. The dco bench's time-out is 1.8 times
+its CPU at fast and the loop bench's 1.9 times.
 
 ## 5. Layout
 
