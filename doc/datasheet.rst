@@ -424,9 +424,16 @@ open.
      - 7.716
      - 1.166 to 1.822
      - 0.849
+   * - fast, passives wcs
+     - 6.787 to 7.842
+     - 7.289
+     - 1.156 to 2.340
+     - 0.668
 
-The slow row with bcs passives comes from commit c84e542, where every row
-holds. The full dco bench has not run at fast with wcs passives.
+The slow row with bcs passives comes from commit c84e542 and the fast row
+with wcs passives from commit 960b62a, and every row holds at both. The
+detector pulse bench did not finish within its 30-minute time-out at any of
+the four crossings (commit 960b62a), so it has no crossing figures.
 
 The loop bench ran once at each crossing (commit c84e542). It locks and
 agrees with its model only at fast with wcs passives. At fast, hot and
