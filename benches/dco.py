@@ -93,9 +93,9 @@ def code_steps(codes, settle, window, start=0.0, vdd=None):
     codes holds (coarse, fine) or (coarse, fine, vctrl) tuples, applied one
     after the other from START ns. Each code is held for its settle time and
     then for its window (ns, a number or one value a code). The sources drive
-    the bank's control ports (and VCTRL when a code gives it) through
-    CODE_RESISTANCE from nodes named PORT_SRC. Windows are (start, stop) in
-    seconds.
+    the bank's control ports through CODE_RESISTANCE from nodes named
+    PORT_SRC, and VCTRL, when a code gives it, through the loop filter from
+    VCTRL_SRC, which stands for VMID. Windows are (start, stop) in seconds.
     """
     codes = [tuple(code) for code in codes]
     if not codes:
@@ -123,8 +123,21 @@ def code_steps(codes, settle, window, start=0.0, vdd=None):
     if all(len(code) > 2 for code in codes):
         points = [(at, f"{code[2]:g}") for at, code in zip(starts, codes)]
         sources.append(f"VVCTRL VCTRL_SRC 0 PWL({pwl(points)})")
-        sources.append(f"RVCTRL VCTRL_SRC VCTRL {CODE_RESISTANCE}")
+        sources += loop_filter("VCTRL_SRC", "VCTRL")
     return sources, windows
+
+
+def loop_filter(vmid, vctrl):
+    """VCTRL loaded as in the loop: the pump's loop resistor to VMID and its
+    ripple capacitor. The varactors pump charge at twice the DCO frequency,
+    and a bare source resistor left the ripple, and with it the varactors'
+    mean capacitance, unlike the loop's. The pump's return switch (about 1%
+    of R) is left out."""
+    units = [vmid, "RLF1", "RLF2", "RLF3", vctrl]
+    lines = [f"XRLF{k} {a} {b} 0 rppd w=1u l=7.5u" for k, (a, b) in
+             enumerate(zip(units[:-1], units[1:]), 1)]
+    return lines + [f"XCLF {vctrl} 0 cap_cmim w=18.3u l=18.3u",
+                    f"CWLF {vctrl} 0 5f"]
 
 
 # ----------------------------------------------------------------------------
@@ -539,4 +552,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    spice.bench_main(main, "dco")

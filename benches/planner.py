@@ -178,8 +178,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError, OSError) as error:
-        print(f"planner bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "planner bench", (OSError,))

@@ -10,6 +10,7 @@ concatenation of the cells in ip/.
 """
 import os
 import re
+import resource
 import sys
 import subprocess
 import tomllib
@@ -127,6 +128,37 @@ _ERROR = re.compile(r"^(Error.*|ERROR.*|.*fatal error.*|.*Simulation interrupted
                     r".*mismatched XSPICE/co-simulator.*|.*Cannot open shared library.*)$", re.M)
 _MEASURE_ERROR = re.compile(r"measure\s+(\w+)", re.I)
 _MEASURE_FAILED = re.compile(r"^\s*meas\w*\s+\w+\s+(\w+)\s.*failed", re.M | re.I)
+_COUNTS = {"time_points": re.compile(r"^Accepted timepoints\s*=\s*([0-9]+)", re.M),
+           "newton_iterations": re.compile(r"^Total iterations\s*=\s*([0-9]+)", re.M)}
+
+# time points and Newton iterations of every deck run so far
+counts = {"decks": 0, "time_points": 0, "newton_iterations": 0}
+
+
+def with_usage(deck):
+    """DECK with 'rusage all' as the last command of its last control block."""
+    if re.search(r"^\s*rusage\s+all\s*$", deck, re.M | re.I):
+        return deck
+    ends = list(re.finditer(r"^\s*\.endc\s*$", deck, re.M | re.I))
+    if not ends:
+        raise SimulationError("the deck has no control block to print its usage from")
+    at = ends[-1].start()
+    return deck[:at] + "rusage all\n" + deck[at:]
+
+
+def tally(log):
+    """Add a log's time points and Newton iterations to counts. The figures
+    are the last that the log prints, which cover the whole deck."""
+    found = {}
+    for name, pattern in _COUNTS.items():
+        values = pattern.findall(log)
+        if not values:
+            raise SimulationError(f"the ngspice log prints no {name.replace('_', ' ')}")
+        found[name] = int(values[-1])
+    counts["decks"] += 1
+    for name, value in found.items():
+        counts[name] += value
+    return found
 
 
 def run(deck, folder, name="deck", may_fail=(), halted=False):
@@ -140,7 +172,7 @@ def run(deck, folder, name="deck", may_fail=(), halted=False):
     folder = Path(folder)
     source = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    source.write_text(deck)
+    source.write_text(with_usage(deck))
     result = subprocess.run(["ngspice", "-b", source.name], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)
@@ -163,6 +195,7 @@ def run(deck, folder, name="deck", may_fail=(), halted=False):
     for match in _MEASURE_FAILED.finditer(text):
         if match.group(1).lower() not in allowed:
             raise SimulationError(f"{source}: measure {match.group(1)} failed (see {log})")
+    tally(result.stdout)
     return result.stdout
 
 
@@ -195,10 +228,24 @@ def read_wrdata(path, names):
     return columns
 
 
+def print_counts():
+    """The bench's cost in counts that do not vary with the machine, summed
+    over its decks, and the CPU of its child processes."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"decks = {counts['decks']}")
+    print(f"time_points = {counts['time_points']}")
+    print(f"newton_iterations = {counts['newton_iterations']}")
+    print(f"child_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+
+
 def bench_main(main, name, errors=()):
-    """Run a bench's main; a failed simulation or measurement exits 1."""
+    """Run a bench's main and print its counts; a failed simulation or
+    measurement exits 1."""
     try:
-        main()
+        status = main()
     except (SimulationError, ValueError, *errors) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    if status:
+        sys.exit(status)
+    print_counts()
