@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # divider.py    Divider chain testbench, 7.5 GHz to 250 MHz
 # ----------------------------------------------------------------------------
+import argparse
 import os
 import re
 import sys
@@ -44,6 +45,14 @@ TSPC_EDGE    = 30e-12    # s, 20 to 80 %
 TSPC_SOURCE  = 200.0     # ohm, about a 4 um inverter
 TSPC_RESET   = 2.5e-9    # s, eight cycles flush the ring
 
+DIVISOR          = 15
+RING_FLOPS       = 8
+RECOVERY_GHZ     = 3.75
+RECOVERY_CLOCKS  = 64        # a count up to 34 still shows two whole periods
+RECOVERY_HOLD    = 2         # 15-clock periods that must close the run
+RECOVERY_STEP    = 10e-12    # s, 5 ps gave the same edges at 1.7 times the points
+RESET_SOURCE     = 200.0     # ohm, the logic's reset driver
+
 
 def tank_source(frequency):
     return (f"VTP  SP   0 sin({TANK_CM} {TANK_PEAK} {frequency:.6g})\n"
@@ -81,6 +90,153 @@ CUPB  UPB   0 {PUMP_LOAD}
 CDN   DN    0 {PUMP_LOAD}
 CDNB  DNB   0 {PUMP_LOAD}
 """
+
+
+# ----------------------------------------------------------------------------
+# Ring logic
+# ----------------------------------------------------------------------------
+# A state is an integer whose bit k holds Qk. The functions model the flops'
+# logic on each clock, not their timing. bare_ring is the twisted ring alone,
+# and ring is div15_tspc as built, whose fifth flop takes Q3 and (Q1 or Q5).
+
+def bare_ring(q, reset=False):
+    return [int(not (q[6] or q[7] or reset))] + q[:-1]
+
+
+def ring(q, reset=False):
+    d = bare_ring(q, reset)
+    d[4] = int(q[3] and (q[1] or q[5]))
+    return d
+
+
+def next_state(state, logic, reset=False):
+    q = [(state >> k) & 1 for k in range(RING_FLOPS)]
+    return sum(bit << k for k, bit in enumerate(logic(q, reset)))
+
+
+def cycles(logic):
+    """Every cycle of the state graph, each as its states in clock order
+    from its lowest state, sorted by that state."""
+    found = {}
+    for state in range(2 ** RING_FLOPS):
+        for _ in range(2 ** RING_FLOPS):
+            state = next_state(state, logic)
+        if state in found:
+            continue
+        loop = [state]
+        while (state := next_state(state, logic)) != loop[0]:
+            loop.append(state)
+        low = loop.index(min(loop))
+        loop = loop[low:] + loop[:low]
+        for member in loop:
+            found[member] = loop
+    unique = {loop[0]: loop for loop in found.values()}
+    return [unique[key] for key in sorted(unique)]
+
+
+def divided_rises(loop):
+    """Rising edges of Q7 (DIV) in one turn of a cycle."""
+    last = [(state >> (RING_FLOPS - 1)) & 1 for state in loop]
+    return sum(1 for k in range(len(last)) if last[k] and not last[k - 1])
+
+
+def clocks_to_cycle(logic, state, loop, limit=2 ** RING_FLOPS):
+    """Clocks from STATE until the ring is in LOOP, or None within LIMIT."""
+    members = set(loop)
+    for clocks in range(limit + 1):
+        if state in members:
+            return clocks
+        state = next_state(state, logic)
+    return None
+
+
+def reset_cycle(logic):
+    """The cycle that the ring enters after reset, from the all-zero state."""
+    for loop in cycles(logic):
+        if 0 in loop:
+            return loop
+    raise ValueError("the all-zero state lies on no cycle")
+
+
+def logic_periods(logic, state, clocks):
+    """Divided periods in clocks, and the clock count at each rising Q7."""
+    rises = []
+    for clock in range(1, clocks + 1):
+        before = state >> (RING_FLOPS - 1)
+        state = next_state(state, logic)
+        if state >> (RING_FLOPS - 1) and not before:
+            rises.append(clock)
+    return list(np.diff(rises)), rises
+
+
+def settle_clock(logic, state, clocks):
+    """Clock count at the first divided edge of the closing run of
+    DIVISOR-clock periods, or CLOCKS + 1 when there is none."""
+    periods, rises = logic_periods(logic, state, clocks)
+    index = settled_from(periods, DIVISOR, RECOVERY_HOLD)
+    return clocks + 1 if index is None else rises[index]
+
+
+def recovery_starts(clocks=RECOVERY_CLOCKS):
+    """One start for each cycle of the bare ring other than its reset cycle:
+    the state from which ring's logic settles last (the lowest on a tie)."""
+    home = set(reset_cycle(bare_ring))
+    wrong = [loop for loop in cycles(bare_ring) if not home & set(loop)]
+    starts = {}
+    for loop in wrong:
+        alike = [other for other in wrong if len(other) == len(loop)]
+        name = f"cycle{len(loop)}"
+        if len(alike) > 1:
+            name += "abcdefgh"[alike.index(loop)]
+        starts[name] = max(sorted(loop), key=lambda state: settle_clock(ring, state, clocks))
+    return starts
+
+
+# ----------------------------------------------------------------------------
+# Recovery measurement
+# ----------------------------------------------------------------------------
+
+def settled_from(periods, divisor, hold):
+    """Index of the first period of the run of DIVISOR-clock periods that
+    closes PERIODS, or None when that run is shorter than HOLD."""
+    run = 0
+    for period in reversed(list(periods)):
+        if period != divisor:
+            break
+        run += 1
+    if run < hold:
+        return None
+    return len(periods) - run
+
+
+def recovery_clocks(t, clock, divided, level, divisor=DIVISOR, hold=RECOVERY_HOLD):
+    """Clock edges from the start up to the divided rising edge from which
+    every period holds DIVISOR clocks to the end of the run."""
+    clock_edges = measure.crossings(t, clock, level, "rise")
+    div_edges = measure.crossings(t, divided, level, "rise")
+    if clock_edges.size < divisor * (hold + 1):
+        raise measure.MeasurementError(f"only {clock_edges.size} clock edges")
+    if div_edges.size < 2:
+        raise measure.MeasurementError(f"only {div_edges.size} divided edges")
+    count = np.searchsorted(clock_edges, div_edges, side="right")
+    periods = np.diff(count)
+    index = settled_from(periods, divisor, hold)
+    tail = clock_edges.size - count[-1]
+    if index is None or tail > divisor:
+        shown = ", ".join(str(p) for p in periods[-8:])
+        raise measure.MeasurementError(
+            f"the divided clock does not settle to {divisor}-clock periods within "
+            f"{clock_edges.size} clocks (last periods {shown} clocks, {tail} clocks "
+            f"after the last edge)")
+    return int(count[index])
+
+
+def worst_case(counts):
+    """Name and count of the case that settles last."""
+    if not counts:
+        raise measure.MeasurementError("no recovery cases")
+    name = max(counts, key=lambda key: counts[key])
+    return name, counts[name]
 
 
 # ----------------------------------------------------------------------------
@@ -233,6 +389,70 @@ def rusage(log, name):
 
 
 # ----------------------------------------------------------------------------
+# Recovery from the bare ring's other cycles
+# ----------------------------------------------------------------------------
+
+RING_NODES = ("Q0B", "Q1", "Q2B", "Q3", "Q4B", "Q5", "Q6B", "Q7")
+
+
+def ring_ic(state, vdd):
+    """.ic on every flop output and the twin's Q7B for STATE. The operating
+    point is solved with the clock low, so the inner nodes follow."""
+    levels = {}
+    for k, node in enumerate(RING_NODES):
+        levels[node] = ((state >> k) & 1) ^ node.endswith("B")
+    levels["Q7B"] = 1 - levels["Q7"]
+    items = [f"v(X15.{node})={vdd * level:.4g}" for node, level in levels.items()]
+    return ".ic " + "\n+ ".join(" ".join(items[k:k + 5]) for k in range(0, len(items), 5))
+
+
+def recovery_deck(vdd, state, output):
+    period = 1 / (RECOVERY_GHZ * 1e9)
+    ramp = TSPC_EDGE / 0.6
+    first = period / 2
+    stop = first + (RECOVERY_CLOCKS - 0.5) * period
+    return f"""
+VD15  VDD15 0 {{vdd}}
+VCK   CKS   0 pulse(0 {vdd} {first:.6g} {ramp:.4g} {ramp:.4g} {period / 2 - ramp:.4g} {period:.6g})
+RCK   CKS   CK {TSPC_SOURCE}
+VRS   RSS   0 0
+RRS   RSS   RST {RESET_SOURCE}
+X15   VDD15 0 CK RST DIV DIVB div15_tspc
+CWCK  CK    0 {WIRE}
+{divided_loads(vdd)}
+{ring_ic(state, vdd)}
+.tran {RECOVERY_STEP} {stop:.6g} 0 {RECOVERY_STEP}
+.control
+set wr_singlescale
+run
+wrdata {output} v(CK) v(DIV)
+.endc
+.end
+"""
+
+
+def run_recovery(folder, vdd):
+    """Figures of every case that settles, and a line for each that does not."""
+    figures, counts, failures = {}, {}, []
+    for name, state in recovery_starts().items():
+        output = f"recovery_{name}.txt"
+        deck = deck_head(f"div15_tspc recovery from state {state}", folder) \
+            + recovery_deck(vdd, state, output)
+        spice.run(deck, folder, f"recovery_{name}")
+        wave = spice.read_wrdata(folder / output, ["ck", "div"])
+        figures[f"recovery_start_{name}"] = state
+        try:
+            counts[name] = recovery_clocks(wave["time"], wave["ck"], wave["div"], vdd / 2)
+        except measure.MeasurementError as error:
+            failures.append(f"{name} (state {state}): {error}")
+            continue
+        figures[f"recovery_clocks_{name}"] = counts[name]
+    if counts and not failures:
+        figures["recovery_clocks_max"] = worst_case(counts)[1]
+    return figures, failures
+
+
+# ----------------------------------------------------------------------------
 # Frequency range of div2_cml
 # ----------------------------------------------------------------------------
 
@@ -345,6 +565,13 @@ def div15_top(folder, vdd):
 # ----------------------------------------------------------------------------
 
 def main():
+    # Sign-off runs with --no-scans. The div2 range and the TSPC speed scan
+    # run in the block bench only, to keep the sign-off short.
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--no-scans", action="store_true",
+                        help="leave out the div2_cml range and the div15_tspc speed scan")
+    scans = not parser.parse_args().no_scans
+
     folder = spice.workdir("divider")
     vdd = spice.corner_value("vdd")
     before = os.times()
@@ -352,10 +579,15 @@ def main():
     after = os.times()
     figures["chain_cpu_s"] = after.children_user - before.children_user \
         + after.children_system - before.children_system
-    figures.update(div2_range(folder))
-    figures.update(div15_top(folder, vdd))
+    recovery, failures = run_recovery(folder, vdd)
+    figures.update(recovery)
+    if scans:
+        figures.update(div2_range(folder))
+        figures.update(div15_top(folder, vdd))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if failures:
+        raise measure.MeasurementError("no recovery: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

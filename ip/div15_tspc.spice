@@ -3,7 +3,10 @@
 * ----------------------------------------------------------------------------
 * Eight TSPC flops form a twisted ring of odd length (15 states). Every
 * flop runs on the 3.75 GHz clock, so DIV leaves a flop on a clock edge and
-* needs no further retiming. A cascade of divide by 3 and divide by
+* needs no further retiming. The bare ring also has a 3-state, a 5-state
+* and three more 15-state cycles, which a supply hit or a runt clock could
+* leave it in. The fifth flop's input gate breaks them, so the ring corrects
+* itself without a reset. A cascade of divide by 3 and divide by
 * 5 was not used because the second counter loses its clock while the first
 * is held in reset, and its dynamic nodes cannot hold a reset state.
 
@@ -74,9 +77,18 @@ XM3G     Q3     Y3     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 XM3H     Q3     CKI    Z3     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 XM3I     Z3     Y3     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 
-XM4A     U4     Q3     VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+* The fifth flop takes Q3 and (Q1 or Q5). That equals Q3 on every state of
+* the 15-state cycle and breaks the ring's five other cycles, so every state
+* reaches the count within 11 clocks. Q3 sits next to X4 because Q1 or Q5 is
+* already high when it switches. The Q1 and Q5 pull-up acts only off the
+* cycle and gets the width of a plain input.
+XM4A0    U4     Q3     VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM4A1    U4A    Q1     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XM4A2    U4     Q5     U4A    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 XM4B     X4     CKI    U4     VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
-XM4C     X4     Q3     VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM4C0    X4     Q3     V40    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XM4C1    V40    Q1     VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XM4C2    V40    Q5     VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 XM4D     Y4     CKI    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 XM4E     Y4     X4     W4     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
 XM4F     W4     CKI    VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
