@@ -48,9 +48,9 @@ TSPC_RESET   = 2.5e-9    # s, eight cycles flush the ring
 DIVISOR          = 15
 RING_FLOPS       = 8
 RECOVERY_GHZ     = 3.75
-RECOVERY_CLOCKS  = 64        # a count up to 34 still shows two whole periods
-RECOVERY_HOLD    = 2         # 15-clock periods that must close the run
-RECOVERY_STEP    = 10e-12    # s, 5 ps gave the same edges at 1.7 times the points
+RECOVERY_CLOCKS  = 50        # a count up to 33 still shows a whole period
+RECOVERY_HOLD    = 1         # 15-clock periods that must close the run
+RECOVERY_STEP    = 20e-12    # s, 5 and 10 ps gave the same edges
 RESET_SOURCE     = 200.0     # ohm, the logic's reset driver
 
 
@@ -211,7 +211,9 @@ def settled_from(periods, divisor, hold):
 
 def recovery_clocks(t, clock, divided, level, divisor=DIVISOR, hold=RECOVERY_HOLD):
     """Clock edges from the start up to the divided rising edge from which
-    every period holds DIVISOR clocks to the end of the run."""
+    every period holds DIVISOR clocks to the end of the run. The ring's
+    logic gives no 15-clock period off its count, so one whole period with
+    no early edge after it is taken as settled."""
     clock_edges = measure.crossings(t, clock, level, "rise")
     div_edges = measure.crossings(t, divided, level, "rise")
     if clock_edges.size < divisor * (hold + 1):

@@ -89,6 +89,13 @@ def test_reset_clears_every_state_in_eight_clocks():
         assert state == 0
 
 
+def test_a_15_clock_period_only_comes_on_the_count():
+    for state in STATES:
+        periods, _ = divider.logic_periods(divider.ring, state, 120)
+        first = periods.index(divider.DIVISOR)
+        assert set(periods[first:]) == {divider.DIVISOR}
+
+
 def test_recovery_starts_lie_on_the_five_other_cycles():
     starts = divider.recovery_starts()
     assert sorted(starts) == ["cycle15a", "cycle15b", "cycle15c", "cycle3", "cycle5"]
