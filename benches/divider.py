@@ -50,7 +50,7 @@ RING_FLOPS       = 8
 RECOVERY_GHZ     = 3.75
 RECOVERY_CLOCKS  = 50        # a count up to 33 still shows a whole period
 RECOVERY_HOLD    = 1         # 15-clock periods that must close the run
-RECOVERY_STEP    = 20e-12    # s, 5 and 10 ps gave the same edges
+RECOVERY_STEP    = 20e-12    # s, a 10 ps step gave the same edges
 RESET_SOURCE     = 200.0     # ohm, the logic's reset driver
 
 
@@ -409,6 +409,9 @@ def ring_ic(state, vdd):
 
 
 def recovery_deck(vdd, state, output):
+    # The clock stays low for half a period, so the operating point holds the
+    # state on the flop outputs and the first edge shifts it. The reset is
+    # held released, as in lock.
     period = 1 / (RECOVERY_GHZ * 1e9)
     ramp = TSPC_EDGE / 0.6
     first = period / 2
