@@ -77,11 +77,12 @@ XM3G     Q3     Y3     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 XM3H     Q3     CKI    Z3     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 XM3I     Z3     Y3     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 
-* The fifth flop takes Q3 and (Q1 or Q5). That equals Q3 on every state of
-* the 15-state cycle and breaks the ring's five other cycles, so every state
-* reaches the count within 11 clocks. Q3 sits next to X4 because Q1 or Q5 is
-* already high when it switches. The Q1 and Q5 pull-up acts only off the
-* cycle and gets the width of a plain input.
+* The fifth flop takes Q3 and (Q1 or Q5), which equals Q3 on every state
+* of the 15-state cycle and breaks the ring's five other cycles. Every
+* state reaches the count within 11 clocks. Q3 sits next to X4 because Q1
+* or Q5 is already high when it rises. The NMOS are twice a plain input's
+* for the stack of two, and the series Q1 and Q5 pull-up, which acts only
+* off the cycle, is 2 um.
 XM4A0    U4     Q3     VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
 XM4A1    U4A    Q1     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 XM4A2    U4     Q5     U4A    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
