@@ -81,12 +81,13 @@ XM3I     Z3     Y3     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 * of the 15-state cycle and breaks the ring's five other cycles. Every
 * state reaches the count within 11 clocks. Q3 sits next to X4 because Q1
 * or Q5 is already high when it rises. The NMOS are twice a plain input's
-* for the stack of two, and the series Q1 and Q5 pull-up, which acts only
-* off the cycle, is 2 um.
+* for the stack of two. The series Q1 and Q5 pull-up acts only off the
+* cycle, but at ss and -40 C X4 reached 0.9 V by the edge through 2 um
+* devices and a 1.5 um clock device, and the flop missed the correction.
 XM4A0    U4     Q3     VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
-XM4A1    U4A    Q1     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
-XM4A2    U4     Q5     U4A    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
-XM4B     X4     CKI    U4     VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM4A1    U4A    Q1     VDD    VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
+XM4A2    U4     Q5     U4A    VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
+XM4B     X4     CKI    U4     VDD  sg13_lv_pmos w=2.5u l=0.13u ng=1
 XM4C0    X4     Q3     V40    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 XM4C1    V40    Q1     VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 XM4C2    V40    Q5     VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
