@@ -398,30 +398,14 @@ RING_NODES = ("Q0B", "Q1", "Q2B", "Q3", "Q4B", "Q5", "Q6B", "Q7")
 
 
 def ring_levels(state):
-    """Logic level of the nodes of div15_tspc in STATE at the start of the
-    clock's low phase: each flop's X holds its next output, Y is precharged,
-    and W and Z are empty."""
-    q = [(state >> k) & 1 for k in range(RING_FLOPS)]
-    d = ring(q)
-    levels = {"CKB": 1, "CKI": 0, "RSTB": 1}
+    """Logic levels that start the ring in STATE at the start of a low clock
+    phase: the flop outputs, each Y precharged and each W empty."""
+    levels = {}
     for k, node in enumerate(RING_NODES):
-        inverted = node.endswith("B")
-        levels[node] = q[k] ^ inverted
-        levels[f"X{k}"] = d[k] ^ inverted
-    levels["Q6"] = q[6]
-    levels["Q7B"] = 1 - q[7]
-    levels["X8"] = 1 - q[6]
+        levels[node] = ((state >> k) & 1) ^ node.endswith("B")
+    levels["Q7B"] = 1 - levels["Q7"]
     for k in range(RING_FLOPS + 1):
-        levels[f"U{k}"] = levels[f"X{k}"]
-        levels.update({f"Y{k}": 1, f"W{k}": 0, f"Z{k}": 0})
-    levels.update({"N1": 1 - q[7], "DT": 1 - q[7], "DIV": q[7], "DA": q[7],
-                   "DIVB": 1 - q[7], "DBB": q[7]})
-
-    # inner nodes of the two input gates
-    levels["V01"] = 0
-    levels["V00"] = 0 if levels["Q6B"] else levels["X0"] * levels["Q7B"]
-    levels["U4A"] = 1 if not q[1] else levels["U4"]
-    levels["V40"] = 0 if q[1] or q[5] else levels["X4"] * q[3]
+        levels.update({f"Y{k}": 1, f"W{k}": 0})
     return levels
 
 
@@ -431,11 +415,12 @@ def ring_ic(state, vdd):
 
 
 def recovery_deck(vdd, state, output):
-    # The run starts from the ring's nodes (uic), not from an operating point,
-    # because a long low clock phase leaves each W node charged to X less a
-    # threshold, and at ss and -40 C the first edge then failed to discharge
-    # Y. The clock stays low for half a period before its first edge, and the
-    # reset is held released, as in lock.
+    # The operating point is solved with the clock low and the nodes of
+    # ring_levels held. Left free, each W node charges to X less a threshold,
+    # and at ss and -40 C the first edge then failed to discharge Y. A start
+    # from the node voltages alone (uic) left the flop outputs at 0.4 to
+    # 0.8 V. The clock stays low for half a period before its first edge, and
+    # the reset is held released, as in lock.
     period = 1 / (RECOVERY_GHZ * 1e9)
     ramp = TSPC_EDGE / 0.6
     first = period / 2
@@ -450,7 +435,7 @@ X15   VDD15 0 CK RST DIV DIVB div15_tspc
 CWCK  CK    0 {WIRE}
 {divided_loads(vdd)}
 {ring_ic(state, vdd)}
-.tran {RECOVERY_STEP} {stop:.6g} 0 {RECOVERY_STEP} uic
+.tran {RECOVERY_STEP} {stop:.6g} 0 {RECOVERY_STEP}
 .control
 set wr_singlescale
 run

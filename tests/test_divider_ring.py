@@ -221,12 +221,10 @@ def test_ring_ic_sets_each_output_by_its_polarity():
     assert levels["v(X15.Q1)"] == "1.2" and levels["v(X15.Q7)"] == "1.2"
     assert levels["v(X15.Q7B)"] == "0" and levels["v(X15.Q0B)"] == "1.2"
     assert levels["v(X15.Q3)"] == "0" and levels["v(X15.Q6B)"] == "1.2"
-    assert levels["v(X15.DIV)"] == "1.2" and levels["v(X15.DIVB)"] == "0"
 
 
-def test_ring_levels_hold_the_next_state_on_x():
+def test_ring_levels_precharge_y_and_empty_w():
     levels = divider.ring_levels(0b00011000)
-    assert levels["X4"] == 1 and levels["X5"] == 1 and levels["X0"] == 0
-    assert levels["X8"] == 1 - levels["Q6"]
+    assert levels["Q3"] == 1 and levels["Q4B"] == 0 and levels["Q7B"] == 1
     assert all(levels[f"Y{k}"] == 1 and levels[f"W{k}"] == 0 for k in range(9))
-    assert levels["CKI"] == 0 and levels["RSTB"] == 1
+    assert len(levels) == 9 + 2 * 9
