@@ -579,23 +579,26 @@ def div15_top(folder, vdd):
 # ----------------------------------------------------------------------------
 
 def main():
-    # Sign-off runs with --no-scans. The div2 range and the TSPC speed scan
-    # run in the block bench only, to keep the sign-off short.
+    # Sign-off runs the recovery decks alone. The chain from the tank, the
+    # div2 range and the TSPC speed scan run in the block bench, and the
+    # loop bench's transistor deck counts 30 tank cycles a reference cycle.
     parser = argparse.ArgumentParser()
-    parser.add_argument("--no-scans", action="store_true",
-                        help="leave out the div2_cml range and the div15_tspc speed scan")
-    scans = not parser.parse_args().no_scans
+    parser.add_argument("--recovery", action="store_true",
+                        help="run only the recovery decks of div15_tspc")
+    whole = not parser.parse_args().recovery
 
     folder = spice.workdir("divider")
     vdd = spice.corner_value("vdd")
-    before = os.times()
-    figures = run_chain(folder, vdd)
-    after = os.times()
-    figures["chain_cpu_s"] = after.children_user - before.children_user \
-        + after.children_system - before.children_system
+    figures = {}
+    if whole:
+        before = os.times()
+        figures.update(run_chain(folder, vdd))
+        after = os.times()
+        figures["chain_cpu_s"] = after.children_user - before.children_user \
+            + after.children_system - before.children_system
     recovery, failures = run_recovery(folder, vdd)
     figures.update(recovery)
-    if scans:
+    if whole:
         figures.update(div2_range(folder))
         figures.update(div15_top(folder, vdd))
     for name, value in figures.items():
