@@ -1,0 +1,335 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# zeros.py    Sampler and detector zeros on the divider chain
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import detector_start  # noqa: E402
+import divider         # noqa: E402
+import measure         # noqa: E402
+import sampler         # noqa: E402
+import spice           # noqa: E402
+
+CELLS = ["bias", "pfd", "charge_pump", "sampler", "div2_cml", "cml2cmos", "div15_tspc"]
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+# Every offset is DIV's mid-supply crossing less REF's, both at the pins, so
+# a positive offset is a late DIV (the reference leads). A zero is the offset
+# at which the block's answer changes sign.
+PERIOD       = 4e-9        # REF, 250 MHz
+REF_EDGE     = 30e-12      # 0 to 100 %, as the loop bench's source
+REF_OHM      = 50
+LOGIC_OHM    = 500         # logic drivers of PUMP_EN and CLK125
+LOGIC_DELAY  = 0.1e-9      # logic clock to output
+LOGIC_EDGE   = 50e-12
+ICP_CODE     = 8
+STEP         = divider.STEP
+ENABLE_AT    = 0.5e-9      # dividers enabled, as the logic's dco_enable
+PROBE_AFTER  = 4.5e-9      # more than a divided period after the reset release
+FIRST_REF    = 1.5e-9      # no REF edge before this
+
+# The warm-up compare follows the enable and repeats the first swept offset,
+# and the flush repeats the last, because a compare's charge depends a little
+# on the one before (0.04 fC a fC at typical). The flush carries the last
+# swept decision through the retiming pair, whose bits come two and three
+# REF rises late.
+WARMUP       = 1
+FLUSH        = 3
+COARSE       = [-15e-12, -9e-12, -3e-12, 3e-12, 9e-12, 15e-12]
+FINE         = [-2e-12, 2e-12, -1e-12, 1e-12, 0.0]    # about the coarse flip, alternating sides
+STOP_AFTER   = 0.5e-9      # the run ends this long after the last REF rise
+
+# The first compare after the enable carries the start charge, so the
+# detector's line is fitted from the second on.
+SKIP_CHARGES = 1
+
+PROBES = ["v(REF)", "v(DIV)", "v(DIVB)", "v(CLK125)", "v(EARLY0)", "v(EARLY1)",
+          "v(XLOOP.xsampler.DECIDE)", "v(XLOOP.UP)", "v(XLOOP.DN)", "v(PUMP_EN)", "i(VHOLD)",
+          "v(XLOOP.VMID)"]
+NAMES = ["ref", "div", "divb", "clk125", "early0", "early1", "decide", "up", "dn",
+         "pump_en", "hold", "vmid"]
+
+
+class ZeroError(spice.SimulationError):
+    pass
+
+
+def pwl(points):
+    return " ".join(f"{t * 1e12:.4f}p {v:.6g}" for t, v in points)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def reference_points(vdd, rises):
+    """REF source with mid crossings at RISES, 50% duty."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + PERIOD / 2
+        points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd),
+                   (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
+    return points
+
+
+def clock_points(vdd, rises):
+    """CLK125: toggles a logic delay after every REF rise, as the logic's divider."""
+    points, level = [(0.0, 0.0)], 0.0
+    for rise in rises:
+        at = rise + LOGIC_DELAY
+        points += [(at, level), (at + LOGIC_EDGE, vdd - level)]
+        level = vdd - level
+    return points
+
+
+def deck(folder, vdd, hold, rises, enable, stop):
+    """Divider chain from the tank source into the loop's detector, pump,
+    sampler, bias and balancing loads, with VCTRL held by VHOLD. RISES are the
+    REF mid crossings at the source and ENABLE the PUMP_EN rise (None keeps
+    the pump off)."""
+    codes = "\n".join(f"VICP{bit} ICP{bit} 0 {vdd if (ICP_CODE >> bit) & 1 else 0:g}"
+                      for bit in range(4))
+    if enable is None:
+        pump = "0"
+    else:
+        pump = f"PWL({pwl([(0.0, 0.0), (enable, 0.0), (enable + LOGIC_EDGE, vdd)])})"
+    return divider.deck_head("zeros", folder).replace(
+        f".include {spice.netlist(folder, divider.CELLS)}",
+        f".include {spice.netlist(folder, CELLS)}") + divider.tank_source(divider.F_TANK) + f"""
+VDD   VDD   0 {{vdd}}
+VEN   EN    0 PWL(0 0 {ENABLE_AT:.4g} 0 {ENABLE_AT + LOGIC_EDGE:.4g} {vdd:g})
+{codes}
+
+* ----------------------------------------------------------------------------
+* Divider chain, reset from the logic
+* ----------------------------------------------------------------------------
+VRS   RSS   0 pwl(0 {vdd} {divider.RESET_FALL} {vdd} {divider.RESET_FALL + 40e-12:.4g} 0)
+RRS   RSS   RST 200
+X2    VDD   0 CKP CKN QP QN IBIAS_DIV EN div2_cml
+XC    VDD   0 QP QN CK CKX EN cml2cmos
+X15   VDD   0 CK RST DIV DIVB div15_tspc
+CWQP  QP    0 {divider.WIRE}
+CWQN  QN    0 {divider.WIRE}
+CWCK  CK    0 {divider.WIRE}
+CWCX  CKX   0 {divider.OUTB_LOAD}
+
+* ----------------------------------------------------------------------------
+* Loop blocks and the logic's div_clk flip-flop
+* ----------------------------------------------------------------------------
+XLOOP VDD 0 REF DIV DIVB CLK125 EARLY0 EARLY1 ICP0 ICP1
++ ICP2 ICP3 0 0 PUMP_EN VDD VCTRL VB IBIAS_DIV ocotap_loop
+XLOG  LQ    LQN DIV LQN VDD VDD 0 sg13g2_dfrbp_1
+VHOLD VCTRL 0 {hold:.6g}
+
+VREF  REFS  0 PWL({pwl(reference_points(vdd, rises))})
+RREF  REFS  REF {REF_OHM}
+VC125 C125S 0 PWL({pwl(clock_points(vdd, rises))})
+RC125 C125S CLK125 {LOGIC_OHM}
+VPEN  PENS  0 {pump}
+RPEN  PENS  PUMP_EN {LOGIC_OHM}
+
+.options method=trap gminsteps=0
+.control
+set wr_singlescale
+tran {STEP} {stop * 1e9:.4f}n 0 {STEP}
+wrdata waves.txt {' '.join(PROBES)}
+.endc
+.end
+"""
+
+
+def simulate(folder, name, vdd, hold, rises, enable, stop):
+    log = spice.run(deck(folder, vdd, hold, rises, enable, stop), folder, name)
+    (folder / "waves.txt").replace(folder / f"{name}.txt")
+    waves = sampler.distinct(spice.read_wrdata(folder / f"{name}.txt", NAMES))
+    return waves, log
+
+
+# ----------------------------------------------------------------------------
+# Schedule
+# ----------------------------------------------------------------------------
+
+def first_divided(time, div, vdd, after):
+    """First DIV rise after AFTER, checked against the next one a period on."""
+    rises = measure.crossings(time, div, vdd / 2, "rise")
+    rises = rises[rises > after]
+    if rises.size < 2:
+        raise ZeroError(f"{rises.size} DIV rises after the reset release, two needed")
+    if abs(rises[1] - rises[0] - PERIOD) > 5e-12:
+        raise ZeroError(f"DIV period {(rises[1] - rises[0]) * 1e9:.4f} ns after the release")
+    return rises[0]
+
+
+def schedule(first_div, offsets, shift=0.0):
+    """REF source rises that put compare k OFFSETS[k] before DIV rise k, the
+    source running SHIFT ahead of the pin, and the earlier REF rises every
+    period back to FIRST_REF. Returns the rises, the index of the first
+    compare and the PUMP_EN rise, a logic delay after the REF fall before it."""
+    compares = [first_div + k * PERIOD - offset + shift for k, offset in enumerate(offsets)]
+    before = []
+    at = compares[0] - PERIOD
+    while at - REF_EDGE >= FIRST_REF:
+        before.insert(0, at)
+        at -= PERIOD
+    if not before:
+        raise ZeroError("no REF rise before the first compare")
+    enable = before[-1] + PERIOD / 2 + LOGIC_DELAY
+    return before + compares, len(before), enable
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def pin_offsets(refs, divs):
+    """DIV rise less REF rise for each REF rise, from the nearest DIV rise."""
+    refs, divs = np.asarray(refs, dtype=float), np.asarray(divs, dtype=float)
+    if divs.size == 0:
+        raise ZeroError("no DIV rise")
+    nearest = divs[np.argmin(np.abs(divs[None, :] - refs[:, None]), axis=1)]
+    offsets = nearest - refs
+    if np.any(np.abs(offsets) > PERIOD / 4):
+        raise ZeroError("a compared REF rise has no DIV rise within a quarter period")
+    return offsets
+
+
+def line_zero(offsets, values):
+    """Offset at which a straight line fitted to VALUES crosses zero, the
+    slope, and the largest residual."""
+    offsets, values = np.asarray(offsets, dtype=float), np.asarray(values, dtype=float)
+    if offsets.shape != values.shape or offsets.size < 3:
+        raise ZeroError("a line needs three or more points of equal count")
+    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(offsets)):
+        raise ZeroError("a point of the line is not finite")
+    if np.ptp(offsets) == 0:
+        raise ZeroError("the points of the line share one offset")
+    slope, intercept = np.polyfit(offsets, values, 1)
+    if slope <= 0:
+        raise ZeroError("the line falls with the offset, so an edge is swapped")
+    residual = values - (slope * offsets + intercept)
+    return -intercept / slope, slope, float(np.max(np.abs(residual)))
+
+
+def pulse_difference(time, up, dn, vdd, compares):
+    """UP less DN width at mid supply for the pulse that each compare starts."""
+    differences = []
+    for at in compares:
+        widths = []
+        for wave in (up, dn):
+            found = measure.pulse_widths(time, wave, vdd / 2, at - PERIOD / 4, at + PERIOD / 4)
+            if found.size != 1:
+                raise ZeroError(f"{found.size} pulses near the compare at {at * 1e9:.3f} ns")
+            widths.append(found[0])
+        differences.append(widths[0] - widths[1])
+    return np.array(differences)
+
+
+def charges(time, hold, compares, enable):
+    """Net charge into the held VCTRL for each compare, less the idle current."""
+    return detector_start.held_charges(time, hold, compares, enable - 0.1e-9)
+
+
+def sweep_run(folder, name, vdd, hold, first_div, offsets, shift):
+    """One transient of OFFSETS between the warm-up and the flush. Returns
+    the pin offsets, delivered bits, charges and UP less DN widths of the
+    swept and flushed compares (bits of the flush are -1)."""
+    planned = [offsets[0]] * WARMUP + list(offsets) + [offsets[-1]] * FLUSH
+    rises, first, enable = schedule(first_div, planned, shift)
+    stop = rises[-1] + STOP_AFTER
+    waves, _ = simulate(folder, name, vdd, hold, rises, enable, stop)
+    time = waves["time"]
+
+    refs = measure.crossings(time, waves["ref"], vdd / 2, "rise")
+    if refs.size != len(rises):
+        raise ZeroError(f"{refs.size} REF rises, {len(rises)} placed")
+    divs = measure.crossings(time, waves["div"], vdd / 2, "rise")
+    periods = np.diff(divs[divs > first_div - PERIOD / 4])
+    if periods.size < len(planned) - 1 or np.any(np.abs(periods - PERIOD) > 2e-12):
+        raise ZeroError("DIV does not rise once every period after the release")
+
+    # decisions after the retiming
+    _, _, bits, _ = sampler.decisions([0.0] * refs.size, waves)
+    latched = np.array([np.interp(edge + PERIOD / 2, time, waves["decide"]) > vdd / 2
+                        for edge in refs], dtype=int)
+    mapped = bits >= 0
+    if np.any(bits[mapped] != latched[mapped]):
+        raise ZeroError("a delivered bit differs from the latch at its REF rise")
+
+    swept = slice(first + WARMUP, first + WARMUP + len(offsets))
+    kept = slice(first + WARMUP, first + len(planned) - 1)
+    pins = pin_offsets(refs[first:], divs)
+    compares = refs[first:]
+    charge = charges(time, waves["hold"], compares[:-1], enable)
+    width = pulse_difference(time, waves["up"], waves["dn"], vdd, compares[:-1])
+    shifted = np.mean(pins[WARMUP:WARMUP + len(offsets)] - np.array(offsets))
+
+    bits = bits.copy()
+    bits[first + WARMUP + len(offsets):] = -1
+    count = len(planned) - 1
+    return {"offset": pins[WARMUP:count], "bit": bits[kept],
+            "charge": charge[WARMUP:count], "width": width[WARMUP:count],
+            "swept": len(offsets), "shift": shifted,
+            "vmid": float(np.mean(waves["vmid"][time > time[-1] - 1e-9]))}
+
+
+def figures(runs):
+    """Zeros from the swept decisions and the charges of every run."""
+    offset = np.concatenate([run["offset"][:run["swept"]] for run in runs])
+    bit = np.concatenate([run["bit"][:run["swept"]] for run in runs])
+    sampler_zero = sampler.flip_offset(offset, bit, 0, offset.size)
+    ones, zeros = offset[bit == 1], offset[bit == 0]
+
+    every = np.concatenate([run["offset"] for run in runs])
+    detector_zero, slope, residual = line_zero(every, np.concatenate([run["charge"] for run in runs]))
+    width_zero, _, _ = line_zero(every, np.concatenate([run["width"] for run in runs]))
+    return {"sampler_zero_ps": sampler_zero * 1e12,
+            "sampler_bracket_ps": (zeros.min() - ones.max()) * 1e12,
+            "detector_zero_ps": detector_zero * 1e12,
+            "zero_offset_ps": (sampler_zero - detector_zero) * 1e12,
+            "detector_width_zero_ps": width_zero * 1e12,
+            "detector_slope_fc_per_ps": slope * 1e15 * 1e-12,
+            "detector_fit_residual_fc": residual * 1e15}
+
+
+def main():
+    folder = spice.workdir("zeros")
+    vdd = spice.corner_value("vdd")
+
+    # first divided edge after the release, and VMID
+    stop = divider.RESET_FALL + PROBE_AFTER
+    rises = list(np.arange(FIRST_REF + REF_EDGE, stop, PERIOD))
+    waves, _ = simulate(folder, "probe", vdd, vdd / 2, rises, None, stop)
+    time = waves["time"]
+    rises = measure.crossings(time, waves["div"], vdd / 2, "rise")
+    rises = rises[rises > divider.RESET_FALL]
+    if rises.size == 0:
+        raise ZeroError("no DIV rise after the reset release")
+    first_div = rises[0]
+    hold = float(np.mean(waves["vmid"][time > time[-1] - 1e-9]))
+
+    # coarse sweep, then a fine one about its flip
+    coarse = sweep_run(folder, "coarse", vdd, hold, first_div, COARSE, 0.0)
+    rough = sampler.flip_offset(coarse["offset"], coarse["bit"], 0, coarse["swept"])
+    fine_offsets = [rough + step for step in FINE]
+    fine = sweep_run(folder, "fine", vdd, hold, first_div, fine_offsets, coarse["shift"])
+
+    print(f"vmid_v = {hold:.4f}")
+    print(f"first_div_ns = {first_div * 1e9:.4f}")
+    for run, name in ((coarse, "coarse"), (fine, "fine")):
+        print(f"# {name} offsets (ps): " + " ".join(f"{v * 1e12:.2f}" for v in run["offset"]))
+        print(f"# {name} bits: " + " ".join(str(b) for b in run["bit"]))
+        print(f"# {name} charges (fC): " + " ".join(f"{q * 1e15:.3f}" for q in run["charge"]))
+        print(f"# {name} UP less DN (ps): " + " ".join(f"{w * 1e12:.2f}" for w in run["width"]))
+    for name, value in figures([coarse, fine]).items():
+        print(f"{name} = {value:.3f}")
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "zeros", (measure.MeasurementError,))

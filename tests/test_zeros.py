@@ -1,0 +1,156 @@
+# ----------------------------------------------------------------------------
+# test_zeros.py    Known answers for the zeros bench's measurements
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+import spice
+import zeros
+
+VDD = 1.2
+
+
+# schedule
+
+def test_compares_sit_their_offsets_before_the_divided_rises():
+    offsets = [20e-12, -5e-12, 3e-12]
+    rises, first, enable = zeros.schedule(8e-9, offsets, shift=1e-12)
+    compares = np.array(rises[first:])
+    expected = 8e-9 + zeros.PERIOD * np.arange(3) - np.array(offsets) + 1e-12
+    assert compares == pytest.approx(expected, abs=1e-16)
+    assert np.diff(rises[:first + 1]) == pytest.approx(zeros.PERIOD, abs=1e-16)
+
+
+def test_pump_starts_between_the_last_idle_fall_and_the_first_compare():
+    rises, first, enable = zeros.schedule(8e-9, [0.0, 0.0])
+    assert rises[first - 1] + zeros.PERIOD / 2 < enable < rises[first]
+    assert rises[0] - zeros.REF_EDGE >= zeros.FIRST_REF
+
+
+def test_schedule_without_an_idle_rise_is_refused():
+    with pytest.raises(zeros.ZeroError):
+        zeros.schedule(zeros.FIRST_REF + 1e-9, [0.0])
+
+
+# offsets at the pins
+
+def test_late_divided_edge_gives_a_positive_offset():
+    refs = np.array([10e-9, 14e-9])
+    divs = np.array([6.003e-9, 10.004e-9, 13.997e-9, 18e-9])
+    assert zeros.pin_offsets(refs, divs) == pytest.approx([4e-12, -3e-12], abs=1e-16)
+
+
+def test_compare_without_a_near_divided_edge_is_refused():
+    with pytest.raises(zeros.ZeroError):
+        zeros.pin_offsets(np.array([10e-9]), np.array([11.5e-9]))
+    with pytest.raises(zeros.ZeroError):
+        zeros.pin_offsets(np.array([10e-9]), np.array([]))
+
+
+# line fit
+
+def test_line_crosses_zero_at_its_known_offset():
+    offsets = np.array([-20, -9, 3, 15, 20]) * 1e-12
+    charges = 0.31e-15 / 1e-12 * (offsets + 4.3e-12)
+    zero, slope, residual = zeros.line_zero(offsets, charges)
+    assert zero == pytest.approx(-4.3e-12, abs=1e-15)
+    assert slope == pytest.approx(0.31e-3, rel=1e-6)
+    assert residual < 1e-20
+
+
+def test_line_reports_its_worst_residual_of_either_sign():
+    offsets = np.array([-20, -10, 0, 10, 20]) * 1e-12
+    for bump in (0.2e-15, -0.2e-15):
+        charges = 0.3e-3 * offsets
+        charges[2] += bump
+        _, _, residual = zeros.line_zero(offsets, charges)
+        assert residual == pytest.approx(0.16e-15, rel=1e-6)
+
+
+def test_falling_line_is_refused():
+    offsets = np.array([-10, 0, 10]) * 1e-12
+    with pytest.raises(zeros.ZeroError):
+        zeros.line_zero(offsets, -0.3e-3 * offsets)
+
+
+def test_short_or_garbled_line_is_refused():
+    with pytest.raises(zeros.ZeroError):
+        zeros.line_zero([0.0, 1e-12], [0.0, 1e-16])
+    with pytest.raises(zeros.ZeroError):
+        zeros.line_zero([0.0, 1e-12, 2e-12], [0.0, np.nan, 1e-16])
+    with pytest.raises(zeros.ZeroError):
+        zeros.line_zero([1e-12] * 3, [0.0, 1e-16, 2e-16])
+
+
+# pulse widths
+
+def pulses(starts, widths, step=1e-12, stop=20e-9):
+    time = np.arange(0.0, stop, step)
+    wave = np.zeros_like(time)
+    for start, width in zip(starts, widths):
+        wave[(time >= start) & (time < start + width)] = VDD
+    return time, wave
+
+
+def test_up_less_down_width_in_both_orders():
+    compares = [6e-9, 10e-9]
+    time, up = pulses([6.02e-9, 10.02e-9], [400e-12, 380e-12])
+    _, dn = pulses([6.03e-9, 10.01e-9], [390e-12, 395e-12])
+    found = zeros.pulse_difference(time, up, dn, VDD, compares)
+    assert found == pytest.approx([10e-12, -15e-12], abs=1.5e-12)
+    swapped = zeros.pulse_difference(time, dn, up, VDD, compares)
+    assert swapped == pytest.approx(-found, abs=1e-15)
+
+
+def test_missing_pulse_is_refused():
+    time, up = pulses([6.02e-9], [400e-12])
+    _, dn = pulses([], [])
+    with pytest.raises(zeros.ZeroError):
+        zeros.pulse_difference(time, up, dn, VDD, [6e-9])
+
+
+# first divided edge
+
+def test_first_divided_rise_after_the_release():
+    time, div = pulses([5e-9, 8.5e-9, 12.5e-9], [2e-9, 2e-9, 2e-9])
+    assert zeros.first_divided(time, div, VDD, 6e-9) == pytest.approx(8.5e-9, abs=1e-12)
+
+
+def test_wrong_divided_period_is_refused():
+    time, div = pulses([8.5e-9, 11.5e-9], [1e-9, 1e-9])
+    with pytest.raises(zeros.ZeroError):
+        zeros.first_divided(time, div, VDD, 6e-9)
+
+
+# zeros of the runs
+
+def run(offsets, flip, charge_zero, slope=0.3e-3):
+    offsets = np.asarray(offsets, dtype=float)
+    return {"offset": offsets, "bit": (offsets < flip).astype(int),
+            "charge": slope * (offsets - charge_zero),
+            "width": offsets - charge_zero - 10e-12, "swept": offsets.size}
+
+
+def test_offset_is_sampler_less_detector():
+    coarse = run(np.array([-15, -9, -3, 3, 9, 15]) * 1e-12, -7.4e-12, -4.3e-12)
+    fine = run(np.array([-8, -7, -6]) * 1e-12, -7.4e-12, -4.3e-12)
+    found = zeros.figures([coarse, fine])
+    assert found["sampler_zero_ps"] == pytest.approx(-7.5, abs=1e-9)
+    assert found["sampler_bracket_ps"] == pytest.approx(1.0, abs=1e-9)
+    assert found["detector_zero_ps"] == pytest.approx(-4.3, abs=1e-9)
+    assert found["zero_offset_ps"] == pytest.approx(-3.2, abs=1e-9)
+    assert found["detector_width_zero_ps"] == pytest.approx(5.7, abs=1e-9)
+
+
+def test_offset_of_a_late_sampler_is_positive():
+    coarse = run(np.array([-15, -9, -3, 3, 9, 15]) * 1e-12, 6.2e-12, 1.0e-12)
+    found = zeros.figures([coarse])
+    assert found["sampler_zero_ps"] == pytest.approx(6.0, abs=1e-9)
+    assert found["zero_offset_ps"] == pytest.approx(5.0, abs=1e-9)
+
+
+def test_swapped_decisions_are_refused():
+    coarse = run(np.array([-15, -9, -3, 3, 9, 15]) * 1e-12, 0.0, 0.0)
+    coarse["bit"] = 1 - coarse["bit"]
+    with pytest.raises(spice.SimulationError):
+        zeros.figures([coarse])
