@@ -100,10 +100,17 @@ def deck(folder, vdd, hold, rises, enable, stop):
         pump = "0"
     else:
         pump = f"PWL({pwl([(0.0, 0.0), (enable, 0.0), (enable + LOGIC_EDGE, vdd)])})"
-    return divider.deck_head("zeros", folder).replace(
-        f".include {spice.netlist(folder, divider.CELLS)}",
-        f".include {spice.netlist(folder, CELLS)}") + divider.tank_source(divider.F_TANK) + f"""
+    return f"""zeros
+.include {spice.header(folder)}
+.include {spice.STDCELL}
+.include {spice.netlist(folder, CELLS)}
+.include {ROOT / "ip" / "ocotap.spice"}
+
+* ----------------------------------------------------------------------------
+* Supply, tank and controls
+* ----------------------------------------------------------------------------
 VDD   VDD   0 {{vdd}}
+{divider.tank_source(divider.F_TANK)}
 VEN   EN    0 PWL(0 0 {ENABLE_AT:.4g} 0 {ENABLE_AT + LOGIC_EDGE:.4g} {vdd:g})
 {codes}
 
@@ -121,8 +128,10 @@ CWCK  CK    0 {divider.WIRE}
 CWCX  CKX   0 {divider.OUTB_LOAD}
 
 * ----------------------------------------------------------------------------
-* Loop blocks and the logic's div_clk flip-flop
+* Loop blocks, the logic's div_clk flip-flop and the sources
 * ----------------------------------------------------------------------------
+* The operating point holds the dividers off, because it fails with them
+* running, and the bias then feeds div2_cml as in the IP.
 XLOOP VDD 0 REF DIV DIVB CLK125 EARLY0 EARLY1 ICP0 ICP1
 + ICP2 ICP3 0 0 PUMP_EN VDD VCTRL VB IBIAS_DIV ocotap_loop
 XLOG  LQ    LQN DIV LQN VDD VDD 0 sg13g2_dfrbp_1
