@@ -35,9 +35,10 @@ ENABLE_AT    = 0.5e-9      # dividers enabled, as the logic's dco_enable
 PROBE_AFTER  = 4.5e-9      # more than a divided period after the reset release
 FIRST_REF    = 1.5e-9      # no REF edge before this
 
-# The warm-up compare follows the enable and repeats the first swept offset,
-# and the flush repeats the last, because a compare's charge depends a little
-# on the one before (0.04 fC a fC at typical). The flush carries the last
+# The warm-up compare follows the enable and carries its start charge, so it
+# is left out. It repeats the first swept offset, and the flush repeats the
+# last, because a compare's charge depends a little on the one before (0.04
+# fC a fC at typical). The flush carries the last
 # swept decision through the retiming pair, whose bits come two and three
 # REF rises late.
 WARMUP       = 1
@@ -45,10 +46,6 @@ FLUSH        = 3
 COARSE       = [-15e-12, -9e-12, -3e-12, 3e-12, 9e-12, 15e-12]
 FINE         = [-2e-12, 2e-12, -1e-12, 1e-12, 0.0]    # about the coarse flip, alternating sides
 STOP_AFTER   = 0.5e-9      # the run ends this long after the last REF rise
-
-# The first compare after the enable carries the start charge, so the
-# detector's line is fitted from the second on.
-SKIP_CHARGES = 1
 
 PROBES = ["v(REF)", "v(DIV)", "v(DIVB)", "v(CLK125)", "v(EARLY0)", "v(EARLY1)",
           "v(XLOOP.xsampler.DECIDE)", "v(XLOOP.UP)", "v(XLOOP.DN)", "v(PUMP_EN)", "i(VHOLD)",
@@ -166,13 +163,11 @@ def simulate(folder, name, vdd, hold, rises, enable, stop):
 # ----------------------------------------------------------------------------
 
 def first_divided(time, div, vdd, after):
-    """First DIV rise after AFTER, checked against the next one a period on."""
+    """First DIV rise after AFTER. The sweeps check the period from it on."""
     rises = measure.crossings(time, div, vdd / 2, "rise")
     rises = rises[rises > after]
-    if rises.size < 2:
-        raise ZeroError(f"{rises.size} DIV rises after the reset release, two needed")
-    if abs(rises[1] - rises[0] - PERIOD) > 5e-12:
-        raise ZeroError(f"DIV period {(rises[1] - rises[0]) * 1e9:.4f} ns after the release")
+    if rises.size == 0:
+        raise ZeroError("no DIV rise after the reset release")
     return rises[0]
 
 
@@ -271,7 +266,6 @@ def sweep_run(folder, name, vdd, hold, first_div, offsets, shift):
     if np.any(bits[mapped] != latched[mapped]):
         raise ZeroError("a delivered bit differs from the latch at its REF rise")
 
-    swept = slice(first + WARMUP, first + WARMUP + len(offsets))
     kept = slice(first + WARMUP, first + len(planned) - 1)
     pins = pin_offsets(refs[first:], divs)
     compares = refs[first:]
@@ -284,8 +278,7 @@ def sweep_run(folder, name, vdd, hold, first_div, offsets, shift):
     count = len(planned) - 1
     return {"offset": pins[WARMUP:count], "bit": bits[kept],
             "charge": charge[WARMUP:count], "width": width[WARMUP:count],
-            "swept": len(offsets), "shift": shifted,
-            "vmid": float(np.mean(waves["vmid"][time > time[-1] - 1e-9]))}
+            "swept": len(offsets), "shift": shifted}
 
 
 def figures(runs):
@@ -316,27 +309,32 @@ def main():
     rises = list(np.arange(FIRST_REF + REF_EDGE, stop, PERIOD))
     waves, _ = simulate(folder, "probe", vdd, vdd / 2, rises, None, stop)
     time = waves["time"]
-    rises = measure.crossings(time, waves["div"], vdd / 2, "rise")
-    rises = rises[rises > divider.RESET_FALL]
-    if rises.size == 0:
-        raise ZeroError("no DIV rise after the reset release")
-    first_div = rises[0]
+    first_div = first_divided(time, waves["div"], vdd, divider.RESET_FALL)
     hold = float(np.mean(waves["vmid"][time > time[-1] - 1e-9]))
 
-    # coarse sweep, then a fine one about its flip
-    coarse = sweep_run(folder, "coarse", vdd, hold, first_div, COARSE, 0.0)
-    rough = sampler.flip_offset(coarse["offset"], coarse["bit"], 0, coarse["swept"])
+    # coarse sweep, moved along once if the flip lies outside it
+    runs = [sweep_run(folder, "coarse", vdd, hold, first_div, COARSE, 0.0)]
+    bits = runs[0]["bit"][:runs[0]["swept"]]
+    if np.all(bits == bits[0]) and bits[0] >= 0:
+        span = COARSE[-1] - COARSE[0] + COARSE[1] - COARSE[0]
+        moved = [offset + (span if bits[0] == 1 else -span) for offset in COARSE]
+        runs.append(sweep_run(folder, "coarse_moved", vdd, hold, first_div, moved, runs[0]["shift"]))
+    offset = np.concatenate([run["offset"][:run["swept"]] for run in runs])
+    bit = np.concatenate([run["bit"][:run["swept"]] for run in runs])
+    rough = sampler.flip_offset(offset, bit, 0, offset.size)
+
+    # fine sweep about the flip
     fine_offsets = [rough + step for step in FINE]
-    fine = sweep_run(folder, "fine", vdd, hold, first_div, fine_offsets, coarse["shift"])
+    runs.append(sweep_run(folder, "fine", vdd, hold, first_div, fine_offsets, runs[0]["shift"]))
 
     print(f"vmid_v = {hold:.4f}")
     print(f"first_div_ns = {first_div * 1e9:.4f}")
-    for run, name in ((coarse, "coarse"), (fine, "fine")):
+    for run, name in zip(runs, ["coarse"] * (len(runs) - 1) + ["fine"]):
         print(f"# {name} offsets (ps): " + " ".join(f"{v * 1e12:.2f}" for v in run["offset"]))
         print(f"# {name} bits: " + " ".join(str(b) for b in run["bit"]))
         print(f"# {name} charges (fC): " + " ".join(f"{q * 1e15:.3f}" for q in run["charge"]))
         print(f"# {name} UP less DN (ps): " + " ".join(f"{w * 1e12:.2f}" for w in run["width"]))
-    for name, value in figures([coarse, fine]).items():
+    for name, value in figures(runs).items():
         print(f"{name} = {value:.3f}")
 
 

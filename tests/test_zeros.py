@@ -116,8 +116,8 @@ def test_first_divided_rise_after_the_release():
     assert zeros.first_divided(time, div, VDD, 6e-9) == pytest.approx(8.5e-9, abs=1e-12)
 
 
-def test_wrong_divided_period_is_refused():
-    time, div = pulses([8.5e-9, 11.5e-9], [1e-9, 1e-9])
+def test_divider_that_stays_in_reset_is_refused():
+    time, div = pulses([5e-9], [0.5e-9])
     with pytest.raises(zeros.ZeroError):
         zeros.first_divided(time, div, VDD, 6e-9)
 
