@@ -32,7 +32,8 @@ LOGIC_EDGE   = 50e-12
 ICP_CODE     = 8
 STEP         = divider.STEP
 ENABLE_AT    = 0.5e-9      # dividers enabled, as the logic's dco_enable
-PROBE_AFTER  = 4.5e-9      # more than a divided period after the reset release
+PROBE_AFTER  = 9e-9        # two divided periods after the reset release
+PERIOD_SLACK = 2e-12       # a divided period may differ from PERIOD by this
 FIRST_REF    = 1.5e-9      # no REF edge before this
 
 # The warm-up compare follows the enable and carries its start charge, so it
@@ -163,12 +164,15 @@ def simulate(folder, name, vdd, hold, rises, enable, stop):
 # ----------------------------------------------------------------------------
 
 def first_divided(time, div, vdd, after):
-    """First DIV rise after AFTER. The sweeps check the period from it on."""
+    """First DIV rise after AFTER that the next follows a period later. The
+    ring can still be flushing at the release (slow corner), and its last
+    flushed edge then lands just after it."""
     rises = measure.crossings(time, div, vdd / 2, "rise")
     rises = rises[rises > after]
-    if rises.size == 0:
-        raise ZeroError("no DIV rise after the reset release")
-    return rises[0]
+    for first, second in zip(rises[:-1], rises[1:]):
+        if abs(second - first - PERIOD) < PERIOD_SLACK:
+            return first
+    raise ZeroError("no divided period after the reset release")
 
 
 def schedule(first_div, offsets, shift=0.0):
@@ -255,7 +259,7 @@ def sweep_run(folder, name, vdd, hold, first_div, offsets, shift):
         raise ZeroError(f"{refs.size} REF rises, {len(rises)} placed")
     divs = measure.crossings(time, waves["div"], vdd / 2, "rise")
     periods = np.diff(divs[divs > first_div - PERIOD / 4])
-    if periods.size < len(planned) - 1 or np.any(np.abs(periods - PERIOD) > 2e-12):
+    if periods.size < len(planned) - 1 or np.any(np.abs(periods - PERIOD) > PERIOD_SLACK):
         raise ZeroError("DIV does not rise once every period after the release")
 
     # decisions after the retiming

@@ -116,7 +116,15 @@ def test_first_divided_rise_after_the_release():
     assert zeros.first_divided(time, div, VDD, 6e-9) == pytest.approx(8.5e-9, abs=1e-12)
 
 
-def test_divider_that_stays_in_reset_is_refused():
+def test_flushed_edge_after_the_release_is_passed_over():
+    time, div = pulses([6.5e-9, 8.1e-9, 12.1e-9, 16.1e-9], [0.3e-9, 2e-9, 2e-9, 2e-9])
+    assert zeros.first_divided(time, div, VDD, 6e-9) == pytest.approx(8.1e-9, abs=1e-12)
+
+
+def test_divider_without_a_whole_period_is_refused():
+    time, div = pulses([8.5e-9, 11.5e-9], [1e-9, 1e-9])
+    with pytest.raises(zeros.ZeroError):
+        zeros.first_divided(time, div, VDD, 6e-9)
     time, div = pulses([5e-9], [0.5e-9])
     with pytest.raises(zeros.ZeroError):
         zeros.first_divided(time, div, VDD, 6e-9)
