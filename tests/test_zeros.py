@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+import measure
 import spice
 import zeros
 
@@ -162,3 +163,27 @@ def test_swapped_decisions_are_refused():
     coarse["bit"] = 1 - coarse["bit"]
     with pytest.raises(spice.SimulationError):
         zeros.figures([coarse])
+
+
+# sources
+
+def test_reference_crosses_mid_supply_at_its_rises():
+    rises = [2e-9, 6.013e-9]
+    points = np.array(zeros.reference_points(VDD, rises))
+    time = np.arange(0.0, 9e-9, 0.5e-12)
+    wave = np.interp(time, points[:, 0], points[:, 1])
+    assert measure.crossings(time, wave, VDD / 2, "rise") == pytest.approx(rises, abs=1e-15)
+    falls = measure.crossings(time, wave, VDD / 2, "fall")
+    assert falls == pytest.approx(np.array(rises) + zeros.PERIOD / 2, abs=1e-15)
+
+
+def test_logic_clock_toggles_after_every_reference_rise():
+    rises = [2e-9, 6e-9, 10e-9]
+    points = np.array(zeros.clock_points(VDD, rises))
+    time = np.arange(0.0, 12e-9, 1e-12)
+    wave = np.interp(time, points[:, 0], points[:, 1])
+    up = measure.crossings(time, wave, VDD / 2, "rise")
+    down = measure.crossings(time, wave, VDD / 2, "fall")
+    delay = zeros.LOGIC_DELAY + zeros.LOGIC_EDGE / 2
+    assert up == pytest.approx([2e-9 + delay, 10e-9 + delay], abs=1e-15)
+    assert down == pytest.approx([6e-9 + delay], abs=1e-15)
