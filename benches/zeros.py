@@ -47,6 +47,7 @@ FLUSH        = 3
 COARSE       = [-15e-12, -9e-12, -3e-12, 3e-12, 9e-12, 15e-12]
 FINE         = [-2e-12, 2e-12, -1e-12, 1e-12, 0.0]    # about the coarse flip, alternating sides
 STOP_AFTER   = 0.5e-9      # the run ends this long after the last REF rise
+UNRESOLVED   = (0.2, 0.8)  # latch levels, as shares of the supply, read as undecided
 
 PROBES = ["v(REF)", "v(DIV)", "v(DIVB)", "v(CLK125)", "v(EARLY0)", "v(EARLY1)",
           "v(XLOOP.xsampler.DECIDE)", "v(XLOOP.UP)", "v(XLOOP.DN)", "v(PUMP_EN)", "i(VHOLD)",
@@ -239,6 +240,16 @@ def pulse_difference(time, up, dn, vdd, compares):
     return np.array(differences)
 
 
+def latch_unresolved(levels, vdd):
+    """True where the sampler's latch sits between 20 and 80% of the supply
+    when the retiming takes it. Near the zero at slow the comparator takes
+    up to 2 ns to decide, so the latch can still be moving then."""
+    levels = np.asarray(levels, dtype=float)
+    if not np.all(np.isfinite(levels)):
+        raise ZeroError("a latch level is not finite")
+    return (levels > UNRESOLVED[0] * vdd) & (levels < UNRESOLVED[1] * vdd)
+
+
 def charges(time, hold, compares, enable):
     """Net charge into the held VCTRL for each compare, less the idle current."""
     return detector_start.held_charges(time, hold, compares, enable - 0.1e-9)
@@ -264,10 +275,10 @@ def sweep_run(folder, name, vdd, hold, first_div, offsets, shift):
 
     # decisions after the retiming
     _, _, bits, _ = sampler.decisions([0.0] * refs.size, waves)
-    latched = np.array([np.interp(edge + PERIOD / 2, time, waves["decide"]) > vdd / 2
-                        for edge in refs], dtype=int)
-    mapped = bits >= 0
-    if np.any(bits[mapped] != latched[mapped]):
+    latched = np.array([np.interp(edge + PERIOD / 2, time, waves["decide"]) for edge in refs])
+    unresolved = latch_unresolved(latched, vdd)
+    checked = (bits >= 0) & ~unresolved
+    if np.any(bits[checked] != (latched[checked] > vdd / 2)):
         raise ZeroError("a delivered bit differs from the latch at its REF rise")
 
     kept = slice(first + WARMUP, first + len(planned) - 1)
@@ -282,7 +293,8 @@ def sweep_run(folder, name, vdd, hold, first_div, offsets, shift):
     count = len(planned) - 1
     return {"offset": pins[WARMUP:count], "bit": bits[kept],
             "charge": charge[WARMUP:count], "width": width[WARMUP:count],
-            "swept": len(offsets), "shift": shifted}
+            "swept": len(offsets), "shift": shifted,
+            "unresolved": int(np.sum(unresolved[first + WARMUP:first + WARMUP + len(offsets)]))}
 
 
 def figures(runs):
@@ -296,6 +308,7 @@ def figures(runs):
     detector_zero, slope, residual = line_zero(every, np.concatenate([run["charge"] for run in runs]))
     width_zero, _, _ = line_zero(every, np.concatenate([run["width"] for run in runs]))
     return {"sampler_zero_ps": sampler_zero * 1e12,
+            "sampler_unresolved": sum(run["unresolved"] for run in runs),
             "sampler_bracket_ps": (zeros.min() - ones.max()) * 1e12,
             "detector_zero_ps": detector_zero * 1e12,
             "zero_offset_ps": (sampler_zero - detector_zero) * 1e12,

@@ -137,7 +137,7 @@ def run(offsets, flip, charge_zero, slope=0.3e-3):
     offsets = np.asarray(offsets, dtype=float)
     return {"offset": offsets, "bit": (offsets < flip).astype(int),
             "charge": slope * (offsets - charge_zero),
-            "width": offsets - charge_zero - 10e-12, "swept": offsets.size}
+            "width": offsets - charge_zero - 10e-12, "swept": offsets.size, "unresolved": 1}
 
 
 def test_offset_is_sampler_less_detector():
@@ -149,6 +149,7 @@ def test_offset_is_sampler_less_detector():
     assert found["detector_zero_ps"] == pytest.approx(-4.3, abs=1e-9)
     assert found["zero_offset_ps"] == pytest.approx(-3.2, abs=1e-9)
     assert found["detector_width_zero_ps"] == pytest.approx(5.7, abs=1e-9)
+    assert found["sampler_unresolved"] == 2
 
 
 def test_offset_of_a_late_sampler_is_positive():
@@ -187,3 +188,15 @@ def test_logic_clock_toggles_after_every_reference_rise():
     delay = zeros.LOGIC_DELAY + zeros.LOGIC_EDGE / 2
     assert up == pytest.approx([2e-9 + delay, 10e-9 + delay], abs=1e-15)
     assert down == pytest.approx([6e-9 + delay], abs=1e-15)
+
+
+# latch levels
+
+def test_latch_between_the_bounds_is_unresolved():
+    levels = np.array([0.0, 0.2, 0.578, 0.95, 1.2])
+    assert list(zeros.latch_unresolved(levels, VDD)) == [False, False, True, False, False]
+
+
+def test_garbled_latch_level_is_refused():
+    with pytest.raises(zeros.ZeroError):
+        zeros.latch_unresolved(np.array([0.0, np.nan]), VDD)
