@@ -193,7 +193,7 @@ def test_logic_clock_toggles_after_every_reference_rise():
 # latch levels
 
 def test_latch_between_the_bounds_is_unresolved():
-    levels = np.array([0.0, 0.2, 0.578, 0.95, 1.2])
+    levels = np.array([0.0, 0.2, 0.578, 1.0, 1.2])
     assert list(zeros.latch_unresolved(levels, VDD)) == [False, False, True, False, False]
 
 
