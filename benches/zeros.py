@@ -297,19 +297,39 @@ def sweep_run(folder, name, vdd, hold, first_div, offsets, shift):
             "unresolved": int(np.sum(unresolved[first + WARMUP:first + WARMUP + len(offsets)]))}
 
 
+def flip(offsets, bits):
+    """Offset at which the decisions change, and the bracket around it.
+
+    Decisions that change once give the mid-point between the last early
+    (1) and the first late (0), and a positive bracket. Where they are mixed
+    over a band, the zero is the band's middle and the bracket is the band's
+    width, negated. The lowest offset must read early and the highest late.
+    """
+    offsets, bits = np.asarray(offsets, dtype=float), np.asarray(bits)
+    if offsets.shape != bits.shape or offsets.size < 2:
+        raise ZeroError("decisions and offsets must be two or more of equal count")
+    if np.any((bits != 0) & (bits != 1)):
+        raise ZeroError("a swept compare delivered no bit")
+    order = np.argsort(offsets)
+    if bits[order[0]] != 1 or bits[order[-1]] != 0:
+        raise ZeroError("the sweep does not run from early to late decisions")
+    last_one = offsets[bits == 1].max()
+    first_zero = offsets[bits == 0].min()
+    return 0.5 * (last_one + first_zero), first_zero - last_one
+
+
 def figures(runs):
     """Zeros from the swept decisions and the charges of every run."""
     offset = np.concatenate([run["offset"][:run["swept"]] for run in runs])
     bit = np.concatenate([run["bit"][:run["swept"]] for run in runs])
-    sampler_zero = sampler.flip_offset(offset, bit, 0, offset.size)
-    ones, zeros = offset[bit == 1], offset[bit == 0]
+    sampler_zero, bracket = flip(offset, bit)
 
     every = np.concatenate([run["offset"] for run in runs])
     detector_zero, slope, residual = line_zero(every, np.concatenate([run["charge"] for run in runs]))
     width_zero, _, _ = line_zero(every, np.concatenate([run["width"] for run in runs]))
     return {"sampler_zero_ps": sampler_zero * 1e12,
             "sampler_unresolved": sum(run["unresolved"] for run in runs),
-            "sampler_bracket_ps": (zeros.min() - ones.max()) * 1e12,
+            "sampler_bracket_ps": bracket * 1e12,
             "detector_zero_ps": detector_zero * 1e12,
             "zero_offset_ps": (sampler_zero - detector_zero) * 1e12,
             "detector_width_zero_ps": width_zero * 1e12,
@@ -338,7 +358,7 @@ def main():
         runs.append(sweep_run(folder, "coarse_moved", vdd, hold, first_div, moved, runs[0]["shift"]))
     offset = np.concatenate([run["offset"][:run["swept"]] for run in runs])
     bit = np.concatenate([run["bit"][:run["swept"]] for run in runs])
-    rough = sampler.flip_offset(offset, bit, 0, offset.size)
+    rough, _ = flip(offset, bit)
 
     # fine sweep about the flip
     fine_offsets = [rough + step for step in FINE]

@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 
 import measure
-import spice
 import zeros
 
 VDD = 1.2
@@ -162,7 +161,7 @@ def test_offset_of_a_late_sampler_is_positive():
 def test_swapped_decisions_are_refused():
     coarse = run(np.array([-15, -9, -3, 3, 9, 15]) * 1e-12, 0.0, 0.0)
     coarse["bit"] = 1 - coarse["bit"]
-    with pytest.raises(spice.SimulationError):
+    with pytest.raises(zeros.ZeroError):
         zeros.figures([coarse])
 
 
@@ -200,3 +199,31 @@ def test_latch_between_the_bounds_is_unresolved():
 def test_garbled_latch_level_is_refused():
     with pytest.raises(zeros.ZeroError):
         zeros.latch_unresolved(np.array([0.0, np.nan]), VDD)
+
+
+# flip of the decisions
+
+def test_single_change_gives_a_positive_bracket():
+    offsets = np.array([3e-12, -9e-12, -3e-12, 9e-12])
+    bits = np.array([0, 1, 1, 0])
+    zero, bracket = zeros.flip(offsets, bits)
+    assert zero == pytest.approx(0.0, abs=1e-18)
+    assert bracket == pytest.approx(6e-12, abs=1e-18)
+
+
+def test_mixed_band_gives_its_middle_and_a_negative_bracket():
+    offsets = np.array([-16, -15, -14, -13, -12]) * 1e-12
+    bits = np.array([1, 0, 1, 0, 0])
+    zero, bracket = zeros.flip(offsets, bits)
+    assert zero == pytest.approx(-14.5e-12, abs=1e-18)
+    assert bracket == pytest.approx(-1e-12, abs=1e-18)
+
+
+def test_sweep_of_the_wrong_sense_or_without_a_bit_is_refused():
+    offsets = np.array([-9e-12, -3e-12, 3e-12])
+    with pytest.raises(zeros.ZeroError):
+        zeros.flip(offsets, np.array([0, 1, 1]))
+    with pytest.raises(zeros.ZeroError):
+        zeros.flip(offsets, np.array([1, 1, 1]))
+    with pytest.raises(zeros.ZeroError):
+        zeros.flip(offsets, np.array([1, -1, 0]))
