@@ -227,7 +227,13 @@ def line_zero(offsets, values):
 
 
 def pulse_difference(time, up, dn, vdd, compares):
-    """UP less DN width at mid supply for the pulse that each compare starts."""
+    """UP less DN width at mid supply for the pulse that each compare starts.
+
+    The detector's drivers are skewed so that each steering pair makes
+    before it breaks, and DN falls slowly, so these widths do not give the
+    detector's zero. The held charge does, and the width zero is printed
+    only to show how far apart the two lie.
+    """
     differences = []
     for at in compares:
         widths = []
