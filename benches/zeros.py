@@ -38,10 +38,9 @@ FIRST_REF    = 1.5e-9      # no REF edge before this
 
 # The warm-up compare follows the enable and carries its start charge, so it
 # is left out. It repeats the first swept offset, and the flush repeats the
-# last, because a compare's charge depends a little on the one before (0.04
-# fC a fC at typical). The flush carries the last
-# swept decision through the retiming pair, whose bits come two and three
-# REF rises late.
+# last, because a compare's charge depends a little on the one before (about
+# -0.04 fC a fC at typical). The flush also carries the last swept decision
+# through the retiming pair, whose bits come two and three REF rises late.
 WARMUP       = 1
 FLUSH        = 3
 COARSE       = [-15e-12, -9e-12, -3e-12, 3e-12, 9e-12, 15e-12]
@@ -248,8 +247,8 @@ def pulse_difference(time, up, dn, vdd, compares):
 
 def latch_unresolved(levels, vdd):
     """True where the sampler's latch sits between 20 and 80% of the supply
-    when the retiming takes it. Near the zero at slow the comparator takes
-    up to 2 ns to decide, so the latch can still be moving then."""
+    when the retiming takes it. Near its zero at slow the comparator once
+    took 2 ns to decide, so the latch can still be moving then."""
     levels = np.asarray(levels, dtype=float)
     if not np.all(np.isfinite(levels)):
         raise ZeroError("a latch level is not finite")
