@@ -247,8 +247,8 @@ def pulse_difference(time, up, dn, vdd, compares):
 
 def latch_unresolved(levels, vdd):
     """True where the sampler's latch sits between 20 and 80% of the supply
-    when the retiming takes it. Near its zero at slow the comparator once
-    took 2 ns to decide, so the latch can still be moving then."""
+    when the retiming takes it. Near the zero at slow the latch once
+    settled only 2 ns after the REF rise, as the retiming took it."""
     levels = np.asarray(levels, dtype=float)
     if not np.all(np.isfinite(levels)):
         raise ZeroError("a latch level is not finite")
