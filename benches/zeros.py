@@ -87,7 +87,7 @@ def clock_points(vdd, rises):
     return points
 
 
-def deck(folder, vdd, hold, rises, enable, stop):
+def deck(folder, vdd, hold, rises, enable, stop, gmin=False):
     """Divider chain from the tank source into the loop's detector, pump,
     sampler, bias and balancing loads, with VCTRL held by VHOLD. RISES are the
     REF mid crossings at the source and ENABLE the PUMP_EN rise (None keeps
@@ -142,7 +142,7 @@ RC125 C125S CLK125 {LOGIC_OHM}
 VPEN  PENS  0 {pump}
 RPEN  PENS  PUMP_EN {LOGIC_OHM}
 
-.options method=trap gminsteps=0
+.options method=trap {"" if gmin else "gminsteps=0"}
 .control
 set wr_singlescale
 tran {STEP} {stop * 1e9:.4f}n 0 {STEP}
@@ -152,8 +152,22 @@ wrdata waves.txt {' '.join(PROBES)}
 """
 
 
+# Source stepping alone finds the operating point at the three corners, so
+# gmin stepping, which fails there, is skipped. At slow and -40 C source
+# stepping fails, and every deck of the run then tries gmin stepping first.
+stepping = {"gmin": False}
+
+
 def simulate(folder, name, vdd, hold, rises, enable, stop):
-    log = spice.run(deck(folder, vdd, hold, rises, enable, stop), folder, name)
+    try:
+        log = spice.run(deck(folder, vdd, hold, rises, enable, stop, stepping["gmin"]),
+                        folder, name)
+    except spice.SimulationError:
+        failed = (folder / f"{name}.log").read_text()
+        if stepping["gmin"] or "source stepping failed" not in failed:
+            raise
+        stepping["gmin"] = True
+        log = spice.run(deck(folder, vdd, hold, rises, enable, stop, True), folder, name)
     (folder / "waves.txt").replace(folder / f"{name}.txt")
     waves = sampler.distinct(spice.read_wrdata(folder / f"{name}.txt", NAMES))
     return waves, log
@@ -370,6 +384,7 @@ def main():
     runs.append(sweep_run(folder, "fine", vdd, hold, first_div, fine_offsets, runs[0]["shift"]))
 
     print(f"vmid_v = {hold:.4f}")
+    print(f"gmin_stepping = {int(stepping['gmin'])}")
     print(f"first_div_ns = {first_div * 1e9:.4f}")
     for run, name in zip(runs, ["coarse"] * (len(runs) - 1) + ["fine"]):
         print(f"# {name} offsets (ps): " + " ".join(f"{v * 1e12:.2f}" for v in run["offset"]))
