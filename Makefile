@@ -56,7 +56,7 @@ planner:
 	signoff sim $(CONFIG) planner --corner typical
 
 # block benches outside signoff, one at a time
-BLOCKS := bias pump pfd detector_start divider sampler outbuf
+BLOCKS := bias pump pfd detector_start divider sampler zeros outbuf
 
 blocks:
 	for block in $(BLOCKS); do \
@@ -66,7 +66,7 @@ blocks:
 
 # every block bench at the four crossings, outside sign-off
 CROSSINGS := slow_cold fast_hot slow_passives_bcs fast_passives_wcs
-CROSSING_BENCHES := bias pump pfd detector_start divider sampler outbuf dco_start
+CROSSING_BENCHES := bias pump pfd detector_start divider sampler zeros outbuf dco_start
 
 crossings: all
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
