@@ -50,14 +50,15 @@ OUTPUTS = ([("CLK125", "clk125")]
 
 TIED_LOW = [net for net, _ in INPUTS if net.startswith("REG_")]
 
-# Parameter         bits  default
+# Parameter            bits  default
 PARAMETERS = {
-    "COARSE_PRESET": (6,    32),
-    "FINE_PRESET":   (7,    64),
-    "KI":            (14,   146),
-    "ICP_PRESET":    (4,    8),
-    "TAIL_PRESET":   (2,    1),
-    "RELEASE_CYCLES": (4,   8),
+    "COARSE_PRESET":   (6,    32),
+    "FINE_PRESET":     (7,    64),
+    "FRACTION_PRESET": (14,   0),
+    "KI":              (14,   146),
+    "ICP_PRESET":      (4,    8),
+    "TAIL_PRESET":     (2,    1),
+    "RELEASE_CYCLES":  (4,    8),
 }
 
 # The Icarus shim moves each port through one 32-bit VPI word, so no port of
@@ -93,7 +94,7 @@ RUNNING_STATE = [
     ("loop_request",  "1'b0"),
     ("dco_enable",    "1'b1"),
     ("pump_enable",   "1'b0"),
-    ("accumulator",   "{FINE_PRESET, 14'd0}"),
+    ("accumulator",   "{FINE_PRESET, FRACTION_PRESET}"),
     ("fine_lsb",      "core.thermometer3(FINE_PRESET[1:0])"),
     ("fine_msb",      "core.thermometer31(FINE_PRESET[6:2])"),
 ]

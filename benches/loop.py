@@ -59,6 +59,7 @@ FINE_OFFSET    = 3           # codes off the settled code, both signs
 HOLD_BAND      = 1           # codes either side of the settled code
 HOLD_TIME      = 200e-9      # the code must stay in its band this long before the end
 INTEGRAL_ROOM  = 1.25
+DITHER_WALK    = 1.0         # codes the behavioural loop may walk before it dithers
 MODEL_STEP     = "50p"       # same settling times as at 25 ps, two thirds of the CPU (slow, development run)
 RESPONSE_STEP_MAX = "2p"     # the model's divided edges are read to 0.1 ps, as on the transistor deck
 MODEL_AIM      = 0.5e-12     # the model's first error must match the transistors' this closely
@@ -84,7 +85,8 @@ SWEEP_WINDOW   = 0.8
 PROBE_START    = 9.0         # ns; the DCO is within 0.3 MHz of its settled frequency by then
 PROBE_SETTLE   = 1.5
 PROBE_WINDOW   = 2.0
-KV_SETTLE      = 2.0
+KV_SETTLE      = 6.0         # Kv read 3% low at 6 ns and 1% at 10 ns, typical (development run)
+KV_WINDOW      = 1.2
 KV_DELTA       = 0.15
 
 # pump of the behavioural model (charge_pump and bias)
@@ -139,13 +141,15 @@ def integral_gain(lsb):
     return int(round(KI_TARGET / lsb * (1 << 14)))
 
 
-def logic(folder, vdd, codes, fine, name="logic"):
+def logic(folder, vdd, codes, accumulator, name="logic"):
     """The logic in Icarus, started after the divider's release with the pump
-    off, and its outputs through LOGIC_OHM. The pump starts on the second
-    reference edge: the first rising edge raises the loop request, the next
-    falling edge enables the pump, and the next rising edge is compared."""
+    off and its accumulator at ACCUMULATOR, and its outputs through
+    LOGIC_OHM. The pump starts on the second reference edge: the first
+    rising edge raises the loop request, the next falling edge enables the
+    pump, and the next rising edge is compared."""
+    fine, fraction = split(accumulator)
     vvp = cosim.build(Path(folder) / name, running=True, coarse_preset=int(codes["coarse"]),
-                      fine_preset=int(fine), ki=int(codes["ki"]),
+                      fine_preset=fine, fraction_preset=fraction, ki=int(codes["ki"]),
                       icp_preset=ICP_PRESET, tail_preset=TAIL_PRESET,
                       release_cycles=RELEASE_CYCLES)
     outputs = [net for net, _ in cosim.OUTPUTS]
@@ -259,6 +263,13 @@ class Clock:
     def minutes(self):
         return (self.now() - self.start) / 60
 
+    def stage(self, name, stream=sys.stderr):
+        """Say on STREAM which step starts, with the CPU so far. A loop run
+        takes many minutes, so the line is flushed at once."""
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        total = self.now() - self.start + own.ru_utime + own.ru_stime
+        print(f"loop: {name}, {total / 60:.1f} CPU-minutes so far", file=stream, flush=True)
+
 
 # ----------------------------------------------------------------------------
 # Characterisation on the DCO deck
@@ -299,19 +310,56 @@ def inner_nodes(text, subckt):
 
 
 def dco_deck(folder, vdd, title, codes, settle, window, inner=(), start=dco.PRESET_SETTLE_NS):
-    """Frequencies of CODES on the DCO deck, started from its preset at
-    START ns, and the waveform of the tank and of the INNER nodes."""
+    """Frequencies and mean VCTRL of CODES on the DCO deck, started from its
+    preset at START ns, and the waveform of the tank and of the INNER nodes."""
     sources, windows = dco.code_steps(codes, settle, window, start=start, vdd=vdd)
     text = dco.deck(folder, sources, windows[-1][1] * 1e9 + 0.1, probes=False, preset=True)
     saved = "wrdata dco.dat v(TP12) v(TN12)"
     if saved not in text:
         raise LoopError("the DCO deck no longer writes the tank as expected")
-    text = text.replace(saved, f"wrdata {title}.dat v(TP12) v(TN12)"
+    text = text.replace(saved, f"wrdata {title}.dat v(TP12) v(TN12) v(VCTRL)"
                         + "".join(f" v({instance}.{node})" for instance, node in inner))
     log = spice.run(text, folder, title)
-    names = ["p", "n"] + [f"{instance}.{node}" for instance, node in inner]
+    names = ["p", "n", "vctrl"] + [f"{instance}.{node}" for instance, node in inner]
     columns = spice.read_wrdata(Path(folder) / f"{title}.dat", names)
-    return dco.frequencies(columns, windows), windows, columns, dco.step_ms(log)
+    found = dco.frequencies(columns, windows)
+    vctrl = window_means(columns["time"], columns["vctrl"], windows)
+    return found, vctrl, windows, columns, dco.step_ms(log)
+
+
+def window_means(time, values, windows):
+    """Time-weighted mean of VALUES over each (start, stop) window, with
+    the values at both ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    means = []
+    for start, stop in windows:
+        if not time[0] <= start < stop <= time[-1]:
+            raise LoopError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside "
+                            f"the waveform")
+        inside = (time > start) & (time < stop)
+        points = np.concatenate([[start], time[inside], [stop]])
+        samples = np.concatenate([[np.interp(start, time, values)], values[inside],
+                                  [np.interp(stop, time, values)]])
+        if not np.all(np.isfinite(samples)):
+            raise LoopError(f"a value from {start * 1e9:.3f} to {stop * 1e9:.3f} ns is not finite")
+        means.append(np.trapezoid(samples, points) / (stop - start))
+    return np.array(means)
+
+
+def referred(frequencies, vctrl, low, high, level):
+    """Kv from the windows LOW and HIGH, and every frequency moved along it
+    to VCTRL = LEVEL. The DCO deck's VCTRL sits behind the loop filter, so
+    it is still moving after a step and each window reads its own mean."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if frequencies.shape != vctrl.shape or not np.all(np.isfinite(vctrl)):
+        raise LoopError("the DCO deck's frequencies and VCTRL means do not match")
+    span = vctrl[high] - vctrl[low]
+    if abs(span) < 1e-3:
+        raise LoopError(f"the Kv windows differ by only {span * 1e3:.2f} mV of VCTRL")
+    kv = (frequencies[high] - frequencies[low]) / span
+    return kv, frequencies - kv * (vctrl - level)
 
 
 def characterise(folder, vdd, vmid):
@@ -319,12 +367,12 @@ def characterise(folder, vdd, vmid):
     TARGET, on the DCO deck, which holds the tank, the divider's first stage
     and the output buffer at the loop's time step, and the mean of every
     inner node of the core, divider stage and buffer at fine code 64 there.
-    VCTRL sits at the corner's VMID, where the model's DCO is anchored. The
-    coarse bank is binary, so its codes are probed where the loop runs
-    rather than read off a line through the sweep."""
+    Every probe is referred to VCTRL at the corner's VMID, where the model's
+    DCO is anchored. The coarse bank is binary, so its codes are probed
+    where the loop runs rather than read off a line through the sweep."""
     sweep = [(coarse, 64, vmid) for coarse in COARSE_SWEEP]
-    swept, _, _, sweep_ms = dco_deck(folder, vdd, "sweep", sweep, SWEEP_SETTLE, SWEEP_WINDOW,
-                                     start=SWEEP_START)
+    swept, _, _, _, sweep_ms = dco_deck(folder, vdd, "sweep", sweep, SWEEP_SETTLE, SWEEP_WINDOW,
+                                        start=SWEEP_START)
     chosen = choose_coarse(np.array(COARSE_SWEEP, float), swept)
 
     probes = [(chosen, 60, vmid), (chosen, 63, vmid), (chosen, 64, vmid),
@@ -332,25 +380,28 @@ def characterise(folder, vdd, vmid):
     cells = Path(spice.netlist(folder, CELLS)).read_text()
     inner = [(instance, node) for instance, (subckt, _) in PRESET_INSTANCES.items()
              for node in inner_nodes(cells, subckt)]
-    measured, windows, columns, probe_ms = dco_deck(
-        folder, vdd, "dco", probes, [PROBE_SETTLE] * 3 + [KV_SETTLE] * 2, PROBE_WINDOW, inner,
-        start=PROBE_START)
+    measured, vctrl, windows, columns, probe_ms = dco_deck(
+        folder, vdd, "dco", probes, [PROBE_SETTLE] * 3 + [KV_SETTLE] * 2,
+        [PROBE_WINDOW] * 3 + [KV_WINDOW] * 2, inner, start=PROBE_START)
+    kv, at_vmid = referred(measured, vctrl, 3, 4, vmid)
 
-    # means over the fine 64 probe, with VCTRL at VMID
+    # means over the fine 64 probe
     start, stop = windows[2]
     inside = (columns["time"] >= start) & (columns["time"] <= stop)
     means = {f"{PRESET_INSTANCES[instance][1]}.{node}":
              float(np.mean(columns[f"{instance}.{node}"][inside])) for instance, node in inner}
     common = float(np.mean(columns["p"][inside] + columns["n"][inside]) / 2)
 
-    f60, f63, f64, low, high = measured
+    f60, f63, f64 = at_vmid[:3]
     lsb = (f63 - f60) / 3
     return {
         "coarse": np.array(COARSE_SWEEP, float), "swept": swept,
         "chosen": chosen, "f64": f64,
         "lsb_step": lsb,
         "msb_step": f64 - f63 + 3 * lsb,
-        "kv": (high - low) / (2 * KV_DELTA),
+        "kv": kv,
+        "vmid": vmid,
+        "probe_vctrl": vctrl,
         "tank_common": common,
         "inner": means,
         "step_ms": probe_ms,
@@ -502,7 +553,18 @@ def hold_time(times, codes, settled, band=HOLD_BAND, hold=HOLD_TIME):
     return float(times[start] - times[0])
 
 
+def fine_changes(codes):
+    """Number of times a run of fine codes changes value."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size < 2 or not np.all(np.isfinite(codes)):
+        raise LoopError("the window holds fewer than two finite fine codes")
+    return int(np.count_nonzero(np.diff(codes)))
+
+
 def settling_figures(columns, vdd):
+    """Figures of the settling run. The residual, static offset and limit
+    cycle describe the steady state only once the integral path acts, so
+    they are given only when the fine code moves in the judged window."""
     time, _, at, errors = compared(columns, vdd)
     tail = at >= time[-1] - TAIL_WINDOW
     outside = np.nonzero(np.abs(errors) > LIMIT)[0]
@@ -512,22 +574,105 @@ def settling_figures(columns, vdd):
         settle = at[outside[-1] + 1] - at[0]
     else:
         settle = float("nan")
-    fine = np.interp(at, time, columns["fine"])
+    fine = np.round(np.interp(at, time, columns["fine"]))
     vctrl = period_means(time, columns["vctrl"], at, REF_PERIOD)
-    offset, cycle = offset_and_cycle(errors[tail])
+    mean, cycle = offset_and_cycle(errors[tail])
+    changes = fine_changes(fine[tail])
     figures = {
-        "locked": measure.settled(errors, LIMIT, LOCK_CYCLES),
-        "residual_ps": float(np.max(np.abs(errors[tail]))) * 1e12,
-        "static_offset_ps": offset * 1e12,
-        "limit_cycle_std_ps": cycle * 1e12,
+        "settled": measure.settled(errors, LIMIT, LOCK_CYCLES),
+        "fine_changes": changes,
+        "tail_error_mean_ps": mean * 1e12,
         "start_error_ps": errors[0] * 1e12,
         "settle_ns": settle * 1e9,
-        "fine_low": float(np.min(np.round(fine))),
-        "fine_high": float(np.max(np.round(fine))),
-        "fine_end": float(np.round(fine[-1])),
+        "fine_low": float(np.min(fine[tail])),
+        "fine_high": float(np.max(fine[tail])),
+        "fine_end": float(fine[-1]),
         "vctrl_end_v": float(vctrl[-1]),
     }
+    if changes:
+        figures.update({
+            "residual_ps": float(np.max(np.abs(errors[tail]))) * 1e12,
+            "static_offset_ps": mean * 1e12,
+            "limit_cycle_std_ps": cycle * 1e12,
+        })
     return figures, np.column_stack([at * 1e9, errors * 1e12, fine, vctrl])
+
+
+def lock_verdict(settled, changes, counts, corrected):
+    """Lock at a corner: the settling run holds the lock band with the fine
+    code moving in its judged window, every transistor cycle holds RATIO
+    DCO cycles, and the transistors correct the step with the right sign."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise LoopError("no DCO cycle counts from the transistor cycles")
+    return int(bool(settled) and changes > 0 and bool(np.all(counts == RATIO))
+               and bool(corrected))
+
+
+# ----------------------------------------------------------------------------
+# Accumulator of the integral path
+# ----------------------------------------------------------------------------
+ACCUMULATOR_BITS = 21
+FRACTION_BITS    = 14
+SAMPLE_LEAD      = 0.5e-9      # samples read this long before the logic's CLK125 edge
+CODE_SETTLE      = 2e-9        # the fine lines are read this long after it
+
+
+def accumulate(accumulator, samples, ki):
+    """The logic's accumulator after each pair of samples (EARLY1, EARLY0),
+    from ACCUMULATOR: two late samples add 2 KI, two early ones take 2 KI
+    away, mixed ones hold, and it saturates at both ends."""
+    top = (1 << ACCUMULATOR_BITS) - 1
+    trace = []
+    for early1, early0 in samples:
+        if not early1 and not early0:
+            accumulator = min(accumulator + 2 * ki, top)
+        elif early1 and early0:
+            accumulator = max(accumulator - 2 * ki, 0)
+        trace.append(accumulator)
+    return np.array(trace, dtype=np.int64)
+
+
+def accumulator_trace(columns, vdd, preset, ki):
+    """Accumulator after every CLK125 edge on which the logic integrates,
+    replayed from the sampler's outputs, with the time of each edge. Every
+    replayed fine code is checked against the code lines, so a sample read
+    on the wrong side of its edge fails the run."""
+    time = columns["time"]
+    enabled = single(measure.crossings(time, columns["pump_en"], vdd / 2, "rise"),
+                     "the pump enable")
+    edges = measure.crossings(time, columns["clk125"], vdd / 2, "rise")
+    edges = edges[(edges > enabled) & (edges + CODE_SETTLE < time[-1])]
+    if edges.size < 2:
+        raise LoopError("fewer than two CLK125 edges with the pump running")
+    samples = [(np.interp(edge - SAMPLE_LEAD, time, columns["early1"]) > vdd / 2,
+                np.interp(edge - SAMPLE_LEAD, time, columns["early0"]) > vdd / 2)
+               for edge in edges]
+    trace = accumulate(int(preset), samples, ki)
+    lines = np.round(np.interp(edges + CODE_SETTLE, time, columns["fine"]))
+    wrong = np.nonzero(lines != trace >> FRACTION_BITS)[0]
+    if wrong.size:
+        at = edges[wrong[0]]
+        raise LoopError(f"the replayed fine code {trace[wrong[0]] >> FRACTION_BITS} differs from "
+                        f"the code lines' {lines[wrong[0]]:.0f} after {at * 1e9:.3f} ns")
+    return edges, trace
+
+
+def dither_point(edges, trace, span=TAIL_WINDOW):
+    """Mean accumulator over the last SPAN of a run whose fine code changes
+    there, as a whole accumulator value."""
+    tail = edges >= edges[-1] - span
+    if np.count_nonzero(tail) < 2:
+        raise LoopError("the dither window holds fewer than two CLK125 edges")
+    if fine_changes(trace[tail] >> FRACTION_BITS) == 0:
+        raise LoopError(f"the fine code holds {trace[-1] >> FRACTION_BITS} over the last "
+                        f"{span * 1e9:g} ns of the dither run")
+    return int(round(float(np.mean(trace[tail]))))
+
+
+def split(accumulator):
+    """Fine code and fraction of an accumulator value."""
+    return int(accumulator) >> FRACTION_BITS, int(accumulator) & ((1 << FRACTION_BITS) - 1)
 
 
 # ----------------------------------------------------------------------------
@@ -538,8 +683,9 @@ def settling_figures(columns, vdd):
 # the bias lines of the core and the divider.
 SETTLED_NODES = ("vctrl", "vb", "ibias_div")
 
-SETTLE_PROBES = ["v(REF)", "v(DIV)", "v(PUMP_EN)", "v(VCTRL)", "v(FINECODE)"]
-SETTLE_NAMES = ["ref", "div", "pump_en", "vctrl", "fine"]
+SETTLE_PROBES = ["v(REF)", "v(DIV)", "v(PUMP_EN)", "v(VCTRL)", "v(FINECODE)", "v(CLK125)",
+                 "v(EARLY0)", "v(EARLY1)"]
+SETTLE_NAMES = ["ref", "div", "pump_en", "vctrl", "fine", "clk125", "early0", "early1"]
 DCO_PORTS = (["VCTRL", "DCO_ON"] + dco.BANK_PORTS + ["PHASE", "DIV", "DIVB"])
 
 
@@ -574,10 +720,12 @@ def control(title, probes, prints=()):
             "rusage all", ".endc", ".end"]
 
 
-def settling_run(folder, vdd, codes, fine, ics, parameters, nodes):
+def settling_run(folder, vdd, codes, accumulator, ics, parameters, nodes):
     """Transistor detector, pump, sampler and bias around the behavioural
-    DCO and divider, from a PHASE_STEP late divided edge at the first compare.
-    Returns the waveform and the final values of NODES."""
+    DCO and divider, from a PHASE_STEP late divided edge at the first compare
+    and the logic's accumulator at ACCUMULATOR. Returns the waveform and
+    the final values of NODES."""
+    fine = split(accumulator)[0]
     osdi = build_model(["dco"], Path(folder) / "model")["dco"]
     edge_at = first_compare()
     frequency = model_frequency(parameters, codes["coarse"], fine, ics.get("vctrl"))
@@ -588,7 +736,7 @@ def settling_run(folder, vdd, codes, fine, ics, parameters, nodes):
              "XMDIV IBIAS_DIV IBIAS_DIV 0 0 sg13_lv_nmos w=2u l=0.5u"]
     body += behavioural_dco(parameters, vdd, frequency, edge_at, PHASE_STEP)
     body += reference_source(vdd, stop)
-    body += logic(folder, vdd, codes, fine) + fine_code_probe(vdd)
+    body += logic(folder, vdd, codes, accumulator) + fine_code_probe(vdd)
     text = "\n".join(["ocotap settle", *includes(folder, [osdi]), "VDD VDD 0 {vdd}", *body, "",
                       initial(ics), f".options method={dco.METHOD}",
                       f".tran {SETTLE_STEP} {stop * 1e9:.4f}n 0 {SETTLE_STEP}",
@@ -601,11 +749,12 @@ def settling_run(folder, vdd, codes, fine, ics, parameters, nodes):
 # Behavioural loop: integral path and the model of the transistor cycles
 # ----------------------------------------------------------------------------
 
-def model_run(folder, title, vdd, codes, fine, parameters, pump, vctrl, error, cycles,
+def model_run(folder, title, vdd, codes, accumulator, parameters, pump, vctrl, error, cycles,
               step=MODEL_STEP):
     """The behavioural loop (model DCO, detector, pump and sampler) with the
-    logic, started with VCTRL and FINE and a divided edge ERROR late at the
-    first compare."""
+    logic, started with VCTRL, the accumulator at ACCUMULATOR and a divided
+    edge ERROR late at the first compare."""
+    fine = split(accumulator)[0]
     osdi = build_model(["dco", "pfd_pump"], Path(folder) / "model")
     edge_at = first_compare()
     frequency = model_frequency(parameters, codes["coarse"], fine, vctrl)
@@ -620,7 +769,7 @@ def model_run(folder, title, vdd, codes, fine, parameters, pump, vctrl, error, c
              f"RLOOP VCTRL VMID {pump['resistor']:.6g}",
              f"CRIP VCTRL 0 {RIPPLE_CAP:.4g}"]
     body += reference_source(vdd, stop)
-    body += logic(folder, vdd, codes, fine, name=f"logic_{title}") + fine_code_probe(vdd)
+    body += logic(folder, vdd, codes, accumulator, name=f"logic_{title}") + fine_code_probe(vdd)
     text = "\n".join([f"ocotap {title}",
                       ".control", f"pre_osdi {osdi['dco']}", f"pre_osdi {osdi['pfd_pump']}",
                       ".endc", "", *body, "",
@@ -632,13 +781,13 @@ def model_run(folder, title, vdd, codes, fine, parameters, pump, vctrl, error, c
     return columns
 
 
-def model_response(folder, vdd, codes, fine, parameters, pump, vctrl, error):
+def model_response(folder, vdd, codes, accumulator, parameters, pump, vctrl, error):
     """Errors of the behavioural loop over CYCLES from a first error ERROR.
     The start is corrected once by the first error found, so that the model
     and the transistors start from the same error to within MODEL_AIM."""
     aim = error
     for attempt in range(3):
-        columns = model_run(folder, "response", vdd, codes, fine, parameters, pump, vctrl,
+        columns = model_run(folder, "response", vdd, codes, accumulator, parameters, pump, vctrl,
                             aim, CYCLES, RESPONSE_STEP_MAX)
         _, _, _, found = compared(columns, vdd)
         if found.size < CYCLES:
@@ -699,9 +848,9 @@ def placement(vdd, wanted):
     ]
 
 
-def transistor_run(folder, vdd, codes, fine, ics, wanted):
+def transistor_run(folder, vdd, codes, accumulator, ics, wanted):
     """Every block on transistors, started from the settling run's VCTRL
-    and fine code and the DCO deck's inner nodes. The run halts before the
+    and accumulator and the DCO deck's inner nodes. The run halts before the
     reference starts, counts its own DCO and divided edges, places the
     reference and runs CYCLES compared cycles."""
     body = continued("XIP", IP_PORTS, "ocotap")
@@ -713,7 +862,7 @@ def transistor_run(folder, vdd, codes, fine, ics, wanted):
     body += [dco.kick_source("xip.xosc.tn12", "xip.xosc.tp12", KICK_AT)]
     parked = " ".join(f"{value:.6g}" for value in pulse_values(vdd, 1e-6))
     body += [f"VREF REFS 0 PULSE({parked})", f"RREF REFS REF {REF_OHM}"]
-    body += logic(folder, vdd, codes, fine) + fine_code_probe(vdd)
+    body += logic(folder, vdd, codes, accumulator) + fine_code_probe(vdd)
     stop = HALT + PLACE_MARGIN + REF_PERIOD * (CYCLES + 3)
 
     # The operating point fails Newton and both gmin stepping passes and is
@@ -743,8 +892,8 @@ def transistor_run(folder, vdd, codes, fine, ics, wanted):
 
 def count_before(columns, first):
     """DCO frequency over the COUNT_SPAN (or from COUNT_FROM) up to
-    COUNT_MARGIN before the first compared reference edge FIRST, and the
-    mean VCTRL there. The pump is enabled on the falling reference edge
+    COUNT_MARGIN before the first compared reference edge FIRST, the mean
+    VCTRL there and the window. The pump is enabled on the falling reference edge
     before FIRST but compares nothing until it, so VCTRL moves only with
     the filter until then."""
     stop = first - COUNT_MARGIN
@@ -752,8 +901,19 @@ def count_before(columns, first):
     if stop - start < 2e-9:
         raise LoopError(f"the DCO count window ends at {stop * 1e9:.2f} ns, too early")
     frequency = dco.frequencies(columns, [(start, stop)])[0]
-    inside = (columns["time"] >= start) & (columns["time"] <= stop)
-    return frequency, float(np.mean(columns["vctrl"][inside]))
+    vctrl = window_means(columns["time"], columns["vctrl"], [(start, stop)])[0]
+    return frequency, float(vctrl), (start, stop)
+
+
+def twin_count(folder, vdd, codes, fine, vctrl, window):
+    """Frequency and mean VCTRL of the DCO deck held at the transistor
+    deck's codes, with its VCTRL source at VCTRL, over the transistor deck's
+    count WINDOW. The DCO deck kicks its tank at time zero and the
+    transistor deck at KICK_AT, so the window moves by that much."""
+    start, stop = (edge - KICK_AT * 1e-9 for edge in window)
+    found, means, _, _, _ = dco_deck(folder, vdd, "twin", [(codes["coarse"], fine, vctrl)],
+                                     start * 1e9, (stop - start) * 1e9, start=0.0)
+    return float(found[0]), float(means[0])
 
 
 def check_placement(columns, vdd, first, wanted):
@@ -788,7 +948,9 @@ def period_means(time, values, ends, span):
     return np.array(means)
 
 
-def transistor_figures(columns, vdd):
+def transistor_figures(columns, vdd, offset):
+    """Figures of the transistor cycles, whose first error lies a step above
+    the settling run's mean error OFFSET, and their DCO cycle counts."""
     time, div_rise, at, errors = compared(columns, vdd)
     if at.size < CYCLES:
         raise LoopError(f"only {at.size} compared cycles on transistors")
@@ -803,8 +965,8 @@ def transistor_figures(columns, vdd):
     vctrl = period_means(time, columns["vctrl"], at, REF_PERIOD)
     window = (time >= at[0]) & (time <= at[-1])
     power = measure.supply_power(time, columns["idd"], vdd, window)
-    corrected = int(np.sign(vctrl[-1] - vctrl[0]) == np.sign(errors[0]))
-    shrank = int(abs(errors[-1]) < abs(errors[0]))
+    corrected = int(np.sign(vctrl[-1] - vctrl[0]) == np.sign(errors[0] - offset))
+    shrank = int(abs(errors[-1] - offset) < abs(errors[0] - offset))
     figures = {
         "cycle_count_min": int(counts.min()),
         "cycle_count_max": int(counts.max()),
@@ -816,64 +978,106 @@ def transistor_figures(columns, vdd):
         "vctrl_change_mv": (vctrl[-1] - vctrl[0]) * 1e3,
         "power_mw": power * 1e3,
     }
-    return figures, at, errors, vctrl
+    return figures, at, errors, vctrl, counts
 
 
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
+def dither_cycles(table):
+    """Compared cycles for the behavioural loop to walk DITHER_WALK codes,
+    with room, and then dither over TAIL_WINDOW."""
+    moved = DITHER_WALK * fine_slope(table)
+    return int(np.ceil(INTEGRAL_ROOM * moved / KI_TARGET + TAIL_WINDOW / REF_PERIOD))
+
+
+def sample_pairs(preset, trace, ki):
+    """Sample pairs read late and read early, one a step of an accumulator
+    TRACE from PRESET, away from both rails."""
+    steps = np.diff(np.concatenate([[int(preset)], np.asarray(trace, dtype=np.int64)]))
+    return steps == 2 * ki, steps == -2 * ki
+
+
 def main():
     folder = spice.workdir("loop")
     vdd = spice.corner_value("vdd")
     clock = Clock()
 
+    clock.stage("operating point")
     point, resistor = loop_point(folder, vdd)
     vmid = point["xloop.vmid"]
     pump = pump_parameters(vmid, resistor)
     clock.lap("point")
+
+    clock.stage("DCO deck")
     table = characterise(folder, vdd, vmid)
     codes = choose_codes(table)
     clock.lap("dco_deck")
 
-    # settling run, behavioural DCO fitted to the DCO deck
+    # where the behavioural loop dithers, from half a code above the chosen code
+    clock.stage("dither run, behavioural loop")
     parameters = model_parameters(table, codes, probe_frequency(table, codes["fine"]), vmid)
-    settled, state = settling_run(folder, vdd, codes, codes["fine"], preset(point),
+    begin = (codes["fine"] << FRACTION_BITS) + (1 << (FRACTION_BITS - 1))
+    columns = model_run(folder, "dither", vdd, codes, begin, parameters, pump, vmid, 0.0,
+                        dither_cycles(table))
+    start = dither_point(*accumulator_trace(columns, vdd, begin, codes["ki"]))
+    clock.lap("dither")
+
+    # settling run, behavioural DCO fitted to the DCO deck
+    clock.stage("settling run")
+    settled, state = settling_run(folder, vdd, codes, start, preset(point),
                                   parameters, list(SETTLED_NODES))
     figures, rows = settling_figures(settled, vdd)
     np.savetxt(folder / "settle_cycles.csv", rows, delimiter=",", fmt="%.6f",
                header="time_ns,error_ps,fine_code,vctrl_v", comments="")
-    fine = int(figures["fine_end"])
-    offset = figures["static_offset_ps"] * 1e-12
+    edges, trace = accumulator_trace(settled, vdd, start, codes["ki"])
+    late, early = sample_pairs(start, trace, codes["ki"])
+    tail = edges >= settled["time"][-1] - TAIL_WINDOW
+    figures["tail_pairs_late"] = int(np.count_nonzero(late[tail]))
+    figures["tail_pairs_early"] = int(np.count_nonzero(early[tail]))
+    end = int(trace[-1])
+    fine = split(end)[0]
+    offset = figures["tail_error_mean_ps"] * 1e-12
     clock.lap("settle")
 
-    # integral path from FINE_OFFSET codes either side
+    # integral path from FINE_OFFSET codes either side of the model's dither
+    clock.stage("integral runs, behavioural loop")
+    dithered = split(start)[0]
     cycles = integral_cycles(table)
     for sign, name in ((1, "plus"), (-1, "minus")):
-        columns = model_run(folder, f"integral_{name}", vdd, codes, fine + sign * FINE_OFFSET,
+        columns = model_run(folder, f"integral_{name}", vdd, codes,
+                            (dithered + sign * FINE_OFFSET) << FRACTION_BITS,
                             parameters, pump, vmid, 0.0, cycles)
-        figures[f"fine_settle_{name}_ns"] = integral_figures(columns, vdd, fine) * 1e9
+        figures[f"fine_settle_{name}_ns"] = integral_figures(columns, vdd, dithered) * 1e9
     clock.lap("integral")
 
     # transistor cycles from the settling run's end
+    clock.stage("transistor deck")
     ics = {f"xip.{node}": state[node] for node in SETTLED_NODES}
     ics.update(table["inner"])
     ics["xip.xosc.tp12"] = table["tank_common"]
     ics["xip.xosc.tn12"] = table["tank_common"]
-    columns, step = transistor_run(folder, vdd, codes, fine, ics, offset + RESPONSE_STEP)
-    transistor, at, errors, vctrl = transistor_figures(columns, vdd)
+    columns, step = transistor_run(folder, vdd, codes, end, ics, offset + RESPONSE_STEP)
+    transistor, at, errors, vctrl, counts = transistor_figures(columns, vdd, offset)
     check_placement(columns, vdd, errors[0], offset + RESPONSE_STEP)
-    counted, counted_vctrl = count_before(columns, at[0])
+    counted, counted_vctrl, window = count_before(columns, at[0])
     figures.update(transistor)
     clock.lap("transistors")
+
+    # the DCO deck at the transistor deck's codes, VCTRL and count window
+    clock.stage("DCO deck at the transistor deck's codes")
+    twin, twin_vctrl = twin_count(folder, vdd, codes, fine, counted_vctrl, window)
+    twin += table["kv"] * (counted_vctrl - twin_vctrl)
+    clock.lap("twin")
 
     # the model from the same state and step
     # The model's filter returns to the level at which the transistor VCTRL
     # rests with the pump idle, which was 2 to 3 mV above the bias's VMID at
     # slow (development run), and its DCO runs at the count there.
+    clock.stage("model comparison")
     through = model_parameters(table, codes, counted, counted_vctrl, fine)
-    start_vctrl = counted_vctrl
-    model_errors = model_response(folder, vdd, codes, fine, through, pump, start_vctrl,
+    model_errors = model_response(folder, vdd, codes, end, through, pump, counted_vctrl,
                                   errors[0] - offset)
     figures["model_error_pct"] = measure.response_error_pct(model_errors, errors - offset)
     np.savetxt(folder / "transistor_cycles.csv",
@@ -882,14 +1086,21 @@ def main():
                comments="")
     clock.lap("model")
 
+    figures = {"locked": lock_verdict(figures["settled"], figures["fine_changes"], counts,
+                                      figures["correction_right"])} | figures
     figures.update({
         "coarse_start": codes["coarse"],
         "fine_chosen": codes["fine"],
+        "dither_start_codes": start / (1 << FRACTION_BITS),
+        "settled_end_codes": end / (1 << FRACTION_BITS),
         "fine_start": fine,
         "f_counted_ghz": counted / 1e9,
-        "start_offset_mhz": (model_frequency(through, codes["coarse"], fine, start_vctrl)
-                             - TARGET) / 1e6,
-        "vctrl_start_v": start_vctrl,
+        "f_dco_deck_ghz": twin / 1e9,
+        "deck_offset_mhz": (counted - twin) / 1e6,
+        "model_offset_mhz": (counted - model_frequency(parameters, codes["coarse"], fine,
+                                                       counted_vctrl)) / 1e6,
+        "start_offset_mhz": (counted - TARGET) / 1e6,
+        "vctrl_start_v": counted_vctrl,
         "lsb_step_mhz": table["lsb_step"] / 1e6,
         "msb_step_mhz": table["msb_step"] / 1e6,
         "kv_ghz_per_v": table["kv"] / 1e9,
@@ -902,13 +1113,17 @@ def main():
         **{f"cpu_{name}_s": value for name, value in clock.laps.items()},
         "cpu_min": clock.minutes(),
     })
-    print("# locked, residual_ps, static_offset_ps, limit_cycle_std_ps (deterministic limit")
-    print("# cycle of a noiseless run, not random jitter), start_error_ps, settle_ns, fine_*")
-    print("# and vctrl_end_v: settling run, behavioural DCO and divider fitted at this corner")
-    print("# fine_settle_*_ns: behavioural loop with the logic, started 3 fine codes off")
+    print("# locked: settling run settled with the fine code moving, 30 DCO cycles in every")
+    print("# transistor cycle and a correction of the right sign")
+    print("# residual_ps, static_offset_ps, limit_cycle_std_ps (deterministic limit cycle of a")
+    print("# noiseless run, not random jitter), tail_*, start_error_ps, settle_ns, fine_* and")
+    print("# vctrl_end_v: settling run, behavioural DCO and divider fitted at this corner;")
+    print("# the first three only when the fine code moves over its last 100 ns")
+    print("# dither_start_codes and fine_settle_*_ns: behavioural loop with the logic")
     print("# cycle counts, correction, transistor errors, power_mw, f_counted_ghz and step_ms:")
     print("# ten reference cycles with every block on transistors, started from the")
     print("# settling run's end; model_error_pct compares them with the behavioural loop")
+    print("# f_dco_deck_ghz: DCO deck at the transistor deck's codes, VCTRL and count window")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

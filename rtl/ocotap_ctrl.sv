@@ -4,10 +4,12 @@
 `timescale 1ns / 1ps
 
 // KI is in 2^-14 of a fine code a sample. 146 moves the DCO by about
-// 8 kHz a sample at a 0.9 MHz fine step.
+// 8 kHz a sample at a 0.9 MHz fine step. FRACTION_PRESET is the
+// accumulator's fraction at reset, in the same unit.
 module ocotap_ctrl #(
     parameter logic [5:0]  COARSE_PRESET = 6'd32,
     parameter logic [6:0]  FINE_PRESET   = 7'd64,
+    parameter logic [13:0] FRACTION_PRESET = 14'd0,
     parameter logic [13:0] KI            = 14'd146,
     parameter logic [3:0]  ICP_PRESET    = 4'd8,
     parameter logic [1:0]  TAIL_PRESET   = 2'd1,
@@ -46,7 +48,7 @@ module ocotap_ctrl #(
 
     localparam logic [ACCUMULATOR_BITS-1:0] ACCUMULATOR_MAX    = '1;
     localparam logic [ACCUMULATOR_BITS-1:0] ACCUMULATOR_PRESET =
-        {FINE_PRESET, {FRACTION_BITS{1'b0}}};
+        {FINE_PRESET, FRACTION_PRESET};
 
     function automatic logic [2:0] thermometer3(input logic [1:0] value);
         for (int line = 0; line < 3; line++)

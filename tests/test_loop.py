@@ -2,6 +2,7 @@
 # test_loop.py    Known answers of the loop bench's measurements
 # ----------------------------------------------------------------------------
 import importlib.util
+import re
 import shutil
 from pathlib import Path
 
@@ -26,8 +27,9 @@ def square(t, edges, width):
     return VDD * value
 
 
-def waves(errors, start=10e-9, vctrl=None):
-    """Reference and divided clocks whose divided edges lag by ERRORS."""
+def waves(errors, start=10e-9, vctrl=None, fine=None):
+    """Reference and divided clocks whose divided edges lag by ERRORS, and
+    the fine code FINE(t), 64 unless given."""
     count = len(errors)
     t = np.arange(0, start + (count + 1) * 4e-9, STEP)
     ref_edges = start + 4e-9 * np.arange(count + 1)
@@ -36,9 +38,14 @@ def waves(errors, start=10e-9, vctrl=None):
                "ref": square(t, ref_edges, 2e-9),
                "div": square(t, div_edges, 2e-9),
                "pump_en": VDD * (t > start - 2e-9),
-               "fine": np.full(t.size, 64.0),
+               "fine": np.full(t.size, 64.0) if fine is None else fine(t),
                "vctrl": np.full(t.size, 0.6) if vctrl is None else vctrl(t)}
     return columns
+
+
+def dither(t):
+    """Fine code toggling between 64 and 65 every 16 ns."""
+    return 64.0 + (np.floor(t / 16e-9) % 2)
 
 
 # ----------------------------------------------------------------------------
@@ -202,8 +209,10 @@ def test_integral_run_is_sized_from_the_fine_step():
 
 def test_settling_figures_of_a_decaying_error():
     errors = 50e-12 * 0.8 ** np.arange(60)
-    figures, rows = loop.settling_figures(waves(errors), VDD)
-    assert figures["locked"] == 1
+    figures, rows = loop.settling_figures(waves(errors, fine=dither), VDD)
+    assert figures["settled"] == 1
+    assert figures["fine_changes"] == 6
+    assert (figures["fine_low"], figures["fine_high"]) == (64, 65)
     assert abs(figures["static_offset_ps"]) < 0.1
     assert figures["start_error_ps"] == pytest.approx(50, abs=0.5)
     # 50 ps x 0.8^k falls under 10 ps first at k = 8
@@ -220,10 +229,21 @@ def test_settling_figures_of_an_early_edge_keep_the_sign():
 
 def test_settling_figures_of_a_loop_that_does_not_settle():
     errors = np.full(60, 15e-12)
-    figures, _ = loop.settling_figures(waves(errors), VDD)
-    assert figures["locked"] == 0
+    figures, _ = loop.settling_figures(waves(errors, fine=dither), VDD)
+    assert figures["settled"] == 0
     assert figures["residual_ps"] == pytest.approx(15, abs=0.5)
     assert np.isnan(figures["settle_ns"])
+
+
+def test_settling_figures_without_a_fine_code_change_give_no_residual():
+    errors = np.concatenate([50e-12 * 0.8 ** np.arange(30), np.full(30, -4e-12)])
+    # the code moves once, before the judged window, and then holds
+    figures, _ = loop.settling_figures(waves(errors, fine=lambda t: 64.0 + (t > 40e-9)), VDD)
+    assert figures["fine_changes"] == 0
+    assert figures["settled"] == 1
+    assert figures["tail_error_mean_ps"] == pytest.approx(-4, abs=0.05)
+    for name in ("residual_ps", "static_offset_ps", "limit_cycle_std_ps"):
+        assert name not in figures
 
 
 def tank(columns, cycles_per_reference=30):
@@ -238,8 +258,9 @@ def tank(columns, cycles_per_reference=30):
 def test_transistor_figures_see_a_correction():
     errors = 20e-12 * 0.7 ** np.arange(12)
     columns = tank(waves(errors, vctrl=lambda t: 0.6 + 1e6 * t))
-    figures, at, errors, _ = loop.transistor_figures(columns, VDD)
+    figures, at, errors, _, counts = loop.transistor_figures(columns, VDD, 0.0)
     assert at.size == errors.size == 10
+    assert counts.size == 8 and np.all(counts == 30)
     assert figures["transistor_error_max_ps"] == pytest.approx(20, abs=0.5)
     assert figures["cycle_count_min"] == figures["cycle_count_max"] == 30
     assert figures["correction_right"] == 1
@@ -250,7 +271,7 @@ def test_transistor_figures_see_a_correction():
 def test_transistor_figures_see_a_wrong_correction():
     errors = 20e-12 * 1.2 ** np.arange(12)
     columns = tank(waves(errors, vctrl=lambda t: 0.6 - 1e6 * t))
-    figures, *_ = loop.transistor_figures(columns, VDD)
+    figures, *_ = loop.transistor_figures(columns, VDD, 0.0)
     assert figures["correction_right"] == 0
     assert figures["error_shrank"] == 0
 
@@ -259,14 +280,34 @@ def test_transistor_figures_tell_a_right_correction_from_a_shrinking_error():
     # VCTRL rises for a late edge, but the DCO drifts slower still
     errors = 20e-12 * 1.2 ** np.arange(12)
     columns = tank(waves(errors, vctrl=lambda t: 0.6 + 1e6 * t))
-    figures, *_ = loop.transistor_figures(columns, VDD)
+    figures, *_ = loop.transistor_figures(columns, VDD, 0.0)
     assert figures["correction_right"] == 1
     assert figures["error_shrank"] == 0
 
 
+def test_transistor_correction_is_judged_from_the_offset():
+    # an early edge 5 ps above a -25 ps offset is a late step of 20 ps
+    errors = -25e-12 + 20e-12 * 0.7 ** np.arange(12)
+    columns = tank(waves(errors, vctrl=lambda t: 0.6 + 1e6 * t))
+    figures, *_ = loop.transistor_figures(columns, VDD, -25e-12)
+    assert figures["correction_right"] == 1
+    assert figures["error_shrank"] == 1
+    figures, *_ = loop.transistor_figures(columns, VDD, 0.0)
+    assert figures["correction_right"] == 0
+    assert figures["error_shrank"] == 0
+
+
+def test_transistor_figures_count_a_short_divided_period():
+    errors = 20e-12 * 0.7 ** np.arange(12)
+    columns = tank(waves(errors, vctrl=lambda t: 0.6 + 1e6 * t), cycles_per_reference=29)
+    figures, *_, counts = loop.transistor_figures(columns, VDD, 0.0)
+    assert figures["cycle_count_max"] <= 29
+    assert not np.all(counts == 30)
+
+
 def test_transistor_figures_need_enough_cycles():
     with pytest.raises(loop.LoopError):
-        loop.transistor_figures(tank(waves(np.zeros(5))), VDD)
+        loop.transistor_figures(tank(waves(np.zeros(5))), VDD, 0.0)
 
 
 # ----------------------------------------------------------------------------
@@ -294,7 +335,7 @@ def test_offset_needs_finite_errors():
 def test_settling_figures_split_offset_from_cycle():
     errors = np.concatenate([50e-12 * 0.8 ** np.arange(30),
                              3e-12 + 2e-12 * np.tile([1, -1], 20)])
-    figures, _ = loop.settling_figures(waves(errors), VDD)
+    figures, _ = loop.settling_figures(waves(errors, fine=dither), VDD)
     assert figures["static_offset_ps"] == pytest.approx(3, abs=0.05)
     assert figures["limit_cycle_std_ps"] == pytest.approx(2, abs=0.05)
     assert figures["residual_ps"] == pytest.approx(5, abs=0.05)
@@ -406,9 +447,10 @@ def free_tank(frequency, stop=20e-9):
 
 
 def test_count_reads_the_tank_up_to_the_first_compare():
-    frequency, vctrl = loop.count_before(free_tank(7.503e9), 16.3e-9)
+    frequency, vctrl, window = loop.count_before(free_tank(7.503e9), 16.3e-9)
     assert frequency == pytest.approx(7.503e9, abs=0.05e6)
     assert vctrl == pytest.approx(0.6)
+    assert window == pytest.approx((12e-9, 16e-9))
 
 
 def test_count_window_that_is_too_short_fails():
@@ -419,7 +461,7 @@ def test_count_window_that_is_too_short_fails():
 def test_count_window_spans_the_last_nanoseconds_only():
     columns = free_tank(7.503e9, stop=30e-9)
     columns["p"] = np.where(columns["time"] < 20e-9, 0.0, columns["p"])
-    frequency, _ = loop.count_before(columns, 25e-9)
+    frequency, _, _ = loop.count_before(columns, 25e-9)
     assert frequency == pytest.approx(7.503e9, abs=0.05e6)
 
 
@@ -486,3 +528,204 @@ def test_period_means_of_a_garbled_trace_fail():
     vctrl[20000] = np.nan
     with pytest.raises(loop.LoopError):
         loop.period_means(t, vctrl, [12e-9], 4e-9)
+
+
+# ----------------------------------------------------------------------------
+# Lock verdict
+# ----------------------------------------------------------------------------
+
+def test_lock_needs_both_runs():
+    counts = np.full(9, 30)
+    assert loop.lock_verdict(1, 4, counts, 1) == 1
+
+
+@pytest.mark.parametrize("settled, changes, counts, corrected", [
+    (1, 4, [30] * 4 + [29] + [30] * 4, 1),     # a transistor cycle miscounts
+    (1, 4, [30] * 8 + [31], 1),
+    (1, 4, [30] * 9, 0),                       # correction of the wrong sign
+    (1, 0, [30] * 9, 1),                       # fine code never moves
+    (0, 4, [30] * 9, 1),                       # settling run does not settle
+])
+def test_lock_fails_on_any_missing_part(settled, changes, counts, corrected):
+    assert loop.lock_verdict(settled, changes, np.array(counts), corrected) == 0
+
+
+def test_lock_without_counts_fails():
+    with pytest.raises(loop.LoopError):
+        loop.lock_verdict(1, 4, np.array([]), 1)
+
+
+def test_fine_changes_count_each_move():
+    assert loop.fine_changes([64, 64, 65, 64, 64, 65]) == 3
+    assert loop.fine_changes([64] * 10) == 0
+    assert loop.fine_changes([66, 65, 64, 63]) == 3
+    with pytest.raises(loop.LoopError):
+        loop.fine_changes([64])
+    with pytest.raises(loop.LoopError):
+        loop.fine_changes([64, np.nan, 65])
+
+
+# ----------------------------------------------------------------------------
+# DCO deck windows behind the loop filter
+# ----------------------------------------------------------------------------
+
+def test_window_means_are_time_weighted():
+    # a ramp sampled ten times more densely in its second half
+    t = np.concatenate([np.linspace(0, 1e-9, 11)[:-1], np.linspace(1e-9, 2e-9, 101)])
+    ramp = 0.6 + 1e6 * t
+    assert loop.window_means(t, ramp, [(0.0, 2e-9)])[0] == pytest.approx(0.601, abs=1e-6)
+    assert loop.window_means(t, ramp, [(1e-9, 2e-9), (0.0, 1e-9)]) == pytest.approx(
+        [0.6015, 0.6005], abs=1e-6)
+
+
+@pytest.mark.parametrize("window", [(-1e-9, 1e-9), (1e-9, 3e-9), (1e-9, 1e-9)])
+def test_window_means_outside_the_waveform_fail(window):
+    t = np.linspace(0, 2e-9, 201)
+    with pytest.raises(loop.LoopError):
+        loop.window_means(t, t, [window])
+
+
+def test_window_means_of_a_garbled_trace_fail():
+    t = np.linspace(0, 2e-9, 201)
+    values = np.full(t.size, 0.6)
+    values[100] = np.nan
+    with pytest.raises(loop.LoopError):
+        loop.window_means(t, values, [(0.5e-9, 1.5e-9)])
+
+
+def test_probes_are_referred_along_kv():
+    kv, level = 0.4e9, 0.6
+    vctrl = np.array([0.603, 0.601, 0.602, 0.47, 0.74])
+    truth = np.array([7.49e9, 7.4936e9, 7.5e9, 7.5e9, 7.5e9])
+    measured = truth + kv * (vctrl - level)
+    found, at_level = loop.referred(measured, vctrl, 3, 4, level)
+    assert found == pytest.approx(kv, rel=1e-9)
+    assert at_level == pytest.approx(truth, abs=1)
+    # the windows in the other order give the same gain
+    assert loop.referred(measured, vctrl, 4, 3, level)[0] == pytest.approx(kv, rel=1e-9)
+
+
+def test_kv_windows_at_one_vctrl_fail():
+    with pytest.raises(loop.LoopError):
+        loop.referred([7.5e9, 7.6e9], [0.6, 0.6002], 0, 1, 0.6)
+    with pytest.raises(loop.LoopError):
+        loop.referred([7.5e9, 7.6e9], [0.45, np.nan], 0, 1, 0.6)
+    with pytest.raises(loop.LoopError):
+        loop.referred([7.5e9, 7.6e9, 7.7e9], [0.45, 0.75], 0, 1, 0.6)
+
+
+# ----------------------------------------------------------------------------
+# Accumulator of the integral path
+# ----------------------------------------------------------------------------
+
+KI = 100
+
+
+def test_accumulate_follows_the_logic():
+    start = 64 << 14
+    trace = loop.accumulate(start, [(0, 0), (0, 0), (1, 0), (0, 1), (1, 1)], KI)
+    assert list(trace) == [start + 200, start + 400, start + 400, start + 400, start + 200]
+
+
+def test_accumulate_saturates_at_both_rails():
+    top = (1 << 21) - 1
+    assert loop.accumulate(top - 50, [(0, 0)], KI)[0] == top
+    assert loop.accumulate(50, [(1, 1)], KI)[0] == 0
+
+
+def test_split_gives_code_and_fraction():
+    assert loop.split((70 << 14) + 123) == (70, 123)
+    assert loop.split(0) == (0, 0)
+
+
+def logic_waves(samples, start, ki=KI, shift_lines=0):
+    """CLK125, EARLY and fine code waveforms of the logic fed SAMPLES (pairs
+    of EARLY1, EARLY0), one pair an 8 ns edge from 20 ns, from START."""
+    t = np.arange(0, 20e-9 + 8e-9 * (len(samples) + 1), 20e-12)
+    edges = 20e-9 + 8e-9 * np.arange(len(samples))
+    trace = loop.accumulate(start, samples, ki)
+    clock = np.zeros_like(t)
+    early1 = np.zeros_like(t)
+    early0 = np.zeros_like(t)
+    fine = np.full(t.size, float(start >> 14))
+    for edge, (bit1, bit0), value in zip(edges, samples, trace):
+        clock += VDD * ((t >= edge) & (t < edge + 4e-9))
+        held = (t >= edge - 4e-9) & (t < edge + 4e-9)
+        early1[held] = VDD * bit1
+        early0[held] = VDD * bit0
+        fine[t >= edge + 0.2e-9 + shift_lines] = value >> 14
+    return {"time": t, "clk125": clock, "early1": early1, "early0": early0, "fine": fine,
+            "pump_en": VDD * (t > 14e-9)}, trace
+
+
+def test_replayed_accumulator_matches_the_logic():
+    samples = [(0, 0)] * 30 + [(1, 1)] * 10 + [(1, 0)] * 3
+    start = (64 << 14) + 16000
+    columns, truth = logic_waves(samples, start)
+    edges, trace = loop.accumulator_trace(columns, VDD, start, KI)
+    assert edges.size == len(samples)
+    assert list(trace) == list(truth)
+    assert edges[0] == pytest.approx(20e-9, abs=30e-12)
+
+
+def test_replay_with_the_wrong_gain_or_preset_fails():
+    samples = [(0, 0)] * 30
+    start = (64 << 14) + 16000
+    columns, _ = logic_waves(samples, start)
+    with pytest.raises(loop.LoopError, match="replayed"):
+        loop.accumulator_trace(columns, VDD, start, 2 * KI)
+    with pytest.raises(loop.LoopError, match="replayed"):
+        loop.accumulator_trace(columns, VDD, start - 2000, KI)
+
+
+def test_replay_reads_each_pair_before_its_edge():
+    # pairs that swap just after the edge must still be read as before it
+    samples = [(0, 0), (1, 1)] * 10
+    start = (64 << 14) + 16300
+    columns, truth = logic_waves(samples, start)
+    _, trace = loop.accumulator_trace(columns, VDD, start, KI)
+    assert list(trace) == list(truth)
+
+
+def test_dither_point_is_the_tail_mean():
+    edges = 8e-9 * np.arange(100)
+    boundary = 65 << 14
+    trace = boundary + np.tile([-150, 50], 50)
+    # ten edges in the last 75 ns
+    assert loop.dither_point(edges, trace, 75e-9) == boundary - 50
+    assert loop.dither_point(edges, trace[::-1], 75e-9) == boundary - 50
+    # a tail that sits above the boundary
+    assert loop.dither_point(edges, boundary + np.tile([-50, 150], 50), 75e-9) == boundary + 50
+
+
+def test_dither_point_of_a_run_that_never_moves_its_code_fails():
+    edges = 8e-9 * np.arange(100)
+    with pytest.raises(loop.LoopError, match="holds"):
+        loop.dither_point(edges, (64 << 14) + 200 * np.arange(100) % 5000)
+    with pytest.raises(loop.LoopError):
+        loop.dither_point(edges[:1], np.array([64 << 14]))
+
+
+def test_sample_pairs_from_the_steps():
+    start = 64 << 14
+    trace = loop.accumulate(start, [(0, 0), (1, 1), (1, 0), (0, 0)], KI)
+    late, early = loop.sample_pairs(start, trace, KI)
+    assert list(late) == [True, False, False, True]
+    assert list(early) == [False, True, False, False]
+
+
+def test_dither_run_is_sized_from_the_fine_step():
+    # one code of 1.2 MHz at 8 kHz a reference cycle, with a quarter's room, plus 100 ns
+    assert loop.dither_cycles({"msb_step": 4.8e6}) == int(np.ceil(1.25 * 1.2e6 / 8e3 + 25))
+    assert loop.dither_cycles({"msb_step": 2.4e6}) == int(np.ceil(1.25 * 0.6e6 / 8e3 + 25))
+
+
+# ----------------------------------------------------------------------------
+# Progress
+# ----------------------------------------------------------------------------
+
+def test_stage_lines_name_the_step_and_the_cpu():
+    import io
+    stream = io.StringIO()
+    loop.Clock().stage("settling run", stream)
+    assert re.fullmatch(r"loop: settling run, \d+\.\d CPU-minutes so far\n", stream.getvalue())

@@ -244,3 +244,91 @@ def test_logic_can_start_after_the_release(tmp_path):
     # the first reference edge raises clk125, the next falling edge the pump
     assert not at("CLK125", 9.9e-9) and at("CLK125", 10.5e-9)
     assert not at("PUMP_EN", 11.9e-9) and at("PUMP_EN", 12.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Fractional preset of the accumulator
+# ----------------------------------------------------------------------------
+
+FRACTION_TB = """`timescale 1ns / 1ps
+module fraction_tb;
+    parameter int FRACTION = 0;
+    logic        ref_clk = 1'b0;
+    logic        enable = 1'b0;
+    logic        clk125, dco_enable, divider_reset, pump_enable, bias_enable;
+    logic        lock, loss_of_lock;
+    logic [5:0]  coarse;
+    logic [2:0]  fine_lsb;
+    logic [30:0] fine_msb;
+    logic [3:0]  icp;
+    logic [1:0]  vctrl_force, tail;
+
+    always #2 ref_clk = ~ref_clk;
+
+    ocotap_ctrl #(.FINE_PRESET(7'd70), .FRACTION_PRESET(14'(FRACTION))) dut (
+        .ref_clk(ref_clk), .enable(enable), .standby(1'b0), .reg_write(1'b0),
+        .reg_address(4'd0), .reg_data(8'd0), .early(2'b00), .div_clk(1'b0),
+        .clk125(clk125), .coarse(coarse), .fine_lsb(fine_lsb), .fine_msb(fine_msb),
+        .icp(icp), .vctrl_force(vctrl_force), .tail(tail), .dco_enable(dco_enable),
+        .divider_reset(divider_reset), .pump_enable(pump_enable),
+        .bias_enable(bias_enable), .lock(lock), .loss_of_lock(loss_of_lock));
+
+    function automatic int code();
+        code = $countones(fine_lsb) + 4 * $countones(fine_msb);
+    endfunction
+
+    initial begin
+        #10 enable = 1'b1;
+        @(posedge pump_enable);
+        $display("fine code at the pump enable = %0d", code());
+        @(posedge clk125);
+        #1 $display("fine code after one late pair = %0d", code());
+        @(posedge clk125);
+        #1 $display("fine code after two late pairs = %0d", code());
+        $display("PASS");
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("fraction, first, second", [
+    (0, 70, 70),
+    ((1 << 14) - 292, 71, 71),          # one late pair of 2 KI from the next code
+    ((1 << 14) - 584, 70, 71),
+])
+def test_fraction_preset_sets_the_accumulator_at_reset(tmp_path, fraction, first, second):
+    bench = tmp_path / "fraction_tb.sv"
+    bench.write_text(FRACTION_TB)
+    found = figures(verdict(simulate(f"fraction_{fraction}", bench, "fraction_tb",
+                                     {"FRACTION": fraction})))
+    assert found["fine code at the pump enable"] == 70
+    assert found["fine code after one late pair"] == first
+    assert found["fine code after two late pairs"] == second
+
+
+def test_fraction_preset_defaults_to_zero():
+    assert cosim.PARAMETERS["FRACTION_PRESET"] == (14, 0)
+    assert re.search(r"FRACTION_PRESET = 14'd0\b", RTL.read_text())
+
+
+def test_running_start_takes_the_fraction(tmp_path):
+    tool("ngspice")
+    fine = {}
+    for fraction in (0, (1 << 14) - 292):
+        folder = tmp_path / str(fraction)
+        vvp = cosim.build(folder / "logic", running=True, fine_preset=70, fraction_preset=fraction)
+        deck = ["logic started after the release with a fraction",
+                "VREF REF 0 PULSE(0 1.2 10n 30p 30p 1.97n 4n)", "VEN EN 0 1.2",
+                "VSTBY STBY 0 0", "VE0 EARLY0 0 0", "VE1 EARLY1 0 0", "VDIV DIVCLK 0 0"]
+        deck += cosim.instance(vvp, 1.2)
+        deck += [".tran 10p 24n", ".control", "set wr_singlescale", "run",
+                 "wrdata out.txt v(FINE_LSB2) v(FINE_LSB0) v(FINE_MSB17)", ".endc", ".end", ""]
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        cosim.check_log(spice.run("\n".join(deck), folder, "fraction"))
+        columns = spice.read_wrdata(folder / "out.txt", ["lsb2", "lsb0", "msb17"])
+        after = np.searchsorted(columns["time"], 22e-9)
+        fine[fraction] = (columns["lsb2"][after] > 0.6, columns["lsb0"][after] > 0.6)
+    # the pump starts at 12 ns and the next CLK125 edge at 18 ns integrates one late pair
+    assert fine[0] == (False, True)                 # still 70, LSBs 0b10
+    assert fine[(1 << 14) - 292] == (True, True)    # 71, LSBs 0b11

@@ -23,12 +23,13 @@ def read(path, columns):
     return data
 
 
-def static_offset(folder):
-    """The settling run's static offset, from the bench's printed figures."""
+def tail_mean(folder):
+    """The settling run's mean error over its judged window, from which the
+    transistor cycles are stepped, from the bench's printed figures."""
     path = Path(folder) / "command.log"
-    found = re.search(r"^static_offset_ps = (\S+)$", path.read_text(), re.M) if path.is_file() else None
+    found = re.search(r"^tail_error_mean_ps = (\S+)$", path.read_text(), re.M) if path.is_file() else None
     if not found:
-        sys.exit(f"plot_lock: {path} holds no static_offset_ps")
+        sys.exit(f"plot_lock: {path} holds no tail_error_mean_ps")
     return float(found.group(1))
 
 
@@ -45,14 +46,14 @@ def main(folder, output):
     phase.set_xlabel("time (ns), settling run (behavioural DCO and divider)")
     phase.grid(alpha=0.3)
 
-    # the model is started and compared above the static offset
+    # the model is started and compared above the settling run's mean error
     count = np.arange(1, transistor.size + 1)
-    cycles.plot(count, transistor["error_ps"] - static_offset(folder), "o-", ms=4, mfc="none", lw=0.8,
+    cycles.plot(count, transistor["error_ps"] - tail_mean(folder), "o-", ms=4, mfc="none", lw=0.8,
                 label="every block on transistors")
     cycles.plot(count, transistor["model_error_ps"], "s--", ms=3, lw=0.8,
                 label="model from the same state")
     cycles.axhspan(-10, 10, color="0.9", zorder=0)
-    cycles.set_ylabel("error above offset (ps)")
+    cycles.set_ylabel("error above the mean (ps)")
     cycles.set_xlabel("compared reference cycle, started from the settling run's end")
     cycles.legend(fontsize=8)
     cycles.grid(alpha=0.3)
