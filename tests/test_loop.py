@@ -211,7 +211,7 @@ def test_settling_figures_of_a_decaying_error():
     errors = 50e-12 * 0.8 ** np.arange(60)
     figures, rows = loop.settling_figures(waves(errors, fine=dither), VDD)
     assert figures["settled"] == 1
-    assert figures["fine_changes"] == 6
+    assert figures["fine_changes"] == 12
     assert (figures["fine_low"], figures["fine_high"]) == (64, 65)
     assert abs(figures["static_offset_ps"]) < 0.1
     assert figures["start_error_ps"] == pytest.approx(50, abs=0.5)
@@ -237,7 +237,7 @@ def test_settling_figures_of_a_loop_that_does_not_settle():
 
 def test_settling_figures_without_a_fine_code_change_give_no_residual():
     errors = np.concatenate([50e-12 * 0.8 ** np.arange(30), np.full(30, -4e-12)])
-    # the code moves once, before the judged window, and then holds
+    # the code moves once, 220 ns before the end, and then holds
     figures, _ = loop.settling_figures(waves(errors, fine=lambda t: 64.0 + (t > 40e-9)), VDD)
     assert figures["fine_changes"] == 0
     assert figures["settled"] == 1
@@ -447,10 +447,9 @@ def free_tank(frequency, stop=20e-9):
 
 
 def test_count_reads_the_tank_up_to_the_first_compare():
-    frequency, vctrl, window = loop.count_before(free_tank(7.503e9), 16.3e-9)
+    frequency, vctrl = loop.count_before(free_tank(7.503e9), 16.3e-9)
     assert frequency == pytest.approx(7.503e9, abs=0.05e6)
     assert vctrl == pytest.approx(0.6)
-    assert window == pytest.approx((12e-9, 16e-9))
 
 
 def test_count_window_that_is_too_short_fails():
@@ -461,7 +460,7 @@ def test_count_window_that_is_too_short_fails():
 def test_count_window_spans_the_last_nanoseconds_only():
     columns = free_tank(7.503e9, stop=30e-9)
     columns["p"] = np.where(columns["time"] < 20e-9, 0.0, columns["p"])
-    frequency, _, _ = loop.count_before(columns, 25e-9)
+    frequency, _ = loop.count_before(columns, 25e-9)
     assert frequency == pytest.approx(7.503e9, abs=0.05e6)
 
 
@@ -715,9 +714,17 @@ def test_sample_pairs_from_the_steps():
 
 
 def test_dither_run_is_sized_from_the_fine_step():
-    # one code of 1.2 MHz at 8 kHz a reference cycle, with a quarter's room, plus 100 ns
-    assert loop.dither_cycles({"msb_step": 4.8e6}) == int(np.ceil(1.25 * 1.2e6 / 8e3 + 25))
-    assert loop.dither_cycles({"msb_step": 2.4e6}) == int(np.ceil(1.25 * 0.6e6 / 8e3 + 25))
+    # one code of 1.2 MHz at 8 kHz a reference cycle, with a quarter's room, plus 200 ns
+    assert loop.dither_cycles({"msb_step": 4.8e6}) == int(np.ceil(1.25 * 1.2e6 / 8e3 + 50))
+    assert loop.dither_cycles({"msb_step": 2.4e6}) == int(np.ceil(1.25 * 0.6e6 / 8e3 + 50))
+
+
+def test_a_fine_code_change_before_the_last_100_ns_still_counts():
+    errors = np.concatenate([50e-12 * 0.8 ** np.arange(30), np.full(30, -4e-12)])
+    # one change 150 ns before the end, none in the last 100 ns
+    figures, _ = loop.settling_figures(waves(errors, fine=lambda t: 64.0 + (t > 110e-9)), VDD)
+    assert figures["fine_changes"] == 1
+    assert figures["residual_ps"] == pytest.approx(4, abs=0.05)
 
 
 # ----------------------------------------------------------------------------
