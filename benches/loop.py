@@ -1006,7 +1006,9 @@ def main():
     codes = choose_codes(table)
     clock.lap("dco_deck")
 
-    # where the behavioural loop dithers, from half a code above the chosen code
+    # The settling run is too short for the integral path to walk a whole
+    # code (about 600 ns at typical), so its accumulator starts where the
+    # behavioural loop dithers, found from half a code above the chosen code.
     clock.stage("dither run, behavioural loop")
     parameters = model_parameters(table, codes, probe_frequency(table, codes["fine"]), vmid)
     begin = (codes["fine"] << FRACTION_BITS) + (1 << (FRACTION_BITS - 1))
