@@ -555,18 +555,20 @@ def hold_time(times, codes, settled, band=HOLD_BAND, hold=HOLD_TIME):
 
 
 def fine_changes(codes):
-    """Number of times a run of fine codes changes value."""
+    """Number of times a run of fine codes changes value, and 1 when it
+    both rises and falls, so that it dithers rather than walks."""
     codes = np.asarray(codes, dtype=float)
     if codes.size < 2 or not np.all(np.isfinite(codes)):
         raise LoopError("the window holds fewer than two finite fine codes")
-    return int(np.count_nonzero(np.diff(codes)))
+    steps = np.diff(codes)
+    return int(np.count_nonzero(steps)), int(np.any(steps > 0) and np.any(steps < 0))
 
 
 def settling_figures(columns, vdd):
     """Figures of the settling run. The residual, static offset and limit
     cycle describe the steady state only once the integral path acts, so
-    they are given only when the fine code moves within DITHER_WINDOW of
-    the end."""
+    they are given only when the fine code dithers, both rising and falling
+    within DITHER_WINDOW of the end."""
     time, _, at, errors = compared(columns, vdd)
     tail = at >= time[-1] - TAIL_WINDOW
     outside = np.nonzero(np.abs(errors) > LIMIT)[0]
@@ -579,10 +581,11 @@ def settling_figures(columns, vdd):
     fine = np.round(np.interp(at, time, columns["fine"]))
     vctrl = period_means(time, columns["vctrl"], at, REF_PERIOD)
     mean, cycle = offset_and_cycle(errors[tail])
-    changes = fine_changes(fine[at >= time[-1] - DITHER_WINDOW])
+    changes, dithered = fine_changes(fine[at >= time[-1] - DITHER_WINDOW])
     figures = {
         "settled": measure.settled(errors, LIMIT, LOCK_CYCLES),
         "fine_changes": changes,
+        "fine_dither": dithered,
         "tail_error_mean_ps": mean * 1e12,
         "start_error_ps": errors[0] * 1e12,
         "settle_ns": settle * 1e9,
@@ -591,7 +594,7 @@ def settling_figures(columns, vdd):
         "fine_end": float(fine[-1]),
         "vctrl_end_v": float(vctrl[-1]),
     }
-    if changes:
+    if dithered:
         figures.update({
             "residual_ps": float(np.max(np.abs(errors[tail]))) * 1e12,
             "static_offset_ps": mean * 1e12,
@@ -600,14 +603,14 @@ def settling_figures(columns, vdd):
     return figures, np.column_stack([at * 1e9, errors * 1e12, fine, vctrl])
 
 
-def lock_verdict(settled, changes, counts, corrected):
+def lock_verdict(settled, dithered, counts, corrected):
     """Lock at a corner: the settling run holds the lock band with the fine
-    code moving in its judged window, every transistor cycle holds RATIO
-    DCO cycles, and the transistors correct the step with the right sign."""
+    code dithering, every transistor cycle holds RATIO DCO cycles, and the
+    transistors correct the step with the right sign."""
     counts = np.asarray(counts)
     if counts.size == 0:
         raise LoopError("no DCO cycle counts from the transistor cycles")
-    return int(bool(settled) and changes > 0 and bool(np.all(counts == RATIO))
+    return int(bool(settled) and bool(dithered) and bool(np.all(counts == RATIO))
                and bool(corrected))
 
 
@@ -661,14 +664,14 @@ def accumulator_trace(columns, vdd, preset, ki):
 
 
 def dither_point(edges, trace, span=DITHER_WINDOW):
-    """Mean accumulator over the last SPAN of a run whose fine code changes
+    """Mean accumulator over the last SPAN of a run whose fine code dithers
     there, as a whole accumulator value."""
     tail = edges >= edges[-1] - span
     if np.count_nonzero(tail) < 2:
         raise LoopError("the dither window holds fewer than two CLK125 edges")
-    if fine_changes(trace[tail] >> FRACTION_BITS) == 0:
-        raise LoopError(f"the fine code holds {trace[-1] >> FRACTION_BITS} over the last "
-                        f"{span * 1e9:g} ns of the dither run")
+    if not fine_changes(trace[tail] >> FRACTION_BITS)[1]:
+        raise LoopError(f"the fine code does not dither over the last {span * 1e9:g} ns of the "
+                        f"dither run (code {trace[-1] >> FRACTION_BITS} at the end)")
     return int(round(float(np.mean(trace[tail]))))
 
 
@@ -1079,7 +1082,7 @@ def main():
                comments="")
     clock.lap("model")
 
-    figures = {"locked": lock_verdict(figures["settled"], figures["fine_changes"], counts,
+    figures = {"locked": lock_verdict(figures["settled"], figures["fine_dither"], counts,
                                       figures["correction_right"])} | figures
     figures.update({
         "coarse_start": codes["coarse"],
@@ -1104,12 +1107,12 @@ def main():
         **{f"cpu_{name}_s": value for name, value in clock.laps.items()},
         "cpu_min": clock.minutes(),
     })
-    print("# locked: settling run settled with the fine code moving, 30 DCO cycles in every")
+    print("# locked: settling run settled with the fine code dithering, 30 DCO cycles in every")
     print("# transistor cycle and a correction of the right sign")
     print("# residual_ps, static_offset_ps, limit_cycle_std_ps (deterministic limit cycle of a")
     print("# noiseless run, not random jitter), tail_*, start_error_ps, settle_ns, fine_* and")
     print("# vctrl_end_v: settling run, behavioural DCO and divider fitted at this corner;")
-    print("# the first three only when the fine code moves over its last 200 ns")
+    print("# the first three only when the fine code rises and falls over its last 200 ns")
     print("# dither_start_codes and fine_settle_*_ns: behavioural loop with the logic")
     print("# cycle counts, correction, transistor errors, power_mw, f_counted_ghz and step_ms:")
     print("# ten reference cycles with every block on transistors, started from the")

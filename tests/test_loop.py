@@ -211,7 +211,7 @@ def test_settling_figures_of_a_decaying_error():
     errors = 50e-12 * 0.8 ** np.arange(60)
     figures, rows = loop.settling_figures(waves(errors, fine=dither), VDD)
     assert figures["settled"] == 1
-    assert figures["fine_changes"] == 12
+    assert figures["fine_changes"] == 12 and figures["fine_dither"] == 1
     assert (figures["fine_low"], figures["fine_high"]) == (64, 65)
     assert abs(figures["static_offset_ps"]) < 0.1
     assert figures["start_error_ps"] == pytest.approx(50, abs=0.5)
@@ -239,7 +239,7 @@ def test_settling_figures_without_a_fine_code_change_give_no_residual():
     errors = np.concatenate([50e-12 * 0.8 ** np.arange(30), np.full(30, -4e-12)])
     # the code moves once, 220 ns before the end, and then holds
     figures, _ = loop.settling_figures(waves(errors, fine=lambda t: 64.0 + (t > 40e-9)), VDD)
-    assert figures["fine_changes"] == 0
+    assert figures["fine_changes"] == 0 and figures["fine_dither"] == 0
     assert figures["settled"] == 1
     assert figures["tail_error_mean_ps"] == pytest.approx(-4, abs=0.05)
     for name in ("residual_ps", "static_offset_ps", "limit_cycle_std_ps"):
@@ -535,29 +535,30 @@ def test_period_means_of_a_garbled_trace_fail():
 
 def test_lock_needs_both_runs():
     counts = np.full(9, 30)
-    assert loop.lock_verdict(1, 4, counts, 1) == 1
+    assert loop.lock_verdict(1, 1, counts, 1) == 1
 
 
-@pytest.mark.parametrize("settled, changes, counts, corrected", [
-    (1, 4, [30] * 4 + [29] + [30] * 4, 1),     # a transistor cycle miscounts
-    (1, 4, [30] * 8 + [31], 1),
-    (1, 4, [30] * 9, 0),                       # correction of the wrong sign
-    (1, 0, [30] * 9, 1),                       # fine code never moves
-    (0, 4, [30] * 9, 1),                       # settling run does not settle
+@pytest.mark.parametrize("settled, dithered, counts, corrected", [
+    (1, 1, [30] * 4 + [29] + [30] * 4, 1),     # a transistor cycle miscounts
+    (1, 1, [30] * 8 + [31], 1),
+    (1, 1, [30] * 9, 0),                       # correction of the wrong sign
+    (1, 0, [30] * 9, 1),                       # fine code does not dither
+    (0, 1, [30] * 9, 1),                       # settling run does not settle
 ])
-def test_lock_fails_on_any_missing_part(settled, changes, counts, corrected):
-    assert loop.lock_verdict(settled, changes, np.array(counts), corrected) == 0
+def test_lock_fails_on_any_missing_part(settled, dithered, counts, corrected):
+    assert loop.lock_verdict(settled, dithered, np.array(counts), corrected) == 0
 
 
 def test_lock_without_counts_fails():
     with pytest.raises(loop.LoopError):
-        loop.lock_verdict(1, 4, np.array([]), 1)
+        loop.lock_verdict(1, 1, np.array([]), 1)
 
 
 def test_fine_changes_count_each_move():
-    assert loop.fine_changes([64, 64, 65, 64, 64, 65]) == 3
-    assert loop.fine_changes([64] * 10) == 0
-    assert loop.fine_changes([66, 65, 64, 63]) == 3
+    assert loop.fine_changes([64, 64, 65, 64, 64, 65]) == (3, 1)
+    assert loop.fine_changes([64] * 10) == (0, 0)
+    assert loop.fine_changes([66, 65, 64, 63]) == (3, 0)
+    assert loop.fine_changes([63, 64, 65]) == (2, 0)
     with pytest.raises(loop.LoopError):
         loop.fine_changes([64])
     with pytest.raises(loop.LoopError):
@@ -699,8 +700,11 @@ def test_dither_point_is_the_tail_mean():
 
 def test_dither_point_of_a_run_that_never_moves_its_code_fails():
     edges = 8e-9 * np.arange(100)
-    with pytest.raises(loop.LoopError, match="holds"):
+    with pytest.raises(loop.LoopError, match="does not dither"):
         loop.dither_point(edges, (64 << 14) + 200 * np.arange(100) % 5000)
+    # a code that walks down through two codes
+    with pytest.raises(loop.LoopError, match="does not dither"):
+        loop.dither_point(edges, (65 << 14) - 500 * np.arange(100))
     with pytest.raises(loop.LoopError):
         loop.dither_point(edges[:1], np.array([64 << 14]))
 
@@ -719,12 +723,22 @@ def test_dither_run_is_sized_from_the_fine_step():
     assert loop.dither_cycles({"msb_step": 2.4e6}) == int(np.ceil(1.25 * 0.6e6 / 8e3 + 50))
 
 
-def test_a_fine_code_change_before_the_last_100_ns_still_counts():
+def test_a_dither_before_the_last_100_ns_still_counts():
     errors = np.concatenate([50e-12 * 0.8 ** np.arange(30), np.full(30, -4e-12)])
-    # one change 150 ns before the end, none in the last 100 ns
-    figures, _ = loop.settling_figures(waves(errors, fine=lambda t: 64.0 + (t > 110e-9)), VDD)
-    assert figures["fine_changes"] == 1
+    # up 150 ns and down 130 ns before the end, none in the last 100 ns
+    figures, _ = loop.settling_figures(
+        waves(errors, fine=lambda t: 64.0 + ((t > 110e-9) & (t < 130e-9))), VDD)
+    assert figures["fine_changes"] == 2 and figures["fine_dither"] == 1
     assert figures["residual_ps"] == pytest.approx(4, abs=0.05)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_code_that_walks_one_way_does_not_dither(sign):
+    errors = np.concatenate([50e-12 * 0.8 ** np.arange(30), np.full(30, -4e-12)])
+    figures, _ = loop.settling_figures(
+        waves(errors, fine=lambda t: 64.0 + sign * ((t > 110e-9) * 1.0 + (t > 200e-9))), VDD)
+    assert figures["fine_changes"] == 2 and figures["fine_dither"] == 0
+    assert "residual_ps" not in figures
 
 
 # ----------------------------------------------------------------------------
