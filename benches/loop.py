@@ -76,6 +76,8 @@ PLACE_SLACK    = 100e-12     # the first compare must land this close to the wan
 COUNT_MARGIN   = 0.3e-9
 PLACE_MARGIN   = 0.2e-9      # the reference starts at least this long after the halt
 FINISH_MARGIN  = 0.5e-9      # the run ends this long after the last compared reference edge
+HOLD_SIEMENS   = 1e-3        # VCTRL held at its settled value until the first compare
+RELEASE_LEAD   = 0.3e-9      # the hold ends this long before the first compare
 XTRTOL         = 7           # ngspice's own trtol, as on the DCO decks
 
 # characterisation on the DCO deck
@@ -846,11 +848,27 @@ def placement(vdd, wanted):
         f"  let place = place + {REF_PERIOD:.6g}",
         "end",
         f"let finish = place + {REF_EDGE / 2 + REF_PERIOD * CYCLES + FINISH_MARGIN:.6g}",
+        f"let release = place + {REF_PERIOD - RELEASE_LEAD:.6g}",
         "delete all",
         f"alter @vref[pulse] = [ {low:g} {high:g} $&place {fixed} ]",
+        f"alter @vrelease[pulse] = [ 1 0 $&release {RELEASE_EDGE} ]",
         "stop when time > $&finish",
         "resume",
     ]
+
+
+RELEASE_EDGE = "1e-10 1e-10 1 2"
+
+
+def vctrl_hold(settled):
+    """VCTRL held at SETTLED through HOLD_SIEMENS until the release, which
+    the placement sets just before the first compare. With the pump idle
+    through the halt window VCTRL drifted 1.5 mV at typical and 3.2 mV at
+    slow towards its idle level, because the running pump delivers a net
+    charge each cycle at the loop's static offset, and the transistor
+    cycles then started 0.6 and 1.3 MHz fast (development runs)."""
+    return [f"VRELEASE HOLD 0 PULSE(1 0 1e-06 {RELEASE_EDGE})",
+            f"BVHOLD xip.vctrl 0 I = (V(xip.vctrl) - {settled:.6g}) * {HOLD_SIEMENS:g} * V(HOLD)"]
 
 
 def transistor_run(folder, vdd, codes, accumulator, ics, wanted):
@@ -868,6 +886,7 @@ def transistor_run(folder, vdd, codes, accumulator, ics, wanted):
     parked = " ".join(f"{value:.6g}" for value in pulse_values(vdd, 1e-6))
     body += [f"VREF REFS 0 PULSE({parked})", f"RREF REFS REF {REF_OHM}"]
     body += logic(folder, vdd, codes, accumulator) + fine_code_probe(vdd)
+    body += vctrl_hold(ics["xip.vctrl"])
     stop = HALT + PLACE_MARGIN + REF_PERIOD * (CYCLES + 3)
 
     # The operating point fails Newton and both gmin stepping passes and is
@@ -877,7 +896,7 @@ def transistor_run(folder, vdd, codes, accumulator, ics, wanted):
     # sampler held at the settling run's values too, source stepping took
     # 99 s in place of 45 s at slow and 13 s at typical (development runs),
     # and the pump is off until the placed reference, so those nodes reach
-    # their idle values before it anyway.
+    # their idle values before it anyway. VCTRL alone is held (vctrl_hold).
     # ngspice lowers the truncation tolerance trtol from 7 to 1 in a deck
     # with XSPICE devices. The DCO decks, which hold none, run at 7, and so
     # does this deck: at 1 it took 71% more time points at fast, counted the

@@ -163,6 +163,19 @@ def test_placement_lands_the_compare_before_a_divided_edge():
     assert float(terms[6]) == pytest.approx(12e-12)
     assert float(terms[8]) == pytest.approx(15e-12)
     assert lines.index("delete all") < lines.index("resume")
+    # the VCTRL hold ends 0.3 ns before the first compare, 4 ns after the reference starts
+    release = [line for line in lines if line.startswith("let release = place")][0]
+    assert float(release.split("+")[1]) == pytest.approx(3.7e-9)
+    assert "alter @vrelease[pulse] = [ 1 0 $&release 1e-10 1e-10 1 2 ]" in lines
+
+
+def test_vctrl_hold_pulls_to_the_settled_value_until_the_release():
+    source, hold = loop.vctrl_hold(0.5972)
+    assert source.startswith("VRELEASE HOLD 0 PULSE(1 0 ")
+    current = hold.split("I =", 1)[1]
+    for vctrl, level, expected in ((0.6012, 1.0, 4e-6), (0.5932, 1.0, -4e-6), (0.6012, 0.0, 0.0)):
+        found = eval(current.replace("V(xip.vctrl)", str(vctrl)).replace("V(HOLD)", str(level)))
+        assert found == pytest.approx(expected, abs=1e-9)
 
 
 def test_start_phase_puts_an_edge_at_the_wanted_error():
