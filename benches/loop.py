@@ -76,7 +76,7 @@ PLACE_SLACK    = 100e-12     # the first compare must land this close to the wan
 COUNT_MARGIN   = 0.3e-9
 PLACE_MARGIN   = 0.2e-9      # the reference starts at least this long after the halt
 FINISH_MARGIN  = 0.5e-9      # the run ends this long after the last compared reference edge
-HOLD_SIEMENS   = 1e-3        # VCTRL held at its settled value until the first compare
+HOLD_SIEMENS   = 1e-3        # VCTRL held at its settled value until just before the first compare
 RELEASE_LEAD   = 0.3e-9      # the hold ends this long before the first compare
 XTRTOL         = 7           # ngspice's own trtol, as on the DCO decks
 
@@ -862,11 +862,12 @@ RELEASE_EDGE = "1e-10 1e-10 1 2"
 
 def vctrl_hold(settled):
     """VCTRL held at SETTLED through HOLD_SIEMENS until the release, which
-    the placement sets just before the first compare. With the pump idle
-    through the halt window VCTRL drifted 1.5 mV at typical and 3.2 mV at
-    slow towards its idle level, because the running pump delivers a net
-    charge each cycle at the loop's static offset, and the transistor
-    cycles then started 0.6 and 1.3 MHz fast (development runs)."""
+    the placement sets just before the first compare. As the tank's swing
+    builds after the kick, the varactors' mean charge lifts VCTRL by about
+    10 mV within 4 ns, and it returns through the loop resistor in about
+    5 ns. Unheld, VCTRL was still 1.5 mV (typical) and 3.2 mV (slow) above
+    its settled value at the first compare, and the transistor cycles
+    started 0.6 and 1.3 MHz fast."""
     return [f"VRELEASE HOLD 0 PULSE(1 0 1e-06 {RELEASE_EDGE})",
             f"BVHOLD xip.vctrl 0 I = (V(xip.vctrl) - {settled:.6g}) * {HOLD_SIEMENS:g} * V(HOLD)"]
 
