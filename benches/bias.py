@@ -27,7 +27,7 @@ TRAN = f""".options method=trap
 .control
 set wr_singlescale
 run
-wrdata waves.txt v(VMID) v(VB) i(VMI) i(VMD) i(VDUT)
+wrdata waves.txt v(VMID) v(VB) i(VMI) i(VMD) i(VDUT) v(VVAR)
 .endc"""
 
 AC = """.control
@@ -59,7 +59,7 @@ REN   ENS   EN  {SOURCE_OHM}
 * ----------------------------------------------------------------------------
 * Bias and its loads
 * ----------------------------------------------------------------------------
-XDUT  VDDB VSS EN IBIAS_DIV IREF VMID VB bias
+XDUT  VDDB VSS EN IBIAS_DIV IREF VMID VB VVAR bias
 
 * divider tail diode
 VMD   IBIAS_DIV  DIVD  0
@@ -81,6 +81,10 @@ CW1   VB         0  {WIRE_FF}f
 CW2   VMID       0  {WIRE_FF}f
 CW3   IREF       0  {WIRE_FF}f
 CW4   IBIAS_DIV  0  {WIRE_FF}f
+CW5   VVAR       0  {WIRE_FF}f
+
+* varactor gate bias load, the core's local cap
+XLV   VVAR  0  cap_cmim w=6u l=6u
 
 * test current for the VMID output impedance
 IAC   0  VMID  DC 0 AC 1
@@ -110,12 +114,12 @@ def main():
     folder = spice.workdir("bias")
     spice.run(deck(folder), folder, "bias")
     found = spice.measures(spice.run(deck(folder, ac=True), folder, "bias_ac"))
-    waves = spice.read_wrdata(folder / "waves.txt", ["vmid", "vb", "iref", "idiv", "idd"])
+    waves = spice.read_wrdata(folder / "waves.txt", ["vmid", "vb", "iref", "idiv", "idd", "vvar"])
     time = waves["time"]
     vdd = spice.corner_value("vdd")
 
     outputs = {"vmid": waves["vmid"], "vb": waves["vb"],
-               "iref": waves["iref"], "idiv": waves["idiv"]}
+               "iref": waves["iref"], "idiv": waves["idiv"], "vvar": waves["vvar"]}
     startup = max(settle_time(time, value, EN_AT) for value in outputs.values())
 
     figures = {
@@ -123,6 +127,8 @@ def main():
         "vmid_ratio":      waves["vmid"][-1] / vdd,
         "vb_v":            waves["vb"][-1],
         "vb_drop_v":       vdd - waves["vb"][-1],
+        "vvar_v":          waves["vvar"][-1],
+        "vvar_offset_v":   waves["vvar"][-1] - waves["vmid"][-1],
         "iref_ua":         waves["iref"][-1] * 1e6,
         "ibias_div_ua":    waves["idiv"][-1] * 1e6,
         "power_mw":        -waves["idd"][-1] * vdd * 1e3,

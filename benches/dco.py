@@ -38,12 +38,17 @@ KICK_NS = 0.06
 PRESET_SETTLE_NS = 14.0
 AMPLITUDE_NS = 2.0
 
-# A VCTRL step or a full-range fine jump moves the varactor's charge, which
-# returns through its gate bias network with a time constant near 1.7 ns,
-# so those reads wait 5 ns. The coarse sweep starts after the same settle.
+# A full-range fine jump moves the varactor's charge, which returns through
+# its gate bias network, so that read waits 5 ns. The coarse sweep starts
+# after the same settle.
+FINE_JUMP_SETTLE_NS = 5.0
+
+# VCTRL sits behind the loop filter (about 4.4 ns), which would need some
+# 20 ns a read to settle within 1%. The Kv reads keep their 5 ns, and Kv
+# divides by the difference of the mean VCTRL measured in the two windows.
+# They come last, so that no read follows a VCTRL step.
 KV_SETTLE_NS = 5.0
 KV_WINDOW_NS = 1.2
-FINE_JUMP_SETTLE_NS = 5.0
 
 # A fine code settles to within about 0.3 MHz in 0.6 ns (settle row,
 # typical, bank with one switch a group). The two largest coarse groups get
@@ -55,6 +60,17 @@ FINE_WINDOW_NS = 0.5
 COARSE_SETTLE_NS = 0.4
 COARSE_WINDOW_NS = 0.4
 KV_DELTA_V = 0.15
+
+# Amplitude and supply steps at mid code, against one reference window. The
+# tail step drops TAIL0 (0.6 mA of 3.6). The supply step raises VDD and the
+# core supply together, with VCTRL's source held, and the read waits for
+# VMID and VVAR to follow.
+AM_SETTLE_NS = 4.0
+PUSH_SETTLE_NS = 8.0
+STEP_WINDOW_NS = 1.2
+PUSH_DELTA_V = 0.03
+SUPPLY_EDGE_NS = 0.5
+AMPLITUDE_STEP_MIN_V = 0.01
 
 COUNT_RESOLUTION_MHZ = 0.46
 LOCK_MARGIN_CODES = 4
@@ -78,12 +94,12 @@ def code_levels(coarse, fine):
     return levels
 
 
-def pwl(points):
-    """PWL text from (time ns, value) steps, with EDGE_NS edges."""
+def pwl(points, edge=EDGE_NS):
+    """PWL text from (time ns, value) steps, with edges of EDGE ns."""
     text = [f"0 {points[0][1]}"]
     for (time, value), (_, before) in zip(points[1:], points[:-1]):
         if value != before:
-            text.append(f"{time:.4f}n {before} {time + EDGE_NS:.4f}n {value}")
+            text.append(f"{time:.4f}n {before} {time + edge:.4f}n {value}")
     return " ".join(text)
 
 
@@ -138,6 +154,29 @@ def loop_filter(vmid, vctrl):
              enumerate(zip(units[:-1], units[1:]), 1)]
     return lines + [f"XCLF {vctrl} 0 cap_cmim w=18.3u l=18.3u",
                     f"CWLF {vctrl} 0 5f"]
+
+
+def trim_sources(intervals, starts, vdd=None):
+    """Supply and TAIL0 sources stepped with the intervals.
+
+    Each interval may give tail0 (0 or 1, default 1) and supply (offset from
+    VDD in volts, default 0), applied from its start (ns). VDD and the core
+    supply VDDC step together. Returns lines that replace circuit()'s
+    defaults.
+    """
+    if len(intervals) != len(starts) or not intervals:
+        raise ValueError("one start time an interval is needed")
+    vdd = spice.corner_value("vdd") if vdd is None else vdd
+    tails = [interval.get("tail0", 1) for interval in intervals]
+    offsets = [float(interval.get("supply", 0.0)) for interval in intervals]
+    if any(tail not in (0, 1) for tail in tails):
+        raise ValueError("tail0 must be 0 or 1")
+    supply = pwl([(at, f"{vdd + offset:g}") for at, offset in zip(starts, offsets)],
+                 SUPPLY_EDGE_NS)
+    tail = pwl([(at, f"{vdd * level:g}") for at, level in zip(starts, tails)])
+    return {"VDD": f"VDD VDD 0 PWL({supply})",
+            "VDDC": f"VDDC VDDC 0 PWL({supply})",
+            "VTAIL0": f"VTAIL0 TAIL0 0 PWL({tail})"}
 
 
 # ----------------------------------------------------------------------------
@@ -220,6 +259,27 @@ def envelope(time, value):
     return np.array(times), np.array(peaks)
 
 
+def window_means(columns, windows):
+    """Amplitude (mean half-cycle peak of v(p) - v(n)) and the mean of VCTRL
+    and VMID in each (start, stop) window, seconds."""
+    for name in ("time", "p", "n", "vctrl", "vmid"):
+        if name not in columns:
+            raise measure.MeasurementError(f"columns must hold {name}")
+    time = np.asarray(columns["time"], float)
+    peak_times, peaks = envelope(time, np.asarray(columns["p"]) - np.asarray(columns["n"]))
+    result = []
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        held = peaks[(peak_times >= start) & (peak_times <= stop)]
+        if held.size < 4 or np.count_nonzero(inside) < 8:
+            raise measure.MeasurementError(
+                f"too few peaks from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+        result.append({"amplitude_v": float(np.mean(held)),
+                       "vctrl_v": float(np.mean(columns["vctrl"][inside])),
+                       "vmid_v": float(np.mean(columns["vmid"][inside]))})
+    return result
+
+
 # ----------------------------------------------------------------------------
 # Schedule
 # ----------------------------------------------------------------------------
@@ -228,9 +288,10 @@ def schedule():
     """Intervals as dicts: kind, coarse, fine, vctrl, settle, window (ns)."""
     intervals = []
 
-    def add(kind, coarse, fine, vctrl, settle, window):
+    def add(kind, coarse, fine, vctrl, settle, window, tail0=1, supply=0.0):
         intervals.append({"kind": kind, "coarse": coarse, "fine": fine, "vctrl": vctrl,
-                          "settle": settle, "window": window})
+                          "settle": settle, "window": window, "tail0": tail0,
+                          "supply": supply})
 
     add("startup", 32, 64, 0.6, PRESET_SETTLE_NS, AMPLITUDE_NS)
 
@@ -245,9 +306,6 @@ def schedule():
     add("settle", 32, 64, 0.6, FINE_SETTLE_NS, FINE_WINDOW_NS)
     add("settle", 32, 64, 0.6, 0.0, FINE_WINDOW_NS)
 
-    add("kv", 32, 64, 0.6 - KV_DELTA_V, KV_SETTLE_NS, KV_WINDOW_NS)
-    add("kv", 32, 64, 0.6 + KV_DELTA_V, KV_SETTLE_NS, KV_WINDOW_NS)
-
     # Gray order, down the bands at fine 0 and back up at fine 127
     for end, order in ((0, range(64)), (127, range(63, -1, -1))):
         for index in order:
@@ -261,6 +319,15 @@ def schedule():
             else:
                 settle = COARSE_SETTLE_NS
             add("coarse", coarse, end, 0.6, settle, COARSE_WINDOW_NS)
+
+    # tail and supply steps at mid code against one reference
+    add("am_ref", 32, 64, 0.6, FINE_JUMP_SETTLE_NS, STEP_WINDOW_NS)
+    add("am", 32, 64, 0.6, AM_SETTLE_NS, STEP_WINDOW_NS, tail0=0)
+    add("push", 32, 64, 0.6, PUSH_SETTLE_NS, STEP_WINDOW_NS, supply=PUSH_DELTA_V)
+
+    # the supply returns with the first Kv step
+    add("kv", 32, 64, 0.6 - KV_DELTA_V, PUSH_SETTLE_NS, KV_WINDOW_NS)
+    add("kv", 32, 64, 0.6 + KV_DELTA_V, KV_SETTLE_NS, KV_WINDOW_NS)
     return intervals
 
 
@@ -298,13 +365,20 @@ def bank_nodes(cells):
     return " ".join({"VDD": "VDDC", "VSS": "0"}.get(p, p) for p in _subcircuit_ports(cells, "cap_bank"))
 
 
-def circuit(folder, sources, enable="edge", extra=()):
+def circuit(folder, sources, enable="edge", extra=(), supplies=None):
     """Lines of the DCO with its real loads, bias and the given code sources.
 
     ENABLE is "edge" (low at the operating point, rising at ENABLE_NS),
     "high" or "low". The line's short and the core and bank supply share
-    VDDC, so that i(VDDC) is the core's current.
+    VDDC, so that i(VDDC) is the core's current. SUPPLIES may replace the
+    VDD, VDDC and VTAIL0 sources (see trim_sources).
     """
+    fixed = {"VDD": "VDD VDD 0 {vdd}", "VDDC": "VDDC VDDC 0 {vdd}",
+             "VTAIL0": "VTAIL0 TAIL0 0 {vdd}"}
+    if supplies:
+        if set(supplies) - set(fixed):
+            raise ValueError(f"no source to replace among {sorted(set(supplies) - set(fixed))}")
+        fixed.update(supplies)
     folder = Path(folder)
     header = spice.header(folder)
     cells = spice.netlist(folder, CELLS)
@@ -321,20 +395,20 @@ def circuit(folder, sources, enable="edge", extra=()):
         f".include {spice.ROOT / 'ip' / 'line.spice'}",
         "",
         "* supplies and enables",
-        "VDD VDD 0 {vdd}",
-        "VDDC VDDC 0 {vdd}",
+        fixed["VDD"],
+        fixed["VDDC"],
         source,
         "REN EN_SRC EN 1k",
-        "VTAIL0 TAIL0 0 {vdd}",
+        fixed["VTAIL0"],
         "VTAIL1 TAIL1 0 0",
         "",
         "* bias, with the pump's reference diode as the IREF load",
-        "XBIAS VDD 0 VDD IBIAS_DIV IREF VMID VB bias",
+        "XBIAS VDD 0 VDD IBIAS_DIV IREF VMID VB VVAR bias",
         "XMREF IREF IREF 0 0 sg13_lv_nmos w=2u l=1u",
         "",
         "* resonator, short on the core supply",
         f"XLINE {taps} 0 VDDC line",
-        "XCORE VDDC 0 TP12 TN12 VCTRL VB EN TAIL0 TAIL1 dco_core",
+        "XCORE VDDC 0 TP12 TN12 VCTRL VB VVAR EN TAIL0 TAIL1 dco_core",
         f"XBANK {bank_nodes(cells)} cap_bank",
         "",
         "* loads on the open end",
@@ -363,20 +437,25 @@ def kick_source(into, out_of, at_ns=0.0):
     return f"IKICK {into} {out_of} PWL(0 0 {text})"
 
 
-def deck(folder, sources, stop_ns, probes=True, preset=False, extra=()):
+PROBES = {"p": "v(TP12)", "n": "v(TN12)", "tail": "v(XCORE.TAIL)", "idd": "i(VDDC)",
+          "vctrl": "v(VCTRL)", "vmid": "v(VMID)"}
+
+
+def deck(folder, sources, stop_ns, probes=True, preset=False, extra=(), supplies=None):
     """Transient deck around the DCO with its real loads and the given code sources.
 
     Without PRESET the core is enabled at ENABLE_NS and starts from its own
     imbalance. With PRESET it is enabled at the operating point and the tank
     gets a differential current kick of KICK_MA for KICK_NS.
     """
-    saved = "v(TP12) v(TN12) v(XCORE.TAIL) i(VDDC)" if probes else "v(TP12) v(TN12)"
+    saved = " ".join(PROBES.values()) if probes else "v(TP12) v(TN12)"
     lines = ["dco code-to-frequency bench"]
     if preset:
         kick = [kick_source("TN12", "TP12")]
-        lines += circuit(folder, sources, "high", list(extra) + ["", "* start-up kick"] + kick)
+        lines += circuit(folder, sources, "high", list(extra) + ["", "* start-up kick"] + kick,
+                         supplies)
     else:
-        lines += circuit(folder, sources, "edge", extra)
+        lines += circuit(folder, sources, "edge", extra, supplies)
     lines += [
         f".options method={METHOD}",
         f".tran {TIME_STEP} {stop_ns:.4f}n 0 {TIME_STEP}",
@@ -450,18 +529,22 @@ def characterise(folder, intervals=None):
     folder = Path(folder)
     intervals = schedule() if intervals is None else intervals
     codes = [(i["coarse"], i["fine"], i["vctrl"]) for i in intervals]
-    sources, windows = code_steps(codes, [i["settle"] for i in intervals],
-                                  [i["window"] for i in intervals])
+    settles = [i["settle"] for i in intervals]
+    sources, windows = code_steps(codes, settles, [i["window"] for i in intervals])
+    starts = [1e9 * window[0] - settle for window, settle in zip(windows, settles)]
     began = clock.process_time() + child_cpu_s()
-    text = deck(folder, sources, windows[-1][1] * 1e9 + 0.01, preset=True)
+    text = deck(folder, sources, windows[-1][1] * 1e9 + 0.01, preset=True,
+                supplies=trim_sources(intervals, starts))
     log = spice.run(text, folder, "dco")
-    columns = distinct_times(spice.read_wrdata(folder / "dco.dat", ["p", "n", "tail", "idd"]))
+    columns = distinct_times(spice.read_wrdata(folder / "dco.dat", list(PROBES)))
 
     waveform = startup_figures(columns, windows[0], enable_ns=0.0)
     del waveform["startup_ns"]
     found = frequencies(columns, windows)
+    means = window_means(columns, windows)
     table = [{key: interval[key] for key in ("kind", "coarse", "fine", "vctrl")}
-             | {"f_ghz": f / 1e9} for interval, f in zip(intervals, found)]
+             | {"tail0": interval.get("tail0", 1), "supply": interval.get("supply", 0.0)}
+             | {"f_ghz": f / 1e9} | mean for interval, f, mean in zip(intervals, found, means)]
     with open(folder / "dco_codes.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=["coarse", "fine", "vctrl", "f_ghz"])
         writer.writeheader()
@@ -495,13 +578,19 @@ def figures(table):
     kv = [r for r in table if r["kind"] == "kv"]
     if len(kv) != 2:
         raise measure.MeasurementError("the table needs two Kv rows")
-    kv_gain = (kv[1]["f_ghz"] - kv[0]["f_ghz"]) / (kv[1]["vctrl"] - kv[0]["vctrl"])
+    if any("vctrl_v" not in r for r in kv):
+        raise measure.MeasurementError("the Kv rows need the measured VCTRL")
+    swing = kv[1]["vctrl_v"] - kv[0]["vctrl_v"]
+    if abs(swing) < 0.25 * KV_DELTA_V:
+        raise measure.MeasurementError(f"VCTRL moved only {swing * 1e3:.1f} mV between the Kv reads")
+    kv_gain = (kv[1]["f_ghz"] - kv[0]["f_ghz"]) / swing
 
     # room left for drift on the smaller side of mid code
     band_error = 0.5 * float(np.max(coarse_step)) + COUNT_RESOLUTION_MHZ
     lock_margin = LOCK_MARGIN_CODES * float(np.max(steps))
-    side = min(f_fine[127] - f_fine[64], f_fine[64] - f_fine[0])
-    drift = side - band_error - lock_margin
+    above = f_fine[127] - f_fine[64]
+    below = f_fine[64] - f_fine[0]
+    drift = min(above, below) - band_error - lock_margin
 
     result = {
         "f_mid_ghz": f_fine[64] / 1e3,
@@ -517,6 +606,10 @@ def figures(table):
         "fine_range_mhz": float(f_fine[127] - f_fine[0]),
         "kv_ghz_per_v": kv_gain,
         "drift_margin_mhz": drift,
+        "fine_above_mid_mhz": float(above),
+        "fine_below_mid_mhz": float(below),
+        "band_error_mhz": band_error,
+        "lock_margin_mhz": lock_margin,
     }
     repeat = [r for r in table if r["kind"] == "repeat"]
     if repeat:
@@ -526,12 +619,56 @@ def figures(table):
         if start[0]["coarse"] != 32 or start[0]["fine"] != 64:
             raise measure.MeasurementError("the start-up window must hold coarse 32, fine 64")
         result["creep_mhz"] = (start[0]["f_ghz"] * 1e3 - f_fine[64])
+    result.update(step_figures(table, kv_gain))
     settle = [r for r in table if r["kind"] == "settle"]
     if settle:
         if len(settle) != 2 or settle[0]["fine"] != settle[1]["fine"]:
             raise measure.MeasurementError("the settle check needs one code read twice")
         result["settle_error_mhz"] = (settle[0]["f_ghz"] - settle[1]["f_ghz"]) * 1e3
     return result
+
+
+def _one(table, kind):
+    rows = [r for r in table if r["kind"] == kind]
+    if len(rows) != 1:
+        raise measure.MeasurementError(f"the table needs exactly one {kind} row, not {len(rows)}")
+    for key in ("f_ghz", "amplitude_v", "vmid_v"):
+        if key not in rows[0] or not np.isfinite(rows[0][key]):
+            raise measure.MeasurementError(f"the {kind} row has no {key}")
+    return rows[0]
+
+
+def step_figures(table, kv_gain):
+    """Amplitude-to-frequency slope and supply pushing from the am_ref, am
+    and push rows; nothing when the table holds none of them.
+
+    Pushing is read with VCTRL held. The loop's VCTRL rests at VMID, so the
+    pushing that the loop sees adds Kv times VMID's own move.
+    """
+    if not any(r["kind"] in ("am_ref", "am", "push") for r in table):
+        return {}
+    reference, tail, supply = (_one(table, kind) for kind in ("am_ref", "am", "push"))
+    for row in (reference, tail, supply):
+        if (row["coarse"], row["fine"], row["vctrl"]) != \
+                (reference["coarse"], reference["fine"], reference["vctrl"]):
+            raise measure.MeasurementError("the step rows must hold one code and VCTRL")
+    if tail.get("tail0", 1) == reference.get("tail0", 1) or tail.get("supply", 0.0) != 0.0:
+        raise measure.MeasurementError("the am row must change the tail alone")
+    step = supply.get("supply", 0.0) - reference.get("supply", 0.0)
+    if step == 0.0 or supply.get("tail0", 1) != reference.get("tail0", 1):
+        raise measure.MeasurementError("the push row must change the supply alone")
+
+    swing = tail["amplitude_v"] - reference["amplitude_v"]
+    if abs(swing) < AMPLITUDE_STEP_MIN_V:
+        raise measure.MeasurementError(f"the tail step moved the amplitude by only {swing * 1e3:.1f} mV")
+    shift = (supply["f_ghz"] - reference["f_ghz"]) * 1e3
+    vmid = supply["vmid_v"] - reference["vmid_v"]
+    return {"am_fm_mhz_per_v": (tail["f_ghz"] - reference["f_ghz"]) * 1e3 / swing,
+            "am_step_v": swing,
+            "pushing_mhz_per_v": shift / step,
+            "pushing_vmid_mhz_per_v": (shift + 1e3 * kv_gain * vmid) / step,
+            "vmid_per_vdd": vmid / step,
+            "amplitude_per_vdd": (supply["amplitude_v"] - reference["amplitude_v"]) / step}
 
 
 # ----------------------------------------------------------------------------

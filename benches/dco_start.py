@@ -109,7 +109,7 @@ def main():
 
     sources, _ = dco.code_steps([CODE], 0.0, STOP_NS)
     log = spice.run(dco.deck(folder, sources, STOP_NS, extra=IMBALANCE), folder, "dco_start")
-    columns = dco.distinct_times(spice.read_wrdata(folder / "dco.dat", ["p", "n", "tail", "idd"]))
+    columns = dco.distinct_times(spice.read_wrdata(folder / "dco.dat", list(dco.PROBES)))
     results = dco.startup_figures(columns, (AMPLITUDE_START_NS * 1e-9, STOP_NS * 1e-9))
     results["power_mw"] = results["core_ma"] * spice.corner_value("vdd")
     results["f_ghz"] = dco.frequencies(columns, [(AMPLITUDE_START_NS * 1e-9,

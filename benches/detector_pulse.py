@@ -64,7 +64,7 @@ def kick():
 
 def instance(tag, ref, div):
     return f"""
-XBIAS{tag} VDD VSS VDD IBD{tag} IREF{tag} VM{tag} VB{tag} bias
+XBIAS{tag} VDD VSS VDD IBD{tag} IREF{tag} VM{tag} VB{tag} VV{tag} bias
 XLD{tag}   IBD{tag} IBD{tag} VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XPFD{tag}  VDD VSS {ref} {div} UP{tag} UPB{tag} DN{tag} DNB{tag} PEN pfd
 XPUMP{tag} VDD VSS UP{tag} UPB{tag} DN{tag} DNB{tag} VC{tag} VM{tag} IREF{tag}

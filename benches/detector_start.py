@@ -49,7 +49,7 @@ PULSE_DELAY = 0.15e-9     # REF mid crossing to the middle of the pump pulse
 
 LOOP_PORTS = ["VDD", "0", "REF{t}", "DIV{t}", "DIVB{t}", "CLK125{t}", "E0{t}", "E1{t}",
               "ICP0", "ICP1", "ICP2", "ICP3", "0", "0", "PEN{t}", "VDD", "VC{t}", "VB{t}",
-              "IBD{t}"]
+              "VV{t}", "IBD{t}"]
 
 
 def pwl(points):

@@ -99,7 +99,7 @@ IP_PORTS = (["VDD", "0", "REF", "CLKP", "CLKN", "DIV", "DIVB", "CLK125", "EARLY0
             + dco.BANK_PORTS + CONTROL_NETS)
 LOOP_PORTS = (["VDD", "0", "REF", "DIV", "DIVB", "CLK125", "EARLY0", "EARLY1"]
               + [f"ICP{bit}" for bit in range(4)]
-              + ["FORCE0", "FORCE1", "PUMP_EN", "BIAS_EN", "VCTRL", "VB", "IBIAS_DIV"])
+              + ["FORCE0", "FORCE1", "PUMP_EN", "BIAS_EN", "VCTRL", "VB", "VVAR", "IBIAS_DIV"])
 
 
 class LoopError(spice.SimulationError):

@@ -67,7 +67,7 @@ RDIV  DIVS  DIV  {SOURCE_OHM}
 * Detector, pump as its load, VCTRL held at mid-range
 * ----------------------------------------------------------------------------
 XDUT  VDDP VSS REF DIV UP UPB DN DNB EN pfd
-XBIAS VDD VSS EN IBIAS_DIV IREF VMID VB bias
+XBIAS VDD VSS EN IBIAS_DIV IREF VMID VB VVAR bias
 XLD   IBIAS_DIV IBIAS_DIV VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 VICP0 ICP0  0  0
 VICP1 ICP1  0  0

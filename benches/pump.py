@@ -65,7 +65,7 @@ VSS   VSS   0  0
 VEN   EN    0  {{vdd}}
 {sources(vdd)}
 
-XBIAS VDD VSS EN IBIAS_DIV IREF VMID VB bias
+XBIAS VDD VSS EN IBIAS_DIV IREF VMID VB VVAR bias
 XLD   IBIAS_DIV IBIAS_DIV VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
 * ----------------------------------------------------------------------------

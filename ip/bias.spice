@@ -5,7 +5,7 @@
 * (w = 1u, l = 7.5u, about 2 kohm each), so the pump's Icp R is a resistor
 * ratio times VMID. Nominal IREF is 20 uA.
 
-.subckt bias VDD VSS EN IBIAS_DIV IREF VMID VB
+.subckt bias VDD VSS EN IBIAS_DIV IREF VMID VB VVAR
 
 * ----------------------------------------------------------------------------
 * Enable
@@ -36,9 +36,27 @@ XS3   PG    SU    NG    VSS   sg13_lv_nmos w=1u l=0.5u ng=1      $ kick current
 * ----------------------------------------------------------------------------
 * Outputs to the core and the divider
 * ----------------------------------------------------------------------------
-XVB   VB    VB    VDD   VDD   sg13_lv_pmos w=4u l=0.5u ng=1      $ core mirrors this diode to 1 mA
-XNVB  VB    NG    VSS   VSS   sg13_lv_nmos w=5u l=1u ng=5        $ 2.5 units, 50 uA
+* VB carries 35 uA of the beta multiplier, which rises with temperature as
+* the pair's gm per mA falls, and 15 uA of the VMID / RREF reference, which
+* holds nearly still. The mix keeps the core's gm margin both at slow and
+* 125 C and at slow and -40 C for the least current at typical.
+XVB   VB    VB    VDD   VDD   sg13_lv_pmos w=4u l=0.5u ng=1      $ core mirrors this diode
+XNVB  VB    NG    VSS   VSS   sg13_lv_nmos w=3.5u l=1u ng=1      $ 1.75 units, 35 uA
+XNVR  VB    NR    VSS   VSS   sg13_lv_nmos w=1.5u l=1u ng=1      $ 15 uA from IREF
 XPDV  IBIAS_DIV PG VDD  VDD   sg13_lv_pmos w=40u l=1u ng=10      $ 5 branches, 100 uA
+
+* ----------------------------------------------------------------------------
+* Varactor gate bias, VMID plus one NMOS threshold
+* ----------------------------------------------------------------------------
+* VVAR sits one diode drop above VMID, so the varactor's bias does not follow
+* the supply. The diode's body is on VSS and its source at VMID, as the
+* varactor's, so the offset follows the varactor's threshold over process
+* and temperature. VMID sinks the diode's current. The cap holds VVAR to
+* VMID against the varactors' charge, and it makes VVAR follow VMID at once
+* on a supply step.
+XPVV  VVAR  PG    VDD   VDD   sg13_lv_pmos w=8u l=1u ng=2        $ 20 uA
+XNVV  VVAR  VVAR  VMID  VSS   sg13_lv_nmos w=8u l=1u ng=2       $ 0.42 V at 20 uA, typical
+XCVV  VVAR  VMID  cap_cmim w=26u l=26u                           $ 1 pF
 
 * ----------------------------------------------------------------------------
 * VMID divider and buffer
@@ -79,6 +97,8 @@ XCB   BO    RX    cap_cmim w=15u l=15u                           $ 340 fF Miller
 
 XPR   RX    BO    VDD   VDD   sg13_lv_pmos w=8u l=1u ng=2        $ 20 uA into RREF
 XPO   IREF  BO    VDD   VDD   sg13_lv_pmos w=8u l=1u ng=2        $ copy to the pump's NMOS diode
+XPRV  NR    BO    VDD   VDD   sg13_lv_pmos w=8u l=1u ng=2        $ copy for VB
+XNRD  NR    NR    VSS   VSS   sg13_lv_nmos w=2u l=1u ng=1        $ unit diode, 20 uA
 
 * RREF, fifteen units in series
 XR1   RX    R1    VSS   rppd w=1u l=7.5u

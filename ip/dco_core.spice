@@ -5,38 +5,59 @@
 * sources need only one threshold below it. A complementary stack needed
 * about 1.38 V at 1 mA a side at ss, 1.14 V and -40 C.
 
-.subckt dco_core VDD VSS OUTP OUTN VCTRL VB EN TAIL0 TAIL1
+.subckt dco_core VDD VSS OUTP OUTN VCTRL VB VVAR EN TAIL0 TAIL1
 
 * ----------------------------------------------------------------------------
 * Cross-coupled pair
 * ----------------------------------------------------------------------------
-* Sized for a small-signal gm margin near 3 on the 375 ohm differential
-* tank at typical. The pair enters triode at the peaks, so its capacitance
-* follows the amplitude and the frequency falls by about 0.6 GHz per volt
-* of peak, which is why the amplitude is held near 0.9 V.
-XMN1  OUTP  OUTN  TAIL  VSS  sg13_lv_nmos  w=128u  l=0.13u  ng=64
-XMN2  OUTN  OUTP  TAIL  VSS  sg13_lv_nmos  w=128u  l=0.13u  ng=64
+* The gates are AC-coupled and biased at PB, 0.7 VDD, so that a drain at its
+* trough stays near the edge of triode. With the gates on the drains the
+* pair went deep into triode at the peaks and its capacitance followed the
+* amplitude. At PB = 0.7 VDD the pair's share of the amplitude-to-frequency
+* slope nearly cancels the varactor's. The width sets a small-signal gm
+* margin of 3 at slow on a tank of about 2.9 mS, two thirds of which is the
+* line's own loss.
+XMN1  OUTP  GP    TAIL  VSS  sg13_lv_nmos  w=160u  l=0.13u  ng=80
+XMN2  OUTN  GN    TAIL  VSS  sg13_lv_nmos  w=160u  l=0.13u  ng=80
+
+* coupling, 3 pF against about 0.2 pF of gate
+XCCP  OUTN  GP          cap_cmim  w=45u  l=45u
+XCCN  OUTP  GN          cap_cmim  w=45u  l=45u
+
+* gate feeds, 52 kohm, under 1% of the tank's loss
+XRBP  GP    PB    VSS   rppd  w=0.5u  l=100u
+XRBN  GN    PB    VSS   rppd  w=0.5u  l=100u
+
+* gate bias, 0.7 VDD at about 30 uA
+XRPA  VDD   PB    VSS   rppd  w=0.5u  l=22u
+XRPB  PB    VSS   VSS   rppd  w=0.5u  l=52u
+XCPB  PB    VSS         cap_cmim  w=10u  l=10u
 
 * ----------------------------------------------------------------------------
 * Tail, NMOS units of 4u/0.5u at 50 uA
 * ----------------------------------------------------------------------------
-* base     60 units   3.0 mA
+* base     92 units   4.6 mA
 * TAIL0    12 units   0.6 mA
 * TAIL1    24 units   1.2 mA
 * Every segment has its own source switch, sized with its units, and the
 * diode has a switch of the same density, so the ratio holds. The current
-* follows VB, which falls to about 0.6 of typical at slow and -40 C.
-XMT0  TAIL  NBIAS  S0  VSS  sg13_lv_nmos  w=240u  l=0.5u  ng=60
+* follows VB, whose mix of beta-multiplier and VMID / RREF current keeps it
+* within 0.7 to 1.05 of typical over the corners.
+XMT0  TAIL  NBIAS  S0  VSS  sg13_lv_nmos  w=368u  l=0.5u  ng=92
 XMT1  TAIL  NBIAS  S1  VSS  sg13_lv_nmos  w=48u   l=0.5u  ng=12
 XMT2  TAIL  NBIAS  S2  VSS  sg13_lv_nmos  w=96u   l=0.5u  ng=24
-XMW0  S0    ON0    VSS  VSS  sg13_lv_nmos  w=60u   l=0.13u  ng=30
+XMW0  S0    ON0    VSS  VSS  sg13_lv_nmos  w=92u   l=0.13u  ng=46
 XMW1  S1    ON1    VSS  VSS  sg13_lv_nmos  w=12u   l=0.13u  ng=6
 XMW2  S2    ON2    VSS  VSS  sg13_lv_nmos  w=24u   l=0.13u  ng=12
 
 * reference, two VB units (100 uA) into a two-unit diode
+* The diode's drain sits under a replica of the pair (gate on PB, pair
+* density), so it sees the tail's own drain voltage. With PB below VDD the
+* tail has about 0.25 V at slow, and a plain diode lost 15% of the current.
 XMRP  RP     VB     VDD  VDD  sg13_lv_pmos  w=8u  l=0.5u  ng=2
 XMRS  NBIAS  OFF0   RP   VDD  sg13_lv_pmos  w=2u  l=0.13u
-XMRD  NBIAS  NBIAS  SR   VSS  sg13_lv_nmos  w=8u  l=0.5u  ng=2
+XMRC  NBIAS  PB     RX   VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=4
+XMRD  RX     NBIAS  SR   VSS  sg13_lv_nmos  w=8u  l=0.5u  ng=2
 XMRW  SR     VDD    VSS  VSS  sg13_lv_nmos  w=2u  l=0.13u
 XMRO  NBIAS  OFF0   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u
 
@@ -63,29 +84,25 @@ XMO2N  ON2   OFF2   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u
 * ----------------------------------------------------------------------------
 * Proportional varactor
 * ----------------------------------------------------------------------------
-* Gate bias VG near 1.0 V puts the steepest C(V) at VCTRL = 0.6 V. The
-* gate bias shifts with the amplitude and with VCTRL, because the varactor's
-* charge does, and that charge returns through both feed resistors and the
-* divider in common mode. Both are kept low so that it settles in about
-* 1.7 ns. The divider draws about 110 uA. The feeds cost about 3% of the
-* tank's conductance.
-XRA   VDD   VG    VSS  rppd  w=0.5u  l=3.5u
-XRB   VG    VSS   VSS  rppd  w=0.5u  l=17u
-XCG   VG    VSS        cap_cmim  w=6u  l=6u
-XRGP  VG    GVP   VSS  rppd  w=0.5u  l=5u
-XRGN  VG    GVN   VSS  rppd  w=0.5u  l=5u
-XCVP  OUTP  GVP        cap_cmim  w=11u  l=11u
-XCVN  OUTN  GVN        cap_cmim  w=11u  l=11u
-XMVP  VCTRL GVP  VCTRL VSS  sg13_lv_nmos  w=14u  l=0.5u  ng=14  rfmode=1
-XMVN  VCTRL GVN  VCTRL VSS  sg13_lv_nmos  w=14u  l=0.5u  ng=14  rfmode=1
+* VVAR comes from the bias, one NMOS threshold above VMID, where VCTRL
+* rests, so the steepest C(V) falls near VCTRL = VMID at any supply. The
+* varactor is sized for Kv near 0.35 GHz/V at the core's 1.1 V amplitude.
+* Four wide fingers load the tank less than fourteen narrow ones did.
+XCG   VVAR  VSS        cap_cmim  w=6u  l=6u
+XRGP  VVAR  GVP   VSS  rppd  w=0.5u  l=15u
+XRGN  VVAR  GVN   VSS  rppd  w=0.5u  l=15u
+XCVP  OUTP  GVP        cap_cmim  w=14u  l=14u
+XCVN  OUTN  GVN        cap_cmim  w=14u  l=14u
+XMVP  VCTRL GVP  VCTRL VSS  sg13_lv_nmos  w=20u  l=0.5u  ng=4  rfmode=1
+XMVN  VCTRL GVN  VCTRL VSS  sg13_lv_nmos  w=20u  l=0.5u  ng=4  rfmode=1
 
 * ----------------------------------------------------------------------------
 * Centring and wire load
 * ----------------------------------------------------------------------------
 * Fixed cap_cmim of about 83 fF, sized to pull mid code to 7.5 GHz at
 * typical with the 2.05u bank (about 5 MHz/fF at the open end).
-XCFP  OUTP  VSS        cap_cmim  w=7.4u  l=7.4u
-XCFN  OUTN  VSS        cap_cmim  w=7.4u  l=7.4u
+XCFP  OUTP  VSS        cap_cmim  w=4.8u  l=4.8u
+XCFN  OUTN  VSS        cap_cmim  w=4.8u  l=4.8u
 * wire estimate
 CWP   OUTP  VSS  5f
 CWN   OUTN  VSS  5f

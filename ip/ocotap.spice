@@ -11,8 +11,8 @@
 * ----------------------------------------------------------------------------
 
 .subckt ocotap_loop VDD VSS REF DIV DIVB CLK125 EARLY0 EARLY1
-+ ICP0 ICP1 ICP2 ICP3 FORCE0 FORCE1 PUMP_EN BIAS_EN VCTRL VB IBIAS_DIV
-xbias     VDD VSS BIAS_EN IBIAS_DIV IREF VMID VB  bias
++ ICP0 ICP1 ICP2 ICP3 FORCE0 FORCE1 PUMP_EN BIAS_EN VCTRL VB VVAR IBIAS_DIV
+xbias     VDD VSS BIAS_EN IBIAS_DIV IREF VMID VB VVAR  bias
 xpfd      VDD VSS REF DIV UP UPB DN DNB PUMP_EN  pfd
 * The pump stays biased while the IP is enabled, because its replica loop
 * needs about 100 ns to settle. PUMP_EN starts the detector alone, and with
@@ -56,13 +56,13 @@ cw_divb   DIVB   VSS  10f
 + FINE_LSB0 FINE_LSB1 FINE_LSB2
 + FINE_MSB0 FINE_MSB1 FINE_MSB2 FINE_MSB3 FINE_MSB4 FINE_MSB5 FINE_MSB6 FINE_MSB7 FINE_MSB8 FINE_MSB9 FINE_MSB10 FINE_MSB11 FINE_MSB12 FINE_MSB13 FINE_MSB14 FINE_MSB15
 + FINE_MSB16 FINE_MSB17 FINE_MSB18 FINE_MSB19 FINE_MSB20 FINE_MSB21 FINE_MSB22 FINE_MSB23 FINE_MSB24 FINE_MSB25 FINE_MSB26 FINE_MSB27 FINE_MSB28 FINE_MSB29 FINE_MSB30
-+ TAIL0 TAIL1 DCO_EN DIV_RST VCTRL VB IBIAS_DIV
++ TAIL0 TAIL1 DCO_EN DIV_RST VCTRL VB VVAR IBIAS_DIV
 
 * resonator, open end at tap 12, fine units at taps 3 and 6, coarse at tap 8,
 * short on VDD because the core's pair draws its current through the line
 xline     TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12
 +         TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 VSS VDD  line
-xcore     VDD VSS TP12 TN12 VCTRL VB DCO_EN TAIL0 TAIL1  dco_core
+xcore     VDD VSS TP12 TN12 VCTRL VB VVAR DCO_EN TAIL0 TAIL1  dco_core
 xbank     VDD VSS TP3 TN3 TP6 TN6 TP8 TN8
 +         COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5
 +         FINE_LSB0 FINE_LSB1 FINE_LSB2
@@ -93,11 +93,11 @@ cw_ck375  CK375  VSS  3f
 + ICP0 ICP1 ICP2 ICP3 FORCE0 FORCE1 TAIL0 TAIL1
 + DCO_EN DIV_RST PUMP_EN BIAS_EN
 xloop     VDD VSS REF DIV DIVB CLK125 EARLY0 EARLY1
-+         ICP0 ICP1 ICP2 ICP3 FORCE0 FORCE1 PUMP_EN BIAS_EN VCTRL VB IBIAS_DIV  ocotap_loop
++         ICP0 ICP1 ICP2 ICP3 FORCE0 FORCE1 PUMP_EN BIAS_EN VCTRL VB VVAR IBIAS_DIV  ocotap_loop
 xosc      VDD VSS CLKP CLKN DIV DIVB
 +         COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5
 +         FINE_LSB0 FINE_LSB1 FINE_LSB2
 +         FINE_MSB0 FINE_MSB1 FINE_MSB2 FINE_MSB3 FINE_MSB4 FINE_MSB5 FINE_MSB6 FINE_MSB7 FINE_MSB8 FINE_MSB9 FINE_MSB10 FINE_MSB11 FINE_MSB12 FINE_MSB13 FINE_MSB14 FINE_MSB15
 +         FINE_MSB16 FINE_MSB17 FINE_MSB18 FINE_MSB19 FINE_MSB20 FINE_MSB21 FINE_MSB22 FINE_MSB23 FINE_MSB24 FINE_MSB25 FINE_MSB26 FINE_MSB27 FINE_MSB28 FINE_MSB29 FINE_MSB30
-+         TAIL0 TAIL1 DCO_EN DIV_RST VCTRL VB IBIAS_DIV  ocotap_osc
++         TAIL0 TAIL1 DCO_EN DIV_RST VCTRL VB VVAR IBIAS_DIV  ocotap_osc
 .ends ocotap

@@ -13,8 +13,10 @@ def table(fine_steps=None, coarse_step=20.0, fine_span=100.0, kv=(7.4, 7.634)):
     if fine_steps is None:
         fine_steps = np.full(127, 0.8)
     rows = [{"kind": "startup", "coarse": 32, "fine": 64, "vctrl": 0.6, "f_ghz": 7.5}]
-    rows.append({"kind": "kv", "coarse": 32, "fine": 64, "vctrl": 0.3, "f_ghz": kv[0]})
-    rows.append({"kind": "kv", "coarse": 32, "fine": 64, "vctrl": 0.9, "f_ghz": kv[1]})
+    rows.append({"kind": "kv", "coarse": 32, "fine": 64, "vctrl": 0.3, "vctrl_v": 0.3,
+                 "f_ghz": kv[0]})
+    rows.append({"kind": "kv", "coarse": 32, "fine": 64, "vctrl": 0.9, "vctrl_v": 0.9,
+                 "f_ghz": kv[1]})
     fine = 7450.0 + np.concatenate(([0.0], np.cumsum(fine_steps)))
     for code, f in enumerate(fine):
         rows.append({"kind": "fine", "coarse": 32, "fine": code, "vctrl": 0.6, "f_ghz": f / 1e3})
@@ -71,6 +73,19 @@ def test_drift_margin_counts_band_error_and_lock_margin():
     result = dco.figures(table())
     side = 63 * 0.8
     assert result["drift_margin_mhz"] == pytest.approx(side - (10 + 0.46) - 4 * 0.8)
+    assert result["band_error_mhz"] == pytest.approx(10.46)
+    assert result["lock_margin_mhz"] == pytest.approx(3.2)
+
+
+def test_fine_range_is_split_at_mid_code_on_the_right_sides():
+    steps = np.concatenate((np.full(64, 1.0), np.full(63, 2.0)))
+    result = dco.figures(table(steps))
+    assert result["fine_below_mid_mhz"] == pytest.approx(64.0)
+    assert result["fine_above_mid_mhz"] == pytest.approx(126.0)
+    assert result["drift_margin_mhz"] == pytest.approx(64.0 - 10.46 - 4 * 2.0)
+    result = dco.figures(table(steps[::-1]))
+    assert result["fine_below_mid_mhz"] == pytest.approx(127.0)
+    assert result["fine_above_mid_mhz"] == pytest.approx(63.0)
 
 
 def test_missing_fine_code_fails():
@@ -253,3 +268,119 @@ def test_unsettled_amplitude_fails():
                "tail": np.zeros(time.size), "idd": np.zeros(time.size)}
     with pytest.raises(measure.MeasurementError):
         dco.startup_figures(columns, (25e-9, 30e-9))
+
+
+def test_gain_divides_by_the_measured_vctrl():
+    rows = table()
+    kv = [r for r in rows if r["kind"] == "kv"]
+    kv[0].update(vctrl=0.45, vctrl_v=0.5)
+    kv[1].update(vctrl=0.75, vctrl_v=0.7)
+    assert dco.figures(rows)["kv_ghz_per_v"] == pytest.approx(0.234 / 0.2)
+    kv[1]["vctrl_v"] = 0.51
+    with pytest.raises(measure.MeasurementError):
+        dco.figures(rows)
+    del kv[1]["vctrl_v"]
+    with pytest.raises(measure.MeasurementError):
+        dco.figures(rows)
+
+
+def steps(reference=(7.5, 0.9, 0.6), tail=(7.503, 0.8, 0.6), supply=(7.4994, 0.91, 0.615)):
+    """am_ref, am and push rows as (f_ghz, amplitude_v, vmid_v)."""
+    rows = []
+    for kind, (f, amplitude, vmid), tail0, offset in (
+            ("am_ref", reference, 1, 0.0), ("am", tail, 0, 0.0), ("push", supply, 1, 0.03)):
+        rows.append({"kind": kind, "coarse": 32, "fine": 64, "vctrl": 0.6, "tail0": tail0,
+                     "supply": offset, "f_ghz": f, "amplitude_v": amplitude, "vmid_v": vmid,
+                     "vctrl_v": 0.6})
+    return rows
+
+
+def test_amplitude_slope_and_pushing_of_known_steps():
+    result = dco.step_figures(steps(), 0.39)
+    # 3 MHz up for 0.1 V less amplitude
+    assert result["am_fm_mhz_per_v"] == pytest.approx(-30.0)
+    assert result["am_step_v"] == pytest.approx(-0.1)
+    # 0.6 MHz down for 30 mV, and VMID's 15 mV at 0.39 GHz/V adds 5.85 MHz
+    assert result["pushing_mhz_per_v"] == pytest.approx(-20.0)
+    assert result["pushing_vmid_mhz_per_v"] == pytest.approx((5.85 - 0.6) / 0.03)
+    assert result["vmid_per_vdd"] == pytest.approx(0.5)
+    assert result["amplitude_per_vdd"] == pytest.approx(0.01 / 0.03)
+
+
+def test_amplitude_slope_keeps_its_sign_either_way():
+    rising = dco.step_figures(steps(tail=(7.497, 0.8, 0.6)), 0.39)["am_fm_mhz_per_v"]
+    falling = dco.step_figures(steps(reference=(7.497, 0.8, 0.6), tail=(7.5, 0.9, 0.6)),
+                               0.39)["am_fm_mhz_per_v"]
+    assert rising == pytest.approx(30.0)
+    assert falling == pytest.approx(30.0)
+
+
+def test_step_figures_need_every_row_and_a_real_step():
+    assert dco.step_figures(table(), 0.39) == {}
+    rows = steps()
+    with pytest.raises(measure.MeasurementError):
+        dco.step_figures(rows[:2], 0.39)
+    with pytest.raises(measure.MeasurementError):
+        dco.step_figures(rows + [dict(rows[2])], 0.39)
+    small = steps(tail=(7.5001, 0.895, 0.6))
+    with pytest.raises(measure.MeasurementError):
+        dco.step_figures(small, 0.39)
+    garbled = steps()
+    garbled[1]["amplitude_v"] = float("nan")
+    with pytest.raises(measure.MeasurementError):
+        dco.step_figures(garbled, 0.39)
+    moved = steps()
+    moved[2]["tail0"] = 0
+    with pytest.raises(measure.MeasurementError):
+        dco.step_figures(moved, 0.39)
+    recoded = steps()
+    recoded[1]["fine"] = 65
+    with pytest.raises(measure.MeasurementError):
+        dco.step_figures(recoded, 0.39)
+
+
+def test_figures_carry_the_step_figures():
+    result = dco.figures(table() + steps())
+    assert result["am_fm_mhz_per_v"] == pytest.approx(-30.0)
+    assert result["pushing_vmid_mhz_per_v"] == pytest.approx((0.39 * 15 - 0.6) / 0.03)
+
+
+def test_trim_sources_step_the_tail_and_both_supplies():
+    intervals = [{"kind": "a"}, {"kind": "b", "tail0": 0}, {"kind": "c", "supply": 0.03}]
+    lines = dco.trim_sources(intervals, [0.0, 10.0, 20.0], vdd=1.2)
+    assert lines["VTAIL0"] == "VTAIL0 TAIL0 0 PWL(0 1.2 10.0000n 1.2 10.0500n 0 20.0000n 0 20.0500n 1.2)"
+    assert lines["VDD"] == "VDD VDD 0 PWL(0 1.2 20.0000n 1.2 20.5000n 1.23)"
+    assert lines["VDDC"].startswith("VDDC VDDC 0 PWL(0 1.2 20.0000n 1.2 20.5000n 1.23)")
+    with pytest.raises(ValueError):
+        dco.trim_sources(intervals, [0.0, 10.0], vdd=1.2)
+    with pytest.raises(ValueError):
+        dco.trim_sources([{"tail0": 2}], [0.0], vdd=1.2)
+
+
+def test_window_means_read_amplitude_and_vctrl_in_each_window():
+    time = np.arange(0.0, 4e-9, 2.6667e-12)
+    amplitude = np.where(time < 2e-9, 0.5, 0.8)
+    value = amplitude * np.sin(2 * np.pi * 7.5e9 * time)
+    columns = {"time": time, "p": value / 2, "n": -value / 2,
+               "vctrl": np.where(time < 2e-9, 0.45, 0.75), "vmid": np.full(time.size, 0.6)}
+    first, second = dco.window_means(columns, [(0.3e-9, 1.8e-9), (2.2e-9, 3.8e-9)])
+    assert first["amplitude_v"] == pytest.approx(0.5, rel=2e-3)
+    assert second["amplitude_v"] == pytest.approx(0.8, rel=2e-3)
+    assert (first["vctrl_v"], second["vctrl_v"]) == pytest.approx((0.45, 0.75))
+    assert second["vmid_v"] == pytest.approx(0.6)
+    with pytest.raises(measure.MeasurementError):
+        dco.window_means({key: columns[key] for key in ("time", "p", "n", "vctrl")},
+                         [(0.3e-9, 1.8e-9)])
+    with pytest.raises(measure.MeasurementError):
+        dco.window_means(columns, [(5e-9, 6e-9)])
+
+
+def test_schedule_ends_with_the_steps_and_the_gain_reads():
+    intervals = dco.schedule()
+    tail = [(i["kind"], i["tail0"], i["supply"]) for i in intervals[-5:]]
+    assert tail == [("am_ref", 1, 0.0), ("am", 0, 0.0), ("push", 1, dco.PUSH_DELTA_V),
+                    ("kv", 1, 0.0), ("kv", 1, 0.0)]
+    assert all((i["coarse"], i["fine"]) == (32, 64) for i in intervals[-5:])
+    assert [i["vctrl"] for i in intervals[-2:]] == pytest.approx([0.45, 0.75])
+    assert intervals[-2]["settle"] == dco.PUSH_SETTLE_NS
+    assert all(i["kind"] != "kv" for i in intervals[:-2])
