@@ -62,10 +62,14 @@ COARSE_WINDOW_NS = 0.4
 KV_DELTA_V = 0.15
 
 # Amplitude and supply steps at mid code, against one reference window. The
-# tail step drops TAIL0 (0.6 mA of 3.6). The supply step raises VDD and the
-# core supply together, with VCTRL's source held, and the read waits for
-# VMID and VVAR to follow.
-AM_SETTLE_NS = 4.0
+# tail step drops TAIL0 (0.6 mA of 4.0), and the varactors' charge returns
+# through their feeds with about 2.7 ns, so the read waits 8 ns. The supply
+# step raises VDD and the core supply together, with VCTRL's source held.
+# VMID overshoots and settles over some 80 ns (bias alone, typical), far
+# longer than the deck can afford, so the read at 8 ns, where VMID has
+# moved 0.59 of the step in place of 0.5, gives pushing at the VMID it
+# measures, and the pushing that the loop sees uses that same VMID.
+AM_SETTLE_NS = 8.0
 PUSH_SETTLE_NS = 8.0
 STEP_WINDOW_NS = 1.2
 PUSH_DELTA_V = 0.03

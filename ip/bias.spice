@@ -50,10 +50,11 @@ XPDV  IBIAS_DIV PG VDD  VDD   sg13_lv_pmos w=40u l=1u ng=10      $ 5 branches, 1
 * ----------------------------------------------------------------------------
 * VVAR sits one diode drop above VMID, so the varactor's bias does not follow
 * the supply. The diode's body is on VSS and its source at VMID, as the
-* varactor's, so the offset follows the varactor's threshold over process
-* and temperature. VMID sinks the diode's current. The cap holds VVAR to
-* VMID against the varactors' charge, and it makes VVAR follow VMID at once
-* on a supply step.
+* varactor's, so the offset follows the varactor's threshold over process.
+* VMID sinks the diode's current. The cap holds VVAR to VMID against the
+* varactors' charge, and makes VVAR follow VMID at once on a supply step.
+* The current source keeps only about 0.2 V across it, so the offset still
+* moves about 0.1 V per volt of supply.
 XPVV  VVAR  PG    VDD   VDD   sg13_lv_pmos w=8u l=1u ng=2        $ 20 uA
 XNVV  VVAR  VVAR  VMID  VSS   sg13_lv_nmos w=8u l=1u ng=2       $ 0.42 V at 20 uA, typical
 XCVV  VVAR  VMID  cap_cmim w=26u l=26u                           $ 1 pF

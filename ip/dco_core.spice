@@ -36,17 +36,17 @@ XCPB  PB    VSS         cap_cmim  w=10u  l=10u
 * ----------------------------------------------------------------------------
 * Tail, NMOS units of 4u/0.5u at 50 uA
 * ----------------------------------------------------------------------------
-* base     92 units   4.6 mA
+* base     68 units   3.4 mA
 * TAIL0    12 units   0.6 mA
 * TAIL1    24 units   1.2 mA
 * Every segment has its own source switch, sized with its units, and the
 * diode has a switch of the same density, so the ratio holds. The current
 * follows VB, whose mix of beta-multiplier and VMID / RREF current keeps it
 * within 0.7 to 1.05 of typical over the corners.
-XMT0  TAIL  NBIAS  S0  VSS  sg13_lv_nmos  w=368u  l=0.5u  ng=92
+XMT0  TAIL  NBIAS  S0  VSS  sg13_lv_nmos  w=272u  l=0.5u  ng=68
 XMT1  TAIL  NBIAS  S1  VSS  sg13_lv_nmos  w=48u   l=0.5u  ng=12
 XMT2  TAIL  NBIAS  S2  VSS  sg13_lv_nmos  w=96u   l=0.5u  ng=24
-XMW0  S0    ON0    VSS  VSS  sg13_lv_nmos  w=92u   l=0.13u  ng=46
+XMW0  S0    ON0    VSS  VSS  sg13_lv_nmos  w=68u   l=0.13u  ng=34
 XMW1  S1    ON1    VSS  VSS  sg13_lv_nmos  w=12u   l=0.13u  ng=6
 XMW2  S2    ON2    VSS  VSS  sg13_lv_nmos  w=24u   l=0.13u  ng=12
 
@@ -99,10 +99,10 @@ XMVN  VCTRL GVN  VCTRL VSS  sg13_lv_nmos  w=20u  l=0.5u  ng=4  rfmode=1
 * ----------------------------------------------------------------------------
 * Centring and wire load
 * ----------------------------------------------------------------------------
-* Fixed cap_cmim of about 83 fF, sized to pull mid code to 7.5 GHz at
+* Fixed cap_cmim of about 41 fF, sized to pull mid code to 7.5 GHz at
 * typical with the 2.05u bank (about 5 MHz/fF at the open end).
-XCFP  OUTP  VSS        cap_cmim  w=4.8u  l=4.8u
-XCFN  OUTN  VSS        cap_cmim  w=4.8u  l=4.8u
+XCFP  OUTP  VSS        cap_cmim  w=5.2u  l=5.2u
+XCFN  OUTN  VSS        cap_cmim  w=5.2u  l=5.2u
 * wire estimate
 CWP   OUTP  VSS  5f
 CWN   OUTN  VSS  5f
