@@ -66,9 +66,9 @@ KV_DELTA_V = 0.15
 # through their feeds with about 2.7 ns, so the read waits 8 ns. The supply
 # step raises VDD and the core supply together, with VCTRL's source held.
 # VMID overshoots and settles over some 80 ns (bias alone, typical), far
-# longer than the deck can afford, so the read at 8 ns, where VMID has
-# moved 0.59 of the step in place of 0.5, gives pushing at the VMID it
-# measures, and the pushing that the loop sees uses that same VMID.
+# longer than the deck can afford. At the read, 8 ns in, VMID has moved 0.52
+# to 0.64 of the step in place of 0.5, so the pushing is that at the VMID
+# measured, and the pushing that the loop sees uses that same VMID.
 AM_SETTLE_NS = 8.0
 PUSH_SETTLE_NS = 8.0
 STEP_WINDOW_NS = 1.2

@@ -13,14 +13,15 @@
 * The gates are AC-coupled and biased at PB, 0.7 VDD, so that a drain at its
 * trough stays near the edge of triode. With the gates on the drains the
 * pair went deep into triode at the peaks and its capacitance followed the
-* amplitude. At PB = 0.7 VDD the pair's share of the amplitude-to-frequency
-* slope nearly cancels the varactor's. The width sets a small-signal gm
-* margin of 3 at slow on a tank of about 2.9 mS, two thirds of which is the
-* line's own loss.
+* amplitude. The pair's amplitude-to-frequency slope and the varactor's have
+* opposite signs, and at PB = 0.7 VDD they leave about -0.1 GHz/V at
+* typical. The width and the tail current give a small-signal gm margin of
+* 2.7 at slow on a tank of about 2.9 mS, two thirds of which is the line's
+* own loss.
 XMN1  OUTP  GP    TAIL  VSS  sg13_lv_nmos  w=160u  l=0.13u  ng=80
 XMN2  OUTN  GN    TAIL  VSS  sg13_lv_nmos  w=160u  l=0.13u  ng=80
 
-* coupling, 3 pF against about 0.2 pF of gate
+* coupling, 3 pF, so that the gates keep most of the swing
 XCCP  OUTN  GP          cap_cmim  w=45u  l=45u
 XCCN  OUTP  GN          cap_cmim  w=45u  l=45u
 
@@ -42,7 +43,7 @@ XCPB  PB    VSS         cap_cmim  w=10u  l=10u
 * Every segment has its own source switch, sized with its units, and the
 * diode has a switch of the same density, so the ratio holds. The current
 * follows VB, whose mix of beta-multiplier and VMID / RREF current keeps it
-* within 0.7 to 1.05 of typical over the corners.
+* within 0.7 to 1.1 of typical at the corners and at slow and -40 C.
 XMT0  TAIL  NBIAS  S0  VSS  sg13_lv_nmos  w=272u  l=0.5u  ng=68
 XMT1  TAIL  NBIAS  S1  VSS  sg13_lv_nmos  w=48u   l=0.5u  ng=12
 XMT2  TAIL  NBIAS  S2  VSS  sg13_lv_nmos  w=96u   l=0.5u  ng=24
@@ -53,7 +54,8 @@ XMW2  S2    ON2    VSS  VSS  sg13_lv_nmos  w=24u   l=0.13u  ng=12
 * reference, two VB units (100 uA) into a two-unit diode
 * The diode's drain sits under a replica of the pair (gate on PB, pair
 * density), so it sees the tail's own drain voltage. With PB below VDD the
-* tail has about 0.25 V at slow, and a plain diode lost 15% of the current.
+* tail has about 0.25 V at slow, and a plain diode lost 15 to 20% of the
+* current.
 XMRP  RP     VB     VDD  VDD  sg13_lv_pmos  w=8u  l=0.5u  ng=2
 XMRS  NBIAS  OFF0   RP   VDD  sg13_lv_pmos  w=2u  l=0.13u
 XMRC  NBIAS  PB     RX   VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=4
@@ -86,7 +88,8 @@ XMO2N  ON2   OFF2   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u
 * ----------------------------------------------------------------------------
 * VVAR comes from the bias, one NMOS threshold above VMID, where VCTRL
 * rests, so the steepest C(V) falls near VCTRL = VMID at any supply. The
-* varactor is sized for Kv near 0.35 GHz/V at the core's 1.1 V amplitude.
+* varactor is sized for Kv near 0.32 GHz/V at the core's 1.07 V amplitude
+* (typical).
 * Four wide fingers load the tank less than fourteen narrow ones did.
 XCG   VVAR  VSS        cap_cmim  w=6u  l=6u
 XRGP  VVAR  GVP   VSS  rppd  w=0.5u  l=15u
