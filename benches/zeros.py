@@ -131,7 +131,7 @@ CWCX  CKX   0 {divider.OUTB_LOAD}
 * The operating point holds the dividers off, because it fails with them
 * running, and the bias then feeds div2_cml as in the IP.
 XLOOP VDD 0 REF DIV DIVB CLK125 EARLY0 EARLY1 ICP0 ICP1
-+ ICP2 ICP3 0 0 PUMP_EN VDD VCTRL VB IBIAS_DIV ocotap_loop
++ ICP2 ICP3 0 0 PUMP_EN VDD VCTRL VB VVAR IBIAS_DIV ocotap_loop
 XLOG  LQ    LQN DIV LQN VDD VDD 0 sg13g2_dfrbp_1
 VHOLD VCTRL 0 {hold:.6g}
 
