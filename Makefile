@@ -45,9 +45,22 @@ signoff:
 # Single benches at one corner (CORNER=typical, slow or fast)
 # ----------------------------------------------------------------------------
 
+# signoff sim prints only at the end, so the bench's stage lines are
+# followed in its log while it runs
+SIM_DIR = build/signoff/ocotap.sim.$(1)/spec/$(1)/$(CORNER)
+
+define followed
+	rm -rf build/signoff/ocotap.sim.$(1)
+	signoff sim $(CONFIG) $(1) --corner $(CORNER) & sim=$$!; \
+	log=$(call SIM_DIR,$(1))/command.log; \
+	while [ ! -f $$log ] && kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	if [ -f $$log ]; then tail -n +1 -f --pid=$$sim $$log | grep --line-buffered '^$(1): ' & fi; \
+	wait $$sim
+endef
+
 loop: setup all
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) doc/plots/plot_lock.py build/signoff/ocotap.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+	$(call followed,loop)
+	$(PYTHON) doc/plots/plot_lock.py $(call SIM_DIR,loop) doc/plots/lock_transient.png
 
 dco: all
 	signoff sim $(CONFIG) dco --corner $(CORNER)

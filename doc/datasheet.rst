@@ -396,44 +396,151 @@ start bench reads the charge from a copy whose VCTRL is held by a source
    * - fast, hot, 1.14 V
      - 2.80 / 2.60
 
-The full dco bench ran at two crossings with the bank of one switch a group
-(commit 7b673e2). Every row holds at slow and cold. At fast, hot and 1.14 V
-the least fine step is 0.44 MHz, under the 0.5 MHz limit, which is listed as
-open.
+The full dco bench ran at the three corners and at the four crossings with
+the AC-coupled pair and the varactor bias from the bias block (commit
+dbefd93, and eebe064 for some crossings, with the same devices). Every row
+holds at every case. Pushing is the frequency change over a 30 mV step of
+VDD and the core supply, read with VCTRL's source held and, in the second
+figure, with VCTRL following VMID as it does in the loop. The
+amplitude-to-frequency slope is read from a TAIL0 step. The fine range is
+given below and above mid code.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Range (GHz)
      - Mid code (GHz)
-     - Fine step (MHz)
+     - Fine range below / above (MHz)
+     - Least fine step (MHz)
      - Amplitude (V)
+     - Pushing, held / at VMID (MHz/V)
+     - Amplitude slope (MHz/V)
+   * - typical
+     - 7.4986
+     - 107.9 / 102.9
+     - 1.112
+     - 1.074
+     - -219 / -37
+     - -94
+   * - slow
+     - 7.4213
+     - 124.0 / 119.2
+     - 1.416
+     - 0.966
+     - -181 / -8
+     - +9
+   * - fast
+     - 7.5407
+     - 89.1 / 87.1
+     - 1.034
+     - 1.175
+     - -304 / -111
+     - -297
    * - slow and cold
-     - 6.937 to 8.138
-     - 7.500
-     - 1.175 to 2.900
-     - 0.490
+     - 7.4238
+     - 127.7 / 127.2
+     - 1.344
+     - 0.758
+     - -157 / +93
+     - +105
    * - fast, hot, 1.14 V
-     - 7.058 to 7.752
-     - 7.406
-     - 0.439 to 1.717
-     - 0.993
+     - 7.4645
+     - 70.2 / 68.1
+     - 0.815
+     - 1.219
+     - -396 / -209
+     - -437
    * - slow, passives bcs
-     - 7.277 to 8.166
-     - 7.716
-     - 1.166 to 1.822
-     - 0.849
+     - 7.6639
+     - 96.5 / 93.0
+     - 1.305
+     - 1.149
+     - -396 / -220
+     - -268
    * - fast, passives wcs
-     - 6.787 to 7.842
-     - 7.289
-     - 1.156 to 2.340
-     - 0.668
+     - 7.3163
+     - 127.0 / 120.9
+     - 1.360
+     - 0.905
+     - -125 / +87
+     - +88
 
-The slow row with bcs passives comes from commit c84e542 and the fast row
-with wcs passives from commit 960b62a, and every row holds at both. The
-detector pulse bench did not finish within its 30-minute time-out at any of
-the four crossings (commit 960b62a), so it has no crossing figures.
+At the slow process mid code moves -2.7 MHz from 125 C to -40 C at 1.14 V,
+and the supply range adds up to 11 MHz, so the fine range left on each side
+of mid code (100 to 105 MHz after the band error and the lock margin)
+covers the drift. At the fast process mid code falls 93.5 MHz from the fast
+corner to fast, hot and 1.14 V, and 115 MHz from -40 C to 125 C at 1.26 V
+(a short deck at ff, 125 C and 1.26 V), as the amplitude rises from 1.175 V
+to 1.354 V. A loop calibrated cold has 69.7 MHz of room above mid code and
+one calibrated hot 54.0 MHz below, so the fast process falls 24 to 70 MHz
+short, which is listed as open. The detector pulse bench did not finish
+within its 30-minute time-out at any of the four crossings (commit 960b62a),
+so it has no crossing figures.
+
+The divide by 15 recovers from a start in each of the five cycles that the
+ring without its correcting gate could not leave (divider bench, commit
+63cc8c6). The table gives the worst count of 3.75 GHz clocks until DIV holds
+15-clock periods, over the worst start of each cycle. The count equals the
+logic's, plus one clock at slow, where DIV lags by more than a clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Recovery (clocks)
+     - Highest div15 clock (GHz)
+   * - typical
+     - 18
+     - not run
+   * - slow
+     - 19
+     - 4.5
+   * - fast
+     - 18
+     - not run
+   * - slow and cold
+     - 19
+     - 4.5
+   * - fast, hot, 1.14 V
+     - 18
+     - 7
+
+The zeros bench drives the transistor divider chain from a 7.5 GHz tank
+source, with the loop's loads on DIV and DIVB and the reference through
+50 ohm with 30 ps edges, and finds the reference position at which the
+sampler's decision flips and the one at which the detector and pump deliver
+no net charge with VCTRL held at VMID (commits 97bdf1d and 02a2cf8, before
+the core's bias change). Each zero is DIV's mid-supply crossing less the
+reference's, so a negative zero is an early DIV. DIV's edge is the 20 to
+80% time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sampler zero (ps)
+     - Detector zero (ps)
+     - Offset (ps)
+     - DIV edge (ps)
+   * - typical
+     - -11.61
+     - -10.74
+     - -0.86
+     - 35.5
+   * - slow
+     - -15.80
+     - -15.55
+     - -0.25
+     - 49.4
+   * - fast
+     - -4.53
+     - -7.92
+     - +3.39
+     - 27.0
+
+At slow and cold the bench's operating point fails, and at fast, hot and
+1.14 V the divided clock does not settle, which is described with the loop
+bench's crossings below.
 
 The loop bench ran once at each crossing (commit c84e542). It locks and
 agrees with its model only at fast with wcs passives. At fast, hot and

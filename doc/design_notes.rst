@@ -289,6 +289,40 @@ Planner unit refitted
    typical), because their switches share diffusions and carry no rhigh,
    and this explains only part of the difference.
 
+Varactor bias that followed the supply
+   The varactor's gate was biased at 0.83 VDD from a divider inside the
+   core while VCTRL rests at VMID, which is VDD / 2, so the varactor's bias
+   moved by a third of any supply step (-0.52 GHz/V at fixed VCTRL on the
+   loop bench's DCO deck, typical). The gate bias now comes from the bias
+   block as VMID plus the drop of an NMOS diode fed 20 uA from the beta
+   multiplier (VVAR), decoupled to VMID. A current through rppd was tried
+   on paper first and rejected: VMID / RREF times R follows VDD, and the
+   beta multiplier's current doubles from -40 to 125 C. The pushing that
+   the loop sees fell from about -330 to -37 MHz/V at typical (dco bench).
+
+Pair in deep triode at the peaks
+   With the gates on the opposite drains the gate-drain voltage reached
+   the whole amplitude at the peaks, so the pair's capacitance followed the
+   amplitude and mid code moved about -0.6 GHz per volt of it. The gates
+   are now AC-coupled through 3 pF and biased at 0.7 VDD through 52 kohm.
+   With the gate bias below VDD the tail had about 0.25 V at slow, and a
+   plain reference diode then lost 15 to 20% of the current, so the diode
+   sits under a replica of the pair. The slope is -94 MHz/V at typical and
+   -297 MHz/V at fast (dco bench). A gate bias of 0.8 VDD gave -224 MHz/V
+   at typical.
+
+Gm margin under 3 at slow
+   The tank loses about 2.9 mS, two thirds of it in the line, where the
+   plan assumed 0.8 kohm. AC coupling on the former 128u pair gave a margin
+   of 1.98 at slow. With 160u pairs, 68 tail units, a tail current of 35 uA
+   from the beta multiplier and 15 uA from the VMID / RREF copy, and four
+   wide varactor fingers the margin is 2.67 at slow and 2.86 at slow and
+   -40 C (dco_start bench). 92 tail units reached 3.14 and 3.40 but drew
+   5 mA, raised the amplitude to 1.2 V and the AM-FM slope to -345 MHz/V.
+   Pairs of 192u and 256u pulled the frequency 270 to 580 MHz down with no
+   centring capacitance left to remove. The margin stays open.
+
+
 1.2 Divider chain
 -----------------
 
@@ -396,6 +430,33 @@ TSPC outputs dip at each clock edge
    DIV and DIVB stay above 93% of the supply once they have risen (divider
    bench, three corners), and the ring counts to 4.5 GHz at slow. This is
    not mended.
+
+Lock-up states of the divide by 15
+   The twisted ring's first flop took NOR(Q6, Q7), which left 124 of its
+   256 states in five other cycles (of 3, 5 and three of 15 states), and
+   nothing left them. The fifth flop now takes Q3 and (Q1 or Q5). That
+   equals Q3 on every state of the count, so the pattern from reset is
+   unchanged, and every state reaches the count within 11 clocks. The
+   first flop's form, NOR(Q6, Q7) and (Q1 or not Q5), needs an inverter on
+   Q5, a fourth series NMOS and up to 25 clocks, and from one 5-cycle state
+   34 clocks to a settled DIV edge. With a 2 um series pull-up and a 1.5 um
+   clock device the new gate missed its correction at ss and -40 C, so
+   they are 3 um and 2.5 um. On the old netlist the bench started in the
+   3-state cycle divides by 3 for all 50 clocks (typical).
+
+Recovery decks started away from a clock phase
+   A free operating point charged each flop's W node to X less a
+   threshold, and a start from node voltages alone (uic) left the outputs
+   at 0.4 to 0.8 V, so the counts stopped matching the logic. The recovery
+   decks start as at the beginning of a low clock phase, with the outputs,
+   a precharged Y and an empty W held through the operating point.
+
+First capture after a long low clock phase
+   At ss and -40 C a TSPC flop whose X is high missed its first capture
+   after a long low clock phase, because W had charged to X less a
+   threshold. A clock pause can therefore cost a state. The ring now
+   corrects such a slip within its recovery count.
+
 
 1.3 Bias, pump and detector
 ---------------------------
@@ -579,6 +640,23 @@ Output buffer dead at slow, duty set by one width
    outbuf bench gives 92 to 113% swing and 49.5 to 51% duty at the three
    corners and the four crossings. The tank sees 14.6 fF a side at typical,
    1.8 fF more than before.
+
+Zeros far from the reference on the divided clock's edge
+   On the transistor divider chain with the loop's loads, DIV's 20 to 80%
+   edge is 35.5, 49.4 and 27.0 ps at typical, slow and fast against the
+   reference's 18 ps. The detector's DIV flip-flop and the sampler's DIV
+   inverter both switch later on the slower edge, so both zeros sit 4.5 to
+   15.8 ps before the reference (zeros bench), and a transistor loop in
+   lock holds that offset at the pins. The settling run's behavioural
+   divider has 30 ps edges, so it did not show. Alike edges into alike
+   loads for DIV and REF (a stronger DIV driver, or a matched reference
+   buffer) are the likely fix, and are not built yet.
+
+Detector zero not given by the pulse widths
+   The detector's DN drivers are skewed against UP on purpose, so equal
+   pulse widths are not zero charge. The zeros bench fits a line to the
+   held charge of each compare with VCTRL held at VMID instead.
+
 
 1.4 Logic
 ---------
@@ -850,6 +928,34 @@ Loop bench CPU
    runs at once the loop's transistor deck took 13.6 ms an iteration
    against about 9 ms with three (development runs), so the figures also
    follow how many benches share the machine.
+
+Kv read before VCTRL settled behind the loop filter
+   Once VCTRL was loaded by 8.1 kohm and 0.5 pF it settles in about 4.9 ns
+   and the DCO follows with a further 2 ns of varactor gate lag. Read 2 ns
+   after a step against the source's values, Kv came out 0.108 GHz/V in
+   place of about 0.42 (loop bench, typical), and the settling run did not
+   settle. Every probe window now reads its own mean VCTRL, every probe is
+   referred to VMID along Kv, and the Kv windows wait 6 ns. The dco bench
+   divides by the measured mean VCTRL of each window too.
+
+Tank start lifts VCTRL in the transistor deck
+   As the tank starts from its kick, the varactors lift VCTRL by about
+   10 mV within 4 ns, and it was still 1.5 mV (typical) and 3.2 mV (slow)
+   high at the first compare, so the cycles started 0.6 and 1.3 MHz fast.
+   VCTRL is held through 1 mS at its settled value until 0.3 ns before the
+   first compare. The same lift follows every restart of the core, so the
+   model's relock cases must include it.
+
+Settling run ended before the integral path moved
+   One fine code takes about 600 ns at 8 kHz a sample, longer than the
+   280 ns settling run, so the fine code never moved and the lock figures
+   described a state that the loop leaves. The accumulator now starts at
+   the dither point of a short behavioural run (60.99 at typical, 68.96 at
+   slow, 59.02 at fast), and the fine code must rise and fall in the last
+   200 ns. A single change was first accepted as dither, which passed a
+   one-way walk at fast, and a 100 ns window missed the 190 ns limit cycle
+   at slow.
+
 
 1.6 Model
 ---------

@@ -9,7 +9,9 @@ The plan was reviewed before any circuit was designed, by reviewers who saw
 only the specification and the plan and worked concrete cases by hand. A
 second reading of the plan against the specification found four more cases
 (C1 to C4). A review of the first transistor loop, by reading its cells,
-benches and logic and by rerunning its sign-off, found L1 to L11. Every fix
+benches and logic and by rerunning its sign-off, found L1 to L11. A review
+of the corners landing, which also enumerated the divide by 15's states and
+reran the settling deck with the sampler probed, found M1 to M7. Every fix
 below is part of the plan as built, or is still listed as open.
 
 1.1 Findings
@@ -153,10 +155,11 @@ still on the pending list (signoff/pending).
        start codes. The model's filter returns to the level at which the
        transistor VCTRL rests with the pump idle, and VCTRL is read as a
        mean over a reference period, so model agreement is met at every
-       corner. The cycles fall at every corner but start 4.9 to 6.4 MHz
-       below target, because the transistor DCO runs below the DCO deck's
-       probe at the same codes, so the error stays above 10 ps
-       (loop_start_codes in signoff/pending).
+       corner. The cycles had started 4.9 to 6.4 MHz below target, because
+       the DCO deck left VCTRL without the loop filter (M2). With the filter
+       on every oscillator deck they start within 1 MHz of target, and VCTRL
+       is held at its settled value until just before the first compare,
+       because the tank's start from rest lifts it through the varactors.
    * - L2
      - VCTRL fell about 35 mV over the first compares after the detector
        started, whatever the sign of the error.
@@ -187,8 +190,9 @@ still on the pending list (signoff/pending).
        3.87) and the coarse units to tap 8, with one 2.05u unit whose off
        plates are held at VDD. With one switch a group and mid code
        re-centred at 7.5 GHz the least step is 0.89 MHz at fast and the
-       largest 2.28 MHz at slow. At the fast_hot crossing the least step is
-       0.44 MHz, which stays open.
+       largest 2.28 MHz at slow. At the fast_hot crossing the least step
+       was 0.44 MHz, and is 0.82 MHz since the core's pair left deep triode
+       (M6).
      - Rows fine_step_min, fine_step_max and fine_monotonic and the drift
        margin (dco bench, every corner). The model case that tracks from one
        temperature extreme to the other is not built yet.
@@ -260,3 +264,69 @@ still on the pending list (signoff/pending).
        line's short.
      - Row dco_start_cold (start-up and tail headroom at slow and -40 C),
        and the crossing runs recorded in the datasheet.
+   * - M1
+     - The divide by 15 had 124 of its 256 states in five other cycles (of
+       3, 5 and three of 15 states), and nothing left them, so a supply hit
+       could leave the loop dividing by 3 or 5.
+     - high
+     - The fifth flop takes Q3 and (Q1 or Q5), which equals Q3 on every
+       state of the count, so the pattern from reset is unchanged and every
+       state reaches the count within 11 clocks (enumerated from the logic).
+       The logic's reset on a count mismatch is not built yet.
+     - Row divider_recovery (divider bench, every corner): 18 to 19 clocks
+       from the worst start of each wrong cycle. The logic is enumerated in
+       tests/test_divider_ring.py.
+   * - M2
+     - The oscillator decks drove VCTRL through a bare 1 kohm, so its ripple
+       and the varactors' mean capacitance were not the loop's, and the
+       transistor loop ran 5 to 6 MHz below the DCO deck's probe.
+     - high
+     - Every oscillator deck loads VCTRL with the pump's loop resistor and
+       ripple capacitor to its source, and reads Kv from the mean VCTRL of
+       each window.
+     - Loop figure deck_offset_mhz (transistor deck less the DCO deck at
+       the same codes and VCTRL), -0.56, +0.15 and -0.33 MHz at typical,
+       slow and fast, under one fine step.
+   * - M3
+     - The settling run ended before the integral path moved, so its lock
+       figures described a state that the loop leaves, and the sampler's
+       zero sat several ps from the detector's.
+     - high
+     - The settling run's accumulator starts where a short behavioural run
+       dithers, the fine code must rise and fall in the judged window, and
+       the zeros bench measures both zeros on the transistor divider chain.
+       The zeros are not brought together yet.
+     - Loop figure fine_changes (rows lock_corners and lock_residual fail
+       without dither) and the zeros bench's zero_offset_ps.
+   * - M4
+     - Lock at a corner was the settling run's verdict alone.
+     - high
+     - loop.locked needs the settling run settled and dithering, 30 DCO
+       cycles in every transistor cycle and a correction of the right sign.
+     - Rows lock_typical and lock_corners, and unit tests of the verdict
+       with a miscount and a wrong sign.
+   * - M5
+     - The varactor's gate bias followed the supply, so a 30 mV supply step
+       left about 10 MHz in the loop.
+     - medium
+     - The gate bias comes from the bias block as VMID plus an NMOS diode
+       drop (VVAR), decoupled.
+     - The dco bench's pushing figures at every corner.
+   * - M6
+     - The pair entered deep triode at the peaks, so mid code moved about
+       0.6 GHz per volt of amplitude and fell 108 MHz from fast and cold to
+       fast and hot.
+     - high
+     - The pair's gates are AC-coupled and biased at 0.7 VDD, and the tail
+       reference sits under a copy of the pair. The amplitude is not held
+       over temperature yet, so the fast process still drifts further than
+       its fine range covers.
+     - The dco bench's am_fm_mhz_per_v at every corner and the crossings
+       in the datasheet. The model case that tracks from one temperature
+       extreme to the other is not built yet.
+   * - M7
+     - A CPU-minute gate measured the day's machine rather than the suite.
+     - process
+     - Every deck prints ngspice's usage, and each bench prints its time
+       points and Newton iterations summed over its decks.
+     - The README's cost table from one CI run.
