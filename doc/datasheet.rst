@@ -18,8 +18,12 @@ conductor, Q 10 at 7.5 GHz), loaded at its open end to about 42 degrees at
 7.5 GHz. The line is drawn outside the IP and simulated as a 12-section
 ladder of ideal elements, which are its electromagnetic model and no circuit
 element of the IP. Its short sits on VDD and feeds an NMOS cross-coupled pair
-at the open end, whose NMOS tail leaves about 0.6 V across itself even at the
-slow process, 1.14 V and -40 C. One cap_cmim unit (2.05 x 2.05 um a side) is
+at the open end. The pair's gates are AC-coupled from the opposite drains
+and biased at 0.7 VDD, so that the pair stays out of deep triode at the
+peaks, and its NMOS tail leaves at least 0.33 V across itself at the slow
+process, 1.14 V and -40 C. The varactor's gate is biased from the bias block
+at VMID plus an NMOS diode drop (VVAR), so that its bias against VCTRL,
+which rests at VMID, does not follow the supply. One cap_cmim unit (2.05 x 2.05 um a side) is
 placed at three taps. Its weight follows the square of the standing-wave
 voltage, so the same unit gives a coarse step at tap 8, a fine MSB step at
 tap 6 and a fine LSB step at tap 3 (weights 0.49, 0.287 and 0.074 of an
@@ -71,7 +75,7 @@ below. Buses are written bit by bit in SPICE (COARSE0 to COARSE5).
      - VCTRL force for the gain trim (0x normal, 10 VMID - 0.15 V, 11 VMID + 0.15 V)
    * - TAIL[1:0]
      - in
-     - core tail trim, 3.0 mA base with 0.6 and 1.2 mA segments at typical
+     - core tail trim, 3.4 mA base with 0.6 and 1.2 mA segments at typical
    * - DCO_EN, DIV_RST, PUMP_EN, BIAS_EN
      - in
      - block controls from the logic
@@ -85,9 +89,8 @@ flip-flop that matches it.
 =============
 
 The figures below are schematic simulations from the ``signoff run`` of
-commit feaf12d, a CI run on a clean clone, at the three corners of the
-specification. The README
-gives the same figures with the run behind each.
+commit e68a0c5, a CI run on a clean clone, at the three corners of the
+specification. The README gives the same figures with the run behind each.
 
 .. list-table::
    :header-rows: 1
@@ -97,84 +100,116 @@ gives the same figures with the run behind each.
      - Slow
      - Fast
    * - Frequency range (GHz)
-     - 7.033 to 8.001
-     - 6.921 to 8.000
-     - 7.109 to 7.945
+     - 7.012 to 8.009
+     - 6.879 to 7.984
+     - 7.117 to 7.997
    * - Mid code (GHz)
-     - 7.502
-     - 7.445
-     - 7.514
+     - 7.499
+     - 7.421
+     - 7.541
    * - Fine step (MHz)
-     - 1.148 to 2.091
-     - 1.334 to 2.277
-     - 0.894 to 1.734
+     - 1.112 to 2.044
+     - 1.416 to 2.236
+     - 1.034 to 1.728
    * - Fine range (MHz)
-     - 201.2
-     - 238.1
-     - 155.6
+     - 210.8
+     - 243.2
+     - 176.2
    * - Least band overlap (%)
-     - 1085
-     - 1201
-     - 770
+     - 1178
+     - 1245
+     - 785
    * - Kv (GHz/V)
-     - 0.412
-     - 0.364
-     - 0.425
+     - 0.317
+     - 0.335
+     - 0.299
+   * - Pushing, VCTRL's source held (MHz/V)
+     - -219
+     - -181
+     - -304
+   * - Pushing with VCTRL at VMID (MHz/V)
+     - -37
+     - -8
+     - -111
+   * - Amplitude to frequency (MHz/V)
+     - -94
+     - +9
+     - -297
    * - Tank amplitude (V)
-     - 0.795
-     - 0.730
-     - 0.852
+     - 1.074
+     - 0.966
+     - 1.175
    * - Core tail voltage (V)
-     - 0.708
-     - 0.644
-     - 0.773
+     - 0.485
+     - 0.421
+     - 0.541
    * - Pump up and down mismatch at ICP 8 (%)
      - 0.35
-     - 0.27
+     - 0.28
      - 1.11
-   * - Loop locked, settling run
+   * - Divider recovery (3.75 GHz clocks)
+     - 18
+     - 19
+     - 18
+   * - Loop locked, both runs
      - 1
-     - 1
+     - 0
+     - 0
+   * - Fine-code changes, settling run's last 200 ns
+     - 2
+     - 0
      - 1
    * - Residual error, settling run (ps)
-     - 4.34
-     - 0.92
-     - 2.86
+     - 7.71
+     - not judged
+     - not judged
    * - Static offset and limit cycle, settling run (ps)
-     - -4.26 and 0.07
-     - 0.16 and 0.31
-     - -2.44 and 0.14
+     - -4.61 and 2.64
+     - not judged
+     - not judged
    * - Transistor cycles, first and tenth error (ps)
-     - 20.6 and 17.4
-     - 23.6 and 17.5
-     - 23.0 and 21.0
+     - 11.1 and -7.0
+     - 16.4 and -1.3
+     - 11.8 and 0.0
+   * - Transistor deck less DCO deck (MHz)
+     - 1.68
+     - 1.01
+     - 2.00
    * - Model against transistors (%)
-     - 4.1
-     - 11.5
-     - 4.5
+     - 22.2
+     - 11.2
+     - 39.2
    * - Analog supply power (mW)
-     - 16.10
-     - 13.19
-     - 18.99
+     - 17.04
+     - 14.03
+     - 20.17
 
-The loop bench's settling run holds the behavioural DCO and divider, fitted
-at the corner to the DCO deck, with the detector, pump, sampler and bias on
-transistors and the logic in Icarus. Its ten transistor cycles hold every
+The dco bench loads VCTRL as the loop does, with the pump's loop resistor
+and ripple capacitor to its source, and reads Kv from the mean VCTRL of each
+window. Pushing is read over a 30 mV step of VDD and the core supply with
+VCTRL's source held, and the second pushing figure adds Kv times the
+measured move of VMID, where the loop's VCTRL rests. The amplitude slope is
+read over a TAIL0 step. The loop bench's settling run holds the behavioural
+DCO and divider, fitted at the corner to the DCO deck, with the detector,
+pump, sampler and bias on transistors and the logic in Icarus, and its
+accumulator starts at the dither point of a short behavioural run. A corner
+counts as locked only when the fine code rises and falls in the last 200 ns,
+every transistor cycle holds 30 DCO cycles and the correction has the right
+sign. At slow and fast the fine code walks away from the behavioural dither
+point, because the transistor sampler's zero differs from the detector's,
+so the residual is not judged there. The ten transistor cycles hold every
 block on transistors with the logic, started from the settling run's last
-VCTRL, bias lines and fine code, and their DCO count and the reference's
-placement happen in the same run. The model of those cycles starts from the
-same error, with its DCO at the counted frequency and its filter returning
-to the VCTRL at which the transistors rest before the first compare. The
-limit cycle is the deterministic figure of a noiseless run, and no random
-jitter is estimated yet.
+VCTRL, bias lines and fine code, with VCTRL held at its settled value until
+0.3 ns before the first compare. The limit cycle is the deterministic figure
+of a noiseless run, and no random jitter is estimated yet.
 
 4 Tuning curves
 ===============
 
 The tuning curves of the three corners are plotted in
 doc/plots/tuning_curve.png, from the dco bench runs of the same sign-off
-run. The left panel gives each coarse band from fine code 0 to 127 at VCTRL
-= 0.6 V, and the right panel the fine sweep at coarse 32.
+run. The left panel gives each coarse band from fine code 0 to 127 with
+VCTRL's source at 0.6 V, and the right panel the fine sweep at coarse 32.
 
 .. image:: plots/tuning_curve.png
 
@@ -542,50 +577,48 @@ At slow and cold the bench's operating point fails, and at fast, hot and
 1.14 V the divided clock does not settle, which is described with the loop
 bench's crossings below.
 
-The loop bench ran once at each crossing (commit c84e542). It locks and
-agrees with its model only at fast with wcs passives. At fast, hot and
-1.14 V and at slow with bcs passives, the settling run locks on the
-behavioural DCO and divider, but on the whole transistor deck the divide by
-15 miscounts, its periods run 7 to 18 ns in place of 4 ns, and VCTRL runs to
-the rail, so the bench stops with fewer than ten compared cycles. The
-divider bench passes at both crossings with its own clock drive, so the
-chain fails only when the tank drives it. At slow and cold the transistor
-deck's operating point fails source stepping and the bench stops before its
-transistor cycles. All three are listed as open. Where the bench stopped
-before printing, the settling run's lock and residual were read from its
-cycles file in the same way as the bench reads them.
+The loop bench ran once at three crossings with the mended divider and core
+(commit fe3850e). Lock now needs the settling run settled with its fine code
+dithering, 30 DCO cycles in every transistor cycle and a correction of the
+right sign. At fast, hot and 1.14 V every transistor cycle counts 30 and the
+correction has the right sign, so the divide by 15 no longer miscounts
+there, but the settling run's fine code does not dither because the sampler
+reads early on every pair, and the model misses the transistor cycles by
+56.8%. At slow with bcs passives the divided clock skips at the start of the
+transistor deck (periods of 2.3, 10.95 and 13.94 ns before it settles at
+3.95 ns), so only six cycles are compared. The divide by 2 runs free near
+5 GHz at fast, hot and 1.14 V when the bias block feeds it 158 uA in place
+of 100 uA (zeros bench deck), which is the first suspect. At slow and cold
+the transistor deck's operating point now converges, but the core does not
+start after its kick, and no divided edge comes in 48 ns, although the
+dco_start bench starts the core from rest there in 11.3 ns. All three are
+listed as open. The settling figures of the two runs that stopped were read
+from their cycles files, over the last 100 ns for the error and the last
+200 ns for the fine code, as the bench reads them.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Settling run locked
-     - Residual (ps)
+     - Settling run
      - Transistor cycles
      - Model against transistors (%)
    * - slow and cold
-     - 1
-     - 0.26
-     - operating point failed
+     - settled within 2.2 ps, no dither
+     - core did not start
      - not run
    * - fast, hot, 1.14 V
-     - 1
-     - 1.78
-     - divider miscounts, 5 compares
-     - not run
+     - settled, no dither
+     - 30 cycles each, right sign, 1.5 to -16.1 ps
+     - 56.8
    * - slow, passives bcs
-     - 1
-     - 3.53
-     - divider miscounts, 2 compares
+     - settled within 5.5 ps, dithering
+     - divided clock skips, 6 compares
      - not run
-   * - fast, passives wcs
-     - 1
-     - 1.83
-     - 25.1 to 24.7 ps, start 8.3 MHz low
-     - 5.1
 
-The DCO starts from rest at every case run (dco_start bench, commit
-403945a).
+The DCO starts from rest at slow and at slow and -40 C with the AC-coupled
+pair (dco_start bench, commit dbefd93). The gm margin is the core's
+small-signal conductance over the tank's at resonance.
 
 .. list-table::
    :header-rows: 1
@@ -596,41 +629,28 @@ The DCO starts from rest at every case run (dco_start bench, commit
      - Tail (V)
      - Core current (mA)
      - gm margin
-   * - typical
-     - 8.0
-     - 0.857
-     - 0.705
-     - 3.52
-     - 3.08
    * - slow
-     - 9.1
-     - 0.736
-     - 0.648
-     - 3.30
-     - 2.54
+     - 10.7
+     - 0.966
+     - 0.412
+     - 3.90
+     - 2.67
    * - slow and cold
-     - 12.3
-     - 0.504
-     - 0.587
-     - 2.05
-     - 2.37
-   * - fast, hot, 1.14 V
-     - 6.9
-     - 1.052
-     - 0.635
-     - 4.92
-     - 3.48
+     - 11.3
+     - 0.755
+     - 0.326
+     - 2.96
+     - 2.86
 
-The typical and fast, hot rows of this table come from commit 12184c0, with
-the earlier bank.
+The margin is under the plan's 3, which is listed as open. The start-up
+bench was not run at the other cases with this core.
 
 7 Power
 =======
 
-The supply power of the analog IP, without the logic, is 16.10 mW at
-typical (loop bench, transistor cycles of the CI run of commit feaf12d,
-limit 35 mW). The block benches at
-typical give the split below.
+The supply power of the analog IP, without the logic, is 17.04 mW at
+typical (loop bench, transistor cycles of the CI run of commit e68a0c5,
+limit 35 mW). The block benches at typical give the split below.
 
 .. list-table::
    :header-rows: 1
@@ -639,8 +659,8 @@ typical give the split below.
      - Power (mW)
      - Run
    * - dco_core
-     - 4.23
-     - dco_start bench, commit 12184c0
+     - 5.08
+     - dco bench, CI run of commit e68a0c5
    * - div2_cml and cml2cmos
      - 1.74 and 2.26
      - divider bench, commit 7238305
@@ -651,12 +671,13 @@ typical give the split below.
      - 4.67
      - outbuf bench, commit 7238305
    * - bias
-     - 0.46
-     - bias bench, commit 62ff139
+     - 0.49
+     - bias bench, commit dbefd93
 
-The core takes 3.6 mA, about three times the plan's 1.0 mA, because an NMOS
-pair switches half the current of a complementary core through the tank and
-the measured tank is about 375 ohm differential.
+The core takes 4.24 mA, about four times the plan's 1.0 mA, because an NMOS
+pair switches half the current of a complementary core through the tank,
+the tank loses about 2.9 mS, and the AC-coupled pair needs more current for
+the same small-signal margin.
 
 8 Limits of this revision
 =========================
@@ -664,13 +685,14 @@ the measured tank is about 375 ohm differential.
 No block is drawn, so every figure is from schematics with estimated wire
 loads. The sequencer, the calibrations, lock detection, the registers and
 standby are not built, and the loop starts from preset codes. The loop locks
-at every corner, but its ten transistor cycles start 4.9 to 6.4 MHz below
-target, because the transistor DCO runs below the DCO deck's probe at the
-same codes, so their error falls but stays above 10 ps. On the whole
-transistor deck the divide by 15 miscounts at fast, hot and 1.14 V and at
-slow with bcs passives. Random jitter, the reference spur and the static
-phase error are not yet estimated. In the CI run of 960b62a the loop and dco
-benches took 28 to 33 CPU-minutes a corner, over their 25-minute limit, and
-the whole sign-off about 194 CPU-minutes, over its 180, on a machine that
-ran about 1.9 times slower than in the earlier CI run of 675aeef. signoff/pending lists every
-open item with its reason.
+at typical on both runs, with the fine code dithering, but at slow and fast
+the settling run's fine code does not dither within its window, because the
+accumulator starts at the behavioural loop's dither point while the
+transistor sampler's zero lies elsewhere. The model misses the transistor
+cycles by more than 20% at typical and fast. At the fast process the fine
+range does not cover the drift of mid code over temperature, because the
+amplitude still rises with temperature. At slow and cold the core does not
+start in the loop's transistor deck, and at slow with bcs passives the
+divided clock skips at the start. Random jitter, the reference spur and the
+static phase error are not yet estimated. signoff/pending lists every open
+item with its reason.

@@ -35,71 +35,81 @@ REF 250M --+->| pfd |-------->| charge_pump |---------+
 
 The tables below give the figures of the sign-off benches at the three
 corners. Every figure is from a schematic simulation, because no block is
-drawn yet, and each comes from the `signoff run` of commit feaf12d, a CI
-run on a clean clone; the CI run of commit 960b62a (section 4) printed the
-same figures. The dco, dco_start and pump benches are
-unchanged since the CI run of commit 675aeef and printed the same figures
-there. The loop bench uses the two-run form of the
-specification: `loop (settling)` is its settling run with the behavioural DCO
-and divider fitted at the corner, and `loop (transistors)` is its ten
-reference cycles with every block on transistors, started from the settling
-run's end.
+drawn yet, and each comes from the `signoff run` of commit e68a0c5, a CI run
+on a clean clone. The loop bench uses the two-run form of the specification:
+`loop (settling)` is its settling run with the behavioural DCO and divider
+fitted at the corner, and `loop (transistors)` is its ten reference cycles
+with every block on transistors, started from the settling run's end.
 
 The oscillator figures come from the dco bench, which steps every fine code
-and both ends of every coarse band in one transient.
+and both ends of every coarse band in one transient, then a tail-trim step
+for the amplitude slope, a 30 mV supply step for the pushing, and two VCTRL
+steps for Kv. VCTRL is loaded there as in the loop, by the pump's loop
+resistor and ripple capacitor to its source.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| Lowest frequency (GHz) | 7.033 | 6.921 | 7.109 | at most 7.35 |
-| Highest frequency (GHz) | 8.001 | 8.000 | 7.945 | at least 7.65 |
-| Mid code, coarse 32 and fine 64 (GHz) | 7.502 | 7.445 | 7.514 | |
-| Least coarse band overlap (% of a step) | 1085 | 1201 | 770 | at least 20 |
-| Least fine step (MHz) | 1.148 | 1.334 | 0.894 | at least 0.5 |
-| Largest fine step (MHz) | 2.091 | 2.277 | 1.734 | at most 3 |
+| Lowest frequency (GHz) | 7.012 | 6.879 | 7.117 | at most 7.35 |
+| Highest frequency (GHz) | 8.009 | 7.984 | 7.997 | at least 7.65 |
+| Mid code, coarse 32 and fine 64 (GHz) | 7.499 | 7.421 | 7.541 | |
+| Least coarse band overlap (% of a step) | 1178 | 1245 | 785 | at least 20 |
+| Least fine step (MHz) | 1.112 | 1.416 | 1.034 | at least 0.5 |
+| Largest fine step (MHz) | 2.044 | 2.236 | 1.728 | at most 3 |
 | Fine step reversals | 0 | 0 | 0 | 0 |
-| Fine range (MHz) | 201.2 | 238.1 | 155.6 | |
-| Fine range left for drift (MHz) | 79.0 | 96.1 | 60.8 | |
-| Kv of the varactor (GHz/V) | 0.412 | 0.364 | 0.425 | |
-| Tank amplitude, differential peak (V) | 0.795 | 0.730 | 0.852 | |
-| Core tail voltage (V) | 0.708 | 0.644 | 0.773 | at least 0.15 |
-| Core current (mA) | 3.55 | 3.30 | 3.83 | |
+| Fine range below and above mid code (MHz) | 107.9 and 102.9 | 124.0 and 119.2 | 89.1 and 87.1 | |
+| Fine range left for drift (MHz) | 85.4 | 100.6 | 69.7 | |
+| Kv of the varactor (GHz/V) | 0.317 | 0.335 | 0.299 | |
+| Pushing, VCTRL's source held (MHz/V) | -219 | -181 | -304 | |
+| Pushing with VCTRL at VMID, from Kv and VMID's move (MHz/V) | -37 | -8 | -111 | |
+| Amplitude to frequency (MHz/V) | -94 | +9 | -297 | |
+| Tank amplitude, differential peak (V) | 1.074 | 0.966 | 1.175 | |
+| Core tail voltage (V) | 0.485 | 0.421 | 0.541 | at least 0.15 |
+| Core current (mA) | 4.24 | 3.92 | 4.69 | |
 
 The DCO's start-up from rest is held at slow, and at slow and -40 C, by the
-dco_start bench: 9.6 ns to 90% of the amplitude at slow (limit 50 ns), with
-0.64 V across the tail. The pump bench holds the up and down currents at
-ICP 8 within 0.35% at typical, 0.27% at slow and 1.11% at fast over VCTRL
-0.3 to 0.9 V (limit 2%).
+dco_start bench: 10.7 and 11.3 ns to 90% of the amplitude (limit 50 ns),
+with 0.41 and 0.33 V across the tail (limit 0.15 V at -40 C) and a
+small-signal gm margin of 2.67 and 2.86. The pump bench holds the up and
+down currents at ICP 8 within 0.35% at typical, 0.28% at slow and 1.11% at
+fast over VCTRL 0.3 to 0.9 V (limit 2%). The divider bench starts the divide
+by 15 in each of the five cycles that the ring without its correcting gate
+could not leave, and it holds 15-clock periods after at most 18, 19 and 18
+clocks at typical, slow and fast (the project's limit 32).
 
-The loop figures are given below.
+The loop figures are given below. Lock needs the settling run settled with
+its fine code rising and falling in the last 200 ns, 30 DCO cycles in every
+transistor cycle, and a correction of the right sign.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| Locked | 1 | 1 | 1 | at least 1 | loop (settling) |
-| Largest error over the last 100 ns (ps) | 4.34 | 0.92 | 2.86 | at most 10 | loop (settling) |
-| Static phase offset (ps) | -4.26 | 0.16 | -2.44 | | loop (settling) |
-| Deterministic limit cycle, standard deviation of a noiseless run (ps) | 0.07 | 0.31 | 0.14 | | loop (settling) |
-| Time from a 50 ps step into the 10 ps band (ns) | 40 | 48 | 36 | | loop (settling) |
-| Fine code back from 3 codes above, and below (ns) | 792 and 1584 | 1008 and 2008 | 544 and 1088 | | loop (integral runs) |
+| Locked | 1 | 0 | 0 | at least 1 | both |
+| Fine-code changes in the last 200 ns | 2 (65 and 66) | 0 (68) | 1 (61 to 60) | | loop (settling) |
+| Largest error over the last 100 ns (ps) | 7.71 | not judged | not judged | at most 10 | loop (settling) |
+| Static phase offset (ps) | -4.61 | -0.31 (no dither) | -4.45 (no dither) | | loop (settling) |
+| Deterministic limit cycle, standard deviation of a noiseless run (ps) | 2.64 | | | | loop (settling) |
+| Sample pairs late and early over the last 100 ns | 5 and 8 | 13 and 0 | 0 and 13 | | loop (settling) |
+| Fine code back from 3 codes above, and below (ns) | 800 and 1600 | 1056 and 2104 | 584 and 1160 | | loop (integral runs) |
 | DCO cycles a reference cycle | 30 to 30 | 30 to 30 | 30 to 30 | 30 | loop (transistors) |
-| Error at the first and tenth cycle (ps) | 20.6 and 17.4 | 23.6 and 17.5 | 23.0 and 21.0 | | loop (transistors) |
-| DCO offset from target at the first cycle (MHz) | -5.5 | -4.9 | -6.4 | | loop (transistors) |
-| Model against transistors on a 20 ps step (%) | 4.1 | 11.5 | 4.5 | at most 20 | loop (transistors) |
-| Supply power of the analog IP (mW) | 16.10 | 13.19 | 18.99 | at most 35 (typical) | loop (transistors) |
+| Error at the first and tenth cycle (ps) | 11.1 and -7.0 | 16.4 and -1.3 | 11.8 and 0.0 | | loop (transistors) |
+| Transistor deck less DCO deck at the same codes (MHz) | 1.68 | 1.01 | 2.00 | | loop (transistors) |
+| DCO offset from target at the first cycle (MHz) | 3.06 | 1.36 | 2.05 | | loop (transistors) |
+| Model against transistors on a 20 ps step (%) | 22.2 | 11.2 | 39.2 | at most 20 | loop (transistors) |
+| Supply power of the analog IP (mW) | 17.04 | 14.03 | 20.17 | at most 35 (typical) | loop (transistors) |
 
-The integral runs start the behavioural loop model (DCO, divider, detector
-and pump behavioural, logic in Icarus) three fine codes off its settled code,
-of each sign, and time the return of the fine code, so their figures are
-model figures. The random jitter is not estimated yet, and the limit cycle
-above is the deterministic figure of a noiseless run. The lock transient at
-typical is plotted in doc/plots/lock_transient.png and the tuning curves of
-the three corners in doc/plots/tuning_curve.png. Both were made from the run
-folders of that sign-off run by the scripts beside them (`make plots`).
+The settling run's accumulator starts at the dither point of a short run of
+the behavioural loop, whose sampler has its zero at the detector's. On
+transistors the sampler's zero lies elsewhere, so at slow and fast the fine
+code walks away from that point and does not dither within the run, and
+those corners read unlocked. The integral runs start the behavioural loop
+model three fine codes off its settled code, of each sign, and time the
+return of the fine code, so their figures are model figures. The random
+jitter is not estimated yet. The lock transient at typical is plotted in
+doc/plots/lock_transient.png and the tuning curves of the three corners in
+doc/plots/tuning_curve.png, both from the run folders of that CI run by the
+scripts beside them (`make plots`).
 
 Rows not yet met, and every part not built yet, are listed in
-signoff/pending, which CI prints. The ten transistor cycles start 4.9 to
-6.4 MHz below target, so their error falls but stays above 10 ps, and the
-loop and dco benches take more than their 25 CPU-minutes a corner on this
-machine (section 4).
+signoff/pending, which CI prints.
 
 ## 2. Sign-off
 
@@ -116,7 +126,8 @@ bank's own configuration is not built yet.
 ## 3. Use
 
 Set-up and the main job, the closed loop at the typical corner, which also
-writes doc/plots/lock_transient.png:
+writes doc/plots/lock_transient.png and prints each stage of the bench as it
+starts (about 25 CPU-minutes in all):
 
     make loop
 
@@ -134,37 +145,41 @@ four crossings of the corner ranges, through benches/crossings.toml) and
 
 The benches use ngspice 45 with the kit's OSDI models, OpenVAF for the
 behavioural DCO, Icarus Verilog 13 through ngspice's d_cosim, and Python 3.11
-with numpy and matplotlib. The CPU time of each bench at each corner, from
-the CI run of commit 960b62a on 8 cores, is given below. signoff runs the
-benches and corners in parallel, so the machine was fully loaded and each
-figure is higher than on a quiet machine.
+with numpy and matplotlib. Every deck ends with ngspice's `rusage all`, and
+each bench prints its time points and Newton iterations summed over its
+decks, which do not vary with the machine, and the CPU of its child
+processes, which does (up to twice between days). The table gives them for
+each bench and corner from the CI run of commit e68a0c5 on 8 cores, where
+`signoff run` ran the benches and corners in parallel, and each bench's
+time-out in the sign-off configuration.
 
-The table gives CPU-minutes, and each bench's time-out in the sign-off
-configuration.
+| Bench | Corner | Time points | Newton iterations | CPU (min) | Minutes (time-out) |
+|---|---|---|---|---|---|
+| dco | typical | 123237 | 417678 | 26.8 | 60 |
+| dco | slow | 123223 | 384659 | 24.8 | 60 |
+| dco | fast | 123319 | 424038 | 27.0 | 60 |
+| loop | typical | 317308 | 940688 | 24.8 | 60 |
+| loop | slow | 384023 | 1126602 | 24.1 | 60 |
+| loop | fast | 259295 | 772612 | 24.4 | 60 |
+| dco_start | slow | 21117 | 66938 | 4.2 | 10 |
+| dco_start | slow, -40 C | 21020 | 68139 | 4.2 | 10 |
+| divider | typical | 7156 | 28225 | 2.4 | 6 |
+| divider | slow | 6895 | 25960 | 2.1 | 6 |
+| divider | fast | 7725 | 34217 | 2.7 | 6 |
+| pump | typical | 0 (operating points) | 29757 | 0.6 | 2 |
+| pump | slow | 0 (operating points) | 28665 | 0.5 | 2 |
+| pump | fast | 0 (operating points) | 32167 | 0.7 | 2 |
+| planner | typical | 0 (AC) | 3 | under 0.1 | 2 |
 
-| Bench | Typical | Slow | Fast | Minutes (time-out) |
-|---|---|---|---|---|
-| dco | 30.0 | 28.3 | 33.2 | 60 |
-| dco_start | | 4.7 (and 4.7 at -40 C) | | 10 |
-| loop | 29.9 | 28.1 | 31.5 | 60 |
-| pump | under 1 | under 1 | under 1 | 2 |
-| planner | under 1 | | | 2 |
-| pump, planted fault | 65 s of wall time for the three corners | | | 2 |
-| pytest | under 1 | | | |
-
-The whole sign-off in that run came to about 194 CPU-minutes, over the
-180-minute limit, and took 38 minutes on 8 cores (2282 s after installation
-for pytest and `signoff run` together). The loop and dco benches took over
-the 25-minute limit at every corner, which is listed as ci_time. The dco
-bench's deck is unchanged since the CI run of commit 675aeef, where it took
-16.0 to 16.9 CPU-minutes a corner, so the machine ran about 1.9 times slower
-in this run than in that one, and 1.07 times slower than in the CI run of
-feaf12d an hour before (dco 27.9, 26.2 and 30.7, loop 27.6, 26.0 and 29.5).
-The loop bench's work did shrink: its transistor deck takes 21000 to 23000
-time points in place of 23000 to 39000. Of its time at fast, the
-whole-transistor deck took 19.4 minutes, the settling run 6.3, the two DCO
-decks 4.1 and the integral runs 1.5. The dco bench's time-out is 1.8 times
-its CPU at fast and the loop bench's 1.9 times.
+The benches came to 169 CPU-minutes in all, and the planted pump fault's
+three pump runs to 51 s of wall time, so the sign-off took about 171
+CPU-minutes, under the 200 that a 2-core machine can finish within CI's
+120 minutes. CI took 1793 s after installation on 8 cores, for pytest (382
+tests, 62 s) and `signoff run` together. Each time-out is 2.2 to 2.4 times
+its bench's CPU in that run, and the pump's and planner's are set by their
+start-up. Of the loop bench's CPU at typical, the whole-transistor deck took
+14.9 minutes, the settling run 4.6, the two DCO decks 3.7, the integral runs
+1.3 and the dither run 0.1.
 
 ## 5. Layout
 
