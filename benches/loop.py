@@ -948,18 +948,7 @@ def period_means(time, values, ends, span):
     """Mean of VALUES over the SPAN before each of ENDS. VCTRL carries a
     ripple of several mV at twice the DCO's frequency through the core's
     varactors, so a single sample of it can be that far off its mean."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    means = []
-    for end in np.atleast_1d(ends):
-        inside = (time >= end - span) & (time < end)
-        if np.count_nonzero(inside) < 2 or time[0] > end - span:
-            raise LoopError(f"no samples over the {span * 1e9:g} ns before {end * 1e9:.3f} ns")
-        if not np.all(np.isfinite(values[inside])):
-            raise LoopError(f"a value before {end * 1e9:.3f} ns is not finite")
-        means.append(np.trapezoid(values[inside], time[inside])
-                     / (time[inside][-1] - time[inside][0]))
-    return np.array(means)
+    return window_means(time, values, [(end - span, end) for end in np.atleast_1d(ends)])
 
 
 def transistor_figures(columns, vdd, offset):
