@@ -89,7 +89,7 @@ flip-flop that matches it.
 =============
 
 The figures below are schematic simulations from the ``signoff run`` of
-commit e68a0c5, a CI run on a clean clone, at the three corners of the
+commit 0061ffa, a CI run on a clean clone, at the three corners of the
 specification. The README gives the same figures with the run behind each.
 
 .. list-table::
@@ -649,7 +649,7 @@ bench was not run at the other cases with this core.
 =======
 
 The supply power of the analog IP, without the logic, is 17.04 mW at
-typical (loop bench, transistor cycles of the CI run of commit e68a0c5,
+typical (loop bench, transistor cycles of the CI run of commit 0061ffa,
 limit 35 mW). The block benches at typical give the split below.
 
 .. list-table::
@@ -660,7 +660,7 @@ limit 35 mW). The block benches at typical give the split below.
      - Run
    * - dco_core
      - 5.08
-     - dco bench, CI run of commit e68a0c5
+     - dco bench, CI run of commit 0061ffa
    * - div2_cml and cml2cmos
      - 1.74 and 2.26
      - divider bench, commit 7238305

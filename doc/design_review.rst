@@ -226,7 +226,7 @@ still on the pending list (signoff/pending).
        to 31.5 CPU-minutes a corner and the dco bench 28.3 to 33.2, because
        the machine ran the unchanged dco deck about 1.9 times slower than
        in the CI run of 675aeef, and the whole sign-off came to about 194
-       CPU-minutes. In the CI run of e68a0c5 it came to about 171, but a day
+       CPU-minutes. In the CI run of 0061ffa it came to about 182, but a day
        as slow as that one would take it near 210 (ci_time in
        signoff/pending).
      - The README's cost table from the last CI run, with each bench's time

@@ -35,7 +35,7 @@ REF 250M --+->| pfd |-------->| charge_pump |---------+
 
 The tables below give the figures of the sign-off benches at the three
 corners. Every figure is from a schematic simulation, because no block is
-drawn yet, and each comes from the `signoff run` of commit e68a0c5, a CI run
+drawn yet, and each comes from the `signoff run` of commit 0061ffa, a CI run
 on a clean clone. The loop bench uses the two-run form of the specification:
 `loop (settling)` is its settling run with the behavioural DCO and divider
 fitted at the corner, and `loop (transistors)` is its ten reference cycles
@@ -149,37 +149,39 @@ with numpy and matplotlib. Every deck ends with ngspice's `rusage all`, and
 each bench prints its time points and Newton iterations summed over its
 decks, which do not vary with the machine, and the CPU of its child
 processes, which does (up to twice between days). The table gives them for
-each bench and corner from the CI run of commit e68a0c5 on 8 cores, where
+each bench and corner from the CI run of commit 0061ffa on 8 cores, where
 `signoff run` ran the benches and corners in parallel, and each bench's
 time-out in the sign-off configuration.
 
 | Bench | Corner | Time points | Newton iterations | CPU (min) | Minutes (time-out) |
 |---|---|---|---|---|---|
-| dco | typical | 123237 | 417678 | 26.8 | 60 |
-| dco | slow | 123223 | 384659 | 24.8 | 60 |
-| dco | fast | 123319 | 424038 | 27.0 | 60 |
-| loop | typical | 317308 | 940688 | 24.8 | 60 |
-| loop | slow | 384023 | 1126602 | 24.1 | 60 |
-| loop | fast | 259295 | 772612 | 24.4 | 60 |
-| dco_start | slow | 21117 | 66938 | 4.2 | 10 |
-| dco_start | slow, -40 C | 21020 | 68139 | 4.2 | 10 |
-| divider | typical | 7156 | 28225 | 2.4 | 6 |
-| divider | slow | 6895 | 25960 | 2.1 | 6 |
-| divider | fast | 7725 | 34217 | 2.7 | 6 |
-| pump | typical | 0 (operating points) | 29757 | 0.6 | 2 |
-| pump | slow | 0 (operating points) | 28665 | 0.5 | 2 |
-| pump | fast | 0 (operating points) | 32167 | 0.7 | 2 |
+| dco | typical | 123237 | 417678 | 28.7 | 60 |
+| dco | slow | 123223 | 384659 | 26.3 | 60 |
+| dco | fast | 123319 | 424038 | 29.5 | 60 |
+| loop | typical | 317308 | 940688 | 26.3 | 60 |
+| loop | slow | 384023 | 1126602 | 25.1 | 60 |
+| loop | fast | 259295 | 772612 | 25.2 | 60 |
+| dco_start | slow | 21117 | 66938 | 4.8 | 10 |
+| dco_start | slow, -40 C | 21020 | 68139 | 5.0 | 10 |
+| divider | typical | 7156 | 28225 | 2.5 | 6 |
+| divider | slow | 6895 | 25960 | 2.2 | 6 |
+| divider | fast | 7725 | 34217 | 3.0 | 6 |
+| pump | typical | 0 (operating points) | 29757 | 0.8 | 2 |
+| pump | slow | 0 (operating points) | 28665 | 0.8 | 2 |
+| pump | fast | 0 (operating points) | 32167 | 0.8 | 2 |
 | planner | typical | 0 (AC) | 3 | under 0.1 | 2 |
 
-The benches came to 169 CPU-minutes in all, and the planted pump fault's
-three pump runs to 51 s of wall time, so the sign-off took about 171
+The benches came to 181 CPU-minutes in all, and the planted pump fault's
+three pump runs to 51 s of wall time, so the sign-off took about 182
 CPU-minutes, under the 200 that a 2-core machine can finish within CI's
-120 minutes. CI took 1793 s after installation on 8 cores, for pytest (382
-tests, 62 s) and `signoff run` together. Each time-out is 2.2 to 2.4 times
+120 minutes. CI took 1887 s after installation on 8 cores, for pytest (382
+tests, 49 s) and `signoff run` together. Each time-out is 2.0 to 2.4 times
 its bench's CPU in that run, and the pump's and planner's are set by their
 start-up. Of the loop bench's CPU at typical, the whole-transistor deck took
-14.9 minutes, the settling run 4.6, the two DCO decks 3.7, the integral runs
-1.3 and the dither run 0.1.
+14.9 minutes, the settling run 5.7, the two DCO decks 4.3, the integral runs
+1.2 and the dither run 0.2. The CI run of e68a0c5 an hour before, whose
+decks differ only in how the loop bench averages VCTRL, printed the same
+counts and figures but for the VCTRL means, in 171 CPU-minutes.
 
 ## 5. Layout
 
