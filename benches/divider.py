@@ -30,7 +30,11 @@ RESET_FALL   = 6.05e-9   # s
 CHAIN_STOP   = 22e-9     # s
 REF_PERIOD   = 4e-9      # s
 REF_EDGE     = 50e-12    # s, 0 to 100 %
-LOGIC_OHM    = 200.0     # ohm, a logic output
+REF_OHM      = 50.0      # ohm, as in the loop bench
+LOGIC_OHM    = 500.0     # ohm, the logic's output drivers, as in the loop bench
+LOGIC_INPUT  = 1e-12     # s, the logic's input bridge
+LOGIC_DELAY  = 100e-12   # s, the logic's clock to output, as in the cosim decks
+LOGIC_EDGE   = 50e-12    # s, its output ramp
 
 # estimated loads, until the blocks that they stand for exist
 WIRE         = 5e-15     # F, each net between blocks
@@ -43,7 +47,7 @@ SCAN_STOP    = 4e-9      # s
 TSPC_GHZ     = (3.75, 4.5, 5.0, 5.5, 6.0, 6.5, 7.0)
 TSPC_EDGE    = 30e-12    # s, 20 to 80 %
 TSPC_SOURCE  = 200.0     # ohm, about a 4 um inverter
-TSPC_RESET   = 2.5e-9    # s, eight cycles flush the ring
+TSPC_RESET   = 2.5e-9    # s, nine clocks at 3.75 GHz flush the ring and its retiming
 
 DIVISOR          = 15
 RING_FLOPS       = 8
@@ -51,7 +55,6 @@ RECOVERY_GHZ     = 3.75
 RECOVERY_CLOCKS  = 50        # a count up to 33 still shows a whole period
 RECOVERY_HOLD    = 1         # 15-clock periods that must close the run
 RECOVERY_STEP    = 20e-12    # s, a 10 ps step gave the same edges
-RESET_SOURCE     = 200.0     # ohm, the logic's reset driver
 
 
 def tank_source(frequency):
@@ -73,13 +76,15 @@ def deck_head(title, folder):
 def divided_loads(vdd):
     """DIV and DIVB loaded as in the loop: detector, sampler, the loop's wires
     and balancing loads, and one flip-flop for the logic's div_clk pin. The
-    reference rises with the reset release, as the logic releases it."""
+    reference falls LOGIC_DELAY before the reset release, as the logic
+    releases it."""
     ramp = REF_EDGE
+    rise = RESET_FALL - LOGIC_DELAY - REF_PERIOD / 2 - ramp / 2
     return f"""
 VDL   VDDL  0 {{vdd}}
-VREF  REFS  0 pulse(0 {{vdd}} {RESET_FALL:.6g} {ramp:.4g} {ramp:.4g} {REF_PERIOD / 2 - ramp:.4g} {REF_PERIOD:.6g})
-RREF  REFS  REF {LOGIC_OHM}
-VC125 C125S 0 pulse(0 {{vdd}} {RESET_FALL:.6g} {ramp:.4g} {ramp:.4g} {REF_PERIOD - ramp:.4g} {2 * REF_PERIOD:.6g})
+VREF  REFS  0 pulse(0 {{vdd}} {rise:.6g} {ramp:.4g} {ramp:.4g} {REF_PERIOD / 2 - ramp:.4g} {REF_PERIOD:.6g})
+RREF  REFS  REF {REF_OHM}
+VC125 C125S 0 pulse(0 {{vdd}} {rise:.6g} {ramp:.4g} {ramp:.4g} {REF_PERIOD - ramp:.4g} {2 * REF_PERIOD:.6g})
 RC125 C125S CLK125 {LOGIC_OHM}
 XPFD  VDDL  0 REF DIV UP UPB DN DNB VDDL pfd
 XSMP  VDDL  0 REF DIV DIVB CLK125 EARLY0 EARLY1 sampler
@@ -98,9 +103,16 @@ CDNB  DNB   0 {PUMP_LOAD}
 # A state is an integer whose bit k holds Qk. The functions model the flops'
 # logic on each clock, not their timing. bare_ring is the twisted ring alone,
 # and ring is div15_tspc as built, whose fifth flop takes Q3 and (Q1 or Q5).
+# RESET is the retimed reset that the third flop sees on that clock.
+
+RESET_FLOP = 2
+
 
 def bare_ring(q, reset=False):
-    return [int(not (q[6] or q[7] or reset))] + q[:-1]
+    d = [int(not (q[6] or q[7]))] + q[:-1]
+    if reset:
+        d[RESET_FLOP] = 0
+    return d
 
 
 def ring(q, reset=False):
@@ -257,9 +269,9 @@ VD15  VDD15 0 {{vdd}}
 VEN   EN    0 {{vdd}}
 IB    VDD2  IBIAS {IBIAS}
 
-* reset from the logic, released near a reference edge
-VRS   RSS   0 pwl(0 {vdd} {RESET_FALL} {vdd} {RESET_FALL + 40e-12:.4g} 0)
-RRS   RSS   RST 200
+* reset from the logic, released after a falling reference edge
+VRS   RSS   0 pwl(0 {vdd} {RESET_FALL} {vdd} {RESET_FALL + LOGIC_EDGE:.4g} 0)
+RRS   RSS   RST {LOGIC_OHM}
 
 X2    VDD2  0 CKP CKN QP QN IBIAS EN div2_cml
 XC    VDDC  0 QP QN CK CKX EN cml2cmos
@@ -397,20 +409,23 @@ def rusage(log, name):
 RING_NODES = ("Q0B", "Q1", "Q2B", "Q3", "Q4B", "Q5", "Q6B", "Q7")
 
 
-def ring_levels(state):
+def ring_levels(state, reset=False):
     """Logic levels that start the ring in STATE at the start of a low clock
-    phase: the flop outputs, each Y precharged and each W empty."""
+    phase: the flop outputs, each Y precharged and each W empty. The reset's
+    retiming flop runs on the inverse clock, so it is then evaluating and
+    holds RSTB, the inverse of RESET."""
     levels = {}
     for k, node in enumerate(RING_NODES):
         levels[node] = ((state >> k) & 1) ^ node.endswith("B")
     levels["Q7B"] = 1 - levels["Q7"]
     for k in range(RING_FLOPS + 1):
         levels.update({f"Y{k}": 1, f"W{k}": 0})
+    levels.update({"RSTB": int(not reset), "YR": int(reset), "WR": 0})
     return levels
 
 
-def ring_ic(state, vdd):
-    items = [f"v(X15.{node})={vdd * level:.4g}" for node, level in ring_levels(state).items()]
+def ring_ic(state, vdd, reset=False):
+    items = [f"v(X15.{node})={vdd * level:.4g}" for node, level in ring_levels(state, reset).items()]
     return ".ic " + "\n+ ".join(" ".join(items[k:k + 6]) for k in range(0, len(items), 6))
 
 
@@ -430,7 +445,7 @@ VD15  VDD15 0 {{vdd}}
 VCK   CKS   0 pulse(0 {vdd} {first:.6g} {ramp:.4g} {ramp:.4g} {period / 2 - ramp:.4g} {period:.6g})
 RCK   CKS   CK {TSPC_SOURCE}
 VRS   RSS   0 0
-RRS   RSS   RST {RESET_SOURCE}
+RRS   RSS   RST {LOGIC_OHM}
 X15   VDD15 0 CK RST DIV DIVB div15_tspc
 CWCK  CK    0 {WIRE}
 {divided_loads(vdd)}
@@ -463,6 +478,122 @@ def run_recovery(folder, vdd):
         figures[f"recovery_clocks_{name}"] = counts[name]
     if counts and not failures:
         figures["recovery_clocks_max"] = worst_case(counts)[1]
+    return figures, failures
+
+
+# ----------------------------------------------------------------------------
+# Release against the reference
+# ----------------------------------------------------------------------------
+# The logic releases the reset from a flop on the falling reference edge,
+# and the detector compares the first divided edge with the next rising
+# one. The reference enters as ideal edge times, because its pin delay is
+# the same on both edges and only its falling edge moves the logic. The
+# release is asynchronous to the DCO, so the clock's phase is stepped
+# across one period while the release stays where the logic puts it.
+
+RELEASE_PHASES   = 8
+REFERENCE_FALL   = 0.6e-9    # s, falling reference edge, mid crossing
+RELEASE_LATE     = 0.8e-9    # s, the run ends this long after the next rising reference edge
+RELEASE_STEP     = 5e-12     # s
+
+
+def reference_rises():
+    """Rising reference edges (mid crossings) of the release deck."""
+    return REFERENCE_FALL + REF_PERIOD / 2 + REF_PERIOD * np.arange(2)
+
+
+def release_deck(vdd, state, delay, output):
+    # The ring starts in its reset state with the reset held, as in the
+    # recovery decks, so each run needs only two clocks before the release.
+    # DIV and DIVB carry the speed deck's loads. The loop's loads
+    # (divided_loads) put the first edge 3 ps later at typical and cost five
+    # times the CPU.
+    period = 1 / (RECOVERY_GHZ * 1e9)
+    ramp = TSPC_EDGE / 0.6
+    release = REFERENCE_FALL + LOGIC_INPUT + LOGIC_DELAY
+    stop = reference_rises()[0] + RELEASE_LATE
+    return f"""
+VD15  VDD15 0 {{vdd}}
+VCK   CKS   0 pulse(0 {vdd} {delay:.6g} {ramp:.4g} {ramp:.4g} {period / 2 - ramp:.4g} {period:.6g})
+RCK   CKS   CK {TSPC_SOURCE}
+VRS   RSS   0 pwl(0 {vdd} {release:.6g} {vdd} {release + LOGIC_EDGE:.6g} 0)
+RRS   RSS   RST {LOGIC_OHM}
+X15   VDD15 0 CK RST DIV DIVB div15_tspc
+CWCK  CK    0 {WIRE}
+CDIV  DIV   0 {DIV_LOAD + WIRE}
+CDIVB DIVB  0 {DIV_LOAD + WIRE}
+{ring_ic(state, vdd, reset=True)}
+.tran {RELEASE_STEP} {stop:.6g} 0 {RELEASE_STEP}
+.control
+set wr_singlescale
+run
+wrdata {output} v(CK) v(RST) v(DIV)
+.endc
+.end
+"""
+
+
+def reset_state(logic=None):
+    """Ring state held while the reset is asserted."""
+    logic = logic or ring
+    state = 0
+    for _ in range(4 * RING_FLOPS):
+        state = next_state(state, logic, reset=True)
+    if next_state(state, logic, reset=True) != state:
+        raise ValueError("the ring does not hold one state in reset")
+    return state
+
+
+def release_edge(t, reset, clock, divided, level, reference):
+    """Release to the first divided rise, and that rise less the first
+    rising reference edge after the release (REFERENCE holds their times).
+    A divided rise while the reset is held is refused."""
+    release, _, first = first_edges(t, reset, clock, divided, level)
+    held = measure.crossings(t, divided, level, "rise")
+    held = held[held <= release]
+    if held.size:
+        raise measure.MeasurementError(f"DIV rises at {held[0] * 1e9:.3f} ns, with the reset held")
+    reference = np.asarray(reference, dtype=float)
+    reference = reference[reference > release]
+    if reference.size == 0:
+        raise measure.MeasurementError("no rising reference edge after the release")
+    return first - release, first - reference[0]
+
+
+def release_summary(delays, offsets):
+    """Mean release-to-edge time, and the offset of largest magnitude."""
+    if len(delays) == 0 or len(delays) != len(offsets):
+        raise measure.MeasurementError("no release runs, or runs without an offset")
+    return float(np.mean(delays)), measure.worst(offsets)
+
+
+def run_release(folder, vdd):
+    """Figures of every clock phase, their summary, and a line for each
+    phase without a first edge."""
+    period = 1 / (RECOVERY_GHZ * 1e9)
+    state = reset_state()
+    figures, delays, offsets, failures = {}, [], [], []
+    for phase in range(RELEASE_PHASES):
+        delay = period / 2 + phase * period / RELEASE_PHASES
+        output = f"release_{phase}.txt"
+        deck = deck_head(f"div15_tspc release, clock phase {phase}", folder) \
+            + release_deck(vdd, state, delay, output)
+        spice.run(deck, folder, f"release_{phase}")
+        wave = spice.read_wrdata(folder / output, ["ck", "rst", "div"])
+        try:
+            to_edge, offset = release_edge(wave["time"], wave["rst"], wave["ck"], wave["div"],
+                                           vdd / 2, reference_rises())
+        except measure.MeasurementError as error:
+            failures.append(f"phase {phase}: {error}")
+            continue
+        figures[f"release_to_edge_ns_{phase}"] = to_edge * 1e9
+        figures[f"first_edge_offset_ps_{phase}"] = offset * 1e12
+        delays.append(to_edge)
+        offsets.append(offset)
+    if not failures:
+        mean, worst = release_summary(delays, offsets)
+        figures["release_to_edge_ns"] = mean * 1e9
+        figures["first_edge_offset_ps"] = worst * 1e12
     return figures, failures
 
 
@@ -579,12 +710,13 @@ def div15_top(folder, vdd):
 # ----------------------------------------------------------------------------
 
 def main():
-    # Sign-off runs the recovery decks alone. The chain from the tank, the
-    # div2 range and the TSPC speed scan run in the block bench, and the
-    # loop bench's transistor deck counts 30 tank cycles a reference cycle.
+    # Sign-off runs the recovery and release decks alone. The chain from
+    # the tank, the div2 range and the TSPC speed scan run in the block
+    # bench, and the loop bench's transistor deck counts 30 tank cycles a
+    # reference cycle.
     parser = argparse.ArgumentParser()
     parser.add_argument("--recovery", action="store_true",
-                        help="run only the recovery decks of div15_tspc")
+                        help="run only the recovery and release decks of div15_tspc")
     whole = not parser.parse_args().recovery
 
     folder = spice.workdir("divider")
@@ -598,13 +730,24 @@ def main():
             + after.children_system - before.children_system
     recovery, failures = run_recovery(folder, vdd)
     figures.update(recovery)
+    before = os.times()
+    release, missed = run_release(folder, vdd)
+    after = os.times()
+    figures.update(release)
+    figures["release_cpu_s"] = after.children_user - before.children_user \
+        + after.children_system - before.children_system
     if whole:
         figures.update(div2_range(folder))
         figures.update(div15_top(folder, vdd))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    problems = []
     if failures:
-        raise measure.MeasurementError("no recovery: " + "; ".join(failures))
+        problems.append("no recovery: " + "; ".join(failures))
+    if missed:
+        problems.append("no first edge: " + "; ".join(missed))
+    if problems:
+        raise measure.MeasurementError(". ".join(problems))
 
 
 if __name__ == "__main__":

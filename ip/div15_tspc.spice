@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* div15_tspc.spice    TSPC divide by 15 with synchronous reset
+* div15_tspc.spice    TSPC divide by 15 with retimed reset
 * ----------------------------------------------------------------------------
 * Eight TSPC flops form a twisted ring of odd length (15 states). Every
 * flop runs on the 3.75 GHz clock, so DIV leaves a flop on a clock edge and
@@ -9,36 +9,61 @@
 * itself without a reset. A cascade of divide by 3 and divide by
 * 5 was not used because the second counter loses its clock while the first
 * is held in reset, and its dynamic nodes cannot hold a reset state.
+*
+* The reset is retimed on the falling clock edge and holds the ring two
+* clocks along its count, so that the first divided edge after the logic's
+* release lands on the next rising reference edge.
 
 .subckt div15_tspc VDD VSS CK RST DIV DIVB
 
 * ----------------------------------------------------------------------------
-* Clock and reset buffers
+* Clock buffers
 * ----------------------------------------------------------------------------
 
 * two stages, about 150 fF of flop clock gates. At slow a 24 um second
-* stage gave edges near 70 ps, too slow for the flops at 4.5 GHz.
-XMCK1P   CKB    CK     VDD    VDD  sg13_lv_pmos w=12u  l=0.13u ng=6
-XMCK1N   CKB    CK     VSS    VSS  sg13_lv_nmos w=6u   l=0.13u ng=3
+* stage gave edges near 70 ps, too slow for the flops at 4.5 GHz. The
+* first stage also clocks the reset's retiming flop, and at 12 um it then
+* slowed CKI enough that the ring missed counts at slow and 4.5 GHz.
+XMCK1P   CKB    CK     VDD    VDD  sg13_lv_pmos w=16u  l=0.13u ng=8
+XMCK1N   CKB    CK     VSS    VSS  sg13_lv_nmos w=8u   l=0.13u ng=4
 XMCK2P   CKI    CKB    VDD    VDD  sg13_lv_pmos w=36u  l=0.13u ng=18
 XMCK2N   CKI    CKB    VSS    VSS  sg13_lv_nmos w=18u  l=0.13u ng=9
 
-* reset inverse, sampled only by the first flop
-XMRSP    RSTB   RST    VDD    VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
-XMRSN    RSTB   RST    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+* ----------------------------------------------------------------------------
+* Reset retiming
+* ----------------------------------------------------------------------------
+
+* The logic releases RST on a falling reference edge, asynchronously to
+* the clock. This flop samples it on the falling clock edge (rising CKB),
+* and the third flop takes the inverse, RSTB, on the next rising edge.
+* The ring never sees a partial release, and its first divided edge comes
+* 5.5 to 6.5 clocks after the release plus the output delay. The half
+* clock centres that window on the rising reference edge 2 ns after the
+* fall.
+* The 4 um input pair sets up XR within 80 ps of the release at ss. The
+* 4 um pull-up leaves 60 ps of setup at the third flop at ss and 3.75 GHz.
+* The pull-down only asserts the reset, and at 1 um the dip of RSTB at
+* each rising CKB stays above 0.85 V.
+XMRA     UR     RST    VDD    VDD  sg13_lv_pmos w=4u   l=0.13u ng=2
+XMRB     XR     CKB    UR     VDD  sg13_lv_pmos w=4u   l=0.13u ng=2
+XMRC     XR     RST    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMRD     YR     CKB    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XMRE     YR     XR     WR     VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
+XMRF     WR     CKB    VSS    VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
+XMRG     RSTB   YR     VDD    VDD  sg13_lv_pmos w=4u   l=0.13u ng=2
+XMRH     RSTB   CKB    ZR     VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMRI     ZR     YR     VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Ring
 * ----------------------------------------------------------------------------
 
-* first flop takes NOR(Q6, Q7) and the reset, as a NAND of inverses
+* first flop takes NOR(Q6, Q7), as a NAND of inverses
 XM0A0    U0     Q7B    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 XM0A1    U0     Q6B    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
-XM0A2    U0     RSTB   VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 XM0B     X0     CKI    U0     VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
 XM0C0    X0     Q7B    V00    VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
-XM0C1    V00    Q6B    V01    VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
-XM0C2    V01    RSTB   VSS    VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM0C1    V00    Q6B    VSS    VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
 XM0D     Y0     CKI    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 XM0E     Y0     X0     W0     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
 XM0F     W0     CKI    VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
@@ -57,9 +82,16 @@ XM1G     Q1     Y1     VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 XM1H     Q1     CKI    Z1     VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 XM1I     Z1     Y1     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 
-XM2A     U2     Q1     VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+* The third flop takes Q1 and RSTB. Held in reset, the ring rests in
+* state 3 (Q0 and Q1 high), two clocks along its count from the all-zero
+* state. Q1 sits next to X2 because it switches in count. With RSTB there,
+* X2 had to charge the stack's middle node too and the ring missed counts
+* at slow and 4.5 GHz.
+XM2A0    U2     Q1     VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM2A1    U2     RSTB   VDD    VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
 XM2B     X2     CKI    U2     VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1
-XM2C     X2     Q1     VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM2C0    X2     Q1     V20    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XM2C1    V20    RSTB   VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 XM2D     Y2     CKI    VDD    VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 XM2E     Y2     X2     W2     VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
 XM2F     W2     CKI    VSS    VSS  sg13_lv_nmos w=3u   l=0.13u ng=1

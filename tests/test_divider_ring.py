@@ -82,11 +82,25 @@ def test_first_flop_correction_needs_25_clocks():
     assert max(counts) == 25
 
 
-def test_reset_clears_every_state_in_eight_clocks():
+def test_reset_brings_every_state_to_state_3_in_eight_clocks():
     for state in STATES:
         for _ in range(divider.RING_FLOPS):
             state = divider.next_state(state, divider.ring, reset=True)
-        assert state == 0
+        assert state == 3
+
+
+def test_reset_state_lies_two_clocks_along_the_count():
+    assert divider.reset_state() == 3
+    assert sequence(divider.ring, 0, 2)[-1] == 3
+    _, from_zero = divider.logic_periods(divider.ring, 0, 40)
+    _, from_reset = divider.logic_periods(divider.ring, 3, 40)
+    assert from_zero[0] == 8 and from_reset[0] == 6
+    assert np.diff(from_reset).tolist() == [15, 15]
+
+
+def test_reset_state_of_a_ring_that_ignores_reset_is_refused():
+    with pytest.raises(ValueError):
+        divider.reset_state(lambda q, reset: divider.bare_ring(q))
 
 
 def test_a_15_clock_period_only_comes_on_the_count():
@@ -227,4 +241,10 @@ def test_ring_levels_precharge_y_and_empty_w():
     levels = divider.ring_levels(0b00011000)
     assert levels["Q3"] == 1 and levels["Q4B"] == 0 and levels["Q7B"] == 1
     assert all(levels[f"Y{k}"] == 1 and levels[f"W{k}"] == 0 for k in range(9))
-    assert len(levels) == 9 + 2 * 9
+    assert len(levels) == 9 + 2 * 9 + 3
+
+
+@pytest.mark.parametrize("reset, rstb, yr", [(False, 1, 0), (True, 0, 1)], ids=["released", "held"])
+def test_ring_levels_hold_the_retimed_reset(reset, rstb, yr):
+    levels = divider.ring_levels(3, reset)
+    assert levels["RSTB"] == rstb and levels["YR"] == yr and levels["WR"] == 0
