@@ -661,7 +661,27 @@ def div2_range(folder):
 # Top frequency of div15_tspc
 # ----------------------------------------------------------------------------
 
+def flush_start(logic=None):
+    """State from which the reset takes the most clocks to the reset state
+    (the lowest on a tie), and that count."""
+    logic = logic or ring
+    held = reset_state(logic)
+    worst, start = -1, None
+    for state in range(2 ** RING_FLOPS):
+        clocks, reached = 0, state
+        while reached != held:
+            reached = next_state(reached, logic, reset=True)
+            clocks += 1
+        if clocks > worst:
+            worst, start = clocks, state
+    return start, worst
+
+
 def div15_deck(folder, frequency, vdd):
+    # The ring starts in the state that the reset takes longest to clear,
+    # with the operating point solved as in the recovery decks. A free
+    # operating point failed to converge at ss and -40 C, and passed or
+    # failed with a few um on the clock buffer.
     period = 1 / frequency
     ramp = TSPC_EDGE / 0.6
     stop = TSPC_RESET + 42 * period
@@ -673,7 +693,7 @@ VRS   RST   0 pwl(0 {vdd} {TSPC_RESET} {vdd} {TSPC_RESET + 40e-12:.4g} 0)
 X15   VDD   0 CK RST DIV DIVB div15_tspc
 CLD   DIV   0 {DIV_LOAD + WIRE}
 CLDB  DIVB  0 {DIV_LOAD + WIRE}
-
+{ring_ic(flush_start()[0], vdd, reset=True)}
 .tran {STEP} {stop:.6g} 0 {STEP}
 .control
 set wr_singlescale

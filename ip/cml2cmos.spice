@@ -65,7 +65,7 @@ XM1NP  BP    AP    VSS   VSS  sg13_lv_nmos w=4u    l=0.13u ng=4
 XM2PP  CP    BP    VDD   VDD  sg13_lv_pmos w=8u    l=0.13u ng=4
 XM2NP  CP    BP    VSS   VSS  sg13_lv_nmos w=4u    l=0.13u ng=4
 
-* driver, about 25 fF of divider clock buffer and wire
+* driver, about 30 fF of divider clock buffer and wire
 XM3PP  OUTB  CP    VDD   VDD  sg13_lv_pmos w=12u   l=0.13u ng=6
 XM3NP  OUTB  CP    VSS   VSS  sg13_lv_nmos w=6u    l=0.13u ng=6
 

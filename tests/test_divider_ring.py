@@ -248,3 +248,13 @@ def test_ring_levels_precharge_y_and_empty_w():
 def test_ring_levels_hold_the_retimed_reset(reset, rstb, yr):
     levels = divider.ring_levels(3, reset)
     assert levels["RSTB"] == rstb and levels["YR"] == yr and levels["WR"] == 0
+
+
+def test_flush_start_needs_the_whole_reset():
+    start, clocks = divider.flush_start()
+    assert clocks == 8
+    state = start
+    for _ in range(clocks - 1):
+        state = divider.next_state(state, divider.ring, reset=True)
+    assert state != divider.reset_state()
+    assert divider.next_state(state, divider.ring, reset=True) == divider.reset_state()
