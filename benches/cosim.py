@@ -22,7 +22,10 @@ import measure
 import spice
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / "ocotap_ctrl.sv"]
+# in compile order, the package first
+RTL = [ROOT / "rtl" / f"{name}.sv" for name in (
+    "ocotap_common", "ocotap_registers", "ocotap_edge_counter", "ocotap_trim",
+    "ocotap_integral", "ocotap_lock_detector", "ocotap_sequencer", "ocotap_ctrl")]
 TOP = "ocotap_cosim"
 
 
@@ -50,8 +53,8 @@ OUTPUTS = ([("CLK125", "clk125")]
 
 TIED_LOW = [net for net, _ in INPUTS if net.startswith("REG_")]
 
-# Parameter            bits  default
-PARAMETERS = {
+# Preset               bits  default
+PRESETS = {
     "COARSE_PRESET":   (6,    32),
     "FINE_PRESET":     (7,    64),
     "FRACTION_PRESET": (14,   0),
@@ -60,6 +63,8 @@ PARAMETERS = {
     "TAIL_PRESET":     (2,    1),
     "RELEASE_CYCLES":  (4,    8),
 }
+
+STARTS = ("enable", "running", "standby")
 
 # The Icarus shim moves each port through one 32-bit VPI word, so no port of
 # the wrapper may be wider than 32 bits.
@@ -83,32 +88,48 @@ def _split(port):
     return (match.group(1), int(match.group(2))) if match else (port, None)
 
 
-# Logic state after the divider's release, with the pump still off. The
-# transistor loop deck starts here, so that it need not simulate the enable
-# synchroniser and the release count on the whole transistor deck.
-RUNNING_STATE = [
-    ("enable_sync",   "2'b11"),
-    ("clock_divider", "1'b0"),
-    ("release_count", "RELEASE_CYCLES"),
-    ("divider_reset", "1'b0"),
-    ("loop_request",  "1'b0"),
-    ("dco_enable",    "1'b1"),
-    ("pump_enable",   "1'b0"),
-    ("accumulator",   "{FINE_PRESET, FRACTION_PRESET}"),
-    ("fine_lsb",      "core.thermometer3(FINE_PRESET[1:0])"),
-    ("fine_msb",      "core.thermometer31(FINE_PRESET[6:2])"),
+# Logic state of a running start (TRACKING, divider released, pump off) and
+# of a standby start (STANDBY, codes held). The wrapper writes it one
+# picosecond after a reset that it forces at time zero, so that the first
+# input events cannot reset it, and every other flop holds its reset value.
+# The enable pin must then be high from the start.
+START_STATE = {
+    "running": [
+        ("sequencer.state",        "ocotap_common::TRACKING"),
+        ("sequencer.dco_enable",   "1'b1"),
+        ("sequencer.divider_hold", "1'b0"),
+        ("divider_reset",          "1'b0"),
+    ],
+    "standby": [
+        ("sequencer.state",        "ocotap_common::STANDBY"),
+        ("standby_meta",           "1'b1"),
+        ("standby_sync",           "1'b1"),
+    ],
+}
+
+PRESET_STATE = [
+    ("enable_sync",                "2'b11"),
+    ("sequencer.calibrated",       "1'b1"),
+    ("sequencer.coarse",           "6'd{COARSE_PRESET}"),
+    ("sequencer.icp",              "4'd{ICP_PRESET}"),
+    ("sequencer.ki",               "14'd{KI}"),
+    ("integral.accumulator",       "{{7'd{FINE_PRESET}, 14'd{FRACTION_PRESET}}}"),
+    ("integral.fine_code",         "7'd{FINE_PRESET}"),
+    ("integral.fine_lsb",          "ocotap_common::thermometer3(2'd{FINE_LSB})"),
+    ("integral.fine_msb",          "ocotap_common::thermometer31(5'd{FINE_MSB})"),
 ]
 
 
-def wrapper(running=False):
+def wrapper(start="enable", presets=None):
     """Source of the wrapper module that d_cosim loads.
 
     The shim lists the bits of each port from the most significant down, in
     port order, so pin k of a port that is W bits wide is bit W - 1 - k.
-    RUNNING starts the logic in RUNNING_STATE, one picosecond after time
-    zero so that the first input events cannot reset it. The enable pin
-    must then be high from the start.
+    A running or standby START writes PRESETS (name to value, every key of
+    PRESETS) into the logic after a forced reset (see START_STATE).
     """
+    if start not in STARTS:
+        raise CosimError(f"no start {start!r}, only {', '.join(STARTS)}")
     inputs = _port_groups(INPUTS)
     outputs = _port_groups(OUTPUTS)
 
@@ -119,10 +140,7 @@ def wrapper(running=False):
     output_names = list(dict.fromkeys(_split(port)[0] for _, port in OUTPUTS))
     input_names = list(dict.fromkeys(_split(port)[0] for _, port in INPUTS))
 
-    lines = ["`timescale 1ns / 1ps", "", f"module {TOP} #("]
-    lines.append(",\n".join(f"    parameter logic [{bits - 1}:0] {name} = {bits}'d{default}"
-                            for name, (bits, default) in PARAMETERS.items()))
-    lines.append(") (")
+    lines = ["`timescale 1ns / 1ps", "", f"module {TOP} ("]
     ports = [f"    input  logic [{len(group) - 1}:0] pins_in_{index}"
              for index, group in enumerate(inputs)]
     ports += [f"    output logic [{len(group) - 1}:0] pins_out_{index}"
@@ -147,16 +165,22 @@ def wrapper(running=False):
         else:
             connections.append(f"        .{name}({source[name]})")
     connections += [f"        .{name}({name})" for name in output_names]
-    lines.append("    ocotap_ctrl #(")
-    lines.append(",\n".join(f"        .{name}({name})" for name in PARAMETERS))
-    lines.append("    ) core (")
+    lines.append("    ocotap_ctrl core (")
     lines.append(",\n".join(connections))
     lines += ["    );", ""]
 
-    if running:
-        lines.append("    initial begin")
-        lines.append("        #0.001;")
-        lines += [f"        core.{name} = {value};" for name, value in RUNNING_STATE]
+    if start != "enable":
+        values = {name: default for name, (_, default) in PRESETS.items()}
+        values.update(presets or {})
+        values["FINE_LSB"] = values["FINE_PRESET"] & 3
+        values["FINE_MSB"] = values["FINE_PRESET"] >> 2
+        lines += ["    initial begin",
+                  "        force core.enable = 1'b0;",
+                  f"        force core.tail = 2'd{values['TAIL_PRESET']};",
+                  "        #0.001;",
+                  "        release core.enable;"]
+        for name, value in PRESET_STATE + START_STATE[start]:
+            lines.append(f"        core.{name} = {value.format(**values)};")
         lines += ["    end", ""]
 
     for index, group in enumerate(outputs):
@@ -167,21 +191,34 @@ def wrapper(running=False):
     return "\n".join(lines)
 
 
-def build(folder, running=False, **overrides):
+def build(folder, running=False, start=None, **presets):
     """Compile the logic for d_cosim into FOLDER and return the .vvp path.
 
-    Parameters are given by name in lower case, for example fine_preset=70.
-    RUNNING starts the logic after the divider's release (see wrapper).
+    START is "enable" (the whole sequence from the enable pin), "running"
+    (TRACKING after the divider's release, the same as RUNNING) or "standby"
+    (STANDBY with the codes held, left when the STBY pin falls). Presets are
+    given by name in lower case, for example fine_preset=70, and apply to a
+    running or standby start only. RELEASE_CYCLES is accepted for the
+    benches' calls and has no effect, because both starts begin with the
+    release behind them or ahead of the exit.
     """
-    values = {name: default for name, (_, default) in PARAMETERS.items()}
-    for key, value in overrides.items():
+    if start is None:
+        start = "running" if running else "enable"
+    elif running and start != "running":
+        raise CosimError(f"running=True contradicts start={start!r}")
+    if start not in STARTS:
+        raise CosimError(f"no start {start!r}, only {', '.join(STARTS)}")
+    values = {}
+    for key, value in presets.items():
         name = key.upper()
-        if name not in PARAMETERS:
-            raise CosimError(f"ocotap_ctrl has no parameter {name}")
-        bits = PARAMETERS[name][0]
+        if name not in PRESETS:
+            raise CosimError(f"ocotap_ctrl has no preset {name}")
+        bits = PRESETS[name][0]
         if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 1 << bits:
             raise CosimError(f"{name} = {value!r} does not fit {bits} bits")
         values[name] = value
+    if values and start == "enable":
+        raise CosimError("presets apply to a running or standby start only")
     if shutil.which("iverilog") is None:
         raise CosimError("iverilog is not on the PATH")
     for source in RTL:
@@ -191,11 +228,10 @@ def build(folder, running=False, **overrides):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     top = folder / f"{TOP}.sv"
-    top.write_text(wrapper(running))
+    top.write_text(wrapper(start, values))
     output = folder / "ocotap_ctrl.vvp"
     output.unlink(missing_ok=True)
     command = ["iverilog", "-g2012", "-s", TOP, "-o", str(output)]
-    command += [f"-P{TOP}.{name}={value}" for name, value in values.items()]
     command += [str(source) for source in RTL] + [str(top)]
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "iverilog.log").write_text(result.stdout)
@@ -272,7 +308,8 @@ def fine_code(columns, vdd):
 
 
 def demo(folder=None, ki=4096, stop=1e-6, step=20e-12):
-    """Run the logic under a 250 MHz reference with early, then late samples.
+    """Run the logic from a running start under a 250 MHz reference with
+    mixed, then early, then late samples.
 
     Returns the figures and the expected and simulated fine code after every
     clk125 edge.
@@ -281,13 +318,13 @@ def demo(folder=None, ki=4096, stop=1e-6, step=20e-12):
         raise CosimError("the demonstration needs at least 600 ns")
     folder = Path(folder) if folder else spice.workdir("rtl_cosim")
     vdd = 1.2
-    vvp = build(folder / "logic", ki=ki)
+    vvp = build(folder / "logic", start="running", ki=ki)
     probes = ["CLK125", "EARLY0", "EARLY1", "COARSE5", "DCO_EN", "DIV_RST"] \
         + [f"FINE_LSB{bit}" for bit in range(3)] + [f"FINE_MSB{bit}" for bit in range(31)]
     deck = ["ocotap_ctrl in ngspice through d_cosim", "",
             "* stimulus",
             f"VREF    REF    0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)",
-            f"VEN     EN     0 PWL(0 0 20n 0 20.05n {vdd})",
+            f"VEN     EN     0 {vdd}",
             f"VEARLY0 EARLY0 0 PWL(0 0 103n 0 103.05n {vdd} 503n {vdd} 503.05n 0)",
             f"VEARLY1 EARLY1 0 PWL(0 {vdd} 503n {vdd} 503.05n 0)",
             "VSTBY   STBY   0 0",
@@ -329,7 +366,7 @@ def demo(folder=None, ki=4096, stop=1e-6, step=20e-12):
         "clk125_edges": len(edges),
         "first_clk125_edge": edges[0],
         "preset_time": time[np.argmax(columns["COARSE5"] > vdd / 2)],
-        "divider_release_time": time[np.argmax((time > 20e-9) & (columns["DIV_RST"] < vdd / 2))],
+        "divider_reset_high": float(np.max(columns["DIV_RST"][time > 1e-9])),
         "fine_code_start": int(code[np.searchsorted(time, 100e-9)]),
         "fine_code_at_500ns": int(code[np.searchsorted(time, 500e-9)]),
         "fine_code_end": int(code[-1]),

@@ -679,7 +679,222 @@ pair switches half the current of a complementary core through the tank,
 the tank loses about 2.9 mS, and the AC-coupled pair needs more current for
 the same small-signal margin.
 
-8 Limits of this revision
+8 Control logic
+===============
+
+The logic (rtl/, SystemVerilog) runs on clk125, the reference divided by
+two, and every output except bias_enable and tail leaves from a flip-flop.
+bias_enable follows the enable pin, and tail is tied to 1. enable is
+synchronised by two flip-flops on the reference, so clk125 starts on the
+third reference edge after enable rises, and enable low resets the logic at
+once. standby and the register strobe are synchronised by two flip-flops on
+clk125.
+
+8.1 Sequence
+------------
+
+After enable the sequencer calibrates the oscillator and then tracks. Its
+states in normal operation are listed below, with their durations in clk125
+cycles (8 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Duration
+     - Blocks and codes
+     - Next state
+   * - OFF
+     - while enable is low, then 1 cycle
+     - DCO off, divider in reset, pump off, coarse 32, fine 64, ICP 8
+     - BIAS_SETTLE
+   * - BIAS_SETTLE
+     - 250 cycles (2 us)
+     - bias on, the rest as in OFF
+     - DCO_START
+   * - DCO_START
+     - 25 cycles (200 ns)
+     - DCO on, divider in reset
+     - BAND_SEARCH
+   * - BAND_SEARCH
+     - 6 short and 2 long windows, 158 us
+     - divider running, pump off, FORCE 00, fine 64
+     - PROPORTIONAL_TRIM or FAIL
+   * - PROPORTIONAL_TRIM
+     - 2 long windows, 132 us
+     - pump off, FORCE 10, then 11
+     - INTEGRAL_TRIM or FAIL
+   * - INTEGRAL_TRIM
+     - 2 long windows, 132 us
+     - pump off, FORCE 00, fine 32, then 96
+     - TRACKING or FAIL
+   * - TRACKING
+     - until lock
+     - pump on, accumulator running
+     - LOCKED
+   * - LOCKED
+     - while lock is high
+     - as in TRACKING, lock high
+     - TRACKING
+
+The calibrations count divided edges. A Gray counter of 18 bits is clocked by
+div_clk and cleared by divider_reset, and its value passes through two
+flip-flops into clk125 and is converted back to binary. A window count is the
+difference of two converted values, taken a set number of reference cycles
+apart, and every window starts 32 cycles after the code or FORCE change
+before it. A short window is 1024 reference cycles (one edge is 7.32 MHz at
+the DCO) and a long window 16384 (457.76 kHz).
+
+The band search holds VCTRL at VMID through the loop resistor and tries the
+coarse bits from bit 5 down. A bit is kept when its short window counts at
+most 1024 edges. The code found and the code above it (when below 63) are
+then counted over long windows, and the one nearer 16384 edges is kept, the
+lower on a tie. A kept code more than 64 edges (29 MHz) from 16384 means that
+no band reaches 7.5 GHz.
+
+The proportional trim counts N_low at FORCE 10 (VMID - 0.15 V) and N_high at
+FORCE 11 (VMID + 0.15 V). With dN = N_high - N_low, ICP is the code from 0 to
+15 that brings dN (15 + 2 ICP) nearest 7700, which sets Kv Icp R to
+0.94 GHz, and the smaller code on a tie. The trim fails when dN is not
+positive or the best product misses 7700 by more than 770.
+
+The integral trim counts N32 and N96 at fine codes 32 and 96. With
+dN = N96 - N32, Ki = ki_target 4581 / (16 dN), rounded half up, in units of
+2^-14 of a fine code a sample, so that one sample moves the DCO by
+ki_target x 125 Hz. The trim fails when dN is not positive or Ki is 0 or
+above 16383.
+
+The loop then starts at fine code 64 with a zero fraction. The divider is
+held in reset for 4 cycles and released on a falling reference edge, and
+the pump is enabled on the same edge, so that the first divided edge comes
+about 2 ns later, near the next rising reference edge. Each clk125 cycle with
+the pump on adds 2 Ki to the 21-bit accumulator when both samples of early
+are 0 (late), subtracts 2 Ki when both are 1, and holds on mixed samples.
+The accumulator saturates at both ends, and its top 7 bits are the fine
+code, decoded into FINE_LSB (2 bits) and FINE_MSB (5 bits) as thermometer
+codes. The first pair of samples is integrated on the clk125 edge 6 ns after
+the pump starts.
+
+On the sequencer testbench (tests/rtl/sequence_tb.sv, a linear DCO model),
+the calibration takes 424 us from enable, and lock rises 4.1 us after the
+loop starts with balanced samples.
+
+8.2 Standby
+-----------
+
+Standby is obeyed in TRACKING and LOCKED. Within four clk125 cycles of the
+standby pin rising, the DCO is turned off, the divider is held in reset, the
+pump is turned off and both flags fall. Every code, ICP, Ki and the
+accumulator are held, and the bias and the logic stay on. The exit follows
+the pin's fall by three cycles and runs DCO_START (200 ns), then the aligned
+release with the pump, as after the calibration. The divider is released
+202 ns after the DCO is turned on.
+
+Ki is 8 times larger after the exit until the accumulator first reverses its
+direction or 188 cycles (1.5 us) with the pump on have passed. A reversal
+within the first 25 cycles (200 ns) with the pump on is ignored, because the
+start-up transient of the core can turn the first samples. Control bit 5
+keeps Ki unchanged.
+
+A standby request in BIAS_SETTLE, DCO_START, BAND_SEARCH or a trim ends the
+calibration. The blocks go off as in standby, no window that overlapped
+standby is used, and the exit runs DCO_START and then the calibration again
+from the band search. BIAS_SETTLE runs to its end before standby is entered,
+because the bias stays on. A request in the DCO_START of a standby exit
+returns to STANDBY with the codes still held.
+
+8.3 Lock and loss of lock
+-------------------------
+
+The lock detector counts samples of early over windows of 2^lock_window
+samples, one sample a reference cycle, so the reset window of 512 samples
+lasts 256 cycles. The first window after a standby exit is 64 samples. Each
+window also compares the divided edges with its reference cycles, from the
+edge count delayed as much as the samples. The conditions are listed below,
+with W the window in samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window result
+     - Condition
+   * - good
+     - early and late samples differ by at most W / 8, the fine code is 4 to
+       123 at the window's end, and the divided edges equal W within one
+   * - lopsided
+     - early or late samples exceed 3 W / 4
+   * - count miss
+     - the divided edges miss W by more than one
+
+Lock is asserted after two good windows in a row. Loss of lock is asserted,
+and lock dropped, after a lopsided window, a count miss, or 256 cycles in a
+row with the fine code at 0 or 127, and it stays high until the next lock.
+A count miss also restarts the divider (finding M1 of the design review).
+The pump is turned off, divider_reset is held high for 4 cycles, and the
+aligned release turns the pump back on. Both flags are low in standby and
+for 125 cycles (1 us) after the exit, and a loss of lock within those 125
+cycles is not flagged. With the windows above, lock rises about 2.5 us after
+a standby exit.
+
+Loss of lock can also be asserted while the loop first acquires after the
+calibration, when the integral path walks the fine code in one direction for
+a whole window.
+
+8.4 Fail
+--------
+
+A band search that finds no band, or a trim that leaves its range, stops the
+sequencer in FAIL. Lock is low, loss_of_lock is high and the pump is off,
+and the DCO keeps running at its codes. FAIL ignores standby, and only enable
+low restarts the logic.
+
+8.5 Registers
+-------------
+
+The registers are written, never read. A write needs reg_write high for at
+least one clk125 cycle with reg_address and reg_data steady while it is high,
+and takes effect three cycles later. Enable low restores the reset values.
+The registers are listed below, and addresses 5 to 15 are ignored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Reset
+     - Function
+   * - 0
+     - control
+     - 0x00
+     - bit 0 manual band, bit 1 manual fine, bit 2 hold integral, bit 3 pump
+       off, bit 4 skip trims, bit 5 gear shift off, bits 7 and 6 ignored
+   * - 1
+     - band
+     - 0x20
+     - coarse code for the manual band, clamped to 63
+   * - 2
+     - fine
+     - 0x40
+     - fine code for the manual fine, clamped to 127
+   * - 3
+     - ki_target
+     - 0x40
+     - integral step target in units of 125 Hz, 0 clamped to 1
+   * - 4
+     - lock_window
+     - 0x09
+     - log2 of the lock window in samples, clamped to 6 to 12
+
+The control bits act as follows. Manual band loads the band register in place
+of the band search when the search would start, so a later write takes effect
+at the next calibration. Manual fine sets the fine code from the fine
+register in TRACKING and LOCKED and loads the accumulator with it, so the
+integral path resumes from that code when the bit is cleared. Hold integral
+freezes the accumulator. Pump off holds pump_enable low while the integral
+path still runs. Skip trims keeps ICP at 8 and sets
+Ki = ki_target x 146 / 64, rounded half up.
+
+9 Limits of this revision
 =========================
 
 No block is drawn, so every figure is from schematics with estimated wire

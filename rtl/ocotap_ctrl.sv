@@ -3,18 +3,9 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// KI is in 2^-14 of a fine code a sample. 146 moves the DCO by about
-// 8 kHz a sample at a 0.9 MHz fine step. FRACTION_PRESET is the
-// accumulator's fraction at reset, in the same unit.
-module ocotap_ctrl #(
-    parameter logic [5:0]  COARSE_PRESET = 6'd32,
-    parameter logic [6:0]  FINE_PRESET   = 7'd64,
-    parameter logic [13:0] FRACTION_PRESET = 14'd0,
-    parameter logic [13:0] KI            = 14'd146,
-    parameter logic [3:0]  ICP_PRESET    = 4'd8,
-    parameter logic [1:0]  TAIL_PRESET   = 2'd1,
-    parameter logic [3:0]  RELEASE_CYCLES = 4'd8
-) (
+module ocotap_ctrl
+    import ocotap_common::*;
+(
     input  logic        ref_clk,
     input  logic        enable,
     input  logic        standby,
@@ -41,26 +32,6 @@ module ocotap_ctrl #(
 );
 
     // ------------------------------------------------------------------------
-    // Sizes
-    // ------------------------------------------------------------------------
-    localparam int ACCUMULATOR_BITS = 21;
-    localparam int FRACTION_BITS    = 14;
-
-    localparam logic [ACCUMULATOR_BITS-1:0] ACCUMULATOR_MAX    = '1;
-    localparam logic [ACCUMULATOR_BITS-1:0] ACCUMULATOR_PRESET =
-        {FINE_PRESET, FRACTION_PRESET};
-
-    function automatic logic [2:0] thermometer3(input logic [1:0] value);
-        for (int line = 0; line < 3; line++)
-            thermometer3[line] = line < value;
-    endfunction
-
-    function automatic logic [30:0] thermometer31(input logic [4:0] value);
-        for (int line = 0; line < 31; line++)
-            thermometer31[line] = line < value;
-    endfunction
-
-    // ------------------------------------------------------------------------
     // Enable synchroniser and clock divider
     // ------------------------------------------------------------------------
     // enable is synchronised on ref_clk, not on clk125, because the divider
@@ -82,81 +53,203 @@ module ocotap_ctrl #(
 
     assign clk125 = clock_divider;
 
-    // ------------------------------------------------------------------------
-    // Block controls
-    // ------------------------------------------------------------------------
-    logic [3:0] release_count;
-    logic       loop_request;
-
-    always_ff @(posedge clk125 or negedge running)
-        if (!running) begin
-            release_count <= '0;
-            divider_reset <= 1'b1;
-            loop_request  <= 1'b0;
-            dco_enable    <= 1'b0;
-        end else begin
-            if (release_count != RELEASE_CYCLES)
-                release_count <= release_count + 4'd1;
-            divider_reset <= release_count != RELEASE_CYCLES;
-            loop_request  <= !divider_reset;
-            dco_enable    <= 1'b1;
-        end
-
-    // The bias needs no clock, so it follows the enable pin and is settled
-    // by the time the synchroniser lets the DCO start.
+    // The bias needs no clock, so it follows the enable pin and settles
+    // while the sequencer waits.
     assign bias_enable = enable;
-
-    // The pump is enabled on a falling reference edge, half a period away
-    // from both inputs of the detector, so its first pair of edges is whole.
-    always_ff @(negedge ref_clk or negedge running)
-        if (!running) pump_enable <= 1'b0;
-        else          pump_enable <= loop_request;
-
-    assign coarse       = COARSE_PRESET;
-    assign icp          = ICP_PRESET;
-    assign tail         = TAIL_PRESET;
-    assign vctrl_force  = 2'b00;
-    assign lock         = 1'b0;
-    assign loss_of_lock = 1'b0;
+    assign tail        = 2'd1;
 
     // ------------------------------------------------------------------------
-    // Integral path
+    // Standby synchroniser
     // ------------------------------------------------------------------------
-    // early = 1 means the divided edge came first, so the DCO is fast and the
-    // fine code must fall. Mixed samples cancel.
-    logic [ACCUMULATOR_BITS-1:0] accumulator;
-    logic [ACCUMULATOR_BITS-1:0] accumulator_next;
-    logic [ACCUMULATOR_BITS:0]   raised;
-    logic [ACCUMULATOR_BITS:0]   lowered;
-    logic [FRACTION_BITS:0]      step;
-    logic                        both_late;
-    logic                        both_early;
+    logic standby_meta;
+    logic standby_sync;
 
-    assign both_late  = early == 2'b00;
-    assign both_early = early == 2'b11;
-
-    assign step    = {KI, 1'b0};
-    assign raised  = {1'b0, accumulator} + (ACCUMULATOR_BITS + 1)'(step);
-    assign lowered = {1'b0, accumulator} - (ACCUMULATOR_BITS + 1)'(step);
-
-    assign accumulator_next =
-        both_late  ? (raised[ACCUMULATOR_BITS]  ? ACCUMULATOR_MAX : raised[ACCUMULATOR_BITS-1:0])  :
-        both_early ? (lowered[ACCUMULATOR_BITS] ? '0              : lowered[ACCUMULATOR_BITS-1:0]) :
-                     accumulator;
-
-    // Fine decoder
-    // The accumulator waits for the pump, so samples taken before the divider
-    // runs are never integrated. The lines are decoded from the next accumulator value, so they change
-    // on the same edge as the accumulator and leave the logic from flops.
     always_ff @(posedge clk125 or negedge running)
         if (!running) begin
-            accumulator <= ACCUMULATOR_PRESET;
-            fine_lsb    <= thermometer3(FINE_PRESET[1:0]);
-            fine_msb    <= thermometer31(FINE_PRESET[6:2]);
-        end else if (pump_enable) begin
-            accumulator <= accumulator_next;
-            fine_lsb    <= thermometer3(accumulator_next[FRACTION_BITS+1:FRACTION_BITS]);
-            fine_msb    <= thermometer31(accumulator_next[ACCUMULATOR_BITS-1:FRACTION_BITS+2]);
+            standby_meta <= 1'b0;
+            standby_sync <= 1'b0;
+        end else begin
+            standby_meta <= standby;
+            standby_sync <= standby_meta;
         end
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+    logic       manual_band, manual_fine, hold_integral, pump_off, skip_trims, gear_off;
+    logic [5:0] band;
+    logic [6:0] fine;
+    logic [7:0] ki_target;
+    logic [3:0] lock_window;
+
+    ocotap_registers registers (
+        .clk125        (clk125),
+        .running       (running),
+        .reg_write     (reg_write),
+        .reg_address   (reg_address),
+        .reg_data      (reg_data),
+        .manual_band   (manual_band),
+        .manual_fine   (manual_fine),
+        .hold_integral (hold_integral),
+        .pump_off      (pump_off),
+        .skip_trims    (skip_trims),
+        .gear_off      (gear_off),
+        .band          (band),
+        .fine          (fine),
+        .ki_target     (ki_target),
+        .lock_window   (lock_window)
+    );
+
+    // ------------------------------------------------------------------------
+    // Divided-edge count
+    // ------------------------------------------------------------------------
+    logic [COUNT_BITS-1:0] edge_count;
+
+    ocotap_edge_counter edge_counter (
+        .div_clk       (div_clk),
+        .divider_reset (divider_reset),
+        .clk125        (clk125),
+        .running       (running),
+        .count         (edge_count)
+    );
+
+    // ------------------------------------------------------------------------
+    // Sequencer and trims
+    // ------------------------------------------------------------------------
+    state_t                     state;
+    logic                       divider_hold;
+    logic                       loop_request;
+    logic [KI_BITS-1:0]         ki;
+    logic                       calibrating;
+    logic [6:0]                 calibration_fine;
+    logic                       load;
+    logic                       exit;
+    logic                       start_gain;
+    logic                       start_integral;
+    logic signed [COUNT_BITS:0] delta;
+    logic                       trim_done;
+    logic                       trim_fail;
+    logic [3:0]                 trim_icp;
+    logic [KI_BITS-1:0]         trim_ki;
+    logic [KI_BITS-1:0]         skip_ki;
+    logic                       count_miss;
+
+    ocotap_sequencer sequencer (
+        .clk125           (clk125),
+        .running          (running),
+        .standby          (standby_sync),
+        .manual_band      (manual_band),
+        .skip_trims       (skip_trims),
+        .band             (band),
+        .edge_count       (edge_count),
+        .lock             (lock),
+        .count_miss       (count_miss),
+        .trim_done        (trim_done),
+        .trim_fail        (trim_fail),
+        .trim_icp         (trim_icp),
+        .trim_ki          (trim_ki),
+        .skip_ki          (skip_ki),
+        .state            (state),
+        .dco_enable       (dco_enable),
+        .divider_hold     (divider_hold),
+        .loop_request     (loop_request),
+        .coarse           (coarse),
+        .icp              (icp),
+        .ki               (ki),
+        .vctrl_force      (vctrl_force),
+        .calibrating      (calibrating),
+        .calibration_fine (calibration_fine),
+        .load             (load),
+        .exit             (exit),
+        .start_gain       (start_gain),
+        .start_integral   (start_integral),
+        .delta            (delta)
+    );
+
+    ocotap_trim trim (
+        .clk125         (clk125),
+        .running        (running),
+        .start_gain     (start_gain),
+        .start_integral (start_integral),
+        .delta          (delta),
+        .ki_target      (ki_target),
+        .done           (trim_done),
+        .fail           (trim_fail),
+        .icp            (trim_icp),
+        .ki             (trim_ki),
+        .ki_skip        (skip_ki)
+    );
+
+    // ------------------------------------------------------------------------
+    // Aligned release
+    // ------------------------------------------------------------------------
+    // The divider's reset and the pump change on a falling reference edge,
+    // half a period from both inputs of the detector, so the first divided
+    // edge lands near the next rising edge and the pump's first pair of
+    // edges is whole.
+    logic loop_active;
+
+    always_ff @(negedge ref_clk or negedge running)
+        if (!running) begin
+            divider_reset <= 1'b1;
+            loop_active   <= 1'b0;
+            pump_enable   <= 1'b0;
+        end else begin
+            divider_reset <= divider_hold;
+            loop_active   <= loop_request;
+            pump_enable   <= loop_request && !pump_off;
+        end
+
+    // ------------------------------------------------------------------------
+    // Integral path and lock detector
+    // ------------------------------------------------------------------------
+    logic [ACCUMULATOR_BITS-1:0] accumulator;
+    logic [6:0]                  fine_code;
+    logic                        geared;
+    logic                        standing_by;
+    logic                        failed;
+    logic                        frozen;
+
+    assign standing_by = state == STANDBY;
+    assign failed      = state == FAIL;
+    assign frozen      = standing_by || failed;
+
+    ocotap_integral integral (
+        .clk125           (clk125),
+        .running          (running),
+        .early            (early),
+        .integrate        (loop_active),
+        .hold_integral    (hold_integral),
+        .manual_fine      (manual_fine),
+        .fine_register    (fine),
+        .calibrating      (calibrating),
+        .calibration_fine (calibration_fine),
+        .load             (load),
+        .freeze           (frozen),
+        .ki               (ki),
+        .gear_start       (exit),
+        .gear_off         (gear_off),
+        .accumulator      (accumulator),
+        .fine_code        (fine_code),
+        .fine_lsb         (fine_lsb),
+        .fine_msb         (fine_msb),
+        .geared           (geared)
+    );
+
+    ocotap_lock_detector lock_detector (
+        .clk125       (clk125),
+        .running      (running),
+        .early        (early),
+        .active       (loop_active),
+        .fine_code    (fine_code),
+        .edge_count   (edge_count),
+        .lock_window  (lock_window),
+        .clear        (standing_by),
+        .exit         (exit),
+        .fail         (failed),
+        .lock         (lock),
+        .loss_of_lock (loss_of_lock),
+        .count_miss   (count_miss)
+    );
 
 endmodule

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_rtl.py    Icarus testbenches and the d_cosim run
 # ----------------------------------------------------------------------------
+import math
 import re
 import shutil
 import subprocess
@@ -13,7 +14,7 @@ import cosim
 import spice
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "ocotap_ctrl.sv"
+SOURCES = cosim.RTL
 BENCHES = ROOT / "tests" / "rtl"
 BUILD = ROOT / "build" / "rtl"
 
@@ -33,21 +34,24 @@ def tool(name):
     return path
 
 
-def simulate(name, testbench, top, parameters=None, design=RTL):
-    """Compile DESIGN with TESTBENCH under Icarus and return what vvp prints."""
+def simulate(name, testbench, top, parameters=None, design=None):
+    """Compile DESIGN (the logic's sources) with TESTBENCH under Icarus and
+    return what vvp prints."""
+    design = list(SOURCES if design is None else design)
     folder = BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / f"{top}.vvp"
     output.unlink(missing_ok=True)
-    for source in (design, testbench):
+    for source in design + [testbench]:
         if not Path(source).is_file():
             raise BenchError(f"source {source} is missing")
     command = [tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", str(output)]
     command += [f"-P{top}.{key}={value}" for key, value in (parameters or {}).items()]
-    command += [str(design), str(testbench)]
+    command += [str(source) for source in design] + [str(testbench)]
     compiled = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "iverilog.log").write_text(compiled.stdout)
-    if compiled.returncode != 0 or re.search(r"error", compiled.stdout, re.I) or not output.is_file():
+    if compiled.returncode != 0 or re.search(r"error|sorry", compiled.stdout, re.I) \
+            or not output.is_file():
         raise BenchError(f"iverilog failed on {testbench}:\n{compiled.stdout}")
     run = subprocess.run([tool("vvp"), "-n", str(output)], cwd=folder, stdout=subprocess.PIPE,
                          stderr=subprocess.STDOUT, text=True, timeout=300)
@@ -72,16 +76,69 @@ def figures(output):
             for key, value in re.findall(r"^([a-z0-9 ]+) = (-?\d+)$", output, re.M)}
 
 
-def mutant(name, original, replacement):
-    """A copy of the logic with one deliberate test bug."""
-    text = RTL.read_text()
+def mutant(name, file_name, original, replacement):
+    """The logic's sources with one deliberate test bug in FILE_NAME."""
+    sources = list(SOURCES)
+    index = [source.name for source in sources].index(file_name)
+    text = sources[index].read_text()
     assert text.count(original) == 1, f"mutant {name} no longer matches the logic"
     folder = BUILD / "mutants" / name
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "ocotap_ctrl.sv"
+    path = folder / file_name
     path.write_text(f"// Deliberate test bug ({name}), never part of the design.\n"
                     + text.replace(original, replacement))
-    return path
+    sources[index] = path
+    return sources
+
+
+# ----------------------------------------------------------------------------
+# References
+# ----------------------------------------------------------------------------
+
+def icp_choice(delta):
+    """Pump current code for a force count difference, None when it fails."""
+    if delta <= 0:
+        return None
+    misses = [abs(delta * (15 + 2 * code) - 7700) for code in range(16)]
+    best = min(range(16), key=lambda code: (misses[code], code))
+    return None if misses[best] > 770 else best
+
+
+def ki_value(target, delta):
+    """Ki for a fine count difference, rounded half up, None when it fails."""
+    if delta <= 0:
+        return None
+    doubled = 2 * target * 4581 // (16 * delta)
+    ki = (doubled + 1) // 2
+    return None if ki == 0 or ki > 16383 else ki
+
+
+def clamped(address, data):
+    """Register name and value after a write, None for an ignored address."""
+    if address == 0:
+        return "control", format(data & 0x3f, "06b")
+    if address == 1:
+        return "band", min(data, 63)
+    if address == 2:
+        return "fine", min(data, 127)
+    if address == 3:
+        return "ki_target", max(data, 1)
+    if address == 4:
+        return "lock_window", min(max(data, 6), 12)
+    return None
+
+
+def test_references():
+    assert icp_choice(256) == 8            # 256 x 31 = 7936
+    assert icp_choice(240) == 9            # 7920 beats 7440
+    assert icp_choice(0) is None and icp_choice(-256) is None
+    assert icp_choice(20) is None          # 20 x 45 is far below
+    assert ki_value(64, 210) == 87         # 87.25
+    assert ki_value(64, 209) == 88         # 87.67
+    assert ki_value(1, 1000) is None       # 0.29 rounds to 0
+    assert ki_value(64, -210) is None
+    assert clamped(4, 138) == ("lock_window", 12)
+    assert clamped(7, 1) is None
 
 
 # ----------------------------------------------------------------------------
@@ -98,6 +155,7 @@ def test_integral_path_at_default_ki():
     assert found["fine code at the upper rail"] == 127
     assert found["fine code at the lower rail"] == 0
     assert found["fine codes seen"] == 128
+    assert found["gear steps to the time limit"] == 187
 
 
 def test_integral_path_at_one_code_per_sample():
@@ -112,8 +170,8 @@ def test_integral_path_at_one_code_per_sample():
 
 
 def test_integral_testbench_catches_a_doubled_gain():
-    design = mutant("doubled_gain", "assign step    = {KI, 1'b0};",
-                    "assign step    = {KI[12:0], 2'b00};")
+    design = mutant("doubled_gain", "ocotap_integral.sv",
+                    "{4'b0000, ki, 1'b0}", "{3'b000, ki, 2'b00}")
     output = simulate("mutant_doubled_gain", BENCHES / "integral_tb.sv", "integral_tb",
                       design=design)
     with pytest.raises(BenchError, match="accumulator"):
@@ -122,7 +180,7 @@ def test_integral_testbench_catches_a_doubled_gain():
 
 
 def test_integral_testbench_catches_a_swapped_sign():
-    design = mutant("swapped_sign",
+    design = mutant("swapped_sign", "ocotap_integral.sv",
                     "assign both_late  = early == 2'b00;\n    assign both_early = early == 2'b11;",
                     "assign both_late  = early == 2'b11;\n    assign both_early = early == 2'b00;")
     output = simulate("mutant_swapped_sign", BENCHES / "integral_tb.sv", "integral_tb",
@@ -132,17 +190,247 @@ def test_integral_testbench_catches_a_swapped_sign():
     assert figures(output)["fine code after 1024 early samples"] == 82
 
 
+def test_integral_testbench_catches_a_gear_without_time_limit():
+    design = mutant("endless_gear", "ocotap_integral.sv",
+                    "gear_cycles == 8'(GEAR_CYCLES - 1) ||", "")
+    output = simulate("mutant_endless_gear", BENCHES / "integral_tb.sv", "integral_tb",
+                      design=design)
+    with pytest.raises(BenchError, match="accumulator"):
+        verdict(output)
+    assert "FAIL gear ends after 188 cycles" in output
+
+
+# ----------------------------------------------------------------------------
+# Gray count, registers and trims
+# ----------------------------------------------------------------------------
+
+def test_gray_code_and_edge_counter():
+    found = figures(verdict(simulate("gray", BENCHES / "gray_tb.sv", "gray_tb")))
+    assert found["gray of 5"] == 7
+    assert found["gray of 6"] == 5
+    assert found["gray of 131071"] == 65536
+    assert found["binary of 7"] == 5
+    assert found["binary of 262143"] == 174762
+    assert found["count after 3000 edges"] == 3000
+    assert found["count after the wrap"] == 1500
+
+
+def test_gray_testbench_catches_a_binary_synchroniser():
+    design = mutant("binary_sync", "ocotap_edge_counter.sv",
+                    "gray   <= to_gray(binary + 1'b1);", "gray   <= binary + 1'b1;")
+    with pytest.raises(BenchError, match="count"):
+        verdict(simulate("mutant_binary_sync", BENCHES / "gray_tb.sv", "gray_tb", design=design))
+
+
+def register_states(output):
+    states = {}
+    for label, fields in re.findall(r"^(.+?): (control .*)$", output, re.M):
+        words = fields.split()
+        states[label] = dict(zip(words[0::2], words[1::2]))
+    return states
+
+
+REGISTER_WRITES = [(1, 5), (1, 63), (1, 64), (1, 200), (2, 127), (2, 128), (2, 9), (3, 0),
+                   (3, 255), (3, 1), (4, 0), (4, 5), (4, 6), (4, 12), (4, 13), (4, 138), (4, 7),
+                   (0, 0xff), (0, 0x12)]
+REGISTER_NAMES = {0: "control", 1: "band", 2: "fine", 3: "ki_target", 4: "lock_window"}
+
+
+def test_register_writes_are_clamped():
+    states = register_states(verdict(simulate("registers", BENCHES / "registers_tb.sv",
+                                              "registers_tb")))
+    values = {"control": "000000", "band": "32", "fine": "64", "ki_target": "64",
+              "lock_window": "9"}
+    assert states["reset"] == values
+    for address, data in REGISTER_WRITES:
+        name, value = clamped(address, data)
+        values[name] = str(value)
+        label = f"{REGISTER_NAMES[address]} {format(data, 'x') if address == 0 else data}"
+        assert states[label] == values, label
+    assert states["addresses 5 to 15"] == values
+    assert states["enable low"] == states["reset"]
+
+
+@pytest.mark.parametrize("original, replacement, label, field, wrong", [
+    ("data_sync > 8'd12  ? 4'd12  : data_sync[3:0]", "data_sync[3:0]",
+     "lock_window 138", "lock_window", "10"),
+    ("data_sync == 8'd0  ? 8'd1   : data_sync", "data_sync", "ki_target 0", "ki_target", "0"),
+])
+def test_register_testbench_catches_a_missing_clamp(original, replacement, label, field, wrong):
+    design = mutant("missing_clamp", "ocotap_registers.sv", original, replacement)
+    states = register_states(verdict(simulate("mutant_missing_clamp", BENCHES / "registers_tb.sv",
+                                              "registers_tb", design=design)))
+    assert states[label][field] == wrong
+
+
+def test_trims_match_the_reference():
+    output = verdict(simulate("trim", BENCHES / "trim_tb.sv", "trim_tb"))
+    gains = [tuple(map(int, row)) for row in re.findall(r"^icp (-?\d+) (\d+) (\d)$", output, re.M)]
+    integrals = [tuple(map(int, row))
+                 for row in re.findall(r"^ki (\d+) (-?\d+) (\d+) (\d)$", output, re.M)]
+    skips = [tuple(map(int, row)) for row in re.findall(r"^skip (\d+) (\d+)$", output, re.M)]
+    assert len(gains) == 705 and len(integrals) == 200 and len(skips) == 256
+    for delta, icp, failed in gains:
+        expected = icp_choice(delta)
+        assert bool(failed) == (expected is None), delta
+        if expected is not None:
+            assert icp == expected, delta
+    for target, delta, ki, failed in integrals:
+        expected = ki_value(target, delta)
+        assert bool(failed) == (expected is None), (target, delta)
+        if expected is not None:
+            assert ki == expected, (target, delta)
+    for target, ki in skips:
+        assert ki == (target * 146 + 32) >> 6
+    assert {icp for _, icp, failed in gains if not failed} == set(range(16))
+
+
+def test_trims_take_the_counts_in_order():
+    # unequal counts in both orders: only N_high - N_low > 0 trims
+    for low, high in [(16200, 16456), (16300, 16510)]:
+        assert icp_choice(high - low) is not None and icp_choice(low - high) is None
+        assert ki_value(64, high - low) is not None and ki_value(64, low - high) is None
+
+
+# ----------------------------------------------------------------------------
+# Sequencer
+# ----------------------------------------------------------------------------
+
+REFERENCE_NS = 4.0
+FINE_MIDDLE = 64
+
+
+def divided_count(frequency_khz, cycles):
+    return frequency_khz * 1e3 / 30 * cycles * REFERENCE_NS * 1e-9
+
+
+def band_reference(base_khz, coarse_khz, fine_khz):
+    """Coarse code of the band search on a linear DCO, and whether it passes."""
+    def frequency(code):
+        return base_khz + coarse_khz * code + fine_khz * FINE_MIDDLE
+
+    code = 0
+    for bit in reversed(range(6)):
+        if divided_count(frequency(code | 1 << bit), 1024) <= 1024:
+            code |= 1 << bit
+    misses = {candidate: abs(divided_count(frequency(candidate), 16384) - 16384)
+              for candidate in (code, code + 1) if candidate <= 63}
+    best = min(misses, key=lambda candidate: (misses[candidate], candidate))
+    return best, misses[best] <= 64
+
+
+def trim_references(force_khz, fine_khz, target=64):
+    """Sets of ICP and Ki that counts one edge either side can give."""
+    force = divided_count(2 * force_khz, 16384)
+    fine = divided_count(64 * fine_khz, 16384)
+    icps = {icp_choice(delta) for delta in (math.floor(force) - 1, math.floor(force),
+                                              math.ceil(force), math.ceil(force) + 1)}
+    kis = {ki_value(target, delta) for delta in (math.floor(fine) - 1, math.floor(fine),
+                                                  math.ceil(fine), math.ceil(fine) + 1)}
+    return icps, kis
+
+
+def sequence(name, scenario, design=None, **dco):
+    parameters = {"SCENARIO": scenario} | {key.upper(): value for key, value in dco.items()}
+    return verdict(simulate(name, BENCHES / "sequence_tb.sv", "sequence_tb", parameters,
+                            design))
+
+
+# Linear DCOs whose binary search ends one code below 7.5 GHz, with the
+# lower (7497 and 7517 MHz) or the upper (7488 and 7508 MHz) neighbour closer
+LOWER_WINS = {"base_khz": 7_001_000, "coarse_khz": 20_000, "fine_khz": 1_500,
+              "force_khz": 58_500}
+UPPER_WINS = LOWER_WINS | {"base_khz": 6_992_000}
+
+
+def test_band_references():
+    assert band_reference(**{key: LOWER_WINS[key] for key in ("base_khz", "coarse_khz",
+                                                             "fine_khz")}) == (20, True)
+    assert band_reference(**{key: UPPER_WINS[key] for key in ("base_khz", "coarse_khz",
+                                                             "fine_khz")}) == (21, True)
+    assert band_reference(6_000_000, 20_000, 1_500) == (63, False)
+
+
+def check_calibration(found, dco):
+    coarse, passes = band_reference(dco["base_khz"], dco["coarse_khz"], dco["fine_khz"])
+    icps, kis = trim_references(dco["force_khz"], dco["fine_khz"])
+    assert passes and None not in icps | kis
+    assert found["state"] == 6                      # TRACKING
+    assert found["coarse"] == coarse
+    assert found["icp"] in icps
+    assert found["ki"] in kis
+
+
+def test_sequence_tracks_locks_and_relocks():
+    found = figures(sequence("sequence_normal", 0, **LOWER_WINS))
+    check_calibration(found, LOWER_WINS)
+    assert found["coarse"] == 20
+    # 250 + 25 cycles, six short and two long windows, then 2 x 16448 trim cycles
+    assert 420 <= found["calibration us"] <= 430
+    # two 512-sample windows after the pump starts
+    assert 4 <= found["lock after tracking us"] <= 5
+    assert found["exit to dco ns"] == 16
+    assert found["dco to release ns"] == 202
+    # 25 cycles of DCO start, a 64-sample window and a 512-sample window
+    assert 2400 <= found["relock after exit ns"] <= 2700
+    assert found["restart reset ns"] == 32
+
+
+def test_sequence_keeps_the_upper_neighbour():
+    found = figures(sequence("sequence_upper", 4, **UPPER_WINS))
+    check_calibration(found, UPPER_WINS)
+    assert found["coarse"] == 21
+
+
+def test_sequence_testbench_catches_a_swapped_neighbour_choice():
+    design = mutant("swapped_neighbour", "ocotap_sequencer.sv",
+                    "if (miss >= best_miss)", "if (miss < best_miss)")
+    found = figures(sequence("mutant_swapped_neighbour", 4, design, **UPPER_WINS))
+    assert found["coarse"] == 20
+
+
+def test_sequence_testbench_catches_swapped_forces():
+    design = mutant("swapped_forces", "ocotap_sequencer.sv",
+                    "vctrl_force   <= 2'b10;", "vctrl_force   <= 2'b11;")
+    found = figures(sequence("mutant_swapped_forces", 4, design, **LOWER_WINS))
+    assert found["state"] == 9                      # FAIL: the count difference is zero
+
+
+def test_manual_band_and_skipped_trims():
+    found = figures(sequence("sequence_manual", 1))
+    assert found["coarse"] == 63 and found["icp"] == 8 and found["ki"] == 146
+    assert found["calibration us"] <= 3
+
+
+@pytest.mark.parametrize("dco", [
+    {"base_khz": 6_000_000},                        # no band reaches 7.5 GHz
+    {"force_khz": 5_000},                           # the gain trim leaves its range
+    {"fine_khz": 5},                                # Ki passes 16383 or dN is 0
+])
+def test_calibration_that_cannot_succeed_fails(dco):
+    found = figures(sequence("sequence_fail", 2, **(LOWER_WINS | dco)))
+    assert found["state"] == 9
+
+
+def test_standby_inside_the_band_search_restarts_it():
+    found = figures(sequence("sequence_standby_search", 3, **LOWER_WINS))
+    check_calibration(found, LOWER_WINS)
+
+
 # ----------------------------------------------------------------------------
 # Reset
 # ----------------------------------------------------------------------------
 
 def test_reset_leaves_no_unknown_output():
-    verdict(simulate("reset", BENCHES / "reset_tb.sv", "reset_tb"))
+    found = figures(verdict(simulate("reset", BENCHES / "reset_tb.sv", "reset_tb")))
+    # one cycle in OFF and 250 of bias settling, then 25 of DCO start
+    assert found["dco enable at clk125 edge"] == 251
+    assert found["divider release at clk125 edge"] == 276
 
 
 def test_reset_testbench_catches_a_flop_without_reset():
-    design = mutant("unreset_fine_lsb",
-                    "            fine_lsb    <= thermometer3(FINE_PRESET[1:0]);\n", "")
+    design = mutant("unreset_fine_lsb", "ocotap_integral.sv",
+                    "            fine_lsb    <= thermometer3(2'(FINE_MIDDLE));\n", "")
     output = simulate("mutant_unreset", BENCHES / "reset_tb.sv", "reset_tb", design=design)
     with pytest.raises(BenchError, match="unknown output"):
         verdict(output)
@@ -181,14 +469,29 @@ def test_wrapper_ports_fit_the_shim():
     assert sum(widths) == len(cosim.INPUTS) + len(cosim.OUTPUTS) == 19 + 55
     assert max(widths) <= 32
     assert "initial" not in text
-    assert "core.pump_enable = 1'b0;" in cosim.wrapper(running=True)
+    assert "core.sequencer.state = ocotap_common::TRACKING;" in cosim.wrapper("running")
+    standby = cosim.wrapper("standby", {"FINE_PRESET": 70})
+    assert "core.sequencer.state = ocotap_common::STANDBY;" in standby
+    assert "core.integral.fine_code = 7'd70;" in standby
 
 
-def test_build_refuses_bad_parameters(tmp_path):
+def test_build_refuses_bad_presets(tmp_path):
     with pytest.raises(cosim.CosimError, match="FINE_PRESET"):
-        cosim.build(tmp_path, fine_preset=128)
-    with pytest.raises(cosim.CosimError, match="no parameter"):
-        cosim.build(tmp_path, gain=3)
+        cosim.build(tmp_path, running=True, fine_preset=128)
+    with pytest.raises(cosim.CosimError, match="no preset"):
+        cosim.build(tmp_path, running=True, gain=3)
+    with pytest.raises(cosim.CosimError, match="running or standby"):
+        cosim.build(tmp_path, fine_preset=70)
+    with pytest.raises(cosim.CosimError, match="contradicts"):
+        cosim.build(tmp_path, running=True, start="standby")
+    with pytest.raises(cosim.CosimError, match="no start"):
+        cosim.build(tmp_path, start="sleep")
+
+
+def test_product_logic_holds_no_presets():
+    for source in cosim.RTL:
+        assert not re.search(r"PRESET|RELEASE_CYCLES|parameter", source.read_text()), source.name
+    assert cosim.PRESETS["FRACTION_PRESET"] == (14, 0)
 
 
 def test_instance_refuses_unknown_pins():
@@ -205,8 +508,9 @@ def test_logic_runs_in_ngspice():
     tool("ngspice")
     found = cosim.demo(ki=4096)
     assert found["clk125_frequency"] == pytest.approx(125e6, rel=1e-3)
-    assert found["clk125_edges"] == 122
+    assert found["clk125_edges"] == 125
     assert found["preset_time"] < 1e-9
+    assert found["divider_reset_high"] < 0.1
     # KI = 4096 moves half a code a sample: 50 early cycles, then 62 late
     assert found["fine_code_start"] == 64
     assert found["fine_code_at_500ns"] == 39
@@ -246,72 +550,6 @@ def test_logic_can_start_after_the_release(tmp_path):
     assert not at("PUMP_EN", 11.9e-9) and at("PUMP_EN", 12.5e-9)
 
 
-# ----------------------------------------------------------------------------
-# Fractional preset of the accumulator
-# ----------------------------------------------------------------------------
-
-FRACTION_TB = """`timescale 1ns / 1ps
-module fraction_tb;
-    parameter int FRACTION = 0;
-    logic        ref_clk = 1'b0;
-    logic        enable = 1'b0;
-    logic        clk125, dco_enable, divider_reset, pump_enable, bias_enable;
-    logic        lock, loss_of_lock;
-    logic [5:0]  coarse;
-    logic [2:0]  fine_lsb;
-    logic [30:0] fine_msb;
-    logic [3:0]  icp;
-    logic [1:0]  vctrl_force, tail;
-
-    always #2 ref_clk = ~ref_clk;
-
-    ocotap_ctrl #(.FINE_PRESET(7'd70), .FRACTION_PRESET(14'(FRACTION))) dut (
-        .ref_clk(ref_clk), .enable(enable), .standby(1'b0), .reg_write(1'b0),
-        .reg_address(4'd0), .reg_data(8'd0), .early(2'b00), .div_clk(1'b0),
-        .clk125(clk125), .coarse(coarse), .fine_lsb(fine_lsb), .fine_msb(fine_msb),
-        .icp(icp), .vctrl_force(vctrl_force), .tail(tail), .dco_enable(dco_enable),
-        .divider_reset(divider_reset), .pump_enable(pump_enable),
-        .bias_enable(bias_enable), .lock(lock), .loss_of_lock(loss_of_lock));
-
-    function automatic int code();
-        code = $countones(fine_lsb) + 4 * $countones(fine_msb);
-    endfunction
-
-    initial begin
-        #10 enable = 1'b1;
-        @(posedge pump_enable);
-        $display("fine code at the pump enable = %0d", code());
-        @(posedge clk125);
-        #1 $display("fine code after one late pair = %0d", code());
-        @(posedge clk125);
-        #1 $display("fine code after two late pairs = %0d", code());
-        $display("PASS");
-        $finish;
-    end
-endmodule
-"""
-
-
-@pytest.mark.parametrize("fraction, first, second", [
-    (0, 70, 70),
-    ((1 << 14) - 292, 71, 71),          # one late pair of 2 KI from the next code
-    ((1 << 14) - 584, 70, 71),
-])
-def test_fraction_preset_sets_the_accumulator_at_reset(tmp_path, fraction, first, second):
-    bench = tmp_path / "fraction_tb.sv"
-    bench.write_text(FRACTION_TB)
-    found = figures(verdict(simulate(f"fraction_{fraction}", bench, "fraction_tb",
-                                     {"FRACTION": fraction})))
-    assert found["fine code at the pump enable"] == 70
-    assert found["fine code after one late pair"] == first
-    assert found["fine code after two late pairs"] == second
-
-
-def test_fraction_preset_defaults_to_zero():
-    assert cosim.PARAMETERS["FRACTION_PRESET"] == (14, 0)
-    assert re.search(r"FRACTION_PRESET = 14'd0\b", RTL.read_text())
-
-
 def test_running_start_takes_the_fraction(tmp_path):
     tool("ngspice")
     fine = {}
@@ -332,3 +570,46 @@ def test_running_start_takes_the_fraction(tmp_path):
     # the pump starts at 12 ns and the next CLK125 edge at 18 ns integrates one late pair
     assert fine[0] == (False, True)                 # still 70, LSBs 0b10
     assert fine[(1 << 14) - 292] == (True, True)    # 71, LSBs 0b11
+
+
+def test_standby_start_holds_the_codes_until_the_exit(tmp_path):
+    tool("ngspice")
+    vvp = cosim.build(tmp_path / "logic", start="standby", coarse_preset=21, fine_preset=70,
+                      icp_preset=5)
+    deck = ["logic started in standby",
+            "VREF REF 0 PULSE(0 1.2 2n 30p 30p 1.97n 4n)", "VEN EN 0 1.2",
+            "VSTBY STBY 0 PWL(0 1.2 20n 1.2 20.05n 0)",
+            "VE0 EARLY0 0 0", "VE1 EARLY1 0 1.2", "VDIV DIVCLK 0 0"]
+    deck += cosim.instance(vvp, 1.2)
+    probes = ["REF", "DCO_EN", "DIV_RST", "PUMP_EN", "COARSE0", "COARSE2", "COARSE4",
+              "FINE_LSB1", "FINE_LSB2", "FINE_MSB16", "FINE_MSB17", "ICP0", "ICP2", "ICP1",
+              "LOCK", "LOL"]
+    deck += [".tran 10p 280n", ".control", "set wr_singlescale", "run",
+             "wrdata out.txt " + " ".join(f"v({probe})" for probe in probes),
+             ".endc", ".end", ""]
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    cosim.check_log(spice.run("\n".join(deck), tmp_path, "standby"))
+    columns = spice.read_wrdata(tmp_path / "out.txt", probes)
+    high = {probe: columns[probe] > 0.6 for probe in probes}
+    time = columns["time"]
+
+    def at(probe, moment):
+        return bool(high[probe][np.searchsorted(time, moment)])
+
+    def codes(moment):
+        return [at(probe, moment) for probe in probes[4:14]]
+
+    held = [True, True, True, True, False, True, False, True, True, False]
+    assert codes(1e-9) == held and codes(270e-9) == held
+    assert not at("DCO_EN", 15e-9) and at("DIV_RST", 15e-9) and not at("PUMP_EN", 15e-9)
+    dco_on = time[np.argmax(high["DCO_EN"])]
+    after = time > dco_on
+    released = time[after][np.argmax(~high["DIV_RST"][after])]
+    pump_on = time[np.argmax(high["PUMP_EN"])]
+    # the third clk125 edge after STBY falls (two synchroniser flops), then
+    # 25 cycles of DCO start and the falling reference edge
+    assert 40e-9 < dco_on < 50e-9
+    assert released - dco_on == pytest.approx(202e-9, abs=1e-9)
+    assert pump_on == pytest.approx(released, abs=0.1e-9)
+    assert not at("REF", released + 0.2e-9)
+    assert not any(high["LOCK"]) and not any(high["LOL"])

@@ -86,12 +86,29 @@ module reset_tb;
     endtask
 
     // ------------------------------------------------------------------------
-    // Clock and release timing
+    // Divided clock
+    // ------------------------------------------------------------------------
+    // A 250 MHz divided clock runs while the DCO is on and the divider is
+    // out of reset, offset from the reference as a real divider would be.
+    always begin
+        wait (dco_enable && !divider_reset);
+        #2.1;
+        while (dco_enable && !divider_reset) begin
+            div_clk = 1'b1;
+            #2 div_clk = 1'b0;
+            #2;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Clock and sequence timing
     // ------------------------------------------------------------------------
     realtime clk125_first = 0.0;
     realtime clk125_last  = 0.0;
     int      clk125_edges = 0;
+    int      dco_edge     = -1;
     int      release_edge = -1;
+    logic    ref_at_release;
 
     always @(posedge clk125) begin
         if (clk125_edges > 0)
@@ -103,8 +120,13 @@ module reset_tb;
         clk125_edges++;
     end
 
-    always @(negedge divider_reset)
-        release_edge = clk125_edges;
+    always @(posedge dco_enable)
+        dco_edge = clk125_edges;
+
+    always @(negedge divider_reset) begin
+        release_edge   = clk125_edges;
+        ref_at_release = ref_clk;
+    end
 
     // ------------------------------------------------------------------------
     // Sequence
@@ -128,20 +150,24 @@ module reset_tb;
             check_reset_values("with enable low");
         end
 
-        // release
+        // bias settle, DCO start and the first band-search window, with the
+        // samples unknown because nothing samples them yet
         #0.7 enable = 1'b1;
-        early = 2'b01;
-        repeat (400) begin
+        repeat (800) begin
             @(negedge ref_clk);
             check_known("after release");
+            check("pump off before tracking", !pump_enable);
+            check("no force before the trims", vctrl_force == 2'b00);
+            check("flags low before tracking", !lock && !loss_of_lock);
         end
         // two synchroniser flops, then the divider toggles on the third edge
         check($sformatf("first clk125 edge at %0.1f ns", clk125_first), clk125_first == 90.0);
-        check($sformatf("%0d clk125 edges after release", clk125_edges), clk125_edges == 199);
-        check($sformatf("divider_reset released at clk125 edge %0d", release_edge),
-              release_edge >= 4 && release_edge <= 16);
-        check("enables asserted", dco_enable && pump_enable && bias_enable && !divider_reset);
-        check("fine code held at preset", fine_lsb == 3'b000 && fine_msb == 31'h0000_ffff);
+        check($sformatf("%0d clk125 edges after release", clk125_edges), clk125_edges == 399);
+        $display("dco enable at clk125 edge = %0d", dco_edge);
+        $display("divider release at clk125 edge = %0d", release_edge);
+        check("divider released on a falling reference edge", ref_at_release === 1'b0);
+        check("band search from bit 5", coarse === 6'd32 && dut.state == ocotap_common::BAND_SEARCH);
+        check("fine code 64 in the band search", fine_lsb == 3'b000 && fine_msb == 31'h0000_ffff);
 
         // enable drop is asynchronous
         #0.7 enable = 1'b0;
