@@ -836,9 +836,10 @@ for 125 cycles (1 us) after the exit, and a loss of lock within those 125
 cycles is not flagged. With the windows above, lock rises about 2.5 us after
 a standby exit.
 
-Loss of lock can also be asserted while the loop first acquires after the
-calibration, when the integral path walks the fine code in one direction for
-a whole window.
+Until the first lock after a calibration, a lopsided window is not flagged,
+because the integral path then walks the fine code in one direction on
+purpose. A count miss and a fine code at a rail are flagged then too, so a
+wrong band shows within one window.
 
 8.4 Fail
 --------

@@ -245,6 +245,7 @@ module ocotap_ctrl
         .edge_count   (edge_count),
         .lock_window  (lock_window),
         .clear        (standing_by),
+        .acquire      (load),
         .exit         (exit),
         .fail         (failed),
         .lock         (lock),

@@ -14,6 +14,7 @@ module ocotap_lock_detector
     input  logic [COUNT_BITS-1:0] edge_count,
     input  logic [3:0]            lock_window,
     input  logic                  clear,
+    input  logic                  acquire,
     input  logic                  exit,
     input  logic                  fail,
 
@@ -96,17 +97,20 @@ module ocotap_lock_detector
     // ------------------------------------------------------------------------
     // Loss of lock is ignored for EXIT_MASK_CYCLES after a standby exit, and
     // lock is kept from the pin over the same time, so the relock shows
-    // neither flag.
+    // neither flag. Until the first lock after a calibration the integral
+    // path walks the fine code in one direction on purpose, so a lopsided
+    // window is not a loss of lock then, while a count miss or a rail is.
     logic       previous_good;
     logic       locked;
     logic       lost;
+    logic       acquiring;
     logic [8:0] rail_cycles;
     logic [6:0] mask_cycles;
     logic       at_rail;
     logic       loss_event;
 
     assign at_rail    = fine_code == 7'd0 || fine_code == 7'd127;
-    assign loss_event = (complete && (lopsided || !edges_match)) ||
+    assign loss_event = (complete && ((lopsided && !acquiring) || !edges_match)) ||
                         rail_cycles == 9'(RAIL_CYCLES - 1) && sampling && at_rail;
 
     always_ff @(posedge clk125 or negedge running)
@@ -120,6 +124,7 @@ module ocotap_lock_detector
             previous_good <= 1'b0;
             locked        <= 1'b0;
             lost          <= 1'b0;
+            acquiring     <= 1'b1;
             rail_cycles   <= '0;
             mask_cycles   <= '0;
             count_miss    <= 1'b0;
@@ -127,6 +132,9 @@ module ocotap_lock_detector
             loss_of_lock  <= 1'b0;
         end else begin
             count_miss <= 1'b0;
+
+            if (acquire)
+                acquiring <= 1'b1;
 
             if (exit) begin
                 short_pending <= 1'b1;
@@ -146,8 +154,9 @@ module ocotap_lock_detector
                 if (complete) begin
                     previous_good <= good;
                     if (good && previous_good) begin
-                        locked <= 1'b1;
-                        lost   <= 1'b0;
+                        locked    <= 1'b1;
+                        lost      <= 1'b0;
+                        acquiring <= 1'b0;
                     end
                     count_miss <= !edges_match;
                 end

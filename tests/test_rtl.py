@@ -367,8 +367,9 @@ def test_sequence_tracks_locks_and_relocks():
     assert found["coarse"] == 20
     # 250 + 25 cycles, six short and two long windows, then 2 x 16448 trim cycles
     assert 420 <= found["calibration us"] <= 430
-    # two 512-sample windows after the pump starts
-    assert 4 <= found["lock after tracking us"] <= 5
+    # the rest of a mixed window, then two balanced windows of 512 samples
+    # (2048 ns each) and the three cycles of the count's delay
+    assert 4096 < found["lock after balanced samples ns"] < 6200
     assert found["exit to dco ns"] == 16
     assert found["dco to release ns"] == 202
     # 25 cycles of DCO start, a 64-sample window and a 512-sample window

@@ -129,7 +129,7 @@ module sequence_tb;
     // ------------------------------------------------------------------------
     // Sequences
     // ------------------------------------------------------------------------
-    realtime    dco_on, released, pump_on, exit_time;
+    realtime    dco_on, released, exit_time, balanced_from;
     int         held_fine;
     logic [5:0] held_coarse;
     logic [3:0] held_icp;
@@ -181,7 +181,14 @@ module sequence_tb;
             check("pump with the release", pump_enable);
             check("tracking starts at fine 64", fine_code() == 64);
 
+            // one sign for two windows while the loop first acquires
+            early = 2'b11;
+            cycles(600);
+            check("no loss of lock for a lopsided window before the first lock", !loss_of_lock);
+            check("the acquisition walks the fine code", fine_code() < 64);
+
             // two balanced windows of 512 samples
+            balanced_from = $realtime;
             fork
                 forever begin
                     @(negedge clk125) early = 2'b01;
@@ -189,7 +196,7 @@ module sequence_tb;
                 end
             join_none
             wait (lock);
-            $display("lock after tracking us = %0d", int'(($realtime - released) / 1000.0));
+            $display("lock after balanced samples ns = %0d", int'($realtime - balanced_from));
             check("no loss of lock before the first lock", !loss_of_lock);
 
             // one sign in a whole window
