@@ -188,7 +188,6 @@ module ocotap_model (
 
     initial div_clk = 1'b0;
 
-    // Only rising edges are events (see fire).
     task cut_short(input real t);
         if (last_fall > t) last_fall = t;
         div_clk = 1'b0;
