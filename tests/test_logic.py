@@ -453,3 +453,23 @@ def test_model_supply_step(model_vvp):
     # 0.1 V above the fit's supply at -30 MHz/V
     found = edges(model_run(model_vvp, ROUND, band=43, supply=1))
     assert (found[-1] - found[1]) / (len(found) - 2) == pytest.approx(30 / 7.491, rel=1e-6)
+
+
+def test_model_sampler_lanes(model_vvp):
+    # The divided edge starts 5.5 ps late and gains 1 ps a cycle, so decisions
+    # turn early from one reference edge on. At the clk125 edge launched by
+    # reference edge n, lane 1 holds the decision of edge n - 2 and lane 0
+    # that of edge n - 3, as the sampler's retiming pair delivers them.
+    fit = logic.shifted(ROUND, 6.0 + 7500.0 * (4.0 / 3.999 - 1.0)) | {"fit_release_ns": 2.0055}
+    trace = model_run(model_vvp, fit, band=43)
+    divided = edges(trace)
+    references = [2.0 + 4.0 * k for k in range(600, 850)]
+    turned = next(r for r in references if any(0 < r - t < 2.0 for t in divided))
+    decision = {r: int(r >= turned) for r in references}
+    checked = 0
+    for time, value in trace.changes("early"):
+        if 2430.0 < time < references[-1] and 2410.0 < turned < 2600.0:
+            expected = 2 * decision[time - 8.0] + decision[time - 12.0]
+            assert value == expected, time
+            checked += 1
+    assert checked > 20
