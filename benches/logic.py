@@ -60,6 +60,8 @@ HOLD_WINDOWS       = 3
 HOLD_MIN_NS        = 20000.0
 LOCK_WINDOWS_MAX   = 3.5                  # settled loop, windows of 2^12
 DRIFT_K            = 20.0
+RELOCK_NS          = 1000.0                # standby exit to relock
+RELOCK_DRIFT_NS    = 2000.0                # the same after a 20 C drift
 DRIFT_RAMP_US      = 10.0
 RESTART_SEARCH_NS  = 12000.0
 STANDBY_POINTS     = ("search", "neighbour", "gain", "integral")
@@ -331,6 +333,24 @@ def judge_lock_held(verdict, trace, label="held"):
     verdict.check(held["compares"] > 0 and held["peak_ps"] <= PHASE_LIMIT_PS,
                   f"the loop's phase error reached {held['peak_ps']:.1f} ps while locked")
     return locked
+
+
+def settle_time(trace, start, stop, tolerance=1):
+    """Time (ns) after START from which the fine code stays within TOLERANCE
+    codes of its value at STOP."""
+    final = trace.value_at("fine", stop)
+    if final is None:
+        raise LogicError("no fine code in the trace")
+    settled = start
+    outside = abs(trace.value_at("fine", start, final) - final) > tolerance
+    for time, code in trace.changes("fine"):
+        if start < time <= stop:
+            if abs(code - final) > tolerance:
+                outside = True
+            elif outside:
+                outside = False
+                settled = time
+    return settled - start
 
 
 def release_errors(trace, start=-math.inf, stop=math.inf):
@@ -899,6 +919,9 @@ def judge_standby_exit(verdict, trace):
     verdict.figures["phase_peak_ps"] = after["peak_ps"]
     verdict.check(after["peak_ps"] <= PHASE_LIMIT_PS,
                   f"phase error {after['peak_ps']:.1f} ps after the relock")
+    settle = settle_time(trace, resumed["time"], after["time"])
+    verdict.figures["fine_settle_us"] = settle / 1e3
+    verdict.check(settle <= RELOCK_NS, f"fine code settled {settle / 1e3:.2f} us after the exit")
 
 
 def case_no_band(vvp, folder):
@@ -1096,6 +1119,11 @@ def case_drift(vvp, folder):
         verdict.check(not trace.times("loss_of_lock", 1, left), "loss of lock after the drift")
     verdict.figures["fine_end"] = held["fine"]
     verdict.check(FINE_MARGIN <= held["fine"] <= 127 - FINE_MARGIN, f"fine code {held['fine']} near a rail")
+    resumed = trace.snapshot("resumed")
+    settle = settle_time(trace, resumed["time"], held["time"])
+    verdict.figures["fine_settle_us"] = settle / 1e3
+    verdict.check(settle <= RELOCK_DRIFT_NS,
+                  f"fine code settled {settle / 1e3:.2f} us after the exit, the gear did not carry it")
     verdict.check(held["peak_ps"] <= PHASE_LIMIT_PS, f"phase error {held['peak_ps']:.1f} ps after relock")
     return [verdict]
 

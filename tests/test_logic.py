@@ -245,6 +245,16 @@ def test_calibration_judgement_catches_a_loss_before_lock():
     assert verdict.figures["loss_before_lock"] == 1
 
 
+def test_settle_time_known_answers():
+    text = ("@ 0.0 fine 60\n@ 100.0 fine 64\n@ 150.0 fine 66\n@ 200.0 fine 64\n"
+            "@ 300.0 fine 65\n@ 400.0 fine 64\n")
+    trace = logic.parse_trace(text)
+    # within one code of 64 from 200 ns on, the 66 at 150 ns was outside
+    assert logic.settle_time(trace, 50.0, 500.0) == pytest.approx(150.0)
+    assert logic.settle_time(trace, 250.0, 500.0) == 0.0
+    assert logic.settle_time(trace, 50.0, 500.0, tolerance=2) == pytest.approx(50.0)
+
+
 def test_verdict_line():
     verdict = logic.Verdict("case_a", figures={"band": 32, "gain": 0.91234})
     assert verdict.line() == "case case_a: pass (band 32, gain 0.9123)"
