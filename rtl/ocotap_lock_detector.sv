@@ -111,7 +111,7 @@ module ocotap_lock_detector
 
     assign at_rail    = fine_code == 7'd0 || fine_code == 7'd127;
     assign loss_event = (complete && ((lopsided && !acquiring) || !edges_match)) ||
-                        rail_cycles == 9'(RAIL_CYCLES - 1) && sampling && at_rail;
+                        rail_cycles == 9'(RAIL_CYCLES - 1) && active && at_rail;
 
     always_ff @(posedge clk125 or negedge running)
         if (!running) begin
@@ -176,8 +176,8 @@ module ocotap_lock_detector
                         previous_good <= 1'b0;
                 end
 
-                // rail
-                if (sampling && at_rail) begin
+                // rail, on the fine code as it leaves, so without the delay
+                if (active && at_rail) begin
                     if (rail_cycles != 9'(RAIL_CYCLES - 1))
                         rail_cycles <= rail_cycles + 1'b1;
                 end else begin

@@ -292,6 +292,47 @@ def test_trims_take_the_counts_in_order():
         assert ki_value(64, high - low) is not None and ki_value(64, low - high) is None
 
 
+def test_lock_detector_limits():
+    found = figures(verdict(simulate("lock", BENCHES / "lock_tb.sv", "lock_tb")))
+    # two windows, three cycles of the count's delay and three of verdict and flags
+    assert found["lock cycles at window 6"] == 64 + 6
+    assert found["lock cycles at window 9"] == 512 + 6
+    assert found["lock cycles at window 12"] == 4096 + 6
+    # early and late within W / 8 = 64 of each other, on both sides
+    assert [found[f"lock after {early} early"] for early in (223, 224, 288, 289)] == [0, 1, 1, 0]
+    assert [found[f"lock at fine {code}"] for code in (3, 4, 123, 124)] == [0, 1, 1, 0]
+    for size, flagged in ((1, 0), (2, 1)):
+        for side in ("less", "more"):
+            assert found[f"loss of lock at {size} edges {side}"] == flagged
+            assert found[f"count misses at {size} edges {side}"] == flagged
+    # one sign above 3 W / 4 = 384, late and early
+    assert [found[f"loss of lock after {early} early"] for early in (127, 128, 384, 385)] \
+        == [1, 0, 0, 1]
+    assert [found[f"lock kept after {early} early"] for early in (127, 128, 384, 385)] \
+        == [0, 1, 1, 0]
+    assert found["loss of lock while acquiring"] == 0
+    assert found["loss of lock after an acquire"] == 0
+    assert found["loss of lock after 255 cycles at the rail"] == 0
+    assert found["loss of lock after 256 cycles at the rail"] == 1
+    assert found["flags in standby"] == 0
+    assert found["loss of lock inside the exit mask"] == 0
+    # a 64-sample window first after the exit, the lock held to the end of the
+    # 125-cycle mask
+    assert found["relock cycles after a lopsided window"] == 32 + 512 + 6
+    assert found["relock cycles after the exit"] == 32 + 256 + 6
+    assert found["relock cycles at window 6"] == 125 + 1
+    assert found["flags in fail"] == 1             # lock 0, loss_of_lock 1
+
+
+def test_lock_testbench_catches_a_loose_balance():
+    design = mutant("loose_balance", "ocotap_lock_detector.sv",
+                    "imbalance_size <= 15'(window_samples >> 3)",
+                    "imbalance_size <= 15'(window_samples >> 2)")
+    found = figures(verdict(simulate("mutant_loose_balance", BENCHES / "lock_tb.sv", "lock_tb",
+                                     design=design)))
+    assert found["lock after 289 early"] == 1
+
+
 # ----------------------------------------------------------------------------
 # Sequencer
 # ----------------------------------------------------------------------------
