@@ -231,17 +231,26 @@ module ocotap_model (
 
     int  compares       = 0;
     real error_peak     = 0.0;
-    real pump_volts     = 0.0;
+    real kick_gain      = 0.0;
+    real kick_swing     = 0.0;
+    real kick_limit     = 0.0;
 
-    always @(icp) pump_volts = (7.5 + icp) * fit_iref_ua * fit_loop_resistor_kohm * 1.0e-3;
+    // DCO cycles a ns of pulse, and their limits from VCTRL's swing
+    task pump_gain();
+        kick_gain  = fit_kv_ghz_per_v * (7.5 + icp) * fit_iref_ua * fit_loop_resistor_kohm * 1.0e-3;
+        kick_swing = fit_kv_ghz_per_v * VCTRL_SWING;
+        kick_limit = kick_swing * REF_PERIOD;
+    endtask
+
+    always @(icp) pump_gain();
 
     task compare(input real divided_late);
-        real width, area, limited;
-        width   = divided_late < 0.0 ? -divided_late : divided_late;
-        area    = pump_volts * width;
-        limited = VCTRL_SWING * (width > REF_PERIOD ? width : REF_PERIOD);
-        if (area > limited) area = limited;
-        phase += (divided_late < 0.0 ? -fit_kv_ghz_per_v : fit_kv_ghz_per_v) * area;
+        real width, kick, limit;
+        width = divided_late < 0.0 ? -divided_late : divided_late;
+        kick  = kick_gain * width;
+        limit = width > REF_PERIOD ? kick_swing * width : kick_limit;
+        if (kick > limit) kick = limit;
+        phase += divided_late < 0.0 ? -kick : kick;
         compares++;
         if (width > error_peak) error_peak = width;
     endtask
@@ -269,16 +278,19 @@ module ocotap_model (
             phase         = 0.0;
             release_error = t - nearest_reference(t);
             $display("@ %0.4f release_edge %0.4f", t, release_error);
+            high = high_cycles / frequency(t);
         end else if (phase_time >= quiet) begin
-            phase      += steady * (t - phase_time) - ratio;
-            phase_time  = t;
+            // the edge was placed where the phase reaches the ratio
+            phase      = 0.0;
+            phase_time = t;
+            high       = high_cycles / steady;
         end else begin
             advance(t);
             phase -= ratio;
+            high   = high_cycles / frequency(t);
         end
 
         // rising edge, and the fall high_cycles later at this frequency
-        high         = high_cycles / (phase_time >= quiet ? steady : frequency(t));
         earlier_rise = last_rise;
         earlier_fall = last_fall;
         last_rise    = t;
@@ -348,7 +360,7 @@ module ocotap_model (
         #0.001;
         if (bias_enable === 1'b1) bias_rose = 0.0;
         retune();
-        pump_volts = (7.5 + icp) * fit_iref_ua * fit_loop_resistor_kohm * 1.0e-3;
+        pump_gain();
     end
 
     always @(coarse or fine_lsb or fine_msb or vctrl_force) begin
