@@ -255,6 +255,13 @@ def test_settle_time_known_answers():
     assert logic.settle_time(trace, 50.0, 500.0, tolerance=2) == pytest.approx(50.0)
 
 
+def test_api_state_from_flags():
+    assert logic._state({"lock": 1, "loss": 0, "pump": 1}) == "LOCKED"
+    assert logic._state({"lock": 0, "loss": 1, "pump": 0}) == "FAIL"
+    assert logic._state({"lock": 0, "loss": 1, "pump": 1}) == "TRACKING"
+    assert logic._state({"lock": 0, "loss": 0, "pump": 1}) == "TRACKING"
+
+
 def test_verdict_line():
     verdict = logic.Verdict("case_a", figures={"band": 32, "gain": 0.91234})
     assert verdict.line() == "case case_a: pass (band 32, gain 0.9123)"
