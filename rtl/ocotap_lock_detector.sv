@@ -60,7 +60,8 @@ module ocotap_lock_detector
     // ------------------------------------------------------------------------
     // A window holds 2^window_log samples, two a cycle, and its divided
     // edges are the difference of the counts at its start and at the start
-    // of the next window.
+    // of the next window. After a standby exit the windows hold 64 samples
+    // until lock returns, so that two of them fit inside the exit mask.
     logic                  in_window;
     logic [3:0]            window_log;
     logic [11:0]           filled;
@@ -154,16 +155,17 @@ module ocotap_lock_detector
                 if (complete) begin
                     previous_good <= good;
                     if (good && previous_good) begin
-                        locked    <= 1'b1;
-                        lost      <= 1'b0;
-                        acquiring <= 1'b0;
+                        locked        <= 1'b1;
+                        lost          <= 1'b0;
+                        acquiring     <= 1'b0;
+                        short_pending <= 1'b0;
                     end
                     count_miss <= !edges_match;
                 end
                 if (sampling && (!in_window || complete)) begin
                     in_window     <= 1'b1;
-                    window_log    <= short_pending ? 4'd6 : lock_window;
-                    short_pending <= 1'b0;
+                    window_log    <= short_pending && !(complete && good && previous_good)
+                                     ? 4'd6 : lock_window;
                     filled        <= 12'd1;
                     early_count   <= 13'(samples[0]) + 13'(samples[1]);
                     window_start  <= edge_count;

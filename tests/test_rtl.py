@@ -316,10 +316,11 @@ def test_lock_detector_limits():
     assert found["loss of lock after 256 cycles at the rail"] == 1
     assert found["flags in standby"] == 0
     assert found["loss of lock inside the exit mask"] == 0
-    # a 64-sample window first after the exit, the lock held to the end of the
-    # 125-cycle mask
-    assert found["relock cycles after a lopsided window"] == 32 + 512 + 6
-    assert found["relock cycles after the exit"] == 32 + 256 + 6
+    # 64-sample windows after the exit until the relock, the lock held to the
+    # end of the 125-cycle mask
+    assert found["relock cycles after lopsided windows"] == 5 * 32 + 6
+    assert found["relock cycles after the exit"] == 125 + 1
+    assert found["window after the relock"] == 9
     assert found["relock cycles at window 6"] == 125 + 1
     assert found["flags in fail"] == 1             # lock 0, loss_of_lock 1
 
@@ -413,8 +414,9 @@ def test_sequence_tracks_locks_and_relocks():
     assert 4096 < found["lock after balanced samples ns"] < 6200
     assert found["exit to dco ns"] == 16
     assert found["dco to release ns"] == 202
-    # 25 cycles of DCO start, a 64-sample window and a 512-sample window
-    assert 2400 <= found["relock after exit ns"] <= 2700
+    # 25 cycles of DCO start and two 64-sample windows, which end inside the
+    # 1 us mask, so the lock pin rises as the mask ends
+    assert 1000 <= found["relock after exit ns"] <= 1100
     assert found["restart reset ns"] == 32
 
 

@@ -229,21 +229,22 @@ module lock_tb;
                      loss_of_lock);
         end
 
-        // a lopsided first window inside the exit mask
+        // lopsided windows inside the exit mask, short windows until the relock
         standby_exit(9);
-        window(0, 0, 64, 6);
-        window(256);
-        window(256);
+        repeat (3) window(0, 0, 64, 6);
+        window(32, 0, 64, 6);
+        window(32, 0, 64, 6);
         settle();
         $display("loss of lock inside the exit mask = %0d", loss_of_lock);
-        $display("relock cycles after a lopsided window = %0d", lock_at - start);
+        $display("relock cycles after lopsided windows = %0d", lock_at - start);
 
-        // a short window then a long one
+        // the lock window returns after the relock
         standby_exit(9);
         window(32, 0, 64, 6);
+        window(32, 0, 64, 6);
         window(256);
-        settle();
         $display("relock cycles after the exit = %0d", lock_at - start);
+        $display("window after the relock = %0d", dut.window_log);
 
         // two short windows, lock held to the end of the mask
         standby_exit(6);
