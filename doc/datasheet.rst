@@ -808,7 +808,8 @@ returns to STANDBY with the codes still held.
 
 The lock detector counts samples of early over windows of 2^lock_window
 samples, one sample a reference cycle, so the reset window of 512 samples
-lasts 256 cycles. The first window after a standby exit is 64 samples. Each
+lasts 256 cycles. After a standby exit the windows are 64 samples until lock
+returns. Each
 window also compares the divided edges with its reference cycles, from the
 edge count delayed as much as the samples. The conditions are listed below,
 with W the window in samples.
@@ -833,8 +834,9 @@ A count miss also restarts the divider (finding M1 of the design review).
 The pump is turned off, divider_reset is held high for 4 cycles, and the
 aligned release turns the pump back on. Both flags are low in standby and
 for 125 cycles (1 us) after the exit, and a loss of lock within those 125
-cycles is not flagged. With the windows above, lock rises about 2.5 us after
-a standby exit.
+cycles is not flagged. Two 64-sample windows end inside those 125 cycles, so
+after a relock the lock pin rises as the mask ends, about 1.03 us after a
+standby exit (sequencer testbench).
 
 Until the first lock after a calibration, a lopsided window is not flagged,
 because the integral path then walks the fine code in one direction on
