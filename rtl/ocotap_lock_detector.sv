@@ -98,9 +98,11 @@ module ocotap_lock_detector
     // ------------------------------------------------------------------------
     // Loss of lock is ignored for EXIT_MASK_CYCLES after a standby exit, and
     // lock is kept from the pin over the same time, so the relock shows
-    // neither flag. Until the first lock after a calibration the integral
-    // path walks the fine code in one direction on purpose, so a lopsided
-    // window is not a loss of lock then, while a count miss or a rail is.
+    // neither flag. Until the first lock after a calibration or a standby
+    // exit the integral path walks the fine code in one direction on
+    // purpose, so a lopsided window is not a loss of lock then, while a
+    // count miss or a rail is. The gear can still be slewing after a 20 C
+    // drift when the exit mask ends.
     logic       previous_good;
     logic       locked;
     logic       lost;
@@ -139,6 +141,7 @@ module ocotap_lock_detector
 
             if (exit) begin
                 short_pending <= 1'b1;
+                acquiring     <= 1'b1;
                 mask_cycles   <= 7'(EXIT_MASK_CYCLES);
             end else if (mask_cycles != 0) begin
                 mask_cycles <= mask_cycles - 1'b1;

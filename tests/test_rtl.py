@@ -321,6 +321,8 @@ def test_lock_detector_limits():
     assert found["relock cycles after lopsided windows"] == 5 * 32 + 6
     assert found["relock cycles after the exit"] == 125 + 1
     assert found["window after the relock"] == 9
+    assert found["loss of lock while relocking"] == 0
+    assert found["loss of lock after a miss while relocking"] == 1
     assert found["relock cycles at window 6"] == 125 + 1
     assert found["flags in fail"] == 1             # lock 0, loss_of_lock 1
 

@@ -238,6 +238,14 @@ module lock_tb;
         $display("loss of lock inside the exit mask = %0d", loss_of_lock);
         $display("relock cycles after lopsided windows = %0d", lock_at - start);
 
+        // a slewing relock past the exit mask, then a count miss
+        standby_exit(9);
+        repeat (5) window(0, 0, 64, 6);
+        $display("loss of lock while relocking = %0d", loss_of_lock);
+        window(32, 2, 64, 6);
+        settle();
+        $display("loss of lock after a miss while relocking = %0d", loss_of_lock);
+
         // the lock window returns after the relock
         standby_exit(9);
         window(32, 0, 64, 6);
