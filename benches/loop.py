@@ -21,15 +21,15 @@ import cosim    # noqa: E402
 import dco      # noqa: E402
 import measure  # noqa: E402
 import spice    # noqa: E402
+from characterise import (ICP_PRESET, KI_TARGET, LOOP_PORTS, TARGET,  # noqa: E402
+                          choose_codes, continued, dco_table, fine_slope, includes,
+                          loop_point, model_frequency, model_parameters, preset,
+                          probe_frequency, pump_parameters, window_means)
 from loop_model import build as build_model  # noqa: E402
-
-CELLS = ["dco_core", "cap_bank", "div2_cml", "cml2cmos", "div15_tspc",
-         "pfd", "charge_pump", "sampler", "outbuf", "bias"]
 
 # ----------------------------------------------------------------------------
 # Bench numbers
 # ----------------------------------------------------------------------------
-TARGET         = 7.5e9       # Hz
 RATIO          = 30
 REF_PERIOD     = 4e-9
 REF_EDGE       = 30e-12      # 0 to 100 % ramp
@@ -39,8 +39,6 @@ CLOCK_LOAD     = "20f"       # each side of the output clock
 OUTPUT_HOLD    = 0.35e-9     # logic outputs held at their running levels until here
 OUTPUT_FADE    = 0.1e-9
 OUTPUT_SIEMENS = 1.0
-KI_TARGET      = 8e3         # Hz a sample
-ICP_PRESET     = 8
 TAIL_PRESET    = 1
 KICK_AT        = 0.4         # ns; the tank's kick follows the core's enable
 RELEASE_CYCLES = 5
@@ -65,6 +63,7 @@ MODEL_STEP     = "50p"       # same settling times as at 25 ps, two thirds of th
 RESPONSE_STEP_MAX = "2p"     # the model's divided edges are read to 0.1 ps, as on the transistor deck
 MODEL_AIM      = 0.5e-12     # the model's first error must match the transistors' this closely
 MODEL_EDGE_AT  = 0.5e-9      # middle of the behavioural DCO's enable ramp
+RIPPLE_CAP     = 0.5e-12
 
 # transistor run
 RESPONSE_STEP  = 20e-12      # phase step on top of the static offset at the first compare
@@ -80,31 +79,10 @@ HOLD_SIEMENS   = 1e-3        # VCTRL held at its settled value until just before
 RELEASE_LEAD   = 0.3e-9      # the hold ends this long before the first compare
 XTRTOL         = 7           # ngspice's own trtol, as on the DCO decks
 
-# characterisation on the DCO deck
-COARSE_SWEEP   = list(range(8, 57, 16))   # picks the coarse code only; the probe deck measures it
-SWEEP_START    = 6.0         # the sweep only picks a coarse code, so 1 MHz will do
-SWEEP_SETTLE   = 0.5
-SWEEP_WINDOW   = 0.8
-PROBE_START    = 9.0         # ns; the DCO is within 0.3 MHz of its settled frequency by then
-PROBE_SETTLE   = 1.5
-PROBE_WINDOW   = 2.0
-KV_SETTLE      = 6.0         # Kv read 3% low at 6 ns and 1% at 10 ns, typical (development run)
-KV_WINDOW      = 1.2
-KV_DELTA       = 0.15
-
-# pump of the behavioural model (charge_pump and bias)
-PUMP_UNITS     = 7.5         # Icp = (PUMP_UNITS + ICP) x IREF
-LOOP_UNITS     = 4           # rppd units of the loop resistor
-RREF_UNITS     = 15          # rppd units of the bias's RREF
-RIPPLE_CAP     = 0.5e-12
-
 CONTROL_NETS = ([f"ICP{bit}" for bit in range(4)] + ["FORCE0", "FORCE1", "TAIL0", "TAIL1",
                 "DCO_EN", "DIV_RST", "PUMP_EN", "BIAS_EN"])
 IP_PORTS = (["VDD", "0", "REF", "CLKP", "CLKN", "DIV", "DIVB", "CLK125", "EARLY0", "EARLY1"]
             + dco.BANK_PORTS + CONTROL_NETS)
-LOOP_PORTS = (["VDD", "0", "REF", "DIV", "DIVB", "CLK125", "EARLY0", "EARLY1"]
-              + [f"ICP{bit}" for bit in range(4)]
-              + ["FORCE0", "FORCE1", "PUMP_EN", "BIAS_EN", "VCTRL", "VB", "VVAR", "IBIAS_DIV"])
 
 
 class LoopError(spice.SimulationError):
@@ -114,12 +92,6 @@ class LoopError(spice.SimulationError):
 # ----------------------------------------------------------------------------
 # Deck pieces
 # ----------------------------------------------------------------------------
-
-def continued(name, nodes, model, width=10):
-    rows = [nodes[start:start + width] for start in range(0, len(nodes), width)]
-    lines = [f"{name} {' '.join(rows[0])}"] + [f"+ {' '.join(row)}" for row in rows[1:]]
-    return lines + [f"+ {model}"]
-
 
 def reference_source(vdd, stop, first=FIRST_REF):
     """Reference PWL through REF_OHM, rising edges (mid crossing) from FIRST."""
@@ -136,12 +108,6 @@ def pulse_values(vdd, start):
     """PULSE values of a reference whose first rising edge starts at START."""
     return [0.0, vdd, start, REF_EDGE, REF_EDGE, REF_PERIOD / 2 - REF_EDGE, REF_PERIOD]
 
-
-def integral_gain(lsb):
-    """Ki in 2^-14 of a fine code, so that one sample moves the DCO by KI_TARGET."""
-    if lsb <= 0:
-        raise LoopError(f"fine LSB step {lsb / 1e6:.3f} MHz is not positive")
-    return int(round(KI_TARGET / lsb * (1 << 14)))
 
 
 def logic(folder, vdd, codes, accumulator, name="logic"):
@@ -201,23 +167,6 @@ def held_outputs(levels):
 def fine_code_probe(vdd):
     lsb = " + ".join(f"u(v(FINE_LSB{bit})-{vdd / 2:g})" for bit in range(3))
     msb = " + ".join(f"u(v(FINE_MSB{bit})-{vdd / 2:g})" for bit in range(31))
-    return [f"BFINE FINECODE 0 V = {lsb}", f"+ + 4 * ({msb})"]
-
-
-def includes(folder, osdi=()):
-    header = spice.header(folder)
-    cells = spice.netlist(folder, CELLS)
-    lines = []
-    if osdi:
-        lines += [".control"] + [f"pre_osdi {path}" for path in osdi] + [".endc"]
-    return lines + [
-        f".include {header}",
-        f".include {spice.STDCELL}",
-        f".include {cells}",
-        f".include {ROOT / 'ip' / 'line.spice'}",
-        f".include {ROOT / 'ip' / 'ocotap.spice'}",
-    ]
-
 
 def initial(ics):
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(ics.items()))
@@ -272,245 +221,6 @@ class Clock:
         own = resource.getrusage(resource.RUSAGE_SELF)
         total = self.now() - self.start + own.ru_utime + own.ru_stime
         print(f"loop: {name}, {total / 60:.1f} CPU-minutes so far", file=stream, flush=True)
-
-
-# ----------------------------------------------------------------------------
-# Characterisation on the DCO deck
-# ----------------------------------------------------------------------------
-
-# Instances of the DCO deck whose inner nodes preset the transistor run, and
-# their names there
-PRESET_INSTANCES = {"XCORE": ("dco_core", "xip.xosc.xcore"),
-                    "XDIV": ("div2_cml", "xip.xosc.xdiv2"),
-                    "XOUT": ("outbuf", "xip.xosc.xout")}
-
-
-def inner_nodes(text, subckt):
-    """Nodes of SUBCKT's own devices that are not its ports."""
-    text = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\s*\.subckt\s+{subckt}\s+(.*?)$(.*?)^\s*\.ends", text,
-                      re.M | re.I | re.S)
-    if not match:
-        raise LoopError(f"the cell netlist defines no subcircuit {subckt}")
-    ports = {port.lower() for port in match.group(1).split() if "=" not in port}
-    nodes = []
-    for line in match.group(2).splitlines():
-        tokens = line.split("$")[0].split()
-        if not tokens or tokens[0][0] in "*.":
-            continue
-        kind = tokens[0][0].lower()
-        if kind in "rcl":
-            found = tokens[1:3]
-        elif kind == "x":
-            found = [token for token in tokens[1:] if "=" not in token][:-1]
-        else:
-            continue
-        for node in found:
-            node = node.lower()
-            if node not in ports and node != "0" and node not in nodes:
-                nodes.append(node)
-    return nodes
-
-
-def dco_deck(folder, vdd, title, codes, settle, window, inner=(), start=dco.PRESET_SETTLE_NS):
-    """Frequencies and mean VCTRL of CODES on the DCO deck, started from its
-    preset at START ns, and the waveform of the tank and of the INNER nodes."""
-    sources, windows = dco.code_steps(codes, settle, window, start=start, vdd=vdd)
-    text = dco.deck(folder, sources, windows[-1][1] * 1e9 + 0.1, probes=False, preset=True)
-    saved = "wrdata dco.dat v(TP12) v(TN12)"
-    if saved not in text:
-        raise LoopError("the DCO deck no longer writes the tank as expected")
-    text = text.replace(saved, f"wrdata {title}.dat v(TP12) v(TN12) v(VCTRL)"
-                        + "".join(f" v({instance}.{node})" for instance, node in inner))
-    log = spice.run(text, folder, title)
-    names = ["p", "n", "vctrl"] + [f"{instance}.{node}" for instance, node in inner]
-    columns = spice.read_wrdata(Path(folder) / f"{title}.dat", names)
-    found = dco.frequencies(columns, windows)
-    vctrl = window_means(columns["time"], columns["vctrl"], windows)
-    return found, vctrl, windows, columns, dco.step_ms(log)
-
-
-def window_means(time, values, windows):
-    """Time-weighted mean of VALUES over each (start, stop) window, with
-    the values at both ends interpolated."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    means = []
-    for start, stop in windows:
-        if not time[0] <= start < stop <= time[-1]:
-            raise LoopError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside "
-                            f"the waveform")
-        inside = (time > start) & (time < stop)
-        points = np.concatenate([[start], time[inside], [stop]])
-        samples = np.concatenate([[np.interp(start, time, values)], values[inside],
-                                  [np.interp(stop, time, values)]])
-        if not np.all(np.isfinite(samples)):
-            raise LoopError(f"a value from {start * 1e9:.3f} to {stop * 1e9:.3f} ns is not finite")
-        means.append(np.trapezoid(samples, points) / (stop - start))
-    return np.array(means)
-
-
-def referred(frequencies, vctrl, low, high, level):
-    """Kv from the windows LOW and HIGH, and every frequency moved along it
-    to VCTRL = LEVEL. The DCO deck's VCTRL sits behind the loop filter, so
-    it is still moving after a step and each window reads its own mean."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    vctrl = np.asarray(vctrl, dtype=float)
-    if frequencies.shape != vctrl.shape or not np.all(np.isfinite(vctrl)):
-        raise LoopError("the DCO deck's frequencies and VCTRL means do not match")
-    span = vctrl[high] - vctrl[low]
-    if abs(span) < 1e-3:
-        raise LoopError(f"the Kv windows differ by only {span * 1e3:.2f} mV of VCTRL")
-    kv = (frequencies[high] - frequencies[low]) / span
-    return kv, frequencies - kv * (vctrl - level)
-
-
-def characterise(folder, vdd, vmid):
-    """Coarse sweep, then fine steps and Kv at the coarse code nearest
-    TARGET, on the DCO deck, which holds the tank, the divider's first stage
-    and the output buffer at the loop's time step, and the mean of every
-    inner node of the core, divider stage and buffer at fine code 64 there.
-    Every probe is referred to VCTRL at the corner's VMID, where the model's
-    DCO is anchored. The coarse bank is binary, so its codes are probed
-    where the loop runs rather than read off a line through the sweep."""
-    sweep = [(coarse, 64, vmid) for coarse in COARSE_SWEEP]
-    swept, _, _, _, sweep_ms = dco_deck(folder, vdd, "sweep", sweep, SWEEP_SETTLE, SWEEP_WINDOW,
-                                        start=SWEEP_START)
-    chosen = choose_coarse(np.array(COARSE_SWEEP, float), swept)
-
-    probes = [(chosen, 60, vmid), (chosen, 63, vmid), (chosen, 64, vmid),
-              (chosen, 64, vmid - KV_DELTA), (chosen, 64, vmid + KV_DELTA)]
-    cells = Path(spice.netlist(folder, CELLS)).read_text()
-    inner = [(instance, node) for instance, (subckt, _) in PRESET_INSTANCES.items()
-             for node in inner_nodes(cells, subckt)]
-    measured, vctrl, windows, columns, probe_ms = dco_deck(
-        folder, vdd, "dco", probes, [PROBE_SETTLE] * 3 + [KV_SETTLE] * 2,
-        [PROBE_WINDOW] * 3 + [KV_WINDOW] * 2, inner, start=PROBE_START)
-    kv, at_vmid = referred(measured, vctrl, 3, 4, vmid)
-
-    # means over the fine 64 probe
-    start, stop = windows[2]
-    inside = (columns["time"] >= start) & (columns["time"] <= stop)
-    means = {f"{PRESET_INSTANCES[instance][1]}.{node}":
-             float(np.mean(columns[f"{instance}.{node}"][inside])) for instance, node in inner}
-    common = float(np.mean(columns["p"][inside] + columns["n"][inside]) / 2)
-
-    f60, f63, f64 = at_vmid[:3]
-    lsb = (f63 - f60) / 3
-    return {
-        "coarse": np.array(COARSE_SWEEP, float), "swept": swept,
-        "chosen": chosen, "f64": f64,
-        "lsb_step": lsb,
-        "msb_step": f64 - f63 + 3 * lsb,
-        "kv": kv,
-        "vmid": vmid,
-        "probe_vctrl": vctrl,
-        "tank_common": common,
-        "inner": means,
-        "step_ms": probe_ms,
-        "sweep_step_ms": sweep_ms,
-    }
-
-
-def fine_slope(table):
-    """Mean frequency step of one fine code: four codes add one MSB unit."""
-    return table["msb_step"] / 4
-
-
-def choose_coarse(coarse, swept):
-    """Coarse code nearest TARGET on a line through the sweep."""
-    if np.any(np.diff(swept) <= 0):
-        raise LoopError("the coarse sweep is not monotonic")
-    if not swept[0] <= TARGET <= swept[-1]:
-        raise LoopError(f"the coarse sweep ({swept[0] / 1e9:.4f} to {swept[-1] / 1e9:.4f} GHz) "
-                        f"does not reach {TARGET / 1e9} GHz")
-    return int(round(np.interp(TARGET, swept, coarse)))
-
-
-def probe_frequency(table, fine):
-    """Frequency of FINE at the chosen coarse code, from the fine 64 probe."""
-    return (table["f64"] + table["lsb_step"] * (fine % 4)
-            + table["msb_step"] * (fine // 4 - 16))
-
-
-def choose_codes(table):
-    """Fine code nearest TARGET at the chosen coarse code, and the coarse
-    step there from the sweep."""
-    coarse, swept, chosen = table["coarse"], table["swept"], table["chosen"]
-    fine = int(round(64 + (TARGET - table["f64"]) / fine_slope(table)))
-    if not 8 <= fine <= 119:
-        raise LoopError(f"fine code {fine} lies too near a rail")
-    index = min(np.searchsorted(coarse, chosen), coarse.size - 1)
-    index = max(index, 1)
-    step = (swept[index] - swept[index - 1]) / (coarse[index] - coarse[index - 1])
-    return {"coarse": chosen, "fine": fine, "coarse_step": step,
-            "ki": integral_gain(table["lsb_step"])}
-
-
-def model_parameters(table, codes, frequency, vmid, fine=None):
-    """Behavioural DCO through FREQUENCY at the coarse code and FINE."""
-    fine = codes["fine"] if fine is None else fine
-    base = (frequency - codes["coarse_step"] * codes["coarse"]
-            - table["lsb_step"] * (fine % 4) - table["msb_step"] * (fine // 4))
-    return {"f_base": base, "coarse_step": codes["coarse_step"],
-            "lsb_step": table["lsb_step"], "msb_step": table["msb_step"],
-            "kv": table["kv"], "kv2": 0.0, "vmid": vmid}
-
-
-def model_frequency(parameters, coarse, fine, vctrl=None):
-    dv = 0.0 if vctrl is None else vctrl - parameters["vmid"]
-    return (parameters["f_base"] + parameters["coarse_step"] * coarse
-            + parameters["lsb_step"] * (fine % 4) + parameters["msb_step"] * (fine // 4)
-            + parameters["kv"] * dv)
-
-
-# ----------------------------------------------------------------------------
-# Operating point of the loop blocks
-# ----------------------------------------------------------------------------
-
-def loop_point(folder, vdd):
-    """Operating point of bias, pump, detector and sampler with the IP
-    enabled and the detector held off, as before the loop closes, and the
-    loop resistor's value at this corner from a copy of its four rppd units."""
-    controls = {"BIAS_EN": vdd, "PUMP_EN": 0.0, "REF": 0.0, "DIV": 0.0, "DIVB": vdd,
-                "CLK125": 0.0, "FORCE0": 0.0, "FORCE1": 0.0}
-    controls.update({f"ICP{bit}": vdd * ((ICP_PRESET >> bit) & 1) for bit in range(4)})
-    body = continued("XLOOP", LOOP_PORTS, "ocotap_loop")
-    body += [f"V{net} {net} 0 {value:g}" for net, value in controls.items()]
-    body += ["XMDIV IBIAS_DIV IBIAS_DIV 0 0 sg13_lv_nmos w=2u l=0.5u"]
-    body += ["VRTEST RT0 0 0.1"]
-    body += [f"XRT{unit} RT{unit} RT{unit + 1} 0 rppd w=1u l=7.5u" for unit in range(LOOP_UNITS)]
-    body += [f"VRRET RT{LOOP_UNITS} 0 0"]
-    text = "\n".join([
-        "ocotap loop blocks at their operating point",
-        *includes(folder), "VDD VDD 0 {vdd}", *body,
-        ".control", "op", "print all", "print i(vrtest)", ".endc", ".end", ""])
-    log = spice.run(text, folder, "point")
-    found = {}
-    for node, value in re.findall(r"^([\w.]+)\s+=\s+([-+0-9.eE]+)\s*$", log, re.M):
-        node = node.lower()
-        if node.startswith("xloop.") or node in ("vctrl", "vb", "ibias_div"):
-            found[node] = float(value)
-    if "xloop.vmid" not in found or "vctrl" not in found:
-        raise LoopError("the operating point run printed no loop nodes")
-    current = re.search(r"^i\(vrtest\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
-    if not current or float(current.group(1)) >= 0:
-        raise LoopError("the operating point run printed no loop resistor current")
-    return found, 0.1 / -float(current.group(1))
-
-
-def preset(point, prefix=""):
-    """Loop operating point as .ic values, under PREFIX in the hierarchy."""
-    return {f"{prefix}{node}": value for node, value in point.items()}
-
-
-def pump_parameters(vmid, resistor):
-    """Icp and R of the behavioural pump. IREF is VMID over RREF, which is
-    made of the loop resistor's units, so Icp R is a ratio times VMID."""
-    reference = vmid / (resistor * RREF_UNITS / LOOP_UNITS)
-    return {"icp": (PUMP_UNITS + ICP_PRESET) * reference, "resistor": resistor}
-
-
 # ----------------------------------------------------------------------------
 # Phase error and its figures
 # ----------------------------------------------------------------------------
@@ -693,7 +403,10 @@ SETTLED_NODES = ("vctrl", "vb", "ibias_div")
 SETTLE_PROBES = ["v(REF)", "v(DIV)", "v(PUMP_EN)", "v(VCTRL)", "v(FINECODE)", "v(CLK125)",
                  "v(EARLY0)", "v(EARLY1)"]
 SETTLE_NAMES = ["ref", "div", "pump_en", "vctrl", "fine", "clk125", "early0", "early1"]
-DCO_PORTS = (["VCTRL", "DCO_ON"] + dco.BANK_PORTS + ["PHASE", "DIV", "DIVB"])
+
+# The model's divider reset is tied low: the runs start with the divider
+# released and place the divided phase through phase0.
+DCO_PORTS = (["VCTRL", "DCO_ON"] + dco.BANK_PORTS + ["PHASE", "DIV", "DIVB", "0", "VDD"])
 
 
 def first_compare(first=FIRST_REF):
@@ -1014,7 +727,7 @@ def main():
     clock.lap("point")
 
     clock.stage("DCO deck")
-    table = characterise(folder, vdd, vmid)
+    table = dco_table(folder, vdd, vmid)
     codes = choose_codes(table)
     clock.lap("dco_deck")
 
@@ -1045,17 +758,6 @@ def main():
     fine = split(end)[0]
     offset = figures["tail_error_mean_ps"] * 1e-12
     clock.lap("settle")
-
-    # integral path from FINE_OFFSET codes either side of the model's dither
-    clock.stage("integral runs, behavioural loop")
-    dithered = split(start)[0]
-    cycles = integral_cycles(table)
-    for sign, name in ((1, "plus"), (-1, "minus")):
-        columns = model_run(folder, f"integral_{name}", vdd, codes,
-                            (dithered + sign * FINE_OFFSET) << FRACTION_BITS,
-                            parameters, pump, vmid, 0.0, cycles)
-        figures[f"fine_settle_{name}_ns"] = integral_figures(columns, vdd, dithered) * 1e9
-    clock.lap("integral")
 
     # transistor cycles from the settling run's end
     clock.stage("transistor deck")
@@ -1122,7 +824,7 @@ def main():
     print("# noiseless run, not random jitter), tail_*, start_error_ps, settle_ns, fine_* and")
     print("# vctrl_end_v: settling run, behavioural DCO and divider fitted at this corner;")
     print("# the first three only when the fine code rises and falls over its last 200 ns")
-    print("# dither_start_codes and fine_settle_*_ns: behavioural loop with the logic")
+    print("# dither_start_codes: behavioural loop with the logic")
     print("# cycle counts, correction, transistor errors, power_mw, f_counted_ghz and step_ms:")
     print("# ten reference cycles with every block on transistors, started from the")
     print("# settling run's end; model_error_pct compares them with the behavioural loop")

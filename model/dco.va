@@ -14,7 +14,7 @@ module dco_model(VCTRL, EN, COARSE0, COARSE1, COARSE2, COARSE3, COARSE4,
                  FINE_MSB16, FINE_MSB17, FINE_MSB18, FINE_MSB19, FINE_MSB20,
                  FINE_MSB21, FINE_MSB22, FINE_MSB23, FINE_MSB24, FINE_MSB25,
                  FINE_MSB26, FINE_MSB27, FINE_MSB28, FINE_MSB29, FINE_MSB30,
-                 PHASE, DIVP, DIVN);
+                 PHASE, DIVP, DIVN, RESET, SUPPLY);
   input  VCTRL, EN;
   input  COARSE0, COARSE1, COARSE2, COARSE3, COARSE4, COARSE5;
   input  FINE_LSB0, FINE_LSB1, FINE_LSB2;
@@ -24,9 +24,11 @@ module dco_model(VCTRL, EN, COARSE0, COARSE1, COARSE2, COARSE3, COARSE4,
   input  FINE_MSB17, FINE_MSB18, FINE_MSB19, FINE_MSB20, FINE_MSB21;
   input  FINE_MSB22, FINE_MSB23, FINE_MSB24, FINE_MSB25, FINE_MSB26;
   input  FINE_MSB27, FINE_MSB28, FINE_MSB29, FINE_MSB30;
+  input  RESET, SUPPLY;
   inout  PHASE;
   output DIVP, DIVN;
-  electrical VCTRL, EN, PHASE, DIVP, DIVN;
+  electrical VCTRL, EN, PHASE, DIVP, DIVN, RESET, SUPPLY;
+  electrical creep;
   electrical COARSE0, COARSE1, COARSE2, COARSE3, COARSE4, COARSE5;
   electrical FINE_LSB0, FINE_LSB1, FINE_LSB2;
   electrical FINE_MSB0, FINE_MSB1, FINE_MSB2, FINE_MSB3, FINE_MSB4, FINE_MSB5;
@@ -39,24 +41,29 @@ module dco_model(VCTRL, EN, COARSE0, COARSE1, COARSE2, COARSE3, COARSE4,
   // ---------------------------------------------------------------------------
   // Parameters (Hz, V, K)
   // ---------------------------------------------------------------------------
-  parameter real f_base      = 6.804e9;
-  parameter real coarse_step = 20e6;
-  parameter real lsb_step    = 0.9e6;
-  parameter real msb_step    = 3.5e6;
-  parameter real kv          = 0.39e9;
-  parameter real kv2         = 0.0;
-  parameter real vmid        = 0.6;
-  parameter real tc          = 0.0;       // relative drift per kelvin
-  parameter real tref        = 300.15;
-  parameter real ratio       = 30;
-  parameter real phase0      = 0.0;       // divided cycles at t = 0
-  parameter real vdd         = 1.2;
-  parameter real vsmooth     = 0.03;
-  parameter real tedge       = 30e-12;    // 10 to 90 % of the divided output
-  parameter real fdiv        = 250e6;
-  parameter real rout        = 50;
+  parameter real f_base        = 6.804e9;
+  parameter real coarse_step   = 20e6;
+  parameter real lsb_step      = 0.9e6;
+  parameter real msb_step      = 3.5e6;
+  parameter real kv            = 0.39e9;
+  parameter real kv2           = 0.0;
+  parameter real vmid          = 0.6;
+  parameter real tc            = 0.0;        // relative drift per kelvin
+  parameter real tref          = 300.15;
+  parameter real ratio         = 30;
+  parameter real phase0        = 0.0;        // divided cycles at t = 0
+  parameter real vdd           = 1.2;
+  parameter real vsmooth       = 0.03;
+  parameter real tedge         = 30e-12;     // 10 to 90 % of the divided output
+  parameter real fdiv          = 250e6;
+  parameter real rout          = 50;
+  parameter real release_delay = 2e-9;       // divider reset release to the first edge
+  parameter real startup_mhz   = 0.0;        // offset at the enable rise
+  parameter real startup_ns    = 10.0;
+  parameter real push          = 0.0;        // Hz a volt of SUPPLY - vdd, VCTRL at VMID
+  parameter real vmid_per_vdd  = 0.0;        // VMID's own move with SUPPLY
 
-  real coarse, lsb, msb, dv, enable, freq, shape, swing;
+  real coarse, lsb, msb, dv, enable, reset, freq, held, shape, level, swing;
 
   analog begin
 
@@ -76,25 +83,37 @@ module dco_model(VCTRL, EN, COARSE0, COARSE1, COARSE2, COARSE3, COARSE4,
         + `LINE(FINE_MSB27) + `LINE(FINE_MSB28) + `LINE(FINE_MSB29)
         + `LINE(FINE_MSB30);
     enable = `LINE(EN);
+    reset = `LINE(RESET);
+
+    // Start-up offset in MHz, 1 V a MHz. It is held at startup_mhz while
+    // the DCO is off and decays from each enable rise.
+    I(creep) <+ ddt(V(creep));
+    I(creep) <+ enable * V(creep) / (startup_ns * 1e-9);
+    I(creep) <+ (1 - enable) * 1e12 * (V(creep) - startup_mhz);
 
     // DCO frequency
-    dv = V(VCTRL) - vmid;
+    dv = V(VCTRL) - vmid - vmid_per_vdd * (V(SUPPLY) - vdd);
     freq = f_base + coarse_step * coarse + lsb_step * lsb + msb_step * msb
-         + kv * dv + kv2 * dv * dv;
+         + kv * dv + kv2 * dv * dv + push * (V(SUPPLY) - vdd) + 1e6 * V(creep);
     freq = enable * freq * (1 + tc * ($temperature - tref));
 
     // Phase in divided cycles, 1 V a cycle (30 DCO cycles). ngspice marks
     // its transient operating point as tran, so analysis() cannot tell it
-    // apart and the phase is pinned to phase0 while $abstime is zero.
+    // apart and the phase is pinned to phase0 while $abstime is zero. In
+    // reset the phase is held release_delay before a whole cycle, so the first
+    // edge follows the release by that time.
+    held = -release_delay * freq / ratio;
     I(PHASE) <+ ddt(V(PHASE));
     if ($abstime > 0)
-      I(PHASE) <+ -freq / ratio;
+      I(PHASE) <+ -(1 - reset) * freq / ratio + reset * 1e12 * (V(PHASE) - held);
     else
-      I(PHASE) <+ V(PHASE) - phase0;
+      I(PHASE) <+ V(PHASE) - (reset > 0.5 ? held : phase0);
 
-    // divided outputs
+    // Divided outputs, low in reset and below a quarter cycle before the
+    // first edge, where the phase may start after a release.
     shape = ln(9) / (`M_TWO_PI * fdiv * tedge);
-    swing = tanh(shape * sin(`M_TWO_PI * V(PHASE)));
+    level = V(PHASE) < -0.25 ? -1 : sin(`M_TWO_PI * V(PHASE));
+    swing = (1 - reset) * tanh(shape * level) - reset;
     I(DIVP) <+ (V(DIVP) - 0.5 * vdd * (1 + swing)) / rout;
     I(DIVN) <+ (V(DIVN) - 0.5 * vdd * (1 - swing)) / rout;
 

@@ -1,3 +1,4 @@
+
 # ----------------------------------------------------------------------------
 # test_loop.py    Known answers of the loop bench's measurements
 # ----------------------------------------------------------------------------
@@ -8,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+
+import characterise
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
@@ -49,90 +52,8 @@ def dither(t):
 
 
 # ----------------------------------------------------------------------------
-# Gains and codes
+# Reference
 # ----------------------------------------------------------------------------
-
-def test_integral_gain_scales_inversely_with_the_step():
-    assert loop.integral_gain(0.5e6) == 262
-    assert loop.integral_gain(1.0e6) == 131
-    with pytest.raises(loop.LoopError):
-        loop.integral_gain(0.0)
-
-
-def table(base=7.3e9, step=10e6, msb=2.4e6, probed=0.0):
-    """A linear sweep, probed at the chosen coarse code PROBED off the line."""
-    coarse = np.array(loop.COARSE_SWEEP, float)
-    swept = base + step * (coarse - 8)
-    chosen = loop.choose_coarse(coarse, swept)
-    return {"coarse": coarse, "swept": swept, "chosen": chosen,
-            "f64": np.interp(chosen, coarse, swept) + probed,
-            "lsb_step": 0.6e6, "msb_step": msb, "kv": 0.35e9}
-
-
-def test_codes_land_on_the_target():
-    codes = loop.choose_codes(table())
-    # 7.5 GHz lies 20 codes above coarse 8, exactly on a coarse code
-    assert codes["coarse"] == 28
-    assert codes["fine"] == 64
-    assert codes["coarse_step"] == pytest.approx(10e6)
-
-
-def test_fine_code_takes_up_the_remainder():
-    codes = loop.choose_codes(table(base=7.3e9 - 3e6))
-    # 3 MHz short at coarse 28 with 0.6 MHz a fine code
-    assert codes["coarse"] == 28 and codes["fine"] == 69
-
-
-def test_fine_code_follows_the_probe_not_the_line():
-    # the binary coarse bank puts coarse 28 3 MHz above the sweep's line
-    codes = loop.choose_codes(table(probed=3e6))
-    assert codes["coarse"] == 28 and codes["fine"] == 59
-
-
-def test_sweep_that_misses_the_target_fails():
-    coarse = np.array(loop.COARSE_SWEEP, float)
-    with pytest.raises(loop.LoopError):
-        loop.choose_coarse(coarse, 7.6e9 + 10e6 * coarse)
-    swept = 7.3e9 + 10e6 * (coarse - 8)
-    swept[3] = swept[2]
-    with pytest.raises(loop.LoopError):
-        loop.choose_coarse(coarse, swept)
-
-
-def test_coarse_code_is_the_nearest_on_the_line():
-    coarse = np.array(loop.COARSE_SWEEP, float)
-    assert loop.choose_coarse(coarse, 7.3e9 + 10e6 * (coarse - 8) - 4e6) == 28
-    assert loop.choose_coarse(coarse, 7.3e9 + 10e6 * (coarse - 8) - 6e6) == 29
-
-
-def test_probe_frequency_steps_from_fine_64():
-    probed = table()
-    assert loop.probe_frequency(probed, 64) == pytest.approx(probed["f64"])
-    assert loop.probe_frequency(probed, 66) == pytest.approx(probed["f64"] + 1.2e6)
-    assert loop.probe_frequency(probed, 63) == pytest.approx(probed["f64"] + 1.8e6 - 2.4e6)
-    assert loop.probe_frequency(probed, 60) == pytest.approx(probed["f64"] - 2.4e6)
-
-
-def test_model_goes_through_the_count():
-    codes = {"coarse": 30, "fine": 66, "coarse_step": 10e6}
-    parameters = loop.model_parameters(table(), codes, 7.5e9, 0.59)
-    frequency = (parameters["f_base"] + parameters["coarse_step"] * 30
-                 + parameters["lsb_step"] * 2 + parameters["msb_step"] * 16)
-    assert frequency == pytest.approx(7.5e9, abs=1)
-    assert parameters["vmid"] == 0.59
-
-
-# ----------------------------------------------------------------------------
-# Bias point and reference
-# ----------------------------------------------------------------------------
-
-def test_preset_maps_nodes_into_the_hierarchy():
-    point = {"xloop.vmid": 0.5965, "xloop.xbias.ng": 0.4936, "vctrl": 0.5965, "vb": 0.456}
-    ics = loop.preset(point, "xip.")
-    assert ics == {"xip.xloop.vmid": 0.5965, "xip.xloop.xbias.ng": 0.4936,
-                   "xip.vctrl": 0.5965, "xip.vb": 0.456}
-    assert loop.preset(point) == point
-
 
 def test_reference_edges_are_whole_periods_from_the_first():
     lines = loop.reference_source(VDD, 20e-9, first=3e-9)
@@ -187,14 +108,6 @@ def test_start_phase_puts_an_edge_at_the_wanted_error():
         assert cycles == pytest.approx(round(cycles), abs=1e-6)
         early = phase0 + frequency / 30 * 6e-9
         assert (early - round(early)) * (-error) > 0
-
-
-def test_pump_follows_vmid_over_the_resistor_ratio():
-    pump = loop.pump_parameters(0.6, 8.1e3)
-    # IREF = 0.6 V / 30.4 kohm = 19.75 uA, 15.5 units
-    assert pump["icp"] == pytest.approx(15.5 * 0.6 / (8.1e3 * 15 / 4), rel=1e-9)
-    assert pump["icp"] * pump["resistor"] == pytest.approx(15.5 * 0.6 * 4 / 15, rel=1e-9)
-    assert loop.pump_parameters(0.6, 16.2e3)["icp"] == pytest.approx(pump["icp"] / 2)
 
 
 def test_final_values_are_read_back():
@@ -401,32 +314,6 @@ def test_halted_run_needs_each_stop(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Inner nodes for the presets
-# ----------------------------------------------------------------------------
-
-CELL = """* test cell
-.subckt core VDD VSS OUTP OUTN EN
-XM1  OUTP  OUTN  TAIL  TAIL  sg13_lv_pmos  w=72u  l=0.13u  ng=36
-XM2  TAIL  GATE  VDD   VDD   sg13_lv_pmos  w=4u
-+    l=0.5u
-XR1  VDD   VG    VSS   rppd  w=0.5u  l=15u   $ divider
-CW   OUTP  VSS  5f
-C2   VG    0    1f
-.ends core
-.subckt other A B
-XM3  A  HIDDEN  B  B  sg13_lv_nmos  w=1u  l=0.13u
-.ends other
-"""
-
-
-def test_inner_nodes_leave_out_ports_and_other_cells():
-    assert loop.inner_nodes(CELL, "core") == ["tail", "gate", "vg"]
-    assert loop.inner_nodes(CELL, "other") == ["hidden"]
-    with pytest.raises(loop.LoopError):
-        loop.inner_nodes(CELL, "missing")
-
-
-# ----------------------------------------------------------------------------
 # Logic outputs held through the operating point
 # ----------------------------------------------------------------------------
 
@@ -531,14 +418,14 @@ def test_period_means_keep_the_order_and_sign_of_a_fall():
 @pytest.mark.parametrize("end", [3e-9, 25e-9])
 def test_period_means_outside_the_samples_fail(end):
     t, vctrl = rippled(0.6)
-    with pytest.raises(loop.LoopError):
+    with pytest.raises(characterise.CharacteriseError):
         loop.period_means(t, vctrl, [end], 4e-9)
 
 
 def test_period_means_of_a_garbled_trace_fail():
     t, vctrl = rippled(0.6)
     vctrl[20000] = np.nan
-    with pytest.raises(loop.LoopError):
+    with pytest.raises(characterise.CharacteriseError):
         loop.period_means(t, vctrl, [12e-9], 4e-9)
 
 
@@ -576,55 +463,6 @@ def test_fine_changes_count_each_move():
         loop.fine_changes([64])
     with pytest.raises(loop.LoopError):
         loop.fine_changes([64, np.nan, 65])
-
-
-# ----------------------------------------------------------------------------
-# DCO deck windows behind the loop filter
-# ----------------------------------------------------------------------------
-
-def test_window_means_are_time_weighted():
-    # a ramp sampled ten times more densely in its second half
-    t = np.concatenate([np.linspace(0, 1e-9, 11)[:-1], np.linspace(1e-9, 2e-9, 101)])
-    ramp = 0.6 + 1e6 * t
-    assert loop.window_means(t, ramp, [(0.0, 2e-9)])[0] == pytest.approx(0.601, abs=1e-6)
-    assert loop.window_means(t, ramp, [(1e-9, 2e-9), (0.0, 1e-9)]) == pytest.approx(
-        [0.6015, 0.6005], abs=1e-6)
-
-
-@pytest.mark.parametrize("window", [(-1e-9, 1e-9), (1e-9, 3e-9), (1e-9, 1e-9)])
-def test_window_means_outside_the_waveform_fail(window):
-    t = np.linspace(0, 2e-9, 201)
-    with pytest.raises(loop.LoopError):
-        loop.window_means(t, t, [window])
-
-
-def test_window_means_of_a_garbled_trace_fail():
-    t = np.linspace(0, 2e-9, 201)
-    values = np.full(t.size, 0.6)
-    values[100] = np.nan
-    with pytest.raises(loop.LoopError):
-        loop.window_means(t, values, [(0.5e-9, 1.5e-9)])
-
-
-def test_probes_are_referred_along_kv():
-    kv, level = 0.4e9, 0.6
-    vctrl = np.array([0.603, 0.601, 0.602, 0.47, 0.74])
-    truth = np.array([7.49e9, 7.4936e9, 7.5e9, 7.5e9, 7.5e9])
-    measured = truth + kv * (vctrl - level)
-    found, at_level = loop.referred(measured, vctrl, 3, 4, level)
-    assert found == pytest.approx(kv, rel=1e-9)
-    assert at_level == pytest.approx(truth, abs=1)
-    # the windows in the other order give the same gain
-    assert loop.referred(measured, vctrl, 4, 3, level)[0] == pytest.approx(kv, rel=1e-9)
-
-
-def test_kv_windows_at_one_vctrl_fail():
-    with pytest.raises(loop.LoopError):
-        loop.referred([7.5e9, 7.6e9], [0.6, 0.6002], 0, 1, 0.6)
-    with pytest.raises(loop.LoopError):
-        loop.referred([7.5e9, 7.6e9], [0.45, np.nan], 0, 1, 0.6)
-    with pytest.raises(loop.LoopError):
-        loop.referred([7.5e9, 7.6e9, 7.7e9], [0.45, 0.75], 0, 1, 0.6)
 
 
 # ----------------------------------------------------------------------------

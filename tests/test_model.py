@@ -172,21 +172,24 @@ def test_settle_time():
 # DCO in ngspice
 # ----------------------------------------------------------------------------
 
-def dco_deck(osdi, vctrl, fine):
-    lines = [f"{line} {node}" for line, node in [("* dco", "")]]
+def dco_deck(osdi, vctrl, fine, parameters="", enable="1.2", reset="0", supply=1.2,
+             stop="100n", measures=None):
+    """The model DCO with its codes, VCTRL, enable, divider reset and supply
+    from sources, and MEASURES in place of the edge and phase reads."""
     levels = [0.0] * 5 + [1.2]
     levels += [1.2 if bit < fine % 4 else 0.0 for bit in range(3)]
     levels += [1.2 if bit < fine // 4 else 0.0 for bit in range(31)]
     nodes = [f"C{index}" for index in range(len(levels))]
+    if measures is None:
+        measures = ["meas tran first when v(divp)=0.6 rise=2",
+                    "meas tran last when v(divp)=0.6 rise=22",
+                    "meas tran phase find v(phase) at=100n"]
     lines = ["dco model check", ".control", f"pre_osdi {osdi}", ".endc"]
     lines += [f"V{node} {node} 0 {level}" for node, level in zip(nodes, levels)]
-    lines += [f"VC VC 0 {vctrl}", "VE EN 0 1.2",
-              f"N1 VC EN {' '.join(nodes)} PHASE DIVP DIVN dco",
-              ".model dco dco_model", ".tran 10p 100n 0 10p", ".options method=trap",
-              ".control", "run",
-              "meas tran first when v(divp)=0.6 rise=2",
-              "meas tran last when v(divp)=0.6 rise=22",
-              "meas tran phase find v(phase) at=100n", ".endc", ".end", ""]
+    lines += [f"VC VC 0 {vctrl}", f"VE EN 0 {enable}", f"VR RST 0 {reset}", f"VS SUP 0 {supply}",
+              f"N1 VC EN {' '.join(nodes)} PHASE DIVP DIVN RST SUP dco",
+              f".model dco dco_model {parameters}", f".tran 10p {stop} 0 10p",
+              ".options method=trap", ".control", "run", *measures, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -203,6 +206,54 @@ def test_dco_frequency(tmp_path, vctrl, fine, expected):
     divided = 20 / (found["last"] - found["first"])
     assert divided * 30 == pytest.approx(expected, abs=50e3)
     assert found["phase"] == pytest.approx(100e-9 * expected / 30, rel=1e-4)
+
+
+@pytest.mark.parametrize("vctrl, expected", [(0.65, 7.5e9 + 10e6), (0.6, 7.5e9 + 10e6 - 19.5e6)])
+def test_dco_pushing_with_vctrl_on_vmid_or_held(tmp_path, vctrl, expected):
+    osdi = loop_model.build(("dco",), tmp_path)["dco"]
+    deck = dco_deck(osdi, vctrl, 64, "push=100e6 vmid_per_vdd=0.5", supply=1.3)
+    found = spice.measures(spice.run(deck, tmp_path, "push"))
+    assert found["phase"] == pytest.approx(100e-9 * expected / 30, rel=1e-5)
+
+
+ENABLE_TWICE = "PWL(0 0 10n 0 10.01n 1.2 30n 1.2 30.01n 0 40n 0 40.01n 1.2)"
+
+
+def creep_phase(span, frequency=7.5e9, offset=750e6, tau=20e-9):
+    """Divided cycles over SPAN after an enable rise, with a start-up offset."""
+    return (frequency * span + offset * tau * (1 - np.exp(-span / tau))) / 30
+
+
+def test_dco_startup_offset_after_each_enable_rise(tmp_path):
+    osdi = loop_model.build(("dco",), tmp_path)["dco"]
+    measures = [f"meas tran at{time} find v(phase) at={time}n" for time in (35, 40, 60)]
+    deck = dco_deck(osdi, 0.6, 64, "startup_mhz=750 startup_ns=20", enable=ENABLE_TWICE,
+                    measures=measures)
+    found = spice.measures(spice.run(deck, tmp_path, "startup"))
+    # enabled for 20 ns between mid crossings, then off until 40 ns
+    first = creep_phase(20e-9)
+    assert found["at35"] == pytest.approx(first, abs=1e-3)
+    # a time constant of 10 ns would read 0.1 cycles less
+    assert found["at35"] - creep_phase(20e-9, offset=0) == pytest.approx(0.316, abs=1e-3)
+    assert found["at40"] == pytest.approx(found["at35"], abs=1e-5)
+    assert found["at60"] - found["at40"] == pytest.approx(creep_phase(19.995e-9), abs=1e-3)
+
+
+@pytest.mark.parametrize("release", [2e-9, 3.1e-9])
+def test_dco_divider_reset_and_release(tmp_path, release):
+    osdi = loop_model.build(("dco",), tmp_path)["dco"]
+    measures = ["meas tran first when v(divp)=0.6 rise=1",
+                "meas tran second when v(divp)=0.6 rise=2",
+                "meas tran held find v(divp) at=15n",
+                "meas tran fall when v(divp)=0.6 fall=1"]
+    deck = dco_deck(osdi, 0.6, 64, f"release_delay={release:g}",
+                    reset="PWL(0 1.2 20n 1.2 20.02n 0)", stop="40n", measures=measures)
+    found = spice.measures(spice.run(deck, tmp_path, "reset"))
+    # the reset's mid crossing is at 20.01 ns
+    assert found["first"] == pytest.approx(20.01e-9 + release, abs=3e-12)
+    assert found["second"] - found["first"] == pytest.approx(4e-9, abs=1e-12)
+    assert found["held"] < 0.01
+    assert found["fall"] > found["first"]
 
 
 # ----------------------------------------------------------------------------
