@@ -46,15 +46,16 @@ RREF_UNITS     = 15          # rppd units of the bias's RREF
 # corner fit
 STARTUP_SPAN   = 24.0        # ns from rest at the chosen codes, read in STARTUP_WINDOW steps
 STARTUP_WINDOW = 1.0
-STARTUP_GUARD  = 1.0         # ns; windows start this long after the swing reaches 90 %
+STARTUP_GUARD  = 5.0         # ns after the swing reaches 90 %, past the lift of VCTRL
 STARTUP_WINDOWS_MIN = 6
+START_PROBE    = 1.2         # ns, probe windows of the deck that starts from rest
 TAU_RANGE      = (0.3e-9, 300e-9)
 PUSH_DELTA     = 0.03        # V on VDD and the core supply
 PUSH_SETTLE    = 8.0
 PUSH_WINDOW    = 1.2
 DRIFT_STEP     = 20.0        # K
 DRIFT_HOT      = 100.0       # C; from here the second run is DRIFT_STEP colder
-CHAIN_STOP     = 12e-9       # s; the chain deck releases its reset at about 6 ns
+CHAIN_STOP     = 10e-9       # s; the chain deck releases its reset at about 6 ns
 
 LOOP_PORTS = (["VDD", "0", "REF", "DIV", "DIVB", "CLK125", "EARLY0", "EARLY1"]
               + [f"ICP{bit}" for bit in range(4)]
@@ -221,9 +222,9 @@ def referred(frequencies, vctrl, low, high, level):
     return kv, frequencies - kv * (vctrl - level)
 
 
-def coarse_sweep(folder, vdd, vmid, title="sweep", header=None):
+def coarse_sweep(folder, vdd, vmid, title="sweep", header=None, codes=COARSE_SWEEP):
     """Frequencies and mean VCTRL of the coarse sweep at fine 64 and VMID."""
-    sweep = [(coarse, 64, vmid) for coarse in COARSE_SWEEP]
+    sweep = [(coarse, 64, vmid) for coarse in codes]
     swept, vctrl, _, _, sweep_ms = dco_deck(folder, vdd, title, sweep, SWEEP_SETTLE,
                                             SWEEP_WINDOW, start=SWEEP_START, header=header)
     return swept, vctrl, sweep_ms
@@ -400,9 +401,9 @@ def start_schedule(chosen, vmid):
     at 60, 63 and 64, the supply step, and the Kv pair, in that order."""
     count = int(round(STARTUP_SPAN / STARTUP_WINDOW))
     rows = [("start", (chosen, 64, vmid), 0.0, STARTUP_WINDOW, 0.0)] * count
-    rows += [("f60", (chosen, 60, vmid), PROBE_SETTLE, PROBE_WINDOW, 0.0),
-             ("f63", (chosen, 63, vmid), PROBE_SETTLE, PROBE_WINDOW, 0.0),
-             ("f64", (chosen, 64, vmid), PROBE_SETTLE, PROBE_WINDOW, 0.0),
+    rows += [("f60", (chosen, 60, vmid), PROBE_SETTLE, START_PROBE, 0.0),
+             ("f63", (chosen, 63, vmid), PROBE_SETTLE, START_PROBE, 0.0),
+             ("f64", (chosen, 64, vmid), PROBE_SETTLE, START_PROBE, 0.0),
              ("push", (chosen, 64, vmid), PUSH_SETTLE, PUSH_WINDOW, PUSH_DELTA),
              ("kv_low", (chosen, 64, vmid - KV_DELTA), PUSH_SETTLE, KV_WINDOW, 0.0),
              ("kv_high", (chosen, 64, vmid + KV_DELTA), KV_SETTLE, KV_WINDOW, 0.0)]
@@ -467,8 +468,7 @@ def creep_fit(times, frequencies, groups, slopes, on):
 def start_run(folder, vdd, chosen, vmid):
     """The deck that starts from rest (see start_schedule) and its figures:
     the fine probes and Kv referred to VMID with the start-up creep taken
-    out, the creep as seen with VCTRL on its loop filter, and the pushing at
-    a held VCTRL."""
+    out, the creep itself, and the pushing at a held VCTRL."""
     kinds, codes, settle, window, supply = start_schedule(chosen, vmid)
     measured, vctrl, windows, columns, step_ms = dco_deck(
         folder, vdd, "start", codes, settle, window, start=0.0, preset=False, supply=supply)
@@ -486,13 +486,14 @@ def start_run(folder, vdd, chosen, vmid):
         raise CharacteriseError(f"the swing settles at {opened * 1e9:.1f} ns, too late for the "
                                 f"start-up windows")
 
-    # The Kv pair gets its own centre, so that the curvature of the tuning
-    # curve does not pass for creep. The start-up windows are not referred,
-    # because the varactors' charge lifts VCTRL on its filter as it would
-    # in the loop.
+    # The DCO creeps for tens of nanoseconds after a start, by about
+    # 0.2 MHz/ns at 20 ns (typical), so the probes are read against the
+    # fitted creep. Every window is referred along Kv, and the Kv pair gets
+    # its own centre, so that the curvature of the tuning curve does not
+    # pass for creep.
     centres = {"start": "f64", "kv_low": "kv", "kv_high": "kv"}
     groups = [centres.get(kinds[index], kinds[index]) for index in used]
-    slopes = [0.0 if kinds[index] == "start" else vctrl[index] - vmid for index in used]
+    slopes = [vctrl[index] - vmid for index in used]
     found, kv, amplitude, tau, rms = creep_fit(middles[used], measured[used], groups, slopes, on)
 
     push = kinds.index("push")
@@ -510,16 +511,26 @@ def drift_temperature(temperature):
     return temperature - DRIFT_STEP if temperature >= DRIFT_HOT else temperature + DRIFT_STEP
 
 
-def drift(swept, vctrl, vmid, warm, warm_vctrl, warm_vmid, kv, step, chosen):
-    """Relative frequency change a kelvin at the CHOSEN coarse code, from
-    two coarse sweeps STEP kelvin apart, each referred along Kv to VCTRL at
-    its own VMID, where the loop holds it."""
-    base = np.asarray(swept, float) - kv * (np.asarray(vctrl, float) - vmid)
-    other = np.asarray(warm, float) - kv * (np.asarray(warm_vctrl, float) - warm_vmid)
-    if base.shape != other.shape or not np.all(np.isfinite(other)) or step == 0:
+def drift_codes(chosen):
+    """Sweep codes of the second run: the sweep up to the code nearest CHOSEN."""
+    nearest = int(np.argmin(np.abs(np.array(COARSE_SWEEP) - chosen)))
+    return COARSE_SWEEP[:nearest + 1]
+
+
+def drift(swept, vctrl, vmid, warm, warm_vctrl, warm_vmid, kv, step):
+    """Relative frequency change a kelvin at the last code of the second
+    sweep, from two coarse sweeps STEP kelvin apart with the same timing,
+    each referred along Kv to VCTRL at its own VMID, where the loop holds it."""
+    swept, vctrl, warm, warm_vctrl = (np.asarray(values, float)
+                                      for values in (swept, vctrl, warm, warm_vctrl))
+    count = warm.size
+    if not 0 < count == warm_vctrl.size <= min(swept.size, vctrl.size) or step == 0:
         raise CharacteriseError("the two coarse sweeps do not match")
-    relative = (other - base) / base / step
-    return float(np.interp(chosen, COARSE_SWEEP, relative))
+    base = swept[:count] - kv * (vctrl[:count] - vmid)
+    other = warm - kv * (warm_vctrl - warm_vmid)
+    if not np.all(np.isfinite(other)) or not np.all(np.isfinite(base)):
+        raise CharacteriseError("a coarse sweep frequency is not finite")
+    return float((other[-1] - base[-1]) / base[-1] / step)
 
 
 # ----------------------------------------------------------------------------
@@ -577,7 +588,8 @@ def corner_fit(folder, vdd=None, temperature=None):
 
     swept, sweep_vctrl, _ = coarse_sweep(folder, vdd, vmid)
     chosen = choose_coarse(np.array(COARSE_SWEEP, float), swept)
-    warm, warm_vctrl, _ = coarse_sweep(folder, vdd, warm_vmid, "sweep_drift", warm_header)
+    warm, warm_vctrl, _ = coarse_sweep(folder, vdd, warm_vmid, "sweep_drift", warm_header,
+                                       drift_codes(chosen))
 
     start = start_run(folder, vdd, chosen, vmid)
     lsb = (start["f63"] - start["f60"]) / 3
@@ -587,7 +599,7 @@ def corner_fit(folder, vdd=None, temperature=None):
     codes = choose_codes(table)
     parameters = model_parameters(table, codes, probe_frequency(table, codes["fine"]), vmid)
     tc = drift(swept, sweep_vctrl, vmid, warm, warm_vctrl, warm_vmid, start["kv"],
-               warm_c - temperature, chosen)
+               warm_c - temperature)
 
     release = release_time(folder, vdd)
 
@@ -616,6 +628,7 @@ def corner_fit(folder, vdd=None, temperature=None):
         "push_held_mhz_per_v": start["push_held"] / 1e6,
         "vmid_per_vdd": follows,
         "drift_temp_c": warm_c,
+        "drift_coarse": drift_codes(chosen)[-1],
         "creep_rms_mhz": start["creep_rms"] / 1e6,
         "swing_settled_ns": start["swing_at"] * 1e9,
         "dco_step_ms": start["step_ms"],

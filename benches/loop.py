@@ -167,6 +167,8 @@ def held_outputs(levels):
 def fine_code_probe(vdd):
     lsb = " + ".join(f"u(v(FINE_LSB{bit})-{vdd / 2:g})" for bit in range(3))
     msb = " + ".join(f"u(v(FINE_MSB{bit})-{vdd / 2:g})" for bit in range(31))
+    return [f"BFINE FINECODE 0 V = {lsb}", f"+ + 4 * ({msb})"]
+
 
 def initial(ics):
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(ics.items()))

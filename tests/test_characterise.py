@@ -305,26 +305,33 @@ def test_drift_is_relative_and_referred_to_each_vmid():
     # -50 ppm/K over 20 K at VCTRL = VMID, which is 5 mV lower at the second temperature
     at_vmid = swept - kv * (vctrl - 0.6)
     warm = at_vmid * (1 - 50e-6 * 20) + kv * (vctrl - 0.595)
-    found = characterise.drift(swept, vctrl, 0.6, warm, vctrl, 0.595, kv, 20, 32)
+    found = characterise.drift(swept, vctrl, 0.6, warm, vctrl, 0.595, kv, 20)
     assert found == pytest.approx(-50e-6, rel=1e-6)
-    assert characterise.drift(warm, vctrl, 0.595, swept, vctrl, 0.6, kv, -20, 32) == \
+    assert characterise.drift(warm, vctrl, 0.595, swept, vctrl, 0.6, kv, -20) == \
         pytest.approx(-50e-6 / (1 - 50e-6 * 20), rel=1e-3)
 
 
-def test_drift_reads_the_chosen_code():
+@pytest.mark.parametrize("chosen, codes", [(32, [8, 24]), (33, [8, 24, 40]), (9, [8]),
+                                           (60, [8, 24, 40, 56])])
+def test_second_sweep_ends_at_the_code_nearest_the_chosen(chosen, codes):
+    assert characterise.drift_codes(chosen) == codes
+
+
+def test_drift_reads_the_last_code_of_the_second_sweep():
     swept = 7.5e9 + 20e6 * (np.array(characterise.COARSE_SWEEP) - 32)
     relative = np.array([-10, -20, -30, -40]) * 1e-6
-    warm = swept * (1 + relative * 20)
-    found = characterise.drift(swept, np.full(4, 0.6), 0.6, warm, np.full(4, 0.6), 0.6, 0.3e9,
-                               20, 16)
-    assert found == pytest.approx(-15e-6, rel=1e-6)
+    warm = (swept * (1 + relative * 20))[:2]
+    found = characterise.drift(swept, np.full(4, 0.6), 0.6, warm, np.full(2, 0.6), 0.6, 0.3e9, 20)
+    assert found == pytest.approx(-20e-6, rel=1e-6)
 
 
 def test_drift_of_mismatched_sweeps_fails():
     with pytest.raises(characterise.CharacteriseError):
-        characterise.drift(np.ones(4), np.ones(4), 0.6, np.ones(3), np.ones(3), 0.6, 0.3e9, 20, 32)
+        characterise.drift(np.ones(4), np.ones(4), 0.6, np.ones(3), np.ones(2), 0.6, 0.3e9, 20)
     with pytest.raises(characterise.CharacteriseError):
-        characterise.drift(np.ones(4), np.ones(4), 0.6, np.ones(4), np.ones(4), 0.6, 0.3e9, 0, 32)
+        characterise.drift(np.ones(4), np.ones(4), 0.6, np.ones(4), np.ones(4), 0.6, 0.3e9, 0)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.drift(np.ones(4), np.ones(4), 0.6, [], [], 0.6, 0.3e9, 20)
 
 
 # ----------------------------------------------------------------------------

@@ -317,6 +317,13 @@ def test_halted_run_needs_each_stop(tmp_path):
 # Logic outputs held through the operating point
 # ----------------------------------------------------------------------------
 
+def test_fine_code_probe_weighs_the_msb_lines_by_four():
+    lines = loop.fine_code_probe(VDD)
+    assert lines[0].startswith("BFINE FINECODE 0 V = u(v(FINE_LSB0)-0.6)")
+    assert lines[0].count("FINE_LSB") == 3 and lines[1].count("FINE_MSB") == 31
+    assert lines[1].startswith("+ + 4 * (u(v(FINE_MSB0)-0.6)")
+
+
 def test_held_levels_follow_the_presets():
     levels = loop.running_outputs(12, 66)
     assert set(levels) == {net for net, _ in loop.cosim.OUTPUTS}
