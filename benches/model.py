@@ -26,13 +26,14 @@ CELLS = characterise.CELLS
 REF_PERIOD     = loop.REF_PERIOD
 RATIO          = loop.RATIO
 FIRST_REF      = loop.FIRST_REF
+FRACTION_BITS  = loop.FRACTION_BITS
 LIMIT          = 10e-12      # lock band of the phase error
 RIPPLE_CAP     = 0.5e-12
 PUMP_UNITS     = 7.5         # Icp = (PUMP_UNITS + ICP) x IREF
-STEP           = "100p"
+KI_TARGET      = 8e3         # Hz a sample
+STEP           = "100p"      # the edges set most time points; 250 ps saves only a fifth of them
 STANDBY_EDGE   = 50e-12
-SUPPLY_EDGE    = 1e-9      # the edges set most time points; 250 ps saves 20% of them
-FRACTION_BITS  = loop.FRACTION_BITS
+SUPPLY_EDGE    = 1e-9
 
 # jitter transfer
 AMPLITUDES     = (5e-12, 2e-12)
@@ -42,8 +43,31 @@ TONE_LEAD      = 200e-9      # unmodulated, from the first compare
 TONE_SKIP      = 100e-9      # transient after each change of tone
 TONE_WINDOW    = 250e-9      # least read of a tone, rounded up to whole half periods
 
-PROBES = loop.SETTLE_PROBES + ["v(LOCK)", "v(LOL)"]
-NAMES  = loop.SETTLE_NAMES + ["lock", "lol"]
+# integral runs and the steady run
+FINE_OFFSET    = 3           # codes off the calibrated code, both signs
+HOLD_BAND      = 1           # codes either side of the settled code
+HOLD_TIME      = 200e-9      # the code must stay in its band this long before the end
+INTEGRAL_ROOM  = 1.25
+STEADY_SETTLE  = 200e-9      # from the first compare to the residual window
+RESIDUAL_WINDOW = 400e-9
+SUPPLY_STEP    = 0.03        # V on VDD in lock
+SUPPLY_HOLD    = 200e-9      # the error must stay inside LIMIT this long before the end
+
+# relock from standby
+EXIT_AT        = 20e-9       # STBY falls
+RELOCK_HOLD    = 200e-9      # the error must stay inside LIMIT this long before the end
+RELOCK_CAP     = 7e-6        # the relock run stops when the lock pin rises, or here
+DRIFT          = 20.0        # K during standby, both signs
+DRIFT_RUN      = 2.0e-6 + 2 * RELOCK_HOLD
+START_ERROR    = 0.3e-9      # least first-edge offset of the drift runs, both signs
+
+# temperature tracking from either end of the range
+TRACK_ENDS     = (-40.0, 125.0)
+TRACK_RAMP_US  = 200.0       # 165 K; the integral path slews about 60 times faster
+RAIL_MARGIN    = 4           # lock needs the fine code this far from either rail
+
+PROBES = loop.SETTLE_PROBES + ["v(LOCK)", "v(LOL)", "v(DIV_RST)", "v(STBY)"]
+NAMES  = loop.SETTLE_NAMES + ["lock", "lol", "div_rst", "stby"]
 
 
 class ModelError(spice.SimulationError):
@@ -133,6 +157,74 @@ def peaking(frequencies, gains):
     return max(0.0, float(np.max(gains)))
 
 
+def settle_time(at, errors, origin, limit=LIMIT, hold=RELOCK_HOLD):
+    """Time from ORIGIN to the first compared edge after which every error
+    stays inside LIMIT to the end of the run. Nan when that stretch lasts
+    less than HOLD, or when the last error lies outside."""
+    at = np.asarray(at, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if at.ndim != 1 or at.shape != errors.shape or at.size < 2:
+        raise ModelError("the settling read needs two or more errors with one time each")
+    if not np.all(np.isfinite(at)) or not np.all(np.isfinite(errors)):
+        raise ModelError("an edge time or error is not finite")
+    if np.any(np.diff(at) <= 0):
+        raise ModelError("the edge times must rise")
+    outside = np.nonzero(np.abs(errors) > limit)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if first >= at.size or at[-1] - at[first] < hold:
+        return float("nan")
+    return float(at[first] - origin)
+
+
+def worst(values):
+    """Largest of several times, nan when any is nan (a run that did not
+    settle)."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ModelError("no times to take the worst of")
+    if np.any(np.isnan(values)):
+        return float("nan")
+    return float(np.max(values))
+
+
+def dither_figures(at, errors, codes):
+    """Code changes over a window and, when the code both rises and falls
+    there, the largest error, the mean (static offset) and the standard
+    deviation (deterministic limit cycle of a noiseless run)."""
+    at = np.asarray(at, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if at.size < 2 or at.shape != errors.shape or at.shape != codes.shape:
+        raise ModelError("the residual window needs two or more errors with one code each")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(codes)):
+        raise ModelError("an error or code in the residual window is not finite")
+    steps = np.diff(codes)
+    figures = {"changes": int(np.count_nonzero(steps)),
+               "dither": int(np.any(steps > 0) and np.any(steps < 0))}
+    if figures["dither"]:
+        figures.update({"residual": float(np.max(np.abs(errors))),
+                        "offset": float(np.mean(errors)),
+                        "cycle": float(np.std(errors))})
+    return figures
+
+
+def first_edge(columns, vdd, after):
+    """Offset of the first divided edge after the divider's release that
+    follows AFTER from the nearest reference edge."""
+    time = columns["time"]
+    releases = measure.crossings(time, columns["div_rst"], vdd / 2, "fall")
+    releases = releases[releases > after]
+    if releases.size == 0:
+        raise ModelError(f"the divider is not released after {after * 1e9:.1f} ns")
+    div_rise = measure.crossings(time, columns["div"], vdd / 2, "rise")
+    div_rise = div_rise[div_rise > releases[0]]
+    if div_rise.size == 0:
+        raise ModelError("no divided edge after the divider's release")
+    ref_rise = measure.crossings(time, columns["ref"], vdd / 2, "rise")
+    nearest = ref_rise[np.argmin(np.abs(ref_rise - div_rise[0]))]
+    return float(div_rise[0] - nearest), float(releases[0])
+
+
 # ----------------------------------------------------------------------------
 # Model parameters from the fit
 # ----------------------------------------------------------------------------
@@ -207,12 +299,14 @@ def logic_lines(folder, vdd, presets, name, standby=None):
                     f"{standby + STANDBY_EDGE:.6e} 0)"]
 
 
-def dco_lines(fit, vdd, frequency=None, standby=False):
+def dco_lines(fit, vdd, frequency=None, standby=False, release=None):
     """The fitted DCO. Started running, it is enabled at MODEL_EDGE_AT
     with its divided edge on the first compared reference edge and no
     start-up offset. From standby it follows the logic's DCO enable and
-    divider reset."""
+    divider reset, and RELEASE replaces the fitted release delay."""
     parameters = dco_parameters(fit, started=standby)
+    if release is not None:
+        parameters["release_delay"] = release
     if standby:
         phase0, enable, reset, extra = 0.0, "DCO_EN", "DIV_RST", []
     else:
@@ -236,29 +330,34 @@ def supply_source(vdd, step_at=None, step=0.0):
 
 
 def deck(folder, title, fit, presets, vdd, stop, rises=None, temperature=None, standby=None,
-         supply=()):
+         supply=(), release=None, until_lock=False):
     """The behavioural loop with the logic at TEMPERATURE (C). Started in
     TRACKING, the divided edge lands on the first compared reference edge.
     STANDBY starts it in STANDBY instead, with STBY falling then. SUPPLY
-    gives (time, step) of a step on VDD."""
+    gives (time, step) of a step on VDD. UNTIL_LOCK ends the run when the
+    lock pin rises."""
     temperature = spice.corner_value("temp") if temperature is None else temperature
     rises = nominal_rises(stop) if rises is None else rises
     fine = int(presets["accumulator"]) >> FRACTION_BITS
     frequency = frequency_at(fit, presets["coarse"], fine, temperature)
     osdi = build_model(["dco", "pfd_pump"], Path(folder) / "model")
 
-    body = dco_lines(fit, vdd, frequency, standby is not None)
+    body = dco_lines(fit, vdd, frequency, standby is not None, release)
     body += supply_source(vdd, *supply)
     body += [f"VMID VMID 0 {fit['fit_vmid_v']:.6g}",
              f".model pump pfd_pump icp={pump_current(fit, presets['icp']):.6g} vdd={vdd:g}",
              f".model bang bb_sampler vdd={vdd:g}",
-             "NPFD REF DIV PUMP_EN VCTRL pump",
+             *detector_gate(vdd),
+             "NPFD REF_PFD DIV_PFD PUMP_EN VCTRL pump",
              "NBB REF DIV EARLY1 EARLY0 bang",
              f"RLOOP VCTRL VMID {fit['fit_loop_resistor_kohm'] * 1e3:.6g}",
              f"CRIP VCTRL 0 {RIPPLE_CAP:.4g}"]
     body += reference_lines(vdd, rises)
     body += logic_lines(folder, vdd, presets, f"logic_{title}", standby)
-    body += loop.fine_code_probe(vdd)
+    body += fine_code_probe(vdd)
+    # Two stop conditions, so that exactly one of them halts the run.
+    stops = ([f"stop when v(LOCK) > {vdd / 2:g}", f"stop when time > {stop - REF_PERIOD:.6e}"]
+             if until_lock else [])
     return "\n".join([
         f"ocotap model {title}",
         ".control", f"pre_osdi {osdi['dco']}", f"pre_osdi {osdi['pfd_pump']}", ".endc", "",
@@ -266,11 +365,29 @@ def deck(folder, title, fit, presets, vdd, stop, rises=None, temperature=None, s
         loop.initial({"vctrl": fit["fit_vmid_v"]}), f".temp {temperature:g}",
         ".options method=trap",
         f".tran {STEP} {stop * 1e9:.4f}n 0 {STEP}",
-        *loop.control(title, PROBES), ""])
+        ".control", "set wr_singlescale", "set numdgt=10", *stops, "run",
+        f"wrdata {title}.dat " + " ".join(PROBES), ".endc", ".end", ""])
 
 
-def simulate(folder, text, title):
-    columns, _ = loop.simulate(folder, text, title, NAMES)
+def detector_gate(vdd):
+    """REF and DIV into the behavioural detector only while the pump is
+    enabled. The transistor PFD holds its flip-flops in reset while its
+    EN is low, and the behavioural one only gates its current, so after
+    standby it would start with the up flip-flop set by the reference
+    edges that came while the divider was held."""
+    gate = f"0.5 * (1 + tanh((V(PUMP_EN) - {vdd / 2:g}) / 0.02))"
+    return [f"BREF_PFD REF_PFD 0 V = V(REF) * {gate}",
+            f"BDIV_PFD DIV_PFD 0 V = V(DIV) * {gate}"]
+
+
+def fine_code_probe(vdd):
+    lsb = " + ".join(f"u(v(FINE_LSB{bit})-{vdd / 2:g})" for bit in range(3))
+    msb = " + ".join(f"u(v(FINE_MSB{bit})-{vdd / 2:g})" for bit in range(31))
+    return [f"BFINE FINECODE 0 V = {lsb}", f"+ + 4 * ({msb})"]
+
+
+def simulate(folder, text, title, halted=False):
+    columns, _ = loop.simulate(folder, text, title, NAMES, halted=1 if halted else False)
     return columns
 
 
@@ -322,7 +439,178 @@ def transfer(folder, fit, presets, vdd, amplitude, name, tones=TONES):
                np.column_stack([np.array(frequencies) / 1e6, gains,
                                 np.degrees(np.angle(responses))]),
                delimiter=",", fmt="%.6f", header="tone_mhz,gain_db,phase_deg", comments="")
-    return bandwidth(frequencies, gains), peaking(frequencies, gains), gains
+    return read_or_nan(bandwidth, frequencies, gains, name), peaking(frequencies, gains), gains
+
+
+def read_or_nan(read, frequencies, gains, name):
+    """READ of the tone table, or nan with the reason on stderr, so that one
+    unreadable figure does not take the bench's other figures with it."""
+    try:
+        return read(frequencies, gains)
+    except ModelError as error:
+        print(f"model: {name}: {error}", file=sys.stderr)
+        return float("nan")
+
+
+# ----------------------------------------------------------------------------
+# Integral path, lock residual and supply step
+# ----------------------------------------------------------------------------
+
+def running_errors(columns, vdd):
+    enabled = loop.single(measure.crossings(columns["time"], columns["pump_en"], vdd / 2, "rise"),
+                          "the pump enable")
+    return phase_errors(columns, vdd, enabled)
+
+
+def codes_at(columns, at):
+    return np.round(np.interp(at, columns["time"], columns["fine"]))
+
+
+def integral_cycles(fit):
+    """Compared cycles for a FINE_OFFSET start to settle, with room to hold:
+    INTEGRAL_ROOM times the slew of FINE_OFFSET mean fine steps at KI_TARGET
+    a reference cycle (two samples a 125 MHz cycle), plus HOLD_TIME."""
+    moved = FINE_OFFSET * fit["fit_msb_step_mhz"] * 1e6 / 4
+    return int(np.ceil(INTEGRAL_ROOM * moved / KI_TARGET + HOLD_TIME / REF_PERIOD))
+
+
+def integral_runs(folder, fit, presets, vdd):
+    """The loop started FINE_OFFSET codes above and below the calibrated
+    code. Returns the time for the fine code to reach and hold the settled
+    code of both runs, each run's end, and the accumulator where the
+    first one dithers."""
+    calibrated = int(presets["accumulator"]) >> FRACTION_BITS
+    stop = loop.first_compare() + integral_cycles(fit) * REF_PERIOD
+    runs = {}
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        start = (calibrated + sign * FINE_OFFSET) << FRACTION_BITS
+        title = f"integral_{name}"
+        columns = simulate(folder, deck(folder, title, fit, presets | {"accumulator": start},
+                                        vdd, stop), title)
+        at, _ = running_errors(columns, vdd)
+        runs[name] = (start, columns, at, codes_at(columns, at))
+
+    tails = np.concatenate([codes[at >= at[-1] - HOLD_TIME] for _, _, at, codes in runs.values()])
+    settled = int(round(float(np.mean(tails))))
+    figures = {"fine_calibrated": calibrated, "fine_settled": settled}
+    for name, (_, _, at, codes) in runs.items():
+        figures[f"fine_settle_{name}_ns"] = loop.hold_time(at, codes, settled, HOLD_BAND,
+                                                           HOLD_TIME) * 1e9
+    start, columns, _, _ = runs["plus"]
+    edges, trace = loop.accumulator_trace(columns, vdd, start, int(presets["ki"]))
+    return figures, loop.dither_point(edges, trace)
+
+
+def supply_cycles(fit):
+    """Compared cycles after the supply step for the integral path to take
+    up the pushing, with room, and hold."""
+    pushed = abs(fit["fit_push_mhz_per_v"]) * 1e6 * SUPPLY_STEP
+    return int(np.ceil(INTEGRAL_ROOM * pushed / KI_TARGET + SUPPLY_HOLD / REF_PERIOD))
+
+
+def steady_run(folder, fit, presets, vdd):
+    """From the dither point: the lock residual over RESIDUAL_WINDOW, then
+    a SUPPLY_STEP on VDD and the error that it leaves."""
+    window = loop.first_compare() + STEADY_SETTLE
+    step_at = window + RESIDUAL_WINDOW
+    stop = step_at + supply_cycles(fit) * REF_PERIOD
+    columns = simulate(folder, deck(folder, "steady", fit, presets, vdd, stop,
+                                    supply=(step_at, SUPPLY_STEP)), "steady")
+    at, errors = running_errors(columns, vdd)
+    inside = (at >= window) & (at < step_at)
+    dither = dither_figures(at[inside], errors[inside], codes_at(columns, at[inside]))
+    figures = {"lock_code_changes": dither["changes"], "lock_dither": dither["dither"]}
+    if dither["dither"]:
+        figures.update({"lock_residual_ps": dither["residual"] * 1e12,
+                        "static_offset_ps": dither["offset"] * 1e12,
+                        "limit_cycle_std_ps": dither["cycle"] * 1e12})
+    after = at >= step_at
+    figures["supply_error_max_ps"] = float(np.max(np.abs(errors[after]))) * 1e12
+    figures["supply_recover_ns"] = settle_time(at[after], errors[after], step_at,
+                                               hold=SUPPLY_HOLD) * 1e9
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Relock from standby
+# ----------------------------------------------------------------------------
+
+def relock_run(folder, fit, presets, vdd, title, stop, temperature=None, release=None,
+               until_lock=False):
+    """The loop started in STANDBY with the codes held, STBY falling at
+    EXIT_AT. Returns the relock time, the first divided edge's offset and
+    the waveform."""
+    text = deck(folder, title, fit, presets, vdd, stop, temperature=temperature,
+                standby=EXIT_AT, release=release, until_lock=until_lock)
+    columns = simulate(folder, text, title, halted=until_lock)
+    offset, released = first_edge(columns, vdd, EXIT_AT)
+    at, errors = phase_errors(columns, vdd, released)
+    np.savetxt(Path(folder) / f"{title}.csv",
+               np.column_stack([at * 1e9, errors * 1e12, codes_at(columns, at)]),
+               delimiter=",", fmt="%.6f", header="time_ns,error_ps,fine_code", comments="")
+    return settle_time(at, errors, EXIT_AT), offset, columns
+
+
+def lock_rise(columns, vdd):
+    rises = measure.crossings(columns["time"], columns["lock"], vdd / 2, "rise")
+    return float(rises[0] - EXIT_AT) if rises.size else float("nan")
+
+
+def relock_cases(folder, fit, presets, vdd, clock):
+    """Relock at the corner's temperature, then after DRIFT either way
+    with the first divided edge early and late by the larger of its own
+    offset and START_ERROR. The edge is placed through the model's release
+    delay, never by moving the reference."""
+    clock.stage("relock from standby")
+    relock, offset, columns = relock_run(folder, fit, presets, vdd, "relock",
+                                         EXIT_AT + RELOCK_CAP, until_lock=True)
+    figures = {"relock_us": relock * 1e6, "relock_first_edge_ps": offset * 1e12,
+               "relock_lock_pin_us": lock_rise(columns, vdd) * 1e6,
+               "relock_loss_of_lock": int(np.max(columns["lol"][columns["time"] > EXIT_AT])
+                                          > vdd / 2)}
+    clock.lap("relock")
+
+    clock.stage("relock after drift")
+    temperature = spice.corner_value("temp")
+    size = max(abs(offset), START_ERROR)
+    times = []
+    for drift in (DRIFT, -DRIFT):
+        for sign, edge in ((1, "late"), (-1, "early")):
+            release = fit["fit_release_ns"] * 1e-9 + sign * size - offset
+            name = f"{'warmer' if drift > 0 else 'colder'}_{edge}"
+            found, first, _ = relock_run(folder, fit, presets, vdd, f"drift_{name}",
+                                         EXIT_AT + DRIFT_RUN, temperature + drift, release)
+            figures[f"relock_drift_{name}_us"] = found * 1e6
+            figures[f"relock_drift_{name}_edge_ps"] = first * 1e12
+            times.append(found)
+    figures["relock_drift_us"] = worst(times) * 1e6
+    clock.lap("drift")
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Temperature tracking
+# ----------------------------------------------------------------------------
+
+def tracking(folder, fit, logic):
+    """Calibration at each end of the temperature range and tracking to
+    the other end, in the event-level loop."""
+    figures = {}
+    margins, held = [], []
+    for start, stop in (TRACK_ENDS, TRACK_ENDS[::-1]):
+        name = "warming" if stop > start else "cooling"
+        found = logic.track_temperature(fit, Path(folder) / f"track_{name}", start, stop,
+                                        TRACK_RAMP_US)
+        low, high = found["codes_to_low_rail_min"], found["codes_to_high_rail_min"]
+        figures.update({f"track_{name}_low_rail_codes": low,
+                        f"track_{name}_high_rail_codes": high,
+                        f"track_{name}_lock_held": found["lock_held"],
+                        f"track_{name}_fine_end": found["fine_end"]})
+        margins += [low, high]
+        held.append(found["lock_held"])
+    figures["tracking_margin_codes"] = min(margins)
+    figures["tracking_lock_held"] = int(all(held))
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -349,11 +637,26 @@ def main():
     clock.stage("calibration, logic around the event-level model")
     (folder / "calibrate").mkdir(exist_ok=True)
     calibrated = logic.calibrate(fit, folder / "calibrate")
+    if calibrated["state"] == "FAIL":
+        raise ModelError("the logic's calibration failed around the event-level model")
     presets = {"coarse": calibrated["coarse"], "icp": calibrated["icp"],
                "ki": calibrated["ki"], "accumulator": calibrated["accumulator"]}
+    figures = {"calibrated_state_locked": int(calibrated["state"] == "LOCKED"),
+               "coarse": presets["coarse"], "icp": presets["icp"], "ki": presets["ki"],
+               "calibrate_us": calibrated["time_us"]}
     clock.lap("calibrate")
 
-    figures = {"coarse": presets["coarse"], "icp": presets["icp"], "ki": presets["ki"]}
+    clock.stage("integral runs")
+    integral, dithered = integral_runs(folder, fit, presets, vdd)
+    figures.update(integral)
+    presets["accumulator"] = dithered
+    figures["dither_start_codes"] = dithered / (1 << FRACTION_BITS)
+    clock.lap("integral")
+
+    clock.stage("lock residual and supply step")
+    figures.update(steady_run(folder, fit, presets, vdd))
+    clock.lap("steady")
+
     for amplitude in AMPLITUDES:
         label = f"{amplitude * 1e12:.0f}ps"
         clock.stage(f"jitter transfer, {label}")
@@ -364,8 +667,20 @@ def main():
         figures[f"peaking{suffix}_db"] = peak
         clock.lap(f"transfer_{label}")
 
+    figures.update(relock_cases(folder, fit, presets, vdd, clock))
+
+    clock.stage("temperature tracking, event-level loop")
+    figures.update(tracking(folder, fit, logic))
+    clock.lap("tracking")
+
     figures.update({f"cpu_{name}_s": value for name, value in clock.laps.items()})
     figures["cpu_min"] = clock.minutes()
+    print("# model figures: behavioural loop in ngspice (fitted DCO, behavioural detector, pump")
+    print("# and sampler) with the logic in Icarus; track_* and tracking_*: the logic around the")
+    print("# event-level loop model; limit_cycle_std_ps is the deterministic limit cycle of a")
+    print("# noiseless run, not random jitter")
+    if fit["fit_sampler_offset_ps"] == 0:
+        print("# the sampler's offset is not measured, so the model's sampler has none")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

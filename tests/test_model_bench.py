@@ -127,3 +127,104 @@ def test_tone_plan_keeps_the_reference_phase_continuous():
     assert np.max(np.abs(rises - nominal)) == pytest.approx(5e-12, rel=0.01)
     fastest = 2 * np.pi * max(bench.TONES) * PERIOD * 5e-12
     assert np.max(np.abs(np.diff(rises - nominal))) <= 1.01 * fastest
+
+
+# ----------------------------------------------------------------------------
+# Settling, worst case and dither
+# ----------------------------------------------------------------------------
+
+def decay(amplitude, tau, start=100e-9, stop=2e-6):
+    at = np.arange(start, stop, PERIOD)
+    return at, amplitude * np.exp(-(at - start) / tau)
+
+
+@pytest.mark.parametrize("amplitude", [50e-12, -50e-12])
+def test_settle_time_of_a_known_decay(amplitude):
+    at, errors = decay(amplitude, 100e-9)
+    expected = 100e-9 + 100e-9 * np.log(5) - 20e-9
+    found = bench.settle_time(at, errors, 20e-9)
+    assert expected <= found < expected + PERIOD
+
+
+def test_settle_time_waits_for_a_late_excursion():
+    at, errors = decay(50e-12, 100e-9)
+    errors[300] = -11e-12
+    assert bench.settle_time(at, errors, 0.0) == pytest.approx(at[301])
+
+
+def test_settle_time_is_nan_without_a_long_enough_hold():
+    at, errors = decay(50e-12, 100e-9)
+    errors[-1] = 20e-12
+    assert np.isnan(bench.settle_time(at, errors, 0.0))
+    errors[-40:-1] = 0.0
+    errors[-41] = 20e-12
+    errors[-1] = 0.0
+    assert np.isnan(bench.settle_time(at, errors, 0.0, hold=200e-9))
+    assert bench.settle_time(at, errors, 0.0, hold=100e-9) == pytest.approx(at[-40])
+
+
+@pytest.mark.parametrize("at, errors", [
+    (np.arange(10) * PERIOD, np.zeros(9)),
+    (np.arange(10) * PERIOD, np.append(np.zeros(9), np.nan)),
+    (np.arange(10)[::-1] * PERIOD, np.zeros(10)),
+    (np.zeros(1), np.zeros(1)),
+])
+def test_settle_time_rejects_garbled_input(at, errors):
+    with pytest.raises(bench.ModelError):
+        bench.settle_time(at, errors, 0.0)
+
+
+def test_worst_in_either_order():
+    assert bench.worst([0.5e-6, 0.9e-6, 0.7e-6]) == 0.9e-6
+    assert bench.worst([0.9e-6, 0.7e-6, 0.5e-6]) == 0.9e-6
+    assert np.isnan(bench.worst([0.5e-6, np.nan]))
+    assert np.isnan(bench.worst([np.nan, 0.5e-6]))
+    with pytest.raises(bench.ModelError):
+        bench.worst([])
+
+
+def test_dither_figures_of_a_dithering_code():
+    at = np.arange(8) * PERIOD
+    errors = np.array([2, -2, 4, -4, 2, -2, 4, -4]) * 1e-12 + 1e-12
+    found = bench.dither_figures(at, errors, [64, 64, 65, 65, 64, 65, 65, 64])
+    assert found["changes"] == 4 and found["dither"] == 1
+    assert found["residual"] == pytest.approx(5e-12)
+    assert found["offset"] == pytest.approx(1e-12)
+    assert found["cycle"] == pytest.approx(np.sqrt(10) * 1e-12)
+
+
+def test_dither_figures_give_no_residual_for_a_walking_code():
+    at = np.arange(4) * PERIOD
+    found = bench.dither_figures(at, np.zeros(4), [64, 65, 66, 66])
+    assert found == {"changes": 2, "dither": 0}
+    found = bench.dither_figures(at, np.zeros(4), [66, 65, 64, 64])
+    assert found == {"changes": 2, "dither": 0}
+    assert bench.dither_figures(at, np.zeros(4), [64] * 4) == {"changes": 0, "dither": 0}
+
+
+@pytest.mark.parametrize("codes", [[64, 65, 64], [64, np.nan, 64, 65]])
+def test_dither_figures_reject_garbled_input(codes):
+    with pytest.raises(bench.ModelError):
+        bench.dither_figures(np.arange(4) * PERIOD, np.zeros(4), codes)
+
+
+def clock(time, rises, width=2e-9, level=1.2):
+    value = np.zeros_like(time)
+    for rise in rises:
+        value = np.maximum(value, np.clip((time - rise) / 30e-12 + 0.5, 0, 1)
+                           * np.clip((rise + width - time) / 30e-12 + 0.5, 0, 1))
+    return level * value
+
+
+@pytest.mark.parametrize("offset", [172e-12, -150e-12])
+def test_first_edge_after_the_release(offset):
+    time = np.arange(0, 40e-9, 2e-12)
+    refs = 2e-9 + PERIOD * np.arange(10)
+    columns = {"time": time, "ref": clock(time, refs),
+               "div_rst": 1.2 - clock(time, [12e-9], width=1),
+               "div": clock(time, refs[4:] + offset)}
+    found, released = bench.first_edge(columns, 1.2, 5e-9)
+    assert found == pytest.approx(offset, abs=0.5e-12)
+    assert released == pytest.approx(12e-9, abs=1e-12)
+    with pytest.raises(bench.ModelError):
+        bench.first_edge(columns, 1.2, 20e-9)
