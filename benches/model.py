@@ -23,48 +23,47 @@ CELLS = characterise.CELLS
 # ----------------------------------------------------------------------------
 # Bench numbers
 # ----------------------------------------------------------------------------
-REF_PERIOD     = loop.REF_PERIOD
-RATIO          = loop.RATIO
-FIRST_REF      = loop.FIRST_REF
-FRACTION_BITS  = loop.FRACTION_BITS
-LIMIT          = 10e-12      # lock band of the phase error
-RIPPLE_CAP     = 0.5e-12
-PUMP_UNITS     = 7.5         # Icp = (PUMP_UNITS + ICP) x IREF
-KI_TARGET      = 8e3         # Hz a sample
-STEP           = "100p"      # the edges set most time points; 250 ps saves only a fifth of them
-STANDBY_EDGE   = 50e-12
-SUPPLY_EDGE    = 1e-9
+REF_PERIOD      = loop.REF_PERIOD
+RATIO           = loop.RATIO
+FIRST_REF       = loop.FIRST_REF
+FRACTION_BITS   = loop.FRACTION_BITS
+LIMIT           = 10e-12                    # lock band of the phase error
+RIPPLE_CAP      = 0.5e-12
+PUMP_UNITS      = 7.5                       # Icp = (PUMP_UNITS + ICP) x IREF
+KI_TARGET       = 8e3                       # Hz a sample
+STEP            = "100p"                    # edges set most time points; 250 ps saves a fifth
+STANDBY_EDGE    = 50e-12
+SUPPLY_EDGE     = 1e-9
 
 # jitter transfer
-AMPLITUDES     = (5e-12, 2e-12)
-TONES          = (0.3e6, 1e6, 2e6, 3e6, 4e6, 5e6, 6e6, 8e6, 10e6, 20e6, 30e6)
-SMALL_TONES    = TONES[1:]   # the 2 ps read leaves out the 1.7 us of the lowest tone
-TONE_LEAD      = 200e-9      # unmodulated, from the first compare
-TONE_SKIP      = 100e-9      # transient after each change of tone
-TONE_WINDOW    = 250e-9      # least read of a tone, rounded up to whole half periods
+AMPLITUDES      = (5e-12, 2e-12)
+TONES           = (0.3e6, 1e6, 2e6, 3e6, 4e6, 5e6, 6e6, 8e6, 10e6, 20e6, 30e6)
+SMALL_TONES     = TONES[1:]                 # the 2 ps read skips the 1.7 us lowest tone
+TONE_LEAD       = 200e-9                    # unmodulated after the first compare
+TONE_SKIP       = 100e-9                    # transient after each tone change
+TONE_WINDOW     = 250e-9                    # least read, whole half periods
 
 # integral runs and the steady run
-FINE_OFFSET    = 3           # codes off the calibrated code, both signs
-HOLD_BAND      = 1           # codes either side of the settled code
-HOLD_TIME      = 200e-9      # the code must stay in its band this long before the end
-INTEGRAL_ROOM  = 1.25
-STEADY_SETTLE  = 200e-9      # from the first compare to the residual window
+FINE_OFFSET     = 3                         # codes off the calibrated code, both signs
+HOLD_BAND       = 1                         # codes either side of the settled code
+HOLD_TIME       = 200e-9                    # in its band this long at the end
+INTEGRAL_ROOM   = 1.25
+STEADY_SETTLE   = 200e-9                    # first compare to the residual window
 RESIDUAL_WINDOW = 400e-9
-SUPPLY_STEP    = 0.03        # V on VDD in lock
-SUPPLY_HOLD    = 200e-9      # the error must stay inside LIMIT this long before the end
+SUPPLY_STEP     = 0.03                      # V on VDD in lock
+SUPPLY_HOLD     = 200e-9                    # inside LIMIT this long at the end
 
 # relock from standby
-EXIT_AT        = 20e-9       # STBY falls
-RELOCK_HOLD    = 200e-9      # the error must stay inside LIMIT this long before the end
-RELOCK_CAP     = 7e-6        # the relock run stops when the lock pin rises, or here
-DRIFT          = 20.0        # K during standby, both signs
-DRIFT_RUN      = 2.0e-6 + 2 * RELOCK_HOLD
-START_ERROR    = 0.3e-9      # least first-edge offset of the drift runs, both signs
+EXIT_AT         = 20e-9                     # STBY falls
+RELOCK_HOLD     = 200e-9                    # inside LIMIT this long at the end
+RELOCK_CAP      = 7e-6                      # relock run ends at the lock pin or here
+DRIFT           = 20.0                      # K during standby, both signs
+DRIFT_RUN       = 2.0e-6 + 2 * RELOCK_HOLD
+START_ERROR     = 0.3e-9                    # least first-edge offset, both signs
 
 # temperature tracking from either end of the range
-TRACK_ENDS     = (-40.0, 125.0)
-TRACK_RAMP_US  = 200.0       # 165 K; the integral path slews about 60 times faster
-RAIL_MARGIN    = 4           # lock needs the fine code this far from either rail
+TRACK_ENDS      = (-40.0, 125.0)
+TRACK_RAMP_US   = 200.0                     # integral path slews 5 times faster
 
 PROBES = loop.SETTLE_PROBES + ["v(LOCK)", "v(LOL)", "v(DIV_RST)", "v(STBY)"]
 NAMES  = loop.SETTLE_NAMES + ["lock", "lol", "div_rst", "stby"]
