@@ -426,8 +426,8 @@ def creep_fit(times, frequencies, groups, slopes, on):
     """Least-squares fit of window frequencies to
     F[group] + Kv * slope + A * exp(-(t - ON) / tau),
     linear for each tau and scanned over TAU_RANGE. SLOPES is VCTRL less
-    VMID where a window is referred along Kv, else 0. Returns the group
-    frequencies, Kv, A, tau and the rms residual."""
+    VMID, or 0 for a window that is not referred along Kv. Returns the
+    group frequencies, Kv, A, tau and the rms residual."""
     times = np.asarray(times, float)
     frequencies = np.asarray(frequencies, float)
     slopes = np.asarray(slopes, float)
@@ -594,8 +594,8 @@ def corner_fit(folder, vdd=None, temperature=None):
     start = start_run(folder, vdd, chosen, vmid)
     lsb = (start["f63"] - start["f60"]) / 3
     table = {"coarse": np.array(COARSE_SWEEP, float), "swept": swept, "chosen": chosen,
-             "f64": start["f64"], "lsb_step": lsb, "msb_step": start["f64"] - start["f63"] + 3 * lsb,
-             "kv": start["kv"]}
+             "f64": start["f64"], "lsb_step": lsb,
+             "msb_step": start["f64"] - start["f63"] + 3 * lsb, "kv": start["kv"]}
     codes = choose_codes(table)
     parameters = model_parameters(table, codes, probe_frequency(table, codes["fine"]), vmid)
     tc = drift(swept, sweep_vctrl, vmid, warm, warm_vctrl, warm_vmid, start["kv"],
