@@ -31,7 +31,7 @@ LIMIT           = 10e-12                    # lock band of the phase error
 RIPPLE_CAP      = 0.5e-12
 PUMP_UNITS      = 7.5                       # Icp = (PUMP_UNITS + ICP) x IREF
 KI_TARGET       = 8e3                       # Hz a sample
-STEP            = "100p"                    # edges set most time points; 250 ps saves a fifth
+STEP            = "250p"                    # the edges set most time points
 STANDBY_EDGE    = 50e-12
 SUPPLY_EDGE     = 1e-9
 
@@ -329,7 +329,7 @@ def supply_source(vdd, step_at=None, step=0.0):
 
 
 def deck(folder, title, fit, presets, vdd, stop, rises=None, temperature=None, standby=None,
-         supply=(), release=None, until_lock=False):
+         supply=(), release=None, until_lock=False, step=STEP):
     """The behavioural loop with the logic at TEMPERATURE (C). Started in
     TRACKING, the divided edge lands on the first compared reference edge.
     STANDBY starts it in STANDBY instead, with STBY falling then. SUPPLY
@@ -363,7 +363,7 @@ def deck(folder, title, fit, presets, vdd, stop, rises=None, temperature=None, s
         *body, "",
         loop.initial({"vctrl": fit["fit_vmid_v"]}), f".temp {temperature:g}",
         ".options method=trap",
-        f".tran {STEP} {stop * 1e9:.4f}n 0 {STEP}",
+        f".tran {step} {stop * 1e9:.4f}n 0 {step}",
         ".control", "set wr_singlescale", "set numdgt=10", *stops, "run",
         f"wrdata {title}.dat " + " ".join(PROBES), ".endc", ".end", ""])
 
@@ -418,17 +418,36 @@ def modulated_rises(plan, amplitude, stop):
     return nominal, nominal + shift
 
 
-def transfer(folder, fit, presets, vdd, amplitude, name, tones=TONES):
-    """Bandwidth, peaking and gains of the jitter transfer with the
-    reference phase modulated by AMPLITUDE at each of TONES in turn."""
-    plan = tone_plan(tones)
+def tone_errors(folder, fit, presets, vdd, plan, amplitude, name):
+    """Errors at the nominal reference edges of a run whose reference phase
+    follows PLAN at AMPLITUDE, as a dict from edge index to error."""
     stop = plan[-1][3] + REF_PERIOD
     nominal, rises = modulated_rises(plan, amplitude, stop)
     columns = simulate(folder, deck(folder, name, fit, presets, vdd, stop, rises), name)
-    enabled = loop.single(measure.crossings(columns["time"], columns["pump_en"], vdd / 2, "rise"),
-                          "the pump enable")
-    at, errors = phase_errors(columns, vdd, enabled)
+    at, errors = running_errors(columns, vdd)
     index = np.round((at - FIRST_REF) / REF_PERIOD).astype(int)
+    return nominal, dict(zip(index.tolist(), errors))
+
+
+def odd_part(first, second):
+    """Half the difference of two error runs at the edges that both hold:
+    the part of the response that follows the sign of the tone. The limit
+    cycle of the bang-bang path, which does not, cancels."""
+    shared = sorted(set(first) & set(second))
+    if len(shared) < 2:
+        raise ModelError("the two tone runs share fewer than two compared edges")
+    return np.array(shared), np.array([(first[k] - second[k]) / 2 for k in shared])
+
+
+def transfer(folder, fit, presets, vdd, amplitude, name, tones=TONES):
+    """Bandwidth, peaking and the tone of the highest gain of the jitter
+    transfer, with the reference phase modulated by AMPLITUDE at each of
+    TONES in turn. The tones run twice, the second time inverted, and the
+    transfer is read from the odd part of the errors."""
+    plan = tone_plan(tones)
+    nominal, plus = tone_errors(folder, fit, presets, vdd, plan, amplitude, f"{name}_plus")
+    _, minus = tone_errors(folder, fit, presets, vdd, plan, -amplitude, f"{name}_minus")
+    index, errors = odd_part(plus, minus)
     at = nominal[index]
     responses = [tone_response(at, errors, frequency, amplitude, origin, start, end)
                  for frequency, origin, start, end in plan]
@@ -438,7 +457,8 @@ def transfer(folder, fit, presets, vdd, amplitude, name, tones=TONES):
                np.column_stack([np.array(frequencies) / 1e6, gains,
                                 np.degrees(np.angle(responses))]),
                delimiter=",", fmt="%.6f", header="tone_mhz,gain_db,phase_deg", comments="")
-    return read_or_nan(bandwidth, frequencies, gains, name), peaking(frequencies, gains), gains
+    return read_or_nan(bandwidth, frequencies, gains, name), peaking(frequencies, gains), \
+        frequencies[int(np.argmax(gains))]
 
 
 def read_or_nan(read, frequencies, gains, name):
@@ -640,9 +660,9 @@ def main():
         raise ModelError("the logic's calibration failed around the event-level model")
     presets = {"coarse": calibrated["coarse"], "icp": calibrated["icp"],
                "ki": calibrated["ki"], "accumulator": calibrated["accumulator"]}
-    figures = {"calibrated_state_locked": int(calibrated["state"] == "LOCKED"),
-               "coarse": presets["coarse"], "icp": presets["icp"], "ki": presets["ki"],
-               "calibrate_us": calibrated["time_us"]}
+    figures = {"calibrated_locked": int(calibrated["state"] == "LOCKED"),
+               "calibrated_coarse": presets["coarse"], "calibrated_icp": presets["icp"],
+               "calibrated_ki": presets["ki"], "calibrate_us": calibrated["time_us"]}
     clock.lap("calibrate")
 
     clock.stage("integral runs")
@@ -660,10 +680,12 @@ def main():
         label = f"{amplitude * 1e12:.0f}ps"
         clock.stage(f"jitter transfer, {label}")
         tones = TONES if amplitude == AMPLITUDES[0] else SMALL_TONES
-        width, peak, _ = transfer(folder, fit, presets, vdd, amplitude, f"transfer_{label}", tones)
+        width, peak, top = transfer(folder, fit, presets, vdd, amplitude, f"transfer_{label}",
+                                    tones)
         suffix = "" if amplitude == AMPLITUDES[0] else f"_{label}"
         figures[f"bandwidth{suffix}_mhz"] = width / 1e6
         figures[f"peaking{suffix}_db"] = peak
+        figures[f"peaking{suffix}_tone_mhz"] = top / 1e6
         clock.lap(f"transfer_{label}")
 
     figures.update(relock_cases(folder, fit, presets, vdd, clock))
