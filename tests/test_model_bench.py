@@ -228,3 +228,26 @@ def test_first_edge_after_the_release(offset):
     assert released == pytest.approx(12e-9, abs=1e-12)
     with pytest.raises(bench.ModelError):
         bench.first_edge(columns, 1.2, 20e-9)
+
+
+# ----------------------------------------------------------------------------
+# Odd part of two inverted tone runs
+# ----------------------------------------------------------------------------
+
+def test_odd_part_cancels_what_does_not_follow_the_tone():
+    expected = first_order(4e6, 5e6)
+    at, tone = tone_errors(expected, 4e6, 5e-12, 0.0, 200)
+    cycle = 3e-12 * np.sign(np.sin(2 * np.pi * 11e6 * at)) + 1e-12
+    plus = dict(enumerate(tone + cycle))
+    minus = dict(enumerate(-tone + cycle))
+    index, errors = bench.odd_part(plus, minus)
+    found = bench.tone_response(at[index], errors, 4e6, 5e-12, 0.0, at[0], at[-1])
+    assert abs(found - expected) < 1e-9
+
+
+def test_odd_part_keeps_the_shared_edges_in_order():
+    index, errors = bench.odd_part({2: 7.0, 0: 3.0, 1: 5.0}, {3: 4.0, 1: 1.0, 2: -1.0})
+    assert list(index) == [1, 2]
+    assert list(errors) == [2.0, 4.0]
+    with pytest.raises(bench.ModelError):
+        bench.odd_part({0: 1.0, 1: 2.0}, {1: 1.0, 5: 2.0})
