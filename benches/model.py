@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # model.py    Behavioural loop cases with the logic
 # ----------------------------------------------------------------------------
+import resource
 import sys
 from pathlib import Path
 
@@ -13,6 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
 import cosim    # noqa: E402
 import dco      # noqa: E402
+import logic    # noqa: E402
 import loop     # noqa: E402
 import measure  # noqa: E402
 import spice    # noqa: E402
@@ -71,6 +73,15 @@ NAMES  = loop.SETTLE_NAMES + ["lock", "lol", "div_rst", "stby"]
 
 class ModelError(spice.SimulationError):
     pass
+
+
+class Clock(loop.Clock):
+    """The loop bench's CPU laps, with the stage lines under this bench's name."""
+
+    def stage(self, name, stream=sys.stderr):
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        total = self.now() - self.start + own.ru_utime + own.ru_stime
+        print(f"model: {name}, {total / 60:.1f} CPU-minutes so far", file=stream, flush=True)
 
 
 # ----------------------------------------------------------------------------
@@ -644,13 +655,15 @@ def characterised(folder, vdd):
 
 
 def main():
-    import logic
     folder = spice.workdir("model")
     vdd = spice.corner_value("vdd")
-    clock = loop.Clock()
+    clock = Clock()
 
     clock.stage("characterisation")
     fit = characterised(folder, vdd)
+    if fit["fit_sampler_offset_ps"] != 0:
+        raise ModelError("the model's sampler has no offset, and the fit gives it "
+                         f"{fit['fit_sampler_offset_ps']:g} ps")
     clock.lap("characterise")
 
     clock.stage("calibration, logic around the event-level model")
@@ -699,9 +712,11 @@ def main():
     print("# model figures: behavioural loop in ngspice (fitted DCO, behavioural detector, pump")
     print("# and sampler) with the logic in Icarus; track_* and tracking_*: the logic around the")
     print("# event-level loop model; limit_cycle_std_ps is the deterministic limit cycle of a")
-    print("# noiseless run, not random jitter")
-    if fit["fit_sampler_offset_ps"] == 0:
-        print("# the sampler's offset is not measured, so the model's sampler has none")
+    print("# noiseless run, not random jitter; the sampler's offset is not measured, and the")
+    print("# model's sampler has none")
+    print("# bandwidth and peaking: odd part of two runs with the reference tone inverted;")
+    print("# relock_first_edge_ps: first divided edge after the release less its reference edge;")
+    print("# the drift runs place it early and late through the model's release delay")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
