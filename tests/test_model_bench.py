@@ -1,0 +1,253 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py    Known answers of the model bench's measurements
+# ----------------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+PERIOD = 4e-9
+
+
+def first_order(frequency, corner):
+    return 1 / (1 + 1j * np.asarray(frequency) / corner)
+
+
+def second_order(frequency, natural, damping):
+    s = 1j * np.asarray(frequency) / natural
+    return 1 / (s * s + 2 * damping * s + 1)
+
+
+def tone_errors(response, frequency, amplitude, origin, count, offset=0.0):
+    """Errors (divided less reference) at each reference edge for a loop
+    whose transfer at the tone is RESPONSE."""
+    at = origin + PERIOD * np.arange(count)
+    phasor = amplitude * (response - 1) * np.exp(2j * np.pi * frequency * (at - origin))
+    return at, phasor.imag + offset
+
+
+# ----------------------------------------------------------------------------
+# Transfer of one tone
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("frequency", [0.3e6, 5e6, 30e6])
+def test_tone_response_of_a_first_order_loop(frequency):
+    expected = first_order(frequency, 5e6)
+    window = max(400e-9, 0.5 / frequency)
+    at, errors = tone_errors(expected, frequency, 5e-12, 100e-9, int(window / PERIOD) + 1, 3e-12)
+    found = bench.tone_response(at, errors, frequency, 5e-12, 100e-9, at[0], at[-1])
+    assert abs(found - expected) < 0.01
+
+
+def test_tone_response_takes_up_a_drift_over_a_period():
+    expected = first_order(5e6, 5e6)
+    at, errors = tone_errors(expected, 5e6, 5e-12, 0.0, 200)
+    errors = errors + 2e-12 * at / at[-1]
+    found = bench.tone_response(at, errors, 5e6, 5e-12, 0.0, at[0], at[-1])
+    assert abs(found - expected) < 0.02
+
+
+def test_tone_response_sign_of_the_error():
+    # a divided edge that lags the reference by the whole tone doubles it
+    at = PERIOD * np.arange(100)
+    errors = 5e-12 * np.sin(2 * np.pi * 5e6 * at)
+    found = bench.tone_response(at, errors, 5e6, 5e-12, 0.0, at[0], at[-1])
+    assert abs(found - 2) < 1e-6
+
+
+@pytest.mark.parametrize("at, errors", [
+    (np.arange(5) * PERIOD, np.zeros(5)),
+    (np.arange(50) * PERIOD, np.zeros(49)),
+    (np.arange(50) * PERIOD, np.full(50, np.nan)),
+])
+def test_tone_response_rejects_garbled_input(at, errors):
+    with pytest.raises(bench.ModelError):
+        bench.tone_response(at, errors, 5e6, 5e-12, 0.0, 0.0, at[-1])
+
+
+# ----------------------------------------------------------------------------
+# Bandwidth and peaking
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", [2.5e6, 5e6, 9e6])
+def test_bandwidth_of_a_first_order_loop(corner):
+    gains = bench.gain_db(first_order(bench.TONES, corner))
+    assert bench.bandwidth(bench.TONES, gains) == pytest.approx(corner, rel=0.03)
+    assert bench.peaking(bench.TONES, gains) == 0.0
+
+
+def test_peaking_of_a_second_order_loop():
+    damping = 0.3
+    expected = -20 * np.log10(2 * damping * np.sqrt(1 - damping ** 2))
+    tones = 4e6 * 1.05 ** np.arange(-12, 13)
+    gains = bench.gain_db(second_order(tones, 4e6, damping))
+    assert bench.peaking(tones, gains) == pytest.approx(expected, abs=0.1)
+
+
+def test_peaking_picks_the_highest_tone_in_either_order():
+    tones = np.array([1e6, 2e6, 3e6, 4e6, 5e6])
+    assert bench.peaking(tones, [0.0, 1.0, 0.2, 0.1, -5]) == 1.0
+    assert bench.peaking(tones, [0.0, 0.1, 0.2, 1.0, -5]) == 1.0
+    assert bench.peaking(tones, [0.0, -1.0, -2.0, -3.5, -5]) == 0.0
+
+
+def test_bandwidth_needs_a_crossing():
+    tones = np.array([1e6, 2e6, 4e6])
+    with pytest.raises(bench.ModelError):
+        bench.bandwidth(tones, [0.0, -1.0, -2.0])
+    with pytest.raises(bench.ModelError):
+        bench.bandwidth(tones, [-4.0, -5.0, -6.0])
+
+
+@pytest.mark.parametrize("tones, gains", [
+    ([1e6, 2e6], [0.0, -4.0]),
+    ([1e6, 3e6, 2e6], [0.0, -1.0, -4.0]),
+    ([1e6, 2e6, 3e6], [0.0, np.nan, -4.0]),
+    ([1e6, 2e6, 3e6], [0.0, -4.0]),
+])
+def test_transfer_figures_reject_garbled_tables(tones, gains):
+    with pytest.raises(bench.ModelError):
+        bench.bandwidth(tones, gains)
+    with pytest.raises(bench.ModelError):
+        bench.peaking(tones, gains)
+
+
+def test_tone_plan_keeps_the_reference_phase_continuous():
+    for frequency, origin, start, end in bench.tone_plan():
+        halves = 2 * frequency * (end - origin)
+        assert halves == pytest.approx(round(halves), abs=1e-6)
+        assert end - start >= 0.5 * (end - origin)
+    nominal, rises = bench.modulated_rises(bench.tone_plan(), 5e-12, 8e-6)
+    assert np.max(np.abs(rises - nominal)) == pytest.approx(5e-12, rel=0.01)
+    fastest = 2 * np.pi * max(bench.TONES) * PERIOD * 5e-12
+    assert np.max(np.abs(np.diff(rises - nominal))) <= 1.01 * fastest
+
+
+# ----------------------------------------------------------------------------
+# Settling, worst case and dither
+# ----------------------------------------------------------------------------
+
+def decay(amplitude, tau, start=100e-9, stop=2e-6):
+    at = np.arange(start, stop, PERIOD)
+    return at, amplitude * np.exp(-(at - start) / tau)
+
+
+@pytest.mark.parametrize("amplitude", [50e-12, -50e-12])
+def test_settle_time_of_a_known_decay(amplitude):
+    at, errors = decay(amplitude, 100e-9)
+    expected = 100e-9 + 100e-9 * np.log(5) - 20e-9
+    found = bench.settle_time(at, errors, 20e-9)
+    assert expected <= found < expected + PERIOD
+
+
+def test_settle_time_waits_for_a_late_excursion():
+    at, errors = decay(50e-12, 100e-9)
+    errors[300] = -11e-12
+    assert bench.settle_time(at, errors, 0.0) == pytest.approx(at[301])
+
+
+def test_settle_time_is_nan_without_a_long_enough_hold():
+    at, errors = decay(50e-12, 100e-9)
+    errors[-1] = 20e-12
+    assert np.isnan(bench.settle_time(at, errors, 0.0))
+    errors[-40:-1] = 0.0
+    errors[-41] = 20e-12
+    errors[-1] = 0.0
+    assert np.isnan(bench.settle_time(at, errors, 0.0, hold=200e-9))
+    assert bench.settle_time(at, errors, 0.0, hold=100e-9) == pytest.approx(at[-40])
+
+
+@pytest.mark.parametrize("at, errors", [
+    (np.arange(10) * PERIOD, np.zeros(9)),
+    (np.arange(10) * PERIOD, np.append(np.zeros(9), np.nan)),
+    (np.arange(10)[::-1] * PERIOD, np.zeros(10)),
+    (np.zeros(1), np.zeros(1)),
+])
+def test_settle_time_rejects_garbled_input(at, errors):
+    with pytest.raises(bench.ModelError):
+        bench.settle_time(at, errors, 0.0)
+
+
+def test_worst_in_either_order():
+    assert bench.worst([0.5e-6, 0.9e-6, 0.7e-6]) == 0.9e-6
+    assert bench.worst([0.9e-6, 0.7e-6, 0.5e-6]) == 0.9e-6
+    assert np.isnan(bench.worst([0.5e-6, np.nan]))
+    assert np.isnan(bench.worst([np.nan, 0.5e-6]))
+    with pytest.raises(bench.ModelError):
+        bench.worst([])
+
+
+def test_dither_figures_of_a_dithering_code():
+    at = np.arange(8) * PERIOD
+    errors = np.array([2, -2, 4, -4, 2, -2, 4, -4]) * 1e-12 + 1e-12
+    found = bench.dither_figures(at, errors, [64, 64, 65, 65, 64, 65, 65, 64])
+    assert found["changes"] == 4 and found["dither"] == 1
+    assert found["residual"] == pytest.approx(5e-12)
+    assert found["offset"] == pytest.approx(1e-12)
+    assert found["cycle"] == pytest.approx(np.sqrt(10) * 1e-12)
+
+
+def test_dither_figures_give_no_residual_for_a_walking_code():
+    at = np.arange(4) * PERIOD
+    found = bench.dither_figures(at, np.zeros(4), [64, 65, 66, 66])
+    assert found == {"changes": 2, "dither": 0}
+    found = bench.dither_figures(at, np.zeros(4), [66, 65, 64, 64])
+    assert found == {"changes": 2, "dither": 0}
+    assert bench.dither_figures(at, np.zeros(4), [64] * 4) == {"changes": 0, "dither": 0}
+
+
+@pytest.mark.parametrize("codes", [[64, 65, 64], [64, np.nan, 64, 65]])
+def test_dither_figures_reject_garbled_input(codes):
+    with pytest.raises(bench.ModelError):
+        bench.dither_figures(np.arange(4) * PERIOD, np.zeros(4), codes)
+
+
+def clock(time, rises, width=2e-9, level=1.2):
+    value = np.zeros_like(time)
+    for rise in rises:
+        value = np.maximum(value, np.clip((time - rise) / 30e-12 + 0.5, 0, 1)
+                           * np.clip((rise + width - time) / 30e-12 + 0.5, 0, 1))
+    return level * value
+
+
+@pytest.mark.parametrize("offset", [172e-12, -150e-12])
+def test_first_edge_after_the_release(offset):
+    time = np.arange(0, 40e-9, 2e-12)
+    refs = 2e-9 + PERIOD * np.arange(10)
+    columns = {"time": time, "ref": clock(time, refs),
+               "div_rst": 1.2 - clock(time, [12e-9], width=1),
+               "div": clock(time, refs[4:] + offset)}
+    found, released = bench.first_edge(columns, 1.2, 5e-9)
+    assert found == pytest.approx(offset, abs=0.5e-12)
+    assert released == pytest.approx(12e-9, abs=1e-12)
+    with pytest.raises(bench.ModelError):
+        bench.first_edge(columns, 1.2, 20e-9)
+
+
+# ----------------------------------------------------------------------------
+# Odd part of two inverted tone runs
+# ----------------------------------------------------------------------------
+
+def test_odd_part_cancels_what_does_not_follow_the_tone():
+    expected = first_order(4e6, 5e6)
+    at, tone = tone_errors(expected, 4e6, 5e-12, 0.0, 200)
+    cycle = 3e-12 * np.sign(np.sin(2 * np.pi * 11e6 * at)) + 1e-12
+    plus = dict(enumerate(tone + cycle))
+    minus = dict(enumerate(-tone + cycle))
+    index, errors = bench.odd_part(plus, minus)
+    found = bench.tone_response(at[index], errors, 4e6, 5e-12, 0.0, at[0], at[-1])
+    assert abs(found - expected) < 1e-9
+
+
+def test_odd_part_keeps_the_shared_edges_in_order():
+    index, errors = bench.odd_part({2: 7.0, 0: 3.0, 1: 5.0}, {3: 4.0, 1: 1.0, 2: -1.0})
+    assert list(index) == [1, 2]
+    assert list(errors) == [2.0, 4.0]
+    with pytest.raises(bench.ModelError):
+        bench.odd_part({0: 1.0, 1: 2.0}, {1: 1.0, 5: 2.0})
