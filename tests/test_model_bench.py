@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# model.py    Behavioural loop cases with the logic
+# model_bench.py    Behavioural loop cases with the logic
 # ----------------------------------------------------------------------------
 import resource
 import sys
