@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/ocotap.toml
 CORNER  ?= typical
 
-.PHONY: all setup model rtl test pytest signoff loop dco planner blocks crossings plots clean
+.PHONY: all setup model rtl test pytest signoff loop dco model-bench logic planner blocks crossings plots clean
 
 all: model rtl
 
@@ -64,6 +64,13 @@ loop: setup all
 
 dco: all
 	signoff sim $(CONFIG) dco --corner $(CORNER)
+
+# the model bench; `model` builds the Verilog-A models
+model-bench: setup all
+	$(call followed,model)
+
+logic: rtl
+	signoff sim $(CONFIG) logic
 
 planner:
 	signoff sim $(CONFIG) planner --corner typical

@@ -19,7 +19,9 @@ below is part of the plan as built, or is still listed as open.
 
 The table lists each failing case, its severity, the fix, and the test or run
 that covers it. "Not built yet" means the part that will carry the test is
-still on the pending list (signoff/pending).
+still on the pending list (signoff/pending). Model bench figures come from its
+development runs of commit eebf0db at typical, slow and fast, from the
+behavioural loop with its fits taken on the schematic at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +39,10 @@ still on the pending list (signoff/pending).
      - The pump reference is VMID over an rppd matched to the loop resistor,
        and a proportional trim sets ICP so that Kv Icp R is within 10% of
        0.94 GHz. Ki is trimmed after it.
-     - Rows bandwidth and peaking (model bench) and a logic bench case for
-       the proportional trim. Not built yet.
+     - The logic bench's calibration cases check Kv Icp R within 10% at the
+       fit of each corner. The model bench's trims give ICP 11, 10 and 12
+       (0.95, 0.89 and 0.98 GHz at typical, slow and fast). Rows bandwidth
+       and peaking still miss at typical and fast (see the pending list).
    * - R2
      - A 512-sample lock window and a 32-sample loss rule fight every relock
        and the normal dither at a fine-code boundary.
@@ -48,14 +52,17 @@ still on the pending list (signoff/pending).
        lock_window clamped to 6 to 12. loop.locked is judged from the phase
        error, never from the pin.
      - loop.locked reads the divided-edge error (loop bench). Logic bench
-       cases and the relock rows are not built yet.
+       cases code_boundary, standby_exit, lock_window_6 and lock_window_12,
+       the lock detector testbench, and the relock rows, which print the
+       lock pin's rise (1.04 to 1.29 us after the exit).
    * - R3
      - Standby inside a count window corrupts the band search or a trim.
      - high
      - Standby is obeyed only in tracking and locked, a request during
        calibration restarts it on exit, and an overlapping window is
        discarded.
-     - Logic bench cases with standby inside each window. Not built yet.
+     - Logic bench case standby_calibration (standby inside the band
+       search and each trim window) and the sequencer testbench.
    * - R4
      - The equivalent input capacitance of the reference paper, applied to
        the loaded line, gives tap 2 a weight of 0.123 where the exact
@@ -73,8 +80,9 @@ still on the pending list (signoff/pending).
      - 16384-cycle neighbour windows, a 7-bit fine code of about 110 MHz,
        a sizing rule with band error, lock margin and drift, and an 8 times
        Ki gear until the first reversal or 1.5 us.
-     - Row relock_drift and a logic bench case. Not built yet. The dco bench
-       prints the fine range.
+     - Row relock_drift (model bench) and logic bench case
+       drift_band_error (fast fit, 5.4 MHz band error and 17.6 MHz of
+       drift). The dco bench prints the fine range.
    * - R6
      - The loop bench's CPU budget left out its own characterisation.
      - medium
@@ -110,7 +118,10 @@ still on the pending list (signoff/pending).
      - The fine range from mid code must cover the whole temperature and
        supply drift plus the band-search error, and a model case calibrates
        at each temperature extreme and tracks to the other.
-     - Not built yet (sequencer, model bench).
+     - Row temperature_tracking (model bench, event-level loop): 24, 38
+       and 18 codes left at typical, slow and fast. The row extrapolates a
+       coefficient fitted over 20 C, so the drift that the dco bench sees at
+       the fast process is not yet in it (pending list).
    * - C2
      - After a drift the first sign reversal comes from the initial phase
        transient, about 60 ns after exit, so the 8 times Ki gear ends early
@@ -120,7 +131,8 @@ still on the pending list (signoff/pending).
        transient (about 200 ns after the pump resumes), and relock_drift
        is reported as the worst over both drift signs and both starting
        phase signs.
-     - Not built yet (standby, model bench).
+     - Row relock_drift, the worst of four runs (0.79, 0.72 and 0.64 us at
+       typical, slow and fast), and the gear's testbench.
    * - C3
      - With a wrong manual band the DCO sits 120 MHz off, the samples split
        by the divided clock's duty, and lock can be asserted at the wrong
@@ -129,8 +141,9 @@ still on the pending list (signoff/pending).
      - Every lock window also counts divided-clock edges against the
        reference, lock needs equal counts within one, and a count mismatch
        asserts loss of lock.
-     - Not built yet (lock detection, logic bench case with a wrong manual
-       band).
+     - Logic bench cases wrong_band_high and wrong_band_low (loss of lock
+       within one window, never locked) and the planted fault
+       lock_count_one_sided, which the logic bench catches.
    * - C4
      - The model agreement figure, an rms over 40 cycles as a share of the
        step, passes a transistor loop whose bandwidth is half or twice the
@@ -180,8 +193,10 @@ still on the pending list (signoff/pending).
      - high
      - The release must place the first divided edge within 0.3 ns of a
        reference edge by design.
-     - Not built yet (logic). The divider bench prints the delay from the
-       release to the first divided edge.
+     - The divide by 15's reset is retimed on the falling clock and holds the
+       ring two states along its count. Row first_edge (divider bench,
+       eight release phases) and the model's relock_first_edge_ps (-118, +34
+       and +42 ps at typical, slow and fast).
    * - L4
      - The least fine step was 0.381 MHz at fast and the fine range about
        44 MHz each side of mid code, against about 64 MHz of drift.
@@ -243,15 +258,17 @@ still on the pending list (signoff/pending).
      - The model's DCO started at its settled frequency, so a relock looked
        faster than the transistors allow.
      - medium
-     - The model DCO takes the start-up transient fitted from the dco bench.
-     - Not built yet (model bench).
+     - The model DCO takes the start-up transient fitted at the corner.
+     - The model bench fits it from a start from rest (10.96 MHz with 24.2 ns
+       at typical) and every relock row includes it.
    * - L9
      - The fine code never moved in the settling run, so the integral path
        was not seen to act.
      - medium
      - The loop bench also starts fine codes off target, of both signs, and
        prints the time for the code to reach and hold its settled value.
-     - Loop figures fine_settle_plus_ns and fine_settle_minus_ns.
+     - Model figures fine_settle_plus_ns and fine_settle_minus_ns (856 and
+       1704 ns at typical), moved from the loop bench.
    * - L10
      - The bank netlist was written by a generator among the benches.
      - low
@@ -274,10 +291,11 @@ still on the pending list (signoff/pending).
      - The fifth flop takes Q3 and (Q1 or Q5), which equals Q3 on every
        state of the count, so the pattern from reset is unchanged and every
        state reaches the count within 11 clocks (enumerated from the logic).
-       The logic's reset on a count mismatch is not built yet.
+       Every lock window counts the divided edges, and a miss restarts the
+       divider through its reset.
      - Row divider_recovery (divider bench, every corner): 18 to 19 clocks
        from the worst start of each wrong cycle. The logic is enumerated in
-       tests/test_divider_ring.py.
+       tests/test_divider_ring.py. Logic bench case divider_knock.
    * - M2
      - The oscillator decks drove VCTRL through a bare 1 kohm, so its ripple
        and the varactors' mean capacitance were not the loop's, and the
@@ -299,7 +317,8 @@ still on the pending list (signoff/pending).
        the zeros bench measures both zeros on the transistor divider chain.
        The zeros are not brought together yet.
      - Loop figure fine_changes (rows lock_corners and lock_residual fail
-       without dither) and the zeros bench's zero_offset_ps.
+       without dither), the zeros bench's zero_offset_ps, and the model's
+       lock_residual_ps over a dithering window with lock_code_changes.
    * - M4
      - Lock at a corner was the settling run's verdict alone.
      - high
@@ -313,7 +332,9 @@ still on the pending list (signoff/pending).
      - medium
      - The gate bias comes from the bias block as VMID plus an NMOS diode
        drop (VVAR), decoupled.
-     - The dco bench's pushing figures at every corner.
+     - The dco bench's pushing figures at every corner, and the model's
+       supply step of 30 mV in lock (9.1 ps at typical, but 22.9 ps for
+       2.1 us at fast, on the pending list).
    * - M6
      - The pair entered deep triode at the peaks, so mid code moved about
        0.6 GHz per volt of amplitude and fell 108 MHz from fast and cold to
