@@ -88,9 +88,11 @@ flip-flop that matches it.
 3 Performance
 =============
 
-The figures below are schematic simulations from the ``signoff run`` of
-commit 0061ffa, a CI run on a clean clone, at the three corners of the
-specification. The README gives the same figures with the run behind each.
+The figures below come from the ``signoff run`` of commit d180e9a, a CI run
+on a clean clone, at the three corners of the specification. They are
+schematic simulations, but for the loop dynamics, which come from the
+behavioural model with its fit taken on the schematic at each corner. The
+README gives the same figures with the run behind each.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +153,10 @@ specification. The README gives the same figures with the run behind each.
      - 18
      - 19
      - 18
+   * - First divided edge after the release, worst of eight phases (ps)
+     - +123
+     - +209
+     - -205
    * - Loop locked, both runs
      - 1
      - 0
@@ -160,29 +166,49 @@ specification. The README gives the same figures with the run behind each.
      - 0
      - 1
    * - Residual error, settling run (ps)
-     - 7.71
+     - 7.69
      - not judged
      - not judged
    * - Static offset and limit cycle, settling run (ps)
-     - -4.61 and 2.64
+     - -4.61 and 2.63
      - not judged
      - not judged
    * - Transistor cycles, first and tenth error (ps)
      - 11.1 and -7.0
-     - 16.4 and -1.3
-     - 11.8 and 0.0
+     - 12.1 and -3.6
+     - 12.1 and 0.1
    * - Transistor deck less DCO deck (MHz)
      - 1.68
-     - 1.01
-     - 2.00
+     - 1.69
+     - 1.89
    * - Model against transistors (%)
-     - 22.2
-     - 11.2
-     - 39.2
+     - 22.0
+     - 12.3
+     - 35.2
    * - Analog supply power (mW)
-     - 17.04
-     - 14.03
-     - 20.17
+     - 17.32
+     - 14.27
+     - 20.49
+   * - Jitter transfer bandwidth, model (MHz)
+     - 10.37
+     - 6.47
+     - 8.38
+   * - Jitter transfer peaking, model (dB)
+     - 1.90
+     - 1.66
+     - 0.92
+   * - Relock from standby, model (us)
+     - 0.278
+     - 0.266
+     - 0.266
+   * - Relock after 20 C of drift, model (us)
+     - 0.786
+     - 0.722
+     - 0.642
+   * - Fine codes left after tracking -40 to 125 C, model
+     - 24
+     - 38
+     - 18
 
 The dco bench loads VCTRL as the loop does, with the pump's loop resistor
 and ripple capacitor to its source, and reads Kv from the mean VCTRL of each
@@ -239,11 +265,17 @@ temp=-40``. Every figure is from a schematic. The commit named beside each
 table is the one whose blocks were run, and the three main corners are given
 for comparison.
 
-The divider chain (divider bench, commit fd39dd1 for the skew and 7238305
-for the rest) counts 30 at every crossing. The table gives the highest clock
-of the divide by 15, the duty of the converter, the skew between the falling
-DIVB and the rising DIV edge with the loop's loads on both, and the delay
-from the reset's release to the first divided edge.
+The divider chain (divider bench, commit fd39dd1 for the skew, 7238305 for
+the highest clock and duty, and 01ea42d for the release) counts 30 at every
+crossing. The table gives the highest clock of the divide by 15, the duty of
+the converter, the skew between the falling DIVB and the rising DIV edge
+with the loop's loads on both, and the first divided edge after the reset's
+release. The release comes 100 ps after a falling reference edge, at eight
+phases of the 3.75 GHz clock, and the last column gives the mean delay from
+the release and the range of the first edge against the next rising
+reference edge. The divider's reset is retimed on the falling clock edge
+and holds the ring two states along its count, so that edge lands within
+0.3 ns of the reference edge.
 
 .. list-table::
    :header-rows: 1
@@ -252,42 +284,42 @@ from the reset's release to the first divided edge.
      - div15 at (GHz)
      - Duty (%)
      - DIV to DIVB skew (ps)
-     - Release to first edge (ns)
+     - Release to first edge (ns), edge against reference (ps)
    * - typical
      - 6
      - 50.5
      - +0.1
-     - 2.26
+     - 1.88, -110 to +123
    * - slow
      - 4.5
      - 51.1
      - -0.5
-     - 2.40
+     - 1.96, -24 to +209
    * - fast
      - 7
      - 50.8
      - -0.5
-     - 2.17
+     - 1.78, -205 to +28
    * - slow and cold
      - 4.5
      - 51.7
      - -3.4
-     - 2.39
+     - 1.96, -26 to +207
    * - fast, hot, 1.14 V
      - 7
      - 50.6
      - +0.3
-     - 2.23
+     - 1.82, -164 to +70
    * - slow, passives bcs
      - 4.5
      - 51.7
      - not run
-     - 2.39
+     - not run
    * - fast, passives wcs
      - 7
      - 50.9
      - not run
-     - 2.17
+     - not run
 
 The output buffer (outbuf bench, commit 7238305) drives 20 fF a side at
 7.5 GHz.
@@ -901,15 +933,19 @@ Ki = ki_target x 146 / 64, rounded half up.
 =========================
 
 No block is drawn, so every figure is from schematics with estimated wire
-loads. The sequencer, the calibrations, lock detection, the registers and
-standby are not built, and the loop starts from preset codes. The loop locks
-at typical on both runs, with the fine code dithering, but at slow and fast
-the settling run's fine code does not dither within its window, because the
-accumulator starts at the behavioural loop's dither point while the
-transistor sampler's zero lies elsewhere. The model misses the transistor
-cycles by more than 20% at typical and fast. At the fast process the fine
-range does not cover the drift of mid code over temperature, because the
-amplitude still rises with temperature. At slow and cold the core does not
+loads. The logic calibrates, locks and relocks from standby around the
+event-level loop model and the behavioural loop, but the transistor loop
+still starts from preset codes in tracking. The loop locks at typical on
+both runs, with the fine code dithering, but at slow and fast the settling
+run's fine code does not dither within its window, because the accumulator
+starts at the behavioural loop's dither point while the transistor sampler's
+zero lies elsewhere. The model misses the transistor cycles by more than 20%
+at typical and fast. The jitter transfer is too wide at typical and fast and
+peaks too much at typical and slow, because the fine code toggles a whole
+step with a small reference tone. The temperature-tracking row extrapolates
+a coefficient fitted over 20 C, while at the fast process the dco bench
+shows a larger drift of mid code over temperature. A 30 mV supply step
+leaves 23 ps of error for 2 us at fast. At slow and cold the core does not
 start in the loop's transistor deck, and at slow with bcs passives the
 divided clock skips at the start. Random jitter, the reference spur and the
 static phase error are not yet estimated. signoff/pending lists every open

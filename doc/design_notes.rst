@@ -457,6 +457,34 @@ First capture after a long low clock phase
    threshold. A clock pause can therefore cost a state. The ring now
    corrects such a slip within its recovery count.
 
+First divided edge half a reference period off
+   The divide by 15 gave its first edge 2.2 to 2.4 ns after the reset's
+   release, so with the release on a falling reference edge it landed 0.43
+   to 0.58 ns after the next rising edge (divider bench, eight release
+   phases, every corner and crossing). The reset now clears the third
+   flop's input, so the ring rests two states along its count, and a TSPC
+   flop on the falling clock edge retimes the release, which adds half a
+   clock. The first edge now lands -205 to +209 ps from the reference edge.
+
+Retiming flop without setup at slow
+   With plain shift-flop sizes the retiming flop's output dipped to 0.44 V
+   at each clock and left the third flop no setup at slow. A 4 um input
+   pair, a 4 um pull-up and a 1 um pull-down give 63 ps of setup at slow
+   and keep the dip above 0.87 V.
+
+Ring miscounts after the retiming flop
+   With RSTB next to the third flop's X node the ring miscounted at slow
+   and 4.5 GHz, because X had to charge the stack's middle node, and with
+   Q1 back there it still gave 17-clock periods, because the retiming flop
+   loads the internal clock by about 11 um of gates. Q1 stays next to X
+   and the first clock buffer is 16/8 um in place of 12/6 um.
+
+Speed deck without an operating point at slow and cold
+   A free operating point of the speed deck failed to converge at ss and
+   -40 C with the wider buffer. The deck now starts from the state that the
+   reset takes longest to clear, held through the operating point, as the
+   recovery decks do.
+
 
 1.3 Bias, pump and detector
 ---------------------------
@@ -677,6 +705,39 @@ Integrating before the divider runs
    Early samples taken while the divider is held in reset read as late and
    moved the fine code. The accumulator now waits for the pump enable, which
    rises on a falling reference edge after the divider reset is released.
+
+Loss of lock during the first acquisition
+   After the trims the fine code walks away from 64 on purpose, so the
+   first 512-sample window was lopsided and raised loss of lock in every
+   start (logic bench). A lopsided window is not a loss before the first
+   lock, while a count miss or a rail still is.
+
+Relock flag later than the relock
+   Only the first window after a standby exit was 64 samples, so the lock
+   pin rose about 2.5 us after the exit although the phase was back within
+   0.3 us. The windows now stay at 64 samples until lock returns, and the
+   pin rises as the 1 us exit mask ends.
+
+Loss of lock while the gear slews
+   With short windows after the exit, a 20 C drift left the fine code
+   slewing 1.28 us after the exit, just past the mask, and a lopsided
+   64-sample window raised loss of lock (logic bench, drift_band_error). A
+   standby exit now counts as an acquisition, as a calibration does.
+
+Rail rule three cycles short
+   The rail rule counted on the samples delayed for the edge count, so it
+   ran three cycles short after each pump start. It counts on the pump
+   request itself.
+
+Blocking locals in a flop process
+   slang warned about blocking local variables in an always_ff with an
+   asynchronous reset. A task with nonblocking assignments replaces them.
+
+Icarus limits in the logic
+   In Icarus 13 $countones on an expression gave 9 for a one-bit
+   difference, enum names in port expressions became implicit wires, and a
+   string parameter compare hit an internal assertion. The logic avoids all
+   three.
 
 1.5 Loop bench
 --------------
@@ -973,3 +1034,35 @@ Code lines at zero during the operating point
    d_cosim drives every output at 0 V until its first event, so the model
    DCO ran at its base frequency for 0.13 ns. The model deck starts the DCO
    with an enable ramp at 0.5 ns.
+
+Start-up windows read through the VCTRL lift
+   The first corner fit took its start-up windows without referring them
+   to VCTRL at VMID, from 1 ns after the swing settled, and the exponential
+   absorbed the varactors' lift of VCTRL, so the fine steps read 15% high.
+   Every window is now referred along Kv to VMID, the fit starts 5 ns after
+   the swing settles, and the Kv pair has its own centre.
+
+Jitter transfer too wide
+   With a 5 ps reference tone the model bench read 10.4 MHz and 1.9 dB at
+   typical. In lock the accumulator sits at a fine-code boundary, so the
+   tone flips the samples in step with it and the fine code toggles a whole
+   step at the tone rate. With Ki 0 the bandwidth is 5.8 MHz, and halving
+   and quartering the fine step gave 8.8 and 6.4 MHz, while Ki alone
+   changed nothing. A first-order sigma-delta modulator on the fine lines,
+   fed by the accumulator's top 10 fraction bits, gave 6.60 MHz and 1.46 dB
+   at typical and 6.86 MHz and 1.37 dB at fast, and halved the limit cycle.
+   It is not in this revision, because the loop bench's replay of the
+   accumulator checks every line against the accumulator's top bits and
+   must model the modulator first.
+
+Detector state across standby
+   The behavioural detector keeps its flip-flops running while its enable
+   is low, where the transistor detector holds them in reset, so after a
+   standby exit it began with the up flip-flop set and kicked the phase from
+   172 to 50 ps in one cycle. The model bench feeds REF and DIV to it only
+   while the pump is enabled.
+
+Model bench hid the model package
+   A bench module named model.py in benches/ shadowed the model package, so
+   the planner bench and its tests failed to import. The bench is
+   model_bench.py.

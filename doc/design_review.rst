@@ -19,8 +19,8 @@ below is part of the plan as built, or is still listed as open.
 
 The table lists each failing case, its severity, the fix, and the test or run
 that covers it. "Not built yet" means the part that will carry the test is
-still on the pending list (signoff/pending). Model bench figures come from its
-development runs of commit eebf0db at typical, slow and fast, from the
+still on the pending list (signoff/pending). Model and logic bench figures come
+from the CI run of commit d180e9a at typical, slow and fast, from the
 behavioural loop with its fits taken on the schematic at each corner.
 
 .. list-table::

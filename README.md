@@ -35,7 +35,7 @@ REF 250M --+->| pfd |-------->| charge_pump |---------+
 
 The tables below give the figures of the sign-off benches at the three
 corners. Every figure is from a schematic simulation, because no block is
-drawn yet, and each comes from the `signoff run` of commit 0061ffa, a CI run
+drawn yet, and each comes from the `signoff run` of commit d180e9a, a CI run
 on a clean clone. The loop bench uses the two-run form of the specification:
 `loop (settling)` is its settling run with the behavioural DCO and divider
 fitted at the corner, and `loop (transistors)` is its ten reference cycles
@@ -69,12 +69,17 @@ resistor and ripple capacitor to its source.
 The DCO's start-up from rest is held at slow, and at slow and -40 C, by the
 dco_start bench: 10.7 and 11.3 ns to 90% of the amplitude (limit 50 ns),
 with 0.41 and 0.33 V across the tail (limit 0.15 V at -40 C) and a
-small-signal gm margin of 2.67 and 2.86. The pump bench holds the up and
-down currents at ICP 8 within 0.35% at typical, 0.28% at slow and 1.11% at
-fast over VCTRL 0.3 to 0.9 V (limit 2%). The divider bench starts the divide
-by 15 in each of the five cycles that the ring without its correcting gate
-could not leave, and it holds 15-clock periods after at most 18, 19 and 18
-clocks at typical, slow and fast (the project's limit 32).
+small-signal gm margin of 2.67 and 2.86. The pump bench holds the up and down currents at ICP 8
+within 0.35% at typical, 0.28% at slow and 1.11% at fast over VCTRL 0.3 to
+0.9 V (limit 2%). The divider bench starts the divide by 15 in each of the
+five cycles that the ring without its correcting gate could not leave, and
+it holds 15-clock periods after at most 18, 19 and 18 clocks at typical,
+slow and fast (the project's limit 32). It also releases the divider's reset
+100 ps after a falling reference edge at eight phases of the 3.75 GHz clock,
+and the first divided edge lands between -110 and +123 ps of the next
+rising reference edge at typical, -24 and +209 ps at slow and -205 and
++28 ps at fast (the project's limit 300 ps either way), 1.88, 1.96 and
+1.78 ns after the release on average.
 
 The loop figures are given below. Lock needs the settling run settled with
 its fine code rising and falling in the last 200 ns, 30 DCO cycles in every
@@ -84,29 +89,70 @@ transistor cycle, and a correction of the right sign.
 |---|---|---|---|---|---|
 | Locked | 1 | 0 | 0 | at least 1 | both |
 | Fine-code changes in the last 200 ns | 2 (65 and 66) | 0 (68) | 1 (61 to 60) | | loop (settling) |
-| Largest error over the last 100 ns (ps) | 7.71 | not judged | not judged | at most 10 | loop (settling) |
-| Static phase offset (ps) | -4.61 | -0.31 (no dither) | -4.45 (no dither) | | loop (settling) |
-| Deterministic limit cycle, standard deviation of a noiseless run (ps) | 2.64 | | | | loop (settling) |
+| Largest error over the last 100 ns (ps) | 7.69 | not judged | not judged | at most 10 | loop (settling) |
+| Static phase offset (ps) | -4.61 | -0.31 (no dither) | -4.44 (no dither) | | loop (settling) |
+| Deterministic limit cycle, standard deviation of a noiseless run (ps) | 2.63 | | | | loop (settling) |
 | Sample pairs late and early over the last 100 ns | 5 and 8 | 13 and 0 | 0 and 13 | | loop (settling) |
-| Fine code back from 3 codes above, and below (ns) | 800 and 1600 | 1056 and 2104 | 584 and 1160 | | loop (integral runs) |
 | DCO cycles a reference cycle | 30 to 30 | 30 to 30 | 30 to 30 | 30 | loop (transistors) |
-| Error at the first and tenth cycle (ps) | 11.1 and -7.0 | 16.4 and -1.3 | 11.8 and 0.0 | | loop (transistors) |
-| Transistor deck less DCO deck at the same codes (MHz) | 1.68 | 1.01 | 2.00 | | loop (transistors) |
-| DCO offset from target at the first cycle (MHz) | 3.06 | 1.36 | 2.05 | | loop (transistors) |
-| Model against transistors on a 20 ps step (%) | 22.2 | 11.2 | 39.2 | at most 20 | loop (transistors) |
-| Supply power of the analog IP (mW) | 17.04 | 14.03 | 20.17 | at most 35 (typical) | loop (transistors) |
+| Error at the first and tenth cycle (ps) | 11.1 and -7.0 | 12.1 and -3.6 | 12.1 and 0.1 | | loop (transistors) |
+| Transistor deck less DCO deck at the same codes (MHz) | 1.68 | 1.69 | 1.89 | | loop (transistors) |
+| DCO offset from target at the first cycle (MHz) | 3.06 | 2.06 | 1.94 | | loop (transistors) |
+| Model against transistors on a 20 ps step (%) | 22.0 | 12.3 | 35.2 | at most 20 | loop (transistors) |
+| Supply power of the analog IP (mW) | 17.32 | 14.27 | 20.49 | at most 35 (typical) | loop (transistors) |
 
 The settling run's accumulator starts at the dither point of a short run of
 the behavioural loop, whose sampler has its zero at the detector's. On
 transistors the sampler's zero lies elsewhere, so at slow and fast the fine
 code walks away from that point and does not dither within the run, and
-those corners read unlocked. The integral runs start the behavioural loop
-model three fine codes off its settled code, of each sign, and time the
-return of the fine code, so their figures are model figures. The random
+those corners read unlocked. The random
 jitter is not estimated yet. The lock transient at typical is plotted in
 doc/plots/lock_transient.png and the tuning curves of the three corners in
 doc/plots/tuning_curve.png, both from the run folders of that CI run by the
 scripts beside them (`make plots`).
+
+The model bench characterises the blocks at each corner on the schematic
+(codes, fine steps and Kv, the drift over 20 C from a second run, the
+start-up transient from rest, the supply pushing, the pump's unit current
+and the divider's release time), calibrates with the logic in Icarus around
+the event-level loop fitted to those figures, and then runs the logic
+through d_cosim around the fitted Verilog-A DCO and the behavioural detector
+and pump. Every figure in the next table is therefore a model figure, with
+its fit taken on the schematic.
+
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| Calibrated coarse code, ICP and Ki | 32, 11, 78 | 38, 10, 68 | 27, 12, 94 | |
+| Jitter transfer bandwidth, 5 ps tone (MHz) | 10.37 | 6.47 | 8.38 | 3 to 7 |
+| Jitter transfer peaking, 5 ps tone (dB) | 1.90 | 1.66 | 0.92 | at most 1.5 |
+| Bandwidth and peaking, 2 ps tone (MHz, dB) | 14.87, 5.00 | 11.75, 1.72 | 11.11, 2.11 | |
+| Standby exit to error within 10 ps (us) | 0.278 | 0.266 | 0.266 | at most 1.0 (stretch 0.5) |
+| The same after 20 C of drift, worst of four (us) | 0.786 | 0.722 | 0.642 | at most 2.0 |
+| First divided edge after the exit, less its reference edge (ps) | -118 | +34 | +42 | |
+| Lock pin after the exit (us) | 1.29 | 1.04 | 1.29 | |
+| Largest error over a dithering window, code changes (ps) | 2.60, 10 | 3.44, 5 | 2.11, 8 | |
+| Static offset and limit cycle (ps) | -0.26 and 1.24 | 0.60 and 1.03 | 0.38 and 0.76 | |
+| Fine code back from 3 codes above, and below (ns) | 856 and 1704 | 976 and 1944 | 712 and 1416 | |
+| Largest error after a 30 mV supply step (ps), time above 10 ps (ns) | 9.11, 0 | 8.35, 0 | 22.88, 2072 | |
+| Fine codes left to a rail, calibrated at -40 C and tracked to 125 C and back | 24 | 38 | 18 | at least 4 |
+
+The jitter transfer is read from the odd part of two runs with the tone
+inverted, and the bang-bang limit cycle still scatters the tone gains by
+about 1 dB. The transfer is too wide at typical and fast because the fine
+code toggles a whole step with a 5 ps tone, which signoff/pending explains.
+The temperature-tracking case extrapolates the coefficient fitted over
+20 C.
+
+The logic bench runs the logic in Icarus around the event-level loop with
+the model bench's fits of the three corners (tests/cases). It passes all 15
+of its cases: calibration at each corner (Kv Icp R of 0.946, 0.891 and
+0.977 GHz against 0.94, and Ki within 1% of its target), a target at a
+fine-code boundary, a standby exit with every code held, standby inside the
+band search and each trim window, the worst band error with 20 C of drift,
+no band reaching 7.5 GHz, a wrong manual band each way, lock windows of 64
+and 4096 samples, clamped register writes and a divider knocked into its
+divide by 3. Its Icarus reset test leaves no output unknown. The planted
+logic fault, a one-sided edge-count check in the lock detector, makes the
+wrong-band case lock at the wrong band, and the bench catches it.
 
 Rows not yet met, and every part not built yet, are listed in
 signoff/pending, which CI prints.
@@ -136,10 +182,23 @@ list):
 
     make test
 
+The model bench at one corner, which also prints its stages as they start
+(about 15 CPU-minutes), and the logic bench (about 2):
+
+    make model-bench CORNER=slow
+    make logic
+
 Other targets are `make dco`, `make planner`, `make blocks CORNER=slow` (the
 block benches outside sign-off), `make crossings` (the block benches at the
-four crossings of the corner ranges, through benches/crossings.toml) and
-`make plots`.
+four crossings of the corner ranges, through benches/crossings.toml),
+`make plots`, and `make -f rtl/Makefile.inc rtl-check`, which checks the
+logic for latches with yosys and compiles it with iverilog -Wall.
+
+The logic bench's event-level loop takes its parameters from
+tests/cases/model_fit_<corner>.toml, which tests/cases/write_fits.py writes
+from a model bench log at that corner:
+
+    python3 tests/cases/write_fits.py model --corner slow --run "the CI run of abc1234" LOG
 
 ## 4. Tools and time
 
@@ -149,39 +208,46 @@ with numpy and matplotlib. Every deck ends with ngspice's `rusage all`, and
 each bench prints its time points and Newton iterations summed over its
 decks, which do not vary with the machine, and the CPU of its child
 processes, which does (up to twice between days). The table gives them for
-each bench and corner from the CI run of commit 0061ffa on 8 cores, where
+each bench and corner from the CI run of commit d180e9a on 8 cores, where
 `signoff run` ran the benches and corners in parallel, and each bench's
-time-out in the sign-off configuration.
+time-out in the sign-off configuration. The model and logic benches also
+run Icarus, whose CPU is in their figure, and the model bench's time points
+are mostly those of its behavioural decks.
 
 | Bench | Corner | Time points | Newton iterations | CPU (min) | Minutes (time-out) |
 |---|---|---|---|---|---|
-| dco | typical | 123237 | 417678 | 28.7 | 60 |
-| dco | slow | 123223 | 384659 | 26.3 | 60 |
-| dco | fast | 123319 | 424038 | 29.5 | 60 |
-| loop | typical | 317308 | 940688 | 26.3 | 60 |
-| loop | slow | 384023 | 1126602 | 25.1 | 60 |
-| loop | fast | 259295 | 772612 | 25.2 | 60 |
-| dco_start | slow | 21117 | 66938 | 4.8 | 10 |
-| dco_start | slow, -40 C | 21020 | 68139 | 5.0 | 10 |
-| divider | typical | 7156 | 28225 | 2.5 | 6 |
-| divider | slow | 6895 | 25960 | 2.2 | 6 |
-| divider | fast | 7725 | 34217 | 3.0 | 6 |
+| dco | typical | 123237 | 417678 | 28.0 | 60 |
+| dco | slow | 123223 | 384659 | 25.9 | 60 |
+| dco | fast | 123319 | 424038 | 28.7 | 60 |
+| loop | typical | 113924 | 346004 | 25.7 | 60 |
+| loop | slow | 121345 | 359611 | 23.6 | 60 |
+| loop | fast | 106292 | 327497 | 25.5 | 60 |
+| model | typical | 815482 | 2815496 | 12.2 | 40 |
+| model | slow | 816275 | 2851736 | 11.9 | 40 |
+| model | fast | 845966 | 2932771 | 12.7 | 40 |
+| dco_start | slow | 21117 | 66938 | 4.6 | 10 |
+| dco_start | slow, -40 C | 21020 | 68139 | 4.7 | 10 |
+| divider | typical | 13973 | 53483 | 3.6 | 9 |
+| divider | slow | 13495 | 46974 | 3.1 | 9 |
+| divider | fast | 14309 | 56878 | 3.8 | 9 |
+| logic | none | 0 (Icarus) | 0 | 1.6 | 8 |
 | pump | typical | 0 (operating points) | 29757 | 0.8 | 2 |
-| pump | slow | 0 (operating points) | 28665 | 0.8 | 2 |
-| pump | fast | 0 (operating points) | 32167 | 0.8 | 2 |
+| pump | slow | 0 (operating points) | 28665 | 0.7 | 2 |
+| pump | fast | 0 (operating points) | 32167 | 0.9 | 2 |
 | planner | typical | 0 (AC) | 3 | under 0.1 | 2 |
 
-The benches came to 181 CPU-minutes in all, and the planted pump fault's
-three pump runs to 51 s of wall time, so the sign-off took about 182
-CPU-minutes, under the 200 that a 2-core machine can finish within CI's
-120 minutes. CI took 1887 s after installation on 8 cores, for pytest (382
-tests, 49 s) and `signoff run` together. Each time-out is 2.0 to 2.4 times
-its bench's CPU in that run, and the pump's and planner's are set by their
-start-up. Of the loop bench's CPU at typical, the whole-transistor deck took
-14.9 minutes, the settling run 5.7, the two DCO decks 4.3, the integral runs
-1.2 and the dither run 0.2. The CI run of e68a0c5 an hour before, whose
-decks differ only in how the loop bench averages VCTRL, printed the same
-counts and figures but for the VCTRL means, in 171 CPU-minutes.
+The benches came to 218 CPU-minutes in all, and the two planted faults'
+runs to 46 s of wall time, so the sign-off took about 219 CPU-minutes. That
+is over the 200 that a 2-core machine can finish within CI's 120 minutes,
+and signoff/pending records it (ci_time). CI took 2763 s after installation
+on 8 cores, for pytest (536 tests, 174 s) and `signoff run` together. Each
+time-out is 2.2 to 3.3 times its bench's CPU in that run, and the pump's,
+planner's and logic's are set by their start-up. Of the loop bench's CPU at
+typical, the whole-transistor deck took 16.2 minutes, the settling run 5.2,
+the two DCO decks 3.9 and the dither run 0.2. Of the model bench's, the
+corner fit took 7.7 minutes at typical, and its behavioural decks and the
+Icarus runs the rest. The dco bench ran at 13.6 ms a time point, against
+14.0 in the CI run of 0061ffa, and its counts did not change.
 
 ## 5. Layout
 
