@@ -222,15 +222,15 @@ are mostly those of its behavioural decks.
 | loop | typical | 113924 | 346004 | 25.7 | 60 |
 | loop | slow | 121345 | 359611 | 23.6 | 60 |
 | loop | fast | 106292 | 327497 | 25.5 | 60 |
-| model | typical | 815482 | 2815496 | 12.2 | 40 |
-| model | slow | 816275 | 2851736 | 11.9 | 40 |
-| model | fast | 845966 | 2932771 | 12.7 | 40 |
+| model | typical | 815482 | 2815496 | 12.2 | 30 |
+| model | slow | 816275 | 2851736 | 11.9 | 30 |
+| model | fast | 845966 | 2932771 | 12.7 | 30 |
 | dco_start | slow | 21117 | 66938 | 4.6 | 10 |
 | dco_start | slow, -40 C | 21020 | 68139 | 4.7 | 10 |
 | divider | typical | 13973 | 53483 | 3.6 | 9 |
 | divider | slow | 13495 | 46974 | 3.1 | 9 |
 | divider | fast | 14309 | 56878 | 3.8 | 9 |
-| logic | none | 0 (Icarus) | 0 | 1.6 | 8 |
+| logic | none | 0 (Icarus) | 0 | 1.6 | 5 |
 | pump | typical | 0 (operating points) | 29757 | 0.8 | 2 |
 | pump | slow | 0 (operating points) | 28665 | 0.7 | 2 |
 | pump | fast | 0 (operating points) | 32167 | 0.9 | 2 |
@@ -241,7 +241,7 @@ runs to 46 s of wall time, so the sign-off took about 219 CPU-minutes. That
 is over the 200 that a 2-core machine can finish within CI's 120 minutes,
 and signoff/pending records it (ci_time). CI took 2763 s after installation
 on 8 cores, for pytest (536 tests, 174 s) and `signoff run` together. Each
-time-out is 2.2 to 3.3 times its bench's CPU in that run, and the pump's,
+time-out is 2.2 to 2.9 times its bench's CPU in that run (the model bench's time-out was 40 minutes and the logic bench's 8 in that run, and both were cut after it), and the pump's,
 planner's and logic's are set by their start-up. Of the loop bench's CPU at
 typical, the whole-transistor deck took 16.2 minutes, the settling run 5.2,
 the two DCO decks 3.9 and the dither run 0.2. Of the model bench's, the
