@@ -1050,10 +1050,12 @@ Jitter transfer too wide
    and quartering the fine step gave 8.8 and 6.4 MHz, while Ki alone
    changed nothing. A first-order sigma-delta modulator on the fine lines,
    fed by the accumulator's top 10 fraction bits, gave 6.60 MHz and 1.46 dB
-   at typical and 6.86 MHz and 1.37 dB at fast, and halved the limit cycle.
-   It is not in this revision, because the loop bench's replay of the
-   accumulator checks every line against the accumulator's top bits and
-   must model the modulator first.
+   at typical and 6.86 MHz and 1.37 dB at fast, and halved the limit cycle
+   (partial model bench runs). With the loop bench's replay of the
+   accumulator taught the modulator, a clean-clone CI run of that revision
+   (6e86a18) read 6.53, 6.44 and 6.86 MHz and 1.36, 1.43 and 1.37 dB at
+   typical, slow and fast. It is not in this revision yet, because that run
+   ended in a fail on the two pending rows that it had met.
 
 Detector state across standby
    The behavioural detector keeps its flip-flops running while its enable
