@@ -138,7 +138,9 @@ its fit taken on the schematic.
 The jitter transfer is read from the odd part of two runs with the tone
 inverted, and the bang-bang limit cycle still scatters the tone gains by
 about 1 dB. The transfer is too wide at typical and fast because the fine
-code toggles a whole step with a 5 ps tone, which signoff/pending explains.
+code toggles a whole step with a 5 ps tone. signoff/pending explains it,
+with a sigma-delta modulator on the fine lines that met both rows at every
+corner in a CI run of its own and is not merged yet.
 The temperature-tracking case extrapolates the coefficient fitted over
 20 C.
 
