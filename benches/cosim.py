@@ -307,6 +307,16 @@ def fine_code(columns, vdd):
     return lsb + 4 * msb
 
 
+def modulated(accumulator, residue, dither_bits=10, fraction_bits=14):
+    """Line code and next residue of the fine modulator for one clk125 edge
+    in tracking: the code plus the carry of the residue and the top
+    DITHER_BITS of the fraction, with no carry at code 127."""
+    code = accumulator >> fraction_bits
+    total = residue + ((accumulator >> (fraction_bits - dither_bits)) & ((1 << dither_bits) - 1))
+    carry = int(total >> dither_bits and code < 127)
+    return code + carry, total & ((1 << dither_bits) - 1)
+
+
 def demo(folder=None, ki=4096, stop=1e-6, step=20e-12):
     """Run the logic from a running start under a 250 MHz reference with
     mixed, then early, then late samples.
@@ -349,8 +359,9 @@ def demo(folder=None, ki=4096, stop=1e-6, step=20e-12):
     if len(edges) < 10:
         raise CosimError(f"clk125 made only {len(edges)} rising edges")
 
-    # Expected code after each edge
+    # Expected line code after each edge
     accumulator = 64 << 14
+    residue = 0
     expected, simulated = [], []
     for edge in edges[:-1]:
         early = [np.interp(edge, time, columns[f"EARLY{bit}"]) > vdd / 2 for bit in range(2)]
@@ -358,7 +369,8 @@ def demo(folder=None, ki=4096, stop=1e-6, step=20e-12):
             accumulator = min(accumulator + 2 * ki, (1 << 21) - 1)
         elif all(early):
             accumulator = max(accumulator - 2 * ki, 0)
-        expected.append(accumulator >> 14)
+        line, residue = modulated(accumulator, residue)
+        expected.append(line)
         simulated.append(int(code[np.searchsorted(time, edge + 4e-9)]))
 
     return {

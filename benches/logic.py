@@ -894,10 +894,19 @@ def judge_standby_exit(verdict, trace):
                   and inside["loss"] == 0, "standby left a block on or a flag high")
     verdict.check(trace.value_at("divider_reset", inside["time"]) == 1, "divider not reset in standby")
 
-    # codes held through standby and back at the pump's restart
-    for key in ("coarse", "fine", "icp", "ki"):
+    # Codes held through standby and back at the pump's restart. The fine
+    # lines dither one code above the accumulator's code outside standby, so
+    # the code is taken from the accumulator and the lines are checked
+    # against it.
+    codes = [snapshot["accumulator"] >> FRACTION_BITS for snapshot in (before, inside, resumed)]
+    for key in ("coarse", "icp", "ki"):
         verdict.check(before[key] == inside[key] == resumed[key],
                       f"{key} {before[key]} before standby, {inside[key]} inside, {resumed[key]} after")
+    verdict.check(codes[0] == codes[1] == codes[2],
+                  f"fine {codes[0]} before standby, {codes[1]} inside, {codes[2]} after")
+    for code, snapshot in zip(codes, (before, inside, resumed)):
+        verdict.check(code <= snapshot["fine"] <= code + 1,
+                      f"fine lines {snapshot['fine']} with the accumulator at code {code}")
     verdict.check(after["ki"] == before["ki"], f"Ki {after['ki']} after relock, {before['ki']} before")
 
     # aligned release

@@ -10,8 +10,9 @@ SG13G2 at 1.2 V. The proportional path is a PFD of kit flip-flops driving a
 current-steering charge pump into an 8 kohm rppd, whose voltage (VCTRL) tunes
 a MOS varactor at the open end of the resonator. The integral path is a
 StrongARM bang-bang sampler whose two samples per 125 MHz cycle drive a 21-bit
-accumulator in the logic, and the top 7 bits of the accumulator switch fine
-capacitor units.
+accumulator in the logic. The top 7 bits of the accumulator, dithered by a
+first-order sigma-delta modulator on the fraction, switch fine capacitor
+units.
 
 The resonator is a shorted line with a 16 GHz bare quarter wave (35 ohm per
 conductor, Q 10 at 7.5 GHz), loaded at its open end to about 42 degrees at
@@ -771,8 +772,14 @@ about 2 ns later, near the next rising reference edge. Each clk125 cycle with
 the pump on adds 2 Ki to the 21-bit accumulator when both samples of early
 are 0 (late), subtracts 2 Ki when both are 1, and holds on mixed samples.
 The accumulator saturates at both ends, and its top 7 bits are the fine
-code, decoded into FINE_LSB (2 bits) and FINE_MSB (5 bits) as thermometer
-codes. The first pair of samples is integrated on the clk125 edge 6 ns after
+code. In tracking the fine lines carry the fine code plus the carry of a
+first-order error-feedback modulator that adds the top 10 bits of the
+fraction to a 10-bit residue every clk125 cycle, so the code on the lines
+moves between the fine code and the code above it, with a mean that follows
+the accumulator to 1/1024 code. The carry is dropped at code 127.
+Calibration, manual and held codes are not dithered, and the lock detector
+judges the undithered code. The line code is decoded into FINE_LSB (2 bits)
+and FINE_MSB (5 bits) as thermometer codes. The first pair of samples is integrated on the clk125 edge 6 ns after
 the pump starts.
 
 On the sequencer testbench (tests/rtl/sequence_tb.sv, a linear DCO model),

@@ -25,6 +25,7 @@ package ocotap_common;
     localparam int ACCUMULATOR_BITS = 21;
     localparam int FRACTION_BITS    = 14;
     localparam int KI_BITS          = 14;
+    localparam int DITHER_BITS      = 10;
 
     // ------------------------------------------------------------------------
     // Timing in clk125 cycles

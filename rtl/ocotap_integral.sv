@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// ocotap_integral.sv    Accumulator, Ki gear and fine decoder
+// ocotap_integral.sv    Accumulator, Ki gear and fine modulator
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -60,14 +60,14 @@ module ocotap_integral
     assign stepping = integrate && !hold_integral && !freeze && !calibrating && !manual_fine;
 
     // ------------------------------------------------------------------------
-    // Accumulator and fine decoder
+    // Accumulator and fine code
     // ------------------------------------------------------------------------
-    // The lines are decoded from the next code, so they change on the same
-    // edge as the accumulator and leave the logic from flops.
-    logic [6:0] code_next;
-    logic [6:0] stepped_code;
+    logic [6:0]                  code_next;
+    logic [6:0]                  stepped_code;
+    logic [ACCUMULATOR_BITS-1:0] accumulator_kept;
 
-    assign stepped_code = accumulator_next[ACCUMULATOR_BITS-1:FRACTION_BITS];
+    assign stepped_code     = accumulator_next[ACCUMULATOR_BITS-1:FRACTION_BITS];
+    assign accumulator_kept = stepping ? accumulator_next : accumulator;
 
     always_comb begin
         code_next = fine_code;
@@ -78,9 +78,37 @@ module ocotap_integral
         else if (stepping)    code_next = stepped_code;
     end
 
+    // ------------------------------------------------------------------------
+    // Fine modulator
+    // ------------------------------------------------------------------------
+    // In tracking the lines carry the code plus the carry of a first-order
+    // error-feedback modulator on the top DITHER_BITS of the fraction, so
+    // their mean follows the accumulator to 1/1024 code. A whole fine step
+    // would otherwise follow a small reference phase tone through the
+    // samples and add its own gain to the jitter transfer. At code 127 the
+    // carry is dropped to stay inside the bank. The lock detector keeps the
+    // undithered code.
+    logic                   modulating;
+    logic [DITHER_BITS-1:0] residue;
+    logic [DITHER_BITS:0]   dither_sum;
+    logic                   carry;
+    logic [6:0]             line_code;
+
+    assign modulating = !freeze && !calibrating && !load && !manual_fine;
+    assign dither_sum = {1'b0, residue}
+                      + {1'b0, accumulator_kept[FRACTION_BITS-1 -: DITHER_BITS]};
+    assign carry      = modulating && dither_sum[DITHER_BITS] && code_next != 7'd127;
+    assign line_code  = code_next + 7'(carry);
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+    // The lines are decoded from the next code, so they change on the same
+    // edge as the accumulator and leave the logic from flops.
     always_ff @(posedge clk125 or negedge running)
         if (!running) begin
             accumulator <= ACCUMULATOR_START;
+            residue     <= '0;
             fine_code   <= 7'(FINE_MIDDLE);
             fine_lsb    <= thermometer3(2'(FINE_MIDDLE));
             fine_msb    <= thermometer31(5'(FINE_MIDDLE >> 2));
@@ -91,9 +119,13 @@ module ocotap_integral
                 accumulator <= {fine_register, FRACTION_BITS'(0)};
             else if (stepping)
                 accumulator <= accumulator_next;
+            if (load)
+                residue <= '0;
+            else if (modulating)
+                residue <= dither_sum[DITHER_BITS-1:0];
             fine_code <= code_next;
-            fine_lsb  <= thermometer3(code_next[1:0]);
-            fine_msb  <= thermometer31(code_next[6:2]);
+            fine_lsb  <= thermometer3(line_code[1:0]);
+            fine_msb  <= thermometer31(line_code[6:2]);
         end
 
     // ------------------------------------------------------------------------

@@ -201,6 +201,50 @@ def test_integral_testbench_catches_a_gear_without_time_limit():
 
 
 # ----------------------------------------------------------------------------
+# Fine modulator
+# ----------------------------------------------------------------------------
+
+def means(output):
+    """Mean line code and mean accumulator, in codes, of each measured run."""
+    return {name: (float(lines), float(value)) for name, lines, value in
+            re.findall(r"^(.+) mean lines = ([\d.]+) accumulator = ([\d.]+)$", output, re.M)}
+
+
+def test_modulator_mean_follows_the_accumulator():
+    output = verdict(simulate("modulator_37", BENCHES / "modulator_tb.sv", "modulator_tb"))
+    found = means(output)
+    assert len(found) == 9
+    for name, (lines, value) in found.items():
+        assert abs(lines - value) <= 1 / 1024 + 1 / 3000, name
+    # 7 steps of 74 above 64 hold at 64.0316, and 0.45 code above the lower rail
+    assert found["held at 64.0316"][0] == pytest.approx(64.0316, abs=1e-3)
+    assert found["just above the lower rail"][0] == pytest.approx(0.4517, abs=1e-3)
+    assert "rising ramp codes = 60 to 74" in output
+    assert "falling ramp codes = 74 to 60" in output
+    assert "upper rail codes = 127 to 127" in output
+    assert "lower rail codes = 0 to 0" in output
+
+
+def test_modulator_testbench_catches_a_misplaced_fraction():
+    design = mutant("misplaced_fraction", "ocotap_integral.sv",
+                    "accumulator_kept[FRACTION_BITS-1 -: DITHER_BITS]",
+                    "accumulator_kept[FRACTION_BITS-2 -: DITHER_BITS]")
+    output = simulate("mutant_misplaced_fraction", BENCHES / "modulator_tb.sv", "modulator_tb",
+                      design=design)
+    with pytest.raises(BenchError, match="mean miss"):
+        verdict(output)
+
+
+def test_modulator_testbench_catches_a_carry_past_the_top():
+    design = mutant("carry_past_top", "ocotap_integral.sv",
+                    " && code_next != 7'd127;", ";")
+    output = simulate("mutant_carry_past_top", BENCHES / "modulator_tb.sv", "modulator_tb",
+                      design=design)
+    with pytest.raises(BenchError, match="line code 0 for accumulator 127"):
+        verdict(output)
+
+
+# ----------------------------------------------------------------------------
 # Gray count, registers and trims
 # ----------------------------------------------------------------------------
 
@@ -548,6 +592,15 @@ def test_instance_refuses_unknown_pins():
 def test_count_mismatch_warning_is_an_error():
     with pytest.raises(cosim.CosimError, match="mismatched"):
         cosim.check_log("Warning: mismatched XSPICE/co-simulator input counts: 18/19.\n")
+
+
+def test_demo_modulator_reference():
+    half = (64 << 14) + (1 << 13)
+    assert cosim.modulated(half, 0) == (64, 512)
+    assert cosim.modulated(half, 512) == (65, 0)
+    assert cosim.modulated((64 << 14) + 15, 1023) == (64, 1023)   # below the top ten bits
+    assert cosim.modulated((127 << 14) + 16383, 1023) == (127, 1022)
+    assert cosim.modulated(0, 1023) == (0, 1023)
 
 
 def test_logic_runs_in_ngspice():

@@ -9,6 +9,7 @@ module integral_tb;
     parameter int FINE_PRESET = 64;
 
     localparam int FRACTION_BITS = 14;
+    localparam int DITHER_BITS   = 10;
     localparam int TOP           = (1 << 21) - 1;
     localparam int STEP          = 2 * KI;
     localparam int GEARED        = 16 * KI;
@@ -85,16 +86,47 @@ module integral_tb;
         return $countones(fine_lsb) + 4 * $countones(fine_msb);
     endfunction
 
+    // Modulator model. It reads the controls before each rising edge and
+    // the accumulator after it, which compare() checks on its own.
+    int residue_model = 0;
+    int line_expected = 64;
+
+    always @(posedge clk125) begin
+        bit active;
+        bit loading;
+        int sum;
+        int code;
+        active  = running && !freeze && !calibrating && !load && !manual_fine;
+        loading = load;
+        #1;
+        code = accumulator >> FRACTION_BITS;
+        if (!running) begin
+            residue_model = 0;
+            line_expected = 64;
+        end else if (loading && !freeze && !calibrating) begin
+            residue_model = 0;
+            line_expected = 64;
+        end else if (active) begin
+            sum = residue_model + (accumulator[FRACTION_BITS-1:0] >> (FRACTION_BITS - DITHER_BITS));
+            residue_model = sum % (1 << DITHER_BITS);
+            line_expected = sum >= (1 << DITHER_BITS) && code != 127 ? code + 1 : code;
+        end else if (!freeze) begin
+            line_expected = calibrating ? calibration_fine : fine_register;
+        end
+    end
+
     // The device state is compared with the model on every falling edge.
     task automatic compare();
         int code;
         code = expected >> FRACTION_BITS;
         check($sformatf("accumulator %0d, expected %0d", accumulator, expected),
               accumulator === 21'(expected));
-        check($sformatf("fine_lsb %b for code %0d", fine_lsb, code),
-              fine_lsb === 3'((1 << (code % 4)) - 1));
-        check($sformatf("fine_msb %b for code %0d", fine_msb, code),
-              fine_msb === 31'((64'd1 << (code / 4)) - 1));
+        check($sformatf("fine_lsb %b for line code %0d", fine_lsb, line_expected),
+              fine_lsb === 3'((1 << (line_expected % 4)) - 1));
+        check($sformatf("fine_msb %b for line code %0d", fine_msb, line_expected),
+              fine_msb === 31'((64'd1 << (line_expected / 4)) - 1));
+        check($sformatf("line code %0d for code %0d", line_expected, code),
+              line_expected == code || line_expected == code + 1);
         check($sformatf("fine_code %0d for code %0d", fine_code, code), fine_code == 7'(code));
         codes_seen[lines_code()] = 1'b1;
     endtask
@@ -157,21 +189,21 @@ module integral_tb;
         end
         hold();
         check("alternating samples hold", expected == start && accumulator == 21'(start));
-        $display("fine code after alternating samples = %0d", lines_code());
+        $display("fine code after alternating samples = %0d", fine_code);
 
         // all early
         start = expected;
         run(2'b11, 1024);
         hold();
         check("1024 early samples", accumulator == 21'(clamp(longint'(start) - 1024 * STEP)));
-        $display("fine code after 1024 early samples = %0d", lines_code());
+        $display("fine code after 1024 early samples = %0d", fine_code);
 
         // all late
         start = expected;
         run(2'b00, 2048);
         hold();
         check("2048 late samples", accumulator == 21'(clamp(longint'(start) + 2048 * STEP)));
-        $display("fine code after 2048 late samples = %0d", lines_code());
+        $display("fine code after 2048 late samples = %0d", fine_code);
 
         // upper rail
         cycles = (TOP - expected) / STEP + 16;
@@ -181,7 +213,7 @@ module integral_tb;
         run(2'b11, 1);
         hold();
         check("one step off the upper rail", accumulator == 21'(TOP - STEP));
-        $display("fine code at the upper rail = %0d", lines_code());
+        $display("fine code at the upper rail = %0d", fine_code);
 
         // lower rail
         cycles = expected / STEP + 16;
@@ -191,7 +223,7 @@ module integral_tb;
         run(2'b00, 1);
         hold();
         check("one step off the lower rail", accumulator == 21'(STEP));
-        $display("fine code at the lower rail = %0d", lines_code());
+        $display("fine code at the lower rail = %0d", fine_code);
 
         // hold integral, freeze and no samples
         start = expected;

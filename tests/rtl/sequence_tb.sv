@@ -131,6 +131,7 @@ module sequence_tb;
     // ------------------------------------------------------------------------
     realtime    dco_on, released, exit_time, balanced_from;
     int         held_fine;
+    int         held_code;
     logic [5:0] held_coarse;
     logic [3:0] held_icp;
 
@@ -144,11 +145,12 @@ module sequence_tb;
     endtask
 
     task automatic standby_and_exit();
-        held_fine   = fine_code();
         held_coarse = coarse;
         held_icp    = icp;
         standby = 1'b1;
         cycles(6);
+        held_fine = fine_code();
+        held_code = dut.integral.fine_code;
         check("standby turns the blocks off", !dco_enable && divider_reset && !pump_enable);
         check("flags low in standby", !lock && !loss_of_lock);
         cycles(100);
@@ -166,8 +168,12 @@ module sequence_tb;
         check("gear after the exit", dut.integral.geared);
         $display("exit to dco ns = %0d", int'(dco_on - exit_time));
         $display("dco to release ns = %0d", int'(released - dco_on));
+        // The lines dither again from the release, one code at most above
+        // the accumulator's code, which must be the one held.
         check("codes back unchanged",
-              fine_code() == held_fine && coarse == held_coarse && icp == held_icp);
+              dut.integral.fine_code == held_code &&
+              (fine_code() == held_code || fine_code() == held_code + 1) &&
+              coarse == held_coarse && icp == held_icp);
     endtask
 
     initial begin
