@@ -46,7 +46,7 @@ FIRST_REF      = 2e-9        # first reference rising edge (mid crossing) of the
 LIMIT          = 10e-12
 LOCK_CYCLES    = 25
 TAIL_WINDOW    = 100e-9
-DITHER_WINDOW  = 200e-9      # a code change must fall in here; the limit cycle took 190 ns at slow
+DITHER_WINDOW  = 200e-9      # the accumulator must reverse in here, 190 ns limit cycle at slow
 
 # settling run
 PHASE_STEP     = 50e-12      # divided edge late by this much at the first compare
@@ -58,7 +58,7 @@ FINE_OFFSET    = 3           # codes off the settled code, both signs
 HOLD_BAND      = 1           # codes either side of the settled code
 HOLD_TIME      = 200e-9      # the code must stay in its band this long before the end
 INTEGRAL_ROOM  = 1.25
-DITHER_WALK    = 1.0         # codes the behavioural loop may walk before it dithers
+DITHER_WALK    = 1.0         # codes the behavioural loop may walk before it reverses
 MODEL_STEP     = "50p"       # same settling times as at 25 ps, two thirds of the CPU (slow, development run)
 RESPONSE_STEP_MAX = "2p"     # the model's divided edges are read to 0.1 ps, as on the transistor deck
 MODEL_AIM      = 0.5e-12     # the model's first error must match the transistors' this closely
@@ -269,20 +269,30 @@ def hold_time(times, codes, settled, band=HOLD_BAND, hold=HOLD_TIME):
 
 
 def fine_changes(codes):
-    """Number of times a run of fine codes changes value, and 1 when it
-    both rises and falls, so that it dithers rather than walks."""
+    """Number of times a run of line codes changes value."""
     codes = np.asarray(codes, dtype=float)
     if codes.size < 2 or not np.all(np.isfinite(codes)):
         raise LoopError("the window holds fewer than two finite fine codes")
-    steps = np.diff(codes)
-    return int(np.count_nonzero(steps)), int(np.any(steps > 0) and np.any(steps < 0))
+    return int(np.count_nonzero(np.diff(codes)))
 
 
-def settling_figures(columns, vdd):
-    """Figures of the settling run. The residual, static offset and limit
-    cycle describe the steady state only once the integral path acts, so
-    they are given only when the fine code dithers, both rising and falling
-    within DITHER_WINDOW of the end."""
+def reversals(trace):
+    """Number of times an accumulator trace turns from rising to falling or
+    back. Held steps are skipped."""
+    trace = np.asarray(trace, dtype=float)
+    if trace.size < 2 or not np.all(np.isfinite(trace)):
+        raise LoopError("the window holds fewer than two finite accumulator values")
+    signs = np.sign(np.diff(trace))
+    signs = signs[signs != 0]
+    return int(np.count_nonzero(signs[1:] != signs[:-1]))
+
+
+def settling_figures(columns, vdd, edges, trace, lines):
+    """Figures of the settling run, with the replayed accumulator TRACE and
+    LINES at its CLK125 EDGES. The fine lines dither on every edge, so the
+    steady state is judged on the accumulator: the residual, static offset
+    and limit cycle are given only when it both rises and falls within
+    DITHER_WINDOW of the end."""
     time, _, at, errors = compared(columns, vdd)
     tail = at >= time[-1] - TAIL_WINDOW
     outside = np.nonzero(np.abs(errors) > LIMIT)[0]
@@ -295,11 +305,14 @@ def settling_figures(columns, vdd):
     fine = np.round(np.interp(at, time, columns["fine"]))
     vctrl = period_means(time, columns["vctrl"], at, REF_PERIOD)
     mean, cycle = offset_and_cycle(errors[tail])
-    changes, dithered = fine_changes(fine[at >= time[-1] - DITHER_WINDOW])
+    window = np.asarray(edges) >= time[-1] - DITHER_WINDOW
+    turns = reversals(np.asarray(trace)[window])
+    dithered = int(turns > 0)
     figures = {
         "settled": measure.settled(errors, LIMIT, LOCK_CYCLES),
-        "fine_changes": changes,
+        "fine_changes": fine_changes(np.asarray(lines)[window]),
         "fine_dither": dithered,
+        "accumulator_reversals": turns,
         "tail_error_mean_ps": mean * 1e12,
         "start_error_ps": errors[0] * 1e12,
         "settle_ns": settle * 1e9,
@@ -318,9 +331,9 @@ def settling_figures(columns, vdd):
 
 
 def lock_verdict(settled, dithered, counts, corrected):
-    """Lock at a corner: the settling run holds the lock band with the fine
-    code dithering, every transistor cycle holds RATIO DCO cycles, and the
-    transistors correct the step with the right sign."""
+    """Lock at a corner: the settling run holds the lock band with its
+    accumulator reversing, every transistor cycle holds RATIO DCO cycles,
+    and the transistors correct the step with the right sign."""
     counts = np.asarray(counts)
     if counts.size == 0:
         raise LoopError("no DCO cycle counts from the transistor cycles")
@@ -333,6 +346,7 @@ def lock_verdict(settled, dithered, counts, corrected):
 # ----------------------------------------------------------------------------
 ACCUMULATOR_BITS = 21
 FRACTION_BITS    = 14
+DITHER_BITS      = 10
 SAMPLE_LEAD      = 0.5e-9      # samples read this long before the logic's CLK125 edge
 CODE_SETTLE      = 2e-9        # the fine lines are read this long after it
 
@@ -352,41 +366,72 @@ def accumulate(accumulator, samples, ki):
     return np.array(trace, dtype=np.int64)
 
 
+def line_codes(preset, trace, before):
+    """Codes on the fine lines after BEFORE edges at PRESET and then after
+    each value of TRACE, from the fine modulator with its residue cleared at
+    the start."""
+    residue = 0
+    codes = []
+    for value in [int(preset)] * before + [int(value) for value in trace]:
+        code, residue = cosim.modulated(value, residue, DITHER_BITS, FRACTION_BITS)
+        codes.append(code)
+    return np.array(codes, dtype=np.int64)
+
+
 def accumulator_trace(columns, vdd, preset, ki):
-    """Accumulator after every CLK125 edge on which the logic integrates,
-    replayed from the sampler's outputs, with the time of each edge. Every
-    replayed fine code is checked against the code lines, so a sample read
-    on the wrong side of its edge fails the run."""
+    """Accumulator and line code after every CLK125 edge on which the logic
+    integrates, replayed from the sampler's outputs, with the time of each
+    edge. The modulator's residue is cleared at the forced start and moves
+    on every edge, so the edges before the pump enable are replayed at
+    PRESET. Every replayed line code is checked against the code lines, so
+    a sample read on the wrong side of its edge fails the run."""
     time = columns["time"]
     enabled = single(measure.crossings(time, columns["pump_en"], vdd / 2, "rise"),
                      "the pump enable")
-    edges = measure.crossings(time, columns["clk125"], vdd / 2, "rise")
-    edges = edges[(edges > enabled) & (edges + CODE_SETTLE < time[-1])]
+    every = measure.crossings(time, columns["clk125"], vdd / 2, "rise")
+    every = every[every + CODE_SETTLE < time[-1]]
+    before = int(np.count_nonzero(every <= enabled))
+    edges = every[before:]
     if edges.size < 2:
         raise LoopError("fewer than two CLK125 edges with the pump running")
     samples = [(np.interp(edge - SAMPLE_LEAD, time, columns["early1"]) > vdd / 2,
                 np.interp(edge - SAMPLE_LEAD, time, columns["early0"]) > vdd / 2)
                for edge in edges]
     trace = accumulate(int(preset), samples, ki)
-    lines = np.round(np.interp(edges + CODE_SETTLE, time, columns["fine"]))
-    wrong = np.nonzero(lines != trace >> FRACTION_BITS)[0]
+    replayed = line_codes(preset, trace, before)
+    lines = np.round(np.interp(every + CODE_SETTLE, time, columns["fine"]))
+    wrong = np.nonzero(lines != replayed)[0]
     if wrong.size:
-        at = edges[wrong[0]]
-        raise LoopError(f"the replayed fine code {trace[wrong[0]] >> FRACTION_BITS} differs from "
-                        f"the code lines' {lines[wrong[0]]:.0f} after {at * 1e9:.3f} ns")
-    return edges, trace
+        first = wrong[0]
+        raise LoopError(f"the replayed fine code {replayed[first]} differs from the code lines' "
+                        f"{lines[first]:.0f} after {every[first] * 1e9:.3f} ns")
+    return edges, trace, replayed[before:]
 
 
 def dither_point(edges, trace, span=DITHER_WINDOW):
-    """Mean accumulator over the last SPAN of a run whose fine code dithers
-    there, as a whole accumulator value."""
+    """Mean accumulator over the last SPAN of a run whose accumulator
+    reverses there, as a whole accumulator value."""
+    edges = np.asarray(edges, dtype=float)
+    trace = np.asarray(trace)
+    if edges.size == 0 or edges.shape != trace.shape:
+        raise LoopError("the dither read needs one accumulator value an edge")
     tail = edges >= edges[-1] - span
     if np.count_nonzero(tail) < 2:
         raise LoopError("the dither window holds fewer than two CLK125 edges")
-    if not fine_changes(trace[tail] >> FRACTION_BITS)[1]:
-        raise LoopError(f"the fine code does not dither over the last {span * 1e9:g} ns of the "
-                        f"dither run (code {trace[-1] >> FRACTION_BITS} at the end)")
+    if reversals(trace[tail]) == 0:
+        raise LoopError(f"the accumulator does not reverse over the last {span * 1e9:g} ns of the "
+                        f"dither run (code {int(trace[-1]) >> FRACTION_BITS} at the end)")
     return int(round(float(np.mean(trace[tail]))))
+
+
+def accumulator_at(edges, trace, preset, times):
+    """Accumulator in force at each of TIMES: PRESET before the first edge,
+    and otherwise the value after the last edge strictly before it, so a
+    reference edge that shares a CLK125 edge reads the value before it."""
+    index = np.searchsorted(np.asarray(edges, dtype=float), np.asarray(times, dtype=float),
+                            side="left") - 1
+    values = np.concatenate([[int(preset)], np.asarray(trace, dtype=np.int64)])
+    return values[index + 1]
 
 
 def split(accumulator):
@@ -519,13 +564,6 @@ def model_response(folder, vdd, codes, accumulator, parameters, pump, vctrl, err
         aim += error - found[0]
     raise LoopError(f"the model's first error is {found[0] * 1e12:.2f} ps, "
                     f"{error * 1e12:.2f} ps wanted")
-
-
-def integral_figures(columns, vdd, settled):
-    """Time for the fine code to reach and hold SETTLED, from the first compare."""
-    time, _, at, _ = compared(columns, vdd)
-    fine = np.round(np.interp(at, time, columns["fine"]))
-    return hold_time(at, fine, settled)
 
 
 def integral_cycles(table):
@@ -705,7 +743,7 @@ def transistor_figures(columns, vdd, offset):
 
 def dither_cycles(table):
     """Compared cycles for the behavioural loop to walk DITHER_WALK codes,
-    with room, and then dither over DITHER_WINDOW."""
+    with room, and then reverse within DITHER_WINDOW."""
     moved = DITHER_WALK * fine_slope(table)
     return int(np.ceil(INTEGRAL_ROOM * moved / KI_TARGET + DITHER_WINDOW / REF_PERIOD))
 
@@ -735,23 +773,24 @@ def main():
 
     # The settling run is too short for the integral path to walk a whole
     # code (about 600 ns at typical), so its accumulator starts where the
-    # behavioural loop dithers, found from half a code above the chosen code.
+    # behavioural loop's accumulator reverses, found from half a code above
+    # the chosen code.
     clock.stage("dither run, behavioural loop")
     parameters = model_parameters(table, codes, probe_frequency(table, codes["fine"]), vmid)
     begin = (codes["fine"] << FRACTION_BITS) + (1 << (FRACTION_BITS - 1))
     columns = model_run(folder, "dither", vdd, codes, begin, parameters, pump, vmid, 0.0,
                         dither_cycles(table))
-    start = dither_point(*accumulator_trace(columns, vdd, begin, codes["ki"]))
+    start = dither_point(*accumulator_trace(columns, vdd, begin, codes["ki"])[:2])
     clock.lap("dither")
 
     # settling run, behavioural DCO fitted to the DCO deck
     clock.stage("settling run")
     settled, state = settling_run(folder, vdd, codes, start, preset(point),
                                   parameters, list(SETTLED_NODES))
-    figures, rows = settling_figures(settled, vdd)
+    edges, trace, lines = accumulator_trace(settled, vdd, start, codes["ki"])
+    figures, rows = settling_figures(settled, vdd, edges, trace, lines)
     np.savetxt(folder / "settle_cycles.csv", rows, delimiter=",", fmt="%.6f",
-               header="time_ns,error_ps,fine_code,vctrl_v", comments="")
-    edges, trace = accumulator_trace(settled, vdd, start, codes["ki"])
+               header="time_ns,error_ps,line_code,vctrl_v", comments="")
     late, early = sample_pairs(start, trace, codes["ki"])
     tail = edges >= settled["time"][-1] - TAIL_WINDOW
     figures["tail_pairs_late"] = int(np.count_nonzero(late[tail]))
@@ -820,12 +859,16 @@ def main():
         **{f"cpu_{name}_s": value for name, value in clock.laps.items()},
         "cpu_min": clock.minutes(),
     })
-    print("# locked: settling run settled with the fine code dithering, 30 DCO cycles in every")
+    print("# locked: settling run settled with its accumulator reversing, 30 DCO cycles in every")
     print("# transistor cycle and a correction of the right sign")
     print("# residual_ps, static_offset_ps, limit_cycle_std_ps (deterministic limit cycle of a")
-    print("# noiseless run, not random jitter), tail_*, start_error_ps, settle_ns, fine_* and")
-    print("# vctrl_end_v: settling run, behavioural DCO and divider fitted at this corner;")
-    print("# the first three only when the fine code rises and falls over its last 200 ns")
+    print("# noiseless run, not random jitter), tail_*, start_error_ps, settle_ns, fine_*,")
+    print("# accumulator_reversals and vctrl_end_v: settling run, behavioural DCO and divider")
+    print("# fitted at this corner; the first three only when the accumulator both rises and")
+    print("# falls over the last 200 ns")
+    print("# fine_dither: 1 when the accumulator reverses over the last 200 ns, which")
+    print("# accumulator_reversals counts; fine_changes: changes of the dithered line code there;")
+    print("# fine_low, fine_high and fine_end: line codes at the compared edges")
     print("# dither_start_codes: behavioural loop with the logic")
     print("# cycle counts, correction, transistor errors, power_mw, f_counted_ghz and step_ms:")
     print("# ten reference cycles with every block on transistors, started from the")

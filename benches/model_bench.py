@@ -197,20 +197,21 @@ def worst(values):
     return float(np.max(values))
 
 
-def dither_figures(at, errors, codes):
-    """Code changes over a window and, when the code both rises and falls
-    there, the largest error, the mean (static offset) and the standard
-    deviation (deterministic limit cycle of a noiseless run)."""
-    at = np.asarray(at, dtype=float)
+def dither_figures(errors, lines, trace):
+    """Line-code changes and accumulator reversals over a window and, when
+    the accumulator both rises and falls there, the largest error, the mean
+    (static offset) and the standard deviation (deterministic limit cycle of
+    a noiseless run). The lines dither on every edge, so only the
+    accumulator tells a steady state from a walk."""
     errors = np.asarray(errors, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if at.size < 2 or at.shape != errors.shape or at.shape != codes.shape:
-        raise ModelError("the residual window needs two or more errors with one code each")
-    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(codes)):
-        raise ModelError("an error or code in the residual window is not finite")
-    steps = np.diff(codes)
-    figures = {"changes": int(np.count_nonzero(steps)),
-               "dither": int(np.any(steps > 0) and np.any(steps < 0))}
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise ModelError("the residual window needs two or more finite errors")
+    try:
+        changes = loop.fine_changes(lines)
+        turns = loop.reversals(trace)
+    except loop.LoopError as error:
+        raise ModelError(f"residual window: {error}") from error
+    figures = {"changes": changes, "reversals": turns, "dither": int(turns > 0)}
     if figures["dither"]:
         figures.update({"residual": float(np.max(np.abs(errors))),
                         "offset": float(np.mean(errors)),
@@ -493,7 +494,16 @@ def running_errors(columns, vdd):
 
 
 def codes_at(columns, at):
+    """Codes on the fine lines at AT."""
     return np.round(np.interp(at, columns["time"], columns["fine"]))
+
+
+def integral_codes(columns, vdd, preset, ki, at):
+    """Replayed accumulator of a running start from PRESET, with its code
+    at each compared edge AT."""
+    edges, trace, lines = loop.accumulator_trace(columns, vdd, preset, ki)
+    codes = loop.accumulator_at(edges, trace, preset, at) >> FRACTION_BITS
+    return edges, trace, lines, codes.astype(float)
 
 
 def integral_cycles(fit):
@@ -506,9 +516,9 @@ def integral_cycles(fit):
 
 def integral_runs(folder, fit, presets, vdd):
     """The loop started FINE_OFFSET codes above and below the calibrated
-    code. Returns the time for the fine code to reach and hold the settled
-    code of both runs, each run's end, and the accumulator where the
-    first one dithers."""
+    code. Returns the time for the accumulator's code to reach and hold the
+    settled code of both runs, and the accumulator where the first one
+    reverses."""
     calibrated = int(presets["accumulator"]) >> FRACTION_BITS
     stop = loop.first_compare() + integral_cycles(fit) * REF_PERIOD
     runs = {}
@@ -518,7 +528,8 @@ def integral_runs(folder, fit, presets, vdd):
         columns = simulate(folder, deck(folder, title, fit, presets | {"accumulator": start},
                                         vdd, stop), title)
         at, _ = running_errors(columns, vdd)
-        runs[name] = (start, columns, at, codes_at(columns, at))
+        edges, trace, _, codes = integral_codes(columns, vdd, start, int(presets["ki"]), at)
+        runs[name] = (edges, trace, at, codes)
 
     tails = np.concatenate([codes[at >= at[-1] - HOLD_TIME] for _, _, at, codes in runs.values()])
     settled = int(round(float(np.mean(tails))))
@@ -526,8 +537,7 @@ def integral_runs(folder, fit, presets, vdd):
     for name, (_, _, at, codes) in runs.items():
         figures[f"fine_settle_{name}_ns"] = loop.hold_time(at, codes, settled, HOLD_BAND,
                                                            HOLD_TIME) * 1e9
-    start, columns, _, _ = runs["plus"]
-    edges, trace = loop.accumulator_trace(columns, vdd, start, int(presets["ki"]))
+    edges, trace, _, _ = runs["plus"]
     return figures, loop.dither_point(edges, trace)
 
 
@@ -547,9 +557,13 @@ def steady_run(folder, fit, presets, vdd):
     columns = simulate(folder, deck(folder, "steady", fit, presets, vdd, stop,
                                     supply=(step_at, SUPPLY_STEP)), "steady")
     at, errors = running_errors(columns, vdd)
+    edges, trace, lines = loop.accumulator_trace(columns, vdd, int(presets["accumulator"]),
+                                                 int(presets["ki"]))
     inside = (at >= window) & (at < step_at)
-    dither = dither_figures(at[inside], errors[inside], codes_at(columns, at[inside]))
-    figures = {"lock_code_changes": dither["changes"], "lock_dither": dither["dither"]}
+    judged = (edges >= window) & (edges < step_at)
+    dither = dither_figures(errors[inside], lines[judged], trace[judged])
+    figures = {"lock_code_changes": dither["changes"], "lock_reversals": dither["reversals"],
+               "lock_dither": dither["dither"]}
     if dither["dither"]:
         figures.update({"lock_residual_ps": dither["residual"] * 1e12,
                         "static_offset_ps": dither["offset"] * 1e12,
@@ -577,7 +591,7 @@ def relock_run(folder, fit, presets, vdd, title, stop, temperature=None, release
     at, errors = phase_errors(columns, vdd, released)
     np.savetxt(Path(folder) / f"{title}.csv",
                np.column_stack([at * 1e9, errors * 1e12, codes_at(columns, at)]),
-               delimiter=",", fmt="%.6f", header="time_ns,error_ps,fine_code", comments="")
+               delimiter=",", fmt="%.6f", header="time_ns,error_ps,line_code", comments="")
     return settle_time(at, errors, EXIT_AT), offset, columns
 
 
@@ -714,6 +728,10 @@ def main():
     print("# event-level loop model; limit_cycle_std_ps is the deterministic limit cycle of a")
     print("# noiseless run, not random jitter; the sampler's offset is not measured, and the")
     print("# model's sampler has none")
+    print("# fine_settle_*: code of the replayed accumulator; lock_dither: 1 when the accumulator")
+    print("# both rises and falls in the residual window, lock_reversals counts its turns and")
+    print("# lock_code_changes the changes of the dithered line code there; lock_residual_ps,")
+    print("# static_offset_ps and limit_cycle_std_ps only when lock_dither is 1")
     print("# bandwidth and peaking: odd part of two runs with the reference tone inverted;")
     print("# relock_first_edge_ps: first divided edge after the release less its reference edge;")
     print("# the drift runs place it early and late through the model's release delay")

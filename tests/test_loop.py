@@ -51,6 +51,27 @@ def dither(t):
     return 64.0 + (np.floor(t / 16e-9) % 2)
 
 
+BASE = (64 << 14) + 8192
+
+
+def integral(steps, lines=None, first=14e-9):
+    """CLK125 edges every 8 ns from FIRST with an accumulator that moves by
+    STEPS (in units of 100) from BASE, and its line codes, which toggle
+    between 64 and 65 on every edge unless given."""
+    trace = BASE + 100 * np.cumsum(steps).astype(np.int64)
+    edges = first + 8e-9 * np.arange(trace.size)
+    if lines is None:
+        lines = 64 + np.arange(trace.size) % 2
+    return edges, trace, np.asarray(lines)
+
+
+def turning(first, second, count=30):
+    """Accumulator steps: up on edge FIRST, down on edge SECOND, held otherwise."""
+    steps = np.zeros(count)
+    steps[first], steps[second] = 1, -1
+    return steps
+
+
 # ----------------------------------------------------------------------------
 # Reference
 # ----------------------------------------------------------------------------
@@ -134,10 +155,13 @@ def test_integral_run_is_sized_from_the_fine_step():
 # ----------------------------------------------------------------------------
 
 def test_settling_figures_of_a_decaying_error():
+    # 60 compares end at 254 ns, so the last 200 ns hold edges 5 to 29
     errors = 50e-12 * 0.8 ** np.arange(60)
-    figures, rows = loop.settling_figures(waves(errors, fine=dither), VDD)
+    figures, rows = loop.settling_figures(waves(errors, fine=dither), VDD,
+                                          *integral(turning(12, 20)))
     assert figures["settled"] == 1
-    assert figures["fine_changes"] == 12 and figures["fine_dither"] == 1
+    assert figures["fine_changes"] == 24 and figures["fine_dither"] == 1
+    assert figures["accumulator_reversals"] == 1
     assert (figures["fine_low"], figures["fine_high"]) == (64, 65)
     assert abs(figures["static_offset_ps"]) < 0.1
     assert figures["start_error_ps"] == pytest.approx(50, abs=0.5)
@@ -149,23 +173,27 @@ def test_settling_figures_of_a_decaying_error():
 
 def test_settling_figures_of_an_early_edge_keep_the_sign():
     errors = -50e-12 * 0.8 ** np.arange(60)
-    figures, _ = loop.settling_figures(waves(errors), VDD)
+    figures, _ = loop.settling_figures(waves(errors), VDD, *integral(turning(12, 20)))
     assert figures["start_error_ps"] == pytest.approx(-50, abs=0.5)
 
 
 def test_settling_figures_of_a_loop_that_does_not_settle():
     errors = np.full(60, 15e-12)
-    figures, _ = loop.settling_figures(waves(errors, fine=dither), VDD)
+    figures, _ = loop.settling_figures(waves(errors, fine=dither), VDD,
+                                       *integral(np.tile([1, -1], 15)))
+    assert figures["accumulator_reversals"] == 23
     assert figures["settled"] == 0
     assert figures["residual_ps"] == pytest.approx(15, abs=0.5)
     assert np.isnan(figures["settle_ns"])
 
 
-def test_settling_figures_without_a_fine_code_change_give_no_residual():
+def test_settling_figures_without_a_reversal_in_the_window_give_no_residual():
     errors = np.concatenate([50e-12 * 0.8 ** np.arange(30), np.full(30, -4e-12)])
-    # the code moves once, 220 ns before the end, and then holds
-    figures, _ = loop.settling_figures(waves(errors, fine=lambda t: 64.0 + (t > 40e-9)), VDD)
-    assert figures["fine_changes"] == 0 and figures["fine_dither"] == 0
+    # the accumulator turns on edges 2 and 4, before the window, and then
+    # holds, while the lines go on toggling
+    figures, _ = loop.settling_figures(waves(errors), VDD, *integral(turning(2, 4)))
+    assert figures["fine_changes"] == 24 and figures["fine_dither"] == 0
+    assert figures["accumulator_reversals"] == 0
     assert figures["settled"] == 1
     assert figures["tail_error_mean_ps"] == pytest.approx(-4, abs=0.05)
     for name in ("residual_ps", "static_offset_ps", "limit_cycle_std_ps"):
@@ -261,7 +289,8 @@ def test_offset_needs_finite_errors():
 def test_settling_figures_split_offset_from_cycle():
     errors = np.concatenate([50e-12 * 0.8 ** np.arange(30),
                              3e-12 + 2e-12 * np.tile([1, -1], 20)])
-    figures, _ = loop.settling_figures(waves(errors, fine=dither), VDD)
+    figures, _ = loop.settling_figures(waves(errors, fine=dither), VDD,
+                                       *integral(turning(12, 20)))
     assert figures["static_offset_ps"] == pytest.approx(3, abs=0.05)
     assert figures["limit_cycle_std_ps"] == pytest.approx(2, abs=0.05)
     assert figures["residual_ps"] == pytest.approx(5, abs=0.05)
@@ -449,7 +478,7 @@ def test_lock_needs_both_runs():
     (1, 1, [30] * 4 + [29] + [30] * 4, 1),     # a transistor cycle miscounts
     (1, 1, [30] * 8 + [31], 1),
     (1, 1, [30] * 9, 0),                       # correction of the wrong sign
-    (1, 0, [30] * 9, 1),                       # fine code does not dither
+    (1, 0, [30] * 9, 1),                       # accumulator does not reverse
     (0, 1, [30] * 9, 1),                       # settling run does not settle
 ])
 def test_lock_fails_on_any_missing_part(settled, dithered, counts, corrected):
@@ -462,14 +491,35 @@ def test_lock_without_counts_fails():
 
 
 def test_fine_changes_count_each_move():
-    assert loop.fine_changes([64, 64, 65, 64, 64, 65]) == (3, 1)
-    assert loop.fine_changes([64] * 10) == (0, 0)
-    assert loop.fine_changes([66, 65, 64, 63]) == (3, 0)
-    assert loop.fine_changes([63, 64, 65]) == (2, 0)
+    assert loop.fine_changes([64, 64, 65, 64, 64, 65]) == 3
+    assert loop.fine_changes([64] * 10) == 0
+    assert loop.fine_changes([66, 65, 64, 63]) == 3
     with pytest.raises(loop.LoopError):
         loop.fine_changes([64])
     with pytest.raises(loop.LoopError):
         loop.fine_changes([64, np.nan, 65])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_one_way_walk_does_not_reverse(sign):
+    walk = BASE + sign * 200 * np.array([0, 1, 1, 2, 3, 3, 3, 4])
+    assert loop.reversals(walk) == 0
+    assert loop.reversals(np.full(8, BASE)) == 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_reversals_of_a_turn_in_both_orders(sign):
+    # up, hold, down, down, hold, up: two turns, held steps skipped
+    trace = BASE + sign * 200 * np.array([0, 1, 1, 0, -1, -1, 0])
+    assert loop.reversals(trace) == 2
+    assert loop.reversals(trace[:5]) == 1
+    assert loop.reversals(BASE + sign * 200 * np.tile([0, 1], 5)) == 8
+
+
+@pytest.mark.parametrize("trace", [[BASE], [BASE, np.nan, BASE + 200]])
+def test_reversals_of_a_garbled_trace_fail(trace):
+    with pytest.raises(loop.LoopError):
+        loop.reversals(trace)
 
 
 # ----------------------------------------------------------------------------
@@ -496,22 +546,38 @@ def test_split_gives_code_and_fraction():
     assert loop.split(0) == (0, 0)
 
 
-def logic_waves(samples, start, ki=KI, shift_lines=0):
-    """CLK125, EARLY and fine code waveforms of the logic fed SAMPLES (pairs
-    of EARLY1, EARLY0), one pair an 8 ns edge from 20 ns, from START."""
+def dithered(values):
+    """Line codes of the fine modulator fed VALUES from a cleared residue:
+    the code plus the carry of the residue and fraction bits 13 to 4, none
+    at code 127."""
+    residue, codes = 0, []
+    for value in values:
+        total = residue + (int(value) >> 4) % 1024
+        codes.append((int(value) >> 14) + int(total >= 1024 and int(value) >> 14 < 127))
+        residue = total % 1024
+    return np.array(codes)
+
+
+def logic_waves(samples, start, ki=KI, shift_lines=0.0, before=1):
+    """CLK125, EARLY and fine line waveforms of the logic fed SAMPLES (pairs
+    of EARLY1, EARLY0), one pair an 8 ns edge from 20 ns, from START, with
+    BEFORE edges ahead of the pump enable at 14 ns. The lines follow the
+    modulator from its first edge, SHIFT_LINES late."""
     t = np.arange(0, 20e-9 + 8e-9 * (len(samples) + 1), 20e-12)
-    edges = 20e-9 + 8e-9 * np.arange(len(samples))
+    edges = 20e-9 + 8e-9 * np.arange(-before, len(samples))
     trace = loop.accumulate(start, samples, ki)
+    values = np.concatenate([np.full(before, start), trace])
     clock = np.zeros_like(t)
     early1 = np.zeros_like(t)
     early0 = np.zeros_like(t)
     fine = np.full(t.size, float(start >> 14))
-    for edge, (bit1, bit0), value in zip(edges, samples, trace):
+    for edge, line in zip(edges, dithered(values)):
         clock += VDD * ((t >= edge) & (t < edge + 4e-9))
+        fine[t >= edge + 0.2e-9 + shift_lines] = line
+    for edge, (bit1, bit0) in zip(edges[before:], samples):
         held = (t >= edge - 4e-9) & (t < edge + 4e-9)
         early1[held] = VDD * bit1
         early0[held] = VDD * bit0
-        fine[t >= edge + 0.2e-9 + shift_lines] = value >> 14
     return {"time": t, "clk125": clock, "early1": early1, "early0": early0, "fine": fine,
             "pump_en": VDD * (t > 14e-9)}, trace
 
@@ -520,10 +586,51 @@ def test_replayed_accumulator_matches_the_logic():
     samples = [(0, 0)] * 30 + [(1, 1)] * 10 + [(1, 0)] * 3
     start = (64 << 14) + 16000
     columns, truth = logic_waves(samples, start)
-    edges, trace = loop.accumulator_trace(columns, VDD, start, KI)
-    assert edges.size == len(samples)
+    edges, trace, lines = loop.accumulator_trace(columns, VDD, start, KI)
+    assert edges.size == len(samples) == lines.size
     assert list(trace) == list(truth)
     assert edges[0] == pytest.approx(20e-9, abs=30e-12)
+    # fraction bits 13 to 4 at 1000 before the enable and 1012 after the
+    # first late pair carry at once
+    assert lines[0] == 65 and set(lines) == {65, 66}
+
+
+def test_line_codes_of_a_quarter_code():
+    # fraction bits 13 to 4 at 256 carry on every fourth edge, the first
+    # edge before the pump enable included
+    quarter = (64 << 14) + (256 << 4)
+    lines = loop.line_codes(quarter, np.full(11, quarter), 1)
+    assert list(lines) == [64, 64, 64, 65, 64, 64, 64, 65, 64, 64, 64, 65]
+    three = (64 << 14) + (768 << 4) + 15
+    assert list(loop.line_codes(three, np.full(4, three), 0)) == [64, 65, 65, 65]
+    top = (127 << 14) + (1023 << 4)
+    assert list(loop.line_codes(top, np.full(5, top), 0)) == [127] * 5
+
+
+def test_replayed_lines_carry_a_quarter_code():
+    quarter = (64 << 14) + (256 << 4)
+    columns, _ = logic_waves([(1, 0)] * 12, quarter)
+    _, trace, lines = loop.accumulator_trace(columns, VDD, quarter, KI)
+    assert list(trace) == [quarter] * 12
+    assert list(lines) == [64, 64, 65, 64, 64, 64, 65, 64, 64, 64, 65, 64]
+
+
+@pytest.mark.parametrize("shift", [8e-9, -8e-9])
+def test_lines_shifted_by_one_edge_fail(shift):
+    quarter = (64 << 14) + (256 << 4)
+    columns, _ = logic_waves([(1, 0)] * 12, quarter, shift_lines=shift)
+    with pytest.raises(loop.LoopError, match="replayed"):
+        loop.accumulator_trace(columns, VDD, quarter, KI)
+
+
+def test_residue_that_skips_the_edge_before_the_enable_fails():
+    quarter = (64 << 14) + (256 << 4)
+    columns, _ = logic_waves([(1, 0)] * 12, quarter)
+    columns["clk125"] = np.where(columns["time"] < 17e-9, 0.0, columns["clk125"])
+    with pytest.raises(loop.LoopError, match="replayed"):
+        loop.accumulator_trace(columns, VDD, quarter, KI)
+    columns, _ = logic_waves([(1, 0)] * 12, quarter, before=0)
+    loop.accumulator_trace(columns, VDD, quarter, KI)
 
 
 def test_replay_with_the_wrong_gain_or_preset_fails():
@@ -541,7 +648,7 @@ def test_replay_reads_each_pair_before_its_edge():
     samples = [(0, 0), (1, 1)] * 10
     start = (64 << 14) + 16300
     columns, truth = logic_waves(samples, start)
-    _, trace = loop.accumulator_trace(columns, VDD, start, KI)
+    _, trace, _ = loop.accumulator_trace(columns, VDD, start, KI)
     assert list(trace) == list(truth)
 
 
@@ -552,19 +659,38 @@ def test_dither_point_is_the_tail_mean():
     # ten edges in the last 75 ns
     assert loop.dither_point(edges, trace, 75e-9) == boundary - 50
     assert loop.dither_point(edges, trace[::-1], 75e-9) == boundary - 50
-    # a tail that sits above the boundary
-    assert loop.dither_point(edges, boundary + np.tile([-50, 150], 50), 75e-9) == boundary + 50
+    # a turn inside one code counts as well as one across a boundary
+    inside = (64 << 14) + np.concatenate([np.full(90, 1000), [1200, 1400, 1400, 1200],
+                                          np.full(6, 1000)])
+    assert loop.dither_point(edges, inside, 75e-9) == (64 << 14) + 1120
 
 
-def test_dither_point_of_a_run_that_never_moves_its_code_fails():
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dither_point_of_a_one_way_walk_fails(sign):
     edges = 8e-9 * np.arange(100)
-    with pytest.raises(loop.LoopError, match="does not dither"):
-        loop.dither_point(edges, (64 << 14) + 200 * np.arange(100) % 5000)
-    # a code that walks down through two codes
-    with pytest.raises(loop.LoopError, match="does not dither"):
-        loop.dither_point(edges, (65 << 14) - 500 * np.arange(100))
+    # lines that would toggle across a boundary, an accumulator that walks on
+    walk = (65 << 14) + sign * (200 * np.arange(100) - 10000)
+    with pytest.raises(loop.LoopError, match="does not reverse"):
+        loop.dither_point(edges, walk)
+    # a turn before the window does not count
+    early = (64 << 14) + sign * np.concatenate([[0, 200, 0], 100 * np.arange(97)])
+    with pytest.raises(loop.LoopError, match="does not reverse"):
+        loop.dither_point(edges, early, 75e-9)
+
+
+def test_dither_point_of_a_short_or_garbled_run_fails():
+    edges = 8e-9 * np.arange(100)
     with pytest.raises(loop.LoopError):
         loop.dither_point(edges[:1], np.array([64 << 14]))
+    with pytest.raises(loop.LoopError):
+        loop.dither_point(edges, (64 << 14) + np.zeros(99, dtype=np.int64))
+
+
+def test_accumulator_at_reads_the_value_before_a_shared_edge():
+    edges = np.array([10e-9, 18e-9, 26e-9])
+    trace = np.array([110, 120, 130])
+    found = loop.accumulator_at(edges, trace, 100, [6e-9, 10e-9, 10.05e-9, 18e-9, 30e-9])
+    assert list(found) == [100, 100, 110, 110, 130]
 
 
 def test_sample_pairs_from_the_steps():
@@ -581,21 +707,25 @@ def test_dither_run_is_sized_from_the_fine_step():
     assert loop.dither_cycles({"msb_step": 2.4e6}) == int(np.ceil(1.25 * 0.6e6 / 8e3 + 50))
 
 
-def test_a_dither_before_the_last_100_ns_still_counts():
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_reversal_before_the_last_100_ns_still_counts(sign):
     errors = np.concatenate([50e-12 * 0.8 ** np.arange(30), np.full(30, -4e-12)])
-    # up 150 ns and down 130 ns before the end, none in the last 100 ns
-    figures, _ = loop.settling_figures(
-        waves(errors, fine=lambda t: 64.0 + ((t > 110e-9) & (t < 130e-9))), VDD)
-    assert figures["fine_changes"] == 2 and figures["fine_dither"] == 1
+    # turns on edges 16 and 18, 134 and 118 ns before the end, then held
+    steps = sign * turning(16, 18)
+    figures, _ = loop.settling_figures(waves(errors), VDD, *integral(steps, np.full(30, 64)))
+    assert figures["fine_changes"] == 0 and figures["fine_dither"] == 1
+    assert figures["accumulator_reversals"] == 1
     assert figures["residual_ps"] == pytest.approx(4, abs=0.05)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_a_code_that_walks_one_way_does_not_dither(sign):
+def test_an_accumulator_that_walks_one_way_does_not_dither(sign):
     errors = np.concatenate([50e-12 * 0.8 ** np.arange(30), np.full(30, -4e-12)])
-    figures, _ = loop.settling_figures(
-        waves(errors, fine=lambda t: 64.0 + sign * ((t > 110e-9) * 1.0 + (t > 200e-9))), VDD)
-    assert figures["fine_changes"] == 2 and figures["fine_dither"] == 0
+    # lines toggling on every edge with the accumulator walking
+    figures, _ = loop.settling_figures(waves(errors, fine=dither), VDD,
+                                       *integral(sign * (np.arange(30) % 3 == 0)))
+    assert figures["fine_changes"] == 24 and figures["fine_dither"] == 0
+    assert figures["accumulator_reversals"] == 0
     assert "residual_ps" not in figures
 
 

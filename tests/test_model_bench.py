@@ -183,29 +183,47 @@ def test_worst_in_either_order():
         bench.worst([])
 
 
-def test_dither_figures_of_a_dithering_code():
-    at = np.arange(8) * PERIOD
+BASE = (64 << 14) + 8192
+
+
+def test_dither_figures_of_a_reversing_accumulator():
     errors = np.array([2, -2, 4, -4, 2, -2, 4, -4]) * 1e-12 + 1e-12
-    found = bench.dither_figures(at, errors, [64, 64, 65, 65, 64, 65, 65, 64])
-    assert found["changes"] == 4 and found["dither"] == 1
+    trace = BASE + 200 * np.array([0, 1, 2, 1, 1, 0, 1, 2])
+    found = bench.dither_figures(errors, [64, 64, 65, 65, 64, 65, 65, 64], trace)
+    assert found["changes"] == 4 and found["reversals"] == 2 and found["dither"] == 1
     assert found["residual"] == pytest.approx(5e-12)
     assert found["offset"] == pytest.approx(1e-12)
     assert found["cycle"] == pytest.approx(np.sqrt(10) * 1e-12)
 
 
-def test_dither_figures_give_no_residual_for_a_walking_code():
-    at = np.arange(4) * PERIOD
-    found = bench.dither_figures(at, np.zeros(4), [64, 65, 66, 66])
-    assert found == {"changes": 2, "dither": 0}
-    found = bench.dither_figures(at, np.zeros(4), [66, 65, 64, 64])
-    assert found == {"changes": 2, "dither": 0}
-    assert bench.dither_figures(at, np.zeros(4), [64] * 4) == {"changes": 0, "dither": 0}
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dither_figures_give_no_residual_for_a_walking_accumulator(sign):
+    # the lines toggle on every edge while the accumulator walks one way
+    trace = BASE + sign * 200 * np.array([0, 1, 1, 2])
+    found = bench.dither_figures(np.zeros(4), [64, 65, 64, 65], trace)
+    assert found == {"changes": 3, "reversals": 0, "dither": 0}
+    found = bench.dither_figures(np.zeros(4), [64] * 4, np.full(4, BASE))
+    assert found == {"changes": 0, "reversals": 0, "dither": 0}
 
 
-@pytest.mark.parametrize("codes", [[64, 65, 64], [64, np.nan, 64, 65]])
-def test_dither_figures_reject_garbled_input(codes):
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dither_figures_see_a_turn_in_both_orders(sign):
+    trace = BASE + sign * 200 * np.array([0, 1, 1, 0])
+    found = bench.dither_figures(np.full(4, 3e-12), [64] * 4, trace)
+    assert found["reversals"] == 1 and found["dither"] == 1
+    assert found["residual"] == pytest.approx(3e-12)
+
+
+@pytest.mark.parametrize("errors, lines, trace", [
+    (np.zeros(3), [64, 65, 64], [BASE]),
+    (np.zeros(4), [64, np.nan, 64, 65], np.full(4, BASE)),
+    (np.zeros(4), [64] * 4, [BASE, np.nan, BASE, BASE]),
+    (np.array([0, np.nan, 0, 0]), [64] * 4, np.full(4, BASE)),
+    (np.zeros(1), [64], [BASE]),
+])
+def test_dither_figures_reject_garbled_input(errors, lines, trace):
     with pytest.raises(bench.ModelError):
-        bench.dither_figures(np.arange(4) * PERIOD, np.zeros(4), codes)
+        bench.dither_figures(errors, lines, trace)
 
 
 def clock(time, rises, width=2e-9, level=1.2):
