@@ -1050,10 +1050,17 @@ Jitter transfer too wide
    and quartering the fine step gave 8.8 and 6.4 MHz, while Ki alone
    changed nothing. A first-order sigma-delta modulator on the fine lines,
    fed by the accumulator's top 10 fraction bits, gave 6.60 MHz and 1.46 dB
-   at typical and 6.86 MHz and 1.37 dB at fast, and halved the limit cycle.
-   It is not in this revision, because the loop bench's replay of the
-   accumulator checks every line against the accumulator's top bits and
-   must model the modulator first.
+   at typical and 6.86 MHz and 1.37 dB at fast, and halved the limit cycle
+   (partial model bench runs). It is in the logic now. The loop bench's
+   replay of the accumulator models the modulator, so every line code is
+   still checked against the lines.
+
+Steady state with dithered lines
+   With the modulator the fine lines change on almost every clk125 edge,
+   so a fine code that rises and falls no longer shows that the integral
+   path has reached its steady state. The loop bench judges it on the
+   replayed accumulator, which must reverse within the last 200 ns, and
+   prints the reversals and the line-code changes.
 
 Detector state across standby
    The behavioural detector keeps its flip-flops running while its enable
