@@ -1051,11 +1051,20 @@ Jitter transfer too wide
    changed nothing. A first-order sigma-delta modulator on the fine lines,
    fed by the accumulator's top 10 fraction bits, gave 6.60 MHz and 1.46 dB
    at typical and 6.86 MHz and 1.37 dB at fast, and halved the limit cycle
-   (partial model bench runs). With the loop bench's replay of the
-   accumulator taught the modulator, a clean-clone CI run of that revision
-   (6e86a18) read 6.53, 6.44 and 6.86 MHz and 1.36, 1.43 and 1.37 dB at
-   typical, slow and fast. It is not in this revision yet, because that run
-   ended in a fail on the two pending rows that it had met.
+   (partial model bench runs). It is in the logic now. The loop bench's
+   replay of the accumulator models the modulator, so every line code is
+   still checked against the lines.
+
+Steady state with dithered lines
+   With the modulator the fine lines change on almost every clk125 edge,
+   so a fine code that rises and falls no longer shows that the integral
+   path has reached its steady state. The loop bench judges it on the
+   replayed accumulator and prints the reversals and the line-code
+   changes. A first test, one reversal within the last 200 ns, passed a
+   fast-corner run that overshot once and was still slewing; the
+   accumulator must now turn in each half of the window, as it does all
+   through a steady state. The model bench judges its residual window
+   the same way.
 
 Detector state across standby
    The behavioural detector keeps its flip-flops running while its enable
