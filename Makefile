@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/ocotap.toml
 CORNER  ?= typical
 
-.PHONY: all setup model rtl test pytest signoff loop dco model-bench logic planner blocks crossings plots clean
+.PHONY: all setup model rtl layout test pytest signoff loop dco model-bench logic planner blocks crossings plots clean
 
 all: model rtl
 
@@ -23,6 +23,13 @@ build/model/%.osdi: model/%.va
 	openvaf $< -o $@
 
 rtl: build/rtl/ocotap_ctrl.vvp
+
+# the drawn bank; klayout's Python is $(PYTHON_EXE)
+layout: build/gds/cap_bank.gds
+
+build/gds/cap_bank.gds: layout/cap_bank.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/cap_bank.py $@
 
 build/rtl/ocotap_ctrl.vvp: $(wildcard rtl/*.sv)
 	mkdir -p $(dir $@)
