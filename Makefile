@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIG  := signoff/ocotap.toml
+CONFIGS := signoff/cap_bank.toml $(CONFIG)
 CORNER  ?= typical
 
 .PHONY: all setup model rtl layout test pytest signoff loop dco model-bench logic planner blocks crossings plots clean
@@ -39,13 +40,15 @@ build/rtl/ocotap_ctrl.vvp: $(wildcard rtl/*.sv)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: setup all pytest signoff
+test: setup all layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	status=0; signoff run $(CONFIG) || status=$$?; \
+# both configurations run, and either one failing fails the target
+signoff: layout
+	status=0; \
+	for config in $(CONFIGS); do echo "---- $$config ----"; signoff run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 # ----------------------------------------------------------------------------
