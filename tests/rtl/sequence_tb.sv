@@ -39,29 +39,7 @@ module sequence_tb;
 
     always #2 ref_clk = ~ref_clk;
 
-    ocotap_ctrl dut (
-        .ref_clk       (ref_clk),
-        .enable        (enable),
-        .standby       (standby),
-        .reg_write     (reg_write),
-        .reg_address   (reg_address),
-        .reg_data      (reg_data),
-        .early         (early),
-        .div_clk       (div_clk),
-        .clk125        (clk125),
-        .coarse        (coarse),
-        .fine_lsb      (fine_lsb),
-        .fine_msb      (fine_msb),
-        .icp           (icp),
-        .vctrl_force   (vctrl_force),
-        .tail          (tail),
-        .dco_enable    (dco_enable),
-        .divider_reset (divider_reset),
-        .pump_enable   (pump_enable),
-        .bias_enable   (bias_enable),
-        .lock          (lock),
-        .loss_of_lock  (loss_of_lock)
-    );
+    ocotap_ctrl dut (.*);
 
     // ------------------------------------------------------------------------
     // DCO and divide by 30
