@@ -237,12 +237,4 @@ XM28  TP6   TN6   FINE_MSB28  VDD  VSS  cap_bank_fine
 XM29  TP6   TN6   FINE_MSB29  VDD  VSS  cap_bank_fine
 XM30  TP6   TN6   FINE_MSB30  VDD  VSS  cap_bank_fine
 
-* tap wiring estimate
-CW3P  TP3  VSS  5f
-CW3N  TN3  VSS  5f
-CW6P  TP6  VSS  5f
-CW6N  TN6  VSS  5f
-CW8P  TP8  VSS  5f
-CW8N  TN8  VSS  5f
-
 .ends cap_bank
