@@ -55,8 +55,8 @@ STACK_X = 3.4             # bottom plate via stacks in a logic strip
 SHEET_OUTER = 3.6         # Metal5 over a logic strip, from PLATE_INNER to here
 COLUMN = (MIM_INNER - 0.6, MIM_INNER + MIM + 0.6)       # TopMetal1 over the plates
 NARROW = (COLUMN[1] - 1.64, COLUMN[1])                   # TopMetal1 past the logic
-LANE6 = (7.25, 9.25)
-LANE3 = (11.25, 13.25)
+LANE6 = (11.0, 12.64)
+LANE3 = (19.0, 20.64)
 RHIGH_LENGTH = 17.0
 RHIGH_INNER = 3.6
 SPINE_VSS = (22.0, 23.0)
@@ -362,8 +362,8 @@ class Group:
             middle = sum(gate_level) / 2
             drawing.box(cell, "via1", x - 0.095, middle - 0.095, x + 0.095, middle + 0.095)
 
-        # plate bias resistors of a fine group, code line to their outer ends
-        code_end = inverter.input_x + 0.2
+        # plate bias resistors of a fine group, tied to the code line at their
+        # outer ends
         if fine:
             resistor = drawing.pcell("rhigh", w="0.5u", l=f"{RHIGH_LENGTH:g}u")
             drawing.place(cell, resistor, -RHIGH_INNER, 0.6, rotation=90)
@@ -374,8 +374,10 @@ class Group:
                 drawing.stack(cell, inner, 0.85, 1, 5)
                 drawing.stack(cell, outer, 0.85, 1, 4)
                 drawing.box(cell, "metal4", outer - 0.2, 0.85, outer + 0.2, self.code_y)
-            code_end = RHIGH_INNER + RHIGH_LENGTH + 0.48
-        drawing.box(cell, "metal4", -EDGE, self.code_y - 0.2, code_end, self.code_y + 0.2)
+
+        # The code line crosses the whole block, so that it loads both halves'
+        # tap wiring alike.
+        drawing.box(cell, "metal4", -EDGE, self.code_y - 0.2, EDGE, self.code_y + 0.2)
 
         draw_rails(drawing, cell, base, vdd, (p_edge - 0.31, well_top))
 
