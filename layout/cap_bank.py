@@ -58,11 +58,13 @@ NARROW = (COLUMN[1] - 1.64, COLUMN[1])                   # TopMetal1 past the lo
 LANE6 = (11.0, 12.64)
 LANE3 = (19.0, 20.64)
 RHIGH_LENGTH = 17.0
-RHIGH_INNER = 3.6
-SPINE_VSS = (22.0, 23.0)
-SPINE_VDD = (23.6, 24.6)
-EDGE = 25.6               # half width of the block
-GROUP_GAP = 0.6
+FINE_RHIGH_INNER = 5.8
+FINE_INVERTER = (7.3, 1.8)  # VSS end and centre line of the turned inverter
+FINE_TIES = (8.0, 17.0, 21.5)
+SPINE_VSS = (23.6, 24.6)
+SPINE_VDD = (25.2, 26.2)
+EDGE = 27.2               # half width of the block
+GROUP_GAP = 0.3
 REGION_GAP = 4.0          # between the three tap regions
 TOP_MARGIN = 2.0
 
@@ -268,9 +270,6 @@ def draw_switch(drawing, cell, y):
 # ----------------------------------------------------------------------------
 # Groups
 # ----------------------------------------------------------------------------
-# A group is a logic strip (rails, code inverter, pull-down, pull-ups or
-# resistors, code line) under its unit rows. Fine groups start with a row
-# for the two rhigh resistors.
 
 def draw_rails(drawing, cell, vss, vdd, well):
     drawing.box(cell, "metal1", -SPINE_VDD[1], vss, SPINE_VDD[1], vss + 1.0)
@@ -294,12 +293,13 @@ def draw_tie_row(drawing, cell, y):
         drawing.stack(cell, side * sum(SPINE_VSS) / 2, y + 2.9, 1, 3)
 
 
-class Group:
-    def __init__(self, drawing, name, units, unit, inverter, fine):
+class CoarseGroup:
+    """Logic strip (rails, code inverter, pull-down, pull-ups) under the unit rows."""
+
+    def __init__(self, drawing, name, units, unit, inverter):
         self.cell = drawing.layout.create_cell(name)
         cell = self.cell
-        base = 2.0 if fine else 0.0
-        rail = base + 1.0
+        rail = 1.0
         n_edge = rail + N_EDGE
         p_edge = rail + P_EDGE
         self.code_y = rail + CODE_Y
@@ -318,43 +318,42 @@ class Group:
         width = drawing.activ_width("nmos", 0.3 * units, 0.13, units)
         pull_down = Mos(drawing, cell, "nmos", 0.3 * units, 0.13, units, reach - width, n_edge, rail)
         self.to_sheet(drawing, -1, pull_down.drain_bar)
-        g_vias.append(pull_down.gate_bar.center().x if fine else pull_down.gate_bar.right - 0.2)
+        g_vias.append(pull_down.gate_bar.right - 0.2)
         g_left = min(g_left, g_vias[-1] - 0.2)
 
         # pull-ups, drains on both plates, in chunks of eight fingers
         second_gate = None
-        if not fine:
-            chunks = [8] * (units // 8) if units >= 8 else [units]
-            rows = [chunks[:2], chunks[2:]] if len(chunks) > 2 else [chunks]
-            for row, row_chunks in enumerate(rows):
-                for side in (-1, 1):
-                    end = reach
-                    for fingers in row_chunks:
-                        width = drawing.activ_width("pmos", 0.15 * fingers, 0.5, fingers)
-                        left = end - width if side < 0 else -end
-                        if row == 0:
-                            device = Mos(drawing, cell, "pmos", 0.15 * fingers, 0.5, fingers,
-                                         left, p_edge, vdd, flip=True)
-                            gate = device.gate_bar
-                            stub = gate.right - 0.13 if side < 0 else gate.left + 0.13
-                            drawing.box(cell, "metal1", stub - 0.15, gate_level[0], stub + 0.15, gate.top)
-                            if all(abs(stub - x) > 0.5 for x in g_vias):
-                                g_vias.append(stub)
-                            g_left = min(g_left, stub - 0.2)
-                            g_right = max(g_right, stub + 0.2)
-                        else:
-                            device = Mos(drawing, cell, "pmos", 0.15 * fingers, 0.5, fingers,
-                                         left, vdd + 1.8, vdd + 1.0)
-                            gate = device.gate_bar
-                            drawing.box(cell, "metal1", min(gate.left, 0), gate.bottom,
-                                        max(gate.right, 0), gate.top)
-                            second_gate = gate.center().y
-                            top = gate.top
-                            well_top = vdd + 1.8 + 0.31
-                        self.to_sheet(drawing, side, device.drain_bar)
-                        end -= width + 0.8
-            if second_gate is not None:
-                drawing.stack(cell, 0, second_gate, 1, 3)
+        chunks = [8] * (units // 8) if units >= 8 else [units]
+        rows = [chunks[:2], chunks[2:]] if len(chunks) > 2 else [chunks]
+        for row, row_chunks in enumerate(rows):
+            for side in (-1, 1):
+                end = reach
+                for fingers in row_chunks:
+                    width = drawing.activ_width("pmos", 0.15 * fingers, 0.5, fingers)
+                    left = end - width if side < 0 else -end
+                    if row == 0:
+                        device = Mos(drawing, cell, "pmos", 0.15 * fingers, 0.5, fingers,
+                                     left, p_edge, vdd, flip=True)
+                        gate = device.gate_bar
+                        stub = gate.right - 0.13 if side < 0 else gate.left + 0.13
+                        drawing.box(cell, "metal1", stub - 0.15, gate_level[0], stub + 0.15, gate.top)
+                        if all(abs(stub - x) > 0.5 for x in g_vias):
+                            g_vias.append(stub)
+                        g_left = min(g_left, stub - 0.2)
+                        g_right = max(g_right, stub + 0.2)
+                    else:
+                        device = Mos(drawing, cell, "pmos", 0.15 * fingers, 0.5, fingers,
+                                     left, vdd + 1.8, vdd + 1.0)
+                        gate = device.gate_bar
+                        drawing.box(cell, "metal1", min(gate.left, 0), gate.bottom,
+                                    max(gate.right, 0), gate.top)
+                        second_gate = gate.center().y
+                        top = gate.top
+                        well_top = vdd + 1.8 + 0.31
+                    self.to_sheet(drawing, side, device.drain_bar)
+                    end -= width + 0.8
+        if second_gate is not None:
+            drawing.stack(cell, 0, second_gate, 1, 3)
 
         # G bus over the NMOS gate bars
         drawing.box(cell, "metal2", g_left, gate_level[0], g_right, gate_level[1])
@@ -362,30 +361,16 @@ class Group:
             middle = sum(gate_level) / 2
             drawing.box(cell, "via1", x - 0.095, middle - 0.095, x + 0.095, middle + 0.095)
 
-        # plate bias resistors of a fine group, tied to the code line at their
-        # outer ends
-        if fine:
-            resistor = drawing.pcell("rhigh", w="0.5u", l=f"{RHIGH_LENGTH:g}u")
-            drawing.place(cell, resistor, -RHIGH_INNER, 0.6, rotation=90)
-            drawing.place(cell, resistor, RHIGH_INNER, 1.1, rotation=-90)
-            for side in (-1, 1):
-                inner = side * (RHIGH_INNER - 0.28)
-                outer = side * (RHIGH_INNER + RHIGH_LENGTH + 0.28)
-                drawing.stack(cell, inner, 0.85, 1, 5)
-                drawing.stack(cell, outer, 0.85, 1, 4)
-                drawing.box(cell, "metal4", outer - 0.2, 0.85, outer + 0.2, self.code_y)
-
         # The code line crosses the whole block, so that it loads both halves'
         # tap wiring alike.
         drawing.box(cell, "metal4", -EDGE, self.code_y - 0.2, EDGE, self.code_y + 0.2)
-
-        draw_rails(drawing, cell, base, vdd, (p_edge - 0.31, well_top))
+        draw_rails(drawing, cell, 0, vdd, (p_edge - 0.31, well_top))
 
         # unit rows and the G line up the axis, with a substrate tie row after
         # every sixth unit to keep each switch within the latch-up distance
         self.first = top + 1.2 if second_gate is None else top + 1.8
         y = self.first
-        for row in range(1 if fine else units):
+        for row in range(units):
             drawing.place(cell, unit, 0, y)
             draw_switch(drawing, cell, y)
             last = y
@@ -398,13 +383,87 @@ class Group:
         # bottom plates, narrowed over the logic strip
         self.height = last + MIM + 0.6
         drawing.mirrored(cell, "metal5", -PLATE_INNER, self.first - 0.6, -COLUMN[1], self.height)
-        drawing.mirrored(cell, "metal5", -PLATE_INNER, 0.4 if fine else rail + 0.2,
-                         -SHEET_OUTER, self.first - 0.6)
+        drawing.mirrored(cell, "metal5", -PLATE_INNER, rail + 0.2, -SHEET_OUTER, self.first - 0.6)
 
     def to_sheet(self, drawing, side, bar):
         x = side * STACK_X
         drawing.box(self.cell, "metal2", min(bar.left, x - 0.2), bar.bottom, max(bar.right, x + 0.2), bar.top)
         drawing.stack(self.cell, x, bar.center().y, 2, 5)
+
+
+class FineGroup:
+    """One unit with its logic beside it: pull-down and RP on the P side, the
+    code inverter (turned on its side) and RN on the N side."""
+
+    def __init__(self, drawing, name, unit, inverter):
+        self.cell = drawing.layout.create_cell(name)
+        cell = self.cell
+        vss = (0.0, 0.8)
+        g_line = (0.7, 1.2)
+        self.code_y = 0.4
+        self.first = 1.9
+        plate_bottom = self.first - 0.6
+        self.height = self.first + MIM + 0.6
+
+        # unit, switch and G line below the plates
+        drawing.place(cell, unit, 0, self.first)
+        draw_switch(drawing, cell, self.first)
+
+        # code inverter, VSS end toward the axis
+        x0, y0 = FINE_INVERTER
+        drawing.place(cell, inverter.cell, x0, y0, rotation=-90)
+        code = (x0 + CODE_Y, y0 - inverter.input_x)
+        drawing.stack(cell, code[0], code[1], 1, 4)
+        drawing.box(cell, "metal4", code[0] - 0.2, self.code_y, code[0] + 0.2, code[1])
+        output = (x0 + inverter.output_y, y0)
+        drawing.box(cell, "metal3", output[0] - 0.2, g_line[0], output[0] + 0.2, output[1])
+        vdd_rail = P_EDGE + pmos_finger(inverter.cell.name) + 0.5
+        drawing.box(cell, "metal1", x0 - 0.8, vss[0], x0, y0 + 1.0)
+        drawing.box(cell, "metal1", x0 + vdd_rail, y0 - 0.3, x0 + vdd_rail + 0.8, y0 + 1.0)
+        drawing.box(cell, "metal1", x0 + vdd_rail, y0 - 0.3, sum(SPINE_VDD) / 2 + 0.2, y0 + 0.3)
+        drawing.stack(cell, sum(SPINE_VDD) / 2, y0, 1, 3)
+        well = x0 + vdd_rail + 1.2
+        drawing.place(cell, drawing.pcell("ntap1", w="1u", l="1u"), well, y0 - 0.5)
+        drawing.box(cell, "nwell", x0 + P_EDGE - 0.7, y0 - 0.9, well + 1.24, y0 + 1.3)
+
+        # pull-down, drain on the P plate
+        left = -COLUMN[1] - 1.35
+        pull_down = Mos(drawing, cell, "nmos", 0.3, 0.13, 1, left, y0 + 0.1, vss[1])
+        bar = pull_down.drain_bar
+        drawing.box(cell, "metal2", bar.left, bar.bottom, -COLUMN[1] + 0.45, bar.top)
+        drawing.stack(cell, -COLUMN[1] + 0.25, bar.center().y, 2, 5)
+        gate = pull_down.gate_bar
+        drawing.stack(cell, gate.center().x, gate.center().y, 1, 3)
+        drawing.box(cell, "metal3", gate.center().x - 0.2, g_line[0], gate.center().x + 0.2, gate.center().y)
+        drawing.box(cell, "metal3", gate.center().x - 0.2, g_line[0], output[0] + 0.2, g_line[1])
+
+        # switch gate down to the G line
+        drawing.box(cell, "metal3", -0.2, g_line[0], 0.2, self.first - 0.4)
+
+        # plate bias resistors, inner ends on the plates, outer ends on the code line
+        resistor = drawing.pcell("rhigh", w="0.5u", l=f"{RHIGH_LENGTH:g}u")
+        level = self.first + 1.2
+        drawing.place(cell, resistor, -FINE_RHIGH_INNER, level, rotation=90)
+        drawing.place(cell, resistor, FINE_RHIGH_INNER, level + 0.5, rotation=-90)
+        for side in (-1, 1):
+            inner = side * (FINE_RHIGH_INNER - 0.28)
+            outer = side * (FINE_RHIGH_INNER + RHIGH_LENGTH + 0.28)
+            drawing.stack(cell, inner, level + 0.25, 1, 5)
+            drawing.box(cell, "metal5", side * (FINE_RHIGH_INNER + 0.05), level,
+                        side * (COLUMN[1] - 0.1), level + 0.5)
+            drawing.stack(cell, outer, level + 0.25, 1, 4)
+            drawing.box(cell, "metal4", outer - 0.2, self.code_y, outer + 0.2, level + 0.25)
+
+        # VSS line with substrate ties, code line across the whole block
+        drawing.box(cell, "metal1", -SPINE_VSS[1], vss[0], SPINE_VSS[1], vss[1])
+        for x in FINE_TIES:
+            for side in (-1, 1):
+                drawing.place(cell, drawing.pcell("ptap1", w="1u", l="0.78u"), side * x - 0.5, vss[0] + 0.01)
+        for side in (-1, 1):
+            drawing.stack(cell, side * sum(SPINE_VSS) / 2, sum(vss) / 2, 1, 3)
+        drawing.box(cell, "metal4", -EDGE, self.code_y - 0.2, EDGE, self.code_y + 0.2)
+
+        drawing.mirrored(cell, "metal5", -PLATE_INNER, plate_bottom, -COLUMN[1], self.height)
 
 
 # ----------------------------------------------------------------------------
@@ -420,8 +479,8 @@ MSB_UNITS = 31
 def draw_bank(drawing):
     unit = draw_unit(drawing)
     inverters = {name: Inverter(drawing, name) for name in INVERTERS}
-    fine = Group(drawing, "cap_bank_fine", 1, unit, inverters["cap_bank_inv"], True)
-    coarse = [Group(drawing, name, units, unit, inverters[inverter], False)
+    fine = FineGroup(drawing, "cap_bank_fine", unit, inverters["cap_bank_inv"])
+    coarse = [CoarseGroup(drawing, name, units, unit, inverters[inverter])
               for name, units, inverter in COARSE]
     bank = drawing.layout.create_cell("cap_bank")
 
@@ -447,7 +506,13 @@ def draw_bank(drawing):
     # to the north edge
     for port, start, rows in regions:
         end = rows[-1][1]
-        for bottom, top in rows:
+        merged = [list(rows[0])]
+        for bottom, top in rows[1:]:
+            if bottom - merged[-1][1] < 2.0:
+                merged[-1][1] = top
+            else:
+                merged.append([bottom, top])
+        for bottom, top in merged:
             drawing.mirrored(bank, "topmetal1", -COLUMN[0], bottom, -COLUMN[1], top)
         drawing.mirrored(bank, "topmetal1", -NARROW[0], rows[0][0], -NARROW[1], end)
         lane = {3: LANE3, 6: LANE6, 8: COLUMN}[port]
