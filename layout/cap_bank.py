@@ -53,8 +53,8 @@ TIE_EVERY = 6             # unit rows between substrate tie rows
 TIE_PITCH = 1.6           # added by a tie row
 STACK_X = 3.4             # bottom plate via stacks in a logic strip
 SHEET_OUTER = 3.6         # Metal5 over a logic strip, from PLATE_INNER to here
-COLUMN = (MIM_INNER - 0.6, MIM_INNER + MIM + 0.6)       # TopMetal1 over the plates
-NARROW = (COLUMN[1] - 1.64, COLUMN[1])                   # TopMetal1 past the logic
+PLATE_OUTER = MIM_INNER + MIM + 0.6
+COLUMN = (MIM_INNER + MIM / 2 - 0.82, MIM_INNER + MIM / 2 + 0.82)  # TopMetal1 on the Vmims
 LANE6 = (11.0, 12.64)
 LANE3 = (19.0, 20.64)
 RHIGH_LENGTH = 17.0
@@ -382,7 +382,7 @@ class CoarseGroup:
 
         # bottom plates, narrowed over the logic strip
         self.height = last + MIM + 0.6
-        drawing.mirrored(cell, "metal5", -PLATE_INNER, self.first - 0.6, -COLUMN[1], self.height)
+        drawing.mirrored(cell, "metal5", -PLATE_INNER, self.first - 0.6, -PLATE_OUTER, self.height)
         drawing.mirrored(cell, "metal5", -PLATE_INNER, rail + 0.2, -SHEET_OUTER, self.first - 0.6)
 
     def to_sheet(self, drawing, side, bar):
@@ -427,11 +427,11 @@ class FineGroup:
         drawing.box(cell, "nwell", x0 + P_EDGE - 0.7, y0 - 0.9, well + 1.24, y0 + 1.3)
 
         # pull-down, drain on the P plate
-        left = -COLUMN[1] - 1.35
+        left = -PLATE_OUTER - 1.35
         pull_down = Mos(drawing, cell, "nmos", 0.3, 0.13, 1, left, y0 + 0.1, vss[1])
         bar = pull_down.drain_bar
-        drawing.box(cell, "metal2", bar.left, bar.bottom, -COLUMN[1] + 0.45, bar.top)
-        drawing.stack(cell, -COLUMN[1] + 0.25, bar.center().y, 2, 5)
+        drawing.box(cell, "metal2", bar.left, bar.bottom, -PLATE_OUTER + 0.45, bar.top)
+        drawing.stack(cell, -PLATE_OUTER + 0.25, bar.center().y, 2, 5)
         gate = pull_down.gate_bar
         drawing.stack(cell, gate.center().x, gate.center().y, 1, 3)
         drawing.box(cell, "metal3", gate.center().x - 0.2, g_line[0], gate.center().x + 0.2, gate.center().y)
@@ -450,7 +450,7 @@ class FineGroup:
             outer = side * (FINE_RHIGH_INNER + RHIGH_LENGTH + 0.28)
             drawing.stack(cell, inner, level + 0.25, 1, 5)
             drawing.box(cell, "metal5", side * (FINE_RHIGH_INNER + 0.05), level,
-                        side * (COLUMN[1] - 0.1), level + 0.5)
+                        side * (PLATE_OUTER - 0.1), level + 0.5)
             drawing.stack(cell, outer, level + 0.25, 1, 4)
             drawing.box(cell, "metal4", outer - 0.2, self.code_y, outer + 0.2, level + 0.25)
 
@@ -463,7 +463,7 @@ class FineGroup:
             drawing.stack(cell, side * sum(SPINE_VSS) / 2, sum(vss) / 2, 1, 3)
         drawing.box(cell, "metal4", -EDGE, self.code_y - 0.2, EDGE, self.code_y + 0.2)
 
-        drawing.mirrored(cell, "metal5", -PLATE_INNER, plate_bottom, -COLUMN[1], self.height)
+        drawing.mirrored(cell, "metal5", -PLATE_INNER, plate_bottom, -PLATE_OUTER, self.height)
 
 
 # ----------------------------------------------------------------------------
@@ -506,15 +506,7 @@ def draw_bank(drawing):
     # to the north edge
     for port, start, rows in regions:
         end = rows[-1][1]
-        merged = [list(rows[0])]
-        for bottom, top in rows[1:]:
-            if bottom - merged[-1][1] < 2.0:
-                merged[-1][1] = top
-            else:
-                merged.append([bottom, top])
-        for bottom, top in merged:
-            drawing.mirrored(bank, "topmetal1", -COLUMN[0], bottom, -COLUMN[1], top)
-        drawing.mirrored(bank, "topmetal1", -NARROW[0], rows[0][0], -NARROW[1], end)
+        drawing.mirrored(bank, "topmetal1", -COLUMN[0], rows[0][0], -COLUMN[1], end)
         lane = {3: LANE3, 6: LANE6, 8: COLUMN}[port]
         if port != 8:
             drawing.mirrored(bank, "topmetal1", -COLUMN[0], end, -lane[1], end + 2.0)
