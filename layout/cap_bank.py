@@ -20,20 +20,20 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 # Layers
 # ----------------------------------------------------------------------------
 LAYERS = {
-    "activ":     (1, 0),
-    "poly":      (5, 0),
-    "cont":      (6, 0),
-    "metal1":    (8, 0),
-    "via1":      (19, 0),
-    "metal2":    (10, 0),
-    "via2":      (29, 0),
-    "metal3":    (30, 0),
-    "via3":      (49, 0),
-    "metal4":    (50, 0),
-    "via4":      (66, 0),
-    "metal5":    (67, 0),
-    "topmetal1": (126, 0),
-    "nwell":     (31, 0),
+    "activ":         (1, 0),
+    "poly":          (5, 0),
+    "cont":          (6, 0),
+    "metal1":        (8, 0),
+    "via1":          (19, 0),
+    "metal2":        (10, 0),
+    "via2":          (29, 0),
+    "metal3":        (30, 0),
+    "via3":          (49, 0),
+    "metal4":        (50, 0),
+    "via4":          (66, 0),
+    "metal5":        (67, 0),
+    "topmetal1":     (126, 0),
+    "nwell":         (31, 0),
     "metal3.pin":    (30, 2),
     "metal4.pin":    (50, 2),
     "topmetal1.pin": (126, 2),
@@ -45,27 +45,27 @@ VIAS = ["via1", "via2", "via3", "via4"]
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-MIM = 2.05                # unit plate side, as in the schematic
-MIM_INNER = 2.6           # inner MIM edge
-PLATE_INNER = 1.15        # inner edge of the Metal5 bottom plate
-ROW_PITCH = 3.0           # unit rows of a coarse group
-TIE_EVERY = 6             # unit rows between substrate tie rows
-TIE_PITCH = 1.6           # added by a tie row
-STACK_X = 3.4             # bottom plate via stacks in a logic strip
-SHEET_OUTER = 3.6         # Metal5 over a logic strip, from PLATE_INNER to here
+MIM = 2.05                   # unit plate side, as in the schematic
+MIM_INNER = 2.6              # inner MIM edge
+PLATE_INNER = 1.15           # inner edge of the Metal5 bottom plate
 PLATE_OUTER = MIM_INNER + MIM + 0.6
 COLUMN = (MIM_INNER + MIM / 2 - 0.82, MIM_INNER + MIM / 2 + 0.82)  # TopMetal1 on the Vmims
 LANE6 = (11.0, 12.64)
 LANE3 = (19.0, 20.64)
+ROW_PITCH = 3.0              # unit rows of a coarse group
+TIE_EVERY = 6                # unit rows between substrate tie rows
+TIE_PITCH = 1.6              # added by a tie row
+STACK_X = 3.4                # bottom plate via stacks in a logic strip
+SHEET_OUTER = 3.6            # Metal5 over a logic strip, from PLATE_INNER to here
 RHIGH_LENGTH = 17.0
 FINE_RHIGH_INNER = 5.8
-FINE_INVERTER = (7.3, 1.8)  # VSS end and centre line of the turned inverter
+FINE_INVERTER = (7.3, 1.8)   # VSS end and centre line of the turned inverter
 FINE_TIES = (8.0, 17.0, 21.5)
 SPINE_VSS = (23.6, 24.6)
 SPINE_VDD = (25.2, 26.2)
-EDGE = 27.2               # half width of the block
+EDGE = 27.2                  # half width of the block
 GROUP_GAP = 0.3
-REGION_GAP = 4.0          # between the three tap regions
+REGION_GAP = 4.0             # between the three tap regions
 TOP_MARGIN = 2.0
 
 
@@ -96,8 +96,8 @@ class Drawing:
             self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
         return self.variants[key]
 
-    def place(self, cell, child, x=0.0, y=0.0, rotation=0, mirror=False):
-        cell.insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1, rotation, mirror, x, y)))
+    def place(self, cell, child, x=0.0, y=0.0, rotation=0):
+        cell.insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
 
     def boxes(self, child, layer):
         region = db.Region(child.begin_shapes_rec(self.layer[layer])).merged()
@@ -233,7 +233,8 @@ class Inverter:
         drawing.box(cell, "metal2", min(-0.2, p.drain_bar.left), p.drain_bar.bottom,
                     max(0.2, p.drain_bar.right), p.drain_bar.top)
         self.output_y = p.drain_bar.center().y
-        drawing.box(cell, "metal2", min(x - 0.13, -0.2), self.output_y - 0.2, max(x + 0.13, 0.2), self.output_y + 0.2)
+        drawing.box(cell, "metal2", min(x - 0.13, -0.2), self.output_y - 0.2,
+                    max(x + 0.13, 0.2), self.output_y + 0.2)
         drawing.stack(cell, 0, self.output_y, 2, 3)
 
 
@@ -405,11 +406,11 @@ class FineGroup:
         plate_bottom = self.first - 0.6
         self.height = self.first + MIM + 0.6
 
-        # unit, switch and G line below the plates
+        # unit and its switch
         drawing.place(cell, unit, 0, self.first)
         draw_switch(drawing, cell, self.first)
 
-        # code inverter, VSS end toward the axis
+        # code inverter on its side, VSS end toward the axis, with its well tie
         x0, y0 = FINE_INVERTER
         drawing.place(cell, inverter.cell, x0, y0, rotation=-90)
         code = (x0 + CODE_Y, y0 - inverter.input_x)
@@ -434,10 +435,11 @@ class FineGroup:
         drawing.stack(cell, -PLATE_OUTER + 0.25, bar.center().y, 2, 5)
         gate = pull_down.gate_bar
         drawing.stack(cell, gate.center().x, gate.center().y, 1, 3)
-        drawing.box(cell, "metal3", gate.center().x - 0.2, g_line[0], gate.center().x + 0.2, gate.center().y)
-        drawing.box(cell, "metal3", gate.center().x - 0.2, g_line[0], output[0] + 0.2, g_line[1])
+        drawing.box(cell, "metal3", gate.center().x - 0.2, g_line[0], gate.center().x + 0.2,
+                    gate.center().y)
 
-        # switch gate down to the G line
+        # G line under the plates, from the inverter to the pull-down and the switch
+        drawing.box(cell, "metal3", gate.center().x - 0.2, g_line[0], output[0] + 0.2, g_line[1])
         drawing.box(cell, "metal3", -0.2, g_line[0], 0.2, self.first - 0.4)
 
         # plate bias resistors, inner ends on the plates, outer ends on the code line
@@ -458,7 +460,8 @@ class FineGroup:
         drawing.box(cell, "metal1", -SPINE_VSS[1], vss[0], SPINE_VSS[1], vss[1])
         for x in FINE_TIES:
             for side in (-1, 1):
-                drawing.place(cell, drawing.pcell("ptap1", w="1u", l="0.78u"), side * x - 0.5, vss[0] + 0.01)
+                drawing.place(cell, drawing.pcell("ptap1", w="1u", l="0.78u"),
+                              side * x - 0.5, vss[0] + 0.01)
         for side in (-1, 1):
             drawing.stack(cell, side * sum(SPINE_VSS) / 2, sum(vss) / 2, 1, 3)
         drawing.box(cell, "metal4", -EDGE, self.code_y - 0.2, EDGE, self.code_y + 0.2)
