@@ -242,8 +242,10 @@ class Inverter:
 # Switch
 # ----------------------------------------------------------------------------
 # Each unit row has its own 3.5u switch on the axis, and LVS merges a group's
-# switches into the schematic's one device. Outer strips go to the P plate,
-# the inner strip to the N plate, and the gate bar below to the G line.
+# switches into the schematic's one device. The outer strips go to the N
+# plate and the inner strip to the P plate, as the kit's model puts the
+# source (BN) outside when ng is even. Its larger junction on BN then offsets
+# the pull-down and its wiring on BP.
 
 def draw_switch(drawing, cell, y):
     device = drawing.pcell("nmos", w="3.5u", l="0.13u", ng=2)
@@ -262,10 +264,10 @@ def draw_switch(drawing, cell, y):
         level = y + 0.45 if index % 2 == 0 else y + 1.6
         drawing.box(cell, "via1", x - 0.095, level - 0.095, x + 0.095, level + 0.095)
         drawing.box(cell, "metal1", x - 0.145, level - 0.145, x + 0.145, level + 0.145)
-    drawing.box(cell, "metal2", -1.75, y + 0.25, strips[-1] + 0.145, y + 0.65)
-    drawing.box(cell, "metal2", strips[1] - 0.145, y + 1.4, 1.75, y + 1.8)
-    drawing.stack(cell, -1.55, y + 0.45, 2, 5)
-    drawing.stack(cell, 1.55, y + 1.6, 2, 5)
+    drawing.box(cell, "metal2", strips[0] - 0.145, y + 0.25, 1.75, y + 0.65)
+    drawing.box(cell, "metal2", -1.75, y + 1.4, strips[1] + 0.145, y + 1.8)
+    drawing.stack(cell, 1.55, y + 0.45, 2, 5)
+    drawing.stack(cell, -1.55, y + 1.6, 2, 5)
 
 
 # ----------------------------------------------------------------------------
