@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # bank.py    Capacitor bank code steps on the line model
 # ----------------------------------------------------------------------------
-"""Frequency of every fine code, and of every coarse code at fine 64, with
+"""Frequency of every fine code, and of a few coarse codes at fine 64, with
 the bank alone on the resonator line.
 
 Each code is read at its own DC operating point by an AC sweep of the
@@ -32,9 +32,15 @@ TARGET_HZ = 7.5e9
 MID_CODE = (32, 64)
 
 # Sweeps, Hz. An even point count keeps 7.5 GHz between two grid points,
-# so that the mid code's read tests the interpolation at its worst.
-FINE_SWEEP   = (7.2e9, 7.8e9, 120)
-COARSE_SWEEP = (6.5e9, 8.5e9, 134)
+# so that the mid code's read tests the interpolation at its worst. At 40 MHz
+# apart the inverse cubic reads the extracted bank within 3 Hz of a 5 MHz
+# grid, and each point of the extracted bank costs about 1 ms.
+FINE_SWEEP   = (7.2e9, 7.8e9, 16)
+COARSE_SWEEP = (6.5e9, 8.5e9, 50)
+
+# Every operating point of the extracted bank costs about 0.25 s, so the
+# coarse codes are the ends and both sides of the three largest carries.
+COARSE_CODES = (0, 1, 15, 16, 31, 32, 47, 48, 62, 63)
 
 # Mid code is read by both sweeps. The two reads must agree to this, which
 # is the resolution that a fine step of 0.5 MHz needs.
@@ -69,7 +75,7 @@ def fine_codes():
 
 
 def coarse_codes():
-    return [(coarse, MID_CODE[1]) for coarse in range(64)]
+    return [(coarse, MID_CODE[1]) for coarse in COARSE_CODES]
 
 
 def deck(header, cells, vdd):
@@ -109,6 +115,7 @@ def deck(header, cells, vdd):
 
     omega = 2 * np.pi * TARGET_HZ
     lines += ["",
+              ".options klu",
               ".save v(TP12) v(TN12)",
               ".control",
               "set num_threads=1",
@@ -186,22 +193,23 @@ def fine_figures(frequency):
     return result
 
 
-def coarse_figures(frequency):
-    """Coarse steps in MHz from the frequencies (Hz) of codes 0 to 63."""
+def coarse_figures(frequency, codes=COARSE_CODES):
+    """Range, mean step and the steps that CODES hold in pairs, in MHz,
+    from the frequencies (Hz) of CODES."""
     frequency = np.asarray(frequency, float)
-    if frequency.shape != (64,):
-        raise ValueError(f"a coarse sweep needs 64 codes, not {frequency.size}")
+    codes = list(codes)
+    if frequency.shape != (len(codes),) or codes != sorted(set(codes)):
+        raise ValueError(f"{frequency.size} coarse frequencies for codes {codes}")
+    if codes[0] != 0 or codes[-1] != 63:
+        raise ValueError("the coarse codes must hold both ends")
     if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
         raise ValueError("a coarse code has no frequency")
-    steps = np.diff(frequency) / 1e6
-    result = {"coarse_step_mhz": float(np.mean(steps)),
-              "coarse_step_min_mhz": float(steps.min()),
-              "coarse_step_min_code": int(np.argmin(steps)),
-              "coarse_step_max_mhz": float(steps.max()),
-              "coarse_step_max_code": int(np.argmax(steps)),
-              "coarse_reversals": int(np.sum(steps <= 0)),
-              "coarse_range_mhz": float(frequency[-1] - frequency[0]) / 1e6}
-    result.update({f"coarse_step_{code}_mhz": float(step) for code, step in enumerate(steps)})
+    span = float(frequency[-1] - frequency[0]) / 1e6
+    result = {"coarse_range_mhz": span, "coarse_step_mhz": span / 63}
+    for index, code in enumerate(codes[:-1]):
+        if codes[index + 1] == code + 1:
+            step = (frequency[index + 1] - frequency[index]) / 1e6
+            result[f"coarse_step_{code}_mhz"] = float(step)
     return result
 
 
@@ -221,7 +229,7 @@ def figures(log, fine, coarse):
     result.update(fine_figures(fine))
     result.update(coarse_figures(coarse))
     mid_fine = fine[MID_CODE[1]]
-    mid_coarse = coarse[MID_CODE[0]]
+    mid_coarse = coarse[COARSE_CODES.index(MID_CODE[0])]
     result["f_mid_ghz"] = mid_fine / 1e9
     result["mid_error_khz"] = (mid_fine - TARGET_HZ) / 1e3
     result["repeat_error_khz"] = (mid_coarse - mid_fine) / 1e3

@@ -153,17 +153,27 @@ def test_wrap_steps_give_the_msb_ratio():
     assert result["fine_below_mid_mhz"] == pytest.approx(16 * 6.9)
 
 
-def test_coarse_steps_and_range():
-    frequency = 7.1e9 + np.cumsum(np.concatenate(([0.0], 12e6 + 1e5 * np.arange(63))))
-    result = bank.coarse_figures(frequency)
-    assert result["coarse_step_min_mhz"] == pytest.approx(12.0)
-    assert result["coarse_step_max_mhz"] == pytest.approx(18.2)
-    assert (result["coarse_step_min_code"], result["coarse_step_max_code"]) == (0, 62)
+def test_coarse_range_mean_and_paired_steps():
+    codes = (0, 1, 31, 32, 63)
+    every = 7.1e9 + np.cumsum(np.concatenate(([0.0], 12e6 + 1e5 * np.arange(63))))
+    result = bank.coarse_figures(every[list(codes)], codes)
+    assert result["coarse_range_mhz"] == pytest.approx((every[-1] - every[0]) / 1e6)
+    assert result["coarse_step_mhz"] == pytest.approx(np.mean(np.diff(every)) / 1e6)
+    assert result["coarse_step_0_mhz"] == pytest.approx(12.0)
     assert result["coarse_step_31_mhz"] == pytest.approx(15.1)
-    result = bank.coarse_figures(frequency[-1] + frequency[0] - frequency[::-1])
-    assert (result["coarse_step_min_code"], result["coarse_step_max_code"]) == (62, 0)
-    assert result["coarse_reversals"] == 0
-    assert result["coarse_range_mhz"] == pytest.approx((frequency[-1] - frequency[0]) / 1e6)
+    assert sorted(key for key in result if re.fullmatch(r"coarse_step_\d+_mhz", key)) == \
+        ["coarse_step_0_mhz", "coarse_step_31_mhz"]
+
+
+def test_coarse_codes_must_match_and_hold_both_ends():
+    with pytest.raises(ValueError):
+        bank.coarse_figures(np.linspace(7e9, 8e9, 4), (0, 1, 31, 32, 63))
+    with pytest.raises(ValueError):
+        bank.coarse_figures(np.linspace(7e9, 8e9, 4), (1, 31, 32, 63))
+    with pytest.raises(ValueError):
+        bank.coarse_figures(np.linspace(7e9, 8e9, 4), (0, 32, 31, 63))
+    with pytest.raises(ValueError):
+        bank.coarse_figures(np.array([7e9, np.nan, 8e9]), (0, 32, 63))
 
 
 def test_short_or_garbled_sweeps_fail_the_figures():
@@ -174,8 +184,6 @@ def test_short_or_garbled_sweeps_fail_the_figures():
         bank.fine_figures(np.where(np.arange(128) == 7, np.nan, frequency))
     with pytest.raises(ValueError):
         bank.fine_figures(np.where(np.arange(128) == 7, 0.0, frequency))
-    with pytest.raises(ValueError):
-        bank.coarse_figures(np.linspace(7e9, 8e9, 63))
 
 
 # ----------------------------------------------------------------------------
@@ -192,7 +200,7 @@ def test_load_is_read_from_the_log_and_must_fit():
 
 def test_mid_code_off_its_load_fails():
     fine = fine_sweep(np.full(127, 1.5), start=7.5e9 - 64 * 1.5e6)
-    coarse = 7.5e9 + 13e6 * (np.arange(64) - 32)
+    coarse = 7.5e9 + 13e6 * (np.array(bank.COARSE_CODES) - 32)
     result = bank.figures("cload = 4.7e-13\n", fine, coarse)
     assert result["mid_error_khz"] == pytest.approx(0.0, abs=1e-6)
     assert result["load_ff"] == pytest.approx(470.0)
@@ -217,7 +225,7 @@ def replay(text, vdd):
         if alter:
             assert alter.group(1) in state
             state[alter.group(1)] = float(alter.group(2))
-        elif re.fullmatch(r"ac lin (120|134) .*", line):
+        elif re.fullmatch(r"ac lin (16|50) .*", line):
             levels.append({port: int(round(value / vdd)) for port, value in state.items()})
     return levels
 
@@ -227,10 +235,10 @@ def test_deck_steps_every_code_in_order():
     text = bank.deck("header.spice", BANK, vdd)
     levels = replay(text, vdd)
     expected = [dco.code_levels(*code) for code in bank.fine_codes() + bank.coarse_codes()]
-    assert len(levels) == 192
+    assert len(levels) == 128 + len(bank.COARSE_CODES)
     assert levels == expected
     assert text.count("wrdata bank_fine.txt b") == 128
-    assert text.count("wrdata bank_coarse.txt b") == 64
+    assert text.count("wrdata bank_coarse.txt b") == len(bank.COARSE_CODES)
     for port in dco.BANK_PORTS:
         assert f"R{port} {port}_SRC {port} {dco.CODE_RESISTANCE}" in text
 
