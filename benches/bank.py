@@ -33,17 +33,18 @@ MID_CODE = (32, 64)
 
 # Sweeps, Hz. An even point count keeps 7.5 GHz between two grid points,
 # so that the mid code's read tests the interpolation at its worst. At 40 MHz
-# apart the inverse cubic reads the extracted bank within 3 Hz of a 5 MHz
+# apart the inverse cubic reads the extracted bank within 20 Hz of a 5 MHz
 # grid, and each point of the extracted bank costs about 1 ms.
 FINE_SWEEP   = (7.2e9, 7.8e9, 16)
 COARSE_SWEEP = (6.5e9, 8.5e9, 50)
 
 # Every operating point of the extracted bank costs about 0.25 s, so the
-# coarse codes are the ends and both sides of the three largest carries.
+# coarse codes are the ends and both sides of the carries into the two
+# highest bits.
 COARSE_CODES = (0, 1, 15, 16, 31, 32, 47, 48, 62, 63)
 
-# Mid code is read by both sweeps. The two reads must agree to this, which
-# is the resolution that a fine step of 0.5 MHz needs.
+# Mid code is read on both grids, and each read must land this close to the
+# 7.5 GHz that the load sets, the resolution that steps of 0.5 MHz need.
 RESOLUTION_HZ = 1e3
 
 # A side's load adds half its admittance to the differential one only while
@@ -231,8 +232,8 @@ def figures(log, fine, coarse):
     mid_fine = fine[MID_CODE[1]]
     mid_coarse = coarse[COARSE_CODES.index(MID_CODE[0])]
     result["f_mid_ghz"] = mid_fine / 1e9
-    result["mid_error_khz"] = (mid_fine - TARGET_HZ) / 1e3
-    result["repeat_error_khz"] = (mid_coarse - mid_fine) / 1e3
+    result["mid_error_hz"] = mid_fine - TARGET_HZ
+    result["repeat_error_hz"] = mid_coarse - mid_fine
     worst = max(abs(mid_fine - TARGET_HZ), abs(mid_coarse - TARGET_HZ))
     if worst > RESOLUTION_HZ:
         raise ValueError(f"mid code reads {worst:.0f} Hz off the frequency its load sets")

@@ -202,7 +202,8 @@ def test_mid_code_off_its_load_fails():
     fine = fine_sweep(np.full(127, 1.5), start=7.5e9 - 64 * 1.5e6)
     coarse = 7.5e9 + 13e6 * (np.array(bank.COARSE_CODES) - 32)
     result = bank.figures("cload = 4.7e-13\n", fine, coarse)
-    assert result["mid_error_khz"] == pytest.approx(0.0, abs=1e-6)
+    assert result["mid_error_hz"] == pytest.approx(0.0, abs=1e-3)
+    assert result["repeat_error_hz"] == pytest.approx(0.0, abs=1e-3)
     assert result["load_ff"] == pytest.approx(470.0)
     with pytest.raises(ValueError):
         bank.figures("cload = 4.7e-13\n", fine + 2e3, coarse)
