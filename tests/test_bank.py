@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_bank.py    Known answers of the bank bench's measurement
 # ----------------------------------------------------------------------------
-import math
 import re
 import sys
 from pathlib import Path
