@@ -1,0 +1,219 @@
+# ----------------------------------------------------------------------------
+# test_noise.py    Known answers for the jitter budget's arithmetic
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import noise
+
+CASES = Path(__file__).resolve().parent / "cases"
+CYCLE = np.linspace(0, 2 * np.pi, 16, endpoint=False)
+
+
+# ISF
+
+def test_a_sine_isf_has_an_rms_of_its_peak_over_root_two():
+    assert noise.isf_rms(3.0 * np.sin(CYCLE)) == pytest.approx(3.0 / np.sqrt(2), rel=1e-9)
+
+
+def test_the_fourier_fit_returns_a_known_isf():
+    values = 0.2 + np.sin(CYCLE) - 0.5 * np.cos(2 * CYCLE)
+    fit = noise.fourier_fit(CYCLE, values, 3)
+    assert fit[:5] == pytest.approx([0.2, 0.0, 1.0, -0.5, 0.0], abs=1e-9)
+    assert noise.fourier_eval(fit, [np.pi / 2]) == pytest.approx([0.2 + 1.0 + 0.5])
+
+
+def test_a_fit_with_too_few_kicks_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.fourier_fit(CYCLE[:4], np.sin(CYCLE[:4]), 3)
+
+
+def test_kick_phases_are_read_from_the_rising_crossings():
+    period = 133e-12
+    rising = np.arange(10) * period
+    times = np.array([2.25, 5.5]) * period
+    assert noise.kick_phases(rising, times) == pytest.approx([np.pi / 2, np.pi])
+
+
+def test_a_late_kicked_deck_reads_as_a_negative_phase_shift():
+    half = 66.5e-15 * 1e3
+    reference = np.arange(200) * half
+    kicks = np.array([40.3, 90.3, 150.3]) * half
+    lags = np.array([0.2e-12, -0.1e-12, 0.05e-12])
+    kicked = reference.copy()
+    for time, lag in zip(kicks, lags):
+        kicked[reference > time] += lag
+    shifts = noise.phase_shifts(reference, kicked, kicks, lead=0.0)
+    assert shifts == pytest.approx(-2 * np.pi * lags / (2 * half), rel=1e-9)
+
+
+def test_decks_that_cross_a_different_number_of_times_fail():
+    with pytest.raises(noise.NoiseError):
+        noise.phase_shifts(np.arange(20.0), np.arange(21.0), [5.0])
+
+
+def test_half_the_charge_reads_as_half_the_shift():
+    phases = CYCLE + 0.1
+    full = np.sin(CYCLE) + 0.2 * np.cos(2 * CYCLE)
+    half = 0.5 * (np.sin(phases) + 0.2 * np.cos(2 * phases))
+    assert noise.linearity(CYCLE, full, phases, half) == pytest.approx(1.0)
+    assert noise.linearity(CYCLE, full, phases, 2 * half) == pytest.approx(2.0)
+
+
+# device noise with the ISF
+
+def test_flicker_into_a_node_whose_isf_is_a_sine_does_not_upconvert():
+    isf = {"p": np.sin(CYCLE)}
+    assert noise.flicker_dc(isf, {"p": np.ones(16)}) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_flicker_upconverts_through_the_isf_dc_part():
+    isf = {"p": 0.3 + np.sin(CYCLE), "t": np.full(16, 2.0)}
+    amplitude = {"p": -np.ones(16), "t": np.ones(16)}
+    assert noise.flicker_dc(isf, amplitude) == pytest.approx(-0.3 + 2.0)
+
+
+def test_flicker_is_the_difference_of_two_points():
+    white, coefficient = 4e-24, 1e-20
+    low = white + coefficient / 1e3
+    high = white + coefficient / 1e6
+    assert noise.flicker_part(low, high) == pytest.approx(coefficient)
+
+
+def test_a_nan_density_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.flicker_part(np.nan, 1e-24)
+    with pytest.raises(noise.NoiseError):
+        noise.density([1e-20, -1e-22], "test")
+
+
+def test_device_totals_are_read_from_a_noise_plot():
+    vectors = noise.read_raw(CASES / "noise_small.raw")
+    spectra = noise.device_spectra(vectors)
+    assert sorted(spectra) == ["xcore.xmn1", "xline.rp1"]
+    assert spectra["xcore.xmn1"] == pytest.approx([4e-24, 9e-24])
+    assert noise.grouped(spectra, noise.DCO_GROUPS) == {
+        "pair": pytest.approx([4e-24, 9e-24]), "line": pytest.approx([1e-24, 1e-24])}
+
+
+def test_a_truncated_noise_file_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(CASES / "noise_truncated.raw")
+
+
+def test_a_noise_plot_without_devices_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.device_spectra({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
+
+
+# phase noise and jitter
+
+def test_flat_phase_noise_integrates_to_a_known_jitter():
+    grid = np.logspace(3, 9, 61)
+    s_phi = np.full(grid.shape, 2e-11)                 # -110 dBc/Hz
+    expected = np.sqrt(2e-11 * (1e8 - 1e4)) / (2 * np.pi * 7.5e9)
+    assert noise.jitter(grid, s_phi) == pytest.approx(expected, rel=0.005)
+    assert noise.dbc(s_phi[0]) == pytest.approx(-110.0)
+
+
+def test_white_frequency_noise_falls_as_one_over_f_squared():
+    grid = np.array([1e5, 1e6])
+    s_phi = noise.white_fm(4e6, grid)
+    assert s_phi == pytest.approx(4e6 / (2 * np.pi * grid) ** 2)
+
+
+def test_a_spectrum_that_misses_the_band_fails():
+    grid = np.logspace(5, 9, 41)
+    with pytest.raises(noise.NoiseError):
+        noise.jitter(grid, np.full(grid.shape, 1e-12))
+
+
+def test_shares_sum_to_a_hundred_percent():
+    found = noise.shares({"pump": 0.3, "pair": 0.4, "tail": 0.1})
+    assert sum(found.values()) == pytest.approx(100.0)
+    assert found["pair"] == pytest.approx(100 * 0.16 / 0.26)
+
+
+def test_the_largest_source_is_found_in_either_order():
+    assert noise.largest({"pump": 0.3, "pair": 0.4}) == "pair"
+    assert noise.largest({"pair": 0.4, "pump": 0.3}) == "pair"
+    assert noise.largest({"pump": 0.5, "pair": 0.4}) == "pump"
+
+
+def test_a_nan_share_or_source_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.shares({"pump": np.nan, "pair": 0.4})
+    with pytest.raises(noise.NoiseError):
+        noise.largest({"pump": 0.3, "pair": np.nan})
+
+
+# loop
+
+def proportional_loop():
+    return noise.loop_parameters(kv=0.313e9, icp=3.0 / 8.1e3, resistor=8.1e3, capacitor=0.0,
+                                 ki_hz=0.0, bang_bang=0.0)
+
+
+def test_dco_noise_is_high_passed_at_the_proportional_crossover():
+    loop = proportional_loop()
+    crossover = 0.313e9 * 3.0 / (2 * np.pi * 30)
+    high = np.abs(noise.dco_transfer([crossover / 100, crossover, crossover * 100], loop))
+    assert high == pytest.approx([0.01, 1 / np.sqrt(2), 1.0], rel=2e-3)
+
+
+def test_reference_noise_is_low_passed_with_n_in_band():
+    loop = proportional_loop()
+    crossover = 0.313e9 * 3.0 / (2 * np.pi * 30)
+    low = np.abs(noise.reference_transfer([crossover / 100, crossover, crossover * 100], loop))
+    assert low == pytest.approx([30.0, 30 / np.sqrt(2), 0.3], rel=2e-3)
+
+
+def test_the_integral_path_raises_the_loop_gain_in_band():
+    loop = proportional_loop()
+    with_integral = dict(loop, ki_hz=8e3, bang_bang=noise.bang_bang_gain(1e-12))
+    point = [1e5]
+    assert abs(noise.dco_transfer(point, with_integral)[0]) < abs(noise.dco_transfer(point, loop)[0])
+
+
+def test_the_bang_bang_gain_follows_the_timing_error():
+    assert noise.bang_bang_gain(1e-12) == pytest.approx(np.sqrt(2 / np.pi) * 1e12)
+    with pytest.raises(noise.NoiseError):
+        noise.bang_bang_gain(0.0)
+
+
+def test_the_filter_pole_is_found_at_half_power():
+    grid = np.logspace(3, 9, 31)
+    values = 1e-16 / (1 + (grid / 40e6) ** 2)
+    assert noise.filter_pole(grid, values) == pytest.approx(40e6, rel=0.05)
+
+
+# trims
+
+def test_the_pump_trim_picks_the_least_miss():
+    assert noise.pump_trim(196) == 12
+    assert noise.pump_trim(100) == 15
+    with pytest.raises(noise.NoiseError):
+        noise.pump_trim(0)
+
+
+def test_the_integral_trim_gives_eight_kilohertz_a_sample():
+    step = 1.5e6
+    ki = noise.integral_trim(noise.window_count(64 * step))
+    assert ki / 2 ** 14 * step == pytest.approx(8e3, rel=0.02)
+
+
+def test_the_kick_smear_is_divided_out_harmonic_by_harmonic():
+    width = 0.2
+    smeared = [0.1, 1.0 * np.exp(-0.02), 0.0, 0.5 * np.exp(-0.08), 0.0]
+    assert noise.unsmeared(smeared, width) == pytest.approx([0.1, 1.0, 0.0, 0.5, 0.0])
+
+
+def test_the_kick_schedule_walks_the_phase_round_in_each_group():
+    kicks = noise.kick_schedule(start_ns=0.0, period_ns=1.0)
+    tank = [time for time, node, charge in kicks if node == "tank" and charge == noise.TANK_CHARGE]
+    tail = [time for time, node, _ in kicks if node == "tail"]
+    assert len(kicks) >= 20
+    assert np.diff(tank) % 1.0 == pytest.approx(np.full(len(tank) - 1, 1 / noise.TANK_KICKS))
+    assert np.diff(tail) % 1.0 == pytest.approx(np.full(len(tail) - 1, 1 / noise.TAIL_KICKS))
