@@ -113,7 +113,7 @@ NOISE_PHASES  = 6
 HOLD_HENRY    = 1e6       # DC holds that are open at every analysed frequency
 FLICKER_LOW   = 1e3       # Hz, and the white reference FLICKER_HIGH
 FLICKER_HIGH  = 1e6
-PUMP_POINTS   = 5         # a decade, 1 kHz to 1 GHz
+PUMP_POINTS   = 10        # a decade, 1 kHz to 1 GHz
 
 # ----------------------------------------------------------------------------
 # Loop and trims
@@ -362,6 +362,13 @@ def device_spectra(vectors):
     if not totals:
         raise NoiseError("the noise plot holds no device contributions")
     return totals
+
+
+def require_groups(found, names, what):
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise NoiseError(f"{what} holds no {', '.join(missing)}")
+    return found
 
 
 def group_of(path, groups):
@@ -917,6 +924,7 @@ def isf_rates(phases, weights, devices):
             group = group_of(path, DCO_GROUPS)
             if group in ISF_SOURCES and group != "bias":
                 vctrl[group] = vctrl.get(group, 0.0) + power / count
+    require_groups(white, ISF_SOURCES, "the white-noise output")
     isf = {"p": np.array([w["P"] for w in weights]), "n": np.array([w["N"] for w in weights]),
            "t": np.array([w["T"] for w in weights])}
     for path, by_node in amplitudes.items():
@@ -1051,8 +1059,7 @@ def budget(measured, temperature, folder):
     pump_groups = {state: grouped(device_spectra(vectors), PUMP_GROUPS)
                    for state, vectors in pump_states.items()}
     for state, found in pump_groups.items():
-        if sorted(found) != sorted(LOOP_SOURCES):
-            raise NoiseError(f"the pump deck ({state}) lacks a source group: {sorted(found)}")
+        require_groups(found, LOOP_SOURCES, f"the pump deck ({state})")
     pole = filter_pole(pump_frequency, pump_groups["off"]["rppd"])
     icp_r = (PUMP_UNITS + icp) * vmid * LOOP_UNITS / RREF_UNITS
     step_hz = ki / 2 ** FRACTION_BITS * frequency["fine_step"]
@@ -1108,6 +1115,7 @@ def budget(measured, temperature, folder):
         "pump_on_ps": overlap * 1e12,
         "pushing_mhz_per_v": frequency["pushing"] / 1e6,
         "code_lines_mhz_per_v": frequency["line_gain"] / 1e6,
+        "code_line_each_mhz_per_v": frequency["line_gain"] / frequency["off_lines"] / 1e6,
         "off_lines": frequency["off_lines"],
         "creep_mhz_per_ns": frequency["creep"] / 1e15,
         "f_mid_ghz": frequency["f_mid"] / 1e9,
@@ -1115,6 +1123,7 @@ def budget(measured, temperature, folder):
         "isf_tank_dc_per_fc": isf["tank"][0] * 1e-15,
         "isf_tail_dc_per_fc": isf["tail"][0] * 1e-15,
         "isf_tail_rms_per_fc": isf_rms(fourier_eval(isf["tail"], cycle)) * 1e-15,
+        "tail_fm_mhz_per_ma": isf["tail"][0] / (2 * np.pi) * 1e-9,
         "kick_linearity": isf["linearity"],
         "supply_noise_nv": SUPPLY_NOISE_V * 1e9,
         "logic_noise_nv": LOGIC_NOISE_V * 1e9,

@@ -103,6 +103,14 @@ def test_a_truncated_noise_file_fails():
         noise.read_raw(CASES / "noise_truncated.raw")
 
 
+def test_a_missing_source_group_fails():
+    spectra = noise.device_spectra(noise.read_raw(CASES / "noise_small.raw"))
+    found = noise.grouped(spectra, noise.DCO_GROUPS)
+    with pytest.raises(noise.NoiseError):
+        noise.require_groups(found, noise.ISF_SOURCES, "test plot")
+    assert noise.require_groups(found, ["pair", "line"], "test plot") is found
+
+
 def test_a_noise_plot_without_devices_fails():
     with pytest.raises(noise.NoiseError):
         noise.device_spectra({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
