@@ -225,3 +225,20 @@ def test_the_kick_schedule_walks_the_phase_round_in_each_group():
     assert len(kicks) >= 20
     assert np.diff(tank) % 1.0 == pytest.approx(np.full(len(tank) - 1, 1 / noise.TANK_KICKS))
     assert np.diff(tail) % 1.0 == pytest.approx(np.full(len(tail) - 1, 1 / noise.TAIL_KICKS))
+
+
+# phase-noise table of the plot
+
+def plot_script():
+    import importlib.util
+    path = Path(__file__).resolve().parent.parent / "doc" / "plots" / "plot_phase_noise.py"
+    spec = importlib.util.spec_from_file_location("plot_phase_noise", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("name", ["noise_table_missing.csv", "noise_table_nan.csv"])
+def test_a_table_without_its_total_or_with_a_nan_fails(name):
+    with pytest.raises(SystemExit):
+        plot_script().read(CASES / name)
