@@ -650,23 +650,28 @@ def noise_deck(folder, points, weights):
 
 
 def pump_deck(folder, vdd, icp):
-    """Bias and pump with VCTRL loaded as in the loop, the pump both on (as
-    in the reset overlap) and off; the output is VCTRL less VVAR, the voltage
-    that the varactor sees. A copy of the loop resistor's units gives R."""
+    """Bias and pump with VCTRL loaded as in the loop. With the pump off the
+    output is VCTRL less VVAR, the voltage that the varactor sees, which
+    holds the loop resistor's and the bias block's noise. With the pump both
+    on (as in the reset overlap) the output is its current into VCTRL, held
+    at VMID by a meter: left free, VCTRL would close the replica amplifier's
+    loop through VCF for the whole analysis, where in lock it closes for the
+    overlap alone. A copy of the loop resistor's units gives R."""
     cells = spice.netlist(folder, CELLS)
     codes = {f"ICP{bit}": vdd * ((icp >> bit) & 1) for bit in range(4)}
     fixed = ["VDD VDD 0 {vdd}", "VEN EN 0 {vdd}", "VF0 FORCE0 0 0", "VF1 FORCE1 0 0"]
     fixed += [f"V{pin} {pin} 0 {value:g}" for pin, value in codes.items()]
     fixed += [f"V{pin} {pin} 0 0" for pin in ("UP", "UPB", "DN", "DNB")]
-    states = {"on": {"UP": vdd, "UPB": 0.0, "DN": vdd, "DNB": 0.0},
-              "off": {"UP": 0.0, "UPB": vdd, "DN": 0.0, "DNB": vdd}}
+    states = {"off": ({"UP": 0.0, "UPB": vdd, "DN": 0.0, "DNB": vdd}, "1e12", "v(VCTRL,VVAR)"),
+              "on": ({"UP": vdd, "UPB": 0.0, "DN": vdd, "DNB": 0.0}, "1e-3", "v(IAM)")}
     control = ["set num_threads=1", "set filetype=ascii"]
     plot = 0
-    for state, levels in states.items():
+    for state, (levels, meter, output) in states.items():
         control += [f"alter V{pin} dc={value:g}" for pin, value in levels.items()]
-        control += ["op", "print v(VCTRL) v(VMID) v(VVAR) i(VRTEST)"]
+        control += [f"alter RAM resistance={meter}", "op",
+                    "print v(VCTRL) v(VMID) v(VVAR) i(VRTEST)"]
         plot += 2
-        control += [f"noise v(VCTRL,VVAR) VNIN dec {PUMP_POINTS} 1e3 1e9 1",
+        control += [f"noise {output} VNIN dec {PUMP_POINTS} 1e3 1e9 1",
                     f"setplot noise{plot - 1}", f"write pump_{state}.raw all"]
     return "\n".join([
         "noise bench pump deck",
@@ -680,6 +685,10 @@ def pump_deck(folder, vdd, icp):
         "* varactor and wire estimate on VCTRL, and the varactor gate bias load",
         "CVAR VCTRL 0 100f",
         "XCG VVAR 0 cap_cmim w=6u l=6u",
+        "* VCTRL's meter to VMID, open while the pump is off",
+        "RAM VCTRL AM 1e12",
+        "VAM AM VMID 0",
+        "HAM IAM 0 VAM 1",
         "VRTEST RT0 0 0.1",
         *[f"XRT{unit} RT{unit} RT{unit + 1} 0 rppd w=1u l=7.5u" for unit in range(LOOP_UNITS)],
         f"VRRET RT{LOOP_UNITS} 0 0",
@@ -880,7 +889,7 @@ def pump_noise(folder, vdd, icp):
     if len(printed) != 2 or len(vmid) != 2 or float(printed[0]) >= 0:
         raise NoiseError("the pump deck printed no loop resistor current or VMID")
     states = {state: read_raw(Path(folder) / f"pump_{state}.raw") for state in ("on", "off")}
-    return states, 0.1 / -float(printed[0]), float(vmid[1])
+    return states, 0.1 / -float(printed[0]), float(vmid[0])
 
 
 # ----------------------------------------------------------------------------
@@ -1072,9 +1081,15 @@ def budget(measured, temperature, folder):
           "code_lines": np.full(GRID.shape, (frequency["line_gain"] * LOGIC_NOISE_V) ** 2
                                 + plate * 4 * BOLTZMANN * temperature * PLATE_OHM)}
     free = free_running(GRID, rates, base, fm)
-    drive = {name: duty * loglog(pump_frequency, pump_groups["on"][name], GRID)
-             + (1 - duty) * loglog(pump_frequency, pump_groups["off"][name], GRID)
-             for name in LOOP_SOURCES}
+
+    # Loop side: the off state's drive is always there, the on state's
+    # current only for the overlap, through the filter
+    through = np.abs(filter_impedance(GRID, base)) ** 2
+    on_frequency = finite(pump_states["on"]["frequency"], "pump deck frequencies")
+    drive = {name: loglog(pump_frequency, pump_groups["off"][name], GRID) for name in LOOP_SOURCES}
+    for name in ("pump", "vmid"):
+        current = duty * through * loglog(on_frequency, pump_groups["on"][name], GRID)
+        drive[name] = drive[name] * (1 - duty if name == "pump" else 1) + current
 
     loop, total, iterations = settle_bang_bang(GRID, free, drive, base)
     closed = closed_loop(GRID, free, drive, loop)
