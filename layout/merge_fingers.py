@@ -55,17 +55,17 @@ def parameters(fields, where):
 
 
 def logical_lines(text):
-    """Yield (physical lines, joined text), joining '+' continuations."""
-    group = []
-    for line in text.splitlines():
+    """Yield (first line number, physical lines, joined text), joining '+' continuations."""
+    group, start = [], 1
+    for number, line in enumerate(text.splitlines(), start=1):
         if line.startswith("+") and group:
             group.append(line)
             continue
         if group:
-            yield group, " ".join([group[0]] + [part[1:] for part in group[1:]])
-        group = [line]
+            yield start, group, " ".join([group[0]] + [part[1:] for part in group[1:]])
+        group, start = [line], number
     if group:
-        yield group, " ".join([group[0]] + [part[1:] for part in group[1:]])
+        yield start, group, " ".join([group[0]] + [part[1:] for part in group[1:]])
 
 
 # ----------------------------------------------------------------------------
@@ -122,12 +122,12 @@ def parse_mos(fields, where):
     }
 
 
-def merge_key(device):
+def merge_key(device, subcircuit):
     named = device["named"]
     finger_width = value(named["w"], device["where"]) / device["fingers"]
     others = tuple(sorted((name, text) for name, text in named.items()
                           if name not in ("w", "ng", "as", "ad", "ps", "pd")))
-    return (device["model"], device["gate"], device["bulk"],
+    return (subcircuit, device["model"], device["gate"], device["bulk"],
             frozenset((device["drain"], device["source"])),
             round(finger_width * 1e12), others)
 
@@ -181,7 +181,8 @@ def merge(text, source_name="Magic's extraction"):
     kept = []
     groups = {}
     counts = {"fingers": 0, "devices": 0, "capacitors": 0, "capacitance": 0.0}
-    for number, (physical, joined) in enumerate(logical_lines(text), start=1):
+    subcircuit = None
+    for number, physical, joined in logical_lines(text):
         where = f"line {number}"
         fields = joined.split()
         if not fields or fields[0].startswith("*"):
@@ -191,6 +192,10 @@ def merge(text, source_name="Magic's extraction"):
         if head.startswith("."):
             if head not in KEPT_DIRECTIVES:
                 raise NetlistError(f"{where}: unexpected directive {fields[0]}")
+            if head == ".subckt":
+                if len(fields) < 2:
+                    raise NetlistError(f"{where}: .subckt without a name")
+                subcircuit = fields[1]
             kept.append(physical)
             continue
         if head[0] in "cr":
@@ -210,7 +215,7 @@ def merge(text, source_name="Magic's extraction"):
             raise NetlistError(f"{where}: unknown device {model}")
         device = parse_mos(fields, where)
         counts["fingers"] += 1
-        key = merge_key(device)
+        key = merge_key(device, subcircuit)
         if key not in groups:
             groups[key] = []
             kept.append(key)

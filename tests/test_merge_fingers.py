@@ -53,6 +53,13 @@ def test_different_fingers_stay_apart():
     assert all(named["ng"] == "1" for _, _, named in devices(text).values())
 
 
+def test_fingers_merge_within_their_subcircuit():
+    text, counts = merged("merge_two_cells.spice")
+    assert counts["fingers"] == 3 and counts["devices"] == 2
+    lines = [line for line in text.splitlines() if line.startswith("X1 ")]
+    assert "w=2u l=0.13u ng=2" in lines[0] and "w=1u l=0.13u ng=1" in lines[1]
+
+
 def test_coarse_group_of_the_bank():
     source = (CASES / "coarse2_group.spice").read_text()
     text, counts = merge_fingers.merge(source)
