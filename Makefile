@@ -6,7 +6,7 @@ CONFIG  := signoff/ocotap.toml
 CONFIGS := signoff/cap_bank.toml $(CONFIG)
 CORNER  ?= typical
 
-.PHONY: all setup model rtl layout extract test pytest signoff loop dco model-bench logic planner blocks crossings plots clean
+.PHONY: all setup model rtl layout extract test pytest signoff loop dco model-bench noise bank logic planner blocks crossings plots clean
 
 all: model rtl
 
@@ -81,16 +81,25 @@ define followed
 	wait $$sim
 endef
 
-loop: setup all
+loop: setup all extract
 	$(call followed,loop)
 	$(PYTHON) doc/plots/plot_lock.py $(call SIM_DIR,loop) doc/plots/lock_transient.png
 
-dco: all
+dco: all extract
 	signoff sim $(CONFIG) dco --corner $(CORNER)
 
 # the model bench; `model` builds the Verilog-A models
-model-bench: setup all
+model-bench: setup all extract
 	$(call followed,model)
+
+noise: setup all extract
+	$(call followed,noise)
+	$(PYTHON) doc/plots/plot_phase_noise.py $(call SIM_DIR,noise) doc/plots/phase_noise.png \
+	    "extracted bank, $$(git rev-parse --short HEAD)"
+
+# the drawn bank alone on the line
+bank: extract
+	signoff sim signoff/cap_bank.toml bank --corner $(CORNER)
 
 logic: rtl
 	signoff sim $(CONFIG) logic
@@ -120,7 +129,10 @@ crossings: all
 # from the run folders of the last whole sign-off run
 RUNS := build/signoff/ocotap/spec
 
-plots: setup
+plots: setup layout
+	$(PYTHON) doc/plots/plot_cap_bank_layout.py build/gds/cap_bank.gds doc/plots/cap_bank_layout.png
+	$(PYTHON) doc/plots/plot_phase_noise.py $(RUNS)/noise/typical doc/plots/phase_noise.png \
+	    "extracted bank, $$(git rev-parse --short HEAD)"
 	$(PYTHON) doc/plots/plot_tuning.py $(RUNS)/dco/typical $(RUNS)/dco/slow $(RUNS)/dco/fast doc/plots/tuning_curve.png
 	$(PYTHON) doc/plots/plot_lock.py $(RUNS)/loop/$(CORNER) doc/plots/lock_transient.png
 
