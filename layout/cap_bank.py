@@ -50,8 +50,8 @@ MIM_INNER = 2.6              # inner MIM edge
 PLATE_INNER = 1.15           # inner edge of the Metal5 bottom plate
 PLATE_OUTER = MIM_INNER + MIM + 0.6
 COLUMN = (MIM_INNER + MIM / 2 - 0.82, MIM_INNER + MIM / 2 + 0.82)  # TopMetal1 on the Vmims
-LANE6 = (11.0, 12.64)
-LANE3 = (19.0, 20.64)
+LANE_WIDTH = 1.64           # TopMetal1 minimum
+LANE3_RISE = 1.3             # tap 3 lane above the LSB column, as far as a plate from its foot
 ROW_PITCH = 3.0              # unit rows of a coarse group
 TIE_EVERY = 6                # unit rows between substrate tie rows
 TIE_PITCH = 1.6              # added by a tie row
@@ -65,7 +65,7 @@ SPINE_VSS = (23.6, 24.6)
 SPINE_VDD = (25.2, 26.2)
 EDGE = 27.2                  # half width of the block
 GROUP_GAP = 0.3
-REGION_GAP = 4.0             # between the three tap regions
+REGION_GAP = {6: 3.7, 3: LANE3_RISE + 2 * LANE_WIDTH + 0.2, 8: 0.0}  # after each tap region
 TOP_MARGIN = 2.0
 
 
@@ -489,43 +489,50 @@ def draw_bank(drawing):
               for name, units, inverter in COARSE]
     bank = drawing.layout.create_cell("cap_bank")
 
-    # groups from south to north: fine LSB on tap 3, fine MSB on tap 6, coarse on tap 8
-    regions = []
+    # Groups from south to north: fine MSB on tap 6, fine LSB on tap 3, coarse
+    # on tap 8. Each group carries its own piece of tap column, from its foot
+    # to the next group's, so the first and last unit of a region see the
+    # same TopMetal1 as the others.
+    regions = ((6, [(fine, f"FINE_MSB{k}") for k in range(MSB_UNITS)]),
+               (3, [(fine, f"FINE_LSB{k}") for k in range(LSB_UNITS)]),
+               (8, [(group, f"COARSE{k}") for k, group in enumerate(coarse)]))
     codes = []
+    ends = {}
     y = 0.0
-    for port, groups in ((3, [(fine, f"FINE_LSB{k}") for k in range(LSB_UNITS)]),
-                         (6, [(fine, f"FINE_MSB{k}") for k in range(MSB_UNITS)]),
-                         (8, [(group, f"COARSE{k}") for k, group in enumerate(coarse)])):
-        start = y
-        rows = []
+    for port, groups in regions:
         for group, code in groups:
             drawing.place(bank, group.cell, 0, y)
-            rows.append((y + group.first - 0.6, y + group.height))
             codes.append((code, y + group.code_y))
+            drawing.mirrored(bank, "topmetal1", -COLUMN[0], y, -COLUMN[1], y + group.height + GROUP_GAP)
             y += group.height + GROUP_GAP
-        regions.append((port, start, rows))
-        y += REGION_GAP - GROUP_GAP
-    north = y + TOP_MARGIN
+        ends[port] = y
+        y += REGION_GAP[port]
+    north = ends[8] + TOP_MARGIN
 
-    # tap wiring on TopMetal1: a column over each region's plates, then a lane
-    # to the north edge
-    for port, start, rows in regions:
-        end = rows[-1][1]
-        drawing.mirrored(bank, "topmetal1", -COLUMN[0], rows[0][0], -COLUMN[1], end)
-        lane = {3: LANE3, 6: LANE6, 8: COLUMN}[port]
-        if port != 8:
-            drawing.mirrored(bank, "topmetal1", -COLUMN[0], end, -lane[1], end + 2.0)
-        drawing.mirrored(bank, "topmetal1", -lane[0], end, -lane[1], north)
-        drawing.label(bank, "topmetal1", f"TP{port}", -lane[1], north - 2.0, -lane[0], north)
-        drawing.label(bank, "topmetal1", f"TN{port}", lane[0], north - 2.0, lane[1], north)
+    # Tap ports. The line runs outside the block, so each port sits at the
+    # edge nearest its own region to keep the lanes short: tap 6 on the south
+    # edge under the MSB column, tap 3 on the west and east edges beside the
+    # LSB region, and tap 8 on the north edge over the coarse column.
+    drawing.label(bank, "topmetal1", "TP6", -COLUMN[1], 0, -COLUMN[0], 2.0)
+    drawing.label(bank, "topmetal1", "TN6", COLUMN[0], 0, COLUMN[1], 2.0)
+
+    lane = (ends[3] + LANE3_RISE, ends[3] + LANE3_RISE + LANE_WIDTH)
+    drawing.mirrored(bank, "topmetal1", -COLUMN[0], ends[3], -COLUMN[1], lane[1])
+    drawing.mirrored(bank, "topmetal1", -COLUMN[0], lane[0], -EDGE, lane[1])
+    drawing.label(bank, "topmetal1", "TP3", -EDGE, lane[0], -EDGE + 2.0, lane[1])
+    drawing.label(bank, "topmetal1", "TN3", EDGE - 2.0, lane[0], EDGE, lane[1])
+
+    drawing.mirrored(bank, "topmetal1", -COLUMN[0], ends[8], -COLUMN[1], north)
+    drawing.label(bank, "topmetal1", "TP8", -COLUMN[1], north - 2.0, -COLUMN[0], north)
+    drawing.label(bank, "topmetal1", "TN8", COLUMN[0], north - 2.0, COLUMN[1], north)
 
     # code ports on the west edge
     for code, level in codes:
         drawing.label(bank, "metal4", code, -EDGE, level - 0.2, -EDGE + 0.4, level + 0.2)
 
     # supply spines, ports on the south edge
-    drawing.mirrored(bank, "metal3", -SPINE_VSS[0], 0, -SPINE_VSS[1], y)
-    drawing.mirrored(bank, "metal3", -SPINE_VDD[0], 0, -SPINE_VDD[1], y)
+    drawing.mirrored(bank, "metal3", -SPINE_VSS[0], 0, -SPINE_VSS[1], ends[8])
+    drawing.mirrored(bank, "metal3", -SPINE_VDD[0], 0, -SPINE_VDD[1], ends[8])
     drawing.label(bank, "metal3", "VSS", -SPINE_VSS[1], 0, -SPINE_VSS[0], 1.0)
     drawing.label(bank, "metal3", "VDD", -SPINE_VDD[1], 0, -SPINE_VDD[0], 1.0)
     return bank

@@ -68,16 +68,18 @@ def test_every_port_is_labelled_on_metal(survey):
     assert not on_metal - set(ports), f"labels that are no port: {sorted(on_metal - set(ports))}"
 
 
-def test_tap_ports_on_the_north_edge_in_topmetal1(survey):
-    north = survey["box"][3]
+def test_tap_ports_on_the_edges_in_topmetal1(survey):
+    west, south, east, north = survey["box"]
     taps = [label for label in survey["labels"] if label[0].startswith(("TP", "TN"))]
     assert len(taps) == 6
     for name, number, _, x, y in taps:
         assert number == 126, f"{name} is not on TopMetal1"
-        assert north - y < 2.0, f"{name} sits {north - y:.1f} um from the north edge"
-    positions = {name: x for name, _, _, x, _ in taps}
+        gap = min(x - west, east - x, y - south, north - y)
+        assert gap < 2.0, f"{name} sits {gap:.1f} um inside the nearest edge"
+    positions = {name: (x, y) for name, _, _, x, y in taps}
     for tap in (3, 6, 8):
-        assert positions[f"TP{tap}"] == pytest.approx(-positions[f"TN{tap}"])
+        (px, py), (nx, ny) = positions[f"TP{tap}"], positions[f"TN{tap}"]
+        assert px == pytest.approx(-nx) and py == pytest.approx(ny), f"TP{tap} and TN{tap} are no mirror pair"
 
 
 def test_halves_hold_the_same_plates(survey):
