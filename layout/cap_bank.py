@@ -47,7 +47,7 @@ VIAS = ["via1", "via2", "via3", "via4"]
 # ----------------------------------------------------------------------------
 MIM = 2.05                   # unit plate side, as in the schematic
 MIM_INNER = 2.6              # inner MIM edge
-PLATE_INNER = 1.15           # inner edge of the Metal5 bottom plate
+PLATE_INNER = 1.9            # inner edge of the Metal5 bottom plate, 0.7 inside the MIM
 PLATE_OUTER = MIM_INNER + MIM + 0.6
 COLUMN = (MIM_INNER + MIM / 2 - 0.82, MIM_INNER + MIM / 2 + 0.82)  # TopMetal1 on the Vmims
 LANE_WIDTH = 1.64           # TopMetal1 minimum
@@ -264,10 +264,12 @@ def draw_switch(drawing, cell, y):
         level = y + 0.45 if index % 2 == 0 else y + 1.6
         drawing.box(cell, "via1", x - 0.095, level - 0.095, x + 0.095, level + 0.095)
         drawing.box(cell, "metal1", x - 0.145, level - 0.145, x + 0.145, level + 0.145)
-    drawing.box(cell, "metal2", strips[0] - 0.145, y + 0.25, 1.75, y + 0.65)
-    drawing.box(cell, "metal2", -1.75, y + 1.4, strips[1] + 0.145, y + 1.8)
-    drawing.stack(cell, 1.55, y + 0.45, 2, 5)
-    drawing.stack(cell, -1.55, y + 1.6, 2, 5)
+    # plate stacks just inside the plates' inner edges
+    reach = PLATE_INNER + 0.4
+    drawing.box(cell, "metal2", strips[0] - 0.145, y + 0.25, reach + 0.2, y + 0.65)
+    drawing.box(cell, "metal2", -reach - 0.2, y + 1.4, strips[1] + 0.145, y + 1.8)
+    drawing.stack(cell, reach, y + 0.45, 2, 5)
+    drawing.stack(cell, -reach, y + 1.6, 2, 5)
 
 
 # ----------------------------------------------------------------------------
