@@ -46,8 +46,8 @@ VIAS = ["via1", "via2", "via3", "via4"]
 # Floorplan
 # ----------------------------------------------------------------------------
 MIM = 2.05                   # unit plate side, as in the schematic
-MIM_INNER = 2.6              # inner MIM edge
-PLATE_INNER = 1.9            # inner edge of the Metal5 bottom plate, 0.7 inside the MIM
+MIM_INNER = 3.6              # inner MIM edge
+PLATE_INNER = MIM_INNER - 0.7  # inner edge of the Metal5 bottom plate
 PLATE_OUTER = MIM_INNER + MIM + 0.6
 COLUMN = (MIM_INNER + MIM / 2 - 0.82, MIM_INNER + MIM / 2 + 0.82)  # TopMetal1 on the Vmims
 LANE_WIDTH = 1.64           # TopMetal1 minimum
