@@ -46,7 +46,7 @@ VIAS = ["via1", "via2", "via3", "via4"]
 # Floorplan
 # ----------------------------------------------------------------------------
 MIM = 2.05                   # unit plate side, as in the schematic
-MIM_INNER = 3.6              # inner MIM edge
+MIM_INNER = 4.6              # inner MIM edge
 PLATE_INNER = MIM_INNER - 0.7  # inner edge of the Metal5 bottom plate
 PLATE_OUTER = MIM_INNER + MIM + 0.6
 COLUMN = (MIM_INNER + MIM / 2 - 0.82, MIM_INNER + MIM / 2 + 0.82)  # TopMetal1 on the Vmims
@@ -55,8 +55,8 @@ LANE3_RISE = 1.3             # tap 3 lane above the LSB column, as far as a plat
 ROW_PITCH = 3.0              # unit rows of a coarse group
 TIE_EVERY = 6                # unit rows between substrate tie rows
 TIE_PITCH = 1.6              # added by a tie row
-STACK_X = 3.4                # bottom plate via stacks in a logic strip
-SHEET_OUTER = 3.6            # Metal5 over a logic strip, from PLATE_INNER to here
+STACK_X = PLATE_INNER + 0.3  # bottom plate via stacks in a logic strip
+SHEET_OUTER = PLATE_INNER + 0.7  # Metal5 over a logic strip, from PLATE_INNER to here
 RHIGH_LENGTH = 17.0
 FINE_RHIGH_INNER = 5.8
 FINE_INVERTER = (7.3, 1.8)   # VSS end and centre line of the turned inverter
