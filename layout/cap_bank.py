@@ -61,6 +61,7 @@ RHIGH_LENGTH = 17.0
 FINE_RHIGH_INNER = 5.8
 FINE_INVERTER = (7.3, 1.8)   # VSS end and centre line of the turned inverter
 FINE_TIES = (8.0, 17.0, 21.5)
+FINE_SHIELD_STACK = 2.0      # clear of the code line on Metal4
 SPINE_VSS = (23.6, 24.6)
 SPINE_VDD = (25.2, 26.2)
 EDGE = 27.2                  # half width of the block
@@ -469,8 +470,33 @@ class FineGroup:
         for side in (-1, 1):
             drawing.stack(cell, side * sum(SPINE_VSS) / 2, sum(vss) / 2, 1, 3)
         drawing.box(cell, "metal4", -EDGE, self.code_y - 0.2, EDGE, self.code_y + 0.2)
+        draw_shield(drawing, cell, vss[0] + 0.05, FINE_SHIELD_STACK)
 
         drawing.mirrored(cell, "metal5", -PLATE_INNER, plate_bottom, -PLATE_OUTER, self.height)
+
+
+def draw_shield(drawing, cell, y, stack_y):
+    """Metal5 strip on VSS under the gap between two fine plates.
+
+    Without it a fine plate couples to its neighbours, which are at AC
+    ground when on and follow their own tap when off, so the first and last
+    unit of a region would weigh differently from the others.
+    """
+    spine = sum(SPINE_VSS) / 2
+    drawing.mirrored(cell, "metal5", -PLATE_INNER, y, -(spine + 0.2), y + 0.7)
+    drawing.mirrored(cell, "metal5", -(spine - 0.2), y, -(spine + 0.2), stack_y + 0.2)
+    for side in (-1, 1):
+        drawing.stack(cell, side * spine, stack_y, 3, 5)
+
+
+def draw_end(drawing, cell, y):
+    """Stand-ins on VSS for the shield, code line and G line of the group that
+    would follow the last of a fine region, so that its unit keeps the same
+    surroundings as the others."""
+    spine = sum(SPINE_VSS) / 2
+    draw_shield(drawing, cell, y + 0.05, y + 0.4)
+    drawing.box(cell, "metal4", -spine - 0.2, y + 0.2, spine + 0.2, y + 0.6)
+    drawing.box(cell, "metal3", -SPINE_VSS[1], y + 0.7, SPINE_VSS[1], y + 1.2)
 
 
 # ----------------------------------------------------------------------------
@@ -508,6 +534,8 @@ def draw_bank(drawing):
             drawing.mirrored(bank, "topmetal1", -COLUMN[0], y, -COLUMN[1], y + group.height + GROUP_GAP)
             y += group.height + GROUP_GAP
         ends[port] = y
+        if port != 8:
+            draw_end(drawing, bank, y)
         y += REGION_GAP[port]
     north = ends[8] + TOP_MARGIN
 
