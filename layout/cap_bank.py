@@ -483,7 +483,7 @@ def draw_shield(drawing, cell, y, stack_y):
     unit of a region would weigh differently from the others.
     """
     spine = sum(SPINE_VSS) / 2
-    drawing.mirrored(cell, "metal5", -PLATE_INNER, y, -(spine + 0.2), y + 0.7)
+    drawing.mirrored(cell, "metal5", -PLATE_INNER, y + 0.2, -(spine + 0.2), y + 0.5)
     drawing.mirrored(cell, "metal5", -(spine - 0.2), y, -(spine + 0.2), stack_y + 0.2)
     for side in (-1, 1):
         drawing.stack(cell, side * spine, stack_y, 3, 5)
