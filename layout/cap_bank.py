@@ -46,11 +46,11 @@ VIAS = ["via1", "via2", "via3", "via4"]
 # Floorplan
 # ----------------------------------------------------------------------------
 MIM = 2.05                   # unit plate side, as in the schematic
-MIM_INNER = 4.6              # inner MIM edge
+MIM_INNER = 4.6              # inner MIM edge, P and N tap columns 9.6 apart
 PLATE_INNER = MIM_INNER - 0.7  # inner edge of the Metal5 bottom plate
 PLATE_OUTER = MIM_INNER + MIM + 0.6
 COLUMN = (MIM_INNER + MIM / 2 - 0.82, MIM_INNER + MIM / 2 + 0.82)  # TopMetal1 on the Vmims
-LANE_WIDTH = 1.64           # TopMetal1 minimum
+LANE_WIDTH = 1.64            # TopMetal1 minimum
 LANE3_RISE = 1.3             # tap 3 lane above the LSB column, as far as a plate from its foot
 ROW_PITCH = 3.0              # unit rows of a coarse group
 TIE_EVERY = 6                # unit rows between substrate tie rows

@@ -82,7 +82,7 @@ def main():
 
     detail = figure.add_subplot(grid[0, 1])
     draw(detail, layout, cell, DETAIL, FINE_WINDOW)
-    detail.set_title("Fine groups: unit, switch, pull-down, turned inverter, rhigh pair", fontsize=9)
+    detail.set_title("Fine groups: unit, switch, pull-down, turned inverter, rhigh pair, VSS shield", fontsize=9)
     detail.legend(loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=5, fontsize=7, frameon=False)
 
     coarse = figure.add_subplot(grid[1, 1])
