@@ -460,8 +460,10 @@ def deck(folder, sources, stop_ns, probes=True, preset=False, extra=(), supplies
                          supplies)
     else:
         lines += circuit(folder, sources, "edge", extra, supplies)
+    # KLU, because the extracted bank's coupling capacitors raise the
+    # default solver's fill-in about 3.5 times
     lines += [
-        f".options method={METHOD}",
+        f".options method={METHOD} klu",
         f".tran {TIME_STEP} {stop_ns:.4f}n 0 {TIME_STEP}",
         ".control",
         "set num_threads=1",

@@ -674,7 +674,7 @@ def transistor_run(folder, vdd, codes, accumulator, ics, wanted):
     # cycles (development runs).
     text = "\n".join([
         "ocotap transistors", *includes(folder), "VDD VDD 0 {vdd}", *body, "",
-        initial(ics), f".options method={dco.METHOD} gminsteps=0",
+        initial(ics), f".options method={dco.METHOD} gminsteps=0 klu",
         f".tran {dco.TIME_STEP} {stop * 1e9:.4f}n 0 {dco.TIME_STEP}",
         ".control", "set wr_singlescale", "set numdgt=10", f"set xtrtol={XTRTOL}",
         f"stop when time > {HALT:.6g}", "run", *placement(vdd, wanted),
