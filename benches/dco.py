@@ -52,8 +52,9 @@ KV_WINDOW_NS = 1.2
 
 # A fine code settles to within about 0.3 MHz in 0.6 ns (settle row,
 # typical, bank with one switch a group). The two largest coarse groups get
-# the jump settle. The settle row reads a wrap at both times, and the repeat
-# row reads code 0 again after a full-range jump, as the sweep does.
+# the jump settle. The settle row reads the wrap 63 to 64 a window later,
+# and the coarse sweep's read of fine 0 at the fine sweep's coarse code
+# repeats the fine sweep's first read, which follows a jump.
 JUMP_SETTLE_NS = 1.5
 FINE_SETTLE_NS = 0.6
 FINE_WINDOW_NS = 0.5
@@ -299,25 +300,21 @@ def schedule():
 
     add("startup", 32, 64, 0.6, PRESET_SETTLE_NS, AMPLITUDE_NS)
 
+    # fine sweep, the wrap 63 to 64 read twice
     for fine in range(128):
         add("fine", 32, fine, 0.6, FINE_JUMP_SETTLE_NS if fine == 0 else FINE_SETTLE_NS,
             FINE_WINDOW_NS)
+        if fine == 64:
+            add("settle", 32, 64, 0.6, 0.0, FINE_WINDOW_NS)
 
-    # same code again after the largest fine step, then the wrap 63 to 64
-    # read at its settle time and once more a window later
-    add("repeat", 32, 0, 0.6, FINE_JUMP_SETTLE_NS, FINE_WINDOW_NS)
-    add("step", 32, 63, 0.6, FINE_SETTLE_NS, FINE_WINDOW_NS)
-    add("settle", 32, 64, 0.6, FINE_SETTLE_NS, FINE_WINDOW_NS)
-    add("settle", 32, 64, 0.6, 0.0, FINE_WINDOW_NS)
-
-    # Gray order, down the bands at fine 0 and back up at fine 127
+    # Gray order, up the bands at fine 0 and back down at fine 127
     for end, order in ((0, range(64)), (127, range(63, -1, -1))):
         for index in order:
             coarse = index ^ (index >> 1)
             previous = intervals[-1]
             changed = coarse ^ previous["coarse"]
             if previous["kind"] != "coarse":
-                settle = KV_SETTLE_NS
+                settle = FINE_JUMP_SETTLE_NS
             elif previous["fine"] != end or changed >= 16:
                 settle = JUMP_SETTLE_NS
             else:
@@ -560,6 +557,14 @@ def characterise(folder, intervals=None):
     return table, waveform
 
 
+def fine_coarse(table):
+    """The one coarse code of the fine sweep."""
+    codes = {r["coarse"] for r in table if r["kind"] == "fine"}
+    if len(codes) != 1:
+        raise measure.MeasurementError(f"the fine sweep holds coarse codes {sorted(codes)}, one expected")
+    return codes.pop()
+
+
 def figures(table):
     """Range, overlap, fine steps, Kv and drift margin from a code table."""
     fine = sorted((r["fine"], r["f_ghz"]) for r in table if r["kind"] == "fine")
@@ -567,6 +572,7 @@ def figures(table):
         raise measure.MeasurementError("the fine sweep does not hold all 128 codes")
     f_fine = np.array([f for _, f in fine]) * 1e3
     steps = np.diff(f_fine)
+    swept = fine_coarse(table)
 
     bands = {}
     for row in table:
@@ -615,9 +621,7 @@ def figures(table):
         "band_error_mhz": band_error,
         "lock_margin_mhz": lock_margin,
     }
-    repeat = [r for r in table if r["kind"] == "repeat"]
-    if repeat:
-        result["repeat_error_mhz"] = abs(repeat[0]["f_ghz"] * 1e3 - f_fine[repeat[0]["fine"]])
+    result["repeat_error_mhz"] = abs(bands[swept][0] - f_fine[0])
     start = [r for r in table if r["kind"] == "startup"]
     if start:
         if start[0]["coarse"] != 32 or start[0]["fine"] != 64:
@@ -626,9 +630,9 @@ def figures(table):
     result.update(step_figures(table, kv_gain))
     settle = [r for r in table if r["kind"] == "settle"]
     if settle:
-        if len(settle) != 2 or settle[0]["fine"] != settle[1]["fine"]:
-            raise measure.MeasurementError("the settle check needs one code read twice")
-        result["settle_error_mhz"] = (settle[0]["f_ghz"] - settle[1]["f_ghz"]) * 1e3
+        if len(settle) != 1 or settle[0]["coarse"] != swept:
+            raise measure.MeasurementError("the settle check needs one read of a fine-sweep code")
+        result["settle_error_mhz"] = f_fine[settle[0]["fine"]] - settle[0]["f_ghz"] * 1e3
     return result
 
 

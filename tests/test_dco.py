@@ -124,20 +124,35 @@ def test_step_cost_is_read_from_the_log_and_a_bare_log_fails():
         dco.step_ms("no timing here")
 
 
-def test_repeat_error_compares_the_same_code():
-    rows = table() + [{"kind": "repeat", "coarse": 32, "fine": 0, "vctrl": 0.6, "f_ghz": 7.4503}]
-    assert dco.figures(rows)["repeat_error_mhz"] == pytest.approx(0.3)
+def test_repeat_error_compares_the_coarse_read_of_fine_zero_with_the_sweep():
+    for shift in (0.3, -0.3):
+        rows = [dict(row, f_ghz=row["f_ghz"] + shift / 1e3)
+                if (row["kind"], row["coarse"], row["fine"]) == ("coarse", 32, 0) else row
+                for row in table()]
+        low = 6.9 + 32 * 0.02
+        assert dco.figures(rows)["repeat_error_mhz"] == \
+            pytest.approx(abs(low * 1e3 + shift - 7450.0))
 
 
-def test_settle_error_keeps_its_sign_and_needs_one_code_twice():
-    early = {"kind": "settle", "coarse": 32, "fine": 64, "vctrl": 0.6, "f_ghz": 7.4512}
-    late = dict(early, f_ghz=7.4508)
-    assert dco.figures(table() + [early, late])["settle_error_mhz"] == pytest.approx(0.4)
-    assert dco.figures(table() + [late, early])["settle_error_mhz"] == pytest.approx(-0.4)
+def test_settle_error_keeps_its_sign_and_needs_one_read_of_a_swept_code():
+    early = {"kind": "settle", "coarse": 32, "fine": 64, "vctrl": 0.6, "f_ghz": 7.5008}
+    late = dict(early, f_ghz=7.5016)
+    fine_64 = 7.45 + 64 * 0.8e-3
+    assert dco.figures(table() + [early])["settle_error_mhz"] == \
+        pytest.approx((fine_64 - 7.5008) * 1e3)
+    assert dco.figures(table() + [late])["settle_error_mhz"] == \
+        pytest.approx((fine_64 - 7.5016) * 1e3)
     with pytest.raises(measure.MeasurementError):
-        dco.figures(table() + [early, dict(late, fine=63)])
+        dco.figures(table() + [early, late])
     with pytest.raises(measure.MeasurementError):
-        dco.figures(table() + [early])
+        dco.figures(table() + [dict(early, coarse=31)])
+
+
+def test_fine_sweep_must_hold_one_coarse_code():
+    rows = table()
+    rows[5] = dict(rows[5], coarse=31)
+    with pytest.raises(measure.MeasurementError):
+        dco.figures(rows)
 
 
 def test_coarse_sweep_jumps_the_fine_code_once_and_covers_both_ends():
@@ -149,13 +164,24 @@ def test_coarse_sweep_jumps_the_fine_code_once_and_covers_both_ends():
     assert coarse[64]["settle"] == dco.JUMP_SETTLE_NS
 
 
-def test_schedule_reads_the_settle_code_twice_after_a_wrap():
+def test_coarse_sweep_follows_the_fine_sweep_after_the_jump_settle():
+    intervals = dco.schedule()
+    coarse = [n for n, i in enumerate(intervals) if i["kind"] == "coarse"]
+    before, first = intervals[coarse[0] - 1], intervals[coarse[0]]
+    assert (before["kind"], before["coarse"], before["fine"]) == ("fine", 32, 127)
+    assert (first["coarse"], first["fine"], first["settle"]) == (0, 0, dco.FINE_JUMP_SETTLE_NS)
+    assert coarse == list(range(coarse[0], coarse[0] + 128))
+    assert all(intervals[n]["settle"] in (dco.COARSE_SETTLE_NS, dco.JUMP_SETTLE_NS)
+               for n in coarse[1:])
+
+
+def test_schedule_reads_the_wrap_again_a_window_later():
     intervals = dco.schedule()
     settle = [i for i in intervals if i["kind"] == "settle"]
     before = intervals[intervals.index(settle[0]) - 1]
-    assert [i["fine"] for i in settle] == [64, 64]
-    assert before["fine"] == 63 and before["coarse"] == settle[0]["coarse"]
-    assert settle[0]["settle"] == dco.FINE_SETTLE_NS and settle[1]["settle"] == 0.0
+    assert [i["fine"] for i in settle] == [64]
+    assert (before["kind"], before["fine"], before["coarse"]) == ("fine", 64, settle[0]["coarse"])
+    assert before["settle"] == dco.FINE_SETTLE_NS and settle[0]["settle"] == 0.0
     assert [i["fine"] for i in intervals if i["kind"] == "fine"] == list(range(128))
 
 
