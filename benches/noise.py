@@ -58,6 +58,15 @@ KICK_SIGMA    = 4e-12     # s
 TANK_CHARGE   = 10e-15    # C into TP12
 TAIL_CHARGE   = 20e-15    # C into the core's tail node
 PERIOD_NS     = 1e9 / F0
+# The kick spacing is set from the period of a probe deck, the kicked deck's
+# first KICK_SETTLE ns, read over its last PROBE_WINDOW_NS. Spaced by the
+# nominal period, the kicks of a DCO near 7.27 GHz land four whole cycles
+# apart, all at one phase, and the Fourier fit of the ISF is then made up.
+PROBE_WINDOW_NS = 1.5
+PROBE_RANGE   = (0.5, 1.5)   # of F0, else the probe saw no oscillation
+# The kicks of one group must leave no gap in phase wider than this many
+# even spacings, or the fit of two harmonics is not determined.
+COVERAGE_GAPS = 2.0
 # The amplitude recovers from a kick with about 0.4 ns, and its conversion
 # to phase goes on for a few ns, far longer than the CPU allows a kick. The
 # kicks are therefore four cycles apart, an eighth of a cycle further on
@@ -110,6 +119,12 @@ FREQUENCY_PLAN = [
 # Noise decks
 # ----------------------------------------------------------------------------
 NOISE_PHASES  = 6
+# Sanity bound on the free-running DCO at 1 MHz. A DCO whose own noise
+# moved every period by 1% of it is far from the linear, small-kick model
+# that the ISF and bias points come from, so a figure above this is a
+# failed measurement. With S_phi = c / f^2 the period's phase spreads by
+# 2 pi^2 c / F0 rad^2.
+PERIOD_JITTER_BOUND = 0.01
 HOLD_HENRY    = 1e6       # DC holds that are open at every analysed frequency
 FLICKER_LOW   = 1e3       # Hz, and the white reference FLICKER_HIGH
 FLICKER_HIGH  = 1e6
@@ -155,6 +170,14 @@ FM_SOURCES    = ["supply", "code_lines"]
 SOURCES       = ISF_SOURCES + LOOP_SOURCES + FM_SOURCES
 DCO_SIDE      = ISF_SOURCES + FM_SOURCES
 
+# ----------------------------------------------------------------------------
+# Solver
+# ----------------------------------------------------------------------------
+# KLU in the transient decks, because the extracted bank's coupling
+# capacitors raise the default solver's fill-in several times. The .noise
+# deck keeps the default solver, since KLU breaks .noise.
+TRANSIENT_OPTIONS = ".options klu"
+
 
 class NoiseError(measure.MeasurementError):
     pass
@@ -198,7 +221,10 @@ def density(values, what):
 
 def kick_schedule(start_ns=KICK_SETTLE, period_ns=PERIOD_NS):
     """Kick times (ns), target node and charge (C), in three groups: the
-    tank at full charge, the tank at half charge and the tail."""
+    tank at full charge, the tank at half charge and the tail. PERIOD_NS
+    must be the DCO's own period."""
+    if not np.isfinite(period_ns) or period_ns <= 0:
+        raise NoiseError(f"kick schedule period {period_ns} ns is not usable")
     kicks = []
     time = start_ns
     groups = [("tank", TANK_CHARGE, TANK_KICKS, TANK_KICKS),
@@ -236,6 +262,32 @@ def kick_phases(rising, times):
         raise NoiseError("a kick lies outside the crossings")
     start, stop = rising[index], rising[index + 1]
     return 2 * np.pi * (times - start) / (stop - start)
+
+
+def probe_period(rising, stop, window=PROBE_WINDOW_NS * 1e-9, nominal=1 / F0):
+    """Mean period (s) of the rising crossings in the last WINDOW before
+    STOP (s)."""
+    rising = finite(rising, "probe crossings")
+    inside = rising[(rising > stop - window) & (rising <= stop)]
+    if inside.size < 4:
+        raise NoiseError(f"the probe deck crossed {inside.size} times in its last "
+                         f"{window * 1e9:g} ns")
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    low, high = PROBE_RANGE
+    if not low * nominal <= period <= high * nominal:
+        raise NoiseError(f"the probe deck's period {period * 1e12:.1f} ps is no DCO period")
+    return float(period)
+
+
+def kick_coverage(phases, what, gaps=COVERAGE_GAPS):
+    """Fails when the kicks of one group leave a gap in phase (rad) wider
+    than GAPS even spacings of the cycle."""
+    phases = np.sort(np.mod(finite(phases, what), 2 * np.pi))
+    widest = np.max(np.diff(np.concatenate([phases, [phases[0] + 2 * np.pi]])))
+    if widest > gaps * 2 * np.pi / phases.size:
+        raise NoiseError(f"the {what} kicks leave {np.degrees(widest):.0f} deg of the cycle "
+                         f"unkicked; their spacing does not match the DCO's period")
+    return float(widest)
 
 
 def phase_shifts(reference, kicked, times, lead=3 * KICK_SIGMA):
@@ -416,6 +468,25 @@ def white_fm(rate, frequency):
     return np.asarray(rate) / (2 * np.pi * frequency) ** 2
 
 
+def coherence_bound(carrier=F0, offset=1e6, share=PERIOD_JITTER_BOUND):
+    """L(OFFSET) in dBc/Hz of a white-FM oscillator whose period jitter is
+    SHARE of its period."""
+    spread = (2 * np.pi * share) ** 2
+    coefficient = spread * carrier / (2 * np.pi ** 2)
+    return float(10 * np.log10(coefficient / offset ** 2 / 2))
+
+
+def check_free_running(level, bound=None):
+    """Fails when the free-running L at 1 MHz (dBc/Hz) is not finite or
+    lies above the coherence bound."""
+    bound = coherence_bound() if bound is None else bound
+    if not np.isfinite(level) or level > bound:
+        raise NoiseError(f"free-running phase noise {level:.1f} dBc/Hz at 1 MHz is above "
+                         f"{bound:.1f} dBc/Hz, where the DCO's period jitter would reach "
+                         f"{100 * PERIOD_JITTER_BOUND:g}% of its period")
+    return level
+
+
 def dbc(s_phi):
     """L(f) in dBc/Hz from the one-sided S_phi."""
     return 10 * np.log10(np.asarray(s_phi) / 2)
@@ -561,7 +632,7 @@ def kick_deck(folder, kicks, stop_ns, name, kv_step_at=None):
     extra = ["", "* start-up kick", dco.kick_source("TN12", "TP12")]
     extra += kick_source(kicks, "tank", "BKICKT") + kick_source(kicks, "tail", "BKICKS")
     text = "\n".join([f"noise bench {name} deck"] + dco_lines(folder, sources, extra) + [
-        f".options method={dco.METHOD}",
+        f".options method={dco.METHOD}", TRANSIENT_OPTIONS,
         f".tran {KICK_STEP} {stop_ns:.4f}n 0 {KICK_STEP}",
         ".control", "set num_threads=1", "set wr_singlescale", "run",
         f"wrdata {name}.dat {' '.join(KICK_PROBES.values())}", ".endc", ".end", ""])
@@ -604,7 +675,7 @@ def frequency_deck(folder, vdd):
     extra += vctrl_pulses(moves, "BTRIM")
     text = "\n".join(["noise bench frequency deck"]
                      + dco_lines(folder, sources, extra, supplies) + [
-        f".options method={dco.METHOD}",
+        f".options method={dco.METHOD}", TRANSIENT_OPTIONS,
         f".tran {dco.TIME_STEP} {stop:.4f}n 0 {dco.TIME_STEP}",
         ".control", "set num_threads=1", "set wr_singlescale", "run",
         "wrdata frequency.dat v(TP12) v(TN12) v(VCTRL) v(VMID)", ".endc", ".end", ""])
@@ -713,10 +784,19 @@ def vctrl_pulses(moves, name):
 # Runs and their readings
 # ----------------------------------------------------------------------------
 
-def kick_runs(folder, pool):
+def period_probe(folder):
+    """The DCO's period (ns) at the first kick, from the kicked deck run up
+    to it without kicks."""
+    spice.run(kick_deck(folder, [], KICK_SETTLE, "probe"), folder, "probe")
+    columns = dco.distinct_times(spice.read_wrdata(Path(folder) / "probe.dat", list(KICK_PROBES)))
+    edges, rising = crossings_of(columns)
+    return probe_period(edges[rising], KICK_SETTLE * 1e-9) * 1e9
+
+
+def kick_runs(folder, pool, period_ns):
     """Kicked and unkicked decks in parallel; the unkicked one goes on with
     the Kv step after the kick train."""
-    kicks = kick_schedule()
+    kicks = kick_schedule(period_ns=period_ns)
     stop = kicks[-1][0] + QUIET_NS
     reference = kick_deck(folder, [], stop + KV_RUN_NS, "unkicked", kv_step_at=stop)
     reference = reference.replace("* loop filter from VMID", "\n".join(
@@ -763,6 +843,8 @@ def isf_figures(kicks, stop, columns):
     width = 2 * np.pi * KICK_SIGMA / (2 * float(np.median(np.diff(reference))))
     tank_fit = unsmeared(fourier_fit(phases[full], shifts[full] / charges[full], 2), width)
     tail_fit = unsmeared(fourier_fit(phases[tail], shifts[tail] / charges[tail], 2), width)
+    for group, what in ((full, "tank"), (half, "half-charge tank"), (tail, "tail")):
+        kick_coverage(phases[group], what)
     ratios = linearity(phases[full], shifts[full], phases[half], shifts[half])
     return {"tank": tank_fit, "tail": tail_fit, "linearity": ratios,
             "phases": phases, "shifts": shifts, "nodes": nodes, "charges": charges}
@@ -934,6 +1016,9 @@ def isf_rates(phases, weights, devices):
             if group in ISF_SOURCES and group != "bias":
                 vctrl[group] = vctrl.get(group, 0.0) + power / count
     require_groups(white, ISF_SOURCES, "the white-noise output")
+    for group, power in white.items():
+        if not np.isfinite(power) or power <= 0:
+            raise NoiseError(f"the ISF-weighted white noise of {group} is {power}")
     isf = {"p": np.array([w["P"] for w in weights]), "n": np.array([w["N"] for w in weights]),
            "t": np.array([w["T"] for w in weights])}
     for path, by_node in amplitudes.items():
@@ -1028,11 +1113,13 @@ def write_table(path, grid, closed, total, free, free_total):
 def measure_all(folder, vdd):
     """Every deck of the bench, two at a time, and their readings."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        stage("impulse sensitivity: kicked and unkicked DCO decks")
-        kicks, stop, columns = kick_runs(folder, pool)
-        stage("frequency deck (Kv, fine step, pushing, code lines) and detector overlap")
-        frequency_job = pool.submit(frequency_figures, subfolder(folder, "frequency"), vdd)
+        stage("period probe and detector overlap")
         overlap_job = pool.submit(on_time, subfolder(folder, "detector"), vdd)
+        period = pool.submit(period_probe, subfolder(folder, "probe")).result()
+        stage(f"impulse sensitivity: kicked and unkicked DCO decks, period {period * 1e3:.2f} ps")
+        kicks, stop, columns = kick_runs(folder, pool, period)
+        stage("frequency deck (Kv, fine step, pushing, code lines)")
+        frequency_job = pool.submit(frequency_figures, subfolder(folder, "frequency"), vdd)
         isf = isf_figures(kicks, stop, columns)
         kv, kv_move = kv_from_step(columns["unkicked"], stop * 1e-9)
         phases, points = bias_points(columns["unkicked"], stop * 1e-9)
@@ -1052,6 +1139,7 @@ def measure_all(folder, vdd):
         devices = device_job.result()
         pump_states, resistor, vmid = pump_job.result()
     return {"isf": isf, "kv": kv, "kv_move": kv_move, "phases": phases, "weights": weights,
+            "period": period * 1e-9,
             "frequency": frequency, "overlap": overlap, "gain_count": gain_count,
             "integral_count": integral_count, "icp": icp, "ki": ki, "devices": devices,
             "pump_states": pump_states, "resistor": resistor, "vmid": vmid}
@@ -1100,6 +1188,7 @@ def budget(measured, temperature, folder):
     bound = float(np.sqrt(sum(value ** 2 for value in jitters_of(GRID, proportional).values())))
     free_dco = {name: free[name] for name in DCO_SIDE}
     free_total = sum(free_dco.values())
+    free_1mhz = check_free_running(float(dbc(np.interp(np.log(1e6), np.log(GRID), free_total))))
     closed_total = sum(closed.values())
     write_table(Path(folder) / "phase_noise.csv", GRID, closed, closed_total, free_dco, free_total)
     cycle = np.linspace(0, 2 * np.pi, 64, endpoint=False)
@@ -1110,7 +1199,7 @@ def budget(measured, temperature, folder):
     values.update({f"jitter_{name}_ps": parts[name] * 1e12 for name in SOURCES})
     values.update({f"share_{name}_pct": share[name] for name in SOURCES})
     values.update({
-        "free_running_dbc_1mhz": float(dbc(np.interp(np.log(1e6), np.log(GRID), free_total))),
+        "free_running_dbc_1mhz": free_1mhz,
         "free_running_dbc_10mhz": float(dbc(np.interp(np.log(1e7), np.log(GRID), free_total))),
         "icp": icp,
         "ki": ki,
@@ -1134,6 +1223,7 @@ def budget(measured, temperature, folder):
         "off_lines": frequency["off_lines"],
         "creep_mhz_per_ns": frequency["creep"] / 1e15,
         "f_mid_ghz": frequency["f_mid"] / 1e9,
+        "kick_period_ps": measured["period"] * 1e12,
         "isf_tank_rms_per_fc": isf_rms(fourier_eval(isf["tank"], cycle)) * 1e-15,
         "isf_tank_dc_per_fc": isf["tank"][0] * 1e-15,
         "isf_tail_dc_per_fc": isf["tail"][0] * 1e-15,
