@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_noise.py    Known answers for the jitter budget's arithmetic
 # ----------------------------------------------------------------------------
+import csv
 from pathlib import Path
 
 import numpy as np
@@ -225,6 +226,117 @@ def test_the_kick_schedule_walks_the_phase_round_in_each_group():
     assert len(kicks) >= 20
     assert np.diff(tank) % 1.0 == pytest.approx(np.full(len(tank) - 1, 1 / noise.TANK_KICKS))
     assert np.diff(tail) % 1.0 == pytest.approx(np.full(len(tail) - 1, 1 / noise.TAIL_KICKS))
+
+
+def test_the_probe_period_is_read_from_its_last_crossings():
+    rising = np.arange(30) * 137.5e-12
+    stop = rising[-1] + 10e-12
+    assert noise.probe_period(rising, stop) == pytest.approx(137.5e-12, rel=1e-9)
+
+
+def test_a_probe_that_saw_no_oscillation_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.probe_period(np.array([0.1e-9, 0.3e-9]), 3.5e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.probe_period(np.arange(30) * 300e-12, 8.5e-9)
+
+
+def test_evenly_spread_kicks_cover_the_cycle_in_any_order():
+    phases = np.linspace(0, 2 * np.pi, 8, endpoint=False) + 0.3
+    assert noise.kick_coverage(phases, "test") == pytest.approx(np.pi / 4)
+    assert noise.kick_coverage(phases[::-1], "test") == pytest.approx(np.pi / 4)
+
+
+def aliased_phases(node, charge):
+    lines = [line for line in (CASES / "noise_aliased_kicks.csv").read_text().splitlines()
+             if not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    return np.radians([float(row["phase_deg"]) for row in rows
+                       if row["node"] == node and float(row["charge_fc"]) == charge])
+
+
+@pytest.mark.parametrize("node, charge", [("tank", 10.0), ("tank", 5.0), ("tail", 20.0)])
+def test_the_extracted_banks_aliased_kicks_fail(node, charge):
+    phases = aliased_phases(node, charge)
+    assert phases.size >= 6
+    with pytest.raises(noise.NoiseError):
+        noise.kick_coverage(phases, node)
+
+
+def simulated_kicks(period, kicks, peak):
+    """Both edges of an unkicked and a kicked DCO of PERIOD (s), whose
+    tank ISF is PEAK sin(phase) (rad/C)."""
+    reference = np.arange(int(20e-9 / period) * 2) * period / 2
+    kicked = reference.copy()
+    for time, node, charge in kicks:
+        if node != "tank":
+            continue
+        phase = 2 * np.pi * (time * 1e-9 / period % 1.0)
+        kicked[reference > time * 1e-9] -= peak * np.sin(phase) * charge * period / (2 * np.pi)
+    return reference, kicked
+
+
+def read_tank_isf(period, schedule_period_ns):
+    kicks = [kick for kick in noise.kick_schedule(period_ns=schedule_period_ns)
+             if kick[1] == "tank" and kick[2] == noise.TANK_CHARGE]
+    reference, kicked = simulated_kicks(period, kicks, peak=1e12)
+    times = np.array([time for time, _, _ in kicks]) * 1e-9
+    phases = noise.kick_phases(reference[::2], times)
+    shifts = noise.phase_shifts(reference, kicked, times, lead=0.0)
+    noise.kick_coverage(phases, "tank")
+    fit = noise.fourier_fit(phases, shifts / noise.TANK_CHARGE, 2)
+    return noise.isf_rms(noise.fourier_eval(fit, CYCLE))
+
+
+def test_kicks_spaced_by_the_dcos_own_period_give_its_isf():
+    period = 137.5e-12
+    assert read_tank_isf(period, period * 1e9) == pytest.approx(1e12 / np.sqrt(2), rel=0.01)
+
+
+def test_kicks_spaced_by_the_nominal_period_on_a_slower_dco_fail():
+    with pytest.raises(noise.NoiseError):
+        read_tank_isf(137.5e-12, noise.PERIOD_NS)
+
+
+def test_a_bad_kick_schedule_period_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.kick_schedule(period_ns=float("nan"))
+
+
+# free-running sanity bound
+
+def test_the_coherence_bound_is_one_percent_period_jitter():
+    level = noise.coherence_bound()
+    coefficient = 2 * 10 ** (level / 10) * 1e6 ** 2
+    spread = np.sqrt(2 * np.pi ** 2 * coefficient / noise.F0)
+    assert spread / (2 * np.pi) == pytest.approx(0.01, rel=1e-6)
+    assert level == pytest.approx(-61.2, abs=0.1)
+
+
+def test_free_running_noise_above_the_bound_or_nan_fails():
+    assert noise.check_free_running(-100.0) == -100.0
+    for level in (36.3, -50.0, np.nan):
+        with pytest.raises(noise.NoiseError):
+            noise.check_free_running(level)
+
+
+def device_plot(paths, white, frequency=(1e3, 1e6)):
+    vectors = {"frequency": np.array(frequency)}
+    for path in paths:
+        vectors[f"onoise_{path}"] = np.full(len(frequency), white.get(path, 1e-12))
+    return vectors
+
+
+def test_a_source_with_no_weighted_white_noise_fails():
+    paths = ["xcore.xmn1", "xcore.xmv1", "xcore.xmt", "xbank.xu1", "xline.rp1", "xbias.xm1"]
+    weights = [{"P": 1.0, "N": -1.0, "T": 0.1}]
+    plots = {label: device_plot(paths, {}) for label in ("p", "n", "t", "v")}
+    sound = [dict(plots, w=device_plot(paths, {}))]
+    white, *_ = noise.isf_rates([0.0], weights, sound)
+    assert white["bank"] == pytest.approx(1e-24)
+    silent = [dict(plots, w=device_plot(paths, {"xbank.xu1": 0.0}))]
+    with pytest.raises(noise.NoiseError):
+        noise.isf_rates([0.0], weights, silent)
 
 
 # phase-noise table of the plot
