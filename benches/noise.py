@@ -60,7 +60,7 @@ TAIL_CHARGE   = 20e-15    # C into the core's tail node
 PERIOD_NS     = 1e9 / F0
 # The kick spacing is set from the period of a probe deck, the kicked deck's
 # first KICK_SETTLE ns, read over its last PROBE_WINDOW_NS. Spaced by the
-# nominal period, the kicks of a DCO near 7.27 GHz land four whole cycles
+# nominal period, the kicks of a DCO near 7.3 GHz land four whole cycles
 # apart, all at one phase, and the Fourier fit of the ISF is then made up.
 PROBE_WINDOW_NS = 1.5
 PROBE_RANGE   = (0.5, 1.5)   # of F0, else the probe saw no oscillation
