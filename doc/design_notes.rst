@@ -1077,3 +1077,61 @@ Model bench hid the model package
    A bench module named model.py in benches/ shadowed the model package, so
    the planner bench and its tests failed to import. The bench is
    model_bench.py.
+
+1.7 Drawn capacitor bank
+------------------------
+
+Tap wiring eight to ten times its estimate
+   The first drawing ran every tap lane up a 438 um block to ports on the
+   north edge, beside the other taps' lanes, so each tap carried 41 to 50 fF
+   against the schematic's 5 fF estimate and the taps coupled to each other
+   (TP3 to TP6 6.6 fF). On the line alone the bank added about 69 fF a side
+   of open-end load against its schematic (bank bench, typical), and mid
+   code fell 246 MHz (DCO deck at typical). Each tap's ports now sit at the
+   edge nearest its region, the P and N columns are 9.6 um apart, and the
+   plates stand 1.9 um from the axis. The bank adds 56 fF a side, and
+   tap-to-tap coupling is under 0.5 fF. Most of what is left is the length
+   of the tap 8 column.
+
+First unit of each fine group light
+   The first wrap step was 11% under the others and the MSB to LSB ratio
+   fell to 3.41 at typical, under the planner's 3.6. Neighbouring bottom
+   plates on one side coupled by 0.17 fF, and a neighbour's plate sits at
+   AC ground when its unit is in and follows its tap when out, so the end
+   units of a region weighed differently. A VSS Metal5 shield in each fine
+   group's plate gap, with stand-ins after each fine region, brings the
+   first units within 4% and the ratio to 3.82 to 3.86 at every corner.
+
+Fingers counted the kit's fringe once each
+   Magic writes every finger as its own device, 519 against the
+   schematic's 172, and the kit's model gives each device an outer fringe
+   that the ng form shares among its fingers, so the per-finger netlist
+   read 23.5 MHz lower at mid code and doubled the device count of every
+   oscillator deck. The bank is signed off on its own netlist, in which
+   layout/merge_fingers.py joins the fingers of each drawn device and keeps
+   every extracted capacitance.
+
+Solver fill-in from coupling capacitors
+   The extracted bank's 2000 coupling capacitors raised the default
+   solver's fill-in from 2810 to 9650 and a DCO deck's factor time from 8 to
+   43 s over 7500 time points. The DCO decks and the transistor loop deck
+   use KLU, which keeps the fill-in near the schematic's. The noise bench's
+   .noise deck keeps the default solver, because KLU breaks .noise.
+
+Layout fault never reaches the bank bench
+   A fine unit wired to the wrong tap is a connection error, so signoff's
+   extraction refuses the layout and no netlist of it exists for the bank
+   bench. The planted fault is aimed at LVS.
+
+1.8 Noise bench
+---------------
+
+Impulse sensitivity read at one phase
+   The kicks were spaced by the nominal 7.5 GHz period plus an eighth. On
+   the extracted bank the DCO runs at 7.32 GHz, so the spacing came to
+   whole cycles, every kick hit the same phase, and the Fourier fit of the
+   sensitivity made up an ISF 10^7 times too large (9.6e5 ps of jitter).
+   The bench now probes the period before it kicks, fails when the kicks
+   leave a gap wider than two spacings, and fails when the free-running
+   phase noise at 1 MHz lies above the bound at which the period jitter
+   would reach 1% of the period.
