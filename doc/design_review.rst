@@ -11,8 +11,10 @@ second reading of the plan against the specification found four more cases
 (C1 to C4). A review of the first transistor loop, by reading its cells,
 benches and logic and by rerunning its sign-off, found L1 to L11. A review
 of the corners landing, which also enumerated the divide by 15's states and
-reran the settling deck with the sampler probed, found M1 to M7. Every fix
-below is part of the plan as built, or is still listed as open.
+reran the settling deck with the sampler probed, found M1 to M7. The
+drawing of the capacitor bank, read through its extraction, the bank bench
+and the noise bench, found D1 to D5. Every fix below is part of the plan as
+built, or is still listed as open.
 
 1.1 Findings
 ------------
@@ -72,7 +74,9 @@ behavioural loop with its fits taken on the schematic at each corner.
        finite difference. The equivalent capacitance serves only the bare
        line and the known-answer tests.
      - Planner tests (bare-line known answers and the loaded tap-2 weight)
-       and row planner_error.
+       and row planner_error. The bank bench reads every fine step of the
+       extracted bank on the line at every corner, with the MSB to LSB
+       ratio, and row bank_fine_step_min judges the least step.
    * - R5
      - A band error of one count on both neighbours plus a 20 C drift leaves
        about 6 MHz of fine range, so relock after a drift fails.
@@ -102,7 +106,11 @@ behavioural loop with its fits taken on the schematic at each corner.
      - A 4 mA complementary core swings 4 V on the 0.8 kohm tank and clips.
      - medium
      - 1.0 mA with a 2-bit tail trim and a start-up gm margin of 3 at slow.
-     - The dco bench prints amplitude, tail Vds and start-up time. Row power.
+     - Rows dco_tail, dco_start_slow and dco_start_cold, judged with the
+       extracted bank, whose switches and wiring load the tank, and row
+       power. The dco bench prints amplitude and core current, and the
+       noise bench gives the pair's and the tail's share of the random
+       jitter.
    * - R9
      - Kit flip-flops cannot give a 150 ps PFD reset pulse, so the overlap is
        at least 0.48 ns at slow and the spur nears the limit.
@@ -209,8 +217,9 @@ behavioural loop with its fits taken on the schematic at each corner.
        was 0.44 MHz, and is 0.82 MHz since the core's pair left deep triode
        (M6).
      - Rows fine_step_min, fine_step_max and fine_monotonic and the drift
-       margin (dco bench, every corner). The model case that tracks from one
-       temperature extreme to the other is not built yet.
+       margin (dco bench, every corner, extracted bank), row
+       bank_fine_step_min (bank bench), and row temperature_tracking
+       (model bench).
    * - L5
      - No lock at the slow corner: the divide by 15 miscounted and the
        output buffer did not switch.
@@ -274,7 +283,9 @@ behavioural loop with its fits taken on the schematic at each corner.
      - low
      - The bank is written by hand as a unit, groups and a top with the
        tap wiring, and the generator is retired.
-     - Bank netlist test (unit counts on each tap, ports).
+     - Bank netlist test (unit counts on each tap, ports). The layout
+       script draws the same hierarchy, LVS matches its 434 devices and 48
+       ports, and a planted wire to the wrong tap fails LVS.
    * - L11
      - At slow and cold the complementary core's tail had no headroom, so
        the core started after 80 ns and died near 300 ns.
@@ -353,3 +364,45 @@ behavioural loop with its fits taken on the schematic at each corner.
      - Every deck prints ngspice's usage, and each bench prints its time
        points and Newton iterations summed over its decks.
      - The README's cost table from one CI run.
+   * - D1
+     - The drawn bank's tap lanes ran side by side up the block, so each
+       tap carried 41 to 50 fF against the 5 fF estimate, and the bank
+       added 69 fF a side of open-end load.
+     - high
+     - Tap ports at the edge nearest each region, P and N columns 9.6 um
+       apart and plates 1.9 um from the axis: 56 fF a side. Mid code falls
+       from 7.52 to 7.32 GHz at typical, and the highest frequency keeps
+       86 MHz over the 7.65 GHz limit there.
+     - Rows range_low, range_high and band_overlap (dco bench, every
+       corner, extracted bank). The bank bench prints the open-end load
+       that centres mid code.
+   * - D2
+     - The first unit of each fine group coupled less to its neighbours,
+       so the first wrap step was 11% light and the MSB to LSB ratio fell
+       to 3.41.
+     - medium
+     - A VSS Metal5 shield between the fine plates: ratio 3.82 to 3.86.
+     - Row bank_fine_step_min and the ratio printed by the bank bench.
+   * - D3
+     - Magic writes a device for every finger, which counts the kit's
+       outer fringe once for each (23.5 MHz at mid code) and doubles the
+       oscillator decks' device count.
+     - medium
+     - The fingers of each drawn device are merged into one, keeping every
+       extracted capacitance, and the bank is signed off on that netlist.
+     - Merge tests, and signoff's check that the netlist matches the
+       schematic and holds Magic's capacitance.
+   * - D4
+     - The extracted bank's coupling capacitors raised the default solver's
+       fill-in about 3.5 times.
+     - medium
+     - KLU in every transient deck that holds the bank, never in .noise.
+     - The README's cost table.
+   * - D5
+     - The noise bench spaced its kicks by the nominal period, so on the
+       slower extracted DCO every kick hit one phase and the sensitivity
+       was made up.
+     - high
+     - The period is probed before the kicks, and the bench fails on a
+       kick gap or a phase noise beyond a physical bound.
+     - Noise bench tests with the kicks of that run.
