@@ -936,8 +936,169 @@ freezes the accumulator. Pump off holds pump_enable low while the integral
 path still runs. Skip trims keeps ICP at 8 and sets
 Ki = ki_target x 146 / 64, rounded half up.
 
-9 Limits of this revision
-=========================
+9 Capacitor bank layout
+=======================
+
+The bank is the IP's one drawn block, 54.4 x 435.2 um (23677 um2). It is
+drawn by layout/cap_bank.py with the kit's PCells in the schematic's
+hierarchy, and it passes the kit's DRC deck with no error and LVS with its
+434 devices and 48 ports. The 97 unit pairs are mirrored about one axis,
+with the P plates on the left, the N plates on the right and each unit
+row's switch on the axis between its two bottom plates. Three regions are
+stacked from south to north, each with its own tap ports on TopMetal1 at the
+nearest edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Region
+     - Units a side
+     - Tap
+     - Ports
+   * - Fine MSB, 31 groups of one unit
+     - 31
+     - 6
+     - TP6 and TN6, south edge
+   * - Fine LSB, 3 groups of one unit
+     - 3
+     - 3
+     - TP3 on the west edge, TN3 on the east edge
+   * - Coarse, binary groups of 1 to 32 units
+     - 63
+     - 8
+     - TP8 and TN8, north edge
+
+Each region's top plates are joined by a TopMetal1 column over their Vmim
+vias, one identical piece a group, and the P and N columns are 9.6 um
+apart. A VSS Metal5 shield lies between neighbouring fine plates, so that
+every fine unit sees the same neighbours. The code lines enter on Metal4 at
+the west edge, and VDD and VSS are Metal3 spines. The line itself is drawn
+outside the block, and its taps must reach these ports.
+
+The bank is signed off and simulated from its extraction, in which the
+fingers of each drawn transistor are merged back into one device (Magic
+writes one device a finger, which counts the kit's outer fringe once for
+each) and every extracted capacitance is kept, 1223 fF of wiring in all.
+The bank bench holds the extracted bank alone on the line model, with an
+ideal open-end load that stands for the core, varactor, divider and buffer
+and is set at each corner so that mid code sits at 7.5 GHz. The table gives
+its figures from the CI run of commit e709c34, with the schematic's from a
+development run of the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Open-end load for 7.5 GHz at mid code, extracted and schematic (fF a side)
+     - 424.5 and 474.5
+     - 395.7 and 448.5
+     - 452.9 and 500.1
+   * - Least fine step, extracted and schematic (MHz)
+     - 1.276 and 1.547
+     - 1.447 and 1.740
+     - 1.104 and 1.353
+   * - Largest fine step, extracted (MHz)
+     - 1.619
+     - 1.862
+     - 1.383
+   * - Fine range, extracted (MHz)
+     - 193.7
+     - 221.4
+     - 166.2
+   * - MSB to LSB weight ratio, extracted
+     - 3.82 to 3.85
+     - 3.82 to 3.85
+     - 3.83 to 3.86
+   * - Mean coarse step, extracted and schematic (MHz)
+     - 11.65 and 13.02
+     - 13.17 and 14.70
+     - 10.11 and 11.32
+
+The drawn bank adds about 50 fF a side of open-end load against its
+schematic, mostly from the tap columns and the switches' bottom-plate
+wiring, and its fine steps are about 17% and its coarse steps about 10%
+smaller. In the DCO the
+extracted bank moves mid code from 7.52 to 7.32 GHz at typical. The
+oscillator figures in section 3 are all taken with the extracted bank.
+
+10 Random jitter
+================
+
+The random jitter is an estimate from simulated sensitivities and device
+noise, because ngspice has no periodic noise analysis and its devices are
+silent in transient. The noise bench reads the DCO's impulse sensitivity
+from charge kicks into the tank and the tail at phases spread over a cycle,
+on the DCO deck with the extracted bank at mid code, and takes the device
+noise from .noise at six bias points of the settled cycle. The pump's noise
+with up and down on, weighted by its on time in lock, the loop resistor's
+and VMID's noise reach the DCO through the loop filter and Kv. The supply's
+noise acts through the pushing and the logic supply's through the fine
+units' off plates, at stated densities of 20 and 100 nV/rtHz. Each source
+is shaped by a linear model of the loop at the trims that the logic's rules
+give from the bench's own Kv and fine step (ICP 13, Ki 87), with the
+bang-bang path linearised at the rms jitter. The deterministic limit cycle
+of the bang-bang path is a separate figure of the model bench and is not
+included.
+
+The budget at typical from the CI run of commit e709c34, integrated from
+10 kHz to 100 MHz, is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Jitter (ps rms)
+     - Share of the jitter power (%)
+   * - Charge pump
+     - 0.750
+     - 87.5
+   * - VMID
+     - 0.228
+     - 8.1
+   * - Bias block
+     - 0.127
+     - 2.5
+   * - Supply, through the pushing
+     - 0.074
+     - 0.84
+   * - Core tail
+     - 0.060
+     - 0.55
+   * - Loop resistor (rppd)
+     - 0.040
+     - 0.25
+   * - Core pair
+     - 0.024
+     - 0.09
+   * - Line
+     - 0.021
+     - 0.07
+   * - Code lines, through the off plates
+     - 0.016
+     - 0.04
+   * - Varactor
+     - 0.010
+     - 0.01
+   * - Bank switches and pull-ups
+     - 0.009
+     - 0.01
+   * - Total
+     - 0.802
+     - 100
+
+The total meets the 1.5 ps limit and the 1.2 ps stretch. The free-running
+DCO reads -95.6 dBc/Hz at 1 MHz and -123.4 dBc/Hz at 10 MHz. The pump
+dominates because its replica sources and amplifier reach the up current
+through VBP with both currents on. The divider, buffer, sampler and
+detector devices, the reference's phase noise and the fine modulator's
+quantisation are not in the budget. doc/plots/phase_noise.png shows the
+phase noise by source from the same bench.
+
+11 Limits of this revision
+==========================
 
 No block is drawn, so every figure is from schematics with estimated wire
 loads. The logic calibrates, locks and relocks from standby around the

@@ -167,9 +167,16 @@ signoff/ocotap.toml` judges every bench against the specification's limits
 (signoff/ocotap.limits.toml, a copy of the locked file) at the typical, slow
 and fast corners, and plants the faults listed in the configuration. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed is on the pending list. The locked limits
-of the drawn bank (signoff/cap_bank.limits.toml) are copied too, but the
-bank's own configuration is not built yet.
+means that everything that failed is on the pending list. The drawn bank has
+a configuration of its own, signoff/cap_bank.toml, which includes its locked
+limits (signoff/cap_bank.limits.toml) and runs the kit's DRC, LVS, the
+capacitance extraction, the bank bench at the three corners and the planted
+layout fault. Both configurations simulate the bank from
+build/extracted/cap_bank_merged.spice, which `make extract` writes: the GDS
+from layout/cap_bank.py (run with `$PYTHON_EXE`, the Python that has the
+klayout module), Magic's netlist through `signoff extract`, and the merge of
+its fingers into drawn devices by layout/merge_fingers.py. `make test` runs
+both configurations.
 
 ## 3. Use
 
@@ -190,7 +197,15 @@ The model bench at one corner, which also prints its stages as they start
     make model-bench CORNER=slow
     make logic
 
-Other targets are `make dco`, `make planner`, `make blocks CORNER=slow` (the
+The bank alone on the line at one corner (under a minute), and the noise
+bench at typical, which prints its stages and redraws
+doc/plots/phase_noise.png (about 9 CPU-minutes):
+
+    make bank CORNER=fast
+    make noise
+
+`make layout` draws the bank into build/gds/cap_bank.gds and `make extract`
+extracts it. Other targets are `make dco`, `make planner`, `make blocks CORNER=slow` (the
 block benches outside sign-off), `make crossings` (the block benches at the
 four crossings of the corner ranges, through benches/crossings.toml),
 `make plots`, and `make -f rtl/Makefile.inc rtl-check`, which checks the
@@ -251,10 +266,12 @@ corner fit took 7.7 minutes at typical, and its behavioural decks and the
 Icarus runs the rest. The dco bench ran at 13.6 ms a time point, against
 14.0 in the CI run of 0061ffa, and its counts did not change.
 
-## 5. Layout
+## 5. Repository
 
 ip/ holds one subcircuit a block and the top netlist ip/ocotap.spice, rtl/
-the logic, benches/ the benches and their measurement code, model/ the tap
-planner, the behavioural DCO and its fit, signoff/ the sign-off
-configuration, tests/ the pytest suite and the planted faults, and doc/ the
-datasheet, the design review, the design notes and the plots.
+the logic, layout/ the bank's layout script and the finger merge of its
+extraction, benches/ the benches and their measurement code, model/ the tap
+planner, the behavioural DCO and its fit, signoff/ the two sign-off
+configurations, tests/ the pytest suite and the planted faults, and doc/ the
+datasheet, the design review, the design notes and the plots. The GDS and
+every extraction are written under build/ and never committed.
