@@ -33,7 +33,9 @@ off group's bottom plates are held at VDD, through 50 kohm rhigh resistors to
 the code line in the fine groups and long PMOS pull-ups in the coarse groups,
 so that their level does not depend on the code history. The
 taps are set by the tap planner (model/planner.py), which solves the loaded
-line exactly.
+line exactly. The bank is the IP's one drawn block (section 9), and every
+figure of this datasheet that involves the oscillator is taken with its
+extracted layout.
 
 2 Ports
 =======
@@ -89,11 +91,12 @@ flip-flop that matches it.
 3 Performance
 =============
 
-The figures below come from the ``signoff run`` of commit d180e9a, a CI run
-on a clean clone, at the three corners of the specification. They are
-schematic simulations, but for the loop dynamics, which come from the
-behavioural model with its fit taken on the schematic at each corner. The
-README gives the same figures with the run behind each.
+The figures below come from the ``signoff run`` of commit 1838b61, a CI run
+on a clean clone, at the three corners of the specification. The capacitor
+bank is its extracted layout in every bench, and every other block is a
+schematic. The loop dynamics come from the behavioural model with its fit
+taken at each corner, and the random jitter is an estimate (section 10).
+The README gives the same figures with the run behind each.
 
 .. list-table::
    :header-rows: 1
@@ -103,49 +106,49 @@ README gives the same figures with the run behind each.
      - Slow
      - Fast
    * - Frequency range (GHz)
-     - 7.012 to 8.009
-     - 6.879 to 7.984
-     - 7.117 to 7.997
+     - 6.913 to 7.736
+     - 6.784 to 7.700
+     - 7.025 to 7.740
    * - Mid code (GHz)
-     - 7.499
-     - 7.421
-     - 7.541
+     - 7.324
+     - 7.239
+     - 7.374
    * - Fine step (MHz)
-     - 1.112 to 2.044
-     - 1.416 to 2.236
-     - 1.034 to 1.728
+     - 0.858 to 1.654
+     - 1.038 to 1.905
+     - 0.764 to 1.374
    * - Fine range (MHz)
-     - 210.8
-     - 243.2
-     - 176.2
+     - 173.0
+     - 198.9
+     - 142.5
    * - Least band overlap (%)
-     - 1178
-     - 1245
-     - 785
+     - 1128
+     - 1169
+     - 870
    * - Kv (GHz/V)
-     - 0.317
-     - 0.335
-     - 0.299
+     - 0.311
+     - 0.336
+     - 0.289
    * - Pushing, VCTRL's source held (MHz/V)
-     - -219
-     - -181
-     - -304
+     - -197
+     - -154
+     - -272
    * - Pushing with VCTRL at VMID (MHz/V)
-     - -37
-     - -8
-     - -111
+     - -18
+     - +20
+     - -86
    * - Amplitude to frequency (MHz/V)
-     - -94
-     - +9
-     - -297
+     - -32
+     - +42
+     - -232
    * - Tank amplitude (V)
-     - 1.074
-     - 0.966
-     - 1.175
+     - 1.039
+     - 0.924
+     - 1.144
    * - Core tail voltage (V)
-     - 0.485
-     - 0.421
-     - 0.541
+     - 0.481
+     - 0.414
+     - 0.545
    * - Pump up and down mismatch at ICP 8 (%)
      - 0.35
      - 0.28
@@ -159,57 +162,57 @@ README gives the same figures with the run behind each.
      - +209
      - -205
    * - Loop locked, both runs
+     - 0
+     - 0
+     - 0
+   * - Accumulator turns, settling run's last 200 ns
+     - 0
+     - 0
      - 1
-     - 0
-     - 0
-   * - Fine-code changes, settling run's last 200 ns
-     - 2
-     - 0
-     - 1
-   * - Residual error, settling run (ps)
-     - 7.69
-     - not judged
-     - not judged
-   * - Static offset and limit cycle, settling run (ps)
-     - -4.61 and 2.63
-     - not judged
-     - not judged
+   * - Mean error, settling run's last 100 ns (ps)
+     - -3.40
+     - -0.25
+     - -5.83
    * - Transistor cycles, first and tenth error (ps)
-     - 11.1 and -7.0
-     - 12.1 and -3.6
-     - 12.1 and 0.1
+     - 14.3 and -1.0
+     - 17.5 and -0.6
+     - 12.2 and 1.1
    * - Transistor deck less DCO deck (MHz)
-     - 1.68
-     - 1.69
-     - 1.89
+     - 1.10
+     - 1.15
+     - 0.77
    * - Model against transistors (%)
-     - 22.0
-     - 12.3
-     - 35.2
+     - 9.6
+     - 8.4
+     - 22.9
    * - Analog supply power (mW)
-     - 17.32
-     - 14.27
-     - 20.49
+     - 17.33
+     - 14.29
+     - 20.50
    * - Jitter transfer bandwidth, model (MHz)
-     - 10.37
-     - 6.47
-     - 8.38
+     - 6.57
+     - 6.00
+     - 7.005
    * - Jitter transfer peaking, model (dB)
-     - 1.90
-     - 1.66
-     - 0.92
+     - 1.18
+     - 1.59
+     - 0.95
    * - Relock from standby, model (us)
-     - 0.278
-     - 0.266
+     - 0.282
+     - 0.258
      - 0.266
    * - Relock after 20 C of drift, model (us)
-     - 0.786
-     - 0.722
-     - 0.642
+     - 0.802
+     - 0.810
+     - 0.594
    * - Fine codes left after tracking -40 to 125 C, model
-     - 24
-     - 38
-     - 18
+     - 9
+     - 11
+     - 20
+   * - Random jitter, 10 kHz to 100 MHz, estimate (ps rms)
+     - 0.80
+     - not run
+     - not run
 
 The dco bench loads VCTRL as the loop does, with the pump's loop resistor
 and ripple capacitor to its source, and reads Kv from the mean VCTRL of each
@@ -220,15 +223,15 @@ read over a TAIL0 step. The loop bench's settling run holds the behavioural
 DCO and divider, fitted at the corner to the DCO deck, with the detector,
 pump, sampler and bias on transistors and the logic in Icarus, and its
 accumulator starts at the dither point of a short behavioural run. A corner
-counts as locked only when the fine code rises and falls in the last 200 ns,
-every transistor cycle holds 30 DCO cycles and the correction has the right
-sign. At slow and fast the fine code walks away from the behavioural dither
-point, because the transistor sampler's zero differs from the detector's,
-so the residual is not judged there. The ten transistor cycles hold every
-block on transistors with the logic, started from the settling run's last
-VCTRL, bias lines and fine code, with VCTRL held at its settled value until
-0.3 ns before the first compare. The limit cycle is the deterministic figure
-of a noiseless run, and no random jitter is estimated yet.
+counts as locked only when the replayed accumulator turns in each half of
+the last 200 ns, every transistor cycle holds 30 DCO cycles and the
+correction has the right sign. With the extracted bank no corner reaches
+that steady state within the run, because the transistor sampler's zero
+differs from the behavioural loop's and the integral path walks one fine
+code in about 1 us. The ten transistor cycles hold every block on
+transistors with the logic, started from the settling run's last VCTRL,
+bias lines and fine code, with VCTRL held at its settled value until 0.3 ns
+before the first compare.
 
 4 Tuning curves
 ===============
@@ -1100,21 +1103,19 @@ phase noise by source from the same bench.
 11 Limits of this revision
 ==========================
 
-No block is drawn, so every figure is from schematics with estimated wire
-loads. The logic calibrates, locks and relocks from standby around the
-event-level loop model and the behavioural loop, but the transistor loop
-still starts from preset codes in tracking. The loop locks at typical on
-both runs, with the fine code dithering, but at slow and fast the settling
-run's fine code does not dither within its window, because the accumulator
-starts at the behavioural loop's dither point while the transistor sampler's
-zero lies elsewhere. The model misses the transistor cycles by more than 20%
-at typical and fast. The jitter transfer is too wide at typical and fast and
-peaks too much at typical and slow, because the fine code toggles a whole
-step with a small reference tone. The temperature-tracking row extrapolates
-a coefficient fitted over 20 C, while at the fast process the dco bench
-shows a larger drift of mid code over temperature. A 30 mV supply step
-leaves 23 ps of error for 2 us at fast. At slow and cold the core does not
-start in the loop's transistor deck, and at slow with bcs passives the
-divided clock skips at the start. Random jitter, the reference spur and the
-static phase error are not yet estimated. signoff/pending lists every open
-item with its reason.
+The capacitor bank is drawn and extracted, and every other block is a
+schematic with estimated wire loads. The logic calibrates, locks and
+relocks from standby around the event-level loop model and the behavioural
+loop, but the transistor loop still starts from preset codes in tracking,
+and with the extracted bank its settling run does not reach a steady state
+at any corner, so no corner is judged locked. The model misses the
+transistor cycles by more than 20% at fast. The jitter transfer is 0.005 MHz
+too wide at fast and peaks 0.09 dB too much at slow. The
+temperature-tracking row extrapolates a coefficient fitted over 20 C,
+while at the fast process the dco bench shows a larger drift of mid code
+over temperature. A 30 mV supply step leaves 19 ps of error for 1.2 us at
+fast. At slow and cold the core does not start in the loop's transistor
+deck, and at slow with bcs passives the divided clock skips at the start.
+The reference spur and the static phase error are not yet estimated, and
+the random jitter is estimated at typical only. signoff/pending lists every
+open item with its reason.

@@ -34,127 +34,158 @@ REF 250M --+->| pfd |-------->| charge_pump |---------+
 ## 1. Results
 
 The tables below give the figures of the sign-off benches at the three
-corners. Every figure is from a schematic simulation, because no block is
-drawn yet, and each comes from the `signoff run` of commit d180e9a, a CI run
-on a clean clone. The loop bench uses the two-run form of the specification:
-`loop (settling)` is its settling run with the behavioural DCO and divider
-fitted at the corner, and `loop (transistors)` is its ten reference cycles
-with every block on transistors, started from the settling run's end.
+corners, from the `signoff run` of commit 1838b61, a CI run on a clean clone.
+The capacitor bank is drawn, and every bench that holds it simulates its
+extracted layout (build/extracted/cap_bank_merged.spice). Every other block
+is a schematic. So the oscillator, loop, model and noise figures are
+figures of schematic blocks around the extracted bank, and the bank bench's
+are of the extracted bank alone. The loop bench uses the two-run form of the
+specification: `loop (settling)` is its settling run with the behavioural
+DCO and divider fitted at the corner, and `loop (transistors)` is its ten
+reference cycles with every block on transistors, started from the settling
+run's end.
 
 The oscillator figures come from the dco bench, which steps every fine code
 and both ends of every coarse band in one transient, then a tail-trim step
 for the amplitude slope, a 30 mV supply step for the pushing, and two VCTRL
 steps for Kv. VCTRL is loaded there as in the loop, by the pump's loop
-resistor and ripple capacitor to its source.
+resistor and ripple capacitor to its source. The rows range_low,
+range_high, band_overlap and the fine-step rows are judged on these
+extracted-bank figures.
 
-| Figure | Typical | Slow | Fast | Limit |
+| Figure (extracted bank) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| Lowest frequency (GHz) | 7.012 | 6.879 | 7.117 | at most 7.35 |
-| Highest frequency (GHz) | 8.009 | 7.984 | 7.997 | at least 7.65 |
-| Mid code, coarse 32 and fine 64 (GHz) | 7.499 | 7.421 | 7.541 | |
-| Least coarse band overlap (% of a step) | 1178 | 1245 | 785 | at least 20 |
-| Least fine step (MHz) | 1.112 | 1.416 | 1.034 | at least 0.5 |
-| Largest fine step (MHz) | 2.044 | 2.236 | 1.728 | at most 3 |
+| Lowest frequency (GHz) | 6.913 | 6.784 | 7.025 | at most 7.35 |
+| Highest frequency (GHz) | 7.736 | 7.700 | 7.740 | at least 7.65 |
+| Mid code, coarse 32 and fine 64 (GHz) | 7.324 | 7.239 | 7.374 | |
+| Least coarse band overlap (% of a step) | 1128 | 1169 | 870 | at least 20 |
+| Least fine step (MHz) | 0.858 | 1.038 | 0.764 | at least 0.5 |
+| Largest fine step (MHz) | 1.654 | 1.905 | 1.374 | at most 3 |
 | Fine step reversals | 0 | 0 | 0 | 0 |
-| Fine range below and above mid code (MHz) | 107.9 and 102.9 | 124.0 and 119.2 | 89.1 and 87.1 | |
-| Fine range left for drift (MHz) | 85.4 | 100.6 | 69.7 | |
-| Kv of the varactor (GHz/V) | 0.317 | 0.335 | 0.299 | |
-| Pushing, VCTRL's source held (MHz/V) | -219 | -181 | -304 | |
-| Pushing with VCTRL at VMID, from Kv and VMID's move (MHz/V) | -37 | -8 | -111 | |
-| Amplitude to frequency (MHz/V) | -94 | +9 | -297 | |
-| Tank amplitude, differential peak (V) | 1.074 | 0.966 | 1.175 | |
-| Core tail voltage (V) | 0.485 | 0.421 | 0.541 | at least 0.15 |
-| Core current (mA) | 4.24 | 3.92 | 4.69 | |
+| Fine range below and above mid code (MHz) | 89.4 and 83.6 | 101.2 and 97.7 | 73.4 and 69.1 | |
+| Fine range left for drift (MHz) | 69.3 | 81.9 | 55.8 | |
+| Kv of the varactor (GHz/V) | 0.311 | 0.336 | 0.289 | |
+| Pushing, VCTRL's source held (MHz/V) | -197 | -154 | -272 | |
+| Pushing with VCTRL at VMID, from Kv and VMID's move (MHz/V) | -18 | +20 | -86 | |
+| Amplitude to frequency (MHz/V) | -32 | +42 | -232 | |
+| Tank amplitude, differential peak (V) | 1.039 | 0.924 | 1.144 | |
+| Core tail voltage (V) | 0.481 | 0.414 | 0.545 | at least 0.15 |
+| Core current (mA) | 4.24 | 3.89 | 4.69 | |
+
+Against the schematic bank (CI run of d180e9a) the extracted bank moves mid
+code down by 167 to 182 MHz and the highest frequency by 257 to 284 MHz,
+which leaves 50 to 90 MHz over the 7.65 GHz limit, and it shrinks the fine
+steps by about 25%. The bank bench holds the extracted bank alone on the
+line, loaded at its open end so that mid code sits at 7.5 GHz:
+
+| Figure (extracted bank alone) | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| Least fine step (MHz) | 1.276 | 1.447 | 1.104 | at least 0.5 |
+| Largest fine step (MHz) | 1.619 | 1.862 | 1.383 | |
+| MSB to LSB weight ratio | 3.82 to 3.85 | 3.82 to 3.85 | 3.83 to 3.86 | |
+| Open-end load for 7.5 GHz at mid code (fF a side) | 424.5 | 395.7 | 452.9 | |
+
+The bank passes the kit's DRC deck with no error and LVS with 434 devices
+and 48 ports, and its planted layout fault (a fine unit wired to tap 6) is
+caught by LVS. The datasheet, section 9, describes its layout, and
+doc/plots/cap_bank_layout.png shows it.
 
 The DCO's start-up from rest is held at slow, and at slow and -40 C, by the
-dco_start bench: 10.7 and 11.3 ns to 90% of the amplitude (limit 50 ns),
-with 0.41 and 0.33 V across the tail (limit 0.15 V at -40 C) and a
-small-signal gm margin of 2.67 and 2.86. The pump bench holds the up and down currents at ICP 8
-within 0.35% at typical, 0.28% at slow and 1.11% at fast over VCTRL 0.3 to
-0.9 V (limit 2%). The divider bench starts the divide by 15 in each of the
-five cycles that the ring without its correcting gate could not leave, and
-it holds 15-clock periods after at most 18, 19 and 18 clocks at typical,
-slow and fast (the project's limit 32). It also releases the divider's reset
-100 ps after a falling reference edge at eight phases of the 3.75 GHz clock,
-and the first divided edge lands between -110 and +123 ps of the next
-rising reference edge at typical, -24 and +209 ps at slow and -205 and
-+28 ps at fast (the project's limit 300 ps either way), 1.88, 1.96 and
-1.78 ns after the release on average.
+dco_start bench: 11.3 and 11.7 ns to 90% of the amplitude (limit 50 ns),
+with 0.40 and 0.32 V across the tail (limit 0.15 V at -40 C) and a
+small-signal gm margin of 2.60 and 2.79. The pump bench holds the up and
+down currents at ICP 8 within 0.35% at typical, 0.28% at slow and 1.11% at
+fast over VCTRL 0.3 to 0.9 V (limit 2%). The divider bench starts the divide
+by 15 in each of the five cycles that the ring without its correcting gate
+could not leave, and it holds 15-clock periods after at most 18, 19 and 18
+clocks at typical, slow and fast (the project's limit 32). It also releases
+the divider's reset 100 ps after a falling reference edge at eight phases of
+the 3.75 GHz clock, and the worst first divided edge lands +123, +209 and
+-205 ps from the next rising reference edge at typical, slow and fast (the
+project's limit 300 ps either way).
 
 The loop figures are given below. Lock needs the settling run settled with
-its fine code rising and falling in the last 200 ns, 30 DCO cycles in every
-transistor cycle, and a correction of the right sign.
+its accumulator turning in each half of the last 200 ns, 30 DCO cycles in
+every transistor cycle, and a correction of the right sign.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| Locked | 1 | 0 | 0 | at least 1 | both |
-| Fine-code changes in the last 200 ns | 2 (65 and 66) | 0 (68) | 1 (61 to 60) | | loop (settling) |
-| Largest error over the last 100 ns (ps) | 7.69 | not judged | not judged | at most 10 | loop (settling) |
-| Static phase offset (ps) | -4.61 | -0.31 (no dither) | -4.44 (no dither) | | loop (settling) |
-| Deterministic limit cycle, standard deviation of a noiseless run (ps) | 2.63 | | | | loop (settling) |
-| Sample pairs late and early over the last 100 ns | 5 and 8 | 13 and 0 | 0 and 13 | | loop (settling) |
+| Locked | 0 | 0 | 0 | at least 1 | both |
+| Accumulator turns in the last 200 ns | 0 | 0 | 1 | | loop (settling) |
+| Fine code over the last 200 ns | 64 to 63 | 65 to 64 | 60 to 59 | | loop (settling) |
+| Mean error over the last 100 ns (ps) | -3.40 | -0.25 | -5.83 | | loop (settling) |
+| Sample pairs late and early over the last 100 ns | 13 and 0 | 12 and 0 | 0 and 13 | | loop (settling) |
+| Largest error over the last 100 ns (ps) | not judged | not judged | not judged | at most 10 | loop (settling) |
 | DCO cycles a reference cycle | 30 to 30 | 30 to 30 | 30 to 30 | 30 | loop (transistors) |
-| Error at the first and tenth cycle (ps) | 11.1 and -7.0 | 12.1 and -3.6 | 12.1 and 0.1 | | loop (transistors) |
-| Transistor deck less DCO deck at the same codes (MHz) | 1.68 | 1.69 | 1.89 | | loop (transistors) |
-| DCO offset from target at the first cycle (MHz) | 3.06 | 2.06 | 1.94 | | loop (transistors) |
-| Model against transistors on a 20 ps step (%) | 22.0 | 12.3 | 35.2 | at most 20 | loop (transistors) |
-| Supply power of the analog IP (mW) | 17.32 | 14.27 | 20.49 | at most 35 (typical) | loop (transistors) |
+| Error at the first and tenth cycle (ps) | 14.3 and -1.0 | 17.5 and -0.6 | 12.2 and 1.1 | | loop (transistors) |
+| Transistor deck less DCO deck at the same codes (MHz) | 1.10 | 1.15 | 0.77 | | loop (transistors) |
+| Model against transistors on a 20 ps step (%) | 9.6 | 8.4 | 22.9 | at most 20 | loop (transistors) |
+| Supply power of the analog IP (mW) | 17.33 | 14.29 | 20.50 | at most 35 (typical) | loop (transistors) |
 
-The settling run's accumulator starts at the dither point of a short run of
-the behavioural loop, whose sampler has its zero at the detector's. On
-transistors the sampler's zero lies elsewhere, so at slow and fast the fine
-code walks away from that point and does not dither within the run, and
-those corners read unlocked. The random
-jitter is not estimated yet. The lock transient at typical is plotted in
-doc/plots/lock_transient.png and the tuning curves of the three corners in
-doc/plots/tuning_curve.png, both from the run folders of that CI run by the
-scripts beside them (`make plots`).
+No settling run reaches its steady state with the extracted bank. The
+accumulator starts at the dither point of a short run of the behavioural
+loop, whose sampler has its zero at the detector's, and on transistors the
+sampler's zero lies elsewhere, so every run is still walking toward it
+after 280 ns (one fine code takes about 1 us), and typical, which locked on
+the schematic bank, reads unlocked too. signoff/pending gives the attempts.
+The lock transient at typical is plotted in doc/plots/lock_transient.png
+and the tuning curves in doc/plots/tuning_curve.png, from the schematic
+bank's CI run of d180e9a (`make plots` redraws them).
 
-The model bench characterises the blocks at each corner on the schematic
-(codes, fine steps and Kv, the drift over 20 C from a second run, the
-start-up transient from rest, the supply pushing, the pump's unit current
-and the divider's release time), calibrates with the logic in Icarus around
-the event-level loop fitted to those figures, and then runs the logic
-through d_cosim around the fitted Verilog-A DCO and the behavioural detector
-and pump. Every figure in the next table is therefore a model figure, with
-its fit taken on the schematic.
+The noise bench estimates the random jitter at typical from the DCO's
+impulse sensitivity (charge kicks on the DCO deck with the extracted bank),
+.noise at six bias points of the cycle, and the pump, loop resistor, VMID,
+supply and code-line noise, each shaped by a linear model of the loop at the
+logic's trims: 0.80 ps rms from 10 kHz to 100 MHz (limit 1.5 ps, stretch
+1.2 ps), 87.5% of its power from the charge pump. It is an estimate from
+simulated sensitivities and device noise, because ngspice has no periodic
+noise analysis. The free-running DCO reads -95.6 dBc/Hz at 1 MHz. The
+datasheet, section 10, gives the budget by source, and
+doc/plots/phase_noise.png the phase noise by source.
+
+The model bench characterises the blocks at each corner (codes, fine steps
+and Kv, the drift over 20 C from a second run, the start-up transient from
+rest, the supply pushing, the pump's unit current and the divider's release
+time), calibrates with the logic in Icarus around the event-level loop
+fitted to those figures, and then runs the logic through d_cosim around the
+fitted Verilog-A DCO and the behavioural detector and pump. Every figure in
+the next table is therefore a model figure, with its fit taken on the
+schematic blocks and the extracted bank.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| Calibrated coarse code, ICP and Ki | 32, 11, 78 | 38, 10, 68 | 27, 12, 94 | |
-| Jitter transfer bandwidth, 5 ps tone (MHz) | 10.37 | 6.47 | 8.38 | 3 to 7 |
-| Jitter transfer peaking, 5 ps tone (dB) | 1.90 | 1.66 | 0.92 | at most 1.5 |
-| Bandwidth and peaking, 2 ps tone (MHz, dB) | 14.87, 5.00 | 11.75, 1.72 | 11.11, 2.11 | |
-| Standby exit to error within 10 ps (us) | 0.278 | 0.266 | 0.266 | at most 1.0 (stretch 0.5) |
-| The same after 20 C of drift, worst of four (us) | 0.786 | 0.722 | 0.642 | at most 2.0 |
-| First divided edge after the exit, less its reference edge (ps) | -118 | +34 | +42 | |
-| Lock pin after the exit (us) | 1.29 | 1.04 | 1.29 | |
-| Largest error over a dithering window, code changes (ps) | 2.60, 10 | 3.44, 5 | 2.11, 8 | |
-| Static offset and limit cycle (ps) | -0.26 and 1.24 | 0.60 and 1.03 | 0.38 and 0.76 | |
-| Fine code back from 3 codes above, and below (ns) | 856 and 1704 | 976 and 1944 | 712 and 1416 | |
-| Largest error after a 30 mV supply step (ps), time above 10 ps (ns) | 9.11, 0 | 8.35, 0 | 22.88, 2072 | |
-| Fine codes left to a rail, calibrated at -40 C and tracked to 125 C and back | 24 | 38 | 18 | at least 4 |
+| Calibrated coarse code, ICP and Ki | 49, 11, 94 | 55, 11, 84 | 44, 12, 111 | |
+| Jitter transfer bandwidth, 5 ps tone (MHz) | 6.57 | 6.00 | 7.005 | 3 to 7 |
+| Jitter transfer peaking, 5 ps tone (dB) | 1.18 | 1.59 | 0.95 | at most 1.5 |
+| Bandwidth and peaking, 2 ps tone (MHz, dB) | 7.79, 1.44 | 8.13, 1.64 | 10.59, 1.28 | |
+| Standby exit to error within 10 ps (us) | 0.282 | 0.258 | 0.266 | at most 1.0 (stretch 0.5) |
+| The same after 20 C of drift, worst of four (us) | 0.802 | 0.810 | 0.594 | at most 2.0 |
+| First divided edge after the exit, less its reference edge (ps) | -118 | +26 | +42 | |
+| Lock pin after the exit (us) | 1.29 | 1.29 | 1.29 | |
+| Largest error over the residual window, accumulator turns (ps) | 0.85, 7 | 1.67, 5 | 0.82, 12 | |
+| Static offset and limit cycle (ps) | 0.01 and 0.37 | 0.38 and 0.49 | -0.03 and 0.37 | |
+| Fine code back from 3 codes above, and below (ns) | 712 and 1416 | 792 and 1584 | 600 and 1200 | |
+| Largest error after a 30 mV supply step (ps), time above 10 ps (ns) | 9.72, 0 | 12.26, 392 | 18.64, 1192 | |
+| Fine codes left to a rail, calibrated at -40 C and tracked to 125 C and back | 9 | 11 | 20 | at least 4 |
 
-The jitter transfer is read from the odd part of two runs with the tone
-inverted, and the bang-bang limit cycle still scatters the tone gains by
-about 1 dB. The transfer is too wide at typical and fast because the fine
-code toggles a whole step with a 5 ps tone. signoff/pending explains it,
-with a sigma-delta modulator on the fine lines that met both rows at every
-corner in a CI run of its own and is not merged yet.
-The temperature-tracking case extrapolates the coefficient fitted over
-20 C.
+The first-order sigma-delta modulator on the fine lines met bandwidth and
+peaking at every corner on the schematic bank (CI run of 6e86a18). With the
+extracted bank the fast bandwidth stands 0.005 MHz over its limit and the
+slow peaking 0.09 dB over, within the scatter that the bang-bang limit cycle
+leaves in the tone gains, and both rows are back on the pending list. The
+temperature-tracking case extrapolates the coefficient fitted over 20 C.
 
 The logic bench runs the logic in Icarus around the event-level loop with
-the model bench's fits of the three corners (tests/cases). It passes all 15
-of its cases: calibration at each corner (Kv Icp R of 0.946, 0.891 and
-0.977 GHz against 0.94, and Ki within 1% of its target), a target at a
-fine-code boundary, a standby exit with every code held, standby inside the
-band search and each trim window, the worst band error with 20 C of drift,
-no band reaching 7.5 GHz, a wrong manual band each way, lock windows of 64
-and 4096 samples, clamped register writes and a divider knocked into its
-divide by 3. Its Icarus reset test leaves no output unknown. The planted
-logic fault, a one-sided edge-count check in the lock detector, makes the
-wrong-band case lock at the wrong band, and the bench catches it.
+the model bench's fits of the three corners on the schematic bank
+(tests/cases). It passes all 15 of its cases: calibration at each corner,
+a target at a fine-code boundary, a standby exit with every code held,
+standby inside the band search and each trim window, the worst band error
+with 20 C of drift, no band reaching 7.5 GHz, a wrong manual band each way,
+lock windows of 64 and 4096 samples, clamped register writes and a divider
+knocked into its divide by 3. Its Icarus reset test leaves no output
+unknown. The planted logic fault, a one-sided edge-count check in the lock
+detector, makes the wrong-band case lock at the wrong band, and the bench
+catches it.
 
 Rows not yet met, and every part not built yet, are listed in
 signoff/pending, which CI prints.
