@@ -1073,6 +1073,12 @@ Detector state across standby
    172 to 50 ps in one cycle. The model bench feeds REF and DIV to it only
    while the pump is enabled.
 
+Lock plot read a renamed column
+   Since the loop bench replays the modulator it writes the line code of
+   each compared cycle as line_code, and the lock plot still asked for
+   fine_code, so `make loop` failed at its plot step after a good run.
+   The plot reads line_code.
+
 Model bench hid the model package
    A bench module named model.py in benches/ shadowed the model package, so
    the planner bench and its tests failed to import. The bench is

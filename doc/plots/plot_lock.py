@@ -35,7 +35,7 @@ def tail_mean(folder):
 
 def main(folder, output):
     folder = Path(folder)
-    settle = read(folder / "settle_cycles.csv", ["time_ns", "error_ps", "fine_code", "vctrl_v"])
+    settle = read(folder / "settle_cycles.csv", ["time_ns", "error_ps", "line_code", "vctrl_v"])
     transistor = read(folder / "transistor_cycles.csv",
                       ["time_ns", "error_ps", "model_error_ps", "vctrl_v"])
 
@@ -63,8 +63,8 @@ def main(folder, output):
     control.set_xlabel("time (ns), settling run")
     control.grid(alpha=0.3)
     code = control.twinx()
-    code.step(settle["time_ns"], settle["fine_code"], where="post", color="C2", lw=0.8)
-    code.set_ylabel("fine code", color="C2")
+    code.step(settle["time_ns"], settle["line_code"], where="post", color="C2", lw=0.8)
+    code.set_ylabel("fine line code", color="C2")
 
     figure.suptitle(f"ocotap lock transient, {folder.name} corner", fontsize=10)
     figure.tight_layout()

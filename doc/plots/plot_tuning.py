@@ -62,7 +62,7 @@ def main(folders, output):
     fine_axis.legend(fontsize=7)
     fine_axis.grid(alpha=0.3)
 
-    figure.suptitle("ocotap DCO tuning, schematic, dco bench", fontsize=10)
+    figure.suptitle("ocotap DCO tuning, extracted bank, dco bench", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

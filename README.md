@@ -129,8 +129,8 @@ sampler's zero lies elsewhere, so every run is still walking toward it
 after 280 ns (one fine code takes about 1 us), and typical, which locked on
 the schematic bank, reads unlocked too. signoff/pending gives the attempts.
 The lock transient at typical is plotted in doc/plots/lock_transient.png
-and the tuning curves in doc/plots/tuning_curve.png, from the schematic
-bank's CI run of d180e9a (`make plots` redraws them).
+and the tuning curves in doc/plots/tuning_curve.png, both from the run
+folders of the same CI run by the scripts beside them (`make plots`).
 
 The noise bench estimates the random jitter at typical from the DCO's
 impulse sensitivity (charge kicks on the DCO deck with the extracted bank),
@@ -252,50 +252,59 @@ from a model bench log at that corner:
 
 The benches use ngspice 45 with the kit's OSDI models, OpenVAF for the
 behavioural DCO, Icarus Verilog 13 through ngspice's d_cosim, and Python 3.11
-with numpy and matplotlib. Every deck ends with ngspice's `rusage all`, and
-each bench prints its time points and Newton iterations summed over its
-decks, which do not vary with the machine, and the CPU of its child
-processes, which does (up to twice between days). The table gives them for
-each bench and corner from the CI run of commit d180e9a on 8 cores, where
-`signoff run` ran the benches and corners in parallel, and each bench's
-time-out in the sign-off configuration. The model and logic benches also
-run Icarus, whose CPU is in their figure, and the model bench's time points
-are mostly those of its behavioural decks.
+with numpy and matplotlib. The bank is drawn with KLayout's Python module
+and the kit's PCells, and extracted through signoff's Magic and netgen. Every
+deck ends with ngspice's `rusage all`, and each bench prints its time points
+and Newton iterations summed over its decks, which do not vary with the
+machine, and the CPU of its child processes, which does (up to twice
+between days). The table gives them for each bench and corner from the CI
+run of commit 1838b61 on 8 cores, where `signoff run` ran the benches and
+corners in parallel, and each bench's time-out in the sign-off
+configuration. The model and logic benches also run Icarus, whose CPU is in
+their figure, and the model bench's time points are mostly those of its
+behavioural decks. Every bench that holds the bank simulates its extracted
+netlist, and its transient decks solve with KLU, because the extraction's
+2000 coupling capacitors raise the default solver's fill-in about 3.5
+times.
 
 | Bench | Corner | Time points | Newton iterations | CPU (min) | Minutes (time-out) |
 |---|---|---|---|---|---|
-| dco | typical | 123237 | 417678 | 28.0 | 60 |
-| dco | slow | 123223 | 384659 | 25.9 | 60 |
-| dco | fast | 123319 | 424038 | 28.7 | 60 |
-| loop | typical | 113924 | 346004 | 25.7 | 60 |
-| loop | slow | 121345 | 359611 | 23.6 | 60 |
-| loop | fast | 106292 | 327497 | 25.5 | 60 |
-| model | typical | 815482 | 2815496 | 12.2 | 30 |
-| model | slow | 816275 | 2851736 | 11.9 | 30 |
-| model | fast | 845966 | 2932771 | 12.7 | 30 |
-| dco_start | slow | 21117 | 66938 | 4.6 | 10 |
-| dco_start | slow, -40 C | 21020 | 68139 | 4.7 | 10 |
-| divider | typical | 13973 | 53483 | 3.6 | 9 |
-| divider | slow | 13495 | 46974 | 3.1 | 9 |
-| divider | fast | 14309 | 56878 | 3.8 | 9 |
-| logic | none | 0 (Icarus) | 0 | 1.6 | 5 |
+| dco | typical | 120335 | 404110 | 28.1 | 60 |
+| dco | slow | 120316 | 373893 | 26.8 | 60 |
+| dco | fast | 120379 | 410933 | 28.6 | 60 |
+| loop | typical | 108217 | 328170 | 24.3 | 60 |
+| loop | slow | 117444 | 352728 | 23.7 | 60 |
+| loop | fast | 102016 | 316298 | 23.8 | 60 |
+| model | typical | 795496 | 2782614 | 13.2 | 30 |
+| model | slow | 804891 | 2818240 | 13.1 | 30 |
+| model | fast | 817815 | 2840037 | 13.5 | 30 |
+| noise | typical | 29669 | 111685 | 7.7 | 20 |
+| dco_start | slow | 21145 | 66465 | 5.1 | 10 |
+| dco_start | slow, -40 C | 21022 | 68869 | 5.4 | 10 |
+| divider | typical | 13973 | 53483 | 3.3 | 9 |
+| divider | slow | 13495 | 46974 | 2.7 | 9 |
+| divider | fast | 14309 | 56878 | 3.5 | 9 |
+| bank | typical | 0 (AC) | 3935 | 0.3 | 4 |
+| bank | slow | 0 (AC) | 4496 | 0.3 | 4 |
+| bank | fast | 0 (AC) | 3241 | 0.2 | 4 |
+| logic | none | 0 (Icarus) | 0 | 1.4 | 5 |
 | pump | typical | 0 (operating points) | 29757 | 0.8 | 2 |
-| pump | slow | 0 (operating points) | 28665 | 0.7 | 2 |
-| pump | fast | 0 (operating points) | 32167 | 0.9 | 2 |
+| pump | slow | 0 (operating points) | 28665 | 0.8 | 2 |
+| pump | fast | 0 (operating points) | 32167 | 0.8 | 2 |
 | planner | typical | 0 (AC) | 3 | under 0.1 | 2 |
 
-The benches came to 218 CPU-minutes in all, and the two planted faults'
-runs to 46 s of wall time, so the sign-off took about 219 CPU-minutes. That
+The benches came to 227 CPU-minutes in all, and the three planted faults'
+runs to 65 s of wall time, so the sign-off took about 228 CPU-minutes. That
 is over the 200 that a 2-core machine can finish within CI's 120 minutes,
-and signoff/pending records it (ci_time). CI took 2763 s after installation
-on 8 cores, for pytest (536 tests, 174 s) and `signoff run` together. Each
-time-out is 2.2 to 2.9 times its bench's CPU in that run (the model bench's time-out was 40 minutes and the logic bench's 8 in that run, and both were cut after it), and the pump's,
-planner's and logic's are set by their start-up. Of the loop bench's CPU at
-typical, the whole-transistor deck took 16.2 minutes, the settling run 5.2,
-the two DCO decks 3.9 and the dither run 0.2. Of the model bench's, the
-corner fit took 7.7 minutes at typical, and its behavioural decks and the
-Icarus runs the rest. The dco bench ran at 13.6 ms a time point, against
-14.0 in the CI run of 0061ffa, and its counts did not change.
+and signoff/pending records it (ci_time). The dco bench ran at 15.1 to 16.0
+ms a time point, against 13.6 on the schematic bank in the CI run of
+d180e9a, with 2.4% fewer time points since its repeated reads were removed.
+CI took 2778 s after installation on 8 cores, for pytest (648 tests, 210 s)
+and both `signoff run`s together. Of the loop bench's CPU at typical, the
+whole-transistor deck took 14.4 minutes, the settling run 5.6, the two DCO
+decks 3.9 and the dither run 0.2. Of the model bench's, the corner fit took
+8.7 minutes at typical, and its behavioural decks and the Icarus runs the
+rest.
 
 ## 5. Repository
 
