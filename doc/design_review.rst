@@ -21,9 +21,10 @@ built, or is still listed as open.
 
 The table lists each failing case, its severity, the fix, and the test or run
 that covers it. "Not built yet" means the part that will carry the test is
-still on the pending list (signoff/pending). Model and logic bench figures come
-from the CI run of commit d180e9a at typical, slow and fast, from the
-behavioural loop with its fits taken on the schematic at each corner.
+still on the pending list (signoff/pending). Model bench figures come from
+the CI run of commit 1838b61 at typical, slow and fast, from the behavioural
+loop with its fits taken at each corner on the schematic blocks and the
+extracted bank. The logic bench's fits are those of the schematic bank.
 
 .. list-table::
    :header-rows: 1
@@ -42,9 +43,10 @@ behavioural loop with its fits taken on the schematic at each corner.
        and a proportional trim sets ICP so that Kv Icp R is within 10% of
        0.94 GHz. Ki is trimmed after it.
      - The logic bench's calibration cases check Kv Icp R within 10% at the
-       fit of each corner. The model bench's trims give ICP 11, 10 and 12
-       (0.95, 0.89 and 0.98 GHz at typical, slow and fast). Rows bandwidth
-       and peaking still miss at typical and fast (see the pending list).
+       fit of each corner. The model bench's trims give ICP 11, 11 and 12
+       at typical, slow and fast. Rows bandwidth and peaking, met on the
+       schematic bank with the fine modulator, miss by 0.005 MHz at fast
+       and 0.09 dB at slow with the extracted bank (see the pending list).
    * - R2
      - A 512-sample lock window and a 32-sample loss rule fight every relock
        and the normal dither at a fine-code boundary.
@@ -56,7 +58,7 @@ behavioural loop with its fits taken on the schematic at each corner.
      - loop.locked reads the divided-edge error (loop bench). Logic bench
        cases code_boundary, standby_exit, lock_window_6 and lock_window_12,
        the lock detector testbench, and the relock rows, which print the
-       lock pin's rise (1.04 to 1.29 us after the exit).
+       lock pin's rise (1.29 us after the exit).
    * - R3
      - Standby inside a count window corrupts the band search or a trim.
      - high
@@ -126,8 +128,8 @@ behavioural loop with its fits taken on the schematic at each corner.
      - The fine range from mid code must cover the whole temperature and
        supply drift plus the band-search error, and a model case calibrates
        at each temperature extreme and tracks to the other.
-     - Row temperature_tracking (model bench, event-level loop): 24, 38
-       and 18 codes left at typical, slow and fast. The row extrapolates a
+     - Row temperature_tracking (model bench, event-level loop): 9, 11
+       and 20 codes left at typical, slow and fast. The row extrapolates a
        coefficient fitted over 20 C, so the drift that the dco bench sees at
        the fast process is not yet in it (pending list).
    * - C2
@@ -160,7 +162,8 @@ behavioural loop with its fits taken on the schematic at each corner.
      - The rms difference is divided by the rms of the model's own response
        over the same cycles.
      - The measurement (response_error_pct) is tested with decays whose
-       time constants differ by two. Row model_agreement is not built yet.
+       time constants differ by two. Row model_agreement (loop bench): 9.6,
+       8.4 and 22.9% at typical, slow and fast, fast on the pending list.
    * - L1
      - The ten transistor cycles started from the pump-idle operating point,
        with VCTRL 30 mV off its settled value, so they showed a start-up
@@ -203,7 +206,7 @@ behavioural loop with its fits taken on the schematic at each corner.
        reference edge by design.
      - The divide by 15's reset is retimed on the falling clock and holds the
        ring two states along its count. Row first_edge (divider bench,
-       eight release phases) and the model's relock_first_edge_ps (-118, +34
+       eight release phases) and the model's relock_first_edge_ps (-118, +26
        and +42 ps at typical, slow and fast).
    * - L4
      - The least fine step was 0.381 MHz at fast and the fine range about
@@ -276,8 +279,8 @@ behavioural loop with its fits taken on the schematic at each corner.
      - medium
      - The loop bench also starts fine codes off target, of both signs, and
        prints the time for the code to reach and hold its settled value.
-     - Model figures fine_settle_plus_ns and fine_settle_minus_ns (856 and
-       1704 ns at typical), moved from the loop bench.
+     - Model figures fine_settle_plus_ns and fine_settle_minus_ns (712 and
+       1416 ns at typical), moved from the loop bench.
    * - L10
      - The bank netlist was written by a generator among the benches.
      - low
@@ -344,8 +347,8 @@ behavioural loop with its fits taken on the schematic at each corner.
      - The gate bias comes from the bias block as VMID plus an NMOS diode
        drop (VVAR), decoupled.
      - The dco bench's pushing figures at every corner, and the model's
-       supply step of 30 mV in lock (9.1 ps at typical, but 22.9 ps for
-       2.1 us at fast, on the pending list).
+       supply step of 30 mV in lock (9.7 ps at typical, but 18.6 ps for
+       1.2 us at fast, on the pending list).
    * - M6
      - The pair entered deep triode at the peaks, so mid code moved about
        0.6 GHz per volt of amplitude and fell 108 MHz from fast and cold to
@@ -356,8 +359,9 @@ behavioural loop with its fits taken on the schematic at each corner.
        over temperature yet, so the fast process still drifts further than
        its fine range covers.
      - The dco bench's am_fm_mhz_per_v at every corner and the crossings
-       in the datasheet. The model case that tracks from one temperature
-       extreme to the other is not built yet.
+       in the datasheet. Row temperature_tracking (model bench, calibrated
+       at one temperature extreme and tracked to the other), which still
+       extrapolates a coefficient fitted over 20 C.
    * - M7
      - A CPU-minute gate measured the day's machine rather than the suite.
      - process
