@@ -684,9 +684,9 @@ bench was not run at the other cases with this core.
 7 Power
 =======
 
-The supply power of the analog IP, without the logic, is 17.04 mW at
-typical (loop bench, transistor cycles of the CI run of commit 0061ffa,
-limit 35 mW). The block benches at typical give the split below.
+The supply power of the analog IP, without the logic, is 17.33 mW at
+typical (loop bench, transistor cycles with the extracted bank, CI run of
+commit 1838b61, limit 35 mW). The block benches at typical give the split below.
 
 .. list-table::
    :header-rows: 1
