@@ -985,8 +985,8 @@ each) and every extracted capacitance is kept, 1223 fF of wiring in all.
 The bank bench holds the extracted bank alone on the line model, with an
 ideal open-end load that stands for the core, varactor, divider and buffer
 and is set at each corner so that mid code sits at 7.5 GHz. The table gives
-its figures from the CI run of commit e709c34, with the schematic's from a
-development run of the same bench.
+its figures from the CI run of commit 1838b61, with the schematic's from a
+development run of the same bench on commit 8d9d251.
 
 .. list-table::
    :header-rows: 1
@@ -1046,7 +1046,7 @@ bang-bang path linearised at the rms jitter. The deterministic limit cycle
 of the bang-bang path is a separate figure of the model bench and is not
 included.
 
-The budget at typical from the CI run of commit e709c34, integrated from
+The budget at typical from the CI run of commit 1838b61, integrated from
 10 kHz to 100 MHz, is given below.
 
 .. list-table::
@@ -1098,7 +1098,7 @@ dominates because its replica sources and amplifier reach the up current
 through VBP with both currents on. The divider, buffer, sampler and
 detector devices, the reference's phase noise and the fine modulator's
 quantisation are not in the budget. doc/plots/phase_noise.png shows the
-phase noise by source from the same bench.
+phase noise by source from the same run.
 
 11 Limits of this revision
 ==========================
