@@ -116,11 +116,11 @@ blocks:
 	    OCOTAP_CORNER=$(CORNER) $(PYTHON) benches/$$block.py || exit 1; \
 	done
 
-# every block bench at the four crossings, outside sign-off
-CROSSINGS := slow_cold fast_hot slow_passives_bcs fast_passives_wcs
+# every block bench at the crossings, outside sign-off
+CROSSINGS := slow_cold fast_hot slow_passives_bcs fast_passives_wcs fast_hot_wcs
 CROSSING_BENCHES := bias pump pfd detector_start divider sampler zeros outbuf dco_start
 
-crossings: all
+crossings: all extract
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner \
 	        --out build/crossings/$$bench.$$corner || status=1; \

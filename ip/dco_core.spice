@@ -100,13 +100,12 @@ XMVP  VCTRL GVP  VCTRL VSS  sg13_lv_nmos  w=20u  l=0.5u  ng=4  rfmode=1
 XMVN  VCTRL GVN  VCTRL VSS  sg13_lv_nmos  w=20u  l=0.5u  ng=4  rfmode=1
 
 * ----------------------------------------------------------------------------
-* Centring and wire load
+* Wire load
 * ----------------------------------------------------------------------------
-* Fixed cap_cmim of about 41 fF, sized to pull mid code to 7.5 GHz at
-* typical with the 2.05u bank (about 5 MHz/fF at the open end).
-XCFP  OUTP  VSS        cap_cmim  w=5.2u  l=5.2u
-XCFN  OUTN  VSS        cap_cmim  w=5.2u  l=5.2u
-* wire estimate
+* No centring capacitor is placed. The drawn bank's wiring adds about 50 fF
+* a side at the open end, more than the 41 fF that centred the schematic
+* bank, and without any fixed capacitor mid code sits 15 MHz below 7.5 GHz
+* at typical (the smallest cap_cmim, 1.14u square, leaves it 23 MHz below).
 CWP   OUTP  VSS  5f
 CWN   OUTN  VSS  5f
 
