@@ -96,7 +96,12 @@ on a clean clone, at the three corners of the specification. The capacitor
 bank is its extracted layout in every bench, and every other block is a
 schematic. The loop dynamics come from the behavioural model with its fit
 taken at each corner, and the random jitter is an estimate (section 10).
-The README gives the same figures with the run behind each.
+The README gives the same figures with the run behind each. The rows from
+the frequency range to the core tail voltage are the exception. They come
+from development runs of the dco bench of commit 159f548 at each corner,
+also on the extracted bank, after the centring capacitor was removed
+(section 4). The loop, model, noise and power figures were not run again
+after that change.
 
 .. list-table::
    :header-rows: 1
@@ -106,49 +111,49 @@ The README gives the same figures with the run behind each.
      - Slow
      - Fast
    * - Frequency range (GHz)
-     - 6.913 to 7.736
-     - 6.784 to 7.700
-     - 7.025 to 7.740
+     - 7.047 to 7.932
+     - 6.926 to 7.914
+     - 7.150 to 7.915
    * - Mid code (GHz)
-     - 7.324
-     - 7.239
-     - 7.374
+     - 7.484
+     - 7.412
+     - 7.522
    * - Fine step (MHz)
-     - 0.858 to 1.654
-     - 1.038 to 1.905
-     - 0.764 to 1.374
+     - 0.910 to 1.901
+     - 1.101 to 2.086
+     - 0.662 to 1.775
    * - Fine range (MHz)
-     - 173.0
-     - 198.9
-     - 142.5
+     - 187.8
+     - 216.6
+     - 154.4
    * - Least band overlap (%)
-     - 1128
-     - 1169
-     - 870
+     - 1155
+     - 1086
+     - 855
    * - Kv (GHz/V)
-     - 0.311
-     - 0.336
-     - 0.289
+     - 0.320
+     - 0.348
+     - 0.301
    * - Pushing, VCTRL's source held (MHz/V)
-     - -197
-     - -154
-     - -272
+     - -220
+     - -181
+     - -287
    * - Pushing with VCTRL at VMID (MHz/V)
-     - -18
-     - +20
-     - -86
+     - -36
+     - -1
+     - -92
    * - Amplitude to frequency (MHz/V)
-     - -32
-     - +42
-     - -232
+     - -61
+     - +24
+     - -301
    * - Tank amplitude (V)
-     - 1.039
-     - 0.924
-     - 1.144
+     - 1.059
+     - 0.946
+     - 1.146
    * - Core tail voltage (V)
-     - 0.481
-     - 0.414
-     - 0.545
+     - 0.485
+     - 0.418
+     - 0.548
    * - Pump up and down mismatch at ICP 8 (%)
      - 0.35
      - 0.28
@@ -233,13 +238,90 @@ transistors with the logic, started from the settling run's last VCTRL,
 bias lines and fine code, with VCTRL held at its settled value until 0.3 ns
 before the first compare.
 
-4 Tuning curves
-===============
+4 Tuning range
+==============
 
-The tuning curves of the three corners are plotted in
-doc/plots/tuning_curve.png, from the dco bench runs of the same sign-off
-run. The left panel gives each coarse band from fine code 0 to 127 with
-VCTRL's source at 0.6 V, and the right panel the fine sweep at coarse 32.
+The range is set by the line, the core and the bank's open-end load. No
+centring capacitor is placed in the core, because the drawn bank's wiring
+already loads the open end by about 50 fF a side more than its schematic.
+Mid code (coarse 32, fine 64) then sits 16 MHz below 7.5 GHz at typical.
+The rows range_low and range_high need the codes to reach 7.35 and 7.65 GHz,
+and the table below gives the margin beyond each at the three corners. The
+figures are from development runs of the dco bench of commit 159f548 on the
+extracted bank, with VCTRL's source at 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest (GHz)
+     - Highest (GHz)
+     - Mid code (GHz)
+     - Margin below 7.35 GHz (MHz)
+     - Margin above 7.65 GHz (MHz)
+   * - typical
+     - 7.047
+     - 7.932
+     - 7.484
+     - 303
+     - 282
+   * - slow
+     - 6.926
+     - 7.914
+     - 7.412
+     - 424
+     - 264
+   * - fast
+     - 7.150
+     - 7.915
+     - 7.522
+     - 200
+     - 265
+
+The dco bench also ran once at each crossing of the corner ranges, through
+``signoff sim benches/crossings.toml dco --corner CROSSING``, on the
+extracted bank (development runs of commit 159f548). The case with ff, 1.14
+V, 125 C and wcs passives is the one with the lowest top. The table gives
+the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Lowest (GHz)
+     - Highest (GHz)
+     - Mid code (GHz)
+   * - slow and cold (ss, 1.14 V, -40 C, wcs)
+     - 6.919
+     - 7.963
+     - 7.412
+   * - fast and hot (ff, 1.14 V, 125 C, bcs)
+     - 7.120
+     - 7.805
+     - 7.471
+   * - slow, passives bcs (ss, 1.14 V, 125 C)
+     - 7.259
+     - 8.041
+     - 7.643
+   * - fast, passives wcs (ff, 1.26 V, -40 C)
+     - 6.832
+     - 7.824
+     - 7.304
+   * - fast, hot, passives wcs (ff, 1.14 V, 125 C)
+     - 6.849
+     - 7.742
+     - 7.282
+
+Every crossing covers 7.35 to 7.65 GHz. The least margins are at the top
+with ff, 1.14 V, 125 C and wcs passives (92 MHz above 7.65 GHz) and at the
+bottom with ss and bcs passives (91 MHz below 7.35 GHz). Mid code spreads
+from 7.282 to 7.643 GHz over the crossings, so the band search at the
+extremes settles about 15 to 20 coarse codes from the middle.
+
+The tuning curves of the three corners are plotted below, from the same
+development runs. The left panel gives each coarse band from fine code 0 to
+127 with VCTRL's source at 0.6 V, and the right panel the fine sweep at
+coarse 32.
 
 .. image:: plots/tuning_curve.png
 
@@ -265,9 +347,10 @@ and 125 C with res and cap bcs, ff at 1.26 V and -40 C with res and cap wcs).
 The block benches ran through ``signoff sim benches/crossings.toml BENCH
 --corner CROSSING`` (``make crossings`` runs them all), and the DCO start-up
 bench through ``signoff sim signoff/ocotap.toml dco_start --corner slow --at
-temp=-40``. Every figure is from a schematic. The commit named beside each
-table is the one whose blocks were run, and the three main corners are given
-for comparison.
+temp=-40``. Every figure in this section is from a schematic, and the
+dco bench's range on the extracted bank at the crossings is given in
+section 4. The commit named beside each table is the one whose blocks were
+run, and the three main corners are given for comparison.
 
 The divider chain (divider bench, commit fd39dd1 for the skew, 7238305 for
 the highest clock and duty, and 01ea42d for the release) counts 30 at every
@@ -1024,7 +1107,8 @@ The drawn bank adds about 50 fF a side of open-end load against its
 schematic, mostly from the tap columns and the switches' bottom-plate
 wiring, and its fine steps are about 17% and its coarse steps about 10%
 smaller. In the DCO the
-extracted bank moves mid code from 7.52 to 7.32 GHz at typical. The
+extracted bank moved mid code from 7.52 to 7.32 GHz at typical, and the
+core's centring capacitor was removed to bring it back (section 4). The
 oscillator figures in section 3 are all taken with the extracted bank.
 
 10 Random jitter

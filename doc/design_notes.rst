@@ -1141,3 +1141,24 @@ Impulse sensitivity read at one phase
    leave a gap wider than two spacings, and fails when the free-running
    phase noise at 1 MHz lies above the bound at which the period jitter
    would reach 1% of the period.
+
+1.9 DCO range
+-------------
+
+Range 176 MHz low on the drawn bank
+   With the drawn bank mid code read 7.324 GHz at typical, 7.239 at slow
+   and 7.374 at fast, and the bottom of the range 6.913 GHz at typical
+   (dco bench, CI run of 1838b61). The centring capacitor (about 41 fF a
+   side) had been sized on the schematic bank, and the drawn bank's tap
+   wiring adds about 50 fF a side of open-end load that the schematic
+   lacked. On a 16 ns DCO deck at mid code cut from the dco bench's deck
+   (typical), which read 7.325 GHz with the old capacitor, the open end
+   moves about 3.9 MHz/fF, not the 5 MHz/fF assumed. A 1.95u square
+   capacitor (about 6 fF) gave 7.461 GHz and the smallest legal one (1.14u
+   square) 7.477 GHz, both more than 20 MHz low, and none at all 7.485
+   GHz. The capacitor was removed. Mid code now reads 7.484 GHz at
+   typical, 7.412 at slow and 7.522 at fast, and the range keeps at least
+   200 MHz of margin on each side of 7.35 to 7.65 GHz at the three
+   corners. Every crossing covers the band, with 91 MHz left at the
+   bottom with ss and bcs passives and 92 MHz at the top with ff, 1.14 V,
+   125 C and wcs passives (dco bench, development runs of 159f548).

@@ -51,31 +51,37 @@ for the amplitude slope, a 30 mV supply step for the pushing, and two VCTRL
 steps for Kv. VCTRL is loaded there as in the loop, by the pump's loop
 resistor and ripple capacitor to its source. The rows range_low,
 range_high, band_overlap and the fine-step rows are judged on these
-extracted-bank figures.
+extracted-bank figures. The table below is the exception to the CI run. It
+comes from development runs of the dco bench of commit 159f548 at each
+corner, after the core's centring capacitor was removed, because that run
+read mid code 7.324, 7.239 and 7.374 GHz and the top of the range only 50
+to 90 MHz over 7.65 GHz. The loop, model, noise and power figures were not
+run again after that change.
 
 | Figure (extracted bank) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| Lowest frequency (GHz) | 6.913 | 6.784 | 7.025 | at most 7.35 |
-| Highest frequency (GHz) | 7.736 | 7.700 | 7.740 | at least 7.65 |
-| Mid code, coarse 32 and fine 64 (GHz) | 7.324 | 7.239 | 7.374 | |
-| Least coarse band overlap (% of a step) | 1128 | 1169 | 870 | at least 20 |
-| Least fine step (MHz) | 0.858 | 1.038 | 0.764 | at least 0.5 |
-| Largest fine step (MHz) | 1.654 | 1.905 | 1.374 | at most 3 |
+| Lowest frequency (GHz) | 7.047 | 6.926 | 7.150 | at most 7.35 |
+| Highest frequency (GHz) | 7.932 | 7.914 | 7.915 | at least 7.65 |
+| Mid code, coarse 32 and fine 64 (GHz) | 7.484 | 7.412 | 7.522 | |
+| Least coarse band overlap (% of a step) | 1155 | 1086 | 855 | at least 20 |
+| Least fine step (MHz) | 0.910 | 1.101 | 0.662 | at least 0.5 |
+| Largest fine step (MHz) | 1.901 | 2.086 | 1.775 | at most 3 |
 | Fine step reversals | 0 | 0 | 0 | 0 |
-| Fine range below and above mid code (MHz) | 89.4 and 83.6 | 101.2 and 97.7 | 73.4 and 69.1 | |
-| Fine range left for drift (MHz) | 69.3 | 81.9 | 55.8 | |
-| Kv of the varactor (GHz/V) | 0.311 | 0.336 | 0.289 | |
-| Pushing, VCTRL's source held (MHz/V) | -197 | -154 | -272 | |
-| Pushing with VCTRL at VMID, from Kv and VMID's move (MHz/V) | -18 | +20 | -86 | |
-| Amplitude to frequency (MHz/V) | -32 | +42 | -232 | |
-| Tank amplitude, differential peak (V) | 1.039 | 0.924 | 1.144 | |
-| Core tail voltage (V) | 0.481 | 0.414 | 0.545 | at least 0.15 |
-| Core current (mA) | 4.24 | 3.89 | 4.69 | |
+| Fine range below and above mid code (MHz) | 97.3 and 90.5 | 110.2 and 106.4 | 80.5 and 73.9 | |
+| Fine range left for drift (MHz) | 74.7 | 88.6 | 58.5 | |
+| Kv of the varactor (GHz/V) | 0.320 | 0.348 | 0.301 | |
+| Pushing, VCTRL's source held (MHz/V) | -220 | -181 | -287 | |
+| Pushing with VCTRL at VMID, from Kv and VMID's move (MHz/V) | -36 | -1 | -92 | |
+| Amplitude to frequency (MHz/V) | -61 | +24 | -301 | |
+| Tank amplitude, differential peak (V) | 1.059 | 0.946 | 1.146 | |
+| Core tail voltage (V) | 0.485 | 0.418 | 0.548 | at least 0.15 |
+| Core current (mA) | 4.24 | 3.92 | 4.70 | |
 
-Against the schematic bank (CI run of d180e9a) the extracted bank moves mid
-code down by 167 to 182 MHz and the highest frequency by 257 to 284 MHz,
-which leaves 50 to 90 MHz over the 7.65 GHz limit, and it shrinks the fine
-steps by about 25%. The bank bench holds the extracted bank alone on the
+Against the schematic bank (CI run of d180e9a) the extracted bank moved mid
+code down by 167 to 182 MHz and the highest frequency by 257 to 284 MHz in
+the CI run of 1838b61, and it shrinks the fine steps by about 25%. With the
+centring capacitor removed the range keeps at least 200 MHz beyond 7.35 and
+7.65 GHz at every corner (datasheet, section 4). The bank bench holds the extracted bank alone on the
 line, loaded at its open end so that mid code sits at 7.5 GHz:
 
 | Figure (extracted bank alone) | Typical | Slow | Fast | Limit |
@@ -129,8 +135,9 @@ sampler's zero lies elsewhere, so every run is still walking toward it
 after 280 ns (one fine code takes about 1 us), and typical, which locked on
 the schematic bank, reads unlocked too. signoff/pending gives the attempts.
 The lock transient at typical is plotted in doc/plots/lock_transient.png
-and the tuning curves in doc/plots/tuning_curve.png, both from the run
-folders of the same CI run by the scripts beside them (`make plots`).
+from the run folders of the same CI run, and the tuning curves in
+doc/plots/tuning_curve.png from the development runs of 159f548, both by the
+scripts beside them (`make plots`).
 
 The noise bench estimates the random jitter at typical from the DCO's
 impulse sensitivity (charge kicks on the DCO deck with the extracted bank),
@@ -238,7 +245,7 @@ doc/plots/phase_noise.png (about 9 CPU-minutes):
 `make layout` draws the bank into build/gds/cap_bank.gds and `make extract`
 extracts it. Other targets are `make dco`, `make planner`, `make blocks CORNER=slow` (the
 block benches outside sign-off), `make crossings` (the block benches at the
-four crossings of the corner ranges, through benches/crossings.toml),
+five crossings of the corner ranges, through benches/crossings.toml),
 `make plots`, and `make -f rtl/Makefile.inc rtl-check`, which checks the
 logic for latches with yosys and compiles it with iverilog -Wall.
 
