@@ -111,7 +111,11 @@ XSDD  DUM   DNB    NS   VSS  sg13_lv_nmos w=8u l=0.13u ng=8
 * It sees VCTRL through a 40 ns low-pass (VCF). Driven by VCTRL itself, the
 * slew-limited amplifier followed each pulse's ripple and moved VBP by tens
 * of mV, so the up current grew cycle by cycle after a run of up pulses.
-XRF   VCTRL  VCF   VSS  rppd w=0.5u l=57u                         $ 30 kohm
+* The low-pass hangs from a follower of VCTRL (VFB). Hung from VCTRL, it put
+* a pole-zero pair at 3.1 and 3.9 MHz into the loop filter, and from DUM it
+* followed the pump's state, because DUM carries the whole current of a
+* pulse while its dummy switch is open.
+XRF   VFB    VCF   VSS  rppd w=0.5u l=45u                         $ 24 kohm, with VFB's 5 kohm
 XCF   VCF    VSS   cap_cmim w=30u l=30u                           $ 1.35 pF
 * The replica switches are single fingers of the steering switches, and the
 * replica carries four units where a finger of the pump carries 3.9 at ICP 8,
@@ -122,13 +126,13 @@ XRPW  REP   VSS    RPS  VDD  sg13_lv_pmos w=3u l=0.13u ng=1       $ one finger o
 XRNW  REP   VDD    RNS  VSS  sg13_lv_nmos w=1u l=0.13u ng=1       $ one finger of XSDN
 XRNS  RNS   IREF    VSS  VSS  sg13_lv_nmos w=6u l=0.5u ng=4
 
-* rail-to-rail input: REP non-inverting, VCTRL inverting
-XRN1  RN1   REP    RTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
+* rail-to-rail input: RFB non-inverting, VCF inverting
+XRN1  RN1   RFB    RTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
 XRN2  VBP   VCF    RTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
 XRL1  RN1   RN1    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1
 XRL2  VBP   RN1    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1
 XRTN  RTN   IREF    VSS  VSS  sg13_lv_nmos w=1.5u l=0.5u ng=1
-XRP1  RP1   REP    RTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
+XRP1  RP1   RFB    RTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
 XRP2  VBP   VCF    RTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
 XRM1  RP1   RP1    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
 XRM2  VBP   RP1    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
@@ -155,6 +159,35 @@ XDTP  DTP   VPA    VDD  VDD  sg13_lv_pmos w=8u l=0.5u ng=2        $ 20 uA tail
 XCD   DUM   VSS    cap_cmim w=30u l=30u                           $ 1.35 pF, holds DUM while up and down differ
 
 * ----------------------------------------------------------------------------
+* Followers of VCTRL (VFB) and REP (RFB)
+* ----------------------------------------------------------------------------
+* Each is a copy of the dummy buffer's amplifier, and VCTRL sees only their
+* gates. Near the rails one pair is off and the other's mirror leaves
+* saturation, so a follower sits up to 25 mV off its input (slow, 0.9 V).
+* The amplifier compares the two followers, whose offsets cancel.
+XFN1  FN1   VCTRL  FTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
+XFN2  VFB   VFB    FTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
+XFL1  FN1   FN1    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1
+XFL2  VFB   FN1    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1
+XFTN  FTN   IREF   VSS  VSS  sg13_lv_nmos w=3u l=0.5u ng=2       $ 20 uA tail
+XFP1  FP1   VCTRL  FTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
+XFP2  VFB   VFB    FTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
+XFM1  FP1   FP1    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
+XFM2  VFB   FP1    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
+XFTP  FTP   VPA    VDD  VDD  sg13_lv_pmos w=8u l=0.5u ng=2         $ 20 uA tail
+
+XQN1  QN1   REP    QTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
+XQN2  RFB   RFB    QTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
+XQL1  QN1   QN1    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1
+XQL2  RFB   QN1    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1
+XQTN  QTN   IREF   VSS  VSS  sg13_lv_nmos w=3u l=0.5u ng=2       $ 20 uA tail
+XQP1  QP1   REP    QTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
+XQP2  RFB   RFB    QTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
+XQM1  QP1   QP1    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
+XQM2  RFB   QP1    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
+XQTP  QTP   VPA    VDD  VDD  sg13_lv_pmos w=8u l=0.5u ng=2         $ 20 uA tail
+
+* ----------------------------------------------------------------------------
 * Loop resistor, ripple capacitor and force switches
 * ----------------------------------------------------------------------------
 * R is four rppd units of the bias's RREF kind, 8.1 kohm with contacts.
@@ -162,8 +195,8 @@ XR1   VCTRL RL1    VSS  rppd w=1u l=7.5u
 XR2   RL1   RL2    VSS  rppd w=1u l=7.5u
 XR3   RL2   RL3    VSS  rppd w=1u l=7.5u
 XR4   RL3   RM     VSS  rppd w=1u l=7.5u
-XRWN  RM    F1B    VMID VSS  sg13_lv_nmos w=10u l=0.13u ng=2      $ return switch, sized for 1% of R
-XRWP  RM    FORCE1 VMID VDD  sg13_lv_pmos w=20u l=0.13u ng=4
+XRWN  RM    F1B    VMID VSS  sg13_lv_nmos w=50u l=0.13u ng=10     $ return switch, sized for 1% of R
+XRWP  RM    FORCE1 VMID VDD  sg13_lv_pmos w=100u l=0.13u ng=20
 XCR   VCTRL VSS    cap_cmim w=18.3u l=18.3u                       $ 0.5 pF, ripple pole 40 MHz
 
 * tap string: 3, 2 and 3 units, taps at 3/8 and 5/8 of VDD
