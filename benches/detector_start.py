@@ -175,11 +175,11 @@ def kick():
 # ----------------------------------------------------------------------------
 # Charge from the VCTRL waveform
 # ----------------------------------------------------------------------------
-# VCTRL sees R to VMID and also the replica's 30 kohm and 1.35 pF filter and
-# VMID's own buffer, so one R C pair does not describe it over several
-# cycles. Each charge is read instead from the step that its pulse leaves on
-# VCTRL, with lines fitted just before and just after the pulse, and the
-# step of a known kick into an idle copy gives the coulombs per volt.
+# VCTRL sees R to VMID and also VMID's own buffer, so one R C pair does not
+# describe it over several cycles. Each charge is read instead from the step
+# that its pulse leaves on VCTRL, with lines fitted just before and just
+# after the pulse, and the step of a known kick into an idle copy gives the
+# coulombs per volt.
 
 BEFORE = (-0.9e-9, -0.1e-9)
 AFTER  = (0.8e-9, 1.6e-9)

@@ -726,8 +726,8 @@ def pump_deck(folder, vdd, icp):
     holds the loop resistor's and the bias block's noise. With the pump both
     on (as in the reset overlap) the output is its current into VCTRL, held
     at VMID by a meter: left free, VCTRL would close the replica amplifier's
-    loop through VCF for the whole analysis, where in lock it closes for the
-    overlap alone. A copy of the loop resistor's units gives R."""
+    loop through its follower for the whole analysis, where in lock it
+    closes for the overlap alone. A copy of the loop resistor's units gives R."""
     cells = spice.netlist(folder, CELLS)
     codes = {f"ICP{bit}": vdd * ((icp >> bit) & 1) for bit in range(4)}
     fixed = ["VDD VDD 0 {vdd}", "VEN EN 0 {vdd}", "VF0 FORCE0 0 0", "VF1 FORCE1 0 0"]

@@ -1100,7 +1100,116 @@ detector devices, the reference's phase noise and the fine modulator's
 quantisation are not in the budget. doc/plots/phase_noise.png shows the
 phase noise by source from the same run.
 
-11 Limits of this revision
+11 Control voltage impedance
+============================
+
+VCTRL carries the loop resistor to VMID, the ripple capacitor, the varactors,
+the pump's steering and force switches, and the gates of the pump's two
+VCTRL buffers. The replica amplifier takes VCTRL through a follower (VFB)
+and a 24 kohm and 1.35 pF low-pass, and compares it with a matched follower
+of the replica node (RFB), so the low-pass does not load VCTRL and the two
+followers' offsets near the rails cancel.
+
+The pump bench drives a unit AC current into VCTRL of the bias block, the
+idle pump at ICP 11 (the model bench's proportional trim at typical and
+slow) and the core's varactors, with the core off and its tank at VDD, where
+the line's short holds it. The network beside it is the loop resistor in
+parallel with the ripple capacitor and the varactors' capacitance at VMID,
+each read from copies of the kit devices at the corner, with VMID ideal.
+Row vctrl_impedance takes the largest difference of the magnitudes from 1
+to 30 MHz and allows 5%.
+
+The table below gives |Z(VCTRL)| and its phase against the network's, in
+kohm and degrees, from the development runs of dacfe80 on the schematic
+blocks (bias, charge_pump and dco_core) at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency (MHz)
+     - Typical, VCTRL
+     - Typical, network
+     - Slow, VCTRL
+     - Slow, network
+     - Fast, VCTRL
+     - Fast, network
+   * - 1
+     - 8.116 at -1.6
+     - 7.982 at -2.0
+     - 9.103 at -1.9
+     - 8.898 at -2.4
+     - 7.246 at -1.4
+     - 7.165 at -1.7
+   * - 3
+     - 8.159 at -5.0
+     - 7.942 at -6.1
+     - 9.200 at -6.1
+     - 8.834 at -7.3
+     - 7.256 at -4.3
+     - 7.139 at -5.1
+   * - 5
+     - 8.245 at -8.7
+     - 7.864 at -10.1
+     - 9.335 at -11.2
+     - 8.711 at -12.0
+     - 7.281 at -7.3
+     - 7.089 at -8.5
+   * - 10
+     - 8.287 at -21.2
+     - 7.525 at -19.6
+     - 8.947 at -27.1
+     - 8.196 at -23.0
+     - 7.375 at -16.1
+     - 6.865 at -16.7
+   * - 30
+     - 5.169 at -52.8
+     - 5.458 at -46.9
+     - 5.130 at -56.4
+     - 5.495 at -51.9
+     - 5.246 at -48.7
+     - 5.326 at -42.0
+
+The network's elements and the row's figure from the same runs are given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Loop resistor (kohm)
+     - 7.988
+     - 8.906
+     - 7.168
+   * - Ripple capacitor (fF)
+     - 505.3
+     - 555.7
+     - 454.9
+   * - Varactors at VMID (fF)
+     - 204.4
+     - 204.1
+     - 211.7
+   * - Largest magnitude difference, 1 to 30 MHz (%)
+     - 10.19
+     - 10.00
+     - 9.66
+
+The row is not met. VMID's output impedance rises to about 800 ohm near
+10 MHz at typical and lifts |Z| from 3 to 15 MHz. With the pump's VMID pin
+on an ideal source at VMID's operating point, the same deck reads 5.08, 5.81
+and 3.40% at 30 MHz (development runs of dacfe80), where the switch drains,
+the buffer gates and the wire add 61 to 74 fF beyond the ripple capacitor
+and the varactors. Before the change the replica's low-pass hung from VCTRL,
+and the circuit of c381d15 read with the same deck gave 7.096 kohm at -14.4
+degrees at 5 MHz at typical and differences of 13.81, 13.48 and 13.32%
+(development runs). The
+model bench takes the ripple capacitor as 0.5 pF and leaves the varactors
+out, so its ripple pole sits near 40 MHz, where VCTRL's, with about 780 fF
+at typical, sits near 25 MHz.
+
+12 Limits of this revision
 ==========================
 
 The capacitor bank is drawn and extracted, and every other block is a
@@ -1116,6 +1225,8 @@ while at the fast process the dco bench shows a larger drift of mid code
 over temperature. A 30 mV supply step leaves 19 ps of error for 1.2 us at
 fast. At slow and cold the core does not start in the loop's transistor
 deck, and at slow with bcs passives the divided clock skips at the start.
-The reference spur and the static phase error are not yet estimated, and
+VMID and the pump's own loads move |Z(VCTRL)| by up to 10% from the loop
+network of the model. The reference spur and the static
+phase error are not yet estimated, and
 the random jitter is estimated at typical only. signoff/pending lists every
 open item with its reason.

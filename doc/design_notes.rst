@@ -1141,3 +1141,62 @@ Impulse sensitivity read at one phase
    leave a gap wider than two spacings, and fails when the free-running
    phase noise at 1 MHz lies above the bound at which the period jitter
    would reach 1% of the period.
+
+1.9 Control voltage
+-------------------
+
+Replica low-pass on VCTRL
+   The replica amplifier's 30 kohm and 1.35 pF low-pass hung from VCTRL to
+   ground, a pole-zero pair at 3.1 and 3.9 MHz inside the loop bandwidth.
+   With the pump idle at ICP 11 and the core's varactors on VCTRL, the pump
+   bench's AC deck read |Z(VCTRL)| 7.10 kohm at -14.4 degrees at 5 MHz at
+   typical, where the loop resistor, ripple capacitor and varactors give
+   7.86 kohm at -10.1 degrees, and the magnitudes differed by up to 13.8,
+   13.5 and 13.3% from 1 to 30 MHz at typical, slow and fast. The low-pass
+   now hangs from a follower of VCTRL (VFB), and VCTRL sees only the
+   follower's gates.
+
+Low-pass on DUM followed the pump's state
+   Taken from DUM, the low-pass moved with the pump's state, because DUM
+   carries the whole current of a pulse while its dummy switch is open, and
+   the dummy buffer has 20 uA tails. With up or down held on, the pump bench
+   read 25.3% mismatch at typical. The follower drives the low-pass alone
+   and does not see the pump.
+
+Follower offset near the rails
+   With one follower the pump bench read 0.86% (typical) and 1.92% (slow)
+   of mismatch, where the former pump read 0.35 and 0.28%. Near a rail one
+   input pair of the follower is off and the other's mirror output leaves
+   saturation, so VFB sat 11 mV above VCTRL at 0.3 V and 25 mV below it at
+   0.9 V (slow, operating point). The amplifier now compares VFB with a
+   matched follower of the replica node (RFB), which carries the same
+   offset, and the bench reads 0.33, 0.19 and 0.95% at typical, slow and
+   fast.
+
+Follower resistance lengthened the low-pass
+   With 10 uA tails the follower's output resistance, about 10 kohm at
+   slow, added to the low-pass resistor, and VBP settled 20 ns later after
+   a 100 mV VCTRL step. Both followers now carry the dummy buffer's 20 uA
+   tails, and the resistor is 24 kohm. VBP settles within 0.5 mV of a
+   100 mV VCTRL step in 111, 152 and 81 ns at typical, slow and fast,
+   against 114, 153 and 85 ns before, and within 1% of a cold enable in
+   144, 180 and 99 ns, against 146, 183 and 98 ns (development deck of bias
+   and pump at 1 ns steps, not kept in the repository). The followers add
+   80 uA.
+
+Return switch at 5% of the loop resistor
+   The loop resistor's return switch was sized for 1% of R, but with both
+   channels at VMID its pair read about 400 ohm at typical (pump bench AC
+   deck), 5% of R, which the model's resistor leaves out. It is five times
+   wider and reads about 80 ohm.
+
+VMID and the pump's own loads move Z(VCTRL)
+   With the low-pass off VCTRL, |Z(VCTRL)| still differs from the network
+   by 10.2, 10.0 and 9.7% at typical, slow and fast (development runs of
+   dacfe80). VMID's output impedance rises to about 800 ohm near 10 MHz at
+   typical, where the buffer's inductive output meets its 9.6 pF
+   decoupling, and lifts |Z| from 3 to 15 MHz. With VMID ideal the deck
+   still reads 5.1, 5.8 and 3.4% at 30 MHz, because the switch drains, the
+   buffer gates and the wire add 61 to 74 fF to VCTRL. This is not mended.
+   A VMID buffer that stays under about 200 ohm to 30 MHz, and a ripple
+   capacitor sized for VCTRL's whole capacitance, are the next steps.
