@@ -1182,7 +1182,10 @@ Follower resistance lengthened the low-pass
    against 114, 153 and 85 ns before, and within 1% of a cold enable in
    144, 180 and 99 ns, against 146, 183 and 98 ns (development deck of bias
    and pump at 1 ns steps, not kept in the repository). The followers add
-   80 uA.
+   80 uA, and their noise reaches VBP. The noise bench reads 0.837 ps of
+   random jitter at typical against 0.802 ps with the former pump, with the
+   pump's part at 0.779 against 0.750 ps and VMID's at 0.258 against
+   0.228 ps (development runs of dacfe80 and of c381d15's pump).
 
 Return switch at 5% of the loop resistor
    The loop resistor's return switch was sized for 1% of R, but with both
