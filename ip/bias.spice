@@ -71,17 +71,20 @@ XCD   VDIV  VSS   cap_cmim w=10u l=10u                           $ 150 fF noise 
 * first stage, NMOS pair in weak inversion to work at 0.57 V input
 XA1   A1    VMID  AT    VSS   sg13_lv_nmos w=8u l=1u ng=2
 XA2   AO    VDIV  AT    VSS   sg13_lv_nmos w=8u l=1u ng=2
-XA3   A1    A1    VDD   VDD   sg13_lv_pmos w=2u l=0.5u ng=1
-XA4   AO    A1    VDD   VDD   sg13_lv_pmos w=2u l=0.5u ng=1
-XAT   AT    NG    VSS   VSS   sg13_lv_nmos w=1u l=1u ng=1        $ half unit, 10 uA tail
+XA3   A1    A1    VDD   VDD   sg13_lv_pmos w=4u l=0.5u ng=2
+XA4   AO    A1    VDD   VDD   sg13_lv_pmos w=4u l=0.5u ng=2
+XAT   AT    NG    VSS   VSS   sg13_lv_nmos w=2u l=1u ng=1        $ one unit, 20 uA tail
 XAD   AO    EN    VDD   VDD   sg13_lv_pmos w=0.5u l=0.13u ng=1   $ output stage off when disabled
 
-* class A output, 60 uA
-XA5   VMID  AO    VDD   VDD   sg13_lv_pmos w=48u l=0.5u ng=24    $ 24 times XA3, no systematic offset
-XA6   VMID  NG    VSS   VSS   sg13_lv_nmos w=12u l=1u ng=6       $ 6 units
+* class A output, 240 uA
+* The loop resistor returns to VMID, so the first stage's tail and the output
+* current are sized for VMID's output impedance. At 10 uA and 120 uA it rose
+* to about 800 ohm near 10 MHz and moved Z(VCTRL) by 10%.
+XA5   VMID  AO    VDD   VDD   sg13_lv_pmos w=96u l=0.5u ng=48    $ 24 times XA3, no systematic offset
+XA6   VMID  NG    VSS   VSS   sg13_lv_nmos w=24u l=1u ng=12      $ 12 units
 
 * Miller compensation with zero-nulling resistor
-XRZ   AO    AZ    VSS   rppd w=1u l=7.5u                         $ about 1/gm of XA5
+XRZ   AO    AZ    VSS   rppd w=1u l=7.5u                         $ about 2/gm of XA5, zero in the left half-plane
 XCC   AZ    VMID  cap_cmim w=30u l=30u                           $ 1.35 pF
 XCL   VMID  VSS   cap_cmim w=80u l=80u                           $ 9.6 pF decoupling
 

@@ -115,7 +115,7 @@ XSDD  DUM   DNB    NS   VSS  sg13_lv_nmos w=8u l=0.13u ng=8
 * a pole-zero pair at 3.1 and 3.9 MHz into the loop filter, and from DUM it
 * followed the pump's state, because DUM carries the whole current of a
 * pulse while its dummy switch is open.
-XRF   VFB    VCF   VSS  rppd w=0.5u l=45u                         $ 24 kohm, with VFB's 5 kohm
+XRF   VFB    VCF   VSS  rppd w=0.5u l=42u                         $ 22 kohm, with VFB's output 40 ns
 XCF   VCF    VSS   cap_cmim w=30u l=30u                           $ 1.35 pF
 * The replica switches are single fingers of the steering switches, and the
 * replica carries four units where a finger of the pump carries 3.9 at ICP 8,
@@ -161,28 +161,29 @@ XCD   DUM   VSS    cap_cmim w=30u l=30u                           $ 1.35 pF, hol
 * ----------------------------------------------------------------------------
 * Followers of VCTRL (VFB) and REP (RFB)
 * ----------------------------------------------------------------------------
-* Each is a copy of the dummy buffer's amplifier, and VCTRL sees only their
-* gates. Near the rails one pair is off and the other's mirror leaves
-* saturation, so a follower sits up to 25 mV off its input (slow, 0.9 V).
-* The amplifier compares the two followers, whose offsets cancel.
-XFN1  FN1   VCTRL  FTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
-XFN2  VFB   VFB    FTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
+* Each is the dummy buffer's amplifier with half its input pairs, and VCTRL
+* sees only their gates. Near the rails one pair is off and the other's
+* mirror leaves saturation, so a follower sits up to 25 mV off its input
+* (slow, 0.9 V). The amplifier compares the two followers, whose offsets
+* cancel.
+XFN1  FN1   VCTRL  FTN  VSS  sg13_lv_nmos w=2u l=0.5u ng=1
+XFN2  VFB   VFB    FTN  VSS  sg13_lv_nmos w=2u l=0.5u ng=1
 XFL1  FN1   FN1    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1
 XFL2  VFB   FN1    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1
 XFTN  FTN   IREF   VSS  VSS  sg13_lv_nmos w=3u l=0.5u ng=2       $ 20 uA tail
-XFP1  FP1   VCTRL  FTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
-XFP2  VFB   VFB    FTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
+XFP1  FP1   VCTRL  FTP  VDD  sg13_lv_pmos w=4u l=0.5u ng=1
+XFP2  VFB   VFB    FTP  VDD  sg13_lv_pmos w=4u l=0.5u ng=1
 XFM1  FP1   FP1    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
 XFM2  VFB   FP1    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
 XFTP  FTP   VPA    VDD  VDD  sg13_lv_pmos w=8u l=0.5u ng=2         $ 20 uA tail
 
-XQN1  QN1   REP    QTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
-XQN2  RFB   RFB    QTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
+XQN1  QN1   REP    QTN  VSS  sg13_lv_nmos w=2u l=0.5u ng=1
+XQN2  RFB   RFB    QTN  VSS  sg13_lv_nmos w=2u l=0.5u ng=1
 XQL1  QN1   QN1    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1
 XQL2  RFB   QN1    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1
 XQTN  QTN   IREF   VSS  VSS  sg13_lv_nmos w=3u l=0.5u ng=2       $ 20 uA tail
-XQP1  QP1   REP    QTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
-XQP2  RFB   RFB    QTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
+XQP1  QP1   REP    QTP  VDD  sg13_lv_pmos w=4u l=0.5u ng=1
+XQP2  RFB   RFB    QTP  VDD  sg13_lv_pmos w=4u l=0.5u ng=1
 XQM1  QP1   QP1    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
 XQM2  RFB   QP1    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
 XQTP  QTP   VPA    VDD  VDD  sg13_lv_pmos w=8u l=0.5u ng=2         $ 20 uA tail
