@@ -1106,9 +1106,12 @@ phase noise by source from the same run.
 VCTRL carries the loop resistor to VMID, the ripple capacitor, the varactors,
 the pump's steering and force switches, and the gates of the pump's two
 VCTRL buffers. The replica amplifier takes VCTRL through a follower (VFB)
-and a 24 kohm and 1.35 pF low-pass, and compares it with a matched follower
+and a 22 kohm and 1.35 pF low-pass, and compares it with a matched follower
 of the replica node (RFB), so the low-pass does not load VCTRL and the two
-followers' offsets near the rails cancel.
+followers' offsets near the rails cancel. The VMID buffer runs its first
+stage at 20 uA and its output at 240 uA, so that the loop resistor's return
+sees at most 218 ohm at 5 MHz and 473 ohm at its peak (bias bench,
+development runs of 7750c0a at the three corners).
 
 The pump bench drives a unit AC current into VCTRL of the bias block, the
 idle pump at ICP 11 (the model bench's proportional trim at typical and
@@ -1120,7 +1123,7 @@ Row vctrl_impedance takes the largest difference of the magnitudes from 1
 to 30 MHz and allows 5%.
 
 The table below gives |Z(VCTRL)| and its phase against the network's, in
-kohm and degrees, from the development runs of dacfe80 on the schematic
+kohm and degrees, from the development runs of 7750c0a on the schematic
 blocks (bias, charge_pump and dco_core) at the three corners.
 
 .. list-table::
@@ -1134,43 +1137,43 @@ blocks (bias, charge_pump and dco_core) at the three corners.
      - Fast, VCTRL
      - Fast, network
    * - 1
-     - 8.116 at -1.6
+     - 8.084 at -2.0
      - 7.982 at -2.0
-     - 9.103 at -1.9
+     - 9.052 at -2.4
      - 8.898 at -2.4
-     - 7.246 at -1.4
+     - 7.227 at -1.7
      - 7.165 at -1.7
    * - 3
-     - 8.159 at -5.0
+     - 8.050 at -6.1
      - 7.942 at -6.1
-     - 9.200 at -6.1
+     - 9.010 at -7.2
      - 8.834 at -7.3
-     - 7.256 at -4.3
-     - 7.139 at -5.1
+     - 7.200 at -5.2
+     - 7.139 at -5.2
    * - 5
-     - 8.245 at -8.7
+     - 7.994 at -10.1
      - 7.864 at -10.1
-     - 9.335 at -11.2
+     - 8.940 at -12.0
      - 8.711 at -12.0
-     - 7.281 at -7.3
-     - 7.089 at -8.5
+     - 7.155 at -8.5
+     - 7.088 at -8.5
    * - 10
-     - 8.287 at -21.2
-     - 7.525 at -19.6
-     - 8.947 at -27.1
-     - 8.196 at -23.0
-     - 7.375 at -16.1
+     - 7.757 at -20.1
+     - 7.524 at -19.6
+     - 8.538 at -24.5
+     - 8.194 at -23.1
+     - 6.980 at -16.8
      - 6.865 at -16.7
    * - 30
-     - 5.169 at -52.8
-     - 5.458 at -46.9
-     - 5.130 at -56.4
-     - 5.495 at -51.9
-     - 5.246 at -48.7
-     - 5.326 at -42.0
+     - 5.328 at -51.6
+     - 5.455 at -46.9
+     - 5.246 at -55.9
+     - 5.491 at -51.9
+     - 5.389 at -46.1
+     - 5.324 at -42.0
 
 The network's elements and the row's figure from the same runs are given
-below.
+below, with the pump's up and down mismatch at ICP 8.
 
 .. list-table::
    :header-rows: 1
@@ -1188,26 +1191,30 @@ below.
      - 555.7
      - 454.9
    * - Varactors at VMID (fF)
-     - 204.4
-     - 204.1
-     - 211.7
+     - 205.1
+     - 205.0
+     - 212.2
    * - Largest magnitude difference, 1 to 30 MHz (%)
-     - 10.19
-     - 10.00
-     - 9.66
+     - 3.95
+     - 4.45
+     - 3.49
+   * - Up and down mismatch, VCTRL 0.3 to 0.9 V (%)
+     - 0.33
+     - 0.19
+     - 0.94
 
-The row is not met. VMID's output impedance rises to about 800 ohm near
-10 MHz at typical and lifts |Z| from 3 to 15 MHz. With the pump's VMID pin
-on an ideal source at VMID's operating point, the same deck reads 5.08, 5.81
-and 3.40% at 30 MHz (development runs of dacfe80), where the switch drains,
-the buffer gates and the wire add 61 to 74 fF beyond the ripple capacitor
-and the varactors. Before the change the replica's low-pass hung from VCTRL,
-and the circuit of c381d15 read with the same deck gave 7.096 kohm at -14.4
-degrees at 5 MHz at typical and differences of 13.81, 13.48 and 13.32%
-(development runs). The
-model bench takes the ripple capacitor as 0.5 pF and leaves the varactors
-out, so its ripple pole sits near 40 MHz, where VCTRL's, with about 780 fF
-at typical, sits near 25 MHz.
+The return switch and VMID lift |Z| by 0.9 to 1.7% at 1 MHz. VMID's
+impedance still rises above 5 MHz and sets the largest difference at typical
+(3.95% at 15 MHz) and at fast (3.49% at 20 MHz). At slow the largest lies
+4.45% under the network at 30 MHz, where the switch drains, the buffer gates
+and the wire add to VCTRL's capacitance.
+
+Before the change the replica's low-pass hung from VCTRL, and the circuit
+of c381d15 read with the same deck gave 7.096 kohm at -14.4 degrees at
+5 MHz at typical and differences of 13.81, 13.48 and 13.32% (development
+runs). The model bench takes the ripple capacitor as 0.5 pF and leaves the
+varactors out, so its ripple pole sits near 40 MHz, where VCTRL's, with
+about 770 fF at typical, sits near 26 MHz.
 
 12 Limits of this revision
 ==========================
@@ -1225,8 +1232,7 @@ while at the fast process the dco bench shows a larger drift of mid code
 over temperature. A 30 mV supply step leaves 19 ps of error for 1.2 us at
 fast. At slow and cold the core does not start in the loop's transistor
 deck, and at slow with bcs passives the divided clock skips at the start.
-VMID and the pump's own loads move |Z(VCTRL)| by up to 10% from the loop
-network of the model. The reference spur and the static
+The reference spur and the static
 phase error are not yet estimated, and
 the random jitter is estimated at typical only. signoff/pending lists every
 open item with its reason.

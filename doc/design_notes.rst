@@ -1170,22 +1170,19 @@ Follower offset near the rails
    saturation, so VFB sat 11 mV above VCTRL at 0.3 V and 25 mV below it at
    0.9 V (slow, operating point). The amplifier now compares VFB with a
    matched follower of the replica node (RFB), which carries the same
-   offset, and the bench reads 0.33, 0.19 and 0.95% at typical, slow and
-   fast.
+   offset, and the bench reads 0.33, 0.19 and 0.94% at typical, slow and
+   fast (development runs of 7750c0a).
 
 Follower resistance lengthened the low-pass
    With 10 uA tails the follower's output resistance, about 10 kohm at
    slow, added to the low-pass resistor, and VBP settled 20 ns later after
    a 100 mV VCTRL step. Both followers now carry the dummy buffer's 20 uA
-   tails, and the resistor is 24 kohm. VBP settles within 0.5 mV of a
-   100 mV VCTRL step in 111, 152 and 81 ns at typical, slow and fast,
+   tails, and the resistor is 22 kohm. VBP settles within 0.5 mV of a
+   100 mV VCTRL step in 110, 153 and 79 ns at typical, slow and fast,
    against 114, 153 and 85 ns before, and within 1% of a cold enable in
-   144, 180 and 99 ns, against 146, 183 and 98 ns (development deck of bias
-   and pump at 1 ns steps, not kept in the repository). The followers add
-   80 uA, and their noise reaches VBP. The noise bench reads 0.837 ps of
-   random jitter at typical against 0.802 ps with the former pump, with the
-   pump's part at 0.779 against 0.750 ps and VMID's at 0.258 against
-   0.228 ps (development runs of dacfe80 and of c381d15's pump).
+   139, 174 and 99 ns, against 146, 183 and 98 ns (development deck of bias
+   and pump at 1 ns steps on the circuits of 7750c0a and c381d15, not kept
+   in the repository). The followers add 80 uA.
 
 Return switch at 5% of the loop resistor
    The loop resistor's return switch was sized for 1% of R, but with both
@@ -1193,13 +1190,32 @@ Return switch at 5% of the loop resistor
    deck), 5% of R, which the model's resistor leaves out. It is five times
    wider and reads about 80 ohm.
 
-VMID and the pump's own loads move Z(VCTRL)
-   With the low-pass off VCTRL, |Z(VCTRL)| still differs from the network
+VMID and the pump's own loads moved Z(VCTRL)
+   With the low-pass off VCTRL, |Z(VCTRL)| still differed from the network
    by 10.2, 10.0 and 9.7% at typical, slow and fast (development runs of
-   dacfe80). VMID's output impedance rises to about 800 ohm near 10 MHz at
-   typical, where the buffer's inductive output meets its 9.6 pF
-   decoupling, and lifts |Z| from 3 to 15 MHz. With VMID ideal the deck
-   still reads 5.1, 5.8 and 3.4% at 30 MHz, because the switch drains, the
-   buffer gates and the wire add 61 to 74 fF to VCTRL. This is not mended.
-   A VMID buffer that stays under about 200 ohm to 30 MHz, and a ripple
-   capacitor sized for VCTRL's whole capacitance, are the next steps.
+   dacfe80). VMID's output impedance rose to about 800 ohm near 10 MHz at
+   typical, where the buffer's inductive output met its 9.6 pF decoupling,
+   and lifted |Z| from 3 to 15 MHz. With VMID ideal the deck still read
+   5.1, 5.8 and 3.4% at 30 MHz, because the switch drains, the buffer gates
+   and the wire added 61 to 74 fF to VCTRL, 39 fF of it from the dummy
+   buffer's input pairs and 24 fF from the follower's (typical). The VMID
+   buffer now runs its first stage at 20 uA and its output at 240 uA, where
+   it ran 10 and 120 uA, and the followers' input pairs are half the dummy
+   buffer's. The bias bench reads VMID's output at 153, 218 and 102 ohm at
+   5 MHz and at a peak of 447, 473 and 408 ohm, against 478, 646 and 312
+   ohm and 881, 917 and 792 ohm before, and VMID starts in 0.18 us where it
+   took 0.25 us at typical (development runs of 7750c0a and c381d15). VMID
+   does not move by more than 0.6 mV, and the bias draws 0.16 mW more. A
+   20 uA load step on VMID peaks at 6.3 mV and settles to 5% in 62 ns,
+   against 12.0 mV and 134 ns before (typical, development deck, not kept).
+   The pump bench now reads 3.95, 4.45 and 3.49% (development runs of
+   7750c0a), the largest at 15 MHz at typical, from VMID, and at 30 MHz at
+   slow, from the pump's own loads.
+
+Follower noise and VMID's share
+   The noise bench reads 0.797 ps of random jitter at typical, against
+   0.802 ps before, with the pump's part at 0.735 against 0.750 ps and
+   VMID's at 0.261 against 0.228 ps (development runs of 7750c0a and of
+   c381d15's pump and bias). VMID's part rose with the followers and the
+   wider return switch alone (0.258 ps, dacfe80, 0.837 ps in all), and the
+   cause of that rise is not traced.
