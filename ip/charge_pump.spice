@@ -146,13 +146,15 @@ XCBP  VBP   VDD    cap_cmim w=20u l=20u                           $ 0.6 pF, hold
 * ----------------------------------------------------------------------------
 * Dummy branch buffer, VCTRL non-inverting, DUM inverting
 * ----------------------------------------------------------------------------
-XDN1  DN1   VCTRL  DTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
-XDN2  DUM   DUM    DTN  VSS  sg13_lv_nmos w=4u l=0.5u ng=2
+* Small input pairs, because their gates load VCTRL (39 fF at twice this
+* size, typical).
+XDN1  DN1   VCTRL  DTN  VSS  sg13_lv_nmos w=2u l=0.5u ng=1
+XDN2  DUM   DUM    DTN  VSS  sg13_lv_nmos w=2u l=0.5u ng=1
 XDL1  DN1   DN1    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1
 XDL2  DUM   DN1    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1
 XDTN  DTN   IREF    VSS  VSS  sg13_lv_nmos w=3u l=0.5u ng=2        $ 20 uA tail
-XDP1  DP1   VCTRL  DTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
-XDP2  DUM   DUM    DTP  VDD  sg13_lv_pmos w=8u l=0.5u ng=2
+XDP1  DP1   VCTRL  DTP  VDD  sg13_lv_pmos w=4u l=0.5u ng=1
+XDP2  DUM   DUM    DTP  VDD  sg13_lv_pmos w=4u l=0.5u ng=1
 XDM1  DP1   DP1    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
 XDM2  DUM   DP1    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
 XDTP  DTP   VPA    VDD  VDD  sg13_lv_pmos w=8u l=0.5u ng=2        $ 20 uA tail
@@ -161,8 +163,8 @@ XCD   DUM   VSS    cap_cmim w=30u l=30u                           $ 1.35 pF, hol
 * ----------------------------------------------------------------------------
 * Followers of VCTRL (VFB) and REP (RFB)
 * ----------------------------------------------------------------------------
-* Each is the dummy buffer's amplifier with half its input pairs, and VCTRL
-* sees only their gates. Near the rails one pair is off and the other's
+* Each is a copy of the dummy buffer's amplifier, and VCTRL sees only their
+* gates. Near the rails one pair is off and the other's
 * mirror leaves saturation, so a follower sits up to 25 mV off its input
 * (slow, 0.9 V). The amplifier compares the two followers, whose offsets
 * cancel.
@@ -196,8 +198,11 @@ XR1   VCTRL RL1    VSS  rppd w=1u l=7.5u
 XR2   RL1   RL2    VSS  rppd w=1u l=7.5u
 XR3   RL2   RL3    VSS  rppd w=1u l=7.5u
 XR4   RL3   RM     VSS  rppd w=1u l=7.5u
-XRWN  RM    F1B    VMID VSS  sg13_lv_nmos w=50u l=0.13u ng=10     $ return switch, sized for 1% of R
-XRWP  RM    FORCE1 VMID VDD  sg13_lv_pmos w=100u l=0.13u ng=20
+* The return switch passes VMID, about half the supply, where both channels
+* have least drive. At one fifth of this width it read 400 ohm at typical,
+* and at one third about 550 ohm at slow and -40 C.
+XRWN  RM    F1B    VMID VSS  sg13_lv_nmos w=150u l=0.13u ng=30    $ about 2% of R at slow and -40 C
+XRWP  RM    FORCE1 VMID VDD  sg13_lv_pmos w=300u l=0.13u ng=60
 XCR   VCTRL VSS    cap_cmim w=18.3u l=18.3u                       $ 0.5 pF, ripple pole 40 MHz
 
 * tap string: 3, 2 and 3 units, taps at 3/8 and 5/8 of VDD
