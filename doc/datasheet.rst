@@ -1108,9 +1108,10 @@ the pump's steering and force switches, and the gates of the pump's two
 VCTRL buffers. The replica amplifier takes VCTRL through a follower (VFB)
 and a 22 kohm and 1.35 pF low-pass, and compares it with a matched follower
 of the replica node (RFB), so the low-pass does not load VCTRL and the two
-followers' offsets near the rails cancel. The VMID buffer runs its first
-stage at 20 uA and its output at 240 uA, so that the loop resistor's return
-sees at most 218 ohm at 5 MHz and 473 ohm at its peak (bias bench,
+followers' offsets near the rails cancel. The loop resistor returns to VMID
+through a switch of about 2% of R at slow and -40 C, and the VMID buffer
+runs its first stage at 20 uA and its output at 240 uA, so that VMID's
+output reads at most 218 ohm at 5 MHz and 473 ohm at its peak (bias bench,
 development runs of 7750c0a at the three corners).
 
 The pump bench drives a unit AC current into VCTRL of the bias block, the
@@ -1122,8 +1123,8 @@ each read from copies of the kit devices at the corner, with VMID ideal.
 Row vctrl_impedance takes the largest difference of the magnitudes from 1
 to 30 MHz and allows 5%.
 
-The table below gives |Z(VCTRL)| and its phase against the network's, in
-kohm and degrees, from the development runs of 7750c0a on the schematic
+The table below gives \|Z(VCTRL)\| and its phase against the network's, in
+kohm and degrees, from the development runs of 1da7470 on the schematic
 blocks (bias, charge_pump and dco_core) at the three corners.
 
 .. list-table::
@@ -1137,39 +1138,39 @@ blocks (bias, charge_pump and dco_core) at the three corners.
      - Fast, VCTRL
      - Fast, network
    * - 1
-     - 8.084 at -2.0
+     - 8.030 at -2.0
      - 7.982 at -2.0
-     - 9.052 at -2.4
+     - 8.969 at -2.4
      - 8.898 at -2.4
-     - 7.227 at -1.7
+     - 7.195 at -1.7
      - 7.165 at -1.7
    * - 3
-     - 8.050 at -6.1
+     - 7.999 at -6.0
      - 7.942 at -6.1
-     - 9.010 at -7.2
+     - 8.931 at -7.1
      - 8.834 at -7.3
-     - 7.200 at -5.2
+     - 7.171 at -5.1
      - 7.139 at -5.2
    * - 5
-     - 7.994 at -10.1
+     - 7.944 at -9.9
      - 7.864 at -10.1
-     - 8.940 at -12.0
+     - 8.860 at -11.9
      - 8.711 at -12.0
-     - 7.155 at -8.5
+     - 7.127 at -8.4
      - 7.088 at -8.5
    * - 10
-     - 7.757 at -20.1
+     - 7.702 at -19.8
      - 7.524 at -19.6
-     - 8.538 at -24.5
+     - 8.455 at -24.0
      - 8.194 at -23.1
-     - 6.980 at -16.8
+     - 6.950 at -16.6
      - 6.865 at -16.7
    * - 30
-     - 5.328 at -51.6
+     - 5.346 at -50.5
      - 5.455 at -46.9
-     - 5.246 at -55.9
+     - 5.287 at -55.0
      - 5.491 at -51.9
-     - 5.389 at -46.1
+     - 5.368 at -45.2
      - 5.324 at -42.0
 
 The network's elements and the row's figure from the same runs are given
@@ -1195,19 +1196,23 @@ below, with the pump's up and down mismatch at ICP 8.
      - 205.0
      - 212.2
    * - Largest magnitude difference, 1 to 30 MHz (%)
-     - 3.95
-     - 4.45
-     - 3.49
+     - 3.16
+     - 3.70
+     - 2.88
    * - Up and down mismatch, VCTRL 0.3 to 0.9 V (%)
      - 0.33
      - 0.19
      - 0.94
 
-The return switch and VMID lift |Z| by 0.9 to 1.7% at 1 MHz. VMID's
+The return switch and VMID lift \|Z\| by 0.4 to 0.8% at 1 MHz. VMID's
 impedance still rises above 5 MHz and sets the largest difference at typical
-(3.95% at 15 MHz) and at fast (3.49% at 20 MHz). At slow the largest lies
-4.45% under the network at 30 MHz, where the switch drains, the buffer gates
-and the wire add to VCTRL's capacitance.
+(at 15 MHz) and at fast (at 20 MHz). At slow the largest lies under the
+network at 30 MHz, where the switch drains, the buffer gates and the wire
+add to VCTRL's capacitance. At the crossings the same bench reads 4.82% at
+slow_cold, 2.49% at fast_hot, 3.30% at slow_passives_bcs and 2.72% at
+fast_passives_wcs, with at most 1.91% of mismatch (fast_hot), where the
+circuit of c381d15 read 27.5 and 14.4% and 0.18 and 2.09% of mismatch at
+slow_cold and fast_hot (development runs).
 
 Before the change the replica's low-pass hung from VCTRL, and the circuit
 of c381d15 read with the same deck gave 7.096 kohm at -14.4 degrees at

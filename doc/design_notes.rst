@@ -1149,7 +1149,7 @@ Replica low-pass on VCTRL
    The replica amplifier's 30 kohm and 1.35 pF low-pass hung from VCTRL to
    ground, a pole-zero pair at 3.1 and 3.9 MHz inside the loop bandwidth.
    With the pump idle at ICP 11 and the core's varactors on VCTRL, the pump
-   bench's AC deck read |Z(VCTRL)| 7.10 kohm at -14.4 degrees at 5 MHz at
+   bench's AC deck read \|Z(VCTRL)\| 7.10 kohm at -14.4 degrees at 5 MHz at
    typical, where the loop resistor, ripple capacitor and varactors give
    7.86 kohm at -10.1 degrees, and the magnitudes differed by up to 13.8,
    13.5 and 13.3% from 1 to 30 MHz at typical, slow and fast. The low-pass
@@ -1171,31 +1171,34 @@ Follower offset near the rails
    0.9 V (slow, operating point). The amplifier now compares VFB with a
    matched follower of the replica node (RFB), which carries the same
    offset, and the bench reads 0.33, 0.19 and 0.94% at typical, slow and
-   fast (development runs of 7750c0a).
+   fast (development runs of 1da7470).
 
 Follower resistance lengthened the low-pass
    With 10 uA tails the follower's output resistance, about 10 kohm at
    slow, added to the low-pass resistor, and VBP settled 20 ns later after
    a 100 mV VCTRL step. Both followers now carry the dummy buffer's 20 uA
    tails, and the resistor is 22 kohm. VBP settles within 0.5 mV of a
-   100 mV VCTRL step in 110, 153 and 79 ns at typical, slow and fast,
+   100 mV VCTRL step in 110, 152 and 79 ns at typical, slow and fast,
    against 114, 153 and 85 ns before, and within 1% of a cold enable in
-   139, 174 and 99 ns, against 146, 183 and 98 ns (development deck of bias
-   and pump at 1 ns steps on the circuits of 7750c0a and c381d15, not kept
+   139, 174 and 98 ns, against 146, 183 and 98 ns (development deck of bias
+   and pump at 1 ns steps on the circuits of 1da7470 and c381d15, not kept
    in the repository). The followers add 80 uA.
 
 Return switch at 5% of the loop resistor
    The loop resistor's return switch was sized for 1% of R, but with both
    channels at VMID its pair read about 400 ohm at typical (pump bench AC
-   deck), 5% of R, which the model's resistor leaves out. It is five times
-   wider and reads about 80 ohm.
+   deck), 5% of R, which the model's resistor leaves out. Five times wider,
+   it still lifted \|Z(VCTRL)\| by 6.6% at 1 MHz at slow and -40 C, where
+   both channels have least drive. It is now fifteen times wider, about 2%
+   of R there, and the bench reads 0.6, 0.8 and 0.4% at 1 MHz at typical,
+   slow and fast.
 
 VMID and the pump's own loads moved Z(VCTRL)
-   With the low-pass off VCTRL, |Z(VCTRL)| still differed from the network
+   With the low-pass off VCTRL, \|Z(VCTRL)\| still differed from the network
    by 10.2, 10.0 and 9.7% at typical, slow and fast (development runs of
    dacfe80). VMID's output impedance rose to about 800 ohm near 10 MHz at
    typical, where the buffer's inductive output met its 9.6 pF decoupling,
-   and lifted |Z| from 3 to 15 MHz. With VMID ideal the deck still read
+   and lifted \|Z\| from 3 to 15 MHz. With VMID ideal the deck still read
    5.1, 5.8 and 3.4% at 30 MHz, because the switch drains, the buffer gates
    and the wire added 61 to 74 fF to VCTRL, 39 fF of it from the dummy
    buffer's input pairs and 24 fF from the follower's (typical). The VMID
@@ -1208,14 +1211,16 @@ VMID and the pump's own loads moved Z(VCTRL)
    does not move by more than 0.6 mV, and the bias draws 0.16 mW more. A
    20 uA load step on VMID peaks at 6.3 mV and settles to 5% in 62 ns,
    against 12.0 mV and 134 ns before (typical, development deck, not kept).
-   The pump bench now reads 3.95, 4.45 and 3.49% (development runs of
+   The pump bench then read 3.95, 4.45 and 3.49% (development runs of
    7750c0a), the largest at 15 MHz at typical, from VMID, and at 30 MHz at
-   slow, from the pump's own loads.
+   slow, from the pump's own loads. The dummy buffer's input pairs are now
+   half their size too, and the bench reads 3.16, 3.70 and 2.88%, and 4.82%
+   at slow and -40 C (development runs of 1da7470).
 
 Follower noise and VMID's share
-   The noise bench reads 0.797 ps of random jitter at typical, against
-   0.802 ps before, with the pump's part at 0.735 against 0.750 ps and
-   VMID's at 0.261 against 0.228 ps (development runs of 7750c0a and of
+   The noise bench reads 0.796 ps of random jitter at typical, against
+   0.802 ps before, with the pump's part at 0.734 against 0.750 ps and
+   VMID's at 0.261 against 0.228 ps (development runs of 1da7470 and of
    c381d15's pump and bias). VMID's part rose with the followers and the
    wider return switch alone (0.258 ps, dacfe80, 0.837 ps in all), and the
    cause of that rise is not traced.
