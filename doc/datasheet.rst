@@ -1221,6 +1221,16 @@ runs). The model bench takes the ripple capacitor as 0.5 pF and leaves the
 varactors out, so its ripple pole sits near 40 MHz, where VCTRL's, with
 about 770 fF at typical, sits near 26 MHz.
 
+The loop and model benches were run once at each corner on 1da7470
+(development runs). The model misses the ten transistor cycles by 10.3,
+14.8 and 7.2% at typical, slow and fast, against 9.6, 8.4 and 22.9% in the
+CI run of 1838b61, and no corner locks in the settling run, as before. The
+model bench reads a bandwidth of 6.57, 6.67 and 6.95 MHz and a peaking of
+0.77, 1.66 and 1.34 dB, so slow still misses the 1.5 dB limit. The model's
+pump and network are behavioural, its fit takes the bias block and the
+pump only at their operating point, and these moves against the CI run are
+not traced.
+
 12 Limits of this revision
 ==========================
 
