@@ -1184,7 +1184,138 @@ detector devices, the reference's phase noise and the fine modulator's
 quantisation are not in the budget. doc/plots/phase_noise.png shows the
 phase noise by source from the same run.
 
-11 Limits of this revision
+11 Control voltage impedance
+============================
+
+VCTRL carries the loop resistor to VMID, the ripple capacitor, the varactors,
+the pump's steering and force switches, and the gates of the pump's two
+VCTRL buffers. The replica amplifier takes VCTRL through a follower (VFB)
+and a 22 kohm and 1.35 pF low-pass, and compares it with a matched follower
+of the replica node (RFB), so the low-pass does not load VCTRL and the two
+followers' offsets near the rails cancel. The loop resistor returns to VMID
+through a switch of about 2% of R at slow and -40 C, and the VMID buffer
+runs its first stage at 20 uA and its output at 240 uA, so that VMID's
+output reads at most 218 ohm at 5 MHz and 473 ohm at its peak (bias bench,
+development runs of 7750c0a at the three corners).
+
+The pump bench drives a unit AC current into VCTRL of the bias block, the
+idle pump at ICP 11 (the model bench's proportional trim at typical and
+slow) and the core's varactors, with the core off and its tank at VDD, where
+the line's short holds it. The network beside it is the loop resistor in
+parallel with the ripple capacitor and the varactors' capacitance at VMID,
+each read from copies of the kit devices at the corner, with VMID ideal.
+Row vctrl_impedance takes the largest difference of the magnitudes from 1
+to 30 MHz and allows 5%.
+
+The table below gives \|Z(VCTRL)\| and its phase against the network's, in
+kohm and degrees, from the development runs of 1da7470 on the schematic
+blocks (bias, charge_pump and dco_core) at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency (MHz)
+     - Typical, VCTRL
+     - Typical, network
+     - Slow, VCTRL
+     - Slow, network
+     - Fast, VCTRL
+     - Fast, network
+   * - 1
+     - 8.030 at -2.0
+     - 7.982 at -2.0
+     - 8.969 at -2.4
+     - 8.898 at -2.4
+     - 7.195 at -1.7
+     - 7.165 at -1.7
+   * - 3
+     - 7.999 at -6.0
+     - 7.942 at -6.1
+     - 8.931 at -7.1
+     - 8.834 at -7.3
+     - 7.171 at -5.1
+     - 7.139 at -5.2
+   * - 5
+     - 7.944 at -9.9
+     - 7.864 at -10.1
+     - 8.860 at -11.9
+     - 8.711 at -12.0
+     - 7.127 at -8.4
+     - 7.088 at -8.5
+   * - 10
+     - 7.702 at -19.8
+     - 7.524 at -19.6
+     - 8.455 at -24.0
+     - 8.194 at -23.1
+     - 6.950 at -16.6
+     - 6.865 at -16.7
+   * - 30
+     - 5.346 at -50.5
+     - 5.455 at -46.9
+     - 5.287 at -55.0
+     - 5.491 at -51.9
+     - 5.368 at -45.2
+     - 5.324 at -42.0
+
+The network's elements and the row's figure from the same runs are given
+below, with the pump's up and down mismatch at ICP 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Loop resistor (kohm)
+     - 7.988
+     - 8.906
+     - 7.168
+   * - Ripple capacitor (fF)
+     - 505.3
+     - 555.7
+     - 454.9
+   * - Varactors at VMID (fF)
+     - 205.1
+     - 205.0
+     - 212.2
+   * - Largest magnitude difference, 1 to 30 MHz (%)
+     - 3.16
+     - 3.70
+     - 2.88
+   * - Up and down mismatch, VCTRL 0.3 to 0.9 V (%)
+     - 0.33
+     - 0.19
+     - 0.94
+
+The return switch and VMID lift \|Z\| by 0.4 to 0.8% at 1 MHz. VMID's
+impedance still rises above 5 MHz and sets the largest difference at typical
+(at 15 MHz) and at fast (at 20 MHz). At slow the largest lies under the
+network at 30 MHz, where the switch drains, the buffer gates and the wire
+add to VCTRL's capacitance. At the crossings the same bench reads 4.82% at
+slow_cold, 2.49% at fast_hot, 3.30% at slow_passives_bcs and 2.72% at
+fast_passives_wcs, with at most 1.91% of mismatch (fast_hot), where the
+circuit of c381d15 read 27.5 and 14.4% and 0.18 and 2.09% of mismatch at
+slow_cold and fast_hot (development runs).
+
+Before the change the replica's low-pass hung from VCTRL, and the circuit
+of c381d15 read with the same deck gave 7.096 kohm at -14.4 degrees at
+5 MHz at typical and differences of 13.81, 13.48 and 13.32% (development
+runs). The model bench takes the ripple capacitor as 0.5 pF and leaves the
+varactors out, so its ripple pole sits near 40 MHz, where VCTRL's, with
+about 770 fF at typical, sits near 26 MHz.
+
+The loop and model benches were run once at each corner on 1da7470
+(development runs). The model misses the ten transistor cycles by 10.3,
+14.8 and 7.2% at typical, slow and fast, against 9.6, 8.4 and 22.9% in the
+CI run of 1838b61, and no corner locks in the settling run, as before. The
+model bench reads a bandwidth of 6.57, 6.67 and 6.95 MHz and a peaking of
+0.77, 1.66 and 1.34 dB, so slow still misses the 1.5 dB limit. The model's
+pump and network are behavioural, its fit takes the bias block and the
+pump only at their operating point, and these moves against the CI run are
+not traced.
+
+12 Limits of this revision
 ==========================
 
 The capacitor bank is drawn and extracted, and every other block is a
@@ -1200,6 +1331,7 @@ while at the fast process the dco bench shows a larger drift of mid code
 over temperature. A 30 mV supply step leaves 19 ps of error for 1.2 us at
 fast. At slow and cold the core does not start in the loop's transistor
 deck, and at slow with bcs passives the divided clock skips at the start.
-The reference spur and the static phase error are not yet estimated, and
+The reference spur and the static
+phase error are not yet estimated, and
 the random jitter is estimated at typical only. signoff/pending lists every
 open item with its reason.
