@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # zeros.py    Sampler and detector zeros on the divider chain
 # ----------------------------------------------------------------------------
+import argparse
 import sys
 from pathlib import Path
 
@@ -46,6 +47,14 @@ FLUSH        = 3
 COARSE       = [-15e-12, -9e-12, -3e-12, 3e-12, 9e-12, 15e-12]
 FINE         = [-2e-12, 2e-12, -1e-12, 1e-12, 0.0]    # about the coarse flip, alternating sides
 STOP_AFTER   = 0.5e-9      # the run ends this long after the last REF rise
+
+# The short sweep of the sign-off run reads the latch at each REF fall, as
+# the retiming flop takes it, so it needs one flushed compare, for the last
+# compare's charge. A flip outside the sweep moves it by its span, a set
+# number of times.
+SHORT        = [-3e-12, -1e-12, 1e-12, 3e-12]
+SHORT_FLUSH  = 1
+SHORT_MOVES  = 2
 UNRESOLVED   = (0.2, 0.8)  # latch levels, as shares of the supply, read as undecided
 
 PROBES = ["v(REF)", "v(DIV)", "v(DIVB)", "v(CLK125)", "v(EARLY0)", "v(EARLY1)",
@@ -274,11 +283,13 @@ def charges(time, hold, compares, enable):
     return detector_start.held_charges(time, hold, compares, enable - 0.1e-9)
 
 
-def sweep_run(folder, name, vdd, hold, first_div, offsets, shift):
-    """One transient of OFFSETS between the warm-up and the flush. Returns
-    the pin offsets, delivered bits, charges and UP less DN widths of the
-    swept and flushed compares (bits of the flush are -1)."""
-    planned = [offsets[0]] * WARMUP + list(offsets) + [offsets[-1]] * FLUSH
+def sweep_run(folder, name, vdd, hold, first_div, offsets, shift, flush=FLUSH, latch=False):
+    """One transient of OFFSETS between the warm-up and FLUSH compares.
+    Returns the pin offsets, bits, charges and UP less DN widths of the swept
+    and flushed compares (bits of the flush are -1). The bits are those the
+    retiming pair delivered, or with LATCH the latch's level at each REF
+    fall."""
+    planned = [offsets[0]] * WARMUP + list(offsets) + [offsets[-1]] * flush
     rises, first, enable = schedule(first_div, planned, shift)
     stop = rises[-1] + STOP_AFTER
     waves, _ = simulate(folder, name, vdd, hold, rises, enable, stop)
@@ -299,6 +310,8 @@ def sweep_run(folder, name, vdd, hold, first_div, offsets, shift):
     checked = (bits >= 0) & ~unresolved
     if np.any(bits[checked] != (latched[checked] > vdd / 2)):
         raise ZeroError("a delivered bit differs from the latch at its REF rise")
+    if latch:
+        bits = (latched > vdd / 2).astype(int)
 
     kept = slice(first + WARMUP, first + len(planned) - 1)
     pins = pin_offsets(refs[first:], divs)
@@ -314,6 +327,27 @@ def sweep_run(folder, name, vdd, hold, first_div, offsets, shift):
             "charge": charge[WARMUP:count], "width": width[WARMUP:count],
             "swept": len(offsets), "shift": shifted,
             "unresolved": int(np.sum(unresolved[first + WARMUP:first + WARMUP + len(offsets)]))}
+
+
+def source_shift(time, ref, vdd, rises):
+    """Pin less source offset that the REF pin's delay adds, from the REF
+    rises of a run: the negated median delay from each source mid crossing
+    to the pin's."""
+    pins = measure.crossings(time, ref, vdd / 2, "rise")
+    rises = np.asarray(rises, dtype=float)
+    if pins.size != rises.size:
+        raise ZeroError(f"{pins.size} REF rises at the pin, {rises.size} placed")
+    delays = pins - rises
+    if np.any(delays < 0) or np.any(delays > REF_EDGE):
+        raise ZeroError("a REF pin rise lies outside its source edge")
+    return -float(np.median(delays))
+
+
+def worst_zero(sampler_zero, detector_zero):
+    """The zero of larger size, with its sign."""
+    if not (np.isfinite(sampler_zero) and np.isfinite(detector_zero)):
+        raise ZeroError("a zero is not finite")
+    return sampler_zero if abs(sampler_zero) >= abs(detector_zero) else detector_zero
 
 
 def flip(offsets, bits):
@@ -346,7 +380,8 @@ def figures(runs):
     every = np.concatenate([run["offset"] for run in runs])
     detector_zero, slope, residual = line_zero(every, np.concatenate([run["charge"] for run in runs]))
     width_zero, _, _ = line_zero(every, np.concatenate([run["width"] for run in runs]))
-    return {"sampler_zero_ps": sampler_zero * 1e12,
+    return {"worst_zero_ps": worst_zero(sampler_zero, detector_zero) * 1e12,
+            "sampler_zero_ps": sampler_zero * 1e12,
             "sampler_unresolved": sum(run["unresolved"] for run in runs),
             "sampler_bracket_ps": bracket * 1e12,
             "detector_zero_ps": detector_zero * 1e12,
@@ -356,19 +391,20 @@ def figures(runs):
             "detector_fit_residual_fc": residual * 1e15}
 
 
-def main():
-    folder = spice.workdir("zeros")
-    vdd = spice.corner_value("vdd")
-
-    # first divided edge after the release, and VMID
-    stop = divider.RESET_FALL + PROBE_AFTER
+def probe(folder, vdd, stop):
+    """First divided edge after the release, VMID and the REF pin's shift
+    from a run with the pump off."""
     rises = list(np.arange(FIRST_REF + REF_EDGE, stop, PERIOD))
     waves, _ = simulate(folder, "probe", vdd, vdd / 2, rises, None, stop)
     time = waves["time"]
     first_div = first_divided(time, waves["div"], vdd, divider.RESET_FALL)
     hold = float(np.mean(waves["vmid"][time > time[-1] - 1e-9]))
+    return first_div, hold, source_shift(time, waves["ref"], vdd, rises)
 
-    # coarse sweep, moved along once if the flip lies outside it
+
+def full_sweep(folder, vdd, hold, first_div):
+    """Coarse sweep, moved along once if the flip lies outside it, then a
+    fine sweep about the flip."""
     runs = [sweep_run(folder, "coarse", vdd, hold, first_div, COARSE, 0.0)]
     bits = runs[0]["bit"][:runs[0]["swept"]]
     if np.all(bits == bits[0]) and bits[0] >= 0:
@@ -379,14 +415,49 @@ def main():
     bit = np.concatenate([run["bit"][:run["swept"]] for run in runs])
     rough, _ = flip(offset, bit)
 
-    # fine sweep about the flip
     fine_offsets = [rough + step for step in FINE]
     runs.append(sweep_run(folder, "fine", vdd, hold, first_div, fine_offsets, runs[0]["shift"]))
+    return runs, ["coarse"] * (len(runs) - 1) + ["fine"]
+
+
+def short_sweep(folder, vdd, hold, first_div, shift):
+    """SHORT about the REF edge, moved by its span toward the flip up to
+    SHORT_MOVES times."""
+    span = SHORT[-1] - SHORT[0] + SHORT[1] - SHORT[0]
+    runs, names, moved = [], [], 0.0
+    for count in range(SHORT_MOVES + 1):
+        offsets = [offset + moved for offset in SHORT]
+        name = f"short{count}"
+        runs.append(sweep_run(folder, name, vdd, hold, first_div, offsets, shift,
+                              SHORT_FLUSH, latch=True))
+        names.append(name)
+        bits = runs[-1]["bit"][:runs[-1]["swept"]]
+        if not np.all(bits == bits[0]):
+            break
+        moved += span if bits[0] == 1 else -span
+    return runs, names
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--short", action="store_true",
+                        help="the sign-off sweep, about the REF edge")
+    short = parser.parse_args().short
+    folder = spice.workdir("zeros")
+    vdd = spice.corner_value("vdd")
+
+    stop = divider.RESET_FALL + PROBE_AFTER
+    first_div, hold, shift = probe(folder, vdd, stop)
+    if short:
+        runs, names = short_sweep(folder, vdd, hold, first_div, shift)
+    else:
+        runs, names = full_sweep(folder, vdd, hold, first_div)
 
     print(f"vmid_v = {hold:.4f}")
     print(f"gmin_stepping = {int(stepping['gmin'])}")
     print(f"first_div_ns = {first_div * 1e9:.4f}")
-    for run, name in zip(runs, ["coarse"] * (len(runs) - 1) + ["fine"]):
+    print(f"ref_pin_delay_ps = {-shift * 1e12:.3f}")
+    for run, name in zip(runs, names):
         print(f"# {name} offsets (ps): " + " ".join(f"{v * 1e12:.2f}" for v in run["offset"]))
         print(f"# {name} bits: " + " ".join(str(b) for b in run["bit"]))
         print(f"# {name} charges (fC): " + " ".join(f"{q * 1e15:.3f}" for q in run["charge"]))

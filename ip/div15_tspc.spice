@@ -187,8 +187,16 @@ XMQBLN   DBB    Q7B    VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 * than it rises (50 ps at typical), so Q7 and the twin's Q7B could not give
 * a matched pair. The DIV branch passes a transmission gate where the DIVB
 * branch has an inverter, and the inverter is ratioed 3:1 so that its rise
-* and fall match the gate's. Both outputs cross mid supply within 1.5 ps of
-* each other at the three corners with the loop's loads on DIV and DIVB.
+* and fall match the gate's.
+*
+* Each branch ends in a tapered pair of inverters, so that DIV rises about
+* as fast as the reference (18 ps from 20 to 80%) and the detector and the
+* sampler see matched edges. When the 5 um stages drove the loop's loads,
+* DIV's edge was 35.5, 49.4 and 27.0 ps at typical, slow and fast, and both
+* zeros sat 4.5 to 15.8 ps before the reference edge. The splitter and
+* the stages behind it keep their sizes, so the ring's load is unchanged.
+* Wider output devices there once loaded the ring, and DIV then missed
+* periods at slow.
 
 * splitter
 XMO0P    N1     Q7     VDD    VDD  sg13_lv_pmos w=4u   l=0.13u ng=2
@@ -197,13 +205,24 @@ XMO0N    N1     Q7     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 * DIV branch
 XMOATN   DT     VDD    N1     VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMOATP   DT     VSS    N1     VDD  sg13_lv_pmos w=1.6u l=0.13u ng=1
-XMOA2P   DIV    DT     VDD    VDD  sg13_lv_pmos w=5u   l=0.13u ng=2
-XMOA2N   DIV    DT     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMOA2P   DX     DT     VDD    VDD  sg13_lv_pmos w=5u   l=0.13u ng=2
+XMOA2N   DX     DT     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 
 * DIVB branch
 XMOB1P   DA     N1     VDD    VDD  sg13_lv_pmos w=3u   l=0.13u ng=1
 XMOB1N   DA     N1     VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
-XMOB2P   DIVB   DA     VDD    VDD  sg13_lv_pmos w=5u   l=0.13u ng=2
-XMOB2N   DIVB   DA     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMOB2P   DBX    DA     VDD    VDD  sg13_lv_pmos w=5u   l=0.13u ng=2
+XMOB2N   DBX    DA     VSS    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+
+* tapered drivers, the DIV branch's NMOS wider so that DIV rises with
+* DIVB's fall
+XMOA3P   DY     DX     VDD    VDD  sg13_lv_pmos w=10u  l=0.13u ng=5
+XMOA3N   DY     DX     VSS    VSS  sg13_lv_nmos w=6u   l=0.13u ng=3
+XMOA4P   DIV    DY     VDD    VDD  sg13_lv_pmos w=24u  l=0.13u ng=12
+XMOA4N   DIV    DY     VSS    VSS  sg13_lv_nmos w=10u  l=0.13u ng=5
+XMOB3P   DBY    DBX    VDD    VDD  sg13_lv_pmos w=10u  l=0.13u ng=5
+XMOB3N   DBY    DBX    VSS    VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
+XMOB4P   DIVB   DBY    VDD    VDD  sg13_lv_pmos w=24u  l=0.13u ng=12
+XMOB4N   DIVB   DBY    VSS    VSS  sg13_lv_nmos w=10u  l=0.13u ng=5
 
 .ends div15_tspc

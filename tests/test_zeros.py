@@ -227,3 +227,89 @@ def test_sweep_of_the_wrong_sense_or_without_a_bit_is_refused():
         zeros.flip(offsets, np.array([1, 1, 1]))
     with pytest.raises(zeros.ZeroError):
         zeros.flip(offsets, np.array([1, -1, 0]))
+
+
+# REF pin delay
+
+def test_pin_delay_gives_a_negative_shift():
+    rises = [2e-9, 6e-9]
+    points = np.array(zeros.reference_points(VDD, rises))
+    time = np.arange(0.0, 9e-9, 0.25e-12)
+    source = np.interp(time, points[:, 0], points[:, 1])
+    pin = np.interp(time - 4e-12, time, source)
+    assert zeros.source_shift(time, pin, VDD, rises) == pytest.approx(-4e-12, abs=0.3e-12)
+
+
+def test_pin_rise_outside_its_edge_or_missing_is_refused():
+    rises = [2e-9, 6e-9]
+    points = np.array(zeros.reference_points(VDD, rises))
+    time = np.arange(0.0, 9e-9, 0.25e-12)
+    source = np.interp(time, points[:, 0], points[:, 1])
+    with pytest.raises(zeros.ZeroError):
+        zeros.source_shift(time, source, VDD, rises + [10e-9])
+    late = np.interp(time - 40e-12, time, source)
+    with pytest.raises(zeros.ZeroError):
+        zeros.source_shift(time, late, VDD, rises)
+
+
+# worse of the two zeros
+
+def test_worst_zero_keeps_the_larger_size_and_its_sign():
+    assert zeros.worst_zero(-2.5e-12, 1.0e-12) == -2.5e-12
+    assert zeros.worst_zero(1.0e-12, -2.5e-12) == -2.5e-12
+    assert zeros.worst_zero(0.5e-12, 3.2e-12) == 3.2e-12
+    assert zeros.worst_zero(3.2e-12, 0.5e-12) == 3.2e-12
+
+
+def test_worst_of_a_missing_zero_is_refused():
+    with pytest.raises(zeros.ZeroError):
+        zeros.worst_zero(np.nan, 1e-12)
+    with pytest.raises(zeros.ZeroError):
+        zeros.worst_zero(1e-12, np.inf)
+
+
+def test_figures_print_the_worse_zero():
+    coarse = run(np.array([-15, -9, -3, 3, 9, 15]) * 1e-12, 0.5e-12, -4.3e-12)
+    assert zeros.figures([coarse])["worst_zero_ps"] == pytest.approx(-4.3, abs=1e-9)
+
+
+# short sweep
+
+def fake_sweeps(monkeypatch, zero):
+    calls = []
+
+    def sweep(folder, name, vdd, hold, first_div, offsets, shift, flush, latch):
+        calls.append((list(offsets), flush, latch))
+        return run(np.array(offsets) - 0.2e-12, zero, zero)
+
+    monkeypatch.setattr(zeros, "sweep_run", sweep)
+    return calls
+
+
+def test_short_sweep_about_the_edge_runs_once(monkeypatch):
+    calls = fake_sweeps(monkeypatch, 0.4e-12)
+    runs, names = zeros.short_sweep(None, VDD, 0.6, 8e-9, -3e-12)
+    assert len(runs) == 1 and names == ["short0"]
+    assert calls[0] == (zeros.SHORT, zeros.SHORT_FLUSH, True)
+    assert zeros.figures(runs)["sampler_zero_ps"] == pytest.approx(-0.2, abs=1e-9)
+
+
+def test_short_sweep_moves_toward_a_late_or_early_flip(monkeypatch):
+    span = zeros.SHORT[-1] - zeros.SHORT[0] + zeros.SHORT[1] - zeros.SHORT[0]
+    calls = fake_sweeps(monkeypatch, -9.5e-12)
+    runs, _ = zeros.short_sweep(None, VDD, 0.6, 8e-9, 0.0)
+    assert len(runs) == 2
+    assert calls[1][0] == pytest.approx(np.array(zeros.SHORT) - span)
+    assert zeros.figures(runs)["sampler_zero_ps"] == pytest.approx(-10.2, abs=1e-9)
+    calls = fake_sweeps(monkeypatch, 6.5e-12)
+    runs, _ = zeros.short_sweep(None, VDD, 0.6, 8e-9, 0.0)
+    assert calls[1][0] == pytest.approx(np.array(zeros.SHORT) + span)
+    assert zeros.figures(runs)["sampler_zero_ps"] == pytest.approx(5.8, abs=1e-9)
+
+
+def test_short_sweep_stops_after_its_moves(monkeypatch):
+    calls = fake_sweeps(monkeypatch, 80e-12)
+    runs, _ = zeros.short_sweep(None, VDD, 0.6, 8e-9, 0.0)
+    assert len(calls) == zeros.SHORT_MOVES + 1
+    with pytest.raises(zeros.ZeroError):
+        zeros.figures(runs)
