@@ -48,11 +48,12 @@ COARSE       = [-15e-12, -9e-12, -3e-12, 3e-12, 9e-12, 15e-12]
 FINE         = [-2e-12, 2e-12, -1e-12, 1e-12, 0.0]    # about the coarse flip, alternating sides
 STOP_AFTER   = 0.5e-9      # the run ends this long after the last REF rise
 
-# The short sweep of the sign-off run reads the latch at each REF fall, as
-# the retiming flop takes it, so it needs one flushed compare, for the last
-# compare's charge. A flip outside the sweep moves it by its span, a set
-# number of times.
-SHORT        = [-3e-12, -1e-12, 1e-12, 3e-12]
+# The short sweep of the sign-off run steps 1 ps across the limits of the
+# nominal zeros, so its flip is known to 0.5 ps. It reads the latch at each
+# REF fall, as the retiming flop takes it, so it needs one flushed compare,
+# for the last compare's charge. A flip outside the sweep moves it by its
+# span, a set number of times.
+SHORT        = [-3e-12, -2e-12, -1e-12, 0.0, 1e-12, 2e-12, 3e-12]
 SHORT_FLUSH  = 1
 SHORT_MOVES  = 2
 UNRESOLVED   = (0.2, 0.8)  # latch levels, as shares of the supply, read as undecided
@@ -343,6 +344,40 @@ def source_shift(time, ref, vdd, rises):
     return -float(np.median(delays))
 
 
+def edge_time(time, wave, vdd, after, kind="rise"):
+    """Median 20 to 80% time of the KIND edges after AFTER, each from a 20%
+    crossing to the next 80% crossing (the reverse for a fall)."""
+    low = measure.crossings(time, wave, 0.2 * vdd, kind)
+    high = measure.crossings(time, wave, 0.8 * vdd, kind)
+    first, last = (low, high) if kind == "rise" else (high, low)
+    first = first[first > after]
+    times = []
+    for start in first:
+        later = last[last > start]
+        if later.size:
+            times.append(later[0] - start)
+    if not times:
+        raise ZeroError(f"no whole {kind} edge after {after * 1e9:.3f} ns")
+    return float(np.median(times))
+
+
+def pair_skew(time, div, divb, vdd, after):
+    """DIVB's mid-supply fall less DIV's rise, of largest size over the DIV
+    rises after AFTER. Each rise needs one fall within a quarter period."""
+    rises = measure.crossings(time, div, vdd / 2, "rise")
+    falls = measure.crossings(time, divb, vdd / 2, "fall")
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise ZeroError("no DIV rise for the skew")
+    skews = []
+    for rise in rises:
+        near = falls[np.abs(falls - rise) < PERIOD / 4]
+        if near.size != 1:
+            raise ZeroError(f"{near.size} DIVB falls near the DIV rise at {rise * 1e9:.3f} ns")
+        skews.append(near[0] - rise)
+    return measure.worst(skews)
+
+
 def worst_zero(sampler_zero, detector_zero):
     """The zero of larger size, with its sign."""
     if not (np.isfinite(sampler_zero) and np.isfinite(detector_zero)):
@@ -392,14 +427,19 @@ def figures(runs):
 
 
 def probe(folder, vdd, stop):
-    """First divided edge after the release, VMID and the REF pin's shift
-    from a run with the pump off."""
+    """First divided edge after the release, VMID, the REF pin's shift and
+    the edges at the pins from a run with the pump off."""
     rises = list(np.arange(FIRST_REF + REF_EDGE, stop, PERIOD))
     waves, _ = simulate(folder, "probe", vdd, vdd / 2, rises, None, stop)
     time = waves["time"]
     first_div = first_divided(time, waves["div"], vdd, divider.RESET_FALL)
     hold = float(np.mean(waves["vmid"][time > time[-1] - 1e-9]))
-    return first_div, hold, source_shift(time, waves["ref"], vdd, rises)
+    after = first_div - PERIOD / 4
+    edges = {"ref_edge_ps": edge_time(time, waves["ref"], vdd, after),
+             "div_edge_ps": edge_time(time, waves["div"], vdd, after),
+             "divb_edge_ps": edge_time(time, waves["divb"], vdd, after, "fall"),
+             "div_skew_ps": pair_skew(time, waves["div"], waves["divb"], vdd, after)}
+    return first_div, hold, source_shift(time, waves["ref"], vdd, rises), edges
 
 
 def full_sweep(folder, vdd, hold, first_div):
@@ -447,7 +487,7 @@ def main():
     vdd = spice.corner_value("vdd")
 
     stop = divider.RESET_FALL + PROBE_AFTER
-    first_div, hold, shift = probe(folder, vdd, stop)
+    first_div, hold, shift, edges = probe(folder, vdd, stop)
     if short:
         runs, names = short_sweep(folder, vdd, hold, first_div, shift)
     else:
@@ -457,6 +497,8 @@ def main():
     print(f"gmin_stepping = {int(stepping['gmin'])}")
     print(f"first_div_ns = {first_div * 1e9:.4f}")
     print(f"ref_pin_delay_ps = {-shift * 1e12:.3f}")
+    for name, value in edges.items():
+        print(f"{name} = {value * 1e12:.2f}")
     for run, name in zip(runs, names):
         print(f"# {name} offsets (ps): " + " ".join(f"{v * 1e12:.2f}" for v in run["offset"]))
         print(f"# {name} bits: " + " ".join(str(b) for b in run["bit"]))

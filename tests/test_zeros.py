@@ -291,7 +291,7 @@ def test_short_sweep_about_the_edge_runs_once(monkeypatch):
     runs, names = zeros.short_sweep(None, VDD, 0.6, 8e-9, -3e-12)
     assert len(runs) == 1 and names == ["short0"]
     assert calls[0] == (zeros.SHORT, zeros.SHORT_FLUSH, True)
-    assert zeros.figures(runs)["sampler_zero_ps"] == pytest.approx(-0.2, abs=1e-9)
+    assert zeros.figures(runs)["sampler_zero_ps"] == pytest.approx(0.3, abs=1e-9)
 
 
 def test_short_sweep_moves_toward_a_late_or_early_flip(monkeypatch):
@@ -300,11 +300,11 @@ def test_short_sweep_moves_toward_a_late_or_early_flip(monkeypatch):
     runs, _ = zeros.short_sweep(None, VDD, 0.6, 8e-9, 0.0)
     assert len(runs) == 2
     assert calls[1][0] == pytest.approx(np.array(zeros.SHORT) - span)
-    assert zeros.figures(runs)["sampler_zero_ps"] == pytest.approx(-10.2, abs=1e-9)
+    assert zeros.figures(runs)["sampler_zero_ps"] == pytest.approx(-9.7, abs=1e-9)
     calls = fake_sweeps(monkeypatch, 6.5e-12)
     runs, _ = zeros.short_sweep(None, VDD, 0.6, 8e-9, 0.0)
     assert calls[1][0] == pytest.approx(np.array(zeros.SHORT) + span)
-    assert zeros.figures(runs)["sampler_zero_ps"] == pytest.approx(5.8, abs=1e-9)
+    assert zeros.figures(runs)["sampler_zero_ps"] == pytest.approx(6.3, abs=1e-9)
 
 
 def test_short_sweep_stops_after_its_moves(monkeypatch):
@@ -313,3 +313,61 @@ def test_short_sweep_stops_after_its_moves(monkeypatch):
     assert len(calls) == zeros.SHORT_MOVES + 1
     with pytest.raises(zeros.ZeroError):
         zeros.figures(runs)
+
+
+# edges at the pins
+
+def ramps(rises, edge, step=0.25e-12, stop=12e-9, falls=None):
+    """Trapezoid pulses whose 0 to 100% ramps last EDGE, rising at RISES."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + zeros.PERIOD / 2 if falls is None else falls
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, VDD),
+                   (fall - edge / 2, VDD), (fall + edge / 2, 0.0)]
+    points = np.array(points)
+    time = np.arange(0.0, stop, step)
+    return time, np.interp(time, points[:, 0], points[:, 1])
+
+
+def test_edge_time_of_known_ramps():
+    time, wave = ramps([2e-9, 6e-9], 30e-12)
+    assert zeros.edge_time(time, wave, VDD, 1e-9) == pytest.approx(18e-12, abs=0.3e-12)
+    time, wave = ramps([2e-9, 6e-9], 60e-12)
+    assert zeros.edge_time(time, wave, VDD, 1e-9, "fall") == pytest.approx(36e-12, abs=0.3e-12)
+
+
+def test_edge_time_takes_only_edges_after_the_start():
+    slow_time, slow = ramps([2e-9], 80e-12)
+    fast_time, fast = ramps([6e-9], 20e-12)
+    wave = np.where(slow_time < 5e-9, slow, fast)
+    assert zeros.edge_time(slow_time, wave, VDD, 5e-9) == pytest.approx(12e-12, abs=0.3e-12)
+    assert zeros.edge_time(slow_time, wave, VDD, 1e-9) == pytest.approx(30e-12, abs=0.3e-12)
+
+
+def test_edge_time_without_an_edge_is_refused():
+    time = np.arange(0.0, 4e-9, 1e-12)
+    with pytest.raises(zeros.ZeroError):
+        zeros.edge_time(time, np.full_like(time, VDD / 2), VDD, 0.0)
+    time, wave = ramps([2e-9], 30e-12)
+    with pytest.raises(zeros.ZeroError):
+        zeros.edge_time(time, wave, VDD, 3e-9)
+
+
+def test_pair_skew_keeps_the_larger_of_either_sign():
+    time, div = ramps([2e-9, 6e-9], 30e-12)
+
+    def complement(shift):
+        return np.interp(time - shift, time, VDD - div)
+
+    first_small = np.where(time < 4e-9, complement(-3e-12), complement(5e-12))
+    assert zeros.pair_skew(time, div, first_small, VDD, 1e-9) == pytest.approx(5e-12, abs=0.3e-12)
+    first_large = np.where(time < 4e-9, complement(-5e-12), complement(3e-12))
+    assert zeros.pair_skew(time, div, first_large, VDD, 1e-9) == pytest.approx(-5e-12, abs=0.3e-12)
+
+
+def test_pair_skew_without_a_near_fall_is_refused():
+    time, div = ramps([2e-9, 6e-9], 30e-12)
+    with pytest.raises(zeros.ZeroError):
+        zeros.pair_skew(time, div, np.zeros_like(div), VDD, 1e-9)
+    with pytest.raises(zeros.ZeroError):
+        zeros.pair_skew(time, div, 1.2 - div, VDD, 7e-9)
