@@ -199,6 +199,17 @@ def first_divided(time, div, vdd, after):
     raise ZeroError("no divided period after the reset release")
 
 
+def steady_anchor(time, div, vdd, first_div):
+    """Time a period before the DIV rise that follows FIRST_DIV. The first
+    divided period after the release is up to 2.8 ps short (slow), so the
+    compares are placed from the second rise on."""
+    rises = measure.crossings(time, div, vdd / 2, "rise")
+    later = rises[rises > first_div + PERIOD / 2]
+    if later.size == 0 or abs(later[0] - first_div - PERIOD) > PERIOD_SLACK:
+        raise ZeroError("no whole divided period after the first divided rise")
+    return later[0] - PERIOD
+
+
 def schedule(first_div, offsets, shift=0.0):
     """REF source rises that put compare k OFFSETS[k] before DIV rise k, the
     source running SHIFT ahead of the pin, and the earlier REF rises every
@@ -427,19 +438,21 @@ def figures(runs):
 
 
 def probe(folder, vdd, stop):
-    """First divided edge after the release, VMID, the REF pin's shift and
-    the edges at the pins from a run with the pump off."""
+    """Schedule anchor (steady_anchor), VMID, the REF pin's shift and the
+    edges at the pins from a run with the pump off."""
     rises = list(np.arange(FIRST_REF + REF_EDGE, stop, PERIOD))
     waves, _ = simulate(folder, "probe", vdd, vdd / 2, rises, None, stop)
     time = waves["time"]
     first_div = first_divided(time, waves["div"], vdd, divider.RESET_FALL)
+    anchor = steady_anchor(time, waves["div"], vdd, first_div)
     hold = float(np.mean(waves["vmid"][time > time[-1] - 1e-9]))
     after = first_div - PERIOD / 4
     edges = {"ref_edge_ps": edge_time(time, waves["ref"], vdd, after),
              "div_edge_ps": edge_time(time, waves["div"], vdd, after),
              "divb_edge_ps": edge_time(time, waves["divb"], vdd, after, "fall"),
              "div_skew_ps": pair_skew(time, waves["div"], waves["divb"], vdd, after)}
-    return first_div, hold, source_shift(time, waves["ref"], vdd, rises), edges
+    edges["first_period_short_ps"] = first_div - anchor
+    return anchor, hold, source_shift(time, waves["ref"], vdd, rises), edges
 
 
 def full_sweep(folder, vdd, hold, first_div):
@@ -487,15 +500,15 @@ def main():
     vdd = spice.corner_value("vdd")
 
     stop = divider.RESET_FALL + PROBE_AFTER
-    first_div, hold, shift, edges = probe(folder, vdd, stop)
+    anchor, hold, shift, edges = probe(folder, vdd, stop)
     if short:
-        runs, names = short_sweep(folder, vdd, hold, first_div, shift)
+        runs, names = short_sweep(folder, vdd, hold, anchor, shift)
     else:
-        runs, names = full_sweep(folder, vdd, hold, first_div)
+        runs, names = full_sweep(folder, vdd, hold, anchor)
 
     print(f"vmid_v = {hold:.4f}")
     print(f"gmin_stepping = {int(stepping['gmin'])}")
-    print(f"first_div_ns = {first_div * 1e9:.4f}")
+    print(f"anchor_ns = {anchor * 1e9:.4f}")
     print(f"ref_pin_delay_ps = {-shift * 1e12:.3f}")
     for name, value in edges.items():
         print(f"{name} = {value * 1e12:.2f}")

@@ -371,3 +371,21 @@ def test_pair_skew_without_a_near_fall_is_refused():
         zeros.pair_skew(time, div, np.zeros_like(div), VDD, 1e-9)
     with pytest.raises(zeros.ZeroError):
         zeros.pair_skew(time, div, 1.2 - div, VDD, 7e-9)
+
+
+# schedule anchor
+
+def test_anchor_follows_the_second_divided_rise():
+    time, div = pulses([8e-9, 11.9973e-9, 15.9973e-9], [2e-9, 2e-9, 2e-9], step=0.1e-12, stop=18e-9)
+    assert zeros.steady_anchor(time, div, VDD, 8e-9) == pytest.approx(7.9973e-9, abs=0.2e-12)
+    time, div = pulses([8e-9, 12.0021e-9], [2e-9, 2e-9], step=0.1e-12, stop=18e-9)
+    assert zeros.steady_anchor(time, div, VDD, 8e-9) == pytest.approx(8.0021e-9, abs=0.2e-12)
+
+
+def test_anchor_without_a_whole_second_period_is_refused():
+    time, div = pulses([8e-9], [2e-9], stop=14e-9)
+    with pytest.raises(zeros.ZeroError):
+        zeros.steady_anchor(time, div, VDD, 8e-9)
+    time, div = pulses([8e-9, 12.5e-9], [2e-9, 2e-9], stop=16e-9)
+    with pytest.raises(zeros.ZeroError):
+        zeros.steady_anchor(time, div, VDD, 8e-9)
