@@ -271,7 +271,11 @@ for comparison.
 
 The divider chain (divider bench, commit fd39dd1 for the skew, 7238305 for
 the highest clock and duty, and 01ea42d for the release) counts 30 at every
-crossing. The table gives the highest clock of the divide by 15, the duty of
+crossing. The divide by 15's tapered output drivers came later (4711ac4),
+and only the release at the three corners has been run with them
+(development runs of 4711ac4), so the other columns and the crossings'
+rows describe the former outputs. The zeros bench reads the new skew
+below. The table gives the highest clock of the divide by 15, the duty of
 the converter, the skew between the falling DIVB and the rising DIV edge
 with the loop's loads on both, and the first divided edge after the reset's
 release. The release comes 100 ps after a falling reference edge, at eight
@@ -293,17 +297,17 @@ and holds the ring two states along its count, so that edge lands within
      - 6
      - 50.5
      - +0.1
-     - 1.88, -110 to +123
+     - 1.94, -51 to +183
    * - slow
      - 4.5
      - 51.1
      - -0.5
-     - 1.96, -24 to +209
+     - 2.05, +58 to +291
    * - fast
      - 7
      - 50.8
      - -0.5
-     - 1.78, -205 to +28
+     - 1.83, -160 to +73
    * - slow and cold
      - 4.5
      - 51.7
@@ -580,10 +584,15 @@ The zeros bench drives the transistor divider chain from a 7.5 GHz tank
 source, with the loop's loads on DIV and DIVB and the reference through
 50 ohm with 30 ps edges, and finds the reference position at which the
 sampler's decision flips and the one at which the detector and pump deliver
-no net charge with VCTRL held at VMID (commits 97bdf1d and 02a2cf8, before
-the core's bias change). Each zero is DIV's mid-supply crossing less the
-reference's, so a negative zero is an early DIV. DIV's edge is the 20 to
-80% time.
+no net charge with VCTRL held at VMID. Each zero is DIV's mid-supply
+crossing less the reference's, so a negative zero is an early DIV. The
+sign-off sweep steps the reference 1 ps at a time from 3 ps before DIV to
+3 ps after it, so the sampler's flip is known to about 0.5 ps, and the
+detector's zero comes from a line through the charges. Row
+static_phase_nominal holds the worse of the two zeros within 3 ps of the
+reference edge. The table gives the development runs of 73b2ad6 on the
+schematic, with DIV's and the reference's 20 to 80% edges at the pins and
+DIVB's fall less DIV's rise.
 
 .. list-table::
    :header-rows: 1
@@ -593,21 +602,37 @@ reference's, so a negative zero is an early DIV. DIV's edge is the 20 to
      - Detector zero (ps)
      - Offset (ps)
      - DIV edge (ps)
+     - Skew (ps)
    * - typical
-     - -11.61
-     - -10.74
-     - -0.86
-     - 35.5
+     - -2.42
+     - +0.68
+     - -3.10
+     - 14.1
+     - +1.7
    * - slow
-     - -15.80
-     - -15.55
-     - -0.25
-     - 49.4
+     - -2.57
+     - +0.04
+     - -2.61
+     - 19.2
+     - +1.6
    * - fast
-     - -4.53
-     - -7.92
-     - +3.39
-     - 27.0
+     - +2.60
+     - +0.43
+     - +2.16
+     - 10.7
+     - +0.2
+
+The reference's edge is 18.0 ps at every corner. The sampler's flips lie
+between -2.99 and -1.84 ps at typical, -3.00 and -2.14 ps at slow and
++2.10 and +3.10 ps at fast. A sweep in 0.3 ps steps at fast placed the
+flip between +2.61 and +2.90 ps (development run of 73b2ad6), so the
+sampler meets the 3 ps by about 0.2 ps at fast, and at slow the bracket of
+its flip reaches the limit. The sampler's own
+decision point moves by about 5 ps from slow to fast against the
+detector's, which leaves no more room. Before the divide by 15 had its
+tapered drivers, DIV rose in 35.5, 49.4 and 27.0 ps, the sampler's zero
+sat at -11.61, -15.80 and -4.53 ps and the detector's at -10.74, -15.55
+and -7.92 ps (commits 97bdf1d and 02a2cf8).
 
 At slow and cold the bench's operating point fails, and at fast, hot and
 1.14 V the divided clock does not settle, which is described with the loop

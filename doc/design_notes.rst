@@ -1141,3 +1141,64 @@ Impulse sensitivity read at one phase
    leave a gap wider than two spacings, and fails when the free-running
    phase noise at 1 MHz lies above the bound at which the period jitter
    would reach 1% of the period.
+
+1.9 Detector and sampler zeros
+------------------------------
+
+DIV's edge slower than the reference's
+   On the transistor divider chain with the loop's loads, the sampler's zero
+   sat -11.6, -15.8 and -4.5 ps from the reference edge at typical, slow and
+   fast, and the detector's -10.7, -15.6 and -7.9 ps (zeros bench). The
+   divide by 15's 5 um output stages drove the detector's flip-flop, the
+   sampler, the logic's pin and 10 fF of wire, so DIV rose in 35.5, 49.4 and
+   27.0 ps from 20 to 80%, against 18 ps for the reference. A kit
+   flip-flop's clock input and the sampler's input inverter switch later on
+   a slower edge, so DIV had to arrive early. In lock the integral path
+   holds DIV at the sampler's zero, so at slow the static phase error was
+   about twice the 8 ps that static_phase allows with mismatch.
+
+   Matched inverter buffers (inv_2, then inv_4) on REF, DIV and DIVB in
+   front of the detector and the sampler left the detector's zero at -10.39
+   ps at typical and -14.82 ps at slow, because a buffer passes about 0.4 ps
+   of delay difference for each ps of input-edge difference. With wider
+   output devices in the divide by 15 as well, typical came to -6.30 ps
+   (sampler) and -6.84 ps (detector) with a 30.9 ps edge, but at slow the
+   heavier load on the ring stopped DIV from rising every period. Neither
+   change was kept.
+
+   Each branch now ends in a tapered pair of inverters (10 um, then 24/10
+   um) behind the splitter and 5 um stages, whose sizes are unchanged, so
+   the ring sees its old load. DIV rises in 14.1, 19.2 and 10.7 ps at
+   typical, slow and fast, and DIVB falls within 1.7 ps of it. The DIV
+   branch's first added stage has a 6 um NMOS against DIVB's 4 um, which
+   took the skew from -8.3 to +1.6 ps at slow (short deck of the divider
+   with the detector and the sampler on its outputs). The detector's zero
+   is now within 0.7 ps of the reference edge at the three corners. The two
+   added stages delay DIV by 60 to 82 ps, so the first divided edge after
+   the reset release lands up to +291 ps from the reference edge at slow,
+   9 ps inside the 300 ps limit (divider bench, development runs of
+   4711ac4).
+
+Sampler zero early at typical and slow
+   With DIV's edge matched, the sampler's zero sat -3.18, -3.31 and +1.87
+   ps from the reference edge at typical, slow and fast, 3.8, 2.7 and -1.4
+   ps from the detector's (zeros bench's short sweep, development runs of
+   33f2f04). The inv_4 dummy loads that delay DIV and DIVB by about the
+   comparator's decision time had been sized against the slow DIV edge. A
+   0.4 um NMOS gate on CK delays the comparator's clock, which moved the
+   zero about 1 ps later at slow. The sampler's zero now sits at -2.42, -2.57 and +2.60 ps, and a
+   finer sweep placed the fast flip between +2.61 and +2.90 ps (development
+   runs of 73b2ad6). The sampler's decision point still moves by about 5 ps
+   from slow to fast against the detector's, so no trim leaves more than
+   a few tenths of a ps to the 3 ps limit. A compensation that tracks the
+   comparator's decision time over corners, in place of the inv_4 loads,
+   would widen it.
+
+Sign-off sweep placed from a short first period
+   The zeros bench placed every compare a whole number of periods after
+   the first divided rise, but the first period after the release is 2.7
+   ps short at slow and 0.8 ps short at typical. The short sweep's points
+   then sat 2.7 ps early at slow, its last point read +0.18 ps in place of
+   +3 ps, and at typical its first point fell at -3.76 ps, so the flip's
+   bracket straddled the limit. The compares are now placed from the second
+   divided rise, and the points land within 0.2 ps of their plan.

@@ -26,9 +26,9 @@ XBN2  INN    DIVBN  VDD  VSS  sg13g2_inv_4
 XDP   DUMP   DIVN   VDD  VSS  sg13g2_inv_4
 XDN   DUMN   DIVBN  VDD  VSS  sg13g2_inv_4
 
-* CK trim, about 0.9 ps later at slow. With DIV's edge matched to the
-* reference's, the zero sat 3.3 ps early at slow and 1.9 ps late at fast,
-* and this centres it.
+* CK trim. With DIV's edge matched to the reference's, the zero sat 3.3 ps
+* early at slow and 1.9 ps late at fast. This gate delays CK and moves the
+* zero about 1 ps later at slow, which centres the corners.
 XDC   VSS    CK     VSS  VSS  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1
 
 * ----------------------------------------------------------------------------

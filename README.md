@@ -102,7 +102,12 @@ clocks at typical, slow and fast (the project's limit 32). It also releases
 the divider's reset 100 ps after a falling reference edge at eight phases of
 the 3.75 GHz clock, and the worst first divided edge lands +123, +209 and
 -205 ps from the next rising reference edge at typical, slow and fast (the
-project's limit 300 ps either way).
+project's limit 300 ps either way). With the tapered DIV and DIVB drivers of
+4711ac4, development runs of the divider bench read +183, +291 and -160 ps
+and 19, 19 and 18 clocks. The zeros bench (development runs of 73b2ad6)
+puts the sampler's zero at -2.42, -2.57 and +2.60 ps and the detector's at
++0.68, +0.04 and +0.43 ps from the reference edge at typical, slow and fast
+(row static_phase_nominal, limit 3 ps either way).
 
 The loop figures are given below. Lock needs the settling run settled with
 its accumulator turning in each half of the last 200 ns, 30 DCO cycles in
@@ -292,8 +297,13 @@ times.
 | pump | slow | 0 (operating points) | 28665 | 0.8 | 2 |
 | pump | fast | 0 (operating points) | 32167 | 0.8 | 2 |
 | planner | typical | 0 (AC) | 3 | under 0.1 | 2 |
+| zeros | typical | 21123 | 67358 | 3.7 | 8 |
+| zeros | slow | 21483 | 69236 | 3.7 | 8 |
+| zeros | fast | 21128 | 71860 | 3.9 | 8 |
 
-The benches came to 227 CPU-minutes in all, and the three planted faults'
+The zeros bench joined the sign-off after that run, and its rows come from
+the development runs of 73b2ad6, which add about 11 CPU-minutes. The
+benches came to 227 CPU-minutes in all, and the three planted faults'
 runs to 65 s of wall time, so the sign-off took about 228 CPU-minutes. That
 is over the 200 that a 2-core machine can finish within CI's 120 minutes,
 and signoff/pending records it (ci_time). The dco bench ran at 15.1 to 16.0
