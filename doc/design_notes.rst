@@ -1174,21 +1174,21 @@ DIV's edge slower than the reference's
    took the skew from -8.3 to +1.6 ps at slow (short deck of the divider
    with the detector and the sampler on its outputs). The detector's zero
    is now within 0.7 ps of the reference edge at the three corners. The two
-   added stages delay DIV by 60 to 82 ps, so the first divided edge after
+   added stages delay DIV by 45 to 82 ps, so the first divided edge after
    the reset release lands up to +291 ps from the reference edge at slow,
    9 ps inside the 300 ps limit (divider bench, development runs of
    4711ac4).
 
 Sampler zero early at typical and slow
    With DIV's edge matched, the sampler's zero sat -3.18, -3.31 and +1.87
-   ps from the reference edge at typical, slow and fast, 3.8, 2.7 and -1.4
-   ps from the detector's (zeros bench's short sweep, development runs of
+   ps from the reference edge at typical, slow and fast, -3.8, -2.7 and
+   +1.4 ps from the detector's (zeros bench's short sweep, development runs of
    33f2f04). The inv_4 dummy loads that delay DIV and DIVB by about the
    comparator's decision time had been sized against the slow DIV edge. A
    0.4 um NMOS gate on CK delays the comparator's clock, which moved the
-   zero about 1 ps later at slow. The sampler's zero now sits at -2.42, -2.57 and +2.60 ps, and a
-   finer sweep placed the fast flip between +2.61 and +2.90 ps (development
-   runs of 73b2ad6). The sampler's decision point still moves by about 5 ps
+   zero about 1 ps later at slow. The sampler's zero now sits at -2.42,
+   -2.57 and +2.60 ps, and a finer sweep placed the fast flip between
+   +2.61 and +2.90 ps (development runs of 73b2ad6). The sampler's decision point still moves by about 5 ps
    from slow to fast against the detector's, so no trim leaves more than
    a few tenths of a ps to the 3 ps limit. A compensation that tracks the
    comparator's decision time over corners, in place of the inv_4 loads,
