@@ -269,21 +269,21 @@ temp=-40``. Every figure is from a schematic. The commit named beside each
 table is the one whose blocks were run, and the three main corners are given
 for comparison.
 
-The divider chain (divider bench, commit fd39dd1 for the skew, 7238305 for
-the highest clock and duty, and 01ea42d for the release) counts 30 at every
-crossing. The divide by 15's tapered output drivers came later (4711ac4),
-and only the release at the three corners has been run with them
-(development runs of 4711ac4), so the other columns and the crossings'
-rows describe the former outputs. The zeros bench reads the new skew
-below. The table gives the highest clock of the divide by 15, the duty of
-the converter, the skew between the falling DIVB and the rising DIV edge
-with the loop's loads on both, and the first divided edge after the reset's
-release. The release comes 100 ps after a falling reference edge, at eight
-phases of the 3.75 GHz clock, and the last column gives the mean delay from
-the release and the range of the first edge against the next rising
-reference edge. The divider's reset is retimed on the falling clock edge
-and holds the ring two states along its count, so that edge lands within
-0.3 ns of the reference edge.
+The divider chain counts 30 at every crossing. The table gives the
+highest clock of the divide by 15, the duty of the converter, the skew
+between the falling DIVB and the rising DIV edge with the loop's loads on
+both, and the first divided edge after the reset's release. The release
+comes 100 ps after a falling reference edge, at eight phases of the
+3.75 GHz clock, and the last column gives the mean delay from the release
+and the range of the first edge against the next rising reference edge.
+The divider's reset is retimed on the falling clock edge and holds the ring
+two states along its count, so that edge lands within 0.3 ns of the
+reference edge. The rows of the three corners come from the whole divider
+bench in the development runs of d721250, with the divide by 15's tapered
+output drivers. On the DIV fall, DIVB now rises 7.7, 6.2 and 5.0 ps early
+there, which neither the detector nor the sampler compares. The crossings'
+rows come from commit fd39dd1 for the skew, 7238305 for the highest clock
+and duty, and 01ea42d for the release, with the former outputs.
 
 .. list-table::
    :header-rows: 1
@@ -295,18 +295,18 @@ and holds the ring two states along its count, so that edge lands within
      - Release to first edge (ns), edge against reference (ps)
    * - typical
      - 6
-     - 50.5
-     - +0.1
+     - 50.6
+     - +1.7
      - 1.94, -51 to +183
    * - slow
      - 4.5
-     - 51.1
-     - -0.5
+     - 51.0
+     - +1.6
      - 2.05, +58 to +291
    * - fast
      - 7
      - 50.8
-     - -0.5
+     - +0.2
      - 1.83, -160 to +73
    * - slow and cold
      - 4.5
@@ -726,8 +726,8 @@ commit 1838b61, limit 35 mW). The block benches at typical give the split below.
      - 1.74 and 2.26
      - divider bench, commit 7238305
    * - div15_tspc
-     - 2.27
-     - divider bench, commit fd39dd1
+     - 2.60
+     - divider bench, development run of d721250
    * - outbuf
      - 4.67
      - outbuf bench, commit 7238305
