@@ -279,11 +279,12 @@ and the range of the first edge against the next rising reference edge.
 The divider's reset is retimed on the falling clock edge and holds the ring
 two states along its count, so that edge lands within 0.3 ns of the
 reference edge. The rows of the three corners come from the whole divider
-bench in the development runs of d721250, with the divide by 15's tapered
-output drivers. On the DIV fall, DIVB now rises 7.7, 6.2 and 5.0 ps early
-there, which neither the detector nor the sampler compares. The crossings'
-rows come from commit fd39dd1 for the skew, 7238305 for the highest clock
-and duty, and 01ea42d for the release, with the former outputs.
+bench in the development runs of d721250, and those of slow and cold and
+of fast, hot and 1.14 V from its runs of b59d9a9, both with the divide by
+15's tapered output drivers. On the DIV fall, DIVB now rises 7.7, 6.2, 5.0,
+9.6 and 3.5 ps early in the same order, which neither the detector nor the
+sampler compares. The passives crossings' rows come from commit 7238305,
+with the former outputs.
 
 .. list-table::
    :header-rows: 1
@@ -310,14 +311,14 @@ and duty, and 01ea42d for the release, with the former outputs.
      - 1.83, -160 to +73
    * - slow and cold
      - 4.5
-     - 51.7
-     - -3.4
-     - 1.96, -26 to +207
+     - 51.5
+     - -1.9
+     - 2.04, +54 to +287
    * - fast, hot, 1.14 V
      - 7
-     - 50.6
-     - +0.3
-     - 1.82, -164 to +70
+     - 50.7
+     - +1.0
+     - 1.88, -107 to +126
    * - slow, passives bcs
      - 4.5
      - 51.7
