@@ -1176,8 +1176,8 @@ DIV's edge slower than the reference's
    is now within 0.7 ps of the reference edge at the three corners. The two
    added stages delay DIV by 45 to 82 ps, so the first divided edge after
    the reset release lands up to +291 ps from the reference edge at slow,
-   9 ps inside the 300 ps limit (divider bench, development runs of
-   4711ac4).
+   9 ps inside the 300 ps limit, and up to +287 ps at slow and cold
+   (divider bench, development runs of 4711ac4 and b59d9a9).
 
 Sampler zero early at typical and slow
    With DIV's edge matched, the sampler's zero sat -3.18, -3.31 and +1.87
