@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # zeros.py    Sampler and detector zeros on the divider chain
 # ----------------------------------------------------------------------------
+import argparse
 import sys
 from pathlib import Path
 
@@ -46,6 +47,15 @@ FLUSH        = 3
 COARSE       = [-15e-12, -9e-12, -3e-12, 3e-12, 9e-12, 15e-12]
 FINE         = [-2e-12, 2e-12, -1e-12, 1e-12, 0.0]    # about the coarse flip, alternating sides
 STOP_AFTER   = 0.5e-9      # the run ends this long after the last REF rise
+
+# The short sweep of the sign-off run steps 1 ps across the limits of the
+# nominal zeros, so its flip is known to 0.5 ps. It reads the latch at each
+# REF fall, as the retiming flop takes it, so it needs one flushed compare,
+# for the last compare's charge. A flip outside the sweep moves it by its
+# span, a set number of times.
+SHORT        = [-3e-12, -2e-12, -1e-12, 0.0, 1e-12, 2e-12, 3e-12]
+SHORT_FLUSH  = 1
+SHORT_MOVES  = 2
 UNRESOLVED   = (0.2, 0.8)  # latch levels, as shares of the supply, read as undecided
 
 PROBES = ["v(REF)", "v(DIV)", "v(DIVB)", "v(CLK125)", "v(EARLY0)", "v(EARLY1)",
@@ -189,6 +199,17 @@ def first_divided(time, div, vdd, after):
     raise ZeroError("no divided period after the reset release")
 
 
+def steady_anchor(time, div, vdd, first_div):
+    """Time a period before the DIV rise that follows FIRST_DIV. The first
+    divided period after the release is up to 2.8 ps short (slow), so the
+    compares are placed from the second rise on."""
+    rises = measure.crossings(time, div, vdd / 2, "rise")
+    later = rises[rises > first_div + PERIOD / 2]
+    if later.size == 0 or abs(later[0] - first_div - PERIOD) > PERIOD_SLACK:
+        raise ZeroError("no whole divided period after the first divided rise")
+    return later[0] - PERIOD
+
+
 def schedule(first_div, offsets, shift=0.0):
     """REF source rises that put compare k OFFSETS[k] before DIV rise k, the
     source running SHIFT ahead of the pin, and the earlier REF rises every
@@ -274,11 +295,13 @@ def charges(time, hold, compares, enable):
     return detector_start.held_charges(time, hold, compares, enable - 0.1e-9)
 
 
-def sweep_run(folder, name, vdd, hold, first_div, offsets, shift):
-    """One transient of OFFSETS between the warm-up and the flush. Returns
-    the pin offsets, delivered bits, charges and UP less DN widths of the
-    swept and flushed compares (bits of the flush are -1)."""
-    planned = [offsets[0]] * WARMUP + list(offsets) + [offsets[-1]] * FLUSH
+def sweep_run(folder, name, vdd, hold, first_div, offsets, shift, flush=FLUSH, latch=False):
+    """One transient of OFFSETS between the warm-up and FLUSH compares.
+    Returns the pin offsets, bits, charges and UP less DN widths of the swept
+    and flushed compares (bits of the flush are -1). The bits are those the
+    retiming pair delivered, or with LATCH the latch's level at each REF
+    fall."""
+    planned = [offsets[0]] * WARMUP + list(offsets) + [offsets[-1]] * flush
     rises, first, enable = schedule(first_div, planned, shift)
     stop = rises[-1] + STOP_AFTER
     waves, _ = simulate(folder, name, vdd, hold, rises, enable, stop)
@@ -299,6 +322,8 @@ def sweep_run(folder, name, vdd, hold, first_div, offsets, shift):
     checked = (bits >= 0) & ~unresolved
     if np.any(bits[checked] != (latched[checked] > vdd / 2)):
         raise ZeroError("a delivered bit differs from the latch at its REF rise")
+    if latch:
+        bits = (latched > vdd / 2).astype(int)
 
     kept = slice(first + WARMUP, first + len(planned) - 1)
     pins = pin_offsets(refs[first:], divs)
@@ -314,6 +339,61 @@ def sweep_run(folder, name, vdd, hold, first_div, offsets, shift):
             "charge": charge[WARMUP:count], "width": width[WARMUP:count],
             "swept": len(offsets), "shift": shifted,
             "unresolved": int(np.sum(unresolved[first + WARMUP:first + WARMUP + len(offsets)]))}
+
+
+def source_shift(time, ref, vdd, rises):
+    """Pin less source offset that the REF pin's delay adds, from the REF
+    rises of a run: the negated median delay from each source mid crossing
+    to the pin's."""
+    pins = measure.crossings(time, ref, vdd / 2, "rise")
+    rises = np.asarray(rises, dtype=float)
+    if pins.size != rises.size:
+        raise ZeroError(f"{pins.size} REF rises at the pin, {rises.size} placed")
+    delays = pins - rises
+    if np.any(delays < 0) or np.any(delays > REF_EDGE):
+        raise ZeroError("a REF pin rise lies outside its source edge")
+    return -float(np.median(delays))
+
+
+def edge_time(time, wave, vdd, after, kind="rise"):
+    """Median 20 to 80% time of the KIND edges after AFTER, each from a 20%
+    crossing to the next 80% crossing (the reverse for a fall)."""
+    low = measure.crossings(time, wave, 0.2 * vdd, kind)
+    high = measure.crossings(time, wave, 0.8 * vdd, kind)
+    first, last = (low, high) if kind == "rise" else (high, low)
+    first = first[first > after]
+    times = []
+    for start in first:
+        later = last[last > start]
+        if later.size:
+            times.append(later[0] - start)
+    if not times:
+        raise ZeroError(f"no whole {kind} edge after {after * 1e9:.3f} ns")
+    return float(np.median(times))
+
+
+def pair_skew(time, div, divb, vdd, after):
+    """DIVB's mid-supply fall less DIV's rise, of largest size over the DIV
+    rises after AFTER. Each rise needs one fall within a quarter period."""
+    rises = measure.crossings(time, div, vdd / 2, "rise")
+    falls = measure.crossings(time, divb, vdd / 2, "fall")
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise ZeroError("no DIV rise for the skew")
+    skews = []
+    for rise in rises:
+        near = falls[np.abs(falls - rise) < PERIOD / 4]
+        if near.size != 1:
+            raise ZeroError(f"{near.size} DIVB falls near the DIV rise at {rise * 1e9:.3f} ns")
+        skews.append(near[0] - rise)
+    return measure.worst(skews)
+
+
+def worst_zero(sampler_zero, detector_zero):
+    """The zero of larger size, with its sign."""
+    if not (np.isfinite(sampler_zero) and np.isfinite(detector_zero)):
+        raise ZeroError("a zero is not finite")
+    return sampler_zero if abs(sampler_zero) >= abs(detector_zero) else detector_zero
 
 
 def flip(offsets, bits):
@@ -346,7 +426,8 @@ def figures(runs):
     every = np.concatenate([run["offset"] for run in runs])
     detector_zero, slope, residual = line_zero(every, np.concatenate([run["charge"] for run in runs]))
     width_zero, _, _ = line_zero(every, np.concatenate([run["width"] for run in runs]))
-    return {"sampler_zero_ps": sampler_zero * 1e12,
+    return {"worst_zero_ps": worst_zero(sampler_zero, detector_zero) * 1e12,
+            "sampler_zero_ps": sampler_zero * 1e12,
             "sampler_unresolved": sum(run["unresolved"] for run in runs),
             "sampler_bracket_ps": bracket * 1e12,
             "detector_zero_ps": detector_zero * 1e12,
@@ -356,19 +437,27 @@ def figures(runs):
             "detector_fit_residual_fc": residual * 1e15}
 
 
-def main():
-    folder = spice.workdir("zeros")
-    vdd = spice.corner_value("vdd")
-
-    # first divided edge after the release, and VMID
-    stop = divider.RESET_FALL + PROBE_AFTER
+def probe(folder, vdd, stop):
+    """Schedule anchor (steady_anchor), VMID, the REF pin's shift and the
+    edges at the pins from a run with the pump off."""
     rises = list(np.arange(FIRST_REF + REF_EDGE, stop, PERIOD))
     waves, _ = simulate(folder, "probe", vdd, vdd / 2, rises, None, stop)
     time = waves["time"]
     first_div = first_divided(time, waves["div"], vdd, divider.RESET_FALL)
+    anchor = steady_anchor(time, waves["div"], vdd, first_div)
     hold = float(np.mean(waves["vmid"][time > time[-1] - 1e-9]))
+    after = first_div - PERIOD / 4
+    edges = {"ref_edge_ps": edge_time(time, waves["ref"], vdd, after),
+             "div_edge_ps": edge_time(time, waves["div"], vdd, after),
+             "divb_edge_ps": edge_time(time, waves["divb"], vdd, after, "fall"),
+             "div_skew_ps": pair_skew(time, waves["div"], waves["divb"], vdd, after)}
+    edges["first_period_short_ps"] = first_div - anchor
+    return anchor, hold, source_shift(time, waves["ref"], vdd, rises), edges
 
-    # coarse sweep, moved along once if the flip lies outside it
+
+def full_sweep(folder, vdd, hold, first_div):
+    """Coarse sweep, moved along once if the flip lies outside it, then a
+    fine sweep about the flip."""
     runs = [sweep_run(folder, "coarse", vdd, hold, first_div, COARSE, 0.0)]
     bits = runs[0]["bit"][:runs[0]["swept"]]
     if np.all(bits == bits[0]) and bits[0] >= 0:
@@ -379,14 +468,51 @@ def main():
     bit = np.concatenate([run["bit"][:run["swept"]] for run in runs])
     rough, _ = flip(offset, bit)
 
-    # fine sweep about the flip
     fine_offsets = [rough + step for step in FINE]
     runs.append(sweep_run(folder, "fine", vdd, hold, first_div, fine_offsets, runs[0]["shift"]))
+    return runs, ["coarse"] * (len(runs) - 1) + ["fine"]
+
+
+def short_sweep(folder, vdd, hold, first_div, shift):
+    """SHORT about the REF edge, moved by its span toward the flip up to
+    SHORT_MOVES times."""
+    span = SHORT[-1] - SHORT[0] + SHORT[1] - SHORT[0]
+    runs, names, moved = [], [], 0.0
+    for count in range(SHORT_MOVES + 1):
+        offsets = [offset + moved for offset in SHORT]
+        name = f"short{count}"
+        runs.append(sweep_run(folder, name, vdd, hold, first_div, offsets, shift,
+                              SHORT_FLUSH, latch=True))
+        names.append(name)
+        bits = runs[-1]["bit"][:runs[-1]["swept"]]
+        if not np.all(bits == bits[0]):
+            break
+        moved += span if bits[0] == 1 else -span
+    return runs, names
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--short", action="store_true",
+                        help="the sign-off sweep, about the REF edge")
+    short = parser.parse_args().short
+    folder = spice.workdir("zeros")
+    vdd = spice.corner_value("vdd")
+
+    stop = divider.RESET_FALL + PROBE_AFTER
+    anchor, hold, shift, edges = probe(folder, vdd, stop)
+    if short:
+        runs, names = short_sweep(folder, vdd, hold, anchor, shift)
+    else:
+        runs, names = full_sweep(folder, vdd, hold, anchor)
 
     print(f"vmid_v = {hold:.4f}")
     print(f"gmin_stepping = {int(stepping['gmin'])}")
-    print(f"first_div_ns = {first_div * 1e9:.4f}")
-    for run, name in zip(runs, ["coarse"] * (len(runs) - 1) + ["fine"]):
+    print(f"anchor_ns = {anchor * 1e9:.4f}")
+    print(f"ref_pin_delay_ps = {-shift * 1e12:.3f}")
+    for name, value in edges.items():
+        print(f"{name} = {value * 1e12:.2f}")
+    for run, name in zip(runs, names):
         print(f"# {name} offsets (ps): " + " ".join(f"{v * 1e12:.2f}" for v in run["offset"]))
         print(f"# {name} bits: " + " ".join(str(b) for b in run["bit"]))
         print(f"# {name} charges (fC): " + " ".join(f"{q * 1e15:.3f}" for q in run["charge"]))

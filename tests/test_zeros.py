@@ -227,3 +227,165 @@ def test_sweep_of_the_wrong_sense_or_without_a_bit_is_refused():
         zeros.flip(offsets, np.array([1, 1, 1]))
     with pytest.raises(zeros.ZeroError):
         zeros.flip(offsets, np.array([1, -1, 0]))
+
+
+# REF pin delay
+
+def test_pin_delay_gives_a_negative_shift():
+    rises = [2e-9, 6e-9]
+    points = np.array(zeros.reference_points(VDD, rises))
+    time = np.arange(0.0, 9e-9, 0.25e-12)
+    source = np.interp(time, points[:, 0], points[:, 1])
+    pin = np.interp(time - 4e-12, time, source)
+    assert zeros.source_shift(time, pin, VDD, rises) == pytest.approx(-4e-12, abs=0.3e-12)
+
+
+def test_pin_rise_outside_its_edge_or_missing_is_refused():
+    rises = [2e-9, 6e-9]
+    points = np.array(zeros.reference_points(VDD, rises))
+    time = np.arange(0.0, 9e-9, 0.25e-12)
+    source = np.interp(time, points[:, 0], points[:, 1])
+    with pytest.raises(zeros.ZeroError):
+        zeros.source_shift(time, source, VDD, rises + [10e-9])
+    late = np.interp(time - 40e-12, time, source)
+    with pytest.raises(zeros.ZeroError):
+        zeros.source_shift(time, late, VDD, rises)
+
+
+# worse of the two zeros
+
+def test_worst_zero_keeps_the_larger_size_and_its_sign():
+    assert zeros.worst_zero(-2.5e-12, 1.0e-12) == -2.5e-12
+    assert zeros.worst_zero(1.0e-12, -2.5e-12) == -2.5e-12
+    assert zeros.worst_zero(0.5e-12, 3.2e-12) == 3.2e-12
+    assert zeros.worst_zero(3.2e-12, 0.5e-12) == 3.2e-12
+
+
+def test_worst_of_a_missing_zero_is_refused():
+    with pytest.raises(zeros.ZeroError):
+        zeros.worst_zero(np.nan, 1e-12)
+    with pytest.raises(zeros.ZeroError):
+        zeros.worst_zero(1e-12, np.inf)
+
+
+def test_figures_print_the_worse_zero():
+    coarse = run(np.array([-15, -9, -3, 3, 9, 15]) * 1e-12, 0.5e-12, -4.3e-12)
+    assert zeros.figures([coarse])["worst_zero_ps"] == pytest.approx(-4.3, abs=1e-9)
+
+
+# short sweep
+
+def fake_sweeps(monkeypatch, zero):
+    calls = []
+
+    def sweep(folder, name, vdd, hold, first_div, offsets, shift, flush, latch):
+        calls.append((list(offsets), flush, latch))
+        return run(np.array(offsets) - 0.2e-12, zero, zero)
+
+    monkeypatch.setattr(zeros, "sweep_run", sweep)
+    return calls
+
+
+def test_short_sweep_about_the_edge_runs_once(monkeypatch):
+    calls = fake_sweeps(monkeypatch, 0.4e-12)
+    runs, names = zeros.short_sweep(None, VDD, 0.6, 8e-9, -3e-12)
+    assert len(runs) == 1 and names == ["short0"]
+    assert calls[0] == (zeros.SHORT, zeros.SHORT_FLUSH, True)
+    assert zeros.figures(runs)["sampler_zero_ps"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_short_sweep_moves_toward_a_late_or_early_flip(monkeypatch):
+    span = zeros.SHORT[-1] - zeros.SHORT[0] + zeros.SHORT[1] - zeros.SHORT[0]
+    calls = fake_sweeps(monkeypatch, -9.5e-12)
+    runs, _ = zeros.short_sweep(None, VDD, 0.6, 8e-9, 0.0)
+    assert len(runs) == 2
+    assert calls[1][0] == pytest.approx(np.array(zeros.SHORT) - span)
+    assert zeros.figures(runs)["sampler_zero_ps"] == pytest.approx(-9.7, abs=1e-9)
+    calls = fake_sweeps(monkeypatch, 6.5e-12)
+    runs, _ = zeros.short_sweep(None, VDD, 0.6, 8e-9, 0.0)
+    assert calls[1][0] == pytest.approx(np.array(zeros.SHORT) + span)
+    assert zeros.figures(runs)["sampler_zero_ps"] == pytest.approx(6.3, abs=1e-9)
+
+
+def test_short_sweep_stops_after_its_moves(monkeypatch):
+    calls = fake_sweeps(monkeypatch, 80e-12)
+    runs, _ = zeros.short_sweep(None, VDD, 0.6, 8e-9, 0.0)
+    assert len(calls) == zeros.SHORT_MOVES + 1
+    with pytest.raises(zeros.ZeroError):
+        zeros.figures(runs)
+
+
+# edges at the pins
+
+def ramps(rises, edge, step=0.25e-12, stop=12e-9, falls=None):
+    """Trapezoid pulses whose 0 to 100% ramps last EDGE, rising at RISES."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + zeros.PERIOD / 2 if falls is None else falls
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, VDD),
+                   (fall - edge / 2, VDD), (fall + edge / 2, 0.0)]
+    points = np.array(points)
+    time = np.arange(0.0, stop, step)
+    return time, np.interp(time, points[:, 0], points[:, 1])
+
+
+def test_edge_time_of_known_ramps():
+    time, wave = ramps([2e-9, 6e-9], 30e-12)
+    assert zeros.edge_time(time, wave, VDD, 1e-9) == pytest.approx(18e-12, abs=0.3e-12)
+    time, wave = ramps([2e-9, 6e-9], 60e-12)
+    assert zeros.edge_time(time, wave, VDD, 1e-9, "fall") == pytest.approx(36e-12, abs=0.3e-12)
+
+
+def test_edge_time_takes_only_edges_after_the_start():
+    slow_time, slow = ramps([2e-9], 80e-12)
+    fast_time, fast = ramps([6e-9], 20e-12)
+    wave = np.where(slow_time < 5e-9, slow, fast)
+    assert zeros.edge_time(slow_time, wave, VDD, 5e-9) == pytest.approx(12e-12, abs=0.3e-12)
+    assert zeros.edge_time(slow_time, wave, VDD, 1e-9) == pytest.approx(30e-12, abs=0.3e-12)
+
+
+def test_edge_time_without_an_edge_is_refused():
+    time = np.arange(0.0, 4e-9, 1e-12)
+    with pytest.raises(zeros.ZeroError):
+        zeros.edge_time(time, np.full_like(time, VDD / 2), VDD, 0.0)
+    time, wave = ramps([2e-9], 30e-12)
+    with pytest.raises(zeros.ZeroError):
+        zeros.edge_time(time, wave, VDD, 3e-9)
+
+
+def test_pair_skew_keeps_the_larger_of_either_sign():
+    time, div = ramps([2e-9, 6e-9], 30e-12)
+
+    def complement(shift):
+        return np.interp(time - shift, time, VDD - div)
+
+    first_small = np.where(time < 4e-9, complement(-3e-12), complement(5e-12))
+    assert zeros.pair_skew(time, div, first_small, VDD, 1e-9) == pytest.approx(5e-12, abs=0.3e-12)
+    first_large = np.where(time < 4e-9, complement(-5e-12), complement(3e-12))
+    assert zeros.pair_skew(time, div, first_large, VDD, 1e-9) == pytest.approx(-5e-12, abs=0.3e-12)
+
+
+def test_pair_skew_without_a_near_fall_is_refused():
+    time, div = ramps([2e-9, 6e-9], 30e-12)
+    with pytest.raises(zeros.ZeroError):
+        zeros.pair_skew(time, div, np.zeros_like(div), VDD, 1e-9)
+    with pytest.raises(zeros.ZeroError):
+        zeros.pair_skew(time, div, 1.2 - div, VDD, 7e-9)
+
+
+# schedule anchor
+
+def test_anchor_follows_the_second_divided_rise():
+    time, div = pulses([8e-9, 11.9973e-9, 15.9973e-9], [2e-9, 2e-9, 2e-9], step=0.1e-12, stop=18e-9)
+    assert zeros.steady_anchor(time, div, VDD, 8e-9) == pytest.approx(7.9973e-9, abs=0.2e-12)
+    time, div = pulses([8e-9, 12.0021e-9], [2e-9, 2e-9], step=0.1e-12, stop=18e-9)
+    assert zeros.steady_anchor(time, div, VDD, 8e-9) == pytest.approx(8.0021e-9, abs=0.2e-12)
+
+
+def test_anchor_without_a_whole_second_period_is_refused():
+    time, div = pulses([8e-9], [2e-9], stop=14e-9)
+    with pytest.raises(zeros.ZeroError):
+        zeros.steady_anchor(time, div, VDD, 8e-9)
+    time, div = pulses([8e-9, 12.5e-9], [2e-9, 2e-9], stop=16e-9)
+    with pytest.raises(zeros.ZeroError):
+        zeros.steady_anchor(time, div, VDD, 8e-9)
