@@ -48,7 +48,7 @@ module ocotap_integral
     assign both_late  = early == 2'b00;
     assign both_early = early == 2'b11;
 
-    assign step    = geared ? {ki, 4'b0000} : {4'b0000, ki, 1'b0};
+    assign step    = (KI_BITS + 5)'(ki) << (geared ? GEAR_SHIFT + 1 : 1);
     assign raised  = {1'b0, accumulator} + (ACCUMULATOR_BITS + 1)'(step);
     assign lowered = {1'b0, accumulator} - (ACCUMULATOR_BITS + 1)'(step);
 
@@ -131,10 +131,10 @@ module ocotap_integral
     // ------------------------------------------------------------------------
     // Gear after a standby exit
     // ------------------------------------------------------------------------
-    // Ki runs 8 times larger from the exit until the accumulator first turns
-    // back or GEAR_CYCLES have passed with the pump on. Turns in the first
-    // GEAR_TEST_CYCLES are ignored because the start-up transient of the
-    // DCO can flip the first samples.
+    // Ki runs 2^GEAR_SHIFT times larger from the exit until the accumulator
+    // first turns back or GEAR_CYCLES have passed with the pump on. Turns in
+    // the first GEAR_TEST_CYCLES are ignored because the start-up transient
+    // of the DCO can flip the first samples.
     logic [7:0] gear_cycles;
     logic       moved_up;
     logic       moved_any;
