@@ -64,7 +64,7 @@ PRESETS = {
     "RELEASE_CYCLES":  (4,    8),
 }
 
-STARTS = ("enable", "running", "standby", "exit")
+STARTS = ("enable", "running", "standby")
 
 # The Icarus shim moves each port through one 32-bit VPI word, so no port of
 # the wrapper may be wider than 32 bits.
@@ -109,27 +109,17 @@ def _split(port):
     return (match.group(1), int(match.group(2))) if match else (port, None)
 
 
-# Logic state of a running start (TRACKING, divider released, pump off), of
-# a standby start (STANDBY, codes held) and of an exit start (a running start
-# as the DCO start of a standby exit leaves it, with the integral path
-# geared). The wrapper writes it one picosecond after a reset that it forces
-# at time zero, so that the first input events cannot reset it, and every
-# other flop holds its reset value. The enable pin must then be high from
-# the start. The exit start leaves the lock detector's exit mask out, because
-# no bench reads the lock pin from it.
-RUNNING_STATE = [
-    ("sequencer.state",        "ocotap_common::TRACKING"),
-    ("sequencer.dco_enable",   "1'b1"),
-    ("sequencer.divider_hold", "1'b0"),
-    ("divider_reset",          "1'b0"),
-]
-
+# Logic state of a running start (TRACKING, divider released, pump off) and
+# of a standby start (STANDBY, codes held). The wrapper writes it one
+# picosecond after a reset that it forces at time zero, so that the first
+# input events cannot reset it, and every other flop holds its reset value.
+# The enable pin must then be high from the start.
 START_STATE = {
-    "running": RUNNING_STATE,
-    "exit": RUNNING_STATE + [
-        ("integral.geared",        "1'b1"),
-        ("integral.gear_cycles",   "8'd0"),
-        ("integral.moved_any",     "1'b0"),
+    "running": [
+        ("sequencer.state",        "ocotap_common::TRACKING"),
+        ("sequencer.dco_enable",   "1'b1"),
+        ("sequencer.divider_hold", "1'b0"),
+        ("divider_reset",          "1'b0"),
     ],
     "standby": [
         ("sequencer.state",        "ocotap_common::STANDBY"),
@@ -226,12 +216,10 @@ def build(folder, running=False, start=None, **presets):
     """Compile the logic for d_cosim into FOLDER and return the .vvp path.
 
     START is "enable" (the whole sequence from the enable pin), "running"
-    (TRACKING after the divider's release, the same as RUNNING), "standby"
-    (STANDBY with the codes held, left when the STBY pin falls) or "exit"
-    (TRACKING from held codes with the integral path geared, as after the
-    DCO start of a standby exit). Presets are given by name in lower case,
-    for example fine_preset=70, and apply to a running, standby or exit
-    start only. RELEASE_CYCLES is accepted for the
+    (TRACKING after the divider's release, the same as RUNNING) or "standby"
+    (STANDBY with the codes held, left when the STBY pin falls). Presets are
+    given by name in lower case, for example fine_preset=70, and apply to a
+    running or standby start only. RELEASE_CYCLES is accepted for the
     benches' calls and has no effect, because both starts begin with the
     release behind them or ahead of the exit.
     """
@@ -251,7 +239,7 @@ def build(folder, running=False, start=None, **presets):
             raise CosimError(f"{name} = {value!r} does not fit {bits} bits")
         values[name] = value
     if values and start == "enable":
-        raise CosimError("presets apply to a running, standby or exit start only")
+        raise CosimError("presets apply to a running or standby start only")
     if shutil.which("iverilog") is None:
         raise CosimError("iverilog is not on the PATH")
     for source in RTL:

@@ -50,7 +50,8 @@ DITHER_WINDOW  = 200e-9      # the accumulator must reverse in here, 190 ns limi
 
 # settling run
 PHASE_STEP     = 50e-12      # divided edge late by this much at the first compare
-SETTLE_CYCLES  = 70          # compared cycles, 280 ns
+SETTLE_CYCLES  = 130         # the 50 ps step's own walk of the integral path, then DITHER_WINDOW
+ZERO_CYCLES    = 75          # a walk of about two codes and two turns at the geared gain
 SETTLE_STEP    = "25p"       # no tank in this deck, so no trap slowing to match
 
 # integral path, behavioural detector and pump
@@ -58,7 +59,6 @@ FINE_OFFSET    = 3           # codes off the settled code, both signs
 HOLD_BAND      = 1           # codes either side of the settled code
 HOLD_TIME      = 200e-9      # the code must stay in its band this long before the end
 INTEGRAL_ROOM  = 1.25
-DITHER_WALK    = 1.0         # codes the behavioural loop may walk before it reverses
 MODEL_STEP     = "50p"       # same settling times as at 25 ps, two thirds of the CPU (slow, development run)
 RESPONSE_STEP_MAX = "2p"     # the model's divided edges are read to 0.1 ps, as on the transistor deck
 MODEL_AIM      = 0.5e-12     # the model's first error must match the transistors' this closely
@@ -397,10 +397,19 @@ def line_codes(preset, trace, before):
 def accumulator_trace(columns, vdd, preset, ki):
     """Accumulator and line code after every CLK125 edge on which the logic
     integrates, replayed from the sampler's outputs, with the time of each
-    edge. The modulator's residue is cleared at the forced start and moves
-    on every edge, so the edges before the pump enable are replayed at
-    PRESET. Every replayed line code is checked against the code lines, so
-    a sample read on the wrong side of its edge fails the run."""
+    edge."""
+    edges, trace, lines, _ = replay(columns, vdd, preset, ki)
+    return edges, trace, lines
+
+
+def replay(columns, vdd, preset, ki):
+    """Accumulator and line code after every CLK125 edge on which the logic
+    integrates, replayed from the sampler's outputs, with the time of each
+    edge and the sample pair read for it. The modulator's residue is
+    cleared at the forced start and moves on every edge, so the edges
+    before the pump enable are replayed at PRESET. Every replayed line code
+    is checked against the code lines, so a sample read on the wrong side
+    of its edge fails the run."""
     time = columns["time"]
     enabled = single(measure.crossings(time, columns["pump_en"], vdd / 2, "rise"),
                      "the pump enable")
@@ -421,7 +430,7 @@ def accumulator_trace(columns, vdd, preset, ki):
         first = wrong[0]
         raise LoopError(f"the replayed fine code {replayed[first]} differs from the code lines' "
                         f"{lines[first]:.0f} after {every[first] * 1e9:.3f} ns")
-    return edges, trace, replayed[before:]
+    return edges, trace, replayed[before:], np.array(samples, dtype=bool).reshape(-1, 2)
 
 
 def dither_point(edges, trace, span=DITHER_WINDOW):
@@ -503,28 +512,29 @@ def control(title, probes, prints=()):
             "rusage all", ".endc", ".end"]
 
 
-def settling_run(folder, vdd, codes, accumulator, ics, parameters, nodes):
+def settling_run(folder, vdd, codes, accumulator, ics, parameters, nodes, cycles=SETTLE_CYCLES,
+                 error=PHASE_STEP, title="settle"):
     """Transistor detector, pump, sampler and bias around the behavioural
-    DCO and divider, from a PHASE_STEP late divided edge at the first compare
-    and the logic's accumulator at ACCUMULATOR. Returns the waveform and
-    the final values of NODES."""
+    DCO and divider over CYCLES compared cycles, from a divided edge ERROR
+    late at the first compare and the logic's accumulator at ACCUMULATOR.
+    Returns the waveform and the final values of NODES."""
     fine = split(accumulator)[0]
     osdi = build_model(["dco"], Path(folder) / "model")["dco"]
     edge_at = first_compare()
     frequency = model_frequency(parameters, codes["coarse"], fine, ics.get("vctrl"))
-    stop = edge_at + (SETTLE_CYCLES - 1) * REF_PERIOD + 0.75 * REF_PERIOD
+    stop = edge_at + (cycles - 1) * REF_PERIOD + 0.75 * REF_PERIOD
 
     body = continued("XLOOP", LOOP_PORTS, "ocotap_loop")
     body += ["* the divider's bias diode, left by the behavioural divider",
              "XMDIV IBIAS_DIV IBIAS_DIV 0 0 sg13_lv_nmos w=2u l=0.5u"]
-    body += behavioural_dco(parameters, vdd, frequency, edge_at, PHASE_STEP)
+    body += behavioural_dco(parameters, vdd, frequency, edge_at, error)
     body += reference_source(vdd, stop)
-    body += logic(folder, vdd, codes, accumulator) + fine_code_probe(vdd)
-    text = "\n".join(["ocotap settle", *includes(folder, [osdi]), "VDD VDD 0 {vdd}", *body, "",
+    body += logic(folder, vdd, codes, accumulator, name=f"logic_{title}") + fine_code_probe(vdd)
+    text = "\n".join([f"ocotap {title}", *includes(folder, [osdi]), "VDD VDD 0 {vdd}", *body, "",
                       initial(ics), f".options method={dco.METHOD}",
                       f".tran {SETTLE_STEP} {stop * 1e9:.4f}n 0 {SETTLE_STEP}",
-                      *control("settle", SETTLE_PROBES, nodes), ""])
-    columns, log = simulate(folder, text, "settle", SETTLE_NAMES)
+                      *control(title, SETTLE_PROBES, nodes), ""])
+    columns, log = simulate(folder, text, title, SETTLE_NAMES)
     return columns, read_prints(log, nodes)
 
 
@@ -757,18 +767,27 @@ def transistor_figures(columns, vdd, offset):
 # Bench
 # ----------------------------------------------------------------------------
 
-def dither_cycles(table):
-    """Compared cycles for the behavioural loop to walk DITHER_WALK codes,
-    with room, and then reverse within DITHER_WINDOW."""
-    moved = DITHER_WALK * fine_slope(table)
-    return int(np.ceil(INTEGRAL_ROOM * moved / KI_TARGET + DITHER_WINDOW / REF_PERIOD))
+def relock_gain(ki, package=cosim.RTL[0]):
+    """Ki of the relock gear after a standby exit, KI shifted up by the
+    logic PACKAGE's GEAR_SHIFT."""
+    return int(ki) << cosim.package_constants(["GEAR_SHIFT"], package)["GEAR_SHIFT"]
 
 
-def sample_pairs(preset, trace, ki):
-    """Sample pairs read late and read early, one a step of an accumulator
-    TRACE from PRESET, away from both rails."""
-    steps = np.diff(np.concatenate([[int(preset)], np.asarray(trace, dtype=np.int64)]))
-    return steps == 2 * ki, steps == -2 * ki
+def zero_point(trace):
+    """Midpoint of the last two turns of an accumulator TRACE that walks to
+    its zero and turns about it, as a whole accumulator value."""
+    steps = turn_steps(trace)
+    if steps.size < 2:
+        raise LoopError(f"the zero run's accumulator turns {steps.size} times, twice needed")
+    return int(round(float(np.mean(np.asarray(trace)[steps[-2:]]))))
+
+
+def sample_pairs(samples):
+    """Sample pairs (EARLY1, EARLY0) read late and read early."""
+    samples = np.asarray(samples, dtype=bool)
+    if samples.ndim != 2 or samples.shape[1] != 2:
+        raise LoopError("sample pairs must come two a step")
+    return ~samples[:, 0] & ~samples[:, 1], samples[:, 0] & samples[:, 1]
 
 
 def main():
@@ -787,27 +806,32 @@ def main():
     codes = choose_codes(table)
     clock.lap("dco_deck")
 
-    # The settling run is too short for the integral path to walk a whole
-    # code (about 600 ns at typical), so its accumulator starts where the
-    # behavioural loop's accumulator reverses, found from half a code above
-    # the chosen code.
-    clock.stage("dither run, behavioural loop")
+    # The transistor sampler's zero lies one or two fine codes from the
+    # behavioural loop's, and one code takes 0.5 to 1 us at the integral
+    # gain. The zero run measures it on the settling run's own deck: from the
+    # middle of the chosen code, with no start error, the integral path at
+    # its relock gear's gain walks to the zero and turns about it, and the
+    # settling run starts at the midpoint of its last two turns.
+    clock.stage("zero run")
     parameters = model_parameters(table, codes, probe_frequency(table, codes["fine"]), vmid)
-    begin = (codes["fine"] << FRACTION_BITS) + (1 << (FRACTION_BITS - 1))
-    columns = model_run(folder, "dither", vdd, codes, begin, parameters, pump, vmid, 0.0,
-                        dither_cycles(table))
-    start = dither_point(*accumulator_trace(columns, vdd, begin, codes["ki"])[:2])
-    clock.lap("dither")
+    held = (codes["fine"] << FRACTION_BITS) + (1 << (FRACTION_BITS - 1))
+    geared = codes | {"ki": relock_gain(codes["ki"])}
+    walked, _ = settling_run(folder, vdd, geared, held, preset(point), parameters, [],
+                             ZERO_CYCLES, error=0.0, title="zero")
+    zero_edges, zero_trace, _ = accumulator_trace(walked, vdd, held, geared["ki"])
+    start = zero_point(zero_trace)
+    clock.lap("zero")
 
     # settling run, behavioural DCO fitted to the DCO deck
     clock.stage("settling run")
-    settled, state = settling_run(folder, vdd, codes, start, preset(point),
-                                  parameters, list(SETTLED_NODES))
-    edges, trace, lines = accumulator_trace(settled, vdd, start, codes["ki"])
+    settled, state = settling_run(folder, vdd, codes, start, preset(point), parameters,
+                                  list(SETTLED_NODES))
+    edges, trace, lines, samples = replay(settled, vdd, start, codes["ki"])
     figures, rows = settling_figures(settled, vdd, edges, trace, lines)
     np.savetxt(folder / "settle_cycles.csv", rows, delimiter=",", fmt="%.6f",
                header="time_ns,error_ps,line_code,vctrl_v", comments="")
-    late, early = sample_pairs(start, trace, codes["ki"])
+    figures["zero_run_turns"] = reversals(zero_trace)
+    late, early = sample_pairs(samples)
     tail = edges >= settled["time"][-1] - TAIL_WINDOW
     figures["tail_pairs_late"] = int(np.count_nonzero(late[tail]))
     figures["tail_pairs_early"] = int(np.count_nonzero(early[tail]))
@@ -855,7 +879,8 @@ def main():
     figures.update({
         "coarse_start": codes["coarse"],
         "fine_chosen": codes["fine"],
-        "dither_start_codes": start / (1 << FRACTION_BITS),
+        "held_start_codes": held / (1 << FRACTION_BITS),
+        "zero_start_codes": start / (1 << FRACTION_BITS),
         "settled_end_codes": end / (1 << FRACTION_BITS),
         "fine_start": fine,
         "f_counted_ghz": counted / 1e9,
@@ -885,7 +910,9 @@ def main():
     print("# still slewing turns once at most); accumulator_reversals counts its turns there;")
     print("# fine_changes: changes of the dithered line code there;")
     print("# fine_low, fine_high and fine_end: line codes at the compared edges")
-    print("# dither_start_codes: behavioural loop with the logic")
+    print("# zero_start_codes: the settling run's start, the midpoint of the last two turns")
+    print("# of the zero run (same deck, relock gear's gain, from held_start_codes);")
+    print("# zero_run_turns: its turns")
     print("# cycle counts, correction, transistor errors, power_mw, f_counted_ghz and step_ms:")
     print("# ten reference cycles with every block on transistors, started from the")
     print("# settling run's end; model_error_pct compares them with the behavioural loop")

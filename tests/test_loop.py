@@ -19,6 +19,7 @@ spec.loader.exec_module(loop)
 
 VDD = 1.2
 STEP = 2e-12
+CASES = ROOT / "tests" / "cases"
 
 
 def square(t, edges, width):
@@ -718,18 +719,59 @@ def test_accumulator_at_reads_the_value_before_a_shared_edge():
     assert list(found) == [100, 100, 110, 110, 130]
 
 
-def test_sample_pairs_from_the_steps():
-    start = 64 << 14
-    trace = loop.accumulate(start, [(0, 0), (1, 1), (1, 0), (0, 0)], KI)
-    late, early = loop.sample_pairs(start, trace, KI)
-    assert list(late) == [True, False, False, True]
-    assert list(early) == [False, True, False, False]
+def test_sample_pairs_late_and_early():
+    late, early = loop.sample_pairs([(0, 0), (1, 1), (1, 0), (0, 1), (0, 0)])
+    assert list(late) == [True, False, False, False, True]
+    assert list(early) == [False, True, False, False, False]
+    with pytest.raises(loop.LoopError):
+        loop.sample_pairs([(0, 0, 1)])
 
 
-def test_dither_run_is_sized_from_the_fine_step():
-    # one code of 1.2 MHz at 8 kHz a reference cycle, with a quarter's room, plus 200 ns
-    assert loop.dither_cycles({"msb_step": 4.8e6}) == int(np.ceil(1.25 * 1.2e6 / 8e3 + 50))
-    assert loop.dither_cycles({"msb_step": 2.4e6}) == int(np.ceil(1.25 * 0.6e6 / 8e3 + 50))
+# ----------------------------------------------------------------------------
+# Zero run
+# ----------------------------------------------------------------------------
+
+def test_package_constants_are_read_from_the_source():
+    found = loop.cosim.package_constants(["GEAR_SHIFT", "GEAR_CYCLES"], CASES / "package_gear.sv")
+    assert found == {"GEAR_SHIFT": 4, "GEAR_CYCLES": 188}
+    assert loop.relock_gain(100, CASES / "package_gear.sv") == 1600
+    assert loop.relock_gain(100) == 100 * 2 ** loop.cosim.package_constants(["GEAR_SHIFT"])[
+        "GEAR_SHIFT"]
+
+
+@pytest.mark.parametrize("name", ["GEAR_TEST_CYCLES", "GEAR_SHIFT", "GEAR_ROOM"])
+def test_garbled_or_missing_package_constants_fail(name):
+    with pytest.raises(loop.cosim.CosimError, match=name):
+        loop.cosim.package_constants([name], CASES / "package_gear_garbled.sv")
+    with pytest.raises(loop.cosim.CosimError, match="missing"):
+        loop.cosim.package_constants([name], CASES / "no_such_package.sv")
+    with pytest.raises(loop.cosim.CosimError):
+        loop.relock_gain(100, CASES / "package_gear_garbled.sv")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_zero_point_is_the_midpoint_of_the_last_two_turns(sign):
+    # a walk of 9 steps, a turn 300 past the zero, a turn 100 short of it
+    # on the other side, and a last turn 200 past it
+    zero = 70 << 14
+    walk = list(zero - sign * 900 + sign * 100 * np.arange(10))
+    swing = [zero + sign * 100, zero + sign * 200, zero + sign * 300, zero + sign * 200,
+             zero + sign * 100, zero, zero - sign * 100, zero, zero + sign * 100,
+             zero + sign * 200, zero + sign * 100]
+    trace = np.array(walk + swing)
+    assert loop.zero_point(trace) == zero + sign * 50
+    assert loop.zero_point(trace[:-3]) == zero + sign * 100
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_zero_point_of_a_walk_with_one_turn_or_none_fails(sign):
+    walk = (64 << 14) + sign * 200 * np.arange(40)
+    with pytest.raises(loop.LoopError, match="0 times"):
+        loop.zero_point(walk)
+    with pytest.raises(loop.LoopError, match="1 times"):
+        loop.zero_point(np.concatenate([walk, walk[-2::-1]]))
+    with pytest.raises(loop.LoopError):
+        loop.zero_point(np.array([64 << 14, np.nan, 65 << 14]))
 
 
 @pytest.mark.parametrize("sign", [1, -1])

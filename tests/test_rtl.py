@@ -563,11 +563,6 @@ def test_wrapper_ports_fit_the_shim():
     standby = cosim.wrapper("standby", {"FINE_PRESET": 70})
     assert "core.sequencer.state = ocotap_common::STANDBY;" in standby
     assert "core.integral.fine_code = 7'd70;" in standby
-    assert "core.integral.geared" not in cosim.wrapper("running")
-    exit = cosim.wrapper("exit", {"FINE_PRESET": 70})
-    assert "core.sequencer.state = ocotap_common::TRACKING;" in exit
-    assert "core.integral.geared = 1'b1;" in exit
-    assert "core.integral.fine_code = 7'd70;" in exit
 
 
 def test_build_refuses_bad_presets(tmp_path):
@@ -575,7 +570,7 @@ def test_build_refuses_bad_presets(tmp_path):
         cosim.build(tmp_path, running=True, fine_preset=128)
     with pytest.raises(cosim.CosimError, match="no preset"):
         cosim.build(tmp_path, running=True, gain=3)
-    with pytest.raises(cosim.CosimError, match="running, standby or exit"):
+    with pytest.raises(cosim.CosimError, match="running or standby"):
         cosim.build(tmp_path, fine_preset=70)
     with pytest.raises(cosim.CosimError, match="contradicts"):
         cosim.build(tmp_path, running=True, start="standby")
