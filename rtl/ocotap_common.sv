@@ -39,7 +39,7 @@ package ocotap_common;
     localparam int EXIT_MASK_CYCLES   = 125;
     localparam int GEAR_CYCLES        = 188;
     localparam int GEAR_TEST_CYCLES   = 25;
-    localparam int GEAR_SHIFT         = 3;         // Ki 8 times larger after an exit
+    localparam int GEAR_SHIFT         = 3;         // relock gear, Ki times 2^GEAR_SHIFT
     localparam int RAIL_CYCLES        = 256;
 
     // ------------------------------------------------------------------------
