@@ -50,7 +50,7 @@ DITHER_WINDOW  = 200e-9      # the accumulator must reverse in here, 190 ns limi
 
 # settling run
 PHASE_STEP     = 50e-12      # divided edge late by this much at the first compare
-SETTLE_CYCLES  = 130         # the 50 ps step's own walk of the integral path, then DITHER_WINDOW
+SETTLE_CYCLES  = 145         # the 50 ps step drives the integral path 0.25 codes off, 430 ns back at slow
 ZERO_CYCLES    = 75          # a walk of about two codes and two turns at the geared gain
 SETTLE_STEP    = "25p"       # no tank in this deck, so no trap slowing to match
 
