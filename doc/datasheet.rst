@@ -221,17 +221,19 @@ VCTRL's source held, and the second pushing figure adds Kv times the
 measured move of VMID, where the loop's VCTRL rests. The amplitude slope is
 read over a TAIL0 step. The loop bench's settling run holds the behavioural
 DCO and divider, fitted at the corner to the DCO deck, with the detector,
-pump, sampler and bias on transistors and the logic in Icarus, and its
-accumulator starts at the dither point of a short behavioural run. A corner
+pump, sampler and bias on transistors and the logic in Icarus. A corner
 counts as locked only when the replayed accumulator turns in each half of
 the last 200 ns, every transistor cycle holds 30 DCO cycles and the
-correction has the right sign. With the extracted bank no corner reaches
-that steady state within the run, because the transistor sampler's zero
-differs from the behavioural loop's and the integral path walks one fine
-code in about 1 us. The ten transistor cycles hold every block on
-transistors with the logic, started from the settling run's last VCTRL,
-bias lines and fine code, with VCTRL held at its settled value until 0.3 ns
-before the first compare.
+correction has the right sign. In the CI run above the accumulator started
+at the dither point of a short behavioural run, one or two fine codes from
+the transistor loop's own zero, and no corner reached that steady state,
+because the integral path walks one fine code in about 1 us. The settling
+run now starts at the zero that a zero run on the same deck measures, with
+Ki at the relock gear's gain, and compares 145 cycles. In the development
+runs of commit 2aabd26 every corner locks (section 11). The ten transistor
+cycles hold every block on transistors with the logic, started from the
+settling run's last VCTRL, bias lines and fine code, with VCTRL held at its
+settled value until 0.3 ns before the first compare.
 
 4 Tuning curves
 ===============
@@ -1106,11 +1108,14 @@ phase noise by source from the same run.
 The capacitor bank is drawn and extracted, and every other block is a
 schematic with estimated wire loads. The logic calibrates, locks and
 relocks from standby around the event-level loop model and the behavioural
-loop, but the transistor loop still starts from preset codes in tracking,
-and with the extracted bank its settling run does not reach a steady state
-at any corner, so no corner is judged locked. The model misses the
-transistor cycles by more than 20% at fast. The jitter transfer is 0.005 MHz
-too wide at fast and peaks 0.09 dB too much at slow. The
+loop, but the transistor loop still starts from preset codes in tracking.
+In the CI run of 1838b61 no corner was judged locked and the model missed
+the transistor cycles by more than 20% at fast. In the development runs of
+commit 2aabd26, with the settling run started at the transistor loop's
+measured zero, every corner locks, the largest error over the last 100 ns
+is 4.71, 2.19 and 2.13 ps at typical, slow and fast, and the model is
+within 11.1, 8.5 and 15.9% of the transistor cycles. The jitter transfer
+is 0.005 MHz too wide at fast and peaks 0.09 dB too much at slow. The
 temperature-tracking row extrapolates a coefficient fitted over 20 C,
 while at the fast process the dco bench shows a larger drift of mid code
 over temperature. A 30 mV supply step leaves 19 ps of error for 1.2 us at

@@ -1141,3 +1141,44 @@ Impulse sensitivity read at one phase
    leave a gap wider than two spacings, and fails when the free-running
    phase noise at 1 MHz lies above the bound at which the period jitter
    would reach 1% of the period.
+
+1.9 Loop bench on the extracted bank
+------------------------------------
+
+Settling run started off the transistor loop's zero
+   With the extracted bank no corner locked (loop bench, CI run of
+   1838b61). The settling run's accumulator started at the dither point of a
+   behavioural loop whose sampler decides at the detector's zero, one or two
+   fine codes from the transistor loop's own zero, and at 8 kHz a sample one
+   code takes 0.5 to 1 us while the run lasted 280 ns. The settling run now
+   starts where a zero run puts it. The zero run is the settling run's own
+   deck, with the transistor detector, pump, sampler and bias, started from
+   the middle of the chosen fine code with no start error and with Ki raised
+   to the relock gear's gain. Its accumulator walks to the transistor loop's
+   zero and swings about it, and the midpoint of its last two turns is
+   taken. The 50 ps start step then still drives the integral path 0.23 to
+   0.33 codes up over the first 170 to 230 ns, and it walks back at the
+   normal gain, so the accumulator dithers only from 280 ns at fast, 350 ns
+   at typical and 430 ns at slow. At 130 compared cycles slow read
+   unlocked, with no turn between 322 and 426 ns, so the run compares 145
+   cycles (development runs of c7e36aa at the three corners). With 145
+   cycles every corner locks, with 7, 9 and 10 turns in the last 200 ns and
+   a largest error of 4.71, 2.19 and 2.13 ps over the last 100 ns at
+   typical, slow and fast (development runs of 2aabd26). The zero run and
+   the longer run raise the loop bench's CPU by about 45%.
+
+Relock gear ends at the far end of its swing
+   A standby exit from held codes with the gear until its first reversal was
+   tried first as the settling run's start (development runs of the
+   settling run alone, 150 compared cycles). The gear ends on the first
+   reversal after its 25 test cycles, which is the turning point of a
+   geared swing, and the phase lags the accumulator by the loop's response
+   (about 30 ns) and the sampler and logic delay (about 12 ns). The gear
+   therefore ended 0.55 codes below the zero at typical (62.82 against
+   about 63.37) and about 0.7 codes below it at fast, and the normal gain
+   had not walked it back 330 ns later. In the product this leaves a relock
+   whose phase is back within 10 ps but whose accumulator still walks for
+   about 0.3 us at 8 kHz a sample, and for longer at a lower integral gain.
+   Ending the gear at the midpoint of its last two turns, or halving it at
+   each reversal, would end it near the zero. The logic is not changed in
+   this revision.

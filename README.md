@@ -122,12 +122,26 @@ every transistor cycle, and a correction of the right sign.
 | Model against transistors on a 20 ps step (%) | 9.6 | 8.4 | 22.9 | at most 20 | loop (transistors) |
 | Supply power of the analog IP (mW) | 17.33 | 14.29 | 20.50 | at most 35 (typical) | loop (transistors) |
 
-No settling run reaches its steady state with the extracted bank. The
-accumulator starts at the dither point of a short run of the behavioural
-loop, whose sampler has its zero at the detector's, and on transistors the
-sampler's zero lies elsewhere, so every run is still walking toward it
-after 280 ns (one fine code takes about 1 us), and typical, which locked on
-the schematic bank, reads unlocked too. signoff/pending gives the attempts.
+In that CI run no settling run reached its steady state. Its accumulator
+started at the dither point of a short run of the behavioural loop, whose
+sampler has its zero at the detector's, while on transistors the loop's zero
+lay one or two fine codes away, and one fine code takes 0.5 to 1 us. The
+settling run now starts at the transistor loop's own zero, which a zero run
+on the same deck measures with Ki at the relock gear's gain, and compares
+145 cycles in place of 70. The development runs of commit 2aabd26 (extracted
+bank, one run a corner) give the figures below.
+
+| Figure | Typical | Slow | Fast | Limit | Run |
+|---|---|---|---|---|---|
+| Locked | 1 | 1 | 1 | at least 1 | both |
+| Accumulator turns in the last 200 ns | 7 | 9 | 10 | | loop (settling) |
+| Zero run's start, in fine codes | 63.35 | 64.50 | 58.18 | | loop (zero run) |
+| Largest error over the last 100 ns (ps) | 4.71 | 2.19 | 2.13 | at most 10 | loop (settling) |
+| Static offset and limit cycle over the last 100 ns (ps) | -4.34 and 0.20 | -1.43 and 0.43 | -1.72 and 0.24 | | loop (settling) |
+| DCO cycles a reference cycle | 30 to 30 | 30 to 30 | 30 to 30 | 30 | loop (transistors) |
+| Error at the first and tenth cycle (ps) | 13.4 and -2.6 | 16.4 and -1.0 | 16.9 and 5.6 | | loop (transistors) |
+| Model against transistors on a 20 ps step (%) | 11.1 | 8.5 | 15.9 | at most 20 | loop (transistors) |
+| Supply power of the analog IP (mW) | 17.33 | 14.29 | 20.50 | at most 35 (typical) | loop (transistors) |
 The lock transient at typical is plotted in doc/plots/lock_transient.png
 and the tuning curves in doc/plots/tuning_curve.png, both from the run
 folders of the same CI run by the scripts beside them (`make plots`).
@@ -302,9 +316,19 @@ d180e9a, with 2.4% fewer time points since its repeated reads were removed.
 CI took 2778 s after installation on 8 cores, for pytest (648 tests, 210 s)
 and both `signoff run`s together. Of the loop bench's CPU at typical, the
 whole-transistor deck took 14.4 minutes, the settling run 5.6, the two DCO
-decks 3.9 and the dither run 0.2. Of the model bench's, the corner fit took
-8.7 minutes at typical, and its behavioural decks and the Icarus runs the
-rest.
+decks 3.9 and the dither run 0.2. The zero run and the 145-cycle settling
+run replace the dither run and the 70-cycle settling run. In development
+runs at typical the 70-cycle run took 18196 time points and 58553 Newton
+iterations, and the zero run and the 145-cycle run of 2aabd26 take 19530
+and 62720, and 37549 and 122214, so the settling decks cost about 3.1 times
+as much. The loop bench took 13.7 CPU-minutes at typical on that machine,
+of which the whole-transistor deck took 5.8, the settling run 4.1 and the
+zero run 2.2, so its CPU rises by about 45%, to about 35 minutes a corner at
+the CI run's rate. Its time points rise only from 108217 to 110219 and its
+Newton iterations from 328170 to 366040, because the dither run's many cheap
+behavioural points are gone. Of the model
+bench's, the corner fit took 8.7 minutes at typical, and its behavioural
+decks and the Icarus runs the rest.
 
 ## 5. Repository
 
