@@ -1182,3 +1182,13 @@ Relock gear ends at the far end of its swing
    Ending the gear at the midpoint of its last two turns, or halving it at
    each reversal, would end it near the zero. The logic is not changed in
    this revision.
+
+Slow limit cycle at slow with bcs passives
+   At the slow_passives_bcs crossing the settling run from the zero run's
+   start holds a mean error of -1.64 ps over its last 100 ns, but its
+   accumulator swings 0.1 code in a limit cycle of about 480 ns, with every
+   sample pair of one sign for about 240 ns, so it turns at 218 and 450 ns
+   only and the lock test reads 0 (development run of 2aabd26, Ki 66). The
+   fine modulator's phase dither is too small there to mix the samples near
+   the zero. The crossing is listed as open, together with the divided
+   clock that still skips at the start of its transistor deck.
