@@ -171,7 +171,7 @@ def test_integral_path_at_one_code_per_sample():
 
 def test_integral_testbench_catches_a_doubled_gain():
     design = mutant("doubled_gain", "ocotap_integral.sv",
-                    "{4'b0000, ki, 1'b0}", "{3'b000, ki, 2'b00}")
+                    "geared ? GEAR_SHIFT + 1 : 1)", "geared ? GEAR_SHIFT + 1 : 2)")
     output = simulate("mutant_doubled_gain", BENCHES / "integral_tb.sv", "integral_tb",
                       design=design)
     with pytest.raises(BenchError, match="accumulator"):
