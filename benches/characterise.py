@@ -11,10 +11,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import dco        # noqa: E402
 import dco_start  # noqa: E402
 import divider    # noqa: E402
 import spice      # noqa: E402
+import trim_targets  # noqa: E402
 
 CELLS = ["dco_core", "cap_bank", "div2_cml", "cml2cmos", "div15_tspc",
          "pfd", "charge_pump", "sampler", "outbuf", "bias"]
@@ -23,8 +25,8 @@ CELLS = ["dco_core", "cap_bank", "div2_cml", "cml2cmos", "div15_tspc",
 # Bench numbers
 # ----------------------------------------------------------------------------
 TARGET         = 7.5e9       # Hz
-KI_TARGET      = 8e3         # Hz a sample
-ICP_PRESET     = 8
+KI_TARGET      = trim_targets.KI_TARGET_HZ   # Hz a sample
+ICP_PRESET     = trim_targets.ICP_DEFAULT
 
 # DCO deck
 COARSE_SWEEP   = list(range(8, 57, 16))   # picks the coarse code only; the probe deck measures it

@@ -16,6 +16,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cosim  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import trim_targets  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "benches" / "logic_model.sv"
 TESTBENCH = ROOT / "benches" / "logic_tb.sv"
@@ -40,11 +43,11 @@ LONG_WINDOW        = 16384                # reference cycles
 COUNT_MHZ          = 1e3 * TARGET_GHZ / LONG_WINDOW
 BAND_LIMIT         = 64                   # counts of a long window
 BAND_SLACK         = 1.5                  # counts, truncation of two windows
-GAIN_GHZ           = 0.94
+GAIN_GHZ           = trim_targets.GAIN_GHZ
 GAIN_TOLERANCE     = 0.10
 KI_TOLERANCE       = 0.02
 KI_UNIT_HZ         = 125.0
-KI_TARGET          = 64
+KI_TARGET          = trim_targets.KI_TARGET
 FRACTION_BITS      = 14
 LOCK_WINDOW        = 9                    # log2 of samples, reset value
 EXIT_MASK_NS       = 125 * CLK125_NS
@@ -54,7 +57,7 @@ WRONG_BAND_MHZ     = 120.0
 NO_BAND_MARGIN_MHZ = 40.0
 FLAG_SLACK_NS      = 32 * CLK125_NS       # window alignment and the flag's own flops
 FINE_MARGIN        = 4
-SKIP_KI_SCALE      = 146
+SKIP_KI_SCALE      = trim_targets.KI_SKIP_SCALE
 BOUNDARY_CODES     = 3                    # fine codes the target crosses
 BOUNDARY_RAMP_US   = 40.0
 HOLD_WINDOWS       = 3
@@ -140,6 +143,11 @@ def ideal_ki(fit, ki_target=KI_TARGET):
     step of a fine code between codes 32 and 96."""
     code_mhz = fit["fit_msb_step_mhz"] / 4
     return ki_target * KI_UNIT_HZ * 1e-6 * (1 << FRACTION_BITS) / code_mhz
+
+
+def skipped_ki(ki_target):
+    """Ki of skipped trims, ki_target 146 / 64 rounded as the logic rounds."""
+    return (ki_target * SKIP_KI_SCALE + 32) >> 6
 
 
 def relative_error(value, target):
@@ -686,7 +694,7 @@ def case_clamp_gain(vvp, folder):
     high, low = trace.snapshot("high"), trace.snapshot("low")
     verdict.figures["ki"] = high["ki"]
     verdict.figures["windows"] = f"{high['window']}/{low['window']}"
-    verdict.check(high["ki"] == round(SKIP_KI_SCALE / KI_TARGET),
+    verdict.check(high["ki"] == skipped_ki(1),
                   f"ki_target 0 gave Ki {high['ki']}, not that of ki_target 1")
     verdict.check(high["window"] == 12, f"lock_window 255 gave {high['window']}, not 12")
     verdict.check(low["window"] == 6, f"lock_window 3 gave {low['window']}, not 6")

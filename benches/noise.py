@@ -11,10 +11,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import dco      # noqa: E402
 import measure  # noqa: E402
 import pfd      # noqa: E402
 import spice    # noqa: E402
+import trim_targets  # noqa: E402
 
 CELLS = ["dco_core", "cap_bank", "div2_cml", "outbuf", "bias", "charge_pump", "pfd"]
 
@@ -136,9 +138,9 @@ PUMP_POINTS   = 10        # a decade, 1 kHz to 1 GHz
 PUMP_UNITS    = 7.5       # Icp = (PUMP_UNITS + ICP) IREF
 LOOP_UNITS    = 4         # rppd units of the loop resistor
 RREF_UNITS    = 15        # and of the bias's RREF
-GAIN_TARGET   = 7700      # dN (15 + 2 ICP)
-KI_TARGET     = 64        # register reset value, 125 Hz a unit
-KI_SCALE      = 4581
+GAIN_TARGET   = trim_targets.GAIN_TARGET    # dN (15 + 2 ICP)
+KI_TARGET     = trim_targets.KI_TARGET      # register reset value, 125 Hz a unit
+KI_SCALE      = trim_targets.KI_SCALE
 FRACTION_BITS = 14
 WINDOW_CYCLES = 16384
 SAMPLE_RATE   = 2 * 125e6  # two bang-bang samples a 125 MHz cycle
@@ -593,7 +595,7 @@ def window_count(delta_hz):
 
 
 def pump_trim(count):
-    """ICP with the least |dN (15 + 2 ICP) - 7700|, a tie to the smaller."""
+    """ICP with the least |dN (15 + 2 ICP) - GAIN_TARGET|, a tie to the smaller."""
     if count <= 0:
         raise NoiseError(f"the gain trim count {count} is not positive")
     misses = [abs(count * (15 + 2 * code) - GAIN_TARGET) for code in range(16)]

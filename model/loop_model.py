@@ -10,12 +10,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import spice    # noqa: E402
+import trim_targets  # noqa: E402
 
 OSDI_DIR = ROOT / "build" / "model"
 SOURCES  = {"dco": ROOT / "model" / "dco.va",
             "pfd_pump": ROOT / "model" / "pfd_pump.va"}
 
-KI_TARGET = 8e3               # Hz a sample
+KI_TARGET = trim_targets.KI_TARGET_HZ   # Hz a sample
 LIMIT     = 10e-12            # lock band
 
 

@@ -38,6 +38,7 @@ package ocotap_common;
     localparam int RESTART_CYCLES     = 4;
     localparam int EXIT_MASK_CYCLES   = 125;
     localparam int GEAR_CYCLES        = 188;
+    localparam int GEAR_SHIFT         = 4;         // geared Ki 16 times
     localparam int GEAR_TEST_CYCLES   = 25;
     localparam int RAIL_CYCLES        = 256;
 
@@ -47,11 +48,11 @@ package ocotap_common;
     localparam int SHORT_TARGET    = 1024;
     localparam int LONG_TARGET     = 16384;
     localparam int BAND_TOLERANCE  = 64;
-    localparam int GAIN_TARGET     = 7700;         // dN (15 + 2 ICP) for 0.94 GHz
-    localparam int GAIN_TOLERANCE  = 770;
+    localparam int GAIN_TARGET     = 5900;         // dN (15 + 2 ICP) for 0.72 GHz
+    localparam int GAIN_TOLERANCE  = 590;
     localparam int KI_SCALE        = 4581;         // Ki = ki_target 4581 / (16 dN)
     localparam int KI_SKIP_SCALE   = 146;          // Ki = ki_target 146 / 64
-    localparam int ICP_DEFAULT     = 8;
+    localparam int ICP_DEFAULT     = 7;
     localparam int FINE_MIDDLE     = 64;
     localparam int FINE_LOW_POINT  = 32;
     localparam int FINE_HIGH_POINT = 96;

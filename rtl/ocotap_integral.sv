@@ -39,7 +39,7 @@ module ocotap_integral
     // fine code must fall. Mixed samples cancel.
     logic                        both_late;
     logic                        both_early;
-    logic [KI_BITS+4:0]          step;
+    logic [KI_BITS+GEAR_SHIFT:0] step;
     logic [ACCUMULATOR_BITS:0]   raised;
     logic [ACCUMULATOR_BITS:0]   lowered;
     logic [ACCUMULATOR_BITS-1:0] accumulator_next;
@@ -48,7 +48,7 @@ module ocotap_integral
     assign both_late  = early == 2'b00;
     assign both_early = early == 2'b11;
 
-    assign step    = geared ? {ki, 4'b0000} : {4'b0000, ki, 1'b0};
+    assign step    = {GEAR_SHIFT'(0), ki, 1'b0} << (geared ? GEAR_SHIFT : 0);
     assign raised  = {1'b0, accumulator} + (ACCUMULATOR_BITS + 1)'(step);
     assign lowered = {1'b0, accumulator} - (ACCUMULATOR_BITS + 1)'(step);
 
@@ -131,7 +131,7 @@ module ocotap_integral
     // ------------------------------------------------------------------------
     // Gear after a standby exit
     // ------------------------------------------------------------------------
-    // Ki runs 8 times larger from the exit until the accumulator first turns
+    // Ki runs 16 times larger (GEAR_SHIFT) from the exit until the accumulator first turns
     // back or GEAR_CYCLES have passed with the pump on. Turns in the first
     // GEAR_TEST_CYCLES are ignored because the start-up transient of the
     // DCO can flip the first samples.

@@ -57,7 +57,7 @@ module ocotap_registers (
             {gear_off, skip_trims, pump_off, hold_integral, manual_fine, manual_band} <= '0;
             band        <= 6'h20;
             fine        <= 7'h40;
-            ki_target   <= 8'h40;
+            ki_target   <= 8'd24;
             lock_window <= 4'd9;
         end else if (write_sync) begin
             case (address_sync)

@@ -13,8 +13,8 @@ import characterise
 # ----------------------------------------------------------------------------
 
 def test_integral_gain_scales_inversely_with_the_step():
-    assert characterise.integral_gain(0.5e6) == 262
-    assert characterise.integral_gain(1.0e6) == 131
+    assert characterise.integral_gain(0.5e6) == 98       # 98.3
+    assert characterise.integral_gain(1.0e6) == 49       # 49.2
     with pytest.raises(characterise.CharacteriseError):
         characterise.integral_gain(0.0)
 
@@ -96,9 +96,9 @@ def test_preset_maps_nodes_into_the_hierarchy():
 
 def test_pump_follows_vmid_over_the_resistor_ratio():
     pump = characterise.pump_parameters(0.6, 8.1e3)
-    # IREF = 0.6 V / 30.4 kohm = 19.75 uA, 15.5 units
-    assert pump["icp"] == pytest.approx(15.5 * 0.6 / (8.1e3 * 15 / 4), rel=1e-9)
-    assert pump["icp"] * pump["resistor"] == pytest.approx(15.5 * 0.6 * 4 / 15, rel=1e-9)
+    # IREF = 0.6 V / 30.4 kohm = 19.75 uA, 14.5 units at ICP 7
+    assert pump["icp"] == pytest.approx(14.5 * 0.6 / (8.1e3 * 15 / 4), rel=1e-9)
+    assert pump["icp"] * pump["resistor"] == pytest.approx(14.5 * 0.6 * 4 / 15, rel=1e-9)
     assert characterise.pump_parameters(0.6, 16.2e3)["icp"] == pytest.approx(pump["icp"] / 2)
 
 

@@ -82,9 +82,9 @@ def test_loop_gain_known_answer():
     assert logic.gain_ghz(ROUND, 0) == pytest.approx(0.48)
 
 
-def test_ideal_ki_is_8_khz_a_sample():
-    # 1 MHz a code: 8 kHz is 2^14 / 125 of a code
-    assert logic.ideal_ki(ROUND) == pytest.approx(131.072)
+def test_ideal_ki_is_3_khz_a_sample():
+    # 1 MHz a code: 3 kHz is 3 2^14 / 1000 of a code
+    assert logic.ideal_ki(ROUND) == pytest.approx(49.152)
     assert logic.ideal_ki(ROUND, 32) == pytest.approx(65.536)
 
 

@@ -122,8 +122,8 @@ def test_table_without_fine_sweep_raises():
 # ----------------------------------------------------------------------------
 
 def test_integral_gain():
-    assert loop_model.integral_gain(0.9e6) == 146
-    assert loop_model.integral_gain(1.8e6) == 73
+    assert loop_model.integral_gain(0.9e6) == 55
+    assert loop_model.integral_gain(1.8e6) == 27
     with pytest.raises(loop_model.LoopError):
         loop_model.integral_gain(-0.9e6)
 

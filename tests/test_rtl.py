@@ -99,9 +99,9 @@ def icp_choice(delta):
     """Pump current code for a force count difference, None when it fails."""
     if delta <= 0:
         return None
-    misses = [abs(delta * (15 + 2 * code) - 7700) for code in range(16)]
+    misses = [abs(delta * (15 + 2 * code) - 5900) for code in range(16)]
     best = min(range(16), key=lambda code: (misses[code], code))
-    return None if misses[best] > 770 else best
+    return None if misses[best] > 590 else best
 
 
 def ki_value(target, delta):
@@ -129,8 +129,8 @@ def clamped(address, data):
 
 
 def test_references():
-    assert icp_choice(256) == 8            # 256 x 31 = 7936
-    assert icp_choice(240) == 9            # 7920 beats 7440
+    assert icp_choice(256) == 4            # 256 x 23 = 5888
+    assert icp_choice(240) == 5            # 6000 beats 5520
     assert icp_choice(0) is None and icp_choice(-256) is None
     assert icp_choice(20) is None          # 20 x 45 is far below
     assert ki_value(64, 210) == 87         # 87.25
@@ -171,7 +171,7 @@ def test_integral_path_at_one_code_per_sample():
 
 def test_integral_testbench_catches_a_doubled_gain():
     design = mutant("doubled_gain", "ocotap_integral.sv",
-                    "{4'b0000, ki, 1'b0}", "{3'b000, ki, 2'b00}")
+                    "{GEAR_SHIFT'(0), ki, 1'b0}", "{GEAR_SHIFT'(0), ki, 2'b00}")
     output = simulate("mutant_doubled_gain", BENCHES / "integral_tb.sv", "integral_tb",
                       design=design)
     with pytest.raises(BenchError, match="accumulator"):
@@ -283,7 +283,7 @@ REGISTER_NAMES = {0: "control", 1: "band", 2: "fine", 3: "ki_target", 4: "lock_w
 def test_register_writes_are_clamped():
     states = register_states(verdict(simulate("registers", BENCHES / "registers_tb.sv",
                                               "registers_tb")))
-    values = {"control": "000000", "band": "32", "fine": "64", "ki_target": "64",
+    values = {"control": "000000", "band": "32", "fine": "64", "ki_target": "24",
               "lock_window": "9"}
     assert states["reset"] == values
     for address, data in REGISTER_WRITES:
@@ -407,7 +407,7 @@ def band_reference(base_khz, coarse_khz, fine_khz):
     return best, misses[best] <= 64
 
 
-def trim_references(force_khz, fine_khz, target=64):
+def trim_references(force_khz, fine_khz, target=24):
     """Sets of ICP and Ki that counts one edge either side can give."""
     force = divided_count(2 * force_khz, 16384)
     fine = divided_count(64 * fine_khz, 16384)
@@ -488,7 +488,7 @@ def test_sequence_testbench_catches_swapped_forces():
 
 def test_manual_band_and_skipped_trims():
     found = figures(sequence("sequence_manual", 1))
-    assert found["coarse"] == 63 and found["icp"] == 8 and found["ki"] == 146
+    assert found["coarse"] == 63 and found["icp"] == 7 and found["ki"] == 55
     assert found["calibration us"] <= 3
 
 

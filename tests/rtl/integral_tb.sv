@@ -12,7 +12,7 @@ module integral_tb;
     localparam int DITHER_BITS   = 10;
     localparam int TOP           = (1 << 21) - 1;
     localparam int STEP          = 2 * KI;
-    localparam int GEARED        = 16 * KI;
+    localparam int GEARED        = 32 * KI;
 
     // ------------------------------------------------------------------------
     // Device and stimulus

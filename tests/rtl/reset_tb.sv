@@ -57,7 +57,7 @@ module reset_tb;
         check_known(when);
         check({"reset values ", when},
               clk125 === 1'b0 && coarse === 6'd32 && fine_lsb === 3'b000 &&
-              fine_msb === 31'h0000_ffff && icp === 4'd8 && vctrl_force === 2'b00 &&
+              fine_msb === 31'h0000_ffff && icp === 4'd7 && vctrl_force === 2'b00 &&
               tail === 2'd1 && dco_enable === 1'b0 && divider_reset === 1'b1 &&
               pump_enable === 1'b0 && bias_enable === 1'b0 &&
               lock === 1'b0 && loss_of_lock === 1'b0);

@@ -228,7 +228,7 @@ module sequence_tb;
             write(4'd0, 8'h11);
             calibrate();
             check("manual band, clamped", coarse == 6'd63);
-            check("skipped trims", icp == 4'd8 && dut.ki == 14'd146);
+            check("skipped trims", icp == 4'd7 && dut.ki == 14'd55);
         end
 
         if (SCENARIO == 2) begin
