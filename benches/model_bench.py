@@ -18,6 +18,8 @@ import logic    # noqa: E402
 import loop     # noqa: E402
 import measure  # noqa: E402
 import spice    # noqa: E402
+import trim_targets  # noqa: E402
+import linear_loop   # noqa: E402
 from loop_model import build as build_model  # noqa: E402
 
 CELLS = characterise.CELLS
@@ -31,24 +33,35 @@ FIRST_REF       = loop.FIRST_REF
 FRACTION_BITS   = loop.FRACTION_BITS
 LIMIT           = 10e-12                    # lock band of the phase error
 RIPPLE_CAP      = 0.5e-12
+# Two varactor gates of 10 um2 at 15.4 fF/um2 (2.24 nm oxide), taken at
+# half their full capacitance where VCTRL rests. An estimate for the linear
+# model; the model deck's DCO loads VCTRL with nothing.
+VARACTOR_CAP    = 0.15e-12
+PROPORTIONAL_DELAY = REF_PERIOD / 2         # pump charge once a reference cycle
+INTEGRAL_DELAY  = 16e-9                     # sample, retiming flop and accumulator
 PUMP_UNITS      = 7.5                       # Icp = (PUMP_UNITS + ICP) x IREF
-KI_TARGET       = 8e3                       # Hz a sample
+KI_TARGET       = trim_targets.KI_TARGET_HZ # Hz a sample
 STEP            = "250p"                    # the edges set most time points
 STANDBY_EDGE    = 50e-12
 SUPPLY_EDGE     = 1e-9
 
 # jitter transfer
 AMPLITUDES      = (5e-12, 2e-12)
-TONES           = (0.3e6, 1e6, 2e6, 3e6, 4e6, 5e6, 6e6, 8e6, 10e6, 20e6, 30e6)
-SMALL_TONES     = TONES[1:]                 # the 2 ps read skips the 1.7 us lowest tone
+TONES           = (1.5e6, 2.5e6, 3.5e6, 5e6, 8e6)
 TONE_LEAD       = 200e-9                    # unmodulated after the first compare
 TONE_SKIP       = 100e-9                    # transient after each tone change
 TONE_WINDOW     = 250e-9                    # least read, whole half periods
+BANDWIDTH_RANGE = (3e6, 7e6)                # specified, for the worse of two tones
 
-# integral runs and the steady run
-FINE_OFFSET     = 3                         # codes off the calibrated code, both signs
-HOLD_BAND       = 1                         # codes either side of the settled code
-HOLD_TIME       = 200e-9                    # in its band this long at the end
+# The reference's edges carry a seeded random phase of the loop's own
+# jitter, so that the bang-bang path works at its own gain and no single
+# trajectory of a noiseless limit cycle sets a figure. 0.8 ps rms is the
+# noise bench's closed-loop random jitter at typical.
+JITTER_RMS      = 0.8e-12
+SEEDS           = (1, 2, 3)
+RELOCK_SEED     = SEEDS[0]
+
+# steady run
 INTEGRAL_ROOM   = 1.25
 STEADY_SETTLE   = 200e-9                    # first compare to the residual window
 RESIDUAL_WINDOW = 400e-9
@@ -431,11 +444,21 @@ def modulated_rises(plan, amplitude, stop):
     return nominal, nominal + shift
 
 
-def tone_errors(folder, fit, presets, vdd, plan, amplitude, name):
+def jittered(rises, seed, rms=JITTER_RMS):
+    """RISES with a seeded Gaussian phase of RMS on every edge."""
+    if seed is None:
+        return np.asarray(rises, dtype=float)
+    generator = np.random.default_rng(seed)
+    return np.asarray(rises, dtype=float) + generator.normal(0.0, rms, len(rises))
+
+
+def tone_errors(folder, fit, presets, vdd, plan, amplitude, name, seed):
     """Errors at the nominal reference edges of a run whose reference phase
-    follows PLAN at AMPLITUDE, as a dict from edge index to error."""
+    follows PLAN at AMPLITUDE on top of the jitter of SEED, as a dict from
+    edge index to error."""
     stop = plan[-1][3] + REF_PERIOD
     nominal, rises = modulated_rises(plan, amplitude, stop)
+    rises = jittered(rises, seed)
     columns = simulate(folder, deck(folder, name, fit, presets, vdd, stop, rises), name)
     at, errors = running_errors(columns, vdd)
     index = np.round((at - FIRST_REF) / REF_PERIOD).astype(int)
@@ -452,26 +475,101 @@ def odd_part(first, second):
     return np.array(shared), np.array([(first[k] - second[k]) / 2 for k in shared])
 
 
-def transfer(folder, fit, presets, vdd, amplitude, name, tones=TONES):
-    """Bandwidth, peaking and the tone of the highest gain of the jitter
-    transfer, with the reference phase modulated by AMPLITUDE at each of
-    TONES in turn. The tones run twice, the second time inverted, and the
-    transfer is read from the odd part of the errors."""
-    plan = tone_plan(tones)
-    nominal, plus = tone_errors(folder, fit, presets, vdd, plan, amplitude, f"{name}_plus")
-    _, minus = tone_errors(folder, fit, presets, vdd, plan, -amplitude, f"{name}_minus")
+def transfer(folder, fit, presets, vdd, amplitude, name, seed, tones=TONES, lead=TONE_LEAD):
+    """Responses of the jitter transfer at TONES, with the reference phase
+    modulated by AMPLITUDE at each tone in turn over the jitter of SEED.
+    The tones run twice, the second time inverted, and the transfer is read
+    from the odd part of the errors, in which the jitter's own response
+    cancels as well."""
+    plan = tone_plan(tones, lead)
+    nominal, plus = tone_errors(folder, fit, presets, vdd, plan, amplitude, f"{name}_plus", seed)
+    _, minus = tone_errors(folder, fit, presets, vdd, plan, -amplitude, f"{name}_minus", seed)
     index, errors = odd_part(plus, minus)
     at = nominal[index]
-    responses = [tone_response(at, errors, frequency, amplitude, origin, start, end)
-                 for frequency, origin, start, end in plan]
-    gains = gain_db(responses)
-    frequencies = [tone[0] for tone in plan]
-    np.savetxt(Path(folder) / f"{name}.csv",
-               np.column_stack([np.array(frequencies) / 1e6, gains,
-                                np.degrees(np.angle(responses))]),
-               delimiter=",", fmt="%.6f", header="tone_mhz,gain_db,phase_deg", comments="")
-    return read_or_nan(bandwidth, frequencies, gains, name), peaking(frequencies, gains), \
-        frequencies[int(np.argmax(gains))]
+    return np.array([tone_response(at, errors, frequency, amplitude, origin, start, end)
+                     for frequency, origin, start, end in plan])
+
+
+def seeded_transfer(folder, fit, presets, vdd, amplitude, label, seeds=SEEDS, tones=TONES,
+                    lead=TONE_LEAD):
+    """Bandwidth and peaking of each seed's transfer at AMPLITUDE, with the
+    gains of every seed written to transfer_LABEL.csv."""
+    widths, peaks, gains = [], [], []
+    for seed in seeds:
+        name = f"transfer_{label}_seed{seed}"
+        found = gain_db(transfer(folder, fit, presets, vdd, amplitude, name, seed, tones, lead))
+        widths.append(read_or_nan(bandwidth, tones, found, name))
+        peaks.append(peaking(tones, found))
+        gains.append(found)
+    gains = np.array(gains)
+    np.savetxt(Path(folder) / f"transfer_{label}.csv",
+               np.column_stack([np.array(tones) / 1e6, gains.T, gains.mean(axis=0)]),
+               delimiter=",", fmt="%.6f", comments="",
+               header=",".join(["tone_mhz"] + [f"gain_db_seed{seed}" for seed in seeds]
+                               + ["gain_db_mean"]))
+    return seed_figures(widths, peaks, gains, tones)
+
+
+def seed_figures(widths, peaks, gains, tones):
+    """Mean and spread (largest less least) over the seeds of the bandwidth
+    and peaking, and the tone of the highest mean gain. A seed without a
+    bandwidth leaves the mean nan."""
+    widths = np.asarray(widths, dtype=float)
+    peaks = np.asarray(peaks, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if widths.ndim != 1 or widths.size < 2 or widths.shape != peaks.shape:
+        raise ModelError("the seed figures need two or more seeds with one bandwidth and "
+                         "one peaking each")
+    if gains.shape != (widths.size, len(tones)):
+        raise ModelError("the seed figures need one gain a tone for every seed")
+    if not np.all(np.isfinite(peaks)) or not np.all(np.isfinite(gains)):
+        raise ModelError("a seed's peaking or gain is not finite")
+    return {"bandwidth": float(np.mean(widths)),
+            "bandwidth_spread": float(np.ptp(widths)),
+            "peaking": float(np.mean(peaks)),
+            "peaking_spread": float(np.ptp(peaks)),
+            "peaking_tone": float(tones[int(np.argmax(gains.mean(axis=0)))])}
+
+
+def worse_bandwidth(widths, limits=BANDWIDTH_RANGE):
+    """The bandwidth of WIDTHS nearest to either end of LIMITS, nan when
+    any is nan."""
+    widths = np.asarray(widths, dtype=float)
+    if widths.size == 0:
+        raise ModelError("no bandwidths to take the worse of")
+    if np.any(np.isnan(widths)):
+        return float("nan")
+    margins = np.minimum(widths - limits[0], limits[1] - widths)
+    return float(widths[int(np.argmin(margins))])
+
+
+def linear_figures(fit, presets):
+    """Bandwidth and peaking of the linearised loop from the fitted gains at
+    each tone amplitude over the reference jitter, and its proportional
+    crossover Kv Icp R / (2 pi N)."""
+    icp = pump_current(fit, presets["icp"])
+    kv = fit["fit_kv_ghz_per_v"] * 1e9
+    resistor = fit["fit_loop_resistor_kohm"] * 1e3
+    step = int(presets["ki"]) / (1 << FRACTION_BITS) * fit["fit_msb_step_mhz"] * 1e6 / 4
+    model = linear_loop.parameters(kv, icp, resistor, RIPPLE_CAP + VARACTOR_CAP, step,
+                                   PROPORTIONAL_DELAY, INTEGRAL_DELAY, RATIO)
+    figures = {"linear_crossover_mhz": kv * icp * resistor / (2 * np.pi * RATIO) / 1e6}
+    widths, peaks = [], []
+    for amplitude in AMPLITUDES:
+        label = f"{amplitude * 1e12:.0f}ps"
+        try:
+            width = linear_loop.bandwidth(model, amplitude, JITTER_RMS)
+        except linear_loop.LinearLoopError as error:
+            print(f"model: linear model at {label}: {error}", file=sys.stderr)
+            width = float("nan")
+        peak = linear_loop.peaking(model, amplitude, JITTER_RMS)
+        figures[f"linear_bandwidth_{label}_mhz"] = width / 1e6
+        figures[f"linear_peaking_{label}_db"] = peak
+        widths.append(width)
+        peaks.append(peak)
+    figures["linear_bandwidth_mhz"] = worse_bandwidth(widths) / 1e6
+    figures["linear_peaking_db"] = max(peaks)
+    return figures
 
 
 def read_or_nan(read, frequencies, gains, name):
@@ -499,47 +597,20 @@ def codes_at(columns, at):
     return np.round(np.interp(at, columns["time"], columns["fine"]))
 
 
-def integral_codes(columns, vdd, preset, ki, at):
-    """Replayed accumulator of a running start from PRESET, with its code
-    at each compared edge AT."""
-    edges, trace, lines = loop.accumulator_trace(columns, vdd, preset, ki)
-    codes = loop.accumulator_at(edges, trace, preset, at) >> FRACTION_BITS
-    return edges, trace, lines, codes.astype(float)
-
-
-def integral_cycles(fit):
-    """Compared cycles for a FINE_OFFSET start to settle, with room to hold:
-    INTEGRAL_ROOM times the slew of FINE_OFFSET mean fine steps at KI_TARGET
-    a reference cycle (two samples a 125 MHz cycle), plus HOLD_TIME."""
-    moved = FINE_OFFSET * fit["fit_msb_step_mhz"] * 1e6 / 4
-    return int(np.ceil(INTEGRAL_ROOM * moved / KI_TARGET + HOLD_TIME / REF_PERIOD))
-
-
-def integral_runs(folder, fit, presets, vdd):
-    """The loop started FINE_OFFSET codes above and below the calibrated
-    code. Returns the time for the accumulator's code to reach and hold the
-    settled code of both runs, and the accumulator where the first one
-    reverses."""
-    calibrated = int(presets["accumulator"]) >> FRACTION_BITS
-    stop = loop.first_compare() + integral_cycles(fit) * REF_PERIOD
-    runs = {}
-    for sign, name in ((1, "plus"), (-1, "minus")):
-        start = (calibrated + sign * FINE_OFFSET) << FRACTION_BITS
-        title = f"integral_{name}"
-        columns = simulate(folder, deck(folder, title, fit, presets | {"accumulator": start},
-                                        vdd, stop), title)
-        at, _ = running_errors(columns, vdd)
-        edges, trace, _, codes = integral_codes(columns, vdd, start, int(presets["ki"]), at)
-        runs[name] = (edges, trace, at, codes)
-
-    tails = np.concatenate([codes[at >= at[-1] - HOLD_TIME] for _, _, at, codes in runs.values()])
-    settled = int(round(float(np.mean(tails))))
-    figures = {"fine_calibrated": calibrated, "fine_settled": settled}
-    for name, (_, _, at, codes) in runs.items():
-        figures[f"fine_settle_{name}_ns"] = loop.hold_time(at, codes, settled, HOLD_BAND,
-                                                           HOLD_TIME) * 1e9
-    edges, trace, _, _ = runs["plus"]
-    return figures, loop.dither_point(edges, trace)
+def lock_accumulator(fit, coarse, temperature, target=characterise.TARGET):
+    """Accumulator at which the fine modulator's mean line code puts the
+    fitted DCO at TARGET with VCTRL at VMID. The behavioural sampler and
+    pump have no offset, so the integral path rests there."""
+    codes = np.arange(128)
+    frequencies = np.array([frequency_at(fit, coarse, code, temperature) for code in codes])
+    if np.any(np.diff(frequencies) <= 0):
+        raise ModelError("the fitted fine code is not monotonic")
+    if not frequencies[0] <= target < frequencies[-1]:
+        raise ModelError(f"{target / 1e9:g} GHz lies outside the fine range of coarse code "
+                         f"{coarse} ({frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz)")
+    low = int(np.searchsorted(frequencies, target, side="right")) - 1
+    share = (target - frequencies[low]) / (frequencies[low + 1] - frequencies[low])
+    return int(round((low + share) * (1 << FRACTION_BITS)))
 
 
 def supply_cycles(fit):
@@ -583,9 +654,10 @@ def steady_run(folder, fit, presets, vdd):
 def relock_run(folder, fit, presets, vdd, title, stop, temperature=None, release=None,
                until_lock=False):
     """The loop started in STANDBY with the codes held, STBY falling at
-    EXIT_AT. Returns the relock time, the first divided edge's offset and
-    the waveform."""
-    text = deck(folder, title, fit, presets, vdd, stop, temperature=temperature,
+    EXIT_AT, and the reference jitter of RELOCK_SEED. Returns the relock
+    time, the first divided edge's offset and the waveform."""
+    rises = jittered(nominal_rises(stop), RELOCK_SEED)
+    text = deck(folder, title, fit, presets, vdd, stop, rises, temperature=temperature,
                 standby=EXIT_AT, release=release, until_lock=until_lock)
     columns = simulate(folder, text, title, halted=until_lock)
     offset, released = first_edge(columns, vdd, EXIT_AT)
@@ -693,28 +765,33 @@ def main():
                "calibrated_ki": presets["ki"], "calibrate_us": calibrated["time_us"]}
     clock.lap("calibrate")
 
-    clock.stage("integral runs")
-    integral, dithered = integral_runs(folder, fit, presets, vdd)
-    figures.update(integral)
-    presets["accumulator"] = dithered
-    figures["dither_start_codes"] = dithered / (1 << FRACTION_BITS)
-    clock.lap("integral")
+    # The runs start where the integral path rests, which the steady run's
+    # dither confirms, and not where the event-level calibration left it.
+    rest = lock_accumulator(fit, presets["coarse"], spice.corner_value("temp"))
+    figures["rest_codes"] = rest / (1 << FRACTION_BITS)
+    figures["calibrated_off_rest_codes"] = (presets["accumulator"] - rest) / (1 << FRACTION_BITS)
+    presets["accumulator"] = rest
 
     clock.stage("lock residual and supply step")
     figures.update(steady_run(folder, fit, presets, vdd))
     clock.lap("steady")
 
+    widths, peaks = [], []
     for amplitude in AMPLITUDES:
         label = f"{amplitude * 1e12:.0f}ps"
-        clock.stage(f"jitter transfer, {label}")
-        tones = TONES if amplitude == AMPLITUDES[0] else SMALL_TONES
-        width, peak, top = transfer(folder, fit, presets, vdd, amplitude, f"transfer_{label}",
-                                    tones)
-        suffix = "" if amplitude == AMPLITUDES[0] else f"_{label}"
-        figures[f"bandwidth{suffix}_mhz"] = width / 1e6
-        figures[f"peaking{suffix}_db"] = peak
-        figures[f"peaking{suffix}_tone_mhz"] = top / 1e6
+        clock.stage(f"jitter transfer, {label}, seeds {', '.join(map(str, SEEDS))}")
+        found = seeded_transfer(folder, fit, presets, vdd, amplitude, label)
+        figures.update({f"bandwidth_{label}_mhz": found["bandwidth"] / 1e6,
+                        f"bandwidth_{label}_spread_mhz": found["bandwidth_spread"] / 1e6,
+                        f"peaking_{label}_db": found["peaking"],
+                        f"peaking_{label}_spread_db": found["peaking_spread"],
+                        f"peaking_{label}_tone_mhz": found["peaking_tone"] / 1e6})
+        widths.append(found["bandwidth"])
+        peaks.append(found["peaking"])
         clock.lap(f"transfer_{label}")
+    figures["bandwidth_mhz"] = worse_bandwidth(widths) / 1e6
+    figures["peaking_db"] = max(peaks)
+    figures.update(linear_figures(fit, presets))
 
     figures.update(relock_cases(folder, fit, presets, vdd, clock))
 
@@ -729,13 +806,20 @@ def main():
     print("# event-level loop model; limit_cycle_std_ps is the deterministic limit cycle of a")
     print("# noiseless run, not random jitter; the sampler's offset is not measured, and the")
     print("# model's sampler has none")
-    print("# fine_settle_*: code of the replayed accumulator; lock_dither: 1 when the accumulator")
-    print("# turns in each half of the residual window, lock_reversals counts its turns and")
-    print("# lock_code_changes the changes of the dithered line code there; lock_residual_ps,")
-    print("# static_offset_ps and limit_cycle_std_ps only when lock_dither is 1")
-    print("# bandwidth and peaking: odd part of two runs with the reference tone inverted;")
-    print("# relock_first_edge_ps: first divided edge after the release less its reference edge;")
-    print("# the drift runs place it early and late through the model's release delay")
+    print("# rest_codes: accumulator where the fitted DCO meets the target at VMID, where every")
+    print("# run starts; lock_dither: 1 when the accumulator turns in each half of the residual")
+    print("# window, lock_reversals counts its turns and lock_code_changes the changes of the")
+    print("# dithered line code there; lock_residual_ps, static_offset_ps and limit_cycle_std_ps")
+    print("# only when lock_dither is 1")
+    print("# bandwidth and peaking: odd part of two runs with the reference tone inverted, over a")
+    print(f"# seeded reference jitter of {JITTER_RMS * 1e12:g} ps rms; mean and spread (largest less")
+    print(f"# least) over seeds {', '.join(map(str, SEEDS))}; bandwidth_mhz and peaking_db: the worse")
+    print("# of the two tones; linear_*: the linearised loop from the fitted gains, the sampler's")
+    print("# describing function at the tone over the jitter, an estimated varactor load and the")
+    print("# loop's delays, not a simulation")
+    print(f"# relock runs carry the jitter of seed {RELOCK_SEED}; relock_first_edge_ps: first divided")
+    print("# edge after the release less its reference edge; the drift runs place it early and")
+    print("# late through the model's release delay")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -75,7 +75,7 @@ def test_tone_response_rejects_garbled_input(at, errors):
 # Bandwidth and peaking
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner", [2.5e6, 5e6, 9e6])
+@pytest.mark.parametrize("corner", [2.5e6, 5e6, 6e6])
 def test_bandwidth_of_a_first_order_loop(corner):
     gains = bench.gain_db(first_order(bench.TONES, corner))
     assert bench.bandwidth(bench.TONES, gains) == pytest.approx(corner, rel=0.03)
@@ -278,3 +278,80 @@ def test_odd_part_keeps_the_shared_edges_in_order():
     assert list(errors) == [2.0, 4.0]
     with pytest.raises(bench.ModelError):
         bench.odd_part({0: 1.0, 1: 2.0}, {1: 1.0, 5: 2.0})
+
+
+# ----------------------------------------------------------------------------
+# Seeded reference jitter and the figures over seeds
+# ----------------------------------------------------------------------------
+
+def test_jitter_is_seeded_and_of_its_rms():
+    rises = PERIOD * np.arange(20000)
+    first = bench.jittered(rises, 1)
+    assert np.array_equal(first, bench.jittered(rises, 1))
+    assert not np.array_equal(first, bench.jittered(rises, 2))
+    assert np.std(first - rises) == pytest.approx(0.8e-12, rel=0.03)
+    assert abs(np.mean(first - rises)) < 0.05e-12
+    assert np.array_equal(bench.jittered(rises, None), rises)
+
+
+def test_seed_figures_mean_and_spread():
+    tones = [1e6, 2e6, 3e6]
+    gains = [[0.0, 0.8, -4.0], [0.0, 0.4, -4.0], [0.0, 1.2, -4.0]]
+    found = bench.seed_figures([4.0e6, 5.0e6, 6.5e6], [0.8, 0.4, 1.2], gains, tones)
+    assert found["bandwidth"] == pytest.approx(5.1667e6, rel=1e-4)
+    assert found["bandwidth_spread"] == pytest.approx(2.5e6)
+    assert found["peaking"] == pytest.approx(0.8)
+    assert found["peaking_spread"] == pytest.approx(0.8)
+    assert found["peaking_tone"] == 2e6
+
+
+def test_seed_without_a_bandwidth_leaves_no_mean():
+    found = bench.seed_figures([5e6, np.nan], [0.5, 0.6], [[0.0, -4.0], [0.0, -1.0]], [1e6, 2e6])
+    assert np.isnan(found["bandwidth"])
+
+
+@pytest.mark.parametrize("widths, peaks, gains", [
+    ([5e6], [0.5], [[0.0, -4.0]]),
+    ([5e6, 5e6], [0.5], [[0.0, -4.0], [0.0, -4.0]]),
+    ([5e6, 5e6], [0.5, 0.5], [[0.0, -4.0]]),
+    ([5e6, 5e6], [0.5, np.nan], [[0.0, -4.0], [0.0, -4.0]]),
+])
+def test_seed_figures_reject_garbled_input(widths, peaks, gains):
+    with pytest.raises(bench.ModelError):
+        bench.seed_figures(widths, peaks, gains, [1e6, 2e6])
+
+
+def test_worse_bandwidth_is_nearest_a_limit_in_either_order():
+    assert bench.worse_bandwidth([4.0e6, 6.5e6]) == 6.5e6
+    assert bench.worse_bandwidth([6.5e6, 4.0e6]) == 6.5e6
+    assert bench.worse_bandwidth([3.2e6, 6.5e6]) == 3.2e6
+    assert bench.worse_bandwidth([6.5e6, 3.2e6]) == 3.2e6
+    assert np.isnan(bench.worse_bandwidth([5e6, np.nan]))
+    with pytest.raises(bench.ModelError):
+        bench.worse_bandwidth([])
+
+
+# ----------------------------------------------------------------------------
+# Rest point of the integral path
+# ----------------------------------------------------------------------------
+
+FIT = {"fit_f_base_ghz": 7.3, "fit_coarse_step_mhz": 10.0, "fit_lsb_step_mhz": 1.0,
+       "fit_msb_step_mhz": 4.0, "fit_kv_ghz_per_v": 0.3, "fit_vmid_v": 0.6,
+       "fit_tc_ppm_per_k": 0.0, "fit_temp_c": 27.0, "fit_release_ns": 2.0,
+       "fit_startup_mhz": 0.0, "fit_startup_ns": 10.0, "fit_push_mhz_per_v": 0.0}
+
+
+def test_rest_point_meets_the_target():
+    # 7.3 GHz + 10 x 10 MHz + 25 x 4 MHz = 7.5 GHz at code 100 exactly
+    assert bench.lock_accumulator(FIT, 10, 27.0, 7.5e9) == 100 << 14
+    # a quarter of the LSB step above code 101 (7.501 GHz)
+    assert bench.lock_accumulator(FIT, 10, 27.0, 7.50125e9) == (101 << 14) + (1 << 12)
+    # 1.5 MHz lower: half way from code 98 to 99
+    assert bench.lock_accumulator(FIT, 10, 27.0, 7.4985e9) == (98 << 14) + (1 << 13)
+
+
+def test_rest_point_outside_the_fine_range_raises():
+    with pytest.raises(bench.ModelError):
+        bench.lock_accumulator(FIT, 0, 27.0, 7.5e9)
+    with pytest.raises(bench.ModelError):
+        bench.lock_accumulator(FIT, 40, 27.0, 7.5e9)
