@@ -144,10 +144,10 @@ def test_final_values_are_read_back():
 
 
 def test_integral_run_is_sized_from_the_fine_step():
-    # 3 codes of 0.7 MHz at 8 kHz a reference cycle, with a quarter's room, plus 200 ns
+    # 3 codes of 0.7 MHz at 3 kHz a reference cycle, with a quarter's room, plus 200 ns
     cycles = loop.integral_cycles({"msb_step": 2.8e6})
-    assert cycles == int(np.ceil(1.25 * 2.1e6 / 8e3 + 50))
-    assert loop.integral_cycles({"msb_step": 5.6e6}) == int(np.ceil(1.25 * 4.2e6 / 8e3 + 50))
+    assert cycles == int(np.ceil(1.25 * 2.1e6 / 3e3 + 50))
+    assert loop.integral_cycles({"msb_step": 5.6e6}) == int(np.ceil(1.25 * 4.2e6 / 3e3 + 50))
 
 
 # ----------------------------------------------------------------------------
@@ -368,7 +368,7 @@ def test_held_levels_follow_the_presets():
     levels = loop.running_outputs(12, 66)
     assert set(levels) == {net for net, _ in loop.cosim.OUTPUTS}
     high = {net for net, level in levels.items() if level}
-    assert high == ({"COARSE2", "COARSE3", "FINE_LSB0", "FINE_LSB1", "ICP3", "TAIL0",
+    assert high == ({"COARSE2", "COARSE3", "FINE_LSB0", "FINE_LSB1", "ICP0", "ICP1", "ICP2", "TAIL0",
                      "DCO_EN", "BIAS_EN"} | {f"FINE_MSB{bit}" for bit in range(16)})
     assert levels["PUMP_EN"] == 0 and levels["DIV_RST"] == 0
 
@@ -727,9 +727,9 @@ def test_sample_pairs_from_the_steps():
 
 
 def test_dither_run_is_sized_from_the_fine_step():
-    # one code of 1.2 MHz at 8 kHz a reference cycle, with a quarter's room, plus 200 ns
-    assert loop.dither_cycles({"msb_step": 4.8e6}) == int(np.ceil(1.25 * 1.2e6 / 8e3 + 50))
-    assert loop.dither_cycles({"msb_step": 2.4e6}) == int(np.ceil(1.25 * 0.6e6 / 8e3 + 50))
+    # one code of 1.2 MHz at 3 kHz a reference cycle, with a quarter's room, plus 200 ns
+    assert loop.dither_cycles({"msb_step": 4.8e6}) == int(np.ceil(1.25 * 1.2e6 / 3e3 + 50))
+    assert loop.dither_cycles({"msb_step": 2.4e6}) == int(np.ceil(1.25 * 0.6e6 / 3e3 + 50))
 
 
 @pytest.mark.parametrize("sign", [1, -1])

@@ -201,16 +201,16 @@ def test_the_filter_pole_is_found_at_half_power():
 # trims
 
 def test_the_pump_trim_picks_the_least_miss():
-    assert noise.pump_trim(196) == 12
+    assert noise.pump_trim(196) == 8       # 6076 beats 5684
     assert noise.pump_trim(100) == 15
     with pytest.raises(noise.NoiseError):
         noise.pump_trim(0)
 
 
-def test_the_integral_trim_gives_eight_kilohertz_a_sample():
+def test_the_integral_trim_gives_three_kilohertz_a_sample():
     step = 1.5e6
     ki = noise.integral_trim(noise.window_count(64 * step))
-    assert ki / 2 ** 14 * step == pytest.approx(8e3, rel=0.02)
+    assert ki / 2 ** 14 * step == pytest.approx(3e3, rel=0.02)
 
 
 def test_the_kick_smear_is_divided_out_harmonic_by_harmonic():
