@@ -47,8 +47,10 @@ SUPPLY_EDGE     = 1e-9
 
 # jitter transfer
 AMPLITUDES      = (5e-12, 2e-12)
-TONES           = (1.5e6, 2.5e6, 3.5e6, 5e6, 8e6)
-TONE_LEAD       = 200e-9                    # unmodulated after the first compare
+# The integral zero puts the peak near 1 MHz, so two tones sit there and
+# three about the -3 dB point.
+TONES           = (0.8e6, 1.2e6, 3.5e6, 5e6, 8e6)
+TONE_LEAD       = 100e-9                    # unmodulated after the first compare
 TONE_SKIP       = 100e-9                    # transient after each tone change
 TONE_WINDOW     = 250e-9                    # least read, whole half periods
 BANDWIDTH_RANGE = (3e6, 7e6)                # specified, for the worse of two tones

@@ -11,6 +11,7 @@
 // operating point the keeper pulls to ground instead, because its three
 // solutions leave Newton a singular matrix there.
 `define HIGH(x)     (0.5 * (1 + tanh(((x) - 0.5 * vdd) / vgate)))
+`define LOW(x)      (1 - `HIGH((x) + vskew))
 `define KEEP(node)  gkeep * (V(node) - ($abstime > 0 ? vdd * `HIGH(V(node)) : 0))
 `define LATCH(node, gate, d) \
     I(node) <+ clatch * ddt(V(node)) + gon * (gate) * (V(node) - (d)) + `KEEP(node)
@@ -18,6 +19,10 @@
 // ============================================================================
 // Tri-state PFD and pump
 // ============================================================================
+// A master opens only VSKEW below the slave's threshold. Opened at the same
+// threshold, both were half open on a falling input, a cleared master
+// recharged through the slave, and now and then a falling DIV set DN for a
+// whole reference period.
 module pfd_pump(REF, DIV, EN, OUT);
   input  REF, DIV, EN;
   output OUT;
@@ -32,6 +37,7 @@ module pfd_pump(REF, DIV, EN, OUT);
   parameter real gkeep  = 1e-5;
   parameter real greset = 50e-3;
   parameter real treset = 30e-12;    // RC of the reset delay
+  parameter real vskew  = 0.25;
 
   real ref_high, div_high, clear;
 
@@ -41,9 +47,9 @@ module pfd_pump(REF, DIV, EN, OUT);
     clear    = `HIGH(V(reset));
 
     // up and down flip-flops, D tied high
-    `LATCH(up_master, 1 - ref_high, vdd);
+    `LATCH(up_master, `LOW(V(REF)), vdd);
     `LATCH(up,        ref_high,     V(up_master));
-    `LATCH(dn_master, 1 - div_high, vdd);
+    `LATCH(dn_master, `LOW(V(DIV)), vdd);
     `LATCH(dn,        div_high,     V(dn_master));
     I(up_master) <+ greset * clear * V(up_master);
     I(up)        <+ greset * clear * V(up);

@@ -75,7 +75,7 @@ def test_tone_response_rejects_garbled_input(at, errors):
 # Bandwidth and peaking
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner", [2.5e6, 5e6, 6e6])
+@pytest.mark.parametrize("corner", [4e6, 5e6, 6e6])
 def test_bandwidth_of_a_first_order_loop(corner):
     gains = bench.gain_db(first_order(bench.TONES, corner))
     assert bench.bandwidth(bench.TONES, gains) == pytest.approx(corner, rel=0.03)
