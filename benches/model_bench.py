@@ -47,9 +47,9 @@ SUPPLY_EDGE     = 1e-9
 
 # jitter transfer
 AMPLITUDES      = (5e-12, 2e-12)
-# The integral zero puts the peak near 1 MHz, so two tones sit there and
-# three about the -3 dB point.
-TONES           = (0.8e6, 1.2e6, 3.5e6, 5e6, 8e6)
+# The integral zero puts the peak near 1 MHz (0.85 to 1.0 MHz in the linear
+# model), so one tone sits there and three about the -3 dB point.
+TONES           = (1e6, 4e6, 6e6, 8e6)
 TONE_LEAD       = 100e-9                    # unmodulated after the first compare
 TONE_SKIP       = 100e-9                    # transient after each tone change
 TONE_WINDOW     = 250e-9                    # least read, whole half periods
@@ -425,12 +425,12 @@ def simulate(folder, text, title, halted=False):
 def tone_plan(tones=TONES, lead=TONE_LEAD, skip=TONE_SKIP, window=TONE_WINDOW):
     """(frequency, origin, read start, end) of each tone in turn. A tone
     lasts whole half periods, so the reference phase is continuous, and a
-    tone whose half period exceeds SKIP and WINDOW lasts one half period,
-    read after SKIP."""
+    tone whose period exceeds SKIP and WINDOW lasts one period, read after
+    SKIP."""
     plan = []
     origin = loop.first_compare() + lead
     for frequency in tones:
-        halves = max(1, int(np.ceil(2 * frequency * (skip + window))))
+        halves = max(2, int(np.ceil(2 * frequency * (skip + window))))
         end = origin + halves / (2 * frequency)
         plan.append((frequency, origin, origin + skip, end))
         origin = end
@@ -494,43 +494,42 @@ def transfer(folder, fit, presets, vdd, amplitude, name, seed, tones=TONES, lead
 
 def seeded_transfer(folder, fit, presets, vdd, amplitude, label, seeds=SEEDS, tones=TONES,
                     lead=TONE_LEAD):
-    """Bandwidth and peaking of each seed's transfer at AMPLITUDE, with the
-    gains of every seed written to transfer_LABEL.csv."""
-    widths, peaks, gains = [], [], []
-    for seed in seeds:
-        name = f"transfer_{label}_seed{seed}"
-        found = gain_db(transfer(folder, fit, presets, vdd, amplitude, name, seed, tones, lead))
-        widths.append(read_or_nan(bandwidth, tones, found, name))
-        peaks.append(peaking(tones, found))
-        gains.append(found)
-    gains = np.array(gains)
+    """Transfer figures at AMPLITUDE over SEEDS, with the gains of every
+    seed and of their mean written to transfer_LABEL.csv."""
+    responses = [transfer(folder, fit, presets, vdd, amplitude, f"transfer_{label}_seed{seed}",
+                          seed, tones, lead) for seed in seeds]
+    found = seed_figures(responses, tones)
+    gains = gain_db(np.array(responses))
     np.savetxt(Path(folder) / f"transfer_{label}.csv",
-               np.column_stack([np.array(tones) / 1e6, gains.T, gains.mean(axis=0)]),
+               np.column_stack([np.array(tones) / 1e6, gains.T, gain_db(np.mean(responses, axis=0))]),
                delimiter=",", fmt="%.6f", comments="",
                header=",".join(["tone_mhz"] + [f"gain_db_seed{seed}" for seed in seeds]
                                + ["gain_db_mean"]))
-    return seed_figures(widths, peaks, gains, tones)
+    return found
 
 
-def seed_figures(widths, peaks, gains, tones):
-    """Mean and spread (largest less least) over the seeds of the bandwidth
-    and peaking, and the tone of the highest mean gain. A seed without a
-    bandwidth leaves the mean nan."""
-    widths = np.asarray(widths, dtype=float)
-    peaks = np.asarray(peaks, dtype=float)
-    gains = np.asarray(gains, dtype=float)
-    if widths.ndim != 1 or widths.size < 2 or widths.shape != peaks.shape:
-        raise ModelError("the seed figures need two or more seeds with one bandwidth and "
-                         "one peaking each")
-    if gains.shape != (widths.size, len(tones)):
-        raise ModelError("the seed figures need one gain a tone for every seed")
-    if not np.all(np.isfinite(peaks)) or not np.all(np.isfinite(gains)):
-        raise ModelError("a seed's peaking or gain is not finite")
-    return {"bandwidth": float(np.mean(widths)),
+def seed_figures(responses, tones):
+    """Bandwidth, peaking and the tone of the highest gain of the mean of
+    the seeds' complex responses, and the spread (largest less least) of
+    each seed's own bandwidth and peaking. Averaging the responses before
+    the figures keeps the largest of several noisy gains from reading as
+    peaking."""
+    try:
+        responses = np.asarray(responses, dtype=complex)
+    except ValueError:
+        raise ModelError("the seeds' responses differ in length") from None
+    if responses.ndim != 2 or responses.shape[0] < 2 or responses.shape[1] != len(tones):
+        raise ModelError("the seed figures need two or more seeds with one response a tone")
+    if not np.all(np.isfinite(responses)) or np.any(responses == 0):
+        raise ModelError("a seed's response is not finite or is zero")
+    gains = gain_db(np.mean(responses, axis=0))
+    widths = [read_or_nan(bandwidth, tones, gain_db(response), "seed") for response in responses]
+    peaks = [peaking(tones, gain_db(response)) for response in responses]
+    return {"bandwidth": read_or_nan(bandwidth, tones, gains, "mean transfer"),
             "bandwidth_spread": float(np.ptp(widths)),
-            "peaking": float(np.mean(peaks)),
+            "peaking": peaking(tones, gains),
             "peaking_spread": float(np.ptp(peaks)),
-            "peaking_tone": float(tones[int(np.argmax(gains.mean(axis=0)))])}
+            "peaking_tone": float(tones[int(np.argmax(gains))])}
 
 
 def worse_bandwidth(widths, limits=BANDWIDTH_RANGE):

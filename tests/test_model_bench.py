@@ -294,31 +294,47 @@ def test_jitter_is_seeded_and_of_its_rms():
     assert np.array_equal(bench.jittered(rises, None), rises)
 
 
-def test_seed_figures_mean_and_spread():
+def test_seed_figures_come_from_the_mean_response():
     tones = [1e6, 2e6, 3e6]
-    gains = [[0.0, 0.8, -4.0], [0.0, 0.4, -4.0], [0.0, 1.2, -4.0]]
-    found = bench.seed_figures([4.0e6, 5.0e6, 6.5e6], [0.8, 0.4, 1.2], gains, tones)
-    assert found["bandwidth"] == pytest.approx(5.1667e6, rel=1e-4)
-    assert found["bandwidth_spread"] == pytest.approx(2.5e6)
-    assert found["peaking"] == pytest.approx(0.8)
-    assert found["peaking_spread"] == pytest.approx(0.8)
+    found = bench.seed_figures([[1.0, 1.2, 0.5], [1.0, 1.0, 0.5]], tones)
+    assert found["peaking"] == pytest.approx(20 * np.log10(1.1))
     assert found["peaking_tone"] == 2e6
+    assert found["peaking_spread"] == pytest.approx(20 * np.log10(1.2))
+    share = (-3 - 20 * np.log10(1.1)) / (20 * np.log10(0.5) - 20 * np.log10(1.1))
+    assert found["bandwidth"] == pytest.approx(2e6 * 1.5 ** share)
+    first = 2e6 * 1.5 ** ((-3 - 20 * np.log10(1.2)) / (20 * np.log10(0.5 / 1.2)))
+    second = 2e6 * 1.5 ** (-3 / (20 * np.log10(0.5)))
+    assert found["bandwidth_spread"] == pytest.approx(first - second)
 
 
-def test_seed_without_a_bandwidth_leaves_no_mean():
-    found = bench.seed_figures([5e6, np.nan], [0.5, 0.6], [[0.0, -4.0], [0.0, -1.0]], [1e6, 2e6])
-    assert np.isnan(found["bandwidth"])
+def test_peaking_is_not_the_mean_of_noisy_largest_gains():
+    # each seed peaks at another tone, and the mean transfer is flatter
+    found = bench.seed_figures([[1.2, 1.0, 0.5], [1.0, 1.2, 0.5]], [1e6, 2e6, 3e6])
+    assert found["peaking"] == pytest.approx(20 * np.log10(1.1))
+    assert found["peaking_spread"] == pytest.approx(0.0)
 
 
-@pytest.mark.parametrize("widths, peaks, gains", [
-    ([5e6], [0.5], [[0.0, -4.0]]),
-    ([5e6, 5e6], [0.5], [[0.0, -4.0], [0.0, -4.0]]),
-    ([5e6, 5e6], [0.5, 0.5], [[0.0, -4.0]]),
-    ([5e6, 5e6], [0.5, np.nan], [[0.0, -4.0], [0.0, -4.0]]),
+def test_responses_of_opposite_phase_cancel():
+    found = bench.seed_figures([[1.0, 1j * 2.0, 0.5], [1.0, -1j * 1.0, 0.5]], [1e6, 2e6, 3e6])
+    assert found["peaking"] == 0.0
+
+
+def test_seed_without_a_bandwidth_leaves_the_mean_read():
+    found = bench.seed_figures([[1.0, 1.0, 0.4], [1.0, 1.0, 0.9]], [1e6, 2e6, 3e6])
+    assert np.isfinite(found["bandwidth"])
+    assert np.isnan(found["bandwidth_spread"])
+
+
+@pytest.mark.parametrize("responses", [
+    [[1.0, 0.5]],
+    [[1.0, 0.5], [1.0]],
+    [[1.0, 0.5, 0.2], [1.0, 0.5, 0.2]],
+    [[1.0, np.nan], [1.0, 0.5]],
+    [[1.0, 0.0], [1.0, 0.5]],
 ])
-def test_seed_figures_reject_garbled_input(widths, peaks, gains):
+def test_seed_figures_reject_garbled_input(responses):
     with pytest.raises(bench.ModelError):
-        bench.seed_figures(widths, peaks, gains, [1e6, 2e6])
+        bench.seed_figures(responses, [1e6, 2e6])
 
 
 def test_worse_bandwidth_is_nearest_a_limit_in_either_order():
