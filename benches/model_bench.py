@@ -50,7 +50,7 @@ AMPLITUDES      = (5e-12, 2e-12)
 # The integral zero puts the peak near 1 MHz (0.85 to 1.0 MHz in the linear
 # model), so one tone sits there and three about the -3 dB point.
 TONES           = (1e6, 4e6, 6e6, 8e6)
-TONE_LEAD       = 100e-9                    # unmodulated after the first compare
+TONE_LEAD       = 0.0                       # the runs start at the rest point
 TONE_SKIP       = 100e-9                    # transient after each tone change
 TONE_WINDOW     = 250e-9                    # least read, whole half periods
 BANDWIDTH_RANGE = (3e6, 7e6)                # specified, for the worse of two tones
