@@ -6,7 +6,7 @@ CONFIG  := signoff/ocotap.toml
 CONFIGS := signoff/cap_bank.toml $(CONFIG)
 CORNER  ?= typical
 
-.PHONY: all setup model rtl layout extract test pytest signoff loop dco model-bench noise bank logic planner blocks crossings plots clean
+.PHONY: all setup model rtl layout extract test pytest model-perturbation signoff loop dco model-bench noise bank logic planner blocks crossings plots clean
 
 all: model rtl
 
@@ -57,6 +57,10 @@ test: setup all layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# the model bench's transfer with one fitted parameter moved, at typical
+model-perturbation: model
+	$(PYTHON) -m pytest -q -s -m model_run tests/test_model_perturbation.py
 
 # both configurations run, and either one failing fails the target
 signoff: extract

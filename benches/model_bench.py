@@ -58,7 +58,8 @@ BANDWIDTH_RANGE = (3e6, 7e6)                # specified, for the worse of two to
 # The reference's edges carry a seeded random phase of the loop's own
 # jitter, so that the bang-bang path works at its own gain and no single
 # trajectory of a noiseless limit cycle sets a figure. 0.8 ps rms is the
-# noise bench's closed-loop random jitter at typical.
+# noise bench's closed-loop random jitter at typical in the CI run of
+# 1838b61, before the loop gains were retargeted.
 JITTER_RMS      = 0.8e-12
 SEEDS           = (1, 2, 3)
 RELOCK_SEED     = SEEDS[0]

@@ -233,6 +233,118 @@ transistors with the logic, started from the settling run's last VCTRL,
 bias lines and fine code, with VCTRL held at its settled value until 0.3 ns
 before the first compare.
 
+The jitter transfer and relock rows of the table above come from the CI run
+of 1838b61, before the loop gains were retargeted. Section 3.1 gives them
+for this revision.
+
+3.1 Jitter transfer
+-------------------
+
+The gain trim sets Kv Icp R to 0.72 GHz (dN (15 + 2 ICP) = 5900), a
+proportional crossover Kv Icp R / (2 pi N) of 3.8 MHz, and ki_target resets
+to 24, so that one integral sample moves the DCO by 3 kHz. After a standby
+exit Ki runs 16 times larger until the accumulator first turns.
+
+The model bench reads the transfer from the fitted DCO, the behavioural
+detector, pump and sampler and the logic in Icarus. Every reference edge
+carries a seeded Gaussian phase of 0.8 ps rms, the closed-loop random jitter
+that the noise bench estimated at typical before the retarget (section 10),
+so the bang-bang path works at the gain of the loop's own jitter. With the
+retargeted trims the noise bench reads 0.69 ps (development run of 1781b44
+at typical), and the transfer was not rerun at that jitter. A tone of 2 ps or 5 ps is
+applied at 1, 4, 6 and 8 MHz in turn, each over at least one period, and run
+again inverted, and the transfer is read from the odd part of the two runs.
+This is repeated for seeds 1, 2 and 3, and bandwidth and peaking are read
+from the mean of the three complex responses. Each row takes the worse of
+the two tones, the bandwidth nearer either end of 3 to 7 MHz and the larger
+peaking. The spread is the largest less the least of the three seeds' own
+figures. The linear model is the loop linearised from the same fit: the
+pump's mean current through the loop resistor and 0.65 pF at VCTRL (the
+0.5 pF ripple capacitor and an estimated 0.15 pF of varactor gate), Ki
+through the sampler's describing function for the tone over 0.8 ps of
+Gaussian noise, 2 ns of delay in the proportional path and 16 ns in the
+integral path. It is computed, not simulated.
+
+The figures below come from development runs of commit 1781b44 at each
+corner, with fits on the schematic blocks and the extracted bank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Calibrated ICP and Ki
+     - 7 and 35
+     - 7 and 32
+     - 7 and 42
+   * - Proportional crossover (MHz)
+     - 3.89
+     - 3.69
+     - 3.98
+   * - Bandwidth with 5 ps, spread over seeds (MHz)
+     - 4.74, 0.07
+     - 4.59, 0.70
+     - 4.77, 0.12
+   * - Bandwidth with 2 ps, spread over seeds (MHz)
+     - 5.11, 0.74
+     - 4.54, 0.59
+     - 5.08, 0.30
+   * - Peaking with 5 ps, spread over seeds (dB)
+     - 0.66, 0.08
+     - 0.58, 0.06
+     - 0.57, 0.08
+   * - Peaking with 2 ps, spread over seeds (dB)
+     - 0.73, 0.19
+     - 0.61, 0.33
+     - 0.64, 0.18
+   * - Bandwidth row, worse tone (MHz)
+     - 4.74
+     - 4.54
+     - 4.77
+   * - Peaking row, worse tone (dB)
+     - 0.73
+     - 0.61
+     - 0.64
+   * - Linear model, bandwidth with 5 ps and 2 ps (MHz)
+     - 4.87 and 5.04
+     - 4.67 and 4.86
+     - 4.92 and 5.09
+   * - Linear model, peaking with 5 ps and 2 ps (dB)
+     - 0.87 and 1.02
+     - 0.95 and 1.12
+     - 0.85 and 0.99
+   * - Standby exit to error within 10 ps (us)
+     - 0.306
+     - 0.274
+     - 0.278
+   * - The same after 20 C of drift, worst of four (us)
+     - 1.038
+     - 1.038
+     - 0.786
+   * - Lock pin after the exit (us)
+     - 1.54
+     - 2.31
+     - 1.80
+
+The largest gain lies at the 1 MHz tone at every corner. The linear model
+reads 0.3 to 0.5 dB more peaking than the bang-bang loop. It takes the
+sampler's noise as the reference jitter alone and leaves out the limit cycle
+(0.35 to 0.69 ps rms), which would lower the sampler's gain, and this
+difference was not tested further.
+
+The figures were checked against last-digit changes at typical, on the fit
+that the development run of a4ff177 printed (tests/test_model_perturbation.py,
+run at 1781b44). With Kv moved by one part in a million, bandwidth and
+peaking moved by 0.015 MHz and 0.004 dB with 5 ps, and by 0.148 MHz and
+0.021 dB with 2 ps. In a development run of f5551d6, the tones moved by one
+reference period moved them by 0.08 MHz and 0.02 dB with 5 ps and by
+0.15 MHz and 0.11 dB with 2 ps, because the jitter is then drawn afresh
+against the tone. With three seeds the 2 ps figures therefore carry a
+scatter of about 0.15 MHz and 0.1 dB, about a tenth of their margin to the
+limits, and the 0.1 MHz that the perturbation test allows is missed at 2 ps.
+
 4 Tuning curves
 ===============
 
@@ -742,7 +854,7 @@ cycles (8 ns).
      - Next state
    * - OFF
      - while enable is low, then 1 cycle
-     - DCO off, divider in reset, pump off, coarse 32, fine 64, ICP 8
+     - DCO off, divider in reset, pump off, coarse 32, fine 64, ICP 7
      - BIAS_SETTLE
    * - BIAS_SETTLE
      - 250 cycles (2 us)
@@ -790,9 +902,9 @@ no band reaches 7.5 GHz.
 
 The proportional trim counts N_low at FORCE 10 (VMID - 0.15 V) and N_high at
 FORCE 11 (VMID + 0.15 V). With dN = N_high - N_low, ICP is the code from 0 to
-15 that brings dN (15 + 2 ICP) nearest 7700, which sets Kv Icp R to
-0.94 GHz, and the smaller code on a tie. The trim fails when dN is not
-positive or the best product misses 7700 by more than 770.
+15 that brings dN (15 + 2 ICP) nearest 5900, which sets Kv Icp R to
+0.72 GHz, and the smaller code on a tie. The trim fails when dN is not
+positive or the best product misses 5900 by more than 590.
 
 The integral trim counts N32 and N96 at fine codes 32 and 96. With
 dN = N96 - N32, Ki = ki_target 4581 / (16 dN), rounded half up, in units of
@@ -832,7 +944,7 @@ the pin's fall by three cycles and runs DCO_START (200 ns), then the aligned
 release with the pump, as after the calibration. The divider is released
 202 ns after the DCO is turned on.
 
-Ki is 8 times larger after the exit until the accumulator first reverses its
+Ki is 16 times larger after the exit until the accumulator first reverses its
 direction or 188 cycles (1.5 us) with the pump on have passed. A reversal
 within the first 25 cycles (200 ns) with the pump on is ignored, because the
 start-up transient of the core can turn the first samples. Control bit 5
@@ -923,7 +1035,7 @@ The registers are listed below, and addresses 5 to 15 are ignored.
      - fine code for the manual fine, clamped to 127
    * - 3
      - ki_target
-     - 0x40
+     - 0x18
      - integral step target in units of 125 Hz, 0 clamped to 1
    * - 4
      - lock_window
@@ -936,7 +1048,7 @@ at the next calibration. Manual fine sets the fine code from the fine
 register in TRACKING and LOCKED and loads the accumulator with it, so the
 integral path resumes from that code when the bit is cleared. Hold integral
 freezes the accumulator. Pump off holds pump_enable low while the integral
-path still runs. Skip trims keeps ICP at 8 and sets
+path still runs. Skip trims keeps ICP at 7 and sets
 Ki = ki_target x 146 / 64, rounded half up.
 
 9 Capacitor bank layout

@@ -1141,3 +1141,85 @@ Impulse sensitivity read at one phase
    leave a gap wider than two spacings, and fails when the free-running
    phase noise at 1 MHz lies above the bound at which the period jitter
    would reach 1% of the period.
+
+1.9 Loop dynamics
+-----------------
+
+Transfer figures followed one trajectory of the limit cycle
+   Commit c381d15 read bandwidth 6.57, 6.00 and 7.005 MHz and peaking 1.18,
+   1.59 and 0.95 dB at typical, slow and fast in its own CI run, and 6.48,
+   6.49 and 6.95 MHz and 1.20, 2.00 and 1.14 dB when rerun on another
+   machine, so the verdict of the bandwidth row changed with the machine. A
+   noiseless bang-bang loop follows one trajectory of its limit cycle, and a
+   last-bit difference in the fit or the solver moves it and the tone gains
+   with it. The model's reference now carries a seeded Gaussian phase of
+   0.8 ps rms on every edge, the noise bench's closed-loop estimate at
+   typical, so the sampler works at the gain of the loop's own jitter. Each
+   transfer runs over seeds 1, 2 and 3, the figures are read from the mean
+   of the seeds' complex responses, and each row takes the worse of the
+   2 ps and 5 ps tones. With Kv moved by one part in a million the figures
+   at typical moved by 0.015 MHz and 0.004 dB with 5 ps, and by 0.148 MHz
+   and 0.021 dB with 2 ps (tests/test_model_perturbation.py at 1781b44).
+   Moving the tones by one reference period draws the jitter afresh against
+   the tone, and moved the 2 ps figures by 0.15 MHz and 0.11 dB and the
+   5 ps figures by 0.08 MHz and 0.02 dB (development run of f5551d6). That
+   is the scatter that three seeds leave, a tenth of the margin to either
+   limit, but above the test's 0.1 MHz at 2 ps. Halving it would take four
+   times the 2 ps runs.
+
+Peak read below the first tone
+   The first seeded runs read tones from 1.5 MHz up and gave 0.35 dB of
+   peaking at typical where the linear model gave 0.87 dB. The integral
+   zero puts the transfer's peak near 1 MHz, below the lowest tone. Tones of
+   half a period at 0.8 and 1.2 MHz then scattered by up to 3 dB between
+   seeds, because a sine, a cosine and an offset fitted over less than a
+   period are poorly conditioned. The tones are now 1, 4, 6 and 8 MHz, each
+   read over at least one period.
+
+Peaking of the mean of noisy gains
+   The mean over seeds of each seed's largest gain reads high, because the
+   largest of several noisy gains is picked. The bench averages the complex
+   responses over the seeds first and reads bandwidth and peaking from that
+   mean, and it prints each seed's spread beside them.
+
+Bandwidth 1.3 times the proportional crossover
+   The gain trim set Kv Icp R to 0.94 GHz, a crossover Kv Icp R / (2 pi N)
+   of 5.0 MHz, and the -3 dB point came out at 6.0 to 7.0 MHz with 5 ps and
+   7.8 to 10.6 MHz with 2 ps, because the bang-bang path's gain grows as the
+   error shrinks. The trim now aims at dN (15 + 2 ICP) = 5900, which is
+   Kv Icp R of 0.72 GHz and a crossover of 3.8 MHz, and ki_target resets to
+   24 (3 kHz a sample, from 8 kHz), so that the integral zero sits lower and
+   the peaking stays under 1 dB. The relock gear was raised from 8 to 16
+   times Ki (GEAR_SHIFT 4), so that a 20 C drift is still taken up within
+   the gear. The benches read these targets from the RTL package through
+   model/trim_targets.py. Figures: section 3.1 of the datasheet.
+
+Behavioural PFD set DN on a falling DIV
+   After a standby exit at slow with 20 C of cooling and the first edge late,
+   the model's phase jumped by about 155 ps every 256 ns and VCTRL fell to
+   -0.24 V, so relock_drift read nan. The DN flip-flop had been set on the
+   falling DIV edge and pumped for a whole reference period. Each flip-flop's
+   master and slave latches opened at the same threshold, so on a falling
+   input both were half open and the cleared master recharged the slave. The
+   first kick also turned the accumulator and ended the relock gear early.
+   The masters now open 0.25 V below the slaves' threshold. The same deck
+   then relocked in 1.02 us, and the drift runs read 0.85 to 1.04 us at
+   slow.
+
+Tracking lock at the bench's compressed ramp
+   The tracking case ramps 165 C in 200 us, which the integral path
+   outran 5 times at 8 kHz a sample and only 2 times at 3 kHz. The fine code
+   still tracks with 9 and 11 codes left at typical and slow, but
+   tracking_lock_held reads 0, because the windows turn lopsided under the
+   ramp. A die drifts many orders of magnitude slower, and the case was not
+   changed.
+
+Slower recovery at 3 kHz a sample
+   With Ki at 3 kHz a sample the integral path takes up a steady frequency
+   error 2.7 times slower. After a 30 mV supply step in lock the error
+   stays above 10 ps for 0.77, 1.82 and 4.18 us at typical, slow and fast
+   (largest 12.7, 15.9 and 25.6 ps), against 0, 0.39 and 1.19 us before,
+   and the lock pin rises 1.54, 2.31 and 1.80 us after a standby exit,
+   against 1.29 us (model bench, development runs of 1781b44). Neither is a
+   row of the specification. The pushing at fast comes from the amplitude
+   slope (dco_am_fm), and the lock pin's mask is finding N7.
