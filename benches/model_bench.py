@@ -482,8 +482,8 @@ def transfer(folder, fit, presets, vdd, amplitude, name, seed, tones=TONES, lead
     """Responses of the jitter transfer at TONES, with the reference phase
     modulated by AMPLITUDE at each tone in turn over the jitter of SEED.
     The tones run twice, the second time inverted, and the transfer is read
-    from the odd part of the errors, in which the jitter's own response
-    cancels as well."""
+    from the odd part of the errors. Both runs carry the same jitter, so its
+    direct part cancels there exactly and its response nearly."""
     plan = tone_plan(tones, lead)
     nominal, plus = tone_errors(folder, fit, presets, vdd, plan, amplitude, f"{name}_plus", seed)
     _, minus = tone_errors(folder, fit, presets, vdd, plan, -amplitude, f"{name}_minus", seed)
