@@ -172,8 +172,11 @@ The first-order sigma-delta modulator on the fine lines met bandwidth and
 peaking at every corner on the schematic bank (CI run of 6e86a18). With the
 extracted bank the fast bandwidth stands 0.005 MHz over its limit and the
 slow peaking 0.09 dB over, within the scatter that the bang-bang limit cycle
-leaves in the tone gains, and both rows are back on the pending list. The
-temperature-tracking case extrapolates the coefficient fitted over 20 C.
+leaves in the tone gains. With the loop gains retargeted (Kv Icp R 0.72 GHz,
+Ki 3 kHz a sample) and the transfer read over a seeded reference jitter,
+the development runs of 1781b44 meet both rows at every corner, and the
+datasheet's section 3.1 gives their figures. The temperature-tracking case
+extrapolates the coefficient fitted over 20 C.
 
 The logic bench runs the logic in Icarus around the event-level loop with
 the model bench's fits of the three corners on the schematic bank
