@@ -1195,16 +1195,18 @@ Bandwidth 1.3 times the proportional crossover
    model/trim_targets.py. Figures: section 3.1 of the datasheet.
 
 Behavioural PFD set DN on a falling DIV
-   After a standby exit at slow with 20 C of cooling and the first edge late,
-   the model's phase jumped by about 155 ps every 256 ns and VCTRL fell to
-   -0.24 V, so relock_drift read nan. The DN flip-flop had been set on the
+   After a standby exit at slow with 20 C of cooling and the first edge
+   late (model bench, development run of a4ff177), the model's phase jumped
+   by about 155 ps every 256 ns and VCTRL fell to -0.24 V, so relock_drift
+   read nan. The DN flip-flop had been set on the
    falling DIV edge and pumped for a whole reference period. Each flip-flop's
    master and slave latches opened at the same threshold, so on a falling
    input both were half open and the cleared master recharged the slave. The
    first kick also turned the accumulator and ended the relock gear early.
-   The masters now open 0.25 V below the slaves' threshold. The same deck
-   then relocked in 1.02 us, and the drift runs read 0.85 to 1.04 us at
-   slow.
+   The masters now open 0.25 V below the slaves' threshold. The failing
+   deck of the development run of a4ff177, rerun with the mended model,
+   relocked in 1.02 us, and the drift runs read 0.85 to 1.04 us at slow
+   (development run of 1781b44).
 
 Tracking lock at the bench's compressed ramp
    The tracking case ramps 165 C in 200 us, which the integral path
