@@ -1212,9 +1212,9 @@ Tracking lock at the bench's compressed ramp
    The tracking case ramps 165 C in 200 us, which the integral path
    outran 5 times at 8 kHz a sample and only 2 times at 3 kHz. The fine code
    still tracks with 9 and 11 codes left at typical and slow, but
-   tracking_lock_held reads 0 there, against 1 at fast and 1 at every corner
-   before, because the windows turn lopsided under the ramp (model bench,
-   development runs of 1781b44). A die drifts many orders of magnitude
+   tracking_lock_held reads 0 there and 1 at fast (model bench, development
+   runs of 1781b44), because the windows turn lopsided under the ramp. The
+   logic of c381d15 held lock on the same typical fit. A die drifts many orders of magnitude
    slower, and the case was not changed.
 
 Slower recovery at 3 kHz a sample
