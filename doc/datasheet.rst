@@ -344,6 +344,8 @@ reference period moved them by 0.08 MHz and 0.02 dB with 5 ps and by
 against the tone. With three seeds the 2 ps figures therefore carry a
 scatter of about 0.15 MHz and 0.1 dB, about a tenth of their margin to the
 limits, and the 0.1 MHz that the perturbation test allows is missed at 2 ps.
+Reading the 2 ps tones over 1 us windows held the perturbation to 0.009 MHz,
+at about 45% more model bench time points, and that window is not used.
 
 4 Tuning curves
 ===============

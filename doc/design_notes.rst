@@ -1164,8 +1164,10 @@ Transfer figures followed one trajectory of the limit cycle
    the tone, and moved the 2 ps figures by 0.15 MHz and 0.11 dB and the
    5 ps figures by 0.08 MHz and 0.02 dB (development run of f5551d6). That
    is the scatter that three seeds leave, a tenth of the margin to either
-   limit, but above the test's 0.1 MHz at 2 ps. Halving it would take four
-   times the 2 ps runs.
+   limit, but above the test's 0.1 MHz at 2 ps. Read over 1 us windows, the
+   2 ps tones held Kv's perturbation to 0.009 MHz and 0.023 dB (one run of
+   the test at 1781b44 with that window), at about 45% more model bench time
+   points, and that window is not in the bench.
 
 Peak read below the first tone
    The first seeded runs read tones from 1.5 MHz up and gave 0.35 dB of
