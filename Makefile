@@ -53,12 +53,12 @@ build/rtl/ocotap_ctrl.vvp: $(wildcard rtl/*.sv)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: setup all layout pytest signoff
+test: setup all layout pytest model-perturbation signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the model bench's transfer with one fitted parameter moved, at typical
+# the model bench's transfer with Kv or the tones' start moved, at typical
 model-perturbation: model
 	$(PYTHON) -m pytest -q -s -m model_run tests/test_model_perturbation.py
 

@@ -52,7 +52,11 @@ AMPLITUDES      = (5e-12, 2e-12)
 TONES           = (1e6, 4e6, 6e6, 8e6)
 TONE_LEAD       = 0.0                       # the runs start at the rest point
 TONE_SKIP       = 100e-9                    # transient after each tone change
-TONE_WINDOW     = 250e-9                    # least read, whole half periods
+# Least read of each tone, in whole half periods. The 2 ps tones at 4 and
+# 6 MHz set the bandwidth and are read over 2 us, because the jitter drawn
+# against them moved it by 0.15 MHz over 250 ns and 0.10 MHz over 1 us.
+TONE_WINDOWS    = {5e-12: (250e-9, 250e-9, 250e-9, 250e-9),
+                   2e-12: (900e-9, 2e-6, 2e-6, 1e-6)}
 BANDWIDTH_RANGE = (3e6, 7e6)                # specified, for the worse of two tones
 
 # The reference's edges carry a seeded random phase of the loop's own
@@ -423,14 +427,16 @@ def simulate(folder, text, title, halted=False):
 # Jitter transfer
 # ----------------------------------------------------------------------------
 
-def tone_plan(tones=TONES, lead=TONE_LEAD, skip=TONE_SKIP, window=TONE_WINDOW):
-    """(frequency, origin, read start, end) of each tone in turn. A tone
-    lasts whole half periods, so the reference phase is continuous, and a
-    tone whose period exceeds SKIP and WINDOW lasts one period, read after
-    SKIP."""
+def tone_plan(tones=TONES, lead=TONE_LEAD, skip=TONE_SKIP, windows=TONE_WINDOWS[5e-12]):
+    """(frequency, origin, read start, end) of each tone in turn, read
+    over at least its entry of WINDOWS. A tone lasts whole half periods, so
+    the reference phase is continuous, and a tone whose period exceeds SKIP
+    and its window lasts one period, read after SKIP."""
+    if len(windows) != len(tones):
+        raise ModelError("the tone plan needs one window a tone")
     plan = []
     origin = loop.first_compare() + lead
-    for frequency in tones:
+    for frequency, window in zip(tones, windows):
         halves = max(2, int(np.ceil(2 * frequency * (skip + window))))
         end = origin + halves / (2 * frequency)
         plan.append((frequency, origin, origin + skip, end))
@@ -484,13 +490,20 @@ def transfer(folder, fit, presets, vdd, amplitude, name, seed, tones=TONES, lead
     The tones run twice, the second time inverted, and the transfer is read
     from the odd part of the errors. Both runs carry the same jitter, so its
     direct part cancels there exactly and its response nearly."""
-    plan = tone_plan(tones, lead)
+    plan = tone_plan(tones, lead, windows=tone_windows(amplitude))
     nominal, plus = tone_errors(folder, fit, presets, vdd, plan, amplitude, f"{name}_plus", seed)
     _, minus = tone_errors(folder, fit, presets, vdd, plan, -amplitude, f"{name}_minus", seed)
     index, errors = odd_part(plus, minus)
     at = nominal[index]
     return np.array([tone_response(at, errors, frequency, amplitude, origin, start, end)
                      for frequency, origin, start, end in plan])
+
+
+def tone_windows(amplitude):
+    try:
+        return TONE_WINDOWS[abs(amplitude)]
+    except KeyError:
+        raise ModelError(f"no tone window for {amplitude * 1e12:g} ps") from None
 
 
 def seeded_transfer(folder, fit, presets, vdd, amplitude, label, seeds=SEEDS, tones=TONES,
@@ -615,11 +628,16 @@ def lock_accumulator(fit, coarse, temperature, target=characterise.TARGET):
     return int(round((low + share) * (1 << FRACTION_BITS)))
 
 
-def supply_cycles(fit):
+def supply_cycles(fit, presets):
     """Compared cycles after the supply step for the integral path to take
-    up the pushing, with room, and hold."""
+    up the pushing, with room, and hold. Inside LIMIT the proportional path
+    holds a frequency error of Kv Icp R LIMIT / REF_PERIOD, of which only
+    half is counted, because it is a linearised estimate."""
     pushed = abs(fit["fit_push_mhz_per_v"]) * 1e6 * SUPPLY_STEP
-    return int(np.ceil(INTEGRAL_ROOM * pushed / KI_TARGET + SUPPLY_HOLD / REF_PERIOD))
+    proportional = (fit["fit_kv_ghz_per_v"] * 1e9 * pump_current(fit, presets["icp"])
+                    * fit["fit_loop_resistor_kohm"] * 1e3)
+    left = max(pushed - proportional * LIMIT / REF_PERIOD / 2, 0.0)
+    return int(np.ceil(INTEGRAL_ROOM * left / KI_TARGET + SUPPLY_HOLD / REF_PERIOD)) + 1
 
 
 def steady_run(folder, fit, presets, vdd):
@@ -627,7 +645,7 @@ def steady_run(folder, fit, presets, vdd):
     a SUPPLY_STEP on VDD and the error that it leaves."""
     window = loop.first_compare() + STEADY_SETTLE
     step_at = window + RESIDUAL_WINDOW
-    stop = step_at + supply_cycles(fit) * REF_PERIOD
+    stop = step_at + supply_cycles(fit, presets) * REF_PERIOD
     columns = simulate(folder, deck(folder, "steady", fit, presets, vdd, stop,
                                     supply=(step_at, SUPPLY_STEP)), "steady")
     at, errors = running_errors(columns, vdd)

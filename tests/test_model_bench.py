@@ -129,6 +129,34 @@ def test_tone_plan_keeps_the_reference_phase_continuous():
     assert np.max(np.abs(np.diff(rises - nominal))) <= 1.01 * fastest
 
 
+
+def test_tone_windows_follow_the_amplitude():
+    assert bench.tone_windows(2e-12) == bench.tone_windows(-2e-12) == (900e-9, 2e-6, 2e-6, 1e-6)
+    assert bench.tone_windows(5e-12) == (250e-9,) * 4
+    plan = bench.tone_plan(windows=bench.tone_windows(2e-12))
+    for (frequency, origin, start, end), window in zip(plan, bench.tone_windows(2e-12)):
+        assert end - start >= window - 1e-15
+    assert plan[1][3] - plan[1][2] > 2 * (plan[0][3] - plan[0][2])
+    with pytest.raises(bench.ModelError):
+        bench.tone_windows(3e-12)
+    with pytest.raises(bench.ModelError):
+        bench.tone_plan(windows=(1e-6,))
+
+
+def test_supply_run_covers_the_integral_slew_less_half_the_proportional_hold():
+    # Kv Icp R of 0.8 GHz holds 2 MHz inside 10 ps, half of which is counted
+    iref = 1e-6
+    icp = 2
+    fit = {"fit_push_mhz_per_v": -100.0, "fit_iref_ua": iref * 1e6, "fit_kv_ghz_per_v": 0.8,
+           "fit_loop_resistor_kohm": 1e-3 / ((bench.PUMP_UNITS + icp) * iref)}
+    left = 0.03 * 100e6 - 1e6
+    expected = bench.INTEGRAL_ROOM * left / bench.KI_TARGET + bench.SUPPLY_HOLD / PERIOD + 1
+    assert bench.supply_cycles(fit, {"icp": icp}) == pytest.approx(expected, abs=1)
+    pushed_less = fit | {"fit_push_mhz_per_v": 50.0}
+    assert bench.supply_cycles(pushed_less, {"icp": icp}) < bench.supply_cycles(fit, {"icp": icp})
+    with pytest.raises(KeyError):
+        bench.supply_cycles({"fit_push_mhz_per_v": 100.0}, {"icp": icp})
+
 # ----------------------------------------------------------------------------
 # Settling, worst case and dither
 # ----------------------------------------------------------------------------

@@ -31,23 +31,32 @@ def seeded(folder, fit, lead, amplitude):
 
 
 @pytest.mark.model_run
-def test_transfer_holds_when_kv_moves_by_one_part_in_a_million(tmp_path, monkeypatch):
+def test_transfer_holds_when_kv_or_the_tones_start_move(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
     fit = logic.load_fit(FIT)
     moved = fit | {"fit_kv_ghz_per_v": fit["fit_kv_ghz_per_v"] * (1 + 1e-6)}
-    cases = {"base": fit, "kv_ppm": moved}
+    cases = {"base": (fit, bench.TONE_LEAD), "kv_ppm": (moved, bench.TONE_LEAD),
+             "later_start": (fit, bench.TONE_LEAD + bench.REF_PERIOD)}
     runs = [(name, amplitude) for amplitude in bench.AMPLITUDES for name in cases]
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {(name, amplitude): pool.submit(seeded, tmp_path / f"{name}_{amplitude * 1e12:.0f}ps",
-                                               cases[name], bench.TONE_LEAD, amplitude)
+                                               *cases[name], amplitude)
                 for name, amplitude in runs}
         found = {key: job.result() for key, job in jobs.items()}
     for (name, amplitude), figures in found.items():
         print(f"{name} at {amplitude * 1e12:.0f} ps: bandwidth {figures['bandwidth'] / 1e6:.3f} MHz "
               f"(spread {figures['bandwidth_spread'] / 1e6:.3f}), peaking {figures['peaking']:.3f} dB "
               f"(spread {figures['peaking_spread']:.3f})")
+
+    failed = []
     for amplitude in bench.AMPLITUDES:
-        base, moved_figures = found[("base", amplitude)], found[("kv_ppm", amplitude)]
-        label = f"{amplitude * 1e12:.0f} ps"
-        assert abs(moved_figures["bandwidth"] - base["bandwidth"]) <= BANDWIDTH_MOVE, label
-        assert abs(moved_figures["peaking"] - base["peaking"]) <= PEAKING_MOVE, label
+        base = found[("base", amplitude)]
+        for name in ("kv_ppm", "later_start"):
+            figures = found[(name, amplitude)]
+            bandwidth_move = abs(figures["bandwidth"] - base["bandwidth"])
+            peaking_move = abs(figures["peaking"] - base["peaking"])
+            print(f"{name} at {amplitude * 1e12:.0f} ps moved bandwidth {bandwidth_move / 1e6:.3f} MHz, "
+                  f"peaking {peaking_move:.3f} dB")
+            if not (bandwidth_move <= BANDWIDTH_MOVE and peaking_move <= PEAKING_MOVE):
+                failed.append(f"{name} at {amplitude * 1e12:.0f} ps")
+    assert not failed, ", ".join(failed)
