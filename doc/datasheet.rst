@@ -254,6 +254,29 @@ retargeted trims the noise bench reads 0.69 ps (development run of 1781b44
 at typical), and the transfer was not rerun at that jitter. A tone of 2 ps or 5 ps is
 applied at 1, 4, 6 and 8 MHz in turn, each over at least one period, and run
 again inverted, and the transfer is read from the odd part of the two runs.
+Each tone is read after a 100 ns transient over at least the window below.
+The 2 ps tones at 4 and 6 MHz, which set the bandwidth, are read longest,
+because the jitter drawn against a tone moves the 2 ps gains most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone (MHz)
+     - 1
+     - 4
+     - 6
+     - 8
+   * - Window with 5 ps (ns)
+     - 250
+     - 250
+     - 250
+     - 250
+   * - Window with 2 ps (ns)
+     - 900
+     - 2000
+     - 2000
+     - 1000
+
 This is repeated for seeds 1, 2 and 3, and bandwidth and peaking are read
 from the mean of the three complex responses. Each row takes the worse of
 the two tones, the bandwidth nearer either end of 3 to 7 MHz and the larger
@@ -336,16 +359,31 @@ difference was not tested further.
 
 The figures were checked against last-digit changes at typical, on the fit
 that the development run of a4ff177 printed (tests/test_model_perturbation.py,
-run at 1781b44). With Kv moved by one part in a million, bandwidth and
-peaking moved by 0.015 MHz and 0.004 dB with 5 ps, and by 0.148 MHz and
-0.021 dB with 2 ps. In a development run of f5551d6, the tones moved by one
-reference period moved them by 0.08 MHz and 0.02 dB with 5 ps and by
-0.15 MHz and 0.11 dB with 2 ps, because the jitter is then drawn afresh
-against the tone. With three seeds the 2 ps figures therefore carry a
-scatter of about 0.15 MHz and 0.1 dB, about a tenth of their margin to the
-limits, and the 0.1 MHz that the perturbation test allows is missed at 2 ps.
-Reading the 2 ps tones over 1 us windows held the perturbation to 0.009 MHz,
-at about 45% more model bench time points, and that window is not used.
+which ``make test`` runs). Kv is moved by one part in a million, and in a
+second case the tones start one reference period later, which draws the
+jitter afresh against every tone. Bandwidth may move by at most 0.1 MHz and
+peaking by 0.1 dB. The moves that the test printed at 48ed8fe are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - 5 ps (MHz, dB)
+     - 2 ps (MHz, dB)
+   * - Kv by one part in a million
+     - 0.015, 0.004
+     - 0.040, 0.021
+   * - Tones one reference period later
+     - 0.061, 0.000
+     - 0.098, 0.051
+
+The 2 ps bandwidth's move under the later start is one draw of a scatter of
+about 0.1 MHz, so it passes with almost no margin. Read over 250 ns windows
+the 2 ps bandwidth moved 0.148 MHz under Kv's perturbation (test at
+1781b44), and over 1 us windows at every tone 0.009 MHz under Kv's and
+0.103 MHz under the later start (development run of the test at a7d86fa with
+that window, not committed).
 
 4 Tuning curves
 ===============

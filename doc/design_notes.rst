@@ -1166,8 +1166,13 @@ Transfer figures followed one trajectory of the limit cycle
    is the scatter that three seeds leave, a tenth of the margin to either
    limit, but above the test's 0.1 MHz at 2 ps. Read over 1 us windows, the
    2 ps tones held Kv's perturbation to 0.009 MHz and 0.023 dB (one run of
-   the test at 1781b44 with that window), at about 45% more model bench time
-   points, and that window is not in the bench.
+   the test at 1781b44 with that window), but the tones started one period
+   later still moved the 2 ps bandwidth by 0.103 MHz (development run of the
+   test at a7d86fa with that window). The 2 ps tones at 4 and 6 MHz, which
+   set the bandwidth, are now read over 2 us, and the test moved the 2 ps
+   figures by 0.040 MHz and 0.021 dB under Kv's perturbation and by
+   0.098 MHz and 0.051 dB under the later start (48ed8fe). The second is at
+   the test's limit, because it is one draw of a scatter of about 0.1 MHz.
 
 Peak read below the first tone
    The first seeded runs read tones from 1.5 MHz up and gave 0.35 dB of

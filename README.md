@@ -210,7 +210,7 @@ build/extracted/cap_bank_merged.spice, which `make extract` writes: the GDS
 from layout/cap_bank.py (run with `$PYTHON_EXE`, the Python that has the
 klayout module), Magic's netlist through `signoff extract`, and the merge of
 its fingers into drawn devices by layout/merge_fingers.py. `make test` runs
-both configurations.
+pytest, the model's perturbation test at typical and both configurations.
 
 ## 3. Use
 
