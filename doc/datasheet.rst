@@ -288,8 +288,11 @@ through the sampler's describing function for the tone over 0.8 ps of
 Gaussian noise, 2 ns of delay in the proportional path and 16 ns in the
 integral path. It is computed, not simulated.
 
-The figures below come from development runs of commit 1781b44 at each
-corner, with fits on the schematic blocks and the extracted bank.
+The figures below come from development runs of commit 48ed8fe at typical
+and slow and of 4760b02, which holds the same benches, at fast, with fits on
+the schematic blocks and the extracted bank. Only the 2 ps bandwidth and the
+slow bandwidth row differ from the runs of 1781b44, which read the 2 ps tones
+over 250 ns.
 
 .. list-table::
    :header-rows: 1
@@ -311,9 +314,9 @@ corner, with fits on the schematic blocks and the extracted bank.
      - 4.59, 0.70
      - 4.77, 0.12
    * - Bandwidth with 2 ps, spread over seeds (MHz)
-     - 5.11, 0.74
-     - 4.54, 0.59
-     - 5.08, 0.30
+     - 5.04, 0.04
+     - 4.96, 0.10
+     - 5.16, 0.13
    * - Peaking with 5 ps, spread over seeds (dB)
      - 0.66, 0.08
      - 0.58, 0.06
@@ -324,7 +327,7 @@ corner, with fits on the schematic blocks and the extracted bank.
      - 0.64, 0.18
    * - Bandwidth row, worse tone (MHz)
      - 4.74
-     - 4.54
+     - 4.59
      - 4.77
    * - Peaking row, worse tone (dB)
      - 0.73

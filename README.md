@@ -174,8 +174,8 @@ extracted bank the fast bandwidth stands 0.005 MHz over its limit and the
 slow peaking 0.09 dB over, within the scatter that the bang-bang limit cycle
 leaves in the tone gains. With the loop gains retargeted (Kv Icp R 0.72 GHz,
 Ki 3 kHz a sample) and the transfer read over a seeded reference jitter,
-the development runs of 1781b44 meet both rows at every corner, and the
-datasheet's section 3.1 gives their figures. The temperature-tracking case
+the development runs of 48ed8fe and 4760b02 meet both rows at every corner,
+and the datasheet's section 3.1 gives their figures. The temperature-tracking case
 extrapolates the coefficient fitted over 20 C.
 
 The logic bench runs the logic in Icarus around the event-level loop with
@@ -308,6 +308,15 @@ whole-transistor deck took 14.4 minutes, the settling run 5.6, the two DCO
 decks 3.9 and the dither run 0.2. Of the model bench's, the corner fit took
 8.7 minutes at typical, and its behavioural decks and the Icarus runs the
 rest.
+
+Since 48ed8fe the model bench reads the 2 ps tones at 4 and 6 MHz over
+2 us, which triples its 2 ps runs, and sizes the supply-step run to the
+integral slew left after the proportional path's share. In development runs
+of 48ed8fe and 4760b02 it took 1331463, 1342443 and 1436133 time points and
+4.72, 4.77 and 5.12 million Newton iterations at typical, slow and fast,
+about 1.7 and 1.8 times the table's, and its CPU went from 5.3, 5.2 and 5.7
+to 6.5, 6.5 and 7.1 minutes against the development runs of 1781b44. The
+perturbation test that `make test` runs takes about 7 CPU-minutes more.
 
 ## 5. Repository
 
