@@ -6,7 +6,7 @@ CONFIG  := signoff/ocotap.toml
 CONFIGS := signoff/cap_bank.toml $(CONFIG)
 CORNER  ?= typical
 
-.PHONY: all setup model rtl layout extract test pytest signoff loop dco model-bench noise bank logic planner blocks crossings plots clean
+.PHONY: all setup model rtl layout extract test pytest model-perturbation signoff loop dco model-bench noise bank logic planner blocks crossings plots clean
 
 all: model rtl
 
@@ -53,10 +53,14 @@ build/rtl/ocotap_ctrl.vvp: $(wildcard rtl/*.sv)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: setup all layout pytest signoff
+test: setup all layout pytest model-perturbation signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# the model bench's transfer with Kv or the tones' start moved, at typical
+model-perturbation: model
+	$(PYTHON) -m pytest -q -s -m model_run tests/test_model_perturbation.py
 
 # both configurations run, and either one failing fails the target
 signoff: extract

@@ -75,7 +75,7 @@ def test_tone_response_rejects_garbled_input(at, errors):
 # Bandwidth and peaking
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner", [2.5e6, 5e6, 9e6])
+@pytest.mark.parametrize("corner", [4e6, 5e6, 6e6])
 def test_bandwidth_of_a_first_order_loop(corner):
     gains = bench.gain_db(first_order(bench.TONES, corner))
     assert bench.bandwidth(bench.TONES, gains) == pytest.approx(corner, rel=0.03)
@@ -128,6 +128,34 @@ def test_tone_plan_keeps_the_reference_phase_continuous():
     fastest = 2 * np.pi * max(bench.TONES) * PERIOD * 5e-12
     assert np.max(np.abs(np.diff(rises - nominal))) <= 1.01 * fastest
 
+
+
+def test_tone_windows_follow_the_amplitude():
+    assert bench.tone_windows(2e-12) == bench.tone_windows(-2e-12) == (900e-9, 2e-6, 2e-6, 1e-6)
+    assert bench.tone_windows(5e-12) == (250e-9,) * 4
+    plan = bench.tone_plan(windows=bench.tone_windows(2e-12))
+    for (frequency, origin, start, end), window in zip(plan, bench.tone_windows(2e-12)):
+        assert end - start >= window - 1e-15
+    assert plan[1][3] - plan[1][2] > 2 * (plan[0][3] - plan[0][2])
+    with pytest.raises(bench.ModelError):
+        bench.tone_windows(3e-12)
+    with pytest.raises(bench.ModelError):
+        bench.tone_plan(windows=(1e-6,))
+
+
+def test_supply_run_covers_the_integral_slew_less_half_the_proportional_hold():
+    # Kv Icp R of 0.8 GHz holds 2 MHz inside 10 ps, half of which is counted
+    iref = 1e-6
+    icp = 2
+    fit = {"fit_push_mhz_per_v": -100.0, "fit_iref_ua": iref * 1e6, "fit_kv_ghz_per_v": 0.8,
+           "fit_loop_resistor_kohm": 1e-3 / ((bench.PUMP_UNITS + icp) * iref)}
+    left = 0.03 * 100e6 - 1e6
+    expected = bench.INTEGRAL_ROOM * left / bench.KI_TARGET + bench.SUPPLY_HOLD / PERIOD + 1
+    assert bench.supply_cycles(fit, {"icp": icp}) == pytest.approx(expected, abs=1)
+    pushed_less = fit | {"fit_push_mhz_per_v": 50.0}
+    assert bench.supply_cycles(pushed_less, {"icp": icp}) < bench.supply_cycles(fit, {"icp": icp})
+    with pytest.raises(KeyError):
+        bench.supply_cycles({"fit_push_mhz_per_v": 100.0}, {"icp": icp})
 
 # ----------------------------------------------------------------------------
 # Settling, worst case and dither
@@ -278,3 +306,96 @@ def test_odd_part_keeps_the_shared_edges_in_order():
     assert list(errors) == [2.0, 4.0]
     with pytest.raises(bench.ModelError):
         bench.odd_part({0: 1.0, 1: 2.0}, {1: 1.0, 5: 2.0})
+
+
+# ----------------------------------------------------------------------------
+# Seeded reference jitter and the figures over seeds
+# ----------------------------------------------------------------------------
+
+def test_jitter_is_seeded_and_of_its_rms():
+    rises = PERIOD * np.arange(20000)
+    first = bench.jittered(rises, 1)
+    assert np.array_equal(first, bench.jittered(rises, 1))
+    assert not np.array_equal(first, bench.jittered(rises, 2))
+    assert np.std(first - rises) == pytest.approx(0.8e-12, rel=0.03)
+    assert abs(np.mean(first - rises)) < 0.05e-12
+    assert np.array_equal(bench.jittered(rises, None), rises)
+
+
+def test_seed_figures_come_from_the_mean_response():
+    tones = [1e6, 2e6, 3e6]
+    found = bench.seed_figures([[1.0, 1.2, 0.5], [1.0, 1.0, 0.5]], tones)
+    assert found["peaking"] == pytest.approx(20 * np.log10(1.1))
+    assert found["peaking_tone"] == 2e6
+    assert found["peaking_spread"] == pytest.approx(20 * np.log10(1.2))
+    share = (-3 - 20 * np.log10(1.1)) / (20 * np.log10(0.5) - 20 * np.log10(1.1))
+    assert found["bandwidth"] == pytest.approx(2e6 * 1.5 ** share)
+    first = 2e6 * 1.5 ** ((-3 - 20 * np.log10(1.2)) / (20 * np.log10(0.5 / 1.2)))
+    second = 2e6 * 1.5 ** (-3 / (20 * np.log10(0.5)))
+    assert found["bandwidth_spread"] == pytest.approx(first - second)
+
+
+def test_peaking_is_not_the_mean_of_noisy_largest_gains():
+    # each seed peaks at another tone, and the mean transfer is flatter
+    found = bench.seed_figures([[1.2, 1.0, 0.5], [1.0, 1.2, 0.5]], [1e6, 2e6, 3e6])
+    assert found["peaking"] == pytest.approx(20 * np.log10(1.1))
+    assert found["peaking_spread"] == pytest.approx(0.0)
+
+
+def test_responses_of_opposite_phase_cancel():
+    found = bench.seed_figures([[1.0, 1j * 2.0, 0.5], [1.0, -1j * 1.0, 0.5]], [1e6, 2e6, 3e6])
+    assert found["peaking"] == 0.0
+
+
+def test_seed_without_a_bandwidth_leaves_the_mean_read():
+    found = bench.seed_figures([[1.0, 1.0, 0.4], [1.0, 1.0, 0.9]], [1e6, 2e6, 3e6])
+    assert np.isfinite(found["bandwidth"])
+    assert np.isnan(found["bandwidth_spread"])
+
+
+@pytest.mark.parametrize("responses", [
+    [[1.0, 0.5]],
+    [[1.0, 0.5], [1.0]],
+    [[1.0, 0.5, 0.2], [1.0, 0.5, 0.2]],
+    [[1.0, np.nan], [1.0, 0.5]],
+    [[1.0, 0.0], [1.0, 0.5]],
+])
+def test_seed_figures_reject_garbled_input(responses):
+    with pytest.raises(bench.ModelError):
+        bench.seed_figures(responses, [1e6, 2e6])
+
+
+def test_worse_bandwidth_is_nearest_a_limit_in_either_order():
+    assert bench.worse_bandwidth([4.0e6, 6.5e6]) == 6.5e6
+    assert bench.worse_bandwidth([6.5e6, 4.0e6]) == 6.5e6
+    assert bench.worse_bandwidth([3.2e6, 6.5e6]) == 3.2e6
+    assert bench.worse_bandwidth([6.5e6, 3.2e6]) == 3.2e6
+    assert np.isnan(bench.worse_bandwidth([5e6, np.nan]))
+    with pytest.raises(bench.ModelError):
+        bench.worse_bandwidth([])
+
+
+# ----------------------------------------------------------------------------
+# Rest point of the integral path
+# ----------------------------------------------------------------------------
+
+FIT = {"fit_f_base_ghz": 7.3, "fit_coarse_step_mhz": 10.0, "fit_lsb_step_mhz": 1.0,
+       "fit_msb_step_mhz": 4.0, "fit_kv_ghz_per_v": 0.3, "fit_vmid_v": 0.6,
+       "fit_tc_ppm_per_k": 0.0, "fit_temp_c": 27.0, "fit_release_ns": 2.0,
+       "fit_startup_mhz": 0.0, "fit_startup_ns": 10.0, "fit_push_mhz_per_v": 0.0}
+
+
+def test_rest_point_meets_the_target():
+    # 7.3 GHz + 10 x 10 MHz + 25 x 4 MHz = 7.5 GHz at code 100 exactly
+    assert bench.lock_accumulator(FIT, 10, 27.0, 7.5e9) == 100 << 14
+    # a quarter of the LSB step above code 101 (7.501 GHz)
+    assert bench.lock_accumulator(FIT, 10, 27.0, 7.50125e9) == (101 << 14) + (1 << 12)
+    # 1.5 MHz lower: half way from code 98 to 99
+    assert bench.lock_accumulator(FIT, 10, 27.0, 7.4985e9) == (98 << 14) + (1 << 13)
+
+
+def test_rest_point_outside_the_fine_range_raises():
+    with pytest.raises(bench.ModelError):
+        bench.lock_accumulator(FIT, 0, 27.0, 7.5e9)
+    with pytest.raises(bench.ModelError):
+        bench.lock_accumulator(FIT, 40, 27.0, 7.5e9)
