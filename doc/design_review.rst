@@ -13,8 +13,10 @@ benches and logic and by rerunning its sign-off, found L1 to L11. A review
 of the corners landing, which also enumerated the divide by 15's states and
 reran the settling deck with the sampler probed, found M1 to M7. The
 drawing of the capacitor bank, read through its extraction, the bank bench
-and the noise bench, found D1 to D5. Every fix below is part of the plan as
-built, or is still listed as open.
+and the noise bench, found D1 to D5. A review of the drawn-bank landing,
+which reran its sign-off on a clean clone and ran the pump's impedance at
+VCTRL and a lengthened settling run beside it, found N1 to N11. Every fix
+below is part of the plan as built, or is still listed as open.
 
 1.1 Findings
 ------------
@@ -410,3 +412,131 @@ extracted bank. The logic bench's fits are those of the schematic bank.
      - The period is probed before the kicks, and the bench fails on a
        kick gap or a phase noise beyond a physical bound.
      - Noise bench tests with the kicks of that run.
+   * - N1
+     - No corner locked on the extracted bank. The settling run started
+       the accumulator at the dither point of a behavioural loop with no
+       sampler or pump offset, one or two fine codes from the transistor
+       loop's own steady state, and ended after 280 ns while one code
+       takes 0.5 to 1 us at 8 kHz a sample.
+     - high
+     - A zero run on the settling run's own transistor deck, at the relock
+       gear's gain, finds the transistor loop's steady point, and the
+       settling run starts there and compares 145 cycles (580 ns). The
+       lock test is unchanged.
+     - Rows lock_typical, lock_corners and lock_residual (loop bench,
+       every corner). Development runs of 2aabd26 locked at typical, slow and fast with residuals of 4.71, 2.19 and
+       2.13 ps.
+   * - N2
+     - Bandwidth and peaking sat on their limits (6.57, 6.00 and 7.005 MHz,
+       1.18, 1.59 and 0.95 dB with a 5 ps tone) and rose with a 2 ps tone,
+       because the bang-bang integral gain grows as the error shrinks and
+       the proportional trim aimed at a 5 MHz crossover, about 1.3 times
+       below the -3 dB bandwidth.
+     - high
+     - The proportional trim aims Kv Icp R at 0.72 GHz (gain target
+       5900), the integral target falls to 3 kHz a sample, and the relock
+       gear rises to 16 times. The benches read these targets from the
+       logic package.
+     - Rows bandwidth and peaking on the worse of a 2 ps and a 5 ps tone,
+       with the linear model's figures printed beside them (model bench,
+       every corner). Development runs of 48ed8fe read 4.74, 4.59 and
+       4.77 MHz and 0.73, 0.61 and 0.64 dB.
+   * - N3
+     - The pump's replica low-pass (30 kohm and 1.35 pF) hung from VCTRL,
+       a pole-zero pair at 3.1 and 3.9 MHz inside the loop bandwidth:
+       7.19 kohm at -12.0 degrees at 5 MHz against the model network's
+       8.04 kohm at -7.3 degrees.
+     - high
+     - The replica's low-pass hangs from a follower of VCTRL, compared
+       with a matched follower of the replica node, and the VMID buffer's
+       output stage runs at twice its current, so that VCTRL sees the loop
+       network within a few percent.
+     - Row vctrl_impedance (pump bench, every corner). Development runs of 1da7470 read 3.16, 3.70 and
+       2.88% against the 5% of the row.
+   * - N4
+     - DIV's 20 to 80% edge (35.5, 49.4 and 27.0 ps against the
+       reference's 18 ps) put the sampler's zero 11.6, 15.8 and 4.5 ps
+       before the reference at typical, slow and fast, twice the static
+       phase limit at slow before any mismatch.
+     - high
+     - DIV and DIVB end in a tapered inverter pair each after the ring's
+       own stages, so that DIV's edge is 14.1, 19.2 and 10.7 ps, and a
+       small load on the sampler's clock centres its zero over the
+       corners.
+     - Row static_phase_nominal on the worse of the two zeros, at
+       most 3 ps either way (zeros bench, short sweep, every corner).
+       Development runs of 73b2ad6 read -2.42, -2.57 and +2.60 ps for the
+       sampler and +0.68, +0.04 and +0.43 ps for the detector. The zeros
+       bench does not run at slow_cold or fast_hot (pending
+       zeros_crossings).
+   * - N5
+     - Mid code sat 176 MHz below 7.5 GHz on the extracted bank, and a
+       fast die with high-capacitance passives could not reach 7.5 GHz.
+     - high
+     - The centring capacitor is removed. The drawn bank's wiring adds
+       about 50 fF a side at the open end, more than the 41 fF that had
+       centred the schematic bank.
+     - Rows range_low and range_high (dco bench, every corner, extracted
+       bank) and the dco bench at the crossings. Development runs of 159f548 read mid code at 7.484,
+       7.412 and 7.522 GHz, with at least 200 MHz to either limit, and
+       every crossing covers 7.35 to 7.65 GHz.
+   * - N6
+     - The fine range cannot track temperature at fast (mid code falls
+       115 MHz from -40 to 125 C at ff and 1.26 V), and
+       temperature_tracking extrapolates a coefficient fitted over 20 C.
+     - high
+     - Re-centring in TRACKING and LOCKED by a coarse step with the fine
+       code moved by the measured ratio, and a drift table from dco runs
+       at -40, 27 and 125 C. Not built yet.
+     - Row temperature_tracking on the drift table and a logic bench case
+       across the guard band. Pending (temperature_tracking).
+   * - N7
+     - The lock pin rises 1.29 us after a standby exit, after the 1 us
+       relock that the phase reaches in 0.28 us, because both flags are
+       masked for 125 cycles.
+     - medium
+     - Only loss of lock is masked after an exit, and lock rises after
+       two good 64-sample windows. Not built yet.
+     - A project row on the lock pin's time after an exit (model bench)
+       and logic bench cases. Pending (lock_pin_exit).
+   * - N8
+     - Standby leaves the pump's bias, DAC and replica on.
+     - medium
+     - The pump turns off in standby and settles by the exit's first
+       compare. Not built yet.
+     - The relock rows with the pump's settling, and the standby current
+       from a run. Pending (pump_standby).
+   * - N9
+     - The sampler launches EARLY0 on the CLK125 edge on which the logic
+       captures it, and the divider bench releases the divider from an
+       ideal source, where a kit flip-flop at slow adds 0.3 to 0.4 ns.
+     - medium
+     - EARLY bits launched on the opposite CLK125 edge, the divider's
+       release from a kit flip-flop in the bench, and the boundary pins
+       constrained in the flow. Not built yet.
+     - Row first_edge with the flip-flop release, rows flow_setup and
+       flow_hold. Pending (boundary_timing).
+   * - N10
+     - The sign-off took about 228 CPU-minutes in the CI run of 1838b61,
+       about 114 minutes on a 2-core machine before installation and
+       pytest.
+     - process
+     - Fewer time points where no row needs them, and long sweeps moved to
+       make targets with recorded results. Not done yet.
+     - The README's cost table. Pending (ci_time).
+   * - N11
+     - The model bench followed one trajectory of a noiseless bang-bang
+       limit cycle, so last-bit differences between machines moved its
+       tone gains by tenths of a dB, and one commit passed on one machine
+       and failed on another.
+     - high
+     - The model's reference carries a seeded random phase of 0.8 ps
+       rms, the noise bench's estimate, and each transfer figure is the
+       mean response over seeds 1 to 3, with its spread printed. The 2 ps
+       tones that set the bandwidth are read over up to 2 us.
+     - The perturbation test (make model-perturbation, run by CI), which
+       moves Kv by one part in a million and the tones' start by one
+       reference period. At typical it moved the 2 ps bandwidth by 0.040
+       and 0.098 MHz against its 0.1 MHz (test at 48ed8fe), so its margin
+       is thin.
+
