@@ -92,7 +92,11 @@ flip-flop that matches it.
 =============
 
 The figures below come from the ``signoff run`` of commit 1838b61, a CI run
-on a clean clone, at the three corners of the specification. The capacitor
+on a clean clone, at the three corners of the specification. The README,
+section 1, gives the figures of the later CI run of commit c930809, with the
+centred range, the pump's followers, the matched divider edges and the
+retargeted loop gains, and where the two differ that run is the current
+one. The capacitor
 bank is its extracted layout in every bench, and every other block is a
 schematic. The loop dynamics come from the behavioural model with its fit
 taken at each corner, and the random jitter is an estimate (section 10).
@@ -1505,19 +1509,20 @@ The capacitor bank is drawn and extracted, and every other block is a
 schematic with estimated wire loads. The logic calibrates, locks and
 relocks from standby around the event-level loop model and the behavioural
 loop, but the transistor loop still starts from preset codes in tracking.
-In the CI run of 1838b61 no corner was judged locked and the model missed
-the transistor cycles by more than 20% at fast. In the development runs of
-commit 2aabd26, with the settling run started at the transistor loop's
-measured zero, every corner locks, the largest error over the last 100 ns
-is 4.71, 2.19 and 2.13 ps at typical, slow and fast, and the model is
-within 11.1, 8.5 and 15.9% of the transistor cycles. The jitter transfer
-is 0.005 MHz too wide at fast and peaks 0.09 dB too much at slow. The
-temperature-tracking row extrapolates a coefficient fitted over 20 C,
-while at the fast process the dco bench shows a larger drift of mid code
-over temperature. A 30 mV supply step leaves 19 ps of error for 1.2 us at
-fast. At slow and cold the core does not start in the loop's transistor
-deck, and at slow with bcs passives the divided clock skips at the start.
-The reference spur and the static
-phase error are not yet estimated, and
-the random jitter is estimated at typical only. signoff/pending lists every
-open item with its reason.
+In the CI run of c930809 the transistor loop locks at fast only. At slow
+the settling run sits at the transistor loop's zero but its accumulator
+turns too rarely at the retargeted integral gain to pass the lock test
+within the window, and at typical the transistor cycles read a correction
+of the wrong sign after a step that landed 8 ps short of the placed 20 ps.
+The model misses the transistor cycles by 31.8 to 59.3%. The zeros bench
+stopped at slow, where its sweep run found the divider off its count after
+the release. The temperature-tracking row extrapolates a coefficient
+fitted over 20 C, while at the fast process the dco bench shows a larger
+drift of mid code over temperature. A 30 mV supply step leaves 41 ps of
+error for 8.2 us at fast. At slow and cold the core does not start in the
+loop's transistor deck, and at slow with bcs passives the divided clock
+skips at the start. The reference spur and the static phase error with
+mismatch are not yet estimated, and the random jitter is estimated at
+typical only. The sign-off's CPU, judged by its counts, is over what a
+2-core machine can run within CI's time. signoff/pending lists every open
+item with its reason.

@@ -1449,3 +1449,32 @@ Slower recovery at 3 kHz a sample
    against 1.29 us (model bench, development runs of 1781b44). Neither is a
    row of the specification. The pushing at fast comes from the amplitude
    slope (dco_am_fm), and the lock pin's mask is finding N7.
+
+1.14 Merged revision
+--------------------
+
+Lock lost at the retargeted gains
+   The zero-run start locked typical, slow and fast at 8 kHz a sample and
+   ICP 11 (development runs of 2aabd26). With the integral target at 3 kHz
+   a sample, ICP 7, the pump's followers and the matched divider edges
+   together, the CI run of fa34395 locked fast only. At slow the settling
+   run ended at the zero run's start (62.30 against 62.29 codes) but its
+   accumulator turned only twice in the last 200 ns at Ki 27, because its
+   swing about the zero is now slower than the window. At typical the
+   settling run dithered, but the transistor cycles' first error lay
+   11.9 ps above the settling offset where 20 ps was placed, since the
+   transistor deck runs 2.15 MHz above its DCO deck, and VCTRL's period
+   mean ended 0.52 mV below its held start, so the correction read the
+   wrong sign. The model's first corrections are 1.5 to 1.75 times the
+   transistors' at ICP 7, and model agreement fell to 59.3, 33.3 and 31.8%.
+   The lock test was not changed. The rows stand open in signoff/pending
+   with the next steps.
+
+Divider started off its count in one of two runs at slow
+   The zeros bench at slow stopped in the CI run of fa34395: in its sweep
+   run the divided clock gave runts at 5.77 and 6.27 ns after the release
+   and its first whole rise at 6.80 ns, 0.78 ns after the first rise of the
+   probe run at the same corner, so the divide by 15 had started off its
+   count and recovered. The same bench met the row at slow on its own
+   branch (development run of 73b2ad6). The cause of the different start is
+   not found. The row stands open in signoff/pending.

@@ -424,8 +424,10 @@ extracted bank. The logic bench's fits are those of the schematic bank.
        settling run starts there and compares 145 cycles (580 ns). The
        lock test is unchanged.
      - Rows lock_typical, lock_corners and lock_residual (loop bench,
-       every corner). Development runs of 2aabd26 locked at typical, slow and fast with residuals of 4.71, 2.19 and
-       2.13 ps.
+       every corner). Development runs of 2aabd26 locked at typical,
+       slow and fast with residuals of 4.71, 2.19 and 2.13 ps at 8 kHz a
+       sample. In the CI run of c930809, with the gains of N2 and the edges
+       of N4, only fast locks, and the rows stand open (signoff/pending).
    * - N2
      - Bandwidth and peaking sat on their limits (6.57, 6.00 and 7.005 MHz,
        1.18, 1.59 and 0.95 dB with a 5 ps tone) and rose with a 2 ps tone,
@@ -439,8 +441,8 @@ extracted bank. The logic bench's fits are those of the schematic bank.
        logic package.
      - Rows bandwidth and peaking on the worse of a 2 ps and a 5 ps tone,
        with the linear model's figures printed beside them (model bench,
-       every corner). Development runs of 48ed8fe read 4.74, 4.59 and
-       4.77 MHz and 0.73, 0.61 and 0.64 dB.
+       every corner). The CI run of c930809 reads 4.56, 4.44 and 4.77 MHz
+       and 0.83, 0.71 and 0.55 dB at typical, slow and fast.
    * - N3
      - The pump's replica low-pass (30 kohm and 1.35 pF) hung from VCTRL,
        a pole-zero pair at 3.1 and 3.9 MHz inside the loop bandwidth:
@@ -451,8 +453,8 @@ extracted bank. The logic bench's fits are those of the schematic bank.
        with a matched follower of the replica node, and the VMID buffer's
        output stage runs at twice its current, so that VCTRL sees the loop
        network within a few percent.
-     - Row vctrl_impedance (pump bench, every corner). Development runs of 1da7470 read 3.16, 3.70 and
-       2.88% against the 5% of the row.
+     - Row vctrl_impedance (pump bench, every corner). The CI run of c930809 reads 3.16, 3.71 and 2.88%
+       against the 5% of the row.
    * - N4
      - DIV's 20 to 80% edge (35.5, 49.4 and 27.0 ps against the
        reference's 18 ps) put the sampler's zero 11.6, 15.8 and 4.5 ps
@@ -466,9 +468,12 @@ extracted bank. The logic bench's fits are those of the schematic bank.
      - Row static_phase_nominal on the worse of the two zeros, at
        most 3 ps either way (zeros bench, short sweep, every corner).
        Development runs of 73b2ad6 read -2.42, -2.57 and +2.60 ps for the
-       sampler and +0.68, +0.04 and +0.43 ps for the detector. The zeros
+       sampler and +0.68, +0.04 and +0.43 ps for the detector, and the CI
+       run of c930809 -2.42 and +2.60 ps at typical and fast. The zeros
        bench does not run at slow_cold or fast_hot (pending
-       zeros_crossings).
+       zeros_crossings), and in the CI run of c930809 it stopped at slow,
+       where the divider started off its count in its sweep run (pending
+       static_phase_nominal).
    * - N5
      - Mid code sat 176 MHz below 7.5 GHz on the extracted bank, and a
        fast die with high-capacitance passives could not reach 7.5 GHz.
@@ -477,9 +482,9 @@ extracted bank. The logic bench's fits are those of the schematic bank.
        about 50 fF a side at the open end, more than the 41 fF that had
        centred the schematic bank.
      - Rows range_low and range_high (dco bench, every corner, extracted
-       bank) and the dco bench at the crossings. Development runs of 159f548 read mid code at 7.484,
-       7.412 and 7.522 GHz, with at least 200 MHz to either limit, and
-       every crossing covers 7.35 to 7.65 GHz.
+       bank) and the dco bench at the crossings. The CI run of c930809 reads mid code at 7.484, 7.413
+       and 7.522 GHz, with at least 200 MHz to either limit, and in
+       development runs of 159f548 every crossing covers 7.35 to 7.65 GHz.
    * - N6
      - The fine range cannot track temperature at fast (mid code falls
        115 MHz from -40 to 125 C at ff and 1.26 V), and
