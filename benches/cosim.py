@@ -76,27 +76,6 @@ class CosimError(spice.SimulationError):
 
 
 # ----------------------------------------------------------------------------
-# Package constants
-# ----------------------------------------------------------------------------
-
-def package_constants(names, source=RTL[0]):
-    """Integer localparams NAMES of the logic's package, read from SOURCE."""
-    source = Path(source)
-    if not source.is_file():
-        raise CosimError(f"logic package {source} is missing")
-    text = re.sub(r"//.*", "", source.read_text())
-    found = {}
-    for name in names:
-        values = re.findall(rf"\blocalparam\s+int\s+{name}\s*=\s*([^;]*);", text)
-        if len(values) != 1:
-            raise CosimError(f"the logic package defines {name} {len(values)} times, once expected")
-        if not re.fullmatch(r"\s*\d+\s*", values[0]):
-            raise CosimError(f"{name} = {values[0].strip()!r} in the logic package is no integer")
-        found[name] = int(values[0])
-    return found
-
-
-# ----------------------------------------------------------------------------
 # Wrapper and build
 # ----------------------------------------------------------------------------
 

@@ -21,6 +21,7 @@ import cosim    # noqa: E402
 import dco      # noqa: E402
 import measure  # noqa: E402
 import spice    # noqa: E402
+import trim_targets  # noqa: E402
 from characterise import (ICP_PRESET, KI_TARGET, LOOP_PORTS, TARGET,  # noqa: E402
                           choose_codes, continued, dco_table, fine_slope, includes,
                           loop_point, model_frequency, model_parameters, preset,
@@ -767,10 +768,10 @@ def transistor_figures(columns, vdd, offset):
 # Bench
 # ----------------------------------------------------------------------------
 
-def relock_gain(ki, package=cosim.RTL[0]):
+def relock_gain(ki, shift=trim_targets.GEAR_SHIFT):
     """Ki of the relock gear after a standby exit, KI shifted up by the
-    logic PACKAGE's GEAR_SHIFT."""
-    return int(ki) << cosim.package_constants(["GEAR_SHIFT"], package)["GEAR_SHIFT"]
+    logic package's GEAR_SHIFT."""
+    return int(ki) << shift
 
 
 def zero_point(trace):

@@ -731,22 +731,10 @@ def test_sample_pairs_late_and_early():
 # Zero run
 # ----------------------------------------------------------------------------
 
-def test_package_constants_are_read_from_the_source():
-    found = loop.cosim.package_constants(["GEAR_SHIFT", "GEAR_CYCLES"], CASES / "package_gear.sv")
-    assert found == {"GEAR_SHIFT": 4, "GEAR_CYCLES": 188}
-    assert loop.relock_gain(100, CASES / "package_gear.sv") == 1600
-    assert loop.relock_gain(100) == 100 * 2 ** loop.cosim.package_constants(["GEAR_SHIFT"])[
-        "GEAR_SHIFT"]
-
-
-@pytest.mark.parametrize("name", ["GEAR_TEST_CYCLES", "GEAR_SHIFT", "GEAR_ROOM"])
-def test_garbled_or_missing_package_constants_fail(name):
-    with pytest.raises(loop.cosim.CosimError, match=name):
-        loop.cosim.package_constants([name], CASES / "package_gear_garbled.sv")
-    with pytest.raises(loop.cosim.CosimError, match="missing"):
-        loop.cosim.package_constants([name], CASES / "no_such_package.sv")
-    with pytest.raises(loop.cosim.CosimError):
-        loop.relock_gain(100, CASES / "package_gear_garbled.sv")
+def test_relock_gain_is_ki_shifted_by_the_gear():
+    assert loop.relock_gain(100, 4) == 1600
+    assert loop.relock_gain(100, 3) == 800
+    assert loop.relock_gain(27) == 27 * 2 ** loop.trim_targets.GEAR_SHIFT
 
 
 @pytest.mark.parametrize("sign", [1, -1])
