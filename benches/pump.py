@@ -9,8 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import measure  # noqa: E402
 import spice  # noqa: E402
+import trim_targets  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Operating points
@@ -24,9 +26,10 @@ VARACTOR_FF = 100         # varactor and wire estimate on VCTRL
 STATES = {"off": (0, 0), "up": (1, 0), "dn": (0, 1)}
 
 # VCTRL impedance, idle pump against the loop network
-# ICP is the model bench's proportional trim at typical and slow. Fast trims
-# to 12, which moves the figure by 0.05% with the steering switches off.
-TRIMMED_ICP = 11
+# The logic's preset ICP, inside the 5 to 8 that the gain trim reaches over
+# the corners. With the steering switches off, ICP 11 against 12 moved the
+# figure by 0.05%.
+TRIMMED_ICP = trim_targets.ICP_DEFAULT
 Z_SWEEP     = (1e6, 30e6, 30)     # lin sweep, so each table frequency is a point
 Z_TABLE     = (1e6, 3e6, 5e6, 10e6, 30e6)
 LOOP_UNITS  = 4                   # rppd units of the loop resistor
@@ -179,10 +182,11 @@ def mismatch_pct(up, dn):
     return 200 * (up - dn) / (up + dn)
 
 
-def worst_mismatch(mismatches):
-    if len(mismatches) == 0 or not np.all(np.isfinite(mismatches)):
-        raise measure.MeasurementError("no finite mismatch to judge")
-    return float(np.max(np.abs(mismatches)))
+def worst_magnitude(values):
+    """Largest magnitude of signed percentages, mismatches or errors."""
+    if len(values) == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("no finite value to judge")
+    return float(np.max(np.abs(values)))
 
 
 def ac_table(log, names, points):
@@ -241,12 +245,6 @@ def magnitude_errors_pct(measured, network):
     return 100 * (measured / network - 1)
 
 
-def worst_error(errors):
-    if len(errors) == 0 or not np.all(np.isfinite(errors)):
-        raise measure.MeasurementError("no finite impedance error to judge")
-    return float(np.max(np.abs(errors)))
-
-
 def at_frequency(frequency, wanted):
     """Index of the sweep point at WANTED (Hz)."""
     index = int(np.argmin(np.abs(np.asarray(frequency) - wanted)))
@@ -278,7 +276,7 @@ def impedance_figures(folder, vdd):
         for name, values in (("vctrl", measured), ("network", network)):
             figures[f"{name}_z_kohm_{label}"] = abs(values[index]) / 1e3
             figures[f"{name}_z_deg_{label}"] = np.degrees(np.angle(values[index]))
-    figures["vctrl_z_error_pct"] = worst_error(magnitude_errors_pct(measured, network))
+    figures["vctrl_z_error_pct"] = worst_magnitude(magnitude_errors_pct(measured, network))
     return figures
 
 
@@ -306,7 +304,7 @@ def main():
         mismatches.append(mismatch_pct(up, dn))
         figures[f"mismatch_pct_{int(vctrl * 10)}"] = mismatches[-1]
         figures[f"icp_ua_{int(vctrl * 10)}"] = (up + dn) / 2 * 1e6
-    figures["mismatch_max_pct"] = worst_mismatch(mismatches)
+    figures["mismatch_max_pct"] = worst_magnitude(mismatches)
     for name in ["low", "high", "none"]:
         figures[f"vctrl_force_{name}_v"] = found[f"v_force_{name}"]
         figures[f"vctrl_force_{name}_from_vmid_v"] = found[f"v_force_{name}"] - found[f"v_mid_{name}"]

@@ -103,17 +103,17 @@ def test_mismatch_of_a_missing_current_fails(up, dn):
         pump.mismatch_pct(up, dn)
 
 
-def test_worst_mismatch_is_the_largest_magnitude_in_either_order():
-    assert pump.worst_mismatch([-1.5, 1.1, 0.4]) == pytest.approx(1.5)
-    assert pump.worst_mismatch([0.4, 1.1, -1.5]) == pytest.approx(1.5)
-    assert pump.worst_mismatch([1.5, -0.2]) == pytest.approx(1.5)
-    assert pump.worst_mismatch([-0.2, 1.5]) == pytest.approx(1.5)
+def test_worst_magnitude_is_the_largest_magnitude_in_either_order():
+    assert pump.worst_magnitude([-1.5, 1.1, 0.4]) == pytest.approx(1.5)
+    assert pump.worst_magnitude([0.4, 1.1, -1.5]) == pytest.approx(1.5)
+    assert pump.worst_magnitude([1.5, -0.2]) == pytest.approx(1.5)
+    assert pump.worst_magnitude([-0.2, 1.5]) == pytest.approx(1.5)
 
 
 @pytest.mark.parametrize("values", [[], [0.3, np.nan]])
-def test_worst_mismatch_of_nothing_or_garbage_fails(values):
+def test_worst_magnitude_of_nothing_or_garbage_fails(values):
     with pytest.raises(ValueError):
-        pump.worst_mismatch(values)
+        pump.worst_magnitude(values)
 
 
 # VCTRL impedance
@@ -165,19 +165,6 @@ def test_capacitance_of_nothing_fails():
 def test_magnitude_errors_keep_their_sign():
     errors = pump.magnitude_errors_pct([8.4e3, 7.6e3j], [8.0e3, 8.0e3])
     assert errors == pytest.approx([5.0, -5.0])
-
-
-def test_worst_error_is_the_largest_magnitude_in_either_order():
-    assert pump.worst_error([-6.0, 4.0, 1.0]) == pytest.approx(6.0)
-    assert pump.worst_error([1.0, 4.0, -6.0]) == pytest.approx(6.0)
-    assert pump.worst_error([6.0, -4.0]) == pytest.approx(6.0)
-    assert pump.worst_error([-4.0, 6.0]) == pytest.approx(6.0)
-
-
-@pytest.mark.parametrize("values", [[], [1.0, np.nan]])
-def test_worst_error_of_nothing_or_garbage_fails(values):
-    with pytest.raises(ValueError):
-        pump.worst_error(values)
 
 
 def test_magnitude_errors_against_a_zero_network_fail():
