@@ -453,7 +453,7 @@ extracted bank. The logic bench's fits are those of the schematic bank.
        with a matched follower of the replica node, and the VMID buffer's
        output stage runs at twice its current, so that VCTRL sees the loop
        network within a few percent.
-     - Row vctrl_impedance (pump bench, every corner). The CI run of c930809 reads 3.16, 3.71 and 2.88%
+     - Row vctrl_impedance (pump bench, every corner). The CI run of e444c57 reads 3.07, 3.66 and 2.74%
        against the 5% of the row.
    * - N4
      - DIV's 20 to 80% edge (35.5, 49.4 and 27.0 ps against the

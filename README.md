@@ -34,8 +34,10 @@ REF 250M --+->| pfd |-------->| charge_pump |---------+
 ## 1. Results
 
 The tables below give the figures of the sign-off benches at the three
-corners, from the `signoff run` of commit c930809, a CI run on a clean clone
-that ended in SIGNOFF OPEN for ocotap and SIGNOFF PASS for the bank. The
+corners, from the `signoff run` of commit e444c57, a CI run on a clean clone
+that ended in SIGNOFF OPEN for ocotap and SIGNOFF PASS for the bank. Its
+figures and counts repeat those of the CI run of c930809 exactly, except
+the pump bench's impedance, whose AC deck now sets the logic's preset ICP. The
 capacitor bank is drawn, and every bench that holds it simulates its
 extracted layout (build/extracted/cap_bank_merged.spice). Every other block
 is a schematic. So the oscillator, loop, model and noise figures are
@@ -100,7 +102,7 @@ The block benches read as follows in the same run.
 | DCO start-up from rest (ns), at slow and at slow and -40 C | | 11.05 and 11.61 | | at most 50 |
 | Core tail voltage at start-up (V), at slow and at slow and -40 C | | 0.408 and 0.321 | | at least 0.15 at -40 C |
 | Pump up and down mismatch at ICP 8, VCTRL 0.3 to 0.9 V (%) | 0.33 | 0.19 | 0.94 | at most 2 |
-| Largest \|Z(VCTRL)\| difference from the loop network, 1 to 30 MHz (%) | 3.16 | 3.71 | 2.88 | at most 5 |
+| Largest \|Z(VCTRL)\| difference from the loop network, 1 to 30 MHz (%) | 3.07 | 3.66 | 2.74 | at most 5 |
 | Divider recovery, worst start (3.75 GHz clocks) | 19 | 19 | 18 | at most 32 |
 | Worst first divided edge less the next reference edge (ps) | +183 | +291 | -160 | -300 to 300 |
 | Sampler's zero, DIV less REF at the pins (ps) | -2.42 | no value | +2.60 | |
@@ -149,7 +151,7 @@ signoff/pending.
 The lock transient plot (doc/plots/lock_transient.png) and the tuning
 curves (doc/plots/tuning_curve.png) are drawn by the scripts beside them
 (`make plots`), from the CI run of 1838b61 and the development runs of
-159f548. They were not redrawn from the CI run of c930809.
+159f548. They were not redrawn from the CI run of e444c57.
 
 The noise bench estimates the random jitter at typical from the DCO's
 impulse sensitivity (charge kicks on the DCO deck with the extracted bank),
@@ -283,7 +285,7 @@ deck ends with ngspice's `rusage all`, and each bench prints its time points
 and Newton iterations summed over its decks, which do not vary with the
 machine, and the CPU of its child processes, which does (up to twice
 between days). The table gives them for each bench and corner from the CI
-run of commit c930809 on 8 cores, where `signoff run` ran the benches and
+run of commit e444c57 on 8 cores, where `signoff run` ran the benches and
 corners in parallel, beside the counts of the CI run of 1838b61 and each
 bench's time-out in the sign-off configuration. The model and logic
 benches also run Icarus, whose CPU is in their figure, and the model
@@ -294,50 +296,50 @@ raise the default solver's fill-in about 3.5 times.
 
 | Bench | Corner | Time points | Newton iterations | CPU (min) | Time points in 1838b61 | Minutes (time-out) |
 |---|---|---|---|---|---|---|
-| dco | typical | 120328 | 406843 | 12.6 | 120335 | 60 |
-| dco | slow | 120318 | 376918 | 11.9 | 120316 | 60 |
-| dco | fast | 120389 | 413617 | 12.7 | 120379 | 60 |
-| loop | typical | 110200 | 364071 | 17.2 | 108217 | 60 |
-| loop | slow | 107092 | 350561 | 16.0 | 117444 | 60 |
-| loop | fast | 111950 | 370619 | 16.7 | 102016 | 60 |
-| model | typical | 1408438 | 4980753 | 8.0 | 795496 | 30 |
-| model | slow | 1330746 | 4704282 | 7.5 | 804891 | 30 |
-| model | fast | 1533257 | 5506533 | 8.6 | 817815 | 30 |
+| dco | typical | 120328 | 406843 | 11.3 | 120335 | 60 |
+| dco | slow | 120318 | 376918 | 10.8 | 120316 | 60 |
+| dco | fast | 120389 | 413617 | 11.6 | 120379 | 60 |
+| loop | typical | 110200 | 364071 | 15.7 | 108217 | 60 |
+| loop | slow | 107092 | 350561 | 15.7 | 117444 | 60 |
+| loop | fast | 111950 | 370619 | 16.3 | 102016 | 60 |
+| model | typical | 1408438 | 4980753 | 7.1 | 795496 | 30 |
+| model | slow | 1330746 | 4704282 | 6.7 | 804891 | 30 |
+| model | fast | 1533257 | 5506533 | 7.4 | 817815 | 30 |
 | zeros | typical | 21123 | 67368 | 4.3 | none | 8 |
 | zeros | slow | stopped | 69218 in its two decks | not printed | none | 8 |
 | zeros | fast | 21128 | 72059 | 4.7 | none | 8 |
-| noise | typical | 29507 | 109097 | 3.7 | 29669 | 20 |
+| noise | typical | 29507 | 109097 | 3.1 | 29669 | 20 |
 | dco_start | slow | 21179 | 67451 | 2.2 | 21145 | 10 |
-| dco_start | slow, -40 C | 21024 | 68137 | 2.3 | 21022 | 10 |
-| divider | typical | 13998 | 58336 | 1.8 | 13973 | 9 |
+| dco_start | slow, -40 C | 21024 | 68137 | 2.2 | 21022 | 10 |
+| divider | typical | 13998 | 58336 | 1.7 | 13973 | 9 |
 | divider | slow | 13520 | 53357 | 1.6 | 13495 | 9 |
-| divider | fast | 14388 | 62172 | 2.1 | 14309 | 9 |
+| divider | fast | 14388 | 62172 | 2.0 | 14309 | 9 |
 | bank | typical | 0 (AC) | 3935 | 0.1 | 0 | 4 |
 | bank | slow | 0 (AC) | 4496 | 0.1 | 0 | 4 |
 | bank | fast | 0 (AC) | 3241 | 0.1 | 0 | 4 |
-| logic | none | 0 (Icarus) | 0 | 0.9 | 0 | 5 |
-| pump | typical | 0 (AC and operating points) | 28978 | 0.4 | 0 | 2 |
+| logic | none | 0 (Icarus) | 0 | 0.8 | 0 | 5 |
+| pump | typical | 0 (AC and operating points) | 29010 | 0.4 | 0 | 2 |
 | pump | slow | 0 (AC and operating points) | 29409 | 0.4 | 0 | 2 |
 | pump | fast | 0 (AC and operating points) | 31703 | 0.4 | 0 | 2 |
 | planner | typical | 0 (AC) | 3 | under 0.1 | 0 | 2 |
 
-The benches came to about 136 CPU-minutes in all, with the zeros bench at
+The benches came to about 127 CPU-minutes in all, with the zeros bench at
 slow, which prints no CPU after it stopped, not counted (about 4 more), and
-the planted faults' runs took 31 s of wall time. The machine ran the dco
-bench at 5.9 to 6.4 ms a time point, against 15.1 to 16.0 ms in the CI run
+the planted faults' runs took 24 s of wall time. The machine ran the dco
+bench at 5.4 to 5.8 ms a time point, against 15.1 to 16.0 ms in the CI run
 of 1838b61, so the sum is not comparable with that run's 228 minutes. The
 counts grew: the model bench by 66 to 87% in time points, for the 2 ps
 tones that are read over up to 2 us so that the perturbation test holds,
 the loop bench's CPU by about 45% at the same time points, for its zero run
 and its longer settling run on the transistor deck, and the zeros bench is
-new (about 4.5 CPU-minutes a corner). At 1838b61's rate of the dco bench the
-same counts would take about 290 CPU-minutes (each bench's CPU of that run scaled by its growth in counts), well over the 200 that a
-2-core machine can finish within CI's 120 minutes, and signoff/pending
-records it (ci_time). CI took 1918 s after installation on 8 cores, for
-pytest (729 tests, 105 s), the model's perturbation test (285 s) and both
-`signoff run`s together. Of the loop bench's CPU at typical, the
-whole-transistor deck took 6.7 minutes, the settling run 5.4, the zero run
-3.2 and the DCO deck 1.8.
+new (about 4.5 CPU-minutes a corner). At 1838b61's rate the same counts
+would take about 290 CPU-minutes (each bench's CPU of that run scaled by
+its growth in counts), well over the 200 that a 2-core machine can finish
+within CI's 120 minutes, and signoff/pending records it (ci_time). CI took
+1796 s after installation on 8 cores, for pytest (723 tests, 81 s), the
+model's perturbation test (268 s) and both `signoff run`s together. Of the
+loop bench's CPU at typical, the whole-transistor deck took 6.8 minutes,
+the settling run 4.8, the zero run 2.5 and the DCO deck 1.6.
 
 ## 5. Repository
 
