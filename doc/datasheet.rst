@@ -513,22 +513,23 @@ dco bench's range on the extracted bank at the crossings is given in
 section 4. The commit named beside each table is the one whose blocks were
 run, and the three main corners are given for comparison.
 
-The divider chain counts 30 at every crossing. The table gives the
-highest clock of the divide by 15, the duty of the converter, the skew
-between the falling DIVB and the rising DIV edge with the loop's loads on
-both, and the first divided edge after the reset's release. The release
-comes 100 ps after a falling reference edge, at eight phases of the
-3.75 GHz clock, and the last column gives the mean delay from the release
-and the range of the first edge against the next rising reference edge.
-The divider's reset is retimed on the falling clock edge and holds the ring
-two states along its count, so that edge lands within 0.3 ns of the
-reference edge. The rows of the three corners come from the whole divider
-bench in the development runs of d721250, and those of slow and cold and
-of fast, hot and 1.14 V from its runs of b59d9a9, both with the divide by
-15's tapered output drivers. On the DIV fall, DIVB now rises 7.7, 6.2, 5.0,
-9.6 and 3.5 ps early in the same order, which neither the detector nor the
-sampler compares. The passives crossings' rows come from commit 7238305,
-with the former outputs.
+With an ideal 100 uA bias the divider chain counts 30 at every crossing. Fed
+by the bias block at fast, hot and 1.14 V the divide by 2 runs free, so the
+chain does not count 30 there (listed open as corner_crossings). The table
+gives the highest clock of the divide by 15, the duty of the converter, the
+skew between the falling DIVB and the rising DIV edge with the loop's loads
+on both, and the first divided edge after the reset's release. The release
+comes 100 ps after a falling reference edge, at eight phases of the 3.75 GHz
+clock, and the last column gives the mean delay from the release and the
+range of the first edge against the next rising reference edge. The
+divider's reset is retimed on the falling clock edge and holds the ring two
+states along its count, so that edge lands within 0.3 ns of the reference
+edge. The rows of the three corners come from the whole divider bench in the
+development runs of d721250, and those of slow and cold and of fast, hot and
+1.14 V from its runs of b59d9a9, both with the divide by 15's tapered output
+drivers. On the DIV fall, DIVB now rises 7.7, 6.2, 5.0, 9.6 and 3.5 ps early
+in the same order, which neither the detector nor the sampler compares. The
+passives crossings' rows come from commit 7238305, with the former outputs.
 
 .. list-table::
    :header-rows: 1
@@ -1146,9 +1147,10 @@ A count miss also restarts the divider (finding M1 of the design review).
 The pump is turned off, divider_reset is held high for 4 cycles, and the
 aligned release turns the pump back on. Both flags are low in standby and
 for 125 cycles (1 us) after the exit, and a loss of lock within those 125
-cycles is not flagged. Two 64-sample windows end inside those 125 cycles, so
-after a relock the lock pin rises as the mask ends, about 1.03 us after a
-standby exit (sequencer testbench).
+cycles is not flagged. After a relock the lock pin rises at the end of the
+second good 64-sample window, 1.29 to 1.80 us after a standby exit over the
+three corners in the model bench (CI run of e444c57), while the phase is back
+within 10 ps in about 0.3 us (pending lock_pin_exit).
 
 Until the first lock after a calibration, a lopsided window is not flagged,
 because the integral path then walks the fine code in one direction on

@@ -184,7 +184,7 @@ taken on the schematic blocks and the extracted bank.
 | Linear model's bandwidth and peaking (MHz, dB) | 4.63, 1.10 | 4.40, 1.23 | 5.09, 0.97 | |
 | Standby exit to error within 10 ps (us) | 0.286 | 0.314 | 0.298 | at most 1.0 (stretch 0.5) |
 | The same after 20 C of drift, worst of four (us) | 0.870 | 0.850 | 0.718 | at most 2.0 |
-| Lock pin after the exit (us) | 1.80 | 1.54 | 1.29 | |
+| Lock pin after the exit, range over the three corners (us) | 1.29 to 1.80 | | | |
 | Largest error over the residual window, accumulator turns (ps) | 0.85, 18 | 1.01, 17 | 0.66, 17 | |
 | Static offset and limit cycle (ps) | 0.07 and 0.45 | 0.11 and 0.48 | 0.13 and 0.26 | |
 | Largest error after a 30 mV supply step (ps), time to recover (ns) | 25.2, 3904 | 17.6, 1592 | 41.0, 8160 | |
